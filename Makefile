@@ -1,0 +1,62 @@
+CORNER ?= tt
+FRAC ?= 0x000400
+BREAKPOINT ?= 0
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+APT_PACKAGES := make patch rsync python3-venv
+PIP_PACKAGES := numpy pytest
+
+.PHONY: setup test loop spurs quantizer-spurs budget layout datasheet tables signoff bench clean
+
+# SET-UP
+setup: $(VENV)/.done
+
+$(VENV)/.done:
+	@missing=""; for package in $(APT_PACKAGES); do \
+	  dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
+	if [ -n "$$missing" ]; then apt-get update -q && apt-get install -y -q $$missing; fi
+	@for tool in ngspice iverilog signoff; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
+	/usr/bin/python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q $(PIP_PACKAGES)
+	touch $@
+
+# TESTS
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# LOOP ON TRANSISTORS
+loop: setup
+	signoff sim signoff/guarsyn.toml loop --corner $(CORNER)
+
+# ONE BLOCK BENCH, e.g. make bench DECK=benches/cp_dc.spice CORNER=ss
+bench: setup
+	$(PYTHON) scripts/rundeck.py $(DECK) $(CORNER)
+
+# QUANTIZER SPURS WITHOUT THE LOOP
+quantizer-spurs: setup
+	$(PYTHON) -m guarsyn.qspurs --frac $(FRAC) --breakpoint $(BREAKPOINT)
+
+# QUANTIZER TABLES (about an hour on one core)
+tables: setup
+	$(PYTHON) -m guarsyn.gen_tables
+
+# NOT BUILT YET
+spurs:
+	@echo "spurs: the loop model is not built yet (pending row guarsyn:spec:spur); make quantizer-spurs runs the quantizer alone" >&2; exit 2
+
+budget:
+	@echo "budget: the jitter budget is not built yet (pending row guarsyn:spec:jitter)" >&2; exit 2
+
+layout:
+	@echo "layout: the drawn PFD and pump are not built yet (pending item layout_pfdcp)" >&2; exit 2
+
+datasheet:
+	@echo "datasheet: not built yet (pending item datasheet)" >&2; exit 2
+
+# SIGN-OFF
+signoff: setup
+	signoff run signoff/guarsyn.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,113 @@
+Divider ratio at moduli 16 to 31 with delay and supply current
+
+.include ../blocks/cml23.spice
+.include ../blocks/cml2cmos.spice
+.include ../blocks/tspc23.spice
+.include ../blocks/platch.spice
+.include ../blocks/retime.spice
+.include ../blocks/divider.spice
+
+.param fin=2.4e9
+.param tank_cm=0.9
+.param tank_peak=0.4
+.param code=16
+.param bit3={floor((code-16)/8)}
+.param bit2={floor((code-16)/4)-2*floor((code-16)/8)}
+.param bit1={floor((code-16)/2)-2*floor((code-16)/4)}
+.param bit0={code-16-2*floor((code-16)/2)}
+.csparam fin={fin}
+.csparam vmid={vdd/2}
+.options method=trap
+.options rshunt=1e10  $ gives the floating TSPC nodes a DC path for the operating point
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Iib ib 0 20u
+
+* TANK
+Vtankp tankp_src 0 SIN({tank_cm} {tank_peak} {fin})
+Vtankn tankn_src 0 SIN({tank_cm} {-tank_peak} {fin})
+Rtankp tankp_src tankp 100
+Rtankn tankn_src tankn 100
+
+* MODULUS BITS
+* Each bit comes through a kit inverter, so the sources carry its complement.
+Vb3 b3 0 {vdd*(1-bit3)}
+Vb2 b2 0 {vdd*(1-bit2)}
+Vb1 b1 0 {vdd*(1-bit1)}
+Vb0 b0 0 {vdd*(1-bit0)}
+XMN3 p3 b3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP3 p3 b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN2 p2 b2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 p2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN1 p1 b1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP1 p1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN0 p0 b0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP0 p0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* DIVIDER
+Xdiv vdd 0 tankp tankn ib p3 p2 p1 p0 div_clk half divider
+
+* LOADS
+XMNpfd pfd_in div_clk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPpfd pfd_in div_clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_pfd div_clk 0 10f
+Cw_logic div_clk 0 5f
+XMNcount count_in half 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPcount count_in half vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_count half 0 5f
+
+.control
+set num_threads=1
+let failures = 0
+
+foreach modulus 16 19 24 29 31
+  alterparam code=$modulus
+  reset
+  let tstep = 1/(50*fin)
+  let tstop = (8*$modulus+30)/fin
+  tran $&tstep $&tstop 0 $&tstep
+
+  * RATIO OVER FOUR PERIODS
+  let first = -1
+  let last = -1
+  meas tran first when v(div_clk)=vmid rise=3
+  meas tran last when v(div_clk)=vmid rise=7
+  if first < 0 or last < 0
+    echo "divider_counts: div_clk edges missing at modulus $modulus"
+    let failures = failures + 1
+  else
+    let ratio = (last-first)*fin/4
+    echo "ratio_$modulus = $&ratio"
+  end
+
+  * DELAY AND CURRENT AT THE NOMINAL MODULUS
+  if $modulus = 24
+    let edge_half = -1
+    let edge_first = -1
+    let edge_tank = -1
+    let idd = 1
+    meas tran edge_half when v(half)=vmid rise=LAST to=$&last
+    let first_cell = v(xdiv.fop)-v(xdiv.fon)
+    let tank = v(tankp)-v(tankn)
+    meas tran edge_first when first_cell=0 rise=LAST to=$&edge_half
+    meas tran edge_tank when tank=0 fall=LAST to=$&edge_first
+    meas tran idd avg i(Vdd) from=$&first to=$&last
+    if edge_half < 0 or edge_first < 0 or edge_tank < 0 or idd > 0
+      echo "divider_counts: delay or current measure failed"
+      let failures = failures + 1
+    else
+      let div_delay = (last-edge_tank)*1e12
+      let idd_ma = -idd*1e3
+      echo "div_delay_ps = $&div_delay"
+      echo "idd_ma = $&idd_ma"
+    end
+  end
+end
+
+if failures > 0
+  quit 1
+end
+quit 0
+.endc
+.end
