@@ -1,6 +1,7 @@
 CORNER ?= tt
 FRAC ?= 0x000400
 BREAKPOINT ?= 0
+KINK ?=
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 APT_PACKAGES := make patch rsync python3-venv
@@ -27,7 +28,7 @@ test: setup
 
 # LOOP ON TRANSISTORS
 loop: setup
-	signoff sim signoff/guarsyn.toml loop --corner $(CORNER)
+	$(PYTHON) -m guarsyn.loopbench loop --corner $(CORNER)
 
 # ONE BLOCK BENCH, e.g. make bench DECK=benches/cp_dc.spice CORNER=ss
 bench: setup
@@ -35,7 +36,7 @@ bench: setup
 
 # QUANTIZER SPURS WITHOUT THE LOOP
 quantizer-spurs: setup
-	$(PYTHON) -m guarsyn.qspurs --frac $(FRAC) --breakpoint $(BREAKPOINT)
+	$(PYTHON) -m guarsyn.qspurs --frac $(FRAC) --breakpoint $(BREAKPOINT) $(if $(KINK),--kink $(KINK))
 
 # QUANTIZER TABLES (about an hour on one core)
 tables: setup

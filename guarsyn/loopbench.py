@@ -1,10 +1,13 @@
 import argparse
+import importlib.util
 import os
+import shutil
 import re
 from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
 import time
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,6 +26,8 @@ LOGIC_SOURCES = ["rtl/quantizer.sv", "rtl/lock_detect.sv", "benches/cosim/loop_l
 
 # ten-cycle run
 PREROLL = 30e-9
+PREROLL_VCTRL_V = 0.05                    # the pre-roll must hold vctrl this near its .ic value
+PREROLL_FREQUENCY = 0.03                  # and run within this share of the bench's curve
 TEN_CYCLES = 10
 CHARGE_SIGN_MIN_PS = 30.0                 # phase errors smaller than this are not judged for sign
 FILTER_CAPS = (50e-12, 1.5e-12, 1.0e-12)  # C1, C2, C3 with the varactor
@@ -30,7 +35,7 @@ FILTER_CAPS = (50e-12, 1.5e-12, 1.0e-12)  # C1, C2, C3 with the varactor
 # settling run
 PHASE_ERROR = 1e-9
 SETTLE_TIME = 13e-6
-SETTLE_STEP = 2e-10                       # the model integrates its phase by backward Euler
+SETTLE_STEP = 1e-9
 WINDOW = 2e-6
 FREQUENCY_PPM = 10.0
 PHASE_SETTLE_PS = 10.0
@@ -59,6 +64,27 @@ class Corner:
         return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
                    Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                    Path(os.environ["SIGNOFF_DIR"]))
+
+    @classmethod
+    def standalone(cls, name):
+        """The same corner outside signoff: the kit header from the block-bench runner and the
+        library's schematics from the sign-off configuration, in build/loop/CORNER."""
+        spec = importlib.util.spec_from_file_location("rundeck", ROOT / "scripts/rundeck.py")
+        rundeck = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(rundeck)
+        if name not in rundeck.CORNERS:
+            raise BenchError(f"unknown corner {name!r}; known: {', '.join(sorted(rundeck.CORNERS))}")
+        library = tomllib.loads((ROOT / "signoff/guarsyn.toml").read_text())["library"]
+        folder = ROOT / "build/loop" / name
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        header = folder / "header.spice"
+        header.write_text("\n".join(rundeck.kit_header(name)) + "\n")
+        netlist = folder / "cells.spice"
+        netlist.write_text("".join(f".include {ROOT / library['schematic'].format(cell=cell)}\n"
+                                   for cell in library["cells"]))
+        _, vdd, temp, _, _ = rundeck.CORNERS[name]
+        return cls(name, vdd, temp, header, netlist, folder)
 
     def includes(self, parents=()):
         lines = [f".include {self.header}", f".include {self.netlist}"]
@@ -159,6 +185,19 @@ def build_logic(corner, forced):
     return binary
 
 
+def logic_models(corner, binary):
+    """d_cosim and its input bridge, shared by both closed-loop decks."""
+    return "\n".join([
+        "* LOGIC",
+        "* One threshold on the bridges into the logic: a band between two would pass an unknown state,",
+        "* which the logic takes as a second clock edge.",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{binary}"]',
+        f".model to_logic adc_bridge in_low={0.5 * corner.vdd} in_high={0.5 * corner.vdd}",
+        "abridge_in [ref_clk div_clk rst_src] [ref_d div_d rst_d] to_logic",
+        "alogic [ref_d div_d rst_d] [p3_d p2_d p1_d p0_d locked_d lost_d] logic",
+    ])
+
+
 def codes(prefix, value, bits):
     return [(f"{prefix}{bit}", (value >> bit) & 1) for bit in reversed(range(bits))]
 
@@ -210,14 +249,8 @@ Vfcount_en fcount_en 0 0
 Vfcount_clear fcount_clear 0 {corner.vdd}
 Vrst rst_src 0 PWL(0 0 1 0)
 
-* LOGIC
-* One threshold on the bridges into the logic: a band between two would pass an unknown state,
-* which the logic takes as a second clock edge.
-.model logic d_cosim simulation="ivlng" sim_args=["{logic}"]
-.model to_logic adc_bridge in_low={0.5 * corner.vdd} in_high={0.5 * corner.vdd}
+{logic_models(corner, logic)}
 .model from_logic dac_bridge out_low=0 out_high={corner.vdd} t_rise=50p t_fall=50p
-abridge_in [ref_clk div_clk rst_src] [ref_d div_d rst_d] to_logic
-alogic [ref_d div_d rst_d] [p3_d p2_d p1_d p0_d locked_d lost_d] logic
 abridge_out [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] from_logic
 
 * SYNTHESIZER
@@ -235,6 +268,9 @@ Cload_early early 0 5f
 set num_threads=1
 save time xtop.tankp xtop.tankn div_clk ref_clk xtop.cp_out xtop.vctrl xtop.xlf.c1_top vdd#branch
 {'' if preroll_only else f'stop when time = {PREROLL}'}
+* Should the stepping methods fail, the operating point by transient is kept short, so that a
+* deck with no operating point stops in minutes; the pre-roll check then rejects its state.
+optran 1 1 1 100p 60n 0
 tran 1p {stop_guess:.4e} 0 5p
 
 * OSCILLATOR AFTER THE PRE-ROLL
@@ -286,7 +322,12 @@ def ten_cycles(corner, tables, band, vctrl):
     if "preroll_vco_hz" not in first or "preroll_vctrl_v" not in first:
         raise BenchError("pre-roll printed no oscillator frequency or control voltage")
     end = first["preroll_vctrl_v"]
-    offset = first["preroll_vco_hz"] - float(np.interp(end, VCTRL_POINTS, tables[band]))
+    expected = float(np.interp(end, VCTRL_POINTS, tables[band]))
+    if abs(end - vctrl) > PREROLL_VCTRL_V or abs(first["preroll_vco_hz"] / expected - 1) > PREROLL_FREQUENCY:
+        raise BenchError(f"pre-roll ended at vctrl {end:.3f} V for a preset of {vctrl:.3f} V and "
+                         f"{first['preroll_vco_hz'] / 1e9:.4f} GHz against {expected / 1e9:.4f} GHz on the "
+                         "bench's curve: the deck's operating point is not the preset one")
+    offset = first["preroll_vco_hz"] - expected
     band, shifted = pick_band(tables, target, offset)
     corrected = control_for(shifted, target) - (end - vctrl)
 
@@ -418,14 +459,8 @@ Xdiv1 div_drive div_b vdd bench_inverter
 Xdiv2 div_b div_clk vdd bench_inverter
 Cw_div_clk div_clk 0 10f
 
-* LOGIC
-* One threshold on the bridges into the logic: a band between two would pass an unknown state,
-* which the logic takes as a second clock edge.
-.model logic d_cosim simulation="ivlng" sim_args=["{logic}"]
-.model to_logic adc_bridge in_low={0.5 * corner.vdd} in_high={0.5 * corner.vdd}
+{logic_models(corner, logic)}
 .model lock_level dac_bridge out_low=0 out_high=1 t_rise=50p t_fall=50p
-abridge_in [ref_clk div_clk rst_src] [ref_d div_d rst_d] to_logic
-alogic [ref_d div_d rst_d] [p3_d p2_d p1_d p0_d locked_d lost_d] logic
 alock [locked_d lost_d] [locked lost] lock_level
 
 .ic v(vctrl)={vctrl:.4f} v(cp_out)={vctrl:.4f} v(xlf.c1_top)={vctrl:.4f}
@@ -526,38 +561,50 @@ def settling(corner, band, table, vctrl):
 def main():
     parser = argparse.ArgumentParser(description="Closed-loop bench: ten cycles on transistors and the settling run.")
     parser.add_argument("mode", choices=["loop"])
-    parser.parse_args()
+    parser.add_argument("--corner", help="run outside signoff at this corner, in build/loop/CORNER")
+    args = parser.parse_args()
     started = time.time()
     try:
-        corner = Corner.from_environment()
+        corner = Corner.standalone(args.corner) if args.corner else Corner.from_environment()
         target = (NINT + FRAC / (1 << 24)) * REFERENCE
         tables = vco_bands(corner)
         band, table = pick_band(tables, target)
         vctrl = control_for(table, target)
         print(f"fitted band {band}, control {vctrl:.4f} V for {target / 1e9:.6f} GHz")
 
-        # The two runs are independent, so they run side by side.
+        # The two runs are independent, so they run side by side. Each one's figures are printed
+        # even when the other fails.
         with ThreadPoolExecutor(max_workers=2) as pool:
-            ten_job = pool.submit(ten_cycles, corner, tables, band, vctrl)
-            settle_job = pool.submit(settling, corner, band, table, vctrl)
-            ten = ten_job.result()
-            settle = settle_job.result()
+            jobs = {"ten-cycle run": pool.submit(ten_cycles, corner, tables, band, vctrl),
+                    "settling run": pool.submit(settling, corner, band, table, vctrl)}
+        results, failures = {}, []
+        for name, job in jobs.items():
+            try:
+                results[name] = job.result()
+            except BenchError as error:
+                failures.append(f"{name}: {error}")
     except BenchError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
-    ten_ok = (ten["count_cycles"] >= TEN_CYCLES and ten["count_errors"] == 0 and ten["charge_sign_errors"] == 0
-              and ten["charge_checked"] > 0)
-    settle_ok = (settle["lock_held"] == 1 and abs(settle["frequency_error_ppm"]) <= FREQUENCY_PPM
-                 and settle["phase_settle_ps"] <= PHASE_SETTLE_PS)
-    for key, value in {**ten, **settle}.items():
-        print(f"{key} = {value:.6g}")
+    for figures_of_run in results.values():
+        for key, value in figures_of_run.items():
+            print(f"{key} = {value:.6g}")
     for name, seconds in corner.cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
-    print(f"locked = {int(ten_ok and settle_ok)}")
     print(f"wall_s = {time.time() - started:.0f}")
+    if failures:
+        for failure in failures:
+            print(f"loop bench failed: {failure}", file=sys.stderr)
+        return 1
+    ten, settle = results["ten-cycle run"], results["settling run"]
+    ten_ok = (ten["count_cycles"] >= TEN_CYCLES and ten["count_errors"] == 0 and ten["charge_sign_errors"] == 0
+              and ten["charge_checked"] > 0)
+    settle_ok = (settle["lock_held"] == 1 and abs(settle["frequency_error_ppm"]) <= FREQUENCY_PPM
+                 and settle["phase_settle_ps"] <= PHASE_SETTLE_PS)
+    print(f"locked = {int(ten_ok and settle_ok)}")
     return 0
 
 

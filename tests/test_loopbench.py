@@ -1,0 +1,71 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from guarsyn import loopbench
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_bench(*args, environment=None):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(environment or {})
+    return subprocess.run([sys.executable, "-m", "guarsyn.loopbench", "loop", *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_unknown_corner_fails_with_its_name():
+    result = run_bench("--corner", "nokit")
+    assert result.returncode == 1
+    assert "unknown corner 'nokit'" in result.stderr
+    assert "locked" not in result.stdout
+
+
+def test_outside_signoff_without_corner_names_what_is_missing():
+    result = run_bench()
+    assert result.returncode == 1
+    assert "SIGNOFF_CORNER" in result.stderr
+
+
+def test_control_for_known_answer():
+    # 2.3 GHz at 0.45 V rising 50 MHz a step of 0.1 V: 2.4 GHz lies at 0.65 V.
+    table = 2.3e9 + 0.5e9 * (loopbench.VCTRL_POINTS - 0.45)
+    assert loopbench.control_for(table, 2.4e9) == pytest.approx(0.65, abs=1e-9)
+    # A falling table gives the same voltage.
+    assert loopbench.control_for(table[::-1].copy(), 2.4e9) == pytest.approx(1.05, abs=1e-9)
+
+
+def test_pick_band_takes_the_offset_and_refuses_a_target_out_of_reach():
+    tables = {band: 2.2e9 + 0.1e9 * band + 0.2e9 * (loopbench.VCTRL_POINTS - 0.45) for band in range(3)}
+    band, table = loopbench.pick_band(tables, 2.38e9)
+    assert band == 1
+    band, _ = loopbench.pick_band(tables, 2.38e9, offset=0.1e9)
+    assert band == 0
+    with pytest.raises(loopbench.BenchError, match="does not reach"):
+        loopbench.pick_band(tables, 3.0e9)
+
+
+def test_crossings_known_answer():
+    time_axis = np.linspace(0, 4e-9, 4001)
+    wave = np.sin(2 * np.pi * 1e9 * time_axis - 0.3)
+    rising = loopbench.crossings(time_axis, wave, 0.0)
+    falling = loopbench.crossings(time_axis, wave, 0.0, rising=False)
+    expected = (0.3 / (2 * np.pi) + np.arange(4)) * 1e-9
+    assert rising == pytest.approx(expected, abs=1e-13)
+    assert falling[0] == pytest.approx(expected[0] + 0.5e-9, abs=1e-13)
+
+
+def test_figures_reads_only_name_equals_number():
+    text = "power_mw = 13.9\nbad = 1.2 mW\nlocked = 1\nfitted band 13, control 1.02 V\n"
+    assert loopbench.figures(text) == {"power_mw": 13.9, "locked": 1.0}
+
+
+def test_expected_moduli_start_with_the_forced_list():
+    moduli = loopbench.expected_moduli(10)
+    assert moduli[:len(loopbench.FORCED)] == loopbench.FORCED
+    assert len(moduli) == 10
+    assert all(16 <= word <= 31 for word in moduli)
