@@ -46,9 +46,11 @@ run named; *pending* means the covering test is not built yet and the item stand
      - Each word is computed one cycle ahead and loaded into a P latch at the rising edge
        of the last cell's output, where no cell is reading.
      - Ten-cycle transistor run of the loop bench forces the moduli 19, 29, 19, 24, 23 and
-       counts every cycle. ``benches/divider_sequence.spice`` does the same on the divider
-       alone. Status in the table of results in ``README.md``. Flow constraint on the P path:
-       pending.
+       counts every cycle at the divider's contracted latency: 10 of 10 at tt and at ss
+       (``make loop CORNER=tt``, ``signoff sim signoff/guarsyn.toml loop --corner ss``),
+       passes. At ff the whole deck has no operating point, and the row lock stands in
+       ``signoff/pending``. ``benches/divider_sequence.spice`` does the same on the divider
+       alone at tt: passes. Flow constraint on the P path: pending.
    * - R4
      - Band search by div_clk lands up to 1 % low, beyond a band's reach, and vset had no
        source.
@@ -99,7 +101,10 @@ run named; *pending* means the covering test is not built yet and the item stand
        controlled oscillator running at the divided rate. XSPICE would force trtol to 1
        and double the time points, so the run sets xtrtol to 7. CPU time of each run is
        printed as a figure.
-     - Loop bench prints cpu_tencycle_s and cpu_settling_s: see ``README.md``.
+     - Loop bench prints the CPU time of each run. At tt: 503 s for the ten cycles and
+       749 s for 13 us of settling (``make loop CORNER=tt``), so a corner took 907 s
+       of wall time with its two runs side by side. The estimate for a 2-core machine is in
+       ``README.md``.
    * - S1
      - fcount reads about 2 % low, because the first 2/3 cell gives floor(N/2) pulses a
        division cycle while the quantizer runs.
