@@ -79,6 +79,23 @@ foreach modulus 16 19 24 29 31
   else
     let ratio = (last-first)*fin/4
     echo "ratio_$modulus = $&ratio"
+
+    * PULSES ON HALF OVER THE SAME FOUR PERIODS
+    * The first cell swallows one input cycle a period when p0 is set, so half gives
+    * floor(N/2) pulses a division cycle; the frequency counter counts these.
+    let pulses = 0
+    let edge = first
+    while edge < last
+      let pulses = pulses + 1
+      let edge = -1
+      meas tran edge when v(half)=vmid rise=$&pulses td=$&first
+      if edge < 0
+        let edge = last
+        let pulses = 0
+      end
+    end
+    let half_per_cycle = (pulses - 1)/4
+    echo "half_per_cycle_$modulus = $&half_per_cycle"
   end
 
   * DELAY AND CURRENT AT THE NOMINAL MODULUS

@@ -111,8 +111,10 @@ run named; *pending* means the covering test is not built yet and the item stand
      - high
      - The band search and gain calibration must hold p0 low (an even modulus) during every
        count window, and the model's counter must count floor(N/2) a cycle.
-     - Not built: band search, gain calibration and the model stand in ``signoff/pending``
-       with this rule.
+     - The case holds on transistors: ``benches/divider_counts.spice`` at tt gives 9, 14 and
+       15 pulses on half a division cycle at moduli 19, 29 and 31, floor(N/2). Not built:
+       band search, gain calibration and the model stand in ``signoff/pending`` with this
+       rule.
    * - S2
      - The pump cannot be turned off during preset, so it pulls the vset taps and corrupts
        the gain calibration.

@@ -67,6 +67,7 @@ command that made the figure. Rows of the specification that have no figure yet 
 | untrimmed pump mismatch, worst over 0.45 to 1.25 V | 0.0115 | 0.0146 | 0.0108 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` | schematic |
 | PFD reset overlap (ps) | 121 | 137 | 132 | 100 to 150 planned | `make bench DECK=benches/pfd_pulse.spice CORNER=C` | schematic |
 | divider counts 16, 19, 24, 29, 31 at 2.4 GHz | exact | exact | exact | exact | `make bench DECK=benches/divider_counts.spice CORNER=C` | schematic |
+| pulses on half a division cycle at 16, 19, 24, 29, 31 (frequency counter input) | 8, 9, 12, 14, 15 | | | floor(N/2) | `make bench DECK=benches/divider_counts.spice CORNER=tt` | schematic |
 | divider counts 16 and 31 at 2.75 GHz | | exact | | exact | same deck with fin = 2.75 GHz | schematic |
 | filter transimpedance against the planned values, 100 kHz to 3 MHz (%) | within 0.004 | | | | `tests/test_filter.py` (filter_ac at tt) | schematic |
 | closed-loop bandwidth and peaking from that filter, Kvco x gain 35 MHz/V | 1.02 MHz, 1.14 dB | | | 0.7 to 1.4 MHz, 2 dB | `tests/test_filter.py` | schematic filter, linear loop |
