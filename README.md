@@ -99,9 +99,10 @@ The pre-roll measures the deck as it is run, so the start stays within a few ppm
 CPU time of the loop bench at tt, one thread a ngspice run (`make loop CORNER=tt`): oscillator bench
 152 s, pre-roll 122 s, ten cycles 503 s, settling 749 s; the ten cycles and the settling run side by
 side, and the corner took 907 s of wall time. ss took about the same (`signoff sim`, 1060 s of wall
-time). The whole CI, with three corners of the oscillator, buffer and loop benches, needs about
-5000 s of CPU; on 8 cores it is bounded by one loop corner, about 20 minutes, and on 2 cores it
-would take about 45 minutes. That last figure is an estimate from the CPU times, not a run.
+time). The whole of `.ci/run` on a clean clone with an empty HOME, on 8 cores, took 23.7 minutes
+of wall time and 100 minutes of CPU, most of it the three loop corners, which signoff runs side by
+side. On 2 cores it would take about 50 minutes; that figure is an estimate from the CPU time, not
+a run.
 
 ## Interfaces
 
