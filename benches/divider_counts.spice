@@ -84,18 +84,24 @@ foreach modulus 16 19 24 29 31
     * The first cell swallows one input cycle a period when p0 is set, so half gives
     * floor(N/2) pulses a division cycle; the frequency counter counts these.
     let pulses = 0
+    let missing = 0
     let edge = first
     while edge < last
       let pulses = pulses + 1
       let edge = -1
       meas tran edge when v(half)=vmid rise=$&pulses td=$&first
       if edge < 0
+        let missing = 1
         let edge = last
-        let pulses = 0
       end
     end
-    let half_per_cycle = (pulses - 1)/4
-    echo "half_per_cycle_$modulus = $&half_per_cycle"
+    if missing > 0
+      echo "divider_counts: half edge $&pulses missing at modulus $modulus"
+      let failures = failures + 1
+    else
+      let half_per_cycle = (pulses - 1)/4
+      echo "half_per_cycle_$modulus = $&half_per_cycle"
+    end
   end
 
   * DELAY AND CURRENT AT THE NOMINAL MODULUS

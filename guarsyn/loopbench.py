@@ -35,7 +35,7 @@ FILTER_CAPS = (50e-12, 1.5e-12, 1.0e-12)  # C1, C2, C3 with the varactor
 # settling run
 PHASE_ERROR = 1e-9
 SETTLE_TIME = 13e-6
-SETTLE_STEP = 1e-9
+SETTLE_STEP = 1e-9                        # every settling figure holds at 1 ns; see doc/failures/loop-ci-timeout.md
 WINDOW = 2e-6
 FREQUENCY_PPM = 10.0
 PHASE_SETTLE_PS = 10.0
