@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from guarsyn import loopbench
+from guarsyn import benchkit, tencycle
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -33,27 +33,27 @@ def test_outside_signoff_without_corner_names_what_is_missing():
 
 def test_control_for_known_answer():
     # 2.3 GHz at 0.45 V rising 50 MHz a step of 0.1 V: 2.4 GHz lies at 0.65 V.
-    table = 2.3e9 + 0.5e9 * (loopbench.VCTRL_POINTS - 0.45)
-    assert loopbench.control_for(table, 2.4e9) == pytest.approx(0.65, abs=1e-9)
+    table = 2.3e9 + 0.5e9 * (benchkit.VCTRL_POINTS - 0.45)
+    assert benchkit.control_for(table, 2.4e9) == pytest.approx(0.65, abs=1e-9)
     # A falling table gives the same voltage.
-    assert loopbench.control_for(table[::-1].copy(), 2.4e9) == pytest.approx(1.05, abs=1e-9)
+    assert benchkit.control_for(table[::-1].copy(), 2.4e9) == pytest.approx(1.05, abs=1e-9)
 
 
 def test_pick_band_takes_the_offset_and_refuses_a_target_out_of_reach():
-    tables = {band: 2.2e9 + 0.1e9 * band + 0.2e9 * (loopbench.VCTRL_POINTS - 0.45) for band in range(3)}
-    band, table = loopbench.pick_band(tables, 2.38e9)
+    tables = {band: 2.2e9 + 0.1e9 * band + 0.2e9 * (benchkit.VCTRL_POINTS - 0.45) for band in range(3)}
+    band, table = benchkit.pick_band(tables, 2.38e9)
     assert band == 1
-    band, _ = loopbench.pick_band(tables, 2.38e9, offset=0.1e9)
+    band, _ = benchkit.pick_band(tables, 2.38e9, offset=0.1e9)
     assert band == 0
-    with pytest.raises(loopbench.BenchError, match="does not reach"):
-        loopbench.pick_band(tables, 3.0e9)
+    with pytest.raises(benchkit.BenchError, match="does not reach"):
+        benchkit.pick_band(tables, 3.0e9)
 
 
 def test_crossings_known_answer():
     time_axis = np.linspace(0, 4e-9, 4001)
     wave = np.sin(2 * np.pi * 1e9 * time_axis - 0.3)
-    rising = loopbench.crossings(time_axis, wave, 0.0)
-    falling = loopbench.crossings(time_axis, wave, 0.0, rising=False)
+    rising = benchkit.crossings(time_axis, wave, 0.0)
+    falling = benchkit.crossings(time_axis, wave, 0.0, rising=False)
     expected = (0.3 / (2 * np.pi) + np.arange(4)) * 1e-9
     assert rising == pytest.approx(expected, abs=1e-13)
     assert falling[0] == pytest.approx(expected[0] + 0.5e-9, abs=1e-13)
@@ -61,11 +61,11 @@ def test_crossings_known_answer():
 
 def test_figures_reads_only_name_equals_number():
     text = "power_mw = 13.9\nbad = 1.2 mW\nlocked = 1\nfitted band 13, control 1.02 V\n"
-    assert loopbench.figures(text) == {"power_mw": 13.9, "locked": 1.0}
+    assert benchkit.figures(text) == {"power_mw": 13.9, "locked": 1.0}
 
 
 def test_expected_moduli_start_with_the_forced_list():
-    moduli = loopbench.expected_moduli(10)
-    assert moduli[:len(loopbench.FORCED)] == loopbench.FORCED
+    moduli = tencycle.expected_moduli(10)
+    assert moduli[:len(tencycle.FORCED)] == tencycle.FORCED
     assert len(moduli) == 10
     assert all(16 <= word <= 31 for word in moduli)

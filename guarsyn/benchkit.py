@@ -1,0 +1,214 @@
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+REFERENCE = 100e6
+NINT = 24
+FRAC = 0x000400
+BREAKPOINT = 0
+TRIM_CODE = 16
+GAIN_BITS = 2
+GAIN_CODE = 1
+VCTRL_POINTS = np.round(np.arange(0.45, 1.2501, 0.1), 2)
+LOGIC_SOURCES = ["rtl/quantizer.sv", "rtl/lock_detect.sv", "benches/cosim/loop_logic.sv"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    cpu: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+                                   "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
+        if missing:
+            raise BenchError(f"run under signoff: {', '.join(missing)} not set")
+        return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                   Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                   Path(os.environ["SIGNOFF_DIR"]))
+
+    @classmethod
+    def standalone(cls, name):
+        """The same corner outside signoff: the kit header from the block-bench runner and the
+        library's schematics from the sign-off configuration, in build/loop/CORNER."""
+        spec = importlib.util.spec_from_file_location("rundeck", ROOT / "scripts/rundeck.py")
+        rundeck = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(rundeck)
+        if name not in rundeck.CORNERS:
+            raise BenchError(f"unknown corner {name!r}; known: {', '.join(sorted(rundeck.CORNERS))}")
+        library = tomllib.loads((ROOT / "signoff/guarsyn.toml").read_text())["library"]
+        folder = ROOT / "build/loop" / name
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        header = folder / "header.spice"
+        header.write_text("\n".join(rundeck.kit_header(name)) + "\n")
+        netlist = folder / "cells.spice"
+        netlist.write_text("".join(f".include {ROOT / library['schematic'].format(cell=cell)}\n"
+                                   for cell in library["cells"]))
+        _, vdd, temp, _, _ = rundeck.CORNERS[name]
+        return cls(name, vdd, temp, header, netlist, folder)
+
+    def includes(self, parents=()):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {ROOT / 'blocks' / name}.spice" for name in parents]
+        return "\n".join(lines)
+
+    def simulate(self, name, text):
+        """Run one deck in this corner's folder and return its log; any error is fatal."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(text)
+        with open(log, "w") as handle:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
+                                       stderr=subprocess.STDOUT)
+            _, code, usage = os.wait4(process.pid, 0)
+        status = os.waitstatus_to_exitcode(code)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        output = log.read_text(errors="replace")
+        if status != 0:
+            raise BenchError(f"{name}: ngspice exited with {status}, see {log}")
+        fatal = re.search(r"^(Error.*|.*failed!.*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*)$",
+                          output, re.MULTILINE)
+        if fatal:
+            raise BenchError(f"{name}: {fatal.group(1).strip()} (see {log})")
+        return output
+
+
+def figures(text):
+    values = {}
+    for name, value in re.findall(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE):
+        values[name] = float(value)
+    return values
+
+
+def read_table(path, names):
+    """Columns written by wrdata, one time column for each vector."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(names):
+        raise BenchError(f"{path.name}: expected {2 * len(names)} columns")
+    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def crossings(time_axis, signal, level, rising=True):
+    """Interpolated times at which a signal crosses a level in one direction."""
+    above = signal > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    share = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time_axis[index] + share * (time_axis[index + 1] - time_axis[index])
+
+
+# OSCILLATOR FIT
+
+def vco_bands(corner):
+    """Frequencies of every band at the nine control voltages, from the oscillator bench."""
+    text = (ROOT / "benches/vco.spice").read_text().splitlines()
+    body = [line for line in text[1:] if not re.match(r"^\s*\.include\s", line, re.IGNORECASE)]
+    deck = "\n".join([text[0], corner.includes()] + body) + "\n"
+    values = figures(corner.simulate("vco", deck))
+    tables = {}
+    for band in range(32):
+        table = [values.get(f"f_b{band:02d}_p{point}_ghz") for point in range(len(VCTRL_POINTS))]
+        if any(value is None for value in table):
+            raise BenchError(f"oscillator bench gave no frequency table for band {band}")
+        tables[band] = np.array(table) * 1e9
+    return tables
+
+
+def pick_band(tables, target, offset=0.0):
+    """Band whose middle control voltage lies nearest the target, and its nine-point table."""
+    tables = {code: table + offset for code, table in tables.items()}
+    middle = len(VCTRL_POINTS) // 2
+    band = min(tables, key=lambda code: abs(tables[code][middle] - target))
+    table = tables[band]
+    if not (table.min() < target < table.max()):
+        raise BenchError(f"band {band} does not reach {target / 1e9:.4f} GHz inside the usable control range")
+    return band, table
+
+
+def control_for(table, target):
+    """Control voltage at which the piecewise-linear table gives the target frequency."""
+    order = np.argsort(table)
+    return float(np.interp(target, table[order], VCTRL_POINTS[order]))
+
+
+# LOGIC
+
+def build_logic(corner, forced):
+    defines = [f"-DNINT={NINT}", f"-DFRAC=24'h{FRAC:06x}", f"-DBREAKPOINT={BREAKPOINT}"]
+    if forced:
+        defines.append("-DFORCED")
+        (corner.folder / "moduli.hex").write_text("\n".join(f"{value:02x}" for value in forced) + "\n")
+    binary = corner.folder / ("logic_forced.vvp" if forced else "logic.vvp")
+    result = subprocess.run(["iverilog", "-g2012", "-Wno-sensitivity-entire-vector", "-I", str(ROOT / "rtl"), *defines,
+                             "-o", str(binary), *[str(ROOT / source) for source in LOGIC_SOURCES]],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"logic did not compile: {result.stderr.strip()}")
+    return binary
+
+
+def logic_models(corner, binary):
+    """d_cosim and its input bridge, shared by both closed-loop decks."""
+    return "\n".join([
+        "* LOGIC",
+        "* One threshold on the bridges into the logic: a band between two would pass an unknown state,",
+        "* which the logic takes as a second clock edge.",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{binary}"]',
+        f".model to_logic adc_bridge in_low={0.5 * corner.vdd} in_high={0.5 * corner.vdd}",
+        "abridge_in [ref_clk div_clk rst_src] [ref_d div_d rst_d] to_logic",
+        "alogic [ref_d div_d rst_d] [p3_d p2_d p1_d p0_d locked_d lost_d] logic",
+    ])
+
+
+def codes(prefix, value, bits):
+    return [(f"{prefix}{bit}", (value >> bit) & 1) for bit in reversed(range(bits))]
+
+
+def level_sources(corner, band):
+    lines = []
+    for name, bit in codes("band", band, 5) + codes("trim_up", TRIM_CODE, 5) + codes("gain", GAIN_CODE, GAIN_BITS):
+        lines.append(f"V{name} {name} 0 {corner.vdd if bit else 0}")
+    lines += ["Vpreset1 preset1 0 0", "Vpreset0 preset0 0 0", f"Vbias_en bias_en 0 {corner.vdd}"]
+    return "\n".join(lines)
+
+
+DRIVERS = """
+* BENCH DRIVERS AND LOADS ON THEIR OWN SUPPLY
+.subckt bench_inverter in out aux
+XMn out in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp out in aux aux sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends
+.subckt next_stage in aux
+XMn out in 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp out in aux aux sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cw_in in 0 50f
+.ends
+"""
+
+
+
+
+def pins(prefix, bits):
+    """Bus pins, most significant first, as the subcircuits list them."""
+    return " ".join(f"{prefix}{bit}" for bit in reversed(range(bits)))
+
+
+PUMP_CODES = f"{pins('trim_up', 5)} {pins('gain', GAIN_BITS)}"
