@@ -61,3 +61,28 @@ signoff: setup
 
 clean:
 	rm -rf build
+
+# LOGIC
+.PHONY: lint logic
+
+RTL := $(sort $(wildcard rtl/*.sv))
+
+lint:
+	@for module in $(basename $(notdir $(RTL))); do \
+	  verilator --lint-only -Wall -Irtl --top-module $$module $(RTL) || exit 1; done
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang -I rtl $(RTL) --top guarsyn_logic; synth -top guarsyn_logic; tee -o build/logic/synth_stat.txt stat"
+	@grep -E "^ +[0-9]+ cells$$" build/logic/synth_stat.txt
+
+logic: setup
+	$(PYTHON) -m guarsyn.logicbench
+	$(PYTHON) -m pytest -q tests/test_logic_reset.py tests/test_logic_band_search.py tests/test_logic_gain_cal.py \
+	  tests/test_logic_pump_trim.py tests/test_logic_tracker.py tests/test_logic_sequence.py
+
+# REAL-NUMBER MODEL
+.PHONY: model model-speed
+model: setup
+	$(PYTHON) -m guarsyn.model build --logic rtl
+
+model-speed: setup
+	$(PYTHON) -m guarsyn.model speed

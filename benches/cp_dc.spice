@@ -1,9 +1,9 @@
-Charge pump up and down currents, mismatch, trim, gain and leakage against output voltage
+Charge pump up and down currents, mismatch, trim, gain codes and leakage against output voltage
 
 .include ../blocks/chargepump.spice
 
 .param up_state=1 dn_state=0 en_state=1
-.param gain1_state=0 gain0_state=1
+.param gain_code=3
 .param trim4_state=1 trim3_state=0 trim2_state=0 trim1_state=0 trim0_state=0
 
 * SUPPLY AND BIAS
@@ -19,8 +19,9 @@ Vdnb dnb 0 {(1-dn_state)*vdd}
 Ven en 0 {en_state*vdd}
 
 * CODES
-Vgain1 gain1 0 {gain1_state*vdd}
-Vgain0 gain0 0 {gain0_state*vdd}
+Vgain2 gain2 0 {floor(gain_code/4)*vdd}
+Vgain1 gain1 0 {(floor(gain_code/2) - 2*floor(gain_code/4))*vdd}
+Vgain0 gain0 0 {(gain_code - 2*floor(gain_code/2))*vdd}
 Vtrim4 trim_up4 0 {trim4_state*vdd}
 Vtrim3 trim_up3 0 {trim3_state*vdd}
 Vtrim2 trim_up2 0 {trim2_state*vdd}
@@ -31,7 +32,7 @@ Vtrim0 trim_up0 0 {trim0_state*vdd}
 Vout out 0 dc 0.85 ac 1
 Hsense sense 0 Vout 1  $ 1 V per A, so the noise voltage reads as current
 
-Xcp vdd 0 en up upb dn dnb out ib ibamp trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain1 gain0 chargepump
+Xcp vdd 0 en up upb dn dnb out ib ibamp trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain2 gain1 gain0 chargepump
 
 .control
 set num_threads=1
@@ -102,6 +103,8 @@ echo "power_mw = $&power"
 let ib_pin = v(ib)[55]
 let ibamp_pin = v(ibamp)[55]
 echo "ib_pin_v = $&ib_pin"
+let nominal = (iup_mid + idn_mid)/2
+set nominal = "$&nominal"
 echo "ibamp_pin_v = $&ibamp_pin"
 
 * LEAKAGE WITH EN LOW
@@ -161,43 +164,89 @@ echo "trim_step_pct = $&trim_step"
 echo "trim_low_pct = $&trim_low"
 echo "trim_high_pct = $&trim_high"
 
-* GAIN CODES AT 0.85 V
+* GAIN CODES OVER THE OUTPUT RANGE
+* Steps and ratio errors are taken against the mean of the up and down currents at code 3.
 alterparam trim4_state=1
 alterparam trim3_state=0
 alterparam trim2_state=0
 alterparam trim1_state=0
 alterparam trim0_state=0
-foreach code 00 01 10 11
-  let code_value = $code
-  let bit1 = floor(code_value/10)
-  let bit0 = code_value - 10*bit1
-  alterparam gain1_state=$&bit1
-  alterparam gain0_state=$&bit0
-  foreach state 1 0
-    alterparam up_state=$state
-    let other_state = 1 - $state
-    alterparam dn_state=$&other_state
-    reset
-    set last_plot = "$curplot"
-    op
-    strcmp unchanged "$curplot" "$last_plot"
-    if $unchanged eq 0
-      echo "gain operating point failed"
-      quit 1
-    end
-    let current = abs(i(Vout))*1e6
-    if $state eq 1
-      echo "iup_gain{$code}_ua = $&current"
-    else
-      echo "idn_gain{$code}_ua = $&current"
-    end
+set previous = 0
+set beta_all = 0
+set dummy_all = 0
+set step_min = 1e30
+set step_max = -1e30
+foreach code 0 1 2 3 4 5 6 7
+  alterparam gain_code=$code
+  alterparam up_state=1
+  alterparam dn_state=0
+  reset
+  set last_plot = "$curplot"
+  dc Vout 0.3 1.5 0.01
+  strcmp unchanged "$curplot" "$last_plot"
+  if $unchanged eq 0
+    echo "gain up sweep failed"
+    quit 1
   end
+  let iup = i(Vout)*1e6
+  let up_dummy_error = vecmax(abs(v(xcp.dummy)[15,95] - v(out)[15,95]))*1000
+  set code_up_plot = "$curplot"
+  alterparam up_state=0
+  alterparam dn_state=1
+  reset
+  set last_plot = "$curplot"
+  dc Vout 0.3 1.5 0.01
+  strcmp unchanged "$curplot" "$last_plot"
+  if $unchanged eq 0
+    echo "gain down sweep failed"
+    quit 1
+  end
+  if abs(v(out)[15] - 0.45) + abs(v(out)[55] - 0.85) + abs(v(out)[95] - 1.25) gt 1e-6
+    echo "sweep grid moved"
+    quit 1
+  end
+  let iup = {$code_up_plot}.iup
+  let idn = -i(Vout)*1e6
+  let up_mid = iup[55]
+  let up_lo = iup[15]
+  let up_hi = iup[95]
+  let down_mid = idn[55]
+  let down_lo = idn[15]
+  let down_hi = idn[95]
+  let beta_code = vecmax(abs(iup[15,95]/idn[15,95] - 1))
+  let code_dummy_error = max({$code_up_plot}.up_dummy_error, vecmax(abs(v(xcp.dummy)[15,95] - v(out)[15,95]))*1000)
+  let mean = (up_mid + down_mid)/2
+  let ratio_error = (mean/$nominal/((7 + $code)/10) - 1)*100
+  echo "iup_gain{$code}_ua = $&up_mid"
+  echo "idn_gain{$code}_ua = $&down_mid"
+  echo "iup_gain{$code}_lo_ua = $&up_lo"
+  echo "iup_gain{$code}_hi_ua = $&up_hi"
+  echo "idn_gain{$code}_lo_ua = $&down_lo"
+  echo "idn_gain{$code}_hi_ua = $&down_hi"
+  echo "beta_gain{$code}_worst = $&beta_code"
+  echo "gain{$code}_ratio_error_pct = $&ratio_error"
+  if $code gt 0
+    let step = (mean - $previous)/$nominal*100
+    echo "gain{$code}_step_pct = $&step"
+    let step_min = min($step_min, step)
+    let step_max = max($step_max, step)
+    set step_min = "$&step_min"
+    set step_max = "$&step_max"
+  end
+  let beta_all = max($beta_all, beta_code)
+  set beta_all = "$&beta_all"
+  let dummy_all = max($dummy_all, code_dummy_error)
+  set dummy_all = "$&dummy_all"
+  set previous = "$&mean"
 end
+echo "gain_step_min_pct = $step_min"
+echo "gain_step_max_pct = $step_max"
+echo "beta_worst_all_codes = $beta_all"
+echo "dummy_error_all_codes_mv = $dummy_all"
 
 * OUTPUT NOISE AT 0.85 V
 * Densities are printed in pA/sqrt(Hz).
-alterparam gain1_state=0
-alterparam gain0_state=1
+alterparam gain_code=3
 foreach state 1 0
   alterparam up_state=$state
   let other_state = 1 - $state

@@ -1,4 +1,4 @@
-.subckt chargepump vdd vss en up upb dn dnb out ib ibamp trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain1 gain0
+.subckt chargepump vdd vss en up upb dn dnb out ib ibamp trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain2 gain1 gain0
 
 * CONTROL INVERTERS
 XMen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -7,6 +7,8 @@ XMgain0_p gain0b gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMgain0_n gain0b gain0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMgain1_p gain1b gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgain1_n gain1b gain1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMgain2_p gain2b gain2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgain2_n gain2b gain2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * REFERENCE
 XMref_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same cell as the trim array, so one cell is 1 % of the up reference
@@ -51,19 +53,28 @@ XMgain1_up_off vbp_gain1 gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 XMgain1_down_pass_n vcn_gain1 gain1 vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgain1_down_pass_p vcn_gain1 gain1b vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgain1_down_off vcn_gain1 gain1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgain2_up_pass_n vbp_gain2 gain2 vbp_up vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgain2_up_pass_p vbp_gain2 gain2b vbp_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgain2_up_off vbp_gain2 gain2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgain2_down_pass_n vcn_gain2 gain2 vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgain2_down_pass_p vcn_gain2 gain2b vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgain2_down_off vcn_gain2 gain2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * UP SOURCE
-XMup_base up_source vbp_up vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=30 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ long channel instead of a cascode, for which there is no headroom at 1.25 V and 1.71 V
-XMup_gain0 up_source vbp_gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMup_gain1 up_source vbp_gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMup_base up_source vbp_up vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=28 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ long channel instead of a cascode, for which there is no headroom at 1.25 V and 1.71 V
+XMup_gain0 up_source vbp_gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 4 cells a 10 uA step
+XMup_gain1 up_source vbp_gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMup_gain2 up_source vbp_gain2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * DOWN SINK
-XMdown_base down_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMdown_base_cascode down_source vcn down_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascodes are switched for the gain code so the sinks carry no series switch
-XMdown_gain0 down_tail0 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMdown_gain0_cascode down_source vcn_gain0 down_tail0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdown_gain1 down_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMdown_gain1_cascode down_source vcn_gain1 down_tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdown_base down_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdown_base_cascode down_source vcn down_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascodes are switched for the gain code so the sinks carry no series switch
+XMdown_gain0 down_tail0 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2 cells a 10 uA step
+XMdown_gain0_cascode down_source vcn_gain0 down_tail0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdown_gain1 down_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdown_gain1_cascode down_source vcn_gain1 down_tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdown_gain2 down_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdown_gain2_cascode down_source vcn_gain2 down_tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * UP STEERING
 XMup_out up_switch upb up_source vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ low threshold keeps the drop small at the top of the range

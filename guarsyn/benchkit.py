@@ -15,8 +15,8 @@ NINT = 24
 FRAC = 0x000400
 BREAKPOINT = 0
 TRIM_CODE = 16
-GAIN_BITS = 2
-GAIN_CODE = 1
+GAIN_BITS = 3
+GAIN_CODE = 3
 VCTRL_POINTS = np.round(np.arange(0.45, 1.2501, 0.1), 2)
 LOGIC_SOURCES = ["rtl/quantizer.sv", "rtl/lock_detect.sv", "benches/cosim/loop_logic.sv"]
 
@@ -182,11 +182,13 @@ def codes(prefix, value, bits):
     return [(f"{prefix}{bit}", (value >> bit) & 1) for bit in reversed(range(bits))]
 
 
-def level_sources(corner, band):
+def level_sources(corner, band, preset_released=True):
     lines = []
     for name, bit in codes("band", band, 5) + codes("trim_up", TRIM_CODE, 5) + codes("gain", GAIN_CODE, GAIN_BITS):
         lines.append(f"V{name} {name} 0 {corner.vdd if bit else 0}")
-    lines += ["Vpreset1 preset1 0 0", "Vpreset0 preset0 0 0", f"Vbias_en bias_en 0 {corner.vdd}"]
+    if preset_released:
+        lines += ["Vpreset1 preset1 0 0", "Vpreset0 preset0 0 0"]
+    lines.append(f"Vbias_en bias_en 0 {corner.vdd}")
     return "\n".join(lines)
 
 

@@ -42,11 +42,9 @@ module lock_detect #(
   end
 
   logic [7:0] div_seen;
-  always_comb begin
-    div_seen[7] = gray_sync[7];
-    for (int bit_index = 6; bit_index >= 0; bit_index--)
-      div_seen[bit_index] = div_seen[bit_index + 1] ^ gray_sync[bit_index];
-  end
+  always_comb
+    for (int bit_index = 0; bit_index < 8; bit_index++)
+      div_seen[bit_index] = ^(gray_sync >> bit_index);
 
   // REFERENCE COUNT AND SLIP
   logic [7:0]  ref_count;

@@ -1,5 +1,7 @@
 // Third-order shaped fractional quantizer that sets the divider modulus one cycle ahead.
-module quantizer (
+module quantizer #(
+  parameter logic [4:0]     ResetModulus = 5'd24  // a constant, so no flop needs an asynchronous load
+) (
   input  logic              clk,            // div_clk
   input  logic              rst_n,
   input  logic              enable,
@@ -8,7 +10,8 @@ module quantizer (
   input  logic signed [5:0] breakpoint,     // 1/32 period, -4..24
   input  logic [62:0]       seed,
   output logic [4:0]        modulus,        // for the next division cycle
-  output logic signed [3:0] step_out        // y, -4..5
+  output logic signed [3:0] step_out,       // y, -4..5
+  output logic signed [31:0] accumulated    // t of the same word, 2^-24 period
 );
 
   localparam int FracBits = 24;
@@ -49,7 +52,7 @@ module quantizer (
   logic signed [2:0]  base_level;
   always_comb begin
     rounded_sum = clipped + $signed({8'd0, theta_next}) - Half + $signed({8'd0, fresh[15:0], 8'd0});
-    floor_level = rounded_sum[31:24];
+    floor_level = 8'(rounded_sum >>> FracBits);
     if (floor_level > 8'sd2)
       base_level = 3'sd2;
     else if (floor_level < -8'sd2)
@@ -91,6 +94,7 @@ module quantizer (
   // OUTPUT STEP
   logic signed [3:0] step;
   assign step = final_level - level + $signed({3'b000, carry});
+  assign accumulated = acc1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -101,7 +105,7 @@ module quantizer (
       acc1     <= '0;
       lfsr     <= seed;
       step_out <= '0;
-      modulus  <= nint;
+      modulus  <= ResetModulus;
     end else if (enable) begin
       theta    <= theta_next;
       level    <= final_level;

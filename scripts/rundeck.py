@@ -61,7 +61,12 @@ def prepare(deck, corner, out, params, seed=None):
     header = kit_header(corner, mismatch=seed is not None)
     if seed is not None:
         header.append(f".option seed={seed}")
-    header += [f".param {name}={value}" for name, value in params]
+
+    # Overrides go after the deck's own .param lines, because the last definition wins.
+    overrides = [f".param {name}={value}" for name, value in params]
+    place = next((index for index, line in enumerate(body) if re.match(r"^\s*\.(control|end)\b", line, re.IGNORECASE)),
+                 len(body))
+    body = body[:place] + overrides + body[place:]
     out.mkdir(parents=True, exist_ok=True)
     run = out / "run.sp"
     run.write_text("\n".join([text[0]] + header + body) + "\n")
