@@ -4,7 +4,12 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import traceback
 from pathlib import Path
+
+import numpy as np
+
+from guarsyn import model
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
@@ -103,21 +108,545 @@ def report_reset(rtl=RTL):
     return lines
 
 
+# MODEL BENCH
+
+PARAMETERS = model.TYPICAL_CASE
+FOLDER = ROOT / "build" / "logicbench" / "run"
+
+ADDRESS = {"ctrl": 0, "nint": 1, "frac_hi": 2, "frac_lo": 3, "status": 4, "band": 5, "gain": 6, "trim": 7}
+STATE = {"idle": 0, "bias_up": 1, "search": 2, "gain": 3, "settle": 4, "acquire": 5, "track": 6, "locked": 7,
+         "failed": 8}
+CTRL_OVERRIDES = 0x1D                       # enable, tracking, band and gain overrides
+FRAC_STEPS = 1 << 24
+
+WRITE_CYCLE = 8                             # first write after the logic leaves reset
+HOLD_CYCLES = 8000                          # least time in lock before the end, also the frequency window
+ERROR_PPM = 10.0
+TRIM_TOLERANCE = 1
+RESTART_CYCLES = 8                          # commit to band search
+RUN_CYCLES = 30000
+TRIM_RUN_CYCLES = 50000
+FAIL_RUN_CYCLES = 8000
+
+# The ss-like table runs 4.5 % below the typed-in one, about as far as the schematic's bands at ss
+# run below those at tt.
+SS_SCALE = 0.955
+BAND_PAIR = (9, 10)
+# Every band of this table runs above 2.34 GHz even at the bottom of the usable vctrl.
+HIGH_SCALE = 1.10
+DRIFT_PPM = 30000.0                         # beyond the reach of any band down to the rail
+LOSS_CYCLES = 1000                          # a 3 % error slips a reference cycle in about 33 cycles
+
+
+class CaseError(RuntimeError):
+    pass
+
+
+def read_parameters(path):
+    """Name and numbers of every line of a parameter file."""
+    path = Path(path)
+    if not path.exists():
+        raise CaseError(f"{path}: no parameter file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        if words[0] in values:
+            raise CaseError(f"{path}:{number}: '{words[0]}' repeated")
+        try:
+            values[words[0]] = np.array([float(word) for word in words[1:]])
+        except ValueError:
+            raise CaseError(f"{path}:{number}: unparsed line '{line}'") from None
+        if values[words[0]].size == 0:
+            raise CaseError(f"{path}:{number}: '{words[0]}' has no value")
+    return values
+
+
+def band_tables(values):
+    try:
+        return np.array([values[f"vco_band_{band:02d}"] for band in range(32)])
+    except KeyError as error:
+        raise CaseError(f"band table incomplete: {error.args[0]} missing") from None
+
+
+# RATIO WORDS
+
+def ratio_words(ratio):
+    nint = int(np.floor(ratio))
+    frac = int(round((ratio - nint) * FRAC_STEPS))
+    if frac == FRAC_STEPS:
+        nint, frac = nint + 1, 0
+    return nint, frac
+
+
+def commanded_ratio(ratio):
+    nint, frac = ratio_words(ratio)
+    return nint + frac / FRAC_STEPS
+
+
+def ratio_writes(commit, ratio):
+    """NINT, FRAC_HI and FRAC_LO writes, the last one at the commit cycle."""
+    nint, frac = ratio_words(ratio)
+    return [(commit - 2, "write", ADDRESS["nint"], nint),
+            (commit - 1, "write", ADDRESS["frac_hi"], frac >> 16),
+            (commit, "write", ADDRESS["frac_lo"], frac & 0xFFFF)]
+
+
+# JUDGES
+
+def status_fields(word):
+    word = np.asarray(word, dtype=np.int64)
+    return {"locked": word & 1, "lost": (word >> 1) & 1, "cal_done": (word >> 2) & 1,
+            "cal_fail": (word >> 3) & 1, "trim_done": (word >> 4) & 1, "state": (word >> 5) & 0xF,
+            "band": (word >> 9) & 0x1F}
+
+
+def lock_figures(cycles, locked):
+    """First cycle with lock (None if never), lock held from then to the end, and the cycles held."""
+    cycles = np.asarray(cycles)
+    locked = np.asarray(locked).astype(bool)
+    if cycles.size == 0 or cycles.size != locked.size:
+        raise CaseError("lock judged on an empty or uneven trace")
+    if not locked.any():
+        return None, False, 0
+    first = int(np.argmax(locked))
+    return int(cycles[first]), bool(locked[first:].all()), int(cycles[-1] - cycles[first])
+
+
+def frequency_error_ppm(trace, ratio, reference_hz, window):
+    """Mean oscillator frequency over the last window cycles against ratio x reference, in ppm.
+
+    The oscillator cycles counted up to each divider edge are fitted against the edge times, so the
+    phase error's swing at the two ends of the window does not enter the figure.
+    """
+    if trace.size < window or window < 2:
+        raise CaseError(f"frequency window of {window} cycles, trace of {trace.size}")
+    part = trace[-window:]
+    times = part["div_time"]
+    if np.isnan(times).any():
+        raise CaseError(f"divider edge missing in {int(np.isnan(times).sum())} of the last {window} cycles")
+    counted = np.concatenate([[0.0], np.cumsum(part["modulus"][:-1], dtype=float)])
+    centred = times - times.mean()
+    slope = np.sum(centred * (counted - counted.mean())) / np.sum(centred ** 2)
+    return (slope / (ratio * reference_hz) - 1.0) * 1e6
+
+
+def pump_mismatch(values, gain, vctrl):
+    """Up over down current of a gain code at vctrl, from the parameter file's tables."""
+    points = values["vctrl_points"]
+    up = np.interp(vctrl, points, values[f"pump_up_gain_{gain}"])
+    down = np.interp(vctrl, points, values[f"pump_down_gain_{gain}"])
+    return up / down
+
+
+def nulling_code(trim_ratio, beta, mismatch=1.0):
+    """Trim code whose up current, scaled by beta and the untrimmed mismatch, lies nearest the down current."""
+    trim_ratio = np.asarray(trim_ratio, dtype=float)
+    if trim_ratio.size != 32 or not np.all(np.isfinite(trim_ratio)) or np.any(trim_ratio <= 0):
+        raise CaseError("pump_trim_ratio must hold 32 positive numbers")
+    return int(np.argmin(np.abs(beta * mismatch * trim_ratio - 1.0)))
+
+
+def nearest_band(tables, points, vctrl, target_hz):
+    frequencies = np.array([np.interp(vctrl, points, row) for row in tables])
+    return int(np.argmin(np.abs(frequencies - target_hz)))
+
+
+def changes(values):
+    values = np.asarray(values)
+    return int(np.count_nonzero(np.diff(values))) if values.size > 1 else 0
+
+
+# RUNS
+
+class Run:
+    """A model run with STATUS watched every cycle and BAND, GAIN and TRIM read just before the end."""
+
+    def __init__(self, result, stop, masked):
+        self.trace = result.trace
+        self.summary = result.summary
+        self.stop = stop
+        cycles = self.trace["cycle"]
+        if self.trace.size != stop or cycles[0] != 1 or cycles[-1] != stop:
+            raise CaseError(f"trace holds {self.trace.size} records, not cycles 1 to {stop}")
+        self.status = self.trace["state"].astype(np.int64)
+        for cycle in sorted(masked):
+            # A register access in this cycle put another address on the read port.
+            if 1 < cycle <= stop:
+                self.status[cycle - 1] = self.status[cycle - 2]
+        self.fields = status_fields(self.status)
+        self.locked = (self.trace["flags"] & model.FLAG_LOCKED) != 0
+        self.reads = {}
+        for name, value in self.summary.items():
+            found = re.fullmatch(r"read_(\d+)_(\d+)", name)
+            if found:
+                self.reads[int(found.group(2))] = (int(found.group(1)), int(value))
+
+    def record(self, cycle):
+        return self.trace[cycle - 1]
+
+    def first(self, state, after=0):
+        """First cycle after the given one in which STATUS shows the state, or None."""
+        hits = np.nonzero((self.fields["state"] == STATE[state]) & (self.trace["cycle"] > after))[0]
+        return int(self.trace["cycle"][hits[0]]) if hits.size else None
+
+
+class Bench:
+    def __init__(self, parameters=PARAMETERS, folder=FOLDER):
+        self.parameters = Path(parameters)
+        self.values = read_parameters(self.parameters)
+        for name in ("reference_hz", "vctrl_points", "vset_mid_v", "pump_trim_ratio"):
+            if name not in self.values:
+                raise CaseError(f"{self.parameters}: no {name}")
+        self.reference_hz = float(self.values["reference_hz"][0])
+        self.points = self.values["vctrl_points"]
+        self.tables = band_tables(self.values)
+        self.folder = Path(folder)
+        self.runs = {}
+
+    def scaled_tables(self, scale):
+        return {f"vco_band_{band:02d}": row * scale for band, row in enumerate(self.tables)}
+
+    def run(self, name, stop, actions=(), overrides=None, **settings):
+        if name in self.runs:
+            return self.runs[name]
+        stop = int(stop)
+        reads = [(stop - 3, "read", ADDRESS["band"]), (stop - 2, "read", ADDRESS["gain"]),
+                 (stop - 1, "read", ADDRESS["trim"])]
+        actions = list(actions) + reads
+        text = model.scenario_text(stop, watch=ADDRESS["status"], status=ADDRESS["status"], overrides=overrides,
+                                   actions=actions, **settings)
+        result = model.run(self.parameters, text, self.folder / name, logic="rtl", check=False)
+        if result.summary["result"] != "complete":
+            message = result.stderr.strip().splitlines()
+            raise CaseError(f"model stopped at cycle {int(result.summary['cycles'])}: "
+                            f"{message[0] if message else 'assertion'}")
+        masked = {action[0] for action in actions if action[1] in ("write", "read")}
+        self.runs[name] = Run(result, stop, masked)
+        return self.runs[name]
+
+    def cold_start(self, name, ratio, stop=RUN_CYCLES, beta=None, overrides=None):
+        actions = ratio_writes(WRITE_CYCLE + 2, ratio)
+        if beta is not None:
+            actions.append((0, "beta", beta))
+        return self.run(name, stop, actions, overrides)
+
+
+# CHECKS SHARED BY THE CASES
+
+def lock_checks(bench, run, ratio, checks, figures):
+    """Lock reached and held to the end for HOLD_CYCLES at least, and the frequency over that time."""
+    first, held, length = lock_figures(run.trace["cycle"], run.locked)
+    checks["lock reached"] = first is not None
+    checks["lock held"] = held
+    checks[f"lock held {HOLD_CYCLES} cycles"] = held and length >= HOLD_CYCLES
+    checks[f"frequency within {ERROR_PPM} ppm"] = False
+    if first is not None:
+        figures["lock_us"] = round(first / bench.reference_hz * 1e6, 2)
+    if held and length >= HOLD_CYCLES:
+        error = frequency_error_ppm(run.trace, commanded_ratio(ratio), bench.reference_hz, HOLD_CYCLES)
+        figures["error_ppm"] = f"{round(error, 3) + 0.0:.3f}"
+        checks[f"frequency within {ERROR_PPM} ppm"] = abs(error) <= ERROR_PPM
+    return first
+
+
+def register_checks(run, checks, figures):
+    """BAND, GAIN and STATUS read back as the codes that the model ran."""
+    agree = True
+    for name in ("band", "gain"):
+        cycle, value = run.reads.get(ADDRESS[name], (None, None))
+        if cycle is None:
+            raise CaseError(f"no read of {name.upper()} in the summary")
+        agree &= value == int(run.record(cycle)[name])
+    status = int(run.summary.get("status", -1))
+    if status < 0:
+        raise CaseError("no STATUS in the summary")
+    fields = status_fields(status)
+    last = run.record(run.stop)
+    agree &= int(fields["band"]) == int(last["band"])
+    agree &= int(fields["locked"]) == int(bool(last["flags"] & model.FLAG_LOCKED))
+    figures["band"] = int(last["band"])
+    figures["gain"] = int(last["gain"])
+    checks["STATUS, BAND and GAIN as run"] = agree
+
+
+def trim_checks(bench, run, beta, checks, figures):
+    """Final trim within TRIM_TOLERANCE of the code that nulls beta and the pump's own mismatch."""
+    last = run.trace[-HOLD_CYCLES:]
+    vctrl = float(np.mean(last["vctrl"]))
+    gain = int(last["gain"][-1])
+    mismatch = pump_mismatch(bench.values, gain, vctrl)
+    target = nulling_code(bench.values["pump_trim_ratio"], beta, mismatch)
+    final = int(last["trim"][-1])
+    figures["trim"] = final
+    figures["nulling_trim"] = target
+    checks[f"trim within {TRIM_TOLERANCE} code of nulling"] = abs(final - target) <= TRIM_TOLERANCE
+
+
+def restart_checks(run, commit, checks, figures):
+    search = run.first("search", after=commit)
+    checks["band search after the commit"] = search is not None and search - commit <= RESTART_CYCLES
+    if search is not None:
+        figures["restart_cycles"] = search - commit
+    before = run.locked[commit:search - 1] if search is not None else run.locked[commit:]
+    checks["no lock before the restart"] = not before.any()
+
+
+# CASES
+# Each case returns its checks (name and passed) and its figures, and raises when its run cannot be judged.
+
+def cold_start_case(ratio):
+    def case(bench, name):
+        run = bench.cold_start(name, ratio)
+        checks, figures = {}, {}
+        lock_checks(bench, run, ratio, checks, figures)
+        register_checks(run, checks, figures)
+        return checks, figures
+    return case
+
+
+def preset_error_case(bench, name):
+    ratio, beta, band = 24.0, 1.10, 14
+    target = ratio * bench.reference_hz
+    vctrl = float(np.interp(target, bench.tables[band], bench.points))
+    # The preset sits at the lock point and the held modulus equals the ratio, so the reference delay
+    # is still the phase error at the release, give or take the quantizer's last steps.
+    actions = [(WRITE_CYCLE, "write", ADDRESS["band"], band), (WRITE_CYCLE + 1, "write", ADDRESS["ctrl"], CTRL_OVERRIDES),
+               (0, "beta", beta)]
+    run = bench.run(name, TRIM_RUN_CYCLES, actions, overrides={"vset_mid_v": vctrl}, start_vctrl=vctrl, align=True,
+                    phase_error=1e-9)
+    checks, figures = {}, {}
+    release = np.nonzero(run.trace["preset"] == 0)[0]
+    if release.size == 0:
+        raise CaseError("the preset was never released")
+    record = run.trace[release[0]]
+    error = (record["div_time"] - record["ref_time"]) * 1e9
+    figures["release_error_ns"] = f"{error:.3f}"
+    checks["at least 1 ns of phase error at the release"] = abs(error) >= 1.0
+    lock_checks(bench, run, ratio, checks, figures)
+    acquire = run.first("acquire")
+    checks["one acquisition"] = acquire is not None and run.first("search", after=acquire) is None
+    trim_checks(bench, run, beta, checks, figures)
+    return checks, figures
+
+
+def blind_word_case(ratio):
+    def case(bench, name):
+        beta = 1.10
+        run = bench.cold_start(name, ratio, stop=TRIM_RUN_CYCLES, beta=beta)
+        checks, figures = {}, {}
+        first = lock_checks(bench, run, ratio, checks, figures)
+        trim_checks(bench, run, beta, checks, figures)
+        # The commanded word visits too few phases for the tracker, so the trim must stand still in lock.
+        if first is not None:
+            moves = changes(run.trace["trim"][first - 1:])
+            figures["trim_moves_in_lock"] = moves
+            checks["trim held in lock"] = moves == 0
+        return checks, figures
+    return case
+
+
+def between_bands_case(share):
+    def case(bench, name):
+        overrides = bench.scaled_tables(SS_SCALE)
+        vset = float(bench.values["vset_mid_v"][0])
+        faster, slower = (float(np.interp(vset, bench.points, overrides[f"vco_band_{band:02d}"])) for band in BAND_PAIR)
+        target = slower + share * (faster - slower)
+        ratio = target / bench.reference_hz
+        tables = np.array([overrides[f"vco_band_{band:02d}"] for band in range(32)])
+        expected = nearest_band(tables, bench.points, vset, commanded_ratio(ratio) * bench.reference_hz)
+        run = bench.cold_start(name, ratio, overrides=overrides)
+        checks, figures = {"target between the pair": expected in BAND_PAIR}, {}
+        figures["ratio"] = round(commanded_ratio(ratio), 6)
+        figures["nearest_band"] = expected
+        release = np.nonzero((run.trace["preset"] == 0) & (run.trace["cycle"] > WRITE_CYCLE))[0]
+        if release.size == 0:
+            checks["preset released"] = False
+        else:
+            picked = int(run.trace["band"][release[0]])
+            figures["band"] = picked
+            checks["nearest band picked"] = picked == expected
+        first, _, _ = lock_figures(run.trace["cycle"], run.locked)
+        checks["lock reached"] = first is not None
+        return checks, figures
+    return case
+
+
+def drift_case(bench, name):
+    base = bench.cold_start("cold_start_23_99", 23.99)
+    first, _, _ = lock_figures(base.trace["cycle"], base.locked)
+    if first is None:
+        raise CaseError("the cold start at 23.99 never locked, so there is no lock to lose")
+    onset = first + 2000
+    actions = ratio_writes(WRITE_CYCLE + 2, 23.99) + [(onset, "vco_offset_ppm", DRIFT_PPM)]
+    run = bench.run(name, onset + RUN_CYCLES, actions)
+    checks, figures = {}, {}
+    after = run.trace["cycle"] > onset
+    dropped = np.nonzero(after & ~run.locked)[0]
+    checks["loss of lock seen"] = dropped.size > 0 and bool(np.any(run.fields["lost"][after]))
+    if dropped.size == 0:
+        return checks, figures
+    loss = int(run.trace["cycle"][dropped[0]])
+    figures["loss_cycles"] = loss - onset
+    checks[f"loss within {LOSS_CYCLES} cycles"] = loss - onset <= LOSS_CYCLES
+    search = run.first("search", after=onset)
+    checks["band search after the loss"] = search is not None
+    band_before = int(run.record(onset)["band"])
+    figures["band_before"] = band_before
+    figures["band_after"] = int(run.trace["band"][-1])
+    checks["band moved"] = figures["band_after"] != band_before
+    relock = run.trace[loss - 1:]
+    first_again, held, length = lock_figures(relock["cycle"], relock["flags"] & model.FLAG_LOCKED)
+    checks["lock again"] = first_again is not None
+    checks[f"lock held {HOLD_CYCLES} cycles"] = held and length >= HOLD_CYCLES
+    checks[f"frequency within {ERROR_PPM} ppm"] = False
+    if first_again is not None:
+        figures["relock_us"] = round((first_again - loss) / bench.reference_hz * 1e6, 2)
+    if held and length >= HOLD_CYCLES:
+        error = frequency_error_ppm(run.trace, commanded_ratio(23.99), bench.reference_hz, HOLD_CYCLES)
+        figures["error_ppm"] = f"{round(error, 3) + 0.0:.3f}"
+        checks[f"frequency within {ERROR_PPM} ppm"] = abs(error) <= ERROR_PPM
+    return checks, figures
+
+
+def acquisition_write_case(bench, name):
+    base = bench.cold_start("cold_start_23_4", 23.4)
+    acquire = base.first("acquire")
+    if acquire is None:
+        raise CaseError("the cold start at 23.4 never reached acquisition")
+    commit = acquire + 100
+    if int(base.fields["state"][commit - 1]) != STATE["acquire"]:
+        raise CaseError(f"the cold start at 23.4 left acquisition before cycle {commit}")
+    ratio = 24.6
+    actions = ratio_writes(WRITE_CYCLE + 2, 23.4) + ratio_writes(commit, ratio)
+    run = bench.run(name, commit + RUN_CYCLES, actions)
+    checks, figures = {}, {}
+    restart_checks(run, commit, checks, figures)
+    lock_checks(bench, run, ratio, checks, figures)
+    return checks, figures
+
+
+def failing_calibration(bench):
+    return bench.cold_start("calibration_fail", 23.4, stop=FAIL_RUN_CYCLES, overrides=bench.scaled_tables(HIGH_SCALE))
+
+
+def calibration_fail_case(bench, name):
+    run = failing_calibration(bench)
+    checks, figures = {}, {}
+    failed = run.first("failed")
+    checks["CAL_FAIL reached"] = failed is not None
+    final = status_fields(int(run.summary.get("status", -1)))
+    checks["CAL_FAIL set at the end"] = int(final["cal_fail"]) == 1
+    checks["state failed at the end"] = int(final["state"]) == STATE["failed"]
+    checks["never locked"] = not run.locked.any()
+    if failed is not None:
+        figures["fail_us"] = round(failed / bench.reference_hz * 1e6, 2)
+        # Outputs leave a flop, so they follow the state a cycle later.
+        held = run.trace[failed + 1:]
+        checks["preset held at vset_mid"] = bool(np.all(held["preset"] == 2))
+        checks["pump off"] = not np.any(held["flags"] & model.FLAG_CP_EN)
+        checks["state held at failed"] = bool(np.all(run.fields["state"][failed - 1:] == STATE["failed"]))
+    return checks, figures
+
+
+def fail_write_case(bench, name):
+    base = failing_calibration(bench)
+    failed = base.first("failed")
+    if failed is None:
+        raise CaseError("the calibration that cannot succeed never reached CAL_FAIL")
+    commit = failed + 100
+    ratio = 24.0
+    actions = ratio_writes(WRITE_CYCLE + 2, 23.4) + ratio_writes(commit, ratio)
+    run = bench.run(name, commit + RUN_CYCLES, actions, bench.scaled_tables(HIGH_SCALE))
+    checks, figures = {}, {}
+    restart_checks(run, commit, checks, figures)
+    lock_checks(bench, run, ratio, checks, figures)
+    return checks, figures
+
+
+CASES = {
+    "cold_start_23_4": cold_start_case(23.4),
+    "cold_start_23_99": cold_start_case(23.99),
+    "cold_start_24_6": cold_start_case(24.6),
+    "preset_error_beta_1_10": preset_error_case,
+    "blind_word_24_0": blind_word_case(24.0),
+    "blind_word_24_5": blind_word_case(24.5),
+    "between_bands_lower": between_bands_case(0.3),
+    "between_bands_upper": between_bands_case(0.7),
+    "drift_relock": drift_case,
+    "ratio_in_acquisition": acquisition_write_case,
+    "calibration_fail": calibration_fail_case,
+    "ratio_after_fail": fail_write_case,
+}
+
+
+def model_ready():
+    """Raise LogicError when the model cannot be built at all: no Verilator or no model sources."""
+    if not shutil.which("verilator"):
+        raise LogicError("verilator is not on PATH")
+    missing = [str(path) for path in model.sources("rtl") + [ROOT / "model" / "harness.cpp"] if not path.exists()]
+    if missing:
+        raise LogicError("model sources missing: " + ", ".join(missing))
+
+
+def report_model(parameters=PARAMETERS, folder=FOLDER, names=None):
+    model_ready()
+    try:
+        bench = Bench(parameters, folder)
+    except CaseError as error:
+        raise LogicError(str(error)) from None
+    try:
+        model.build("rtl")
+        build_error = None
+    except model.ModelError as error:
+        print(f"logicbench: {error}", file=sys.stderr)
+        build_error = CaseError("the model did not build")
+    lines, failures = [], 0
+    for name, case in CASES.items():
+        if names and name not in names:
+            continue
+        try:
+            if build_error:
+                raise build_error
+            checks, figures = case(bench, name)
+            missed = [check for check, passed in checks.items() if not passed]
+            passed = bool(checks) and not missed
+            if missed:
+                print(f"logicbench: case {name} missed: {'; '.join(missed)}", file=sys.stderr)
+        except (CaseError, model.ModelError) as error:
+            passed, figures = False, {}
+            reason = str(error).strip().splitlines()
+            print(f"logicbench: case {name} did not run: {reason[0] if reason else type(error).__name__}",
+                  file=sys.stderr)
+        except Exception as error:
+            passed, figures = False, {}
+            where = traceback.extract_tb(error.__traceback__)[-1]
+            print(f"logicbench: case {name} crashed: {type(error).__name__}: {error} (line {where.lineno})",
+                  file=sys.stderr)
+        failures += not passed
+        lines.append(f"case_{name} = {int(passed)}")
+        lines += [f"{name}_{figure} = {value}" for figure, value in figures.items()]
+    lines.append(f"failures = {failures}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m guarsyn.logicbench")
-    parser.add_argument("--rtl", type=Path, default=RTL, help="folder of the RTL under test")
+    parser.add_argument("--rtl", type=Path, default=RTL,
+                        help="RTL folder for the reset test; the model is always built from this tree's rtl/")
+    parser.add_argument("--case", action="append", choices=sorted(CASES), help="run only this model case")
     args = parser.parse_args(argv)
 
-    # Each stage returns its printed lines, or raises so that nothing is printed.
-    stages = [lambda: report_reset(args.rtl)]
-    lines = []
+    # Each stage returns its printed lines, or raises so that nothing is printed. The quick reset test
+    # runs first, and its lines are printed after the cases.
     try:
-        for stage in stages:
-            lines += stage()
+        reset = report_reset(args.rtl)
+        cases = report_model(names=args.case)
     except LogicError as error:
         print(f"logicbench: {error}", file=sys.stderr)
         return 1
-    print("\n".join(lines))
+    print("\n".join(cases + reset))
     return 0
 
 

@@ -22,9 +22,13 @@ Scenario files are plain text, one statement a line, '#' starts a comment:
     at CYCLE write ADDR DATA register write taken by the rising edge of CYCLE
     at CYCLE read ADDR       register read at CYCLE into the summary as read_CYCLE_ADDR
 
-Actions due at a cycle are applied at the falling reference edge before it.
+Actions due at a cycle are applied at the falling reference edge before it. The logic holds its
+registers in reset for two edges after rst_n rises, so the first write that is taken is at cycle
+reset + 3; an earlier write, or two register accesses at one cycle, is refused. The summary gives
+locked_since and cpu_locked_s when the run ends locked.
 """
 import argparse
+import fcntl
 import os
 import subprocess
 import sys
@@ -69,15 +73,24 @@ def binary_path(logic):
 
 def build(logic="rtl", jobs=2):
     """Build the model around the real logic (rtl) or the test stand-in; reuse a binary newer than its sources."""
-    binary = binary_path(logic)
     inputs = sources(logic) + [ROOT / "model" / "harness.cpp", ROOT / "rtl" / "quantizer_tables.svh"]
     missing = [str(path) for path in inputs if not path.exists()]
     if missing:
         raise ModelError("model sources missing: " + ", ".join(missing))
-    if binary.exists() and binary.stat().st_mtime > max(path.stat().st_mtime for path in inputs):
-        return binary
     folder = BUILD / logic
     folder.mkdir(parents=True, exist_ok=True)
+
+    # Benches and tests may build at once; a second Verilator run in the same folder spoils the first.
+    with open(folder / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return build_locked(logic, inputs, folder, jobs)
+
+
+def build_locked(logic, inputs, folder, jobs):
+    binary = binary_path(logic)
+    newest = max(path.stat().st_mtime for path in inputs)
+    if binary.exists() and binary.stat().st_mtime >= newest:
+        return binary
     command = ["verilator", "--cc", "--exe", "--build", "-j", str(jobs), "-O3", "--assert", "-Wall", "-Wno-fatal",
                "-Wno-DECLFILENAME", "-Wno-UNUSEDSIGNAL", "-Wno-UNUSEDPARAM", "--top-module", "guarsyn_model",
                "-Mdir", str(folder / "obj"), "-o", "guarsyn_model", "-CFLAGS", "-O2", f"-I{ROOT / 'rtl'}"]
@@ -89,6 +102,9 @@ def build(logic="rtl", jobs=2):
     (folder / "build.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not binary.exists():
         raise ModelError(f"model build failed, see {folder / 'build.log'}:\n{done.stderr[-2000:]}")
+
+    # The binary is dated by the sources it was built from, so an edit during the build makes it stale.
+    os.utime(binary, (newest, newest))
     return binary
 
 
@@ -158,11 +174,12 @@ def read_summary(path):
 
 
 class Result:
-    def __init__(self, folder, trace, summary, stderr):
+    def __init__(self, folder, trace, summary, stderr, stdout=""):
         self.folder = folder
         self.trace = trace
         self.summary = summary
         self.stderr = stderr
+        self.stdout = stdout                # assertion messages of the models
 
 
 def run(parameters, scenario, folder, logic="rtl", plusargs=(), check=True):
@@ -181,8 +198,8 @@ def run(parameters, scenario, folder, logic="rtl", plusargs=(), check=True):
     summary = read_summary(folder / "summary.txt")
     trace = read_trace(folder / "trace.bin")
     if check and summary["result"] != "complete":
-        raise ModelError(f"model run stopped on an assertion: {done.stderr.strip()[:2000]}")
-    return Result(folder, trace, summary, done.stderr)
+        raise ModelError(f"model run stopped on an assertion: {(done.stdout + done.stderr).strip()[:2000]}")
+    return Result(folder, trace, summary, done.stderr, done.stdout)
 
 
 def check_parameters(parameters, logic="rtl"):
@@ -194,13 +211,20 @@ def check_parameters(parameters, logic="rtl"):
 
 # SPEED
 
-def speed(cycles=500_000):
-    """Closed loop in lock with the stand-in logic on the typical case, trace off, CPU time of the run."""
-    text = scenario_text(cycles, reset=1, start_vctrl=0.765, align=True, trace=0)
-    result = run(TYPICAL_CASE, text, BUILD / "speed", logic="standin", plusargs=("+band=14",))
-    rate = result.summary["cycles"] / result.summary["cpu_s"]
-    print(f"model_cycles = {int(result.summary['cycles'])}")
-    print(f"model_cpu_s = {result.summary['cpu_s']:.3f}")
+def speed(cycles=1_000_000, logic="rtl"):
+    """Cold start on the typical case, trace off; the rate counts only the cycles after locked rose."""
+    text = scenario_text(cycles, trace=0)
+    result = run(TYPICAL_CASE, text, BUILD / "speed", logic=logic)
+    summary = result.summary
+    if "locked_since" not in summary:
+        raise ModelError(f"speed run did not end locked ({int(summary['cycles'])} cycles)")
+    locked_cycles = summary["cycles"] - summary["locked_since"]
+    if summary["cpu_locked_s"] <= 0 or locked_cycles < cycles // 2:
+        raise ModelError(f"speed run locked for {int(locked_cycles)} of {int(summary['cycles'])} cycles")
+    rate = locked_cycles / summary["cpu_locked_s"]
+    print(f"model_logic = {logic}")
+    print(f"model_cycles_locked = {int(locked_cycles)}")
+    print(f"model_cpu_locked_s = {summary['cpu_locked_s']:.3f}")
     print(f"model_cycles_per_s = {rate:.0f}")
     print(f"model_speed_target_ratio = {rate / 1e6:.3f}")
     return rate
@@ -215,7 +239,7 @@ def main(argv=None):
         if arguments.command == "build":
             print(build(arguments.logic))
         else:
-            speed()
+            speed(logic=arguments.logic)
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

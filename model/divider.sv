@@ -9,6 +9,9 @@ module divider import guarsyn_model_pkg::*; (
   input  curve_t      frequency,
   input  int          version,
   input  trajectory_t trajectory,
+  input  real         vctrl_now,            // filter at this event
+  input  real         vctrl_before,         // filter at the event before
+  input  real         interval_area,        // integral of vctrl between the two
   output logic        div_clk,
   output logic [4:0]  modulus,              // count of the division cycle in progress
   output longint      half_pulses,          // pulses on half since time 0, at the latest event
@@ -16,23 +19,27 @@ module divider import guarsyn_model_pkg::*; (
   output real         next_event
 );
 
-  real delay, top_hz, reference_period;
+  real delay, top_hz, reference_period, vdd;
+  real fastest;                             // highest count rate of the curve between 0 V and vdd
   real phase;                               // counted cycles of the cycle in progress, at last_time
   real last_time;
+  logic rose;                               // div_clk rose at this event
+  logic [4:0] ended;                        // count of the cycle that ended there
   real end_at;                              // end of the count, once it is known
   real rise_at;                             // div_clk edge that follows it
   longint half_done;                        // pulses of the finished cycles
-  logic started, initialized;
-  real start_value;
-  logic [4:0] start_modulus;
+  logic started;
   logic [3:0] word, word_before;            // p as seen after each event, and before its last change
   real word_changed;
   curve_t counting;
   int counting_version;
+  trajectory_t planned;                     // trajectory of the interval that ends at the next event
 
   initial begin
     delay = param_scalar("divider_delay_s");
     top_hz = param_scalar("divider_top_hz");
+    vdd = param_scalar("vdd");
+    fastest = 0.0;
     reference_period = 1.0 / param_scalar("reference_hz");
     phase = 0.0;
     last_time = 0.0;
@@ -42,7 +49,8 @@ module divider import guarsyn_model_pkg::*; (
     word_changed = -1.0;
     counting_version = -1;
     started = 1'b0;
-    initialized = 1'b0;
+    rose = 1'b0;
+    ended = 5'd0;
     div_clk = 1'b0;
     rise_time = -1.0;
   end
@@ -58,8 +66,8 @@ module divider import guarsyn_model_pkg::*; (
     return 0.5 * (low + high);
   endfunction
 
-  function automatic curve_t counting_for(const ref curve_t oscillator);
-    curve_t result;
+  function automatic void counting_for(const ref curve_t oscillator, input real top, ref curve_t result);
+    /* verilator no_inline_task */
     int n;
     real crossing_v, low, high, a, b;
     result = oscillator;
@@ -75,19 +83,18 @@ module divider import guarsyn_model_pkg::*; (
       end
       result.intercept[n] = a;
       result.slope[n] = b;
-      crossing_v = (b != 0.0) ? (top_hz - a) / b : low;
+      crossing_v = (b != 0.0) ? (top - a) / b : low;
       if (crossing_v > low && crossing_v < high && n < MaxKnees - 1) begin
-        result.scale[n] = (a + b * inside_point(low, crossing_v) > top_hz) ? 0.5 : 1.0;
+        result.scale[n] = (a + b * inside_point(low, crossing_v) > top) ? 0.5 : 1.0;
         result.knee[n] = crossing_v;
         n++;
         result.intercept[n] = a;
         result.slope[n] = b;
-        result.scale[n] = (a + b * inside_point(crossing_v, high) > top_hz) ? 0.5 : 1.0;
+        result.scale[n] = (a + b * inside_point(crossing_v, high) > top) ? 0.5 : 1.0;
       end else
-        result.scale[n] = (a + b * inside_point(low, high) > top_hz) ? 0.5 : 1.0;
+        result.scale[n] = (a + b * inside_point(low, high) > top) ? 0.5 : 1.0;
     end
     result.knees = n;
-    return result;
   endfunction
 
   function automatic real start_phase(real cycles, real rate);
@@ -104,51 +111,57 @@ module divider import guarsyn_model_pkg::*; (
 
   assign next_event = started ? rise_at : 0.0;
 
-  // ADVANCE TO THE EVENT
+  // EDGES
   // The count ends between events and its div_clk edge follows by the retiming delay. The P latch
   // takes the word that p held when the count ended.
   always @(posedge tick or negedge tick) begin
-    real phase_start, phase_now;
-    logic [4:0] count_now, next_modulus;
-    if (started) begin
-      phase_start = initialized ? phase : start_value;
-      count_now = initialized ? modulus : start_modulus;
-      phase_now = phase_start + count_between(counting, trajectory, last_time, now);
-      initialized <= 1'b1;
-      last_time <= now;
-      if (div_clk)
-        div_clk <= 1'b0;
-      if (rise_at <= now) begin
-        next_modulus = 5'd16 + {1'b0, (word_changed > end_at) ? word_before : word};
-        div_clk <= 1'b1;
-        rise_time <= now;
-        phase <= phase_now - real'(count_now);
-        half_done <= half_done + longint'(count_now[4:1]);
-        half_pulses <= half_done + longint'(count_now[4:1]) + pulses_in(phase_now - real'(count_now), next_modulus);
-        modulus <= next_modulus;
-      end else begin
-        phase <= phase_now;
-        modulus <= count_now;
-        if (end_at <= now)
-          half_pulses <= half_done + longint'(count_now[4:1]) + pulses_in(phase_now - real'(count_now), 5'd31);
-        else
-          half_pulses <= half_done + pulses_in(phase_now, count_now);
-      end
+    rose <= 1'b0;
+    if (div_clk)
+      div_clk <= 1'b0;
+    if (!started)
+      modulus <= 5'd16 + {1'b0, p};
+    else if (rise_at <= now) begin
+      div_clk <= 1'b1;
+      rise_time <= now;
+      rose <= 1'b1;
+      ended <= modulus;
+      modulus <= 5'd16 + {1'b0, (word_changed > end_at) ? word_before : word};
     end
   end
 
-  // PLAN THE END OF THE COUNT
-  // Solved only when it falls before the next event of another block, since the trajectory
-  // holds only until then.
+  // ADVANCE AND PLAN
+  // The count of the last interval comes from the filter's own integral of vctrl, unless vctrl
+  // crossed a knee of the rate. The end of the count is solved only when it falls before the next
+  // event of another block, since the trajectory holds only until then.
   always @(posedge ready or negedge ready) begin
-    real solved, base_phase;
-    logic [4:0] base_modulus;
-    curve_t fresh;
-    if (version != counting_version) begin
-      fresh = counting_for(frequency);
-      counting <= fresh;
-      counting_version <= version;
+    real advance, phase_now, solved;
+    logic [4:0] count_now;
+    int segment;
+    if (started) begin
+      segment = segment_of(counting, vctrl_before);
+      if (segment == segment_of(counting, vctrl_now))
+        advance = counting.scale[segment] * (counting.intercept[segment] * (now - last_time)
+                                             + counting.slope[segment] * interval_area);
+      else
+        advance = count_between(counting, planned, last_time, now);
+      phase_now = phase + advance;
+      count_now = rose ? ended : modulus;
+      if (rose) begin
+        phase_now -= real'(count_now);
+        half_done <= half_done + longint'(count_now[4:1]);
+        half_pulses <= half_done + longint'(count_now[4:1]) + pulses_in(phase_now, modulus);
+      end else if (end_at <= now)
+        half_pulses <= half_done + longint'(count_now[4:1]) + pulses_in(phase_now - real'(count_now), 5'd31);
+      else
+        half_pulses <= half_done + pulses_in(phase_now, count_now);
+    end else begin
+      phase_now = align ? start_phase(real'(5'd16 + {1'b0, p}), rate_at(frequency, vctrl_now)) : 0.0;
+      half_pulses <= 0;
+      started <= 1'b1;
     end
+    phase <= phase_now;
+    last_time <= now;
+
     if (p != word) begin
       assert (!(rise_at < NoEvent && word_changed > end_at))
         else $error("p changed twice between the end of a count and its div_clk edge at %0.6e s", now);
@@ -156,26 +169,31 @@ module divider import guarsyn_model_pkg::*; (
       word <= p;
       word_changed <= now;
     end
-    assert (rate_at(frequency, vctrl_at(trajectory, now)) >= 0.0)
+    assert (rate_at(frequency, vctrl_now) >= 0.0)
       else $error("oscillator frequency negative at %0.6e s", now);
-    if (!started) begin
-      base_modulus = 5'd16 + {1'b0, p};
-      base_phase = align ? start_phase(real'(base_modulus), rate_at(frequency, vctrl_at(trajectory, now))) : 0.0;
-      started <= 1'b1;
-      start_modulus <= base_modulus;
-      start_value <= base_phase;
-    end else begin
-      base_modulus = initialized ? modulus : start_modulus;
-      base_phase = initialized ? phase : start_value;
-    end
 
+    // Blocking, so that the plan below counts on the new curve and no copy is kept for the delay.
+    /* verilator lint_off BLKSEQ */
+    planned = trajectory;
+    if (version != counting_version) begin
+      counting_for(frequency, top_hz, counting);
+      counting_version = version;
+      fastest = rate_at(counting, 0.0) > rate_at(counting, vdd) ? rate_at(counting, 0.0) : rate_at(counting, vdd);
+      for (int k = 0; k < counting.knees; k++)
+        if (counting.knee[k] > 0.0 && counting.knee[k] < vdd && rate_at(counting, counting.knee[k]) > fastest)
+          fastest = rate_at(counting, counting.knee[k]);
+    end
+    /* verilator lint_on BLKSEQ */
+
+    // No count can end before the horizon at less than the highest rate, since vctrl stays
+    // between 0 V and vdd, so most events skip the solve.
     if (rise_at == NoEvent || rise_at <= now) begin
       end_at <= NoEvent;
       rise_at <= NoEvent;
-      if (version != counting_version)
-        solved = count_reached(fresh, trajectory, last_time, real'(base_modulus) - base_phase, horizon);
+      if (fastest * (horizon - now) < real'(modulus) - phase_now)
+        solved = NoEvent;
       else
-        solved = count_reached(counting, trajectory, last_time, real'(base_modulus) - base_phase, horizon);
+        solved = count_reached(counting, trajectory, now, real'(modulus) - phase_now, horizon);
       if (solved < NoEvent) begin
         end_at <= solved;
         rise_at <= solved + delay;

@@ -1,7 +1,7 @@
 // Twelve-bit frequency counter on the half output, gated by the window and cleared by the logic.
 module fcount (
-  input  logic        plan,
-  input  longint      half_pulses,
+  input  logic        tick,
+  input  longint      half_pulses,          // as planned at the event before
   input  logic        en,
   input  logic        clear,
   output logic [11:0] count
@@ -16,8 +16,10 @@ module fcount (
     counting = 1'b0;
   end
 
-  // Pulses since the previous event are counted with the window as it stood before this one.
-  always @(posedge plan or negedge plan) begin
+  // PULSES OF THE INTERVAL BEFORE
+  // The count runs one event behind the divider, which saves a settling step at every event. Pulses
+  // between the two events before this one are counted with the window as it stood at the first.
+  always @(posedge tick or negedge tick) begin
     if (clear)
       count <= '0;
     else if (counting)

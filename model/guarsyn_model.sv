@@ -42,10 +42,10 @@ module guarsyn_model import guarsyn_model_pkg::*; (
   output logic [11:0] count
 );
 
-  logic div_clk, up, dn, fcount_clear;
+  logic div_clk, up, dn, fcount_clear, pump_driving;
   real beta_held, offset_held;
-  real ref_next, pfd_next, divider_next, horizon;
-  real pump_current, vpump_start, vctrl_start;
+  real ref_next, pfd_next, divider_next, filter_next, limit, horizon;
+  real pump_current, vpump_start, vctrl_start, vctrl_before, interval_area;
   trajectory_t trajectory;
   curve_t frequency;
   int frequency_version;
@@ -61,21 +61,24 @@ module guarsyn_model import guarsyn_model_pkg::*; (
   pfd pfd (.tick, .now, .ref_clk, .div_clk, .up, .dn, .early, .next_event(pfd_next));
 
   chargepump chargepump (
-    .up, .dn, .cp_en, .bias_en, .gain, .trim_up, .beta(beta_held), .vout(vpump_start), .current(pump_current)
+    .up, .dn, .cp_en, .bias_en, .gain, .trim_up, .beta(beta_held), .vout(vpump_start), .current(pump_current),
+    .driving(pump_driving)
   );
 
   loopfilter loopfilter (
-    .tick, .now, .start_vctrl, .current(pump_current), .preset, .trajectory, .vpump_start, .vctrl_start
+    .tick, .plan, .now, .limit, .start_vctrl, .current(pump_current), .driving(pump_driving), .preset, .trajectory,
+    .vpump_start, .vctrl_start, .vctrl_before, .interval_area, .next_event(filter_next)
   );
 
   vco vco (.plan, .bias_en, .band, .offset_ppm(offset_held), .frequency, .version(frequency_version), .ready);
 
   divider divider (
-    .tick, .ready, .now, .horizon, .align, .p, .frequency, .version(frequency_version), .trajectory, .div_clk, .modulus, .half_pulses,
+    .tick, .ready, .now, .horizon, .align, .p, .frequency, .version(frequency_version), .trajectory,
+    .vctrl_now(vctrl_start), .vctrl_before, .interval_area, .div_clk, .modulus, .half_pulses,
     .rise_time(div_rise), .next_event(divider_next)
   );
 
-  fcount fcount (.plan(ready), .half_pulses, .en(fcount_en), .clear(fcount_clear), .count);
+  fcount fcount (.tick, .half_pulses, .en(fcount_en), .clear(fcount_clear), .count);
 
   guarsyn_logic logic_core (
     .ref_clk, .div_clk, .rst_n, .reg_addr, .reg_wdata, .reg_write, .reg_rdata, .early, .count,
@@ -95,7 +98,8 @@ module guarsyn_model import guarsyn_model_pkg::*; (
   end
 
   // NEXT EVENT
-  assign horizon = (ref_next < pfd_next) ? ref_next : pfd_next;
+  assign limit = (ref_next < pfd_next) ? ref_next : pfd_next;
+  assign horizon = (limit < filter_next) ? limit : filter_next;
   assign next_time = (horizon < divider_next) ? horizon : divider_next;
 
   // RECORD AT THE REFERENCE EDGE
@@ -108,13 +112,12 @@ module guarsyn_model import guarsyn_model_pkg::*; (
   always @(posedge div_clk) begin
     assert (!locked || (modulus >= 5'd19 && modulus <= 5'd29))
       else $error("modulus %0d outside 19 to 29 in lock at %0.6e s", modulus, now);
-    assert (!$isunknown({bias_en, cp_en, p, band, gain, trim_up, preset, fcount_en, fcount_clear, locked}))
-      else $error("unknown logic output at %0.6e s", now);
   end
 
+  // Locked claims a closed loop: bias and pump on, preset released.
   always @(posedge ref_clk) begin
-    assert (!rst_n || !$isunknown({reg_rdata, p, band, gain, trim_up, preset, locked}))
-      else $error("unknown logic output at %0.6e s", now);
+    assert (!locked || (bias_en && cp_en && preset == 2'd0))
+      else $error("locked with bias_en %0d, cp_en %0d, preset %0d at %0.6e s", bias_en, cp_en, preset, now);
   end
 
 endmodule

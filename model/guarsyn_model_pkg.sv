@@ -64,6 +64,7 @@ package guarsyn_model_pkg;
   // Cyclic Jacobi rotations; vectors holds the eigenvectors in its columns.
   function automatic void symmetric_eigen(input real matrix [3][3], output real values [3],
                                           output real vectors [3][3]);
+    /* verilator no_inline_task */
     real a [3][3];
     real v [3][3];
     real theta, t, c, s, apk, aqk, akp, akq, off, scale;
@@ -116,6 +117,7 @@ package guarsyn_model_pkg;
 
   // Modes of C dx/dt = -G x + w, found on the symmetric form C^-1/2 G C^-1/2.
   function automatic modes_t network_modes(real conductance [3][3], real capacitance [3]);
+    /* verilator no_inline_task */
     modes_t modes;
     real symmetric [3][3];
     real values [3];
@@ -142,6 +144,7 @@ package guarsyn_model_pkg;
 
   // TRAJECTORY FROM AN ANCHOR
   function automatic trajectory_t trajectory_from(modes_t modes, nodes_t start, real t0, real inflow [3]);
+    /* verilator no_inline_task */
     trajectory_t path;
     real z0, drive, settled, ramp, decay;
     path.t0 = t0;
@@ -210,6 +213,35 @@ package guarsyn_model_pkg;
     return d;
   endfunction
 
+  function automatic real node_at(const ref trajectory_t path, input int node, input real t);
+    real tau, v;
+    tau = t - path.t0;
+    v = path.level[node] + path.slope[node] * tau;
+    for (int i = 0; i < 3; i++)
+      if (path.rate[i] > 0.0)
+        v += path.coef[node][i] * $exp(-path.rate[i] * tau);
+    return v;
+  endfunction
+
+  // Last time in [lo, hi] before one node crosses level, by bisection; lo must lie on the near side.
+  function automatic real node_crossing(const ref trajectory_t path, input int node, input real lo, input real hi,
+                                        input real level);
+    /* verilator no_inline_task */
+    real middle;
+    logic below;
+    below = node_at(path, node, lo) < level;
+    for (int iteration = 0; iteration < 200; iteration++) begin
+      middle = 0.5 * (lo + hi);
+      if (middle <= lo || middle >= hi || hi - lo <= 1.0e-18)
+        break;
+      if ((node_at(path, node, middle) < level) == below)
+        lo = middle;
+      else
+        hi = middle;
+    end
+    return lo;
+  endfunction
+
   // Integral of vctrl from ta to tb
   function automatic real vctrl_integral(const ref trajectory_t path, input real ta, input real tb);
     real tau_a, tau_b, total, decay_a;
@@ -259,6 +291,7 @@ package guarsyn_model_pkg;
 
   // First time in [lo, hi] at which vctrl crosses level, for ends on either side of it.
   function automatic real crossing(const ref trajectory_t path, input real lo, input real hi, input real level);
+    /* verilator no_inline_task */
     real g_lo, g, t, d, next;
     g_lo = vctrl_at(path, lo) - level;
     t = 0.5 * (lo + hi);
@@ -283,6 +316,7 @@ package guarsyn_model_pkg;
   // Counted cycles from ta to tb along the trajectory, split where vctrl crosses a segment knee.
   function automatic real count_between(const ref curve_t curve, const ref trajectory_t path, input real ta,
                                         input real tb);
+    /* verilator no_inline_task */
     real total, t, tc, v_b, area;
     int s, target;
     if (tb <= ta)
@@ -309,12 +343,60 @@ package guarsyn_model_pkg;
     return total;
   endfunction
 
+  // Count from the trajectory's start to tb and the rate at tb, sharing the exponentials when vctrl
+  // stays on one segment.
+  function automatic real count_and_rate(const ref curve_t curve, const ref trajectory_t path, input real tb,
+                                         output real rate);
+    real v, area;
+    int s;
+    vctrl_and_integral(path, tb, v, area);
+    s = segment_of(curve, v);
+    rate = rate_on(curve, s, v);
+    if (s == segment_of(curve, path.level[2] + path.coef[2][0] + path.coef[2][1] + path.coef[2][2]))
+      return curve.scale[s] * (curve.intercept[s] * (tb - path.t0) + curve.slope[s] * area);
+    return count_between(curve, path, path.t0, tb);
+  endfunction
+
   // Time at which count_between reaches cycles, or NoEvent when that lies beyond limit.
   function automatic real count_reached(const ref curve_t curve, const ref trajectory_t path, input real ta,
                                         input real cycles, input real limit);
+    /* verilator no_inline_task */
     real total, lo, hi, t, g, r, next;
     if (cycles <= 0.0)
       return ta;
+    if (ta != path.t0)
+      return count_reached_from(curve, path, ta, cycles, limit);
+    total = count_and_rate(curve, path, limit, r);
+    if (total < cycles)
+      return NoEvent;
+    lo = ta;
+    hi = limit;
+    t = ta + (limit - ta) * cycles / total;
+    // The end is judged in cycles, because an absolute time of milliseconds has a last place near
+    // 1e-19 s, and a time tolerance below that was never met.
+    for (int iteration = 0; iteration < 100; iteration++) begin
+      g = count_and_rate(curve, path, t, r) - cycles;
+      if (g < 1.0e-9 && g > -1.0e-9)
+        return t;
+      if (g > 0.0)
+        hi = t;
+      else
+        lo = t;
+      next = (r > 0.0) ? t - g / r : 0.5 * (lo + hi);
+      if (next <= lo || next >= hi)
+        next = 0.5 * (lo + hi);
+      if (next == t)
+        return next;
+      t = next;
+    end
+    return t;
+  endfunction
+
+  // The same from a start other than the trajectory's own
+  function automatic real count_reached_from(const ref curve_t curve, const ref trajectory_t path, input real ta,
+                                             input real cycles, input real limit);
+    /* verilator no_inline_task */
+    real total, lo, hi, t, g, r, next;
     total = count_between(curve, path, ta, limit);
     if (total < cycles)
       return NoEvent;
@@ -323,6 +405,8 @@ package guarsyn_model_pkg;
     t = ta + (limit - ta) * cycles / total;
     for (int iteration = 0; iteration < 100; iteration++) begin
       g = count_between(curve, path, ta, t) - cycles;
+      if (g < 1.0e-9 && g > -1.0e-9)
+        return t;
       if (g > 0.0)
         hi = t;
       else
@@ -331,7 +415,7 @@ package guarsyn_model_pkg;
       next = (r > 0.0) ? t - g / r : 0.5 * (lo + hi);
       if (next <= lo || next >= hi)
         next = 0.5 * (lo + hi);
-      if (next - t < 1.0e-19 && t - next < 1.0e-19)
+      if (next == t)
         return next;
       t = next;
     end

@@ -98,6 +98,8 @@ void check_ranges(const Parameters& parameters, const std::string& path) {
     const std::vector<double>& points = parameters.at("vctrl_points");
     for (size_t k = 1; k < points.size(); ++k)
         if (!(points[k] > points[k - 1])) throw InputError(path + ": vctrl_points must rise");
+    if (!(points.front() > 0 && points.back() < parameters.at("vdd")[0]))
+        throw InputError(path + ": vctrl_points must lie between 0 and vdd");
 }
 
 Parameters read_parameters(const std::string& path) {
@@ -227,6 +229,20 @@ Scenario read_scenario(const std::string& path) {
         }
     }
     if (scenario.stop < 0) throw InputError(path + ": no 'stop' statement");
+
+    // REGISTER PORT
+    // The logic's reset synchronizer holds the registers for two edges after rst_n rises, and the
+    // port carries one address a cycle.
+    std::map<long long, int> port;
+    for (const Action& action : scenario.actions) {
+        if (action.kind != "write" && action.kind != "read") continue;
+        if (action.kind == "write" && action.cycle <= scenario.reset + 2)
+            throw InputError(path + ": write at cycle " + std::to_string(action.cycle) +
+                             " is lost in the logic's reset, the first that is taken is " +
+                             std::to_string(scenario.reset + 3));
+        if (++port[action.cycle] > 1)
+            throw InputError(path + ": two register accesses at cycle " + std::to_string(action.cycle));
+    }
     return scenario;
 }
 
@@ -323,6 +339,9 @@ int run(const std::string& parameter_path, const std::string& scenario_path, con
     long long last_cycle = 0;
     int status = -1;
     bool previous_clock = model->ref_clk;
+    bool previous_locked = false;
+    long long locked_since = -1;
+    double locked_cpu = 0;
     while (true) {
         if (context->gotError() || context->gotFinish()) break;
         double next = model->next_time;
@@ -342,6 +361,11 @@ int run(const std::string& parameter_path, const std::string& scenario_path, con
             events_this_cycle = 0;
             last_cycle = model->cycle;
             if (last_cycle == scenario.reset && model->rst_n == 0) model->rst_n = 1;
+            if (model->locked != previous_locked) {
+                previous_locked = model->locked;
+                locked_since = previous_locked ? last_cycle : -1;
+                if (previous_locked) locked_cpu = cpu_seconds();
+            }
         }
         if (!clock && previous_clock) {
             long long cycle = model->cycle;
@@ -390,7 +414,8 @@ int run(const std::string& parameter_path, const std::string& scenario_path, con
         }
         previous_clock = clock;
     }
-    const double cpu = cpu_seconds() - start_cpu;
+    const double end_cpu = cpu_seconds();
+    const double cpu = end_cpu - start_cpu;
     std::fclose(trace);
     bool failed = context->gotError();
     model->final();
@@ -405,6 +430,10 @@ int run(const std::string& parameter_path, const std::string& scenario_path, con
     std::fprintf(summary, "cpu_s = %.6f\n", cpu);
     std::fprintf(summary, "cycles_per_s = %.1f\n", cpu > 0 ? model->cycle / cpu : 0.0);
     std::fprintf(summary, "locked = %d\n", model->locked);
+    if (locked_since >= 0) {
+        std::fprintf(summary, "locked_since = %lld\n", locked_since);
+        std::fprintf(summary, "cpu_locked_s = %.6f\n", end_cpu - locked_cpu);
+    }
     if (scenario.status >= 0) std::fprintf(summary, "status = %d\n", status);
     for (const std::string& text : read_lines) std::fprintf(summary, "%s\n", text.c_str());
     std::fclose(summary);

@@ -12,55 +12,49 @@ module pfd import guarsyn_model_pkg::*; (
 
   real reset_delay, arbiter_offset;
   real ref_time, div_time;
-  logic clear, decision;
+  logic ref_set, ref_cleared, div_set, div_cleared;
 
   initial begin
     reset_delay = param_scalar("pfd_reset_delay_s");
     arbiter_offset = param_scalar("pfd_arbiter_offset_s");
-    up = 1'b0;
-    dn = 1'b0;
-    clear = 1'b0;
-    decision = 1'b0;
+    ref_set = 1'b0;
+    ref_cleared = 1'b0;
+    div_set = 1'b0;
+    div_cleared = 1'b0;
+    early = 1'b0;
+    ref_time = 0.0;
+    div_time = 0.0;
   end
 
   // FLOPS
-  always @(posedge ref_clk or posedge clear) begin
-    if (clear)
-      up <= 1'b0;
-    else if (!up) begin
-      up <= 1'b1;
+  // Each flop is set by its clock and cleared by the reset event, each side in its own block, so
+  // an edge that follows a reset at the next event is never taken for part of the reset.
+  assign up = ref_set ^ ref_cleared;
+  assign dn = div_set ^ div_cleared;
+
+  always @(posedge ref_clk)
+    if (!up) begin
+      ref_set <= !ref_set;
       ref_time <= now;
     end
-  end
 
-  always @(posedge div_clk or posedge clear) begin
-    if (clear)
-      dn <= 1'b0;
-    else if (!dn) begin
-      dn <= 1'b1;
+  always @(posedge div_clk)
+    if (!dn) begin
+      div_set <= !div_set;
       div_time <= now;
     end
-  end
 
   // RESET AFTER THE LATER EDGE
   assign next_event = (up && dn) ? ((ref_time > div_time ? ref_time : div_time) + reset_delay) : NoEvent;
 
-  always @(posedge tick or negedge tick) begin
-    clear <= up && dn && next_event <= now;
-    if (up && dn && next_event <= now)
-      decision <= (ref_time - div_time) < arbiter_offset;
-  end
-
   // ARBITER
-  // The decision of a pair holds from its divider edge to the next one. Until the reference
-  // edge of the pair arrives, a divider edge reads as late.
-  always_comb begin
-    if (!dn)
-      early = decision;
-    else if (up)
-      early = (ref_time - div_time) < arbiter_offset;
-    else
-      early = 1'b0;
-  end
+  // The decision latch is written once the later edge has arrived and holds until the next pair
+  // is decided, so the logic never sees it change at a divider edge.
+  always @(posedge tick or negedge tick)
+    if (up && dn && next_event <= now) begin
+      ref_cleared <= !ref_cleared;
+      div_cleared <= !div_cleared;
+      early <= (ref_time - div_time) < arbiter_offset;
+    end
 
 endmodule

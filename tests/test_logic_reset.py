@@ -58,7 +58,10 @@ def test_missing_line_fails():
 
 
 def test_script_prints_the_count():
-    result = subprocess.run([sys.executable, "-m", "guarsyn.logicbench"], capture_output=True, text=True, cwd=ROOT)
+    result = subprocess.run([sys.executable, "-m", "guarsyn.logicbench", "--case", "calibration_fail"],
+                            capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
-    assert "reset_unknowns = 0" in result.stdout.splitlines()
-    assert "failures" not in result.stdout
+    lines = result.stdout.splitlines()
+    assert "reset_unknowns = 0" in lines
+    assert any(line.startswith("failures = ") for line in lines)
+    assert any(line.startswith("case_calibration_fail = ") for line in lines)

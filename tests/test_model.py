@@ -52,6 +52,8 @@ def assert_whole(ratios, tolerance=1e-6):
     (lambda lines: [line if not line.startswith("vctrl_points") else "vctrl_points 0.45 0.55" for line in lines],
      "takes 9 numbers, found 2"),
     (lambda lines: [line if not line.startswith("vdd") else "vdd 1.8V" for line in lines], "'1.8V' is not a number"),
+    (lambda lines: [line if not line.startswith("vdd") else "vdd 1.2" for line in lines],
+     "vctrl_points must lie between 0 and vdd"),
 ])
 def test_parameter_reader_refuses(standin, tmp_path, edit, message):
     lines = CASE.read_text().splitlines()
@@ -188,10 +190,191 @@ def test_fixed_codes_phase_error_sign(standin):
     assert np.all(np.diff(trace["vctrl"]) > 0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="cold start with the real logic drives the pump node below 0 V after the "
-                                       "preset release (listed miss, see doc/failures/model-cold-start-release.md)")
-def test_cold_start_real_logic():
+# PFD
+
+@pytest.mark.parametrize("delay, expected", [(1e-9, 0), (-1e-9, 1), (30e-12, 0), (-30e-12, 1)])
+def test_arbiter_reads_first_edge(standin, delay, expected):
+    # pump off: phase_error delays the reference, so a positive delay puts the divider edge first
+    scenario = model.scenario_text(40, reset=1, start_vctrl=0.765, align=True, phase_error=delay)
+    trace = run(f"arbiter_{delay}", scenario, "+band=14", "+control=1").trace
+    early = (trace["flags"][5:] & model.FLAG_EARLY) > 0
+    assert np.all(early == bool(expected))
+
+
+def test_pump_node_held_inside_supply(standin):
+    # divider 8.5 ns ahead of the reference with the pump on, so long down pulses drive the pump node towards 0 V
+    scenario = model.scenario_text(60, reset=1, start_vctrl=0.85, align=True, phase_error=8.5e-9)
+    result = run("rail", scenario, "+band=14", "+control=3")
+    assert result.summary["result"] == "complete"
+    assert 0.0 < np.min(result.trace["vctrl"]) < 0.3
+
+
+# REFERENCE
+
+def test_reference_modulation_exact(standin):
+    hz, peak = 2e6, 0.3e-9
+    scenario = model.scenario_text(200, reset=1, start_vctrl=0.765, align=True, modulation=(hz, peak))
+    trace = run("reference_modulation", scenario, "+band=14", "+control=1").trace
+    nominal = trace["cycle"] * PERIOD
+    assert np.max(np.abs(trace["ref_time"] - nominal - peak * np.sin(2 * np.pi * hz * nominal))) < 1e-15
+
+
+# CLOSED LOOP
+
+def locked_run(name, stop, *actions, modulation=None, control=11, leak=None):
+    # quantizer off, so the divider runs 24 and the lock offset is the pump's alone
+    overrides = {"pump_leak_a": leak} if leak is not None else None
+    scenario = model.scenario_text(stop, reset=1, start_vctrl=0.765, align=True, modulation=modulation,
+                                   overrides=overrides, actions=actions)
+    trace = run(name, scenario, "+band=14", f"+control={control}").trace
+    assert trace["flags"][-1] & model.FLAG_LOCKED
+    return trace
+
+
+def between(trace, first, last):
+    return trace[(trace["cycle"] >= first) & (trace["cycle"] < last)]
+
+
+def error_in(trace, first, last):
+    chosen = between(trace, first, last)
+    return chosen["div_time"] - chosen["ref_time"]
+
+
+def divider_phase(trace, first, last):
+    chosen = between(trace, first, last)
+    return chosen["div_time"] - chosen["cycle"] * PERIOD
+
+
+def test_phase_step_settles(standin):
+    step = 200e-12
+    trace = locked_run("phase_step", 3000, (1500, "phase_step", step))
+    before = error_in(trace, 1000, 1500)
+    assert abs(np.mean(error_in(trace, 2500, 3000)) - np.mean(before)) < 2e-12
+    assert abs(error_in(trace, 1500, 1501)[0] - before[-1] + step) < 5e-12
+
+    # the divider edges follow the reference by the step
+    moved = np.mean(divider_phase(trace, 2500, 3000)) - np.mean(divider_phase(trace, 1000, 1500))
+    assert abs(moved - step) < 2e-12
+
+
+def test_modulation_tracked_at_low_frequency(standin):
+    # 20 kHz, fifty times below the loop bandwidth, over four modulation periods after lock
+    hz, peak = 20e3, 1e-9
+    trace = locked_run("modulation", 22000, modulation=(hz, peak))
+    chosen = trace["cycle"] >= 2000
+    times = trace["cycle"][chosen] * PERIOD
+    phase = trace["div_time"][chosen] - times
+    basis = np.column_stack([np.sin(2 * np.pi * hz * times), np.cos(2 * np.pi * hz * times), np.ones(times.size)])
+    (in_phase, quadrature, _), *_ = np.linalg.lstsq(basis, phase, rcond=None)
+    assert abs(in_phase / peak - 1) < 0.02
+    assert abs(quadrature / peak) < 0.05
+
+
+def pump_table(side, gain):
+    for line in CASE.read_text().splitlines():
+        if line.startswith(f"pump_{side}_gain_{gain} "):
+            return np.array([float(word) for word in line.split()[1:]])
+    raise AssertionError(f"pump_{side}_gain_{gain} not in the case")
+
+
+def test_beta_moves_lock_offset(standin):
+    # With no net charge a cycle the divider leads by (beta Iup / Idn - 1) times the reset delay.
+    beta, reset_delay = 1.5, 120e-12
+    trace = locked_run("beta", 4000, (2000, "beta", beta), leak=0.0)
+    ratio = pump_table("up", 3) / pump_table("down", 3)
+    for first, scale in ((1500, 1.0), (3500, beta)):
+        chosen = between(trace, first, first + 500)
+        mismatch = scale * np.interp(np.mean(chosen["vctrl"]), POINTS, ratio)
+        offset = np.mean(chosen["div_time"] - chosen["ref_time"])
+        assert abs(offset + (mismatch - 1) * reset_delay) < 1e-12
+
+
+def test_oscillator_offset_from_cycle(standin):
+    ppm, frequency = 500.0, table(14)[1]
+    values = {"pump_leak_a": 0.0, "vset_lo_v": 0.55}
+    scenario = model.scenario_text(300, reset=1, start_vctrl=0.55, overrides=values,
+                                   actions=[(150, "vco_offset_ppm", ppm)])
+    trace = run("offset", scenario, "+control=1", "+band=14", "+preset=1").trace
+    times = trace["div_time"][~np.isnan(trace["div_time"])]
+    cycles = trace["cycle"][~np.isnan(trace["div_time"])]
+    periods = np.diff(times)[2:]
+    early, late = periods[cycles[3:] < 145], periods[cycles[3:] > 155]
+    assert np.max(np.abs(early * frequency / 24 - 1)) < 1e-9
+    assert np.max(np.abs(late * frequency * (1 + 1e-6 * ppm) / 24 - 1)) < 1e-9
+
+
+# REAL LOGIC
+
+FRAC_STEPS = 1 << 24
+
+
+def ratio_writes(first, ratio):
+    nint = int(ratio)
+    frac = int(round((ratio - nint) * FRAC_STEPS))
+    return [(first, "write", 1, nint), (first + 1, "write", 2, frac >> 16), (first + 2, "write", 3, frac & 0xFFFF)]
+
+
+@pytest.fixture(scope="session")
+def rtl():
     model.build("rtl")
-    scenario = model.scenario_text(8000, reset=2, watch=model.STATUS_ADDRESS, status=model.STATUS_ADDRESS)
-    result = run("cold_start", scenario, logic="rtl")
+    return "rtl"
+
+
+@pytest.mark.parametrize("ratio", [23.4, 24.0, 23.99, 24.6])
+def test_cold_start_real_logic(rtl, ratio):
+    scenario = model.scenario_text(16000, reset=2, watch=model.STATUS_ADDRESS, status=model.STATUS_ADDRESS,
+                                   actions=ratio_writes(8, ratio))
+    result = run(f"cold_start_{ratio}", scenario, logic=rtl)
+    trace = result.trace
+    locked = (trace["flags"] & model.FLAG_LOCKED) > 0
     assert int(result.summary["status"]) & 1
+    first = np.argmax(locked)
+    assert locked[first] and np.all(locked[first:])
+    assert trace["cycle"][first] < 12000
+
+    # mean divider period over the last 2000 cycles within 1 ppm of the commanded ratio
+    frac = round((ratio - int(ratio)) * FRAC_STEPS)
+    target = 100e6 * (int(ratio) + frac / FRAC_STEPS)
+    last = trace[-2000:]
+    frequency = np.sum(last["modulus"][:-1]) / (last["div_time"][-1] - last["div_time"][0])
+    assert abs(frequency / target - 1) < 1e-6
+
+
+def test_register_write_and_read_cycles(rtl):
+    # NINT is held in its buffer until the FRAC_LO write at cycle 30 commits it
+    actions = [(20, "write", 1, 23), (25, "read", 1), (29, "write", 2, 0x66), (30, "write", 3, 0x6666),
+               (31, "read", 1), (32, "read", 3), (33, "write", 0, 0b1101), (34, "read", 0), (35, "read", 2)]
+    scenario = model.scenario_text(40, reset=2, actions=actions)
+    summary = run("registers", scenario, logic=rtl).summary
+    assert summary["read_25_1"] == 24
+    assert summary["read_31_1"] == 23
+    assert summary["read_32_3"] == 0x6666
+    assert summary["read_34_0"] == 0b1101
+    assert summary["read_35_2"] == 0x66
+
+
+def test_register_write_taken_at_its_cycle(rtl):
+    # the port shows the written register during a write cycle
+    actions = [(20, "write", 1, 22), (30, "write", 3, 0x1234)]
+    scenario = model.scenario_text(40, reset=2, watch=1, actions=actions)
+    trace = run("commit_edge", scenario, logic=rtl).trace
+    state = {int(cycle): int(value) for cycle, value in zip(trace["cycle"], trace["state"])}
+    assert (state[29], state[30], state[31]) == (24, 0x1234, 22)
+
+
+@pytest.mark.parametrize("actions, message", [
+    ([(4, "write", 1, 23)], "lost in the logic's reset"),
+    ([(10, "write", 1, 23), (10, "read", 4)], "two register accesses at cycle 10"),
+])
+def test_register_port_refuses(standin, tmp_path, actions, message):
+    with pytest.raises(ModelError, match=message):
+        model.run(CASE, model.scenario_text(20, reset=2, actions=actions), tmp_path, logic=standin)
+
+
+def test_locked_with_preset_fires(standin):
+    # the stand-in can claim lock with the preset engaged, which the model must refuse
+    scenario = model.scenario_text(2000, reset=1, start_vctrl=0.765, align=True, overrides={"vset_mid_v": 0.765})
+    result = model.run(CASE, scenario, RUNS / "locked_preset", logic=standin, plusargs=("+band=14", "+control=9",
+                                                                                         "+preset=2"), check=False)
+    assert result.summary["result"] == "assertion"
+    assert "locked with bias_en 1, cp_en 0, preset 2" in result.stdout
