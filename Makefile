@@ -34,6 +34,10 @@ loop: setup
 bench: setup
 	$(PYTHON) scripts/rundeck.py $(DECK) $(CORNER)
 
+# MODEL SPURS FOR ONE WORD, fitted pump and then beta 1.5 with tracking on and off
+spurs: setup
+	$(PYTHON) -m guarsyn.modelbench spurs --frac $(FRAC) $(if $(PARAMS),--parameters $(PARAMS))
+
 # QUANTIZER SPURS WITHOUT THE LOOP
 quantizer-spurs: setup
 	$(PYTHON) -m guarsyn.qspurs --frac $(FRAC) --breakpoint $(BREAKPOINT) $(if $(KINK),--kink $(KINK))
@@ -43,9 +47,6 @@ tables: setup
 	$(PYTHON) -m guarsyn.gen_tables
 
 # NOT BUILT YET
-spurs:
-	@echo "spurs: the loop model is not built yet (pending row guarsyn:spec:spur); make quantizer-spurs runs the quantizer alone" >&2; exit 2
-
 budget:
 	@echo "budget: the jitter budget is not built yet (pending row guarsyn:spec:jitter)" >&2; exit 2
 

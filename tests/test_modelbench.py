@@ -1,0 +1,310 @@
+import numpy as np
+import pytest
+
+from guarsyn import model
+from guarsyn import modelbench as bench
+from guarsyn.modelbench import MeasurementError
+
+CASE = model.TYPICAL_CASE
+REFERENCE = 100e6
+RUNS = bench.RUNS / "tests"
+
+
+@pytest.fixture(scope="session")
+def standin():
+    model.build("standin")
+    return "standin"
+
+
+@pytest.fixture(scope="session")
+def rtl():
+    model.build("rtl")
+    return "rtl"
+
+
+def second_order(frequency, natural, damping):
+    """Closed loop of a second-order type-II loop."""
+    s = 2j * np.pi * np.asarray(frequency) / (2 * np.pi * natural)
+    return (2 * damping * s + 1) / (s * s + 2 * damping * s + 1)
+
+
+def second_order_bandwidth(natural, damping):
+    spread = 1 + 2 * damping ** 2
+    return natural * np.sqrt(spread + np.sqrt(spread ** 2 + 1))
+
+
+def records(count, start=100):
+    trace = np.zeros(count, dtype=model.TRACE_DTYPE)
+    trace["cycle"] = np.arange(start, start + count)
+    return trace
+
+
+# CLOSED-LOOP FIGURES
+
+@pytest.mark.parametrize("bandwidth, damping", [(1.0e6, 1.0), (0.7e6, 0.707), (1.3e6, 0.5)])
+def test_second_order_loop(bandwidth, damping):
+    natural = bandwidth / second_order_bandwidth(1.0, damping)
+    dense = np.geomspace(1e4, 1e7, 200_000)
+    peaking = 20 * np.log10(np.abs(second_order(dense, natural, damping)).max())
+    magnitudes = np.abs(second_order(bench.FREQUENCIES_HZ, natural, damping))
+    measured, measured_peaking = bench.closed_loop_figures(bench.FREQUENCIES_HZ, magnitudes)
+    assert measured == pytest.approx(bandwidth, rel=0.02)
+    assert measured_peaking == pytest.approx(peaking, abs=0.1)
+
+
+def test_figures_follow_the_loop():
+    # twice the natural frequency doubles the bandwidth and keeps the peaking
+    low = bench.closed_loop_figures(bench.FREQUENCIES_HZ, np.abs(second_order(bench.FREQUENCIES_HZ, 0.3e6, 0.8)))
+    high = bench.closed_loop_figures(bench.FREQUENCIES_HZ, np.abs(second_order(bench.FREQUENCIES_HZ, 0.6e6, 0.8)))
+    assert high[0] / low[0] == pytest.approx(2.0, rel=0.03)
+    assert high[1] == pytest.approx(low[1], abs=0.1)
+
+
+@pytest.mark.parametrize("frequencies, magnitudes, message", [
+    ([1e5, 2e5, 3e5], [1.0, 0.9, 0.8], "stays above -3 dB"),
+    ([1e5, 2e5, 3e5], [1.0, 1.1, 1.2], "still rises"),
+    ([1e5, 2e5, 3e5], [0.5, 0.4, 0.3], "passes only"),
+    ([1e5, 3e5, 2e5], [1.0, 0.5, 0.2], "rising"),
+    ([1e5, 2e5, 3e5], [1.0, np.nan, 0.2], "finite"),
+    ([1e5, 2e5], [1.0, 0.2], "three"),
+])
+def test_figures_refuse(frequencies, magnitudes, message):
+    with pytest.raises(MeasurementError, match=message):
+        bench.closed_loop_figures(frequencies, magnitudes)
+
+
+# LOCK-IN
+
+def test_lock_in_known_tone():
+    cycles = np.arange(5000, 25000)
+    rng = np.random.default_rng(7)
+    angle = 2 * np.pi * 0.7e6 * cycles / REFERENCE
+    values = 3e-12 + 1e-16 * cycles + 40e-12 * np.sin(angle - 0.6) + rng.normal(0, 20e-12, cycles.size)
+    phasor, error = bench.lock_in(values, cycles, 0.7e6, REFERENCE)
+    assert abs(phasor) == pytest.approx(40e-12, rel=0.02)
+    assert np.angle(phasor) == pytest.approx(-0.6, abs=0.02)
+    assert error == pytest.approx(20e-12 * np.sqrt(2 / cycles.size), rel=0.1)
+
+
+def test_lock_in_refuses_garbled():
+    with pytest.raises(MeasurementError):
+        bench.lock_in([1.0, np.nan] * 20, np.arange(40), 1e6, REFERENCE)
+    with pytest.raises(MeasurementError):
+        bench.lock_in([1.0] * 8, np.arange(8), 1e6, REFERENCE)
+
+
+# OUTPUT PHASE
+
+def test_output_phase_removes_the_count():
+    rng = np.random.default_rng(2)
+    ratio = 24.25
+    trace = records(4000)
+    trace["modulus"] = 24 + rng.integers(-4, 6, trace.size)
+    counted = np.concatenate(([0], np.cumsum(trace["modulus"][:-1])))
+    wobble = 5e-12 * np.sin(2 * np.pi * np.arange(trace.size) / 97)
+    trace["div_time"] = 1e-6 + counted / (ratio * REFERENCE) + wobble
+    phase = bench.output_phase(trace, ratio, REFERENCE)
+    assert np.max(np.abs(phase - (wobble - wobble.mean()))) < 1e-15
+
+
+def test_output_phase_refuses_bad_modulus():
+    trace = records(100)
+    trace["modulus"] = 12
+    with pytest.raises(MeasurementError, match="outside"):
+        bench.output_phase(trace, 24.0, REFERENCE)
+
+
+def test_window_refuses_missing_edge_and_short_trace():
+    trace = records(500)
+    trace["ref_time"] = trace["cycle"] / REFERENCE
+    trace["div_time"] = trace["ref_time"] + 1e-10
+    assert bench.window(trace, 150, 200, "case").size == 200
+    trace["div_time"][230] = trace["div_time"][229]
+    with pytest.raises(MeasurementError, match="recorded twice"):
+        bench.window(trace, 150, 200, "case")
+    trace["div_time"][200] = np.nan
+    with pytest.raises(MeasurementError, match="no divider edge"):
+        bench.window(trace, 150, 200, "case")
+    with pytest.raises(MeasurementError, match="consecutive"):
+        bench.window(trace, 450, 200, "case")
+
+
+# LOCK TIME
+
+def test_lock_cycle_counts_from_the_last_rise():
+    trace = records(1000, start=1)
+    trace["flags"][200:400] = model.FLAG_LOCKED
+    trace["flags"][600:] = model.FLAG_LOCKED
+    assert bench.lock_cycle(trace, "case") == 601
+    with pytest.raises(MeasurementError, match="under"):
+        bench.lock_cycle(trace, "case", hold=500)
+    trace["flags"][-1] = 0
+    with pytest.raises(MeasurementError, match="not locked"):
+        bench.lock_cycle(trace, "case")
+    with pytest.raises(MeasurementError, match="empty"):
+        bench.lock_cycle(records(0), "case")
+
+
+# SPURS
+
+def tone_in_noise(amplitude, fraction, count=1 << 16, seed=4):
+    n = np.arange(count)
+    return amplitude * np.sin(2 * np.pi * fraction * n + 0.3) + np.random.default_rng(seed).normal(0, 1e-4, count)
+
+
+def test_spur_level_of_known_tone():
+    fraction, amplitude = 0.0123, 2e-3
+    rows = bench.spur_levels(tone_in_noise(amplitude, fraction), fraction, harmonics=3)
+    first = rows[0]
+    assert first[0] == 1 and first[1] == pytest.approx(fraction)
+    assert first[2] == pytest.approx(20 * np.log10(np.pi * amplitude), abs=0.3)
+    assert first[3] > 20
+    assert rows[1][2] < first[2] - 20
+    doubled = bench.spur_levels(tone_in_noise(2 * amplitude, fraction), fraction, harmonics=1)
+    assert doubled[0][2] - first[2] == pytest.approx(6.02, abs=0.3)
+
+
+def test_spur_level_without_tone_is_the_floor():
+    rows = bench.spur_levels(tone_in_noise(0.0, 0.0123), 0.0123, harmonics=4)
+    for row in rows:
+        assert row[3] < 10
+        assert row[2] == pytest.approx(row[4], abs=3)
+
+
+def test_spur_level_at_a_folded_harmonic():
+    # second harmonic of 0.5003 folds to 0.0006 of the reference
+    fraction = 0.5003
+    rows = bench.spur_levels(tone_in_noise(1e-3, 2 * fraction), fraction, harmonics=2)
+    harmonic, offset, level, _, _ = bench.worst(rows, key=lambda row: row[2])
+    assert harmonic == 2 and offset == pytest.approx(0.0006)
+    assert level == pytest.approx(20 * np.log10(np.pi * 1e-3), abs=0.3)
+
+
+def test_spur_level_refuses_garbled():
+    with pytest.raises(MeasurementError):
+        bench.spur_levels(np.full(4096, np.nan), 0.1)
+    with pytest.raises(MeasurementError):
+        bench.spur_levels(np.zeros(100), 0.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_the_highest(order):
+    rows = [{"case": "a", "spur_dbc": -61.0}, {"case": "b", "spur_dbc": -48.5}, {"case": "c", "spur_dbc": -70.2}]
+    assert bench.worst(rows[::order], key=lambda row: row["spur_dbc"])["case"] == "b"
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        bench.worst([], key=lambda row: row)
+
+
+# SCENARIO PIECES
+
+def test_band_substitute_moves_the_lock_point():
+    values = bench.read_parameters(CASE)
+    for band, vctrl in [(0, 0.45), (31, 1.25), (31, 0.7)]:
+        curve = bench.band_substitute(values, band, 23.4, vctrl)
+        assert np.interp(vctrl, values["vctrl_points"], curve) == pytest.approx(2.34e9, rel=1e-12)
+        assert np.diff(curve) == pytest.approx(np.diff(values[f"vco_band_{band:02d}"]), rel=1e-9)
+    with pytest.raises(MeasurementError, match="outside"):
+        bench.band_substitute(values, 0, 24.0, 0.3)
+
+
+def test_ratio_words():
+    assert bench.ratio_word(23.4) == (23, 0x666666)
+    assert bench.ratio_word(24.6) == (24, 0x99999A)
+    assert bench.ratio_word(24.0) == (24, 0)
+
+
+def test_transfer_window_holds_whole_periods():
+    for frequency in bench.FREQUENCIES_HZ:
+        count = bench.transfer_window(frequency, REFERENCE)
+        periods = count * frequency / REFERENCE
+        assert count >= bench.WINDOW_CYCLES and periods >= 4
+        assert periods == pytest.approx(round(periods), abs=0.02)
+
+
+def test_parameter_file_missing_or_garbled(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot be read"):
+        bench.read_parameters(tmp_path / "none.params")
+    garbled = tmp_path / "garbled.params"
+    garbled.write_text(CASE.read_text().replace("filter_r1_ohm 30e3", "filter_r1_ohm 30k"))
+    with pytest.raises(MeasurementError, match="not a number"):
+        bench.read_parameters(garbled)
+
+
+# MODEL WITH FIXED CODES
+
+def linear_loop(frequency, values, band, gain, vctrl, ratio):
+    """Continuous-time closed loop of the case's pump, filter and oscillator at one lock point."""
+    points = values["vctrl_points"]
+    slopes = np.diff(values[f"vco_band_{band:02d}"]) / np.diff(points)
+    slope = np.interp(vctrl, 0.5 * (points[1:] + points[:-1]), slopes)
+    current = np.interp(vctrl, points, values[f"pump_up_gain_{gain}"])
+    r1, c1, c2, r3, c3 = (values[name][0] for name in
+                          ("filter_r1_ohm", "filter_c1_f", "filter_c2_f", "filter_r3_ohm", "filter_c3_f"))
+    s = 2j * np.pi * np.asarray(frequency)
+    admittance = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
+    transimpedance = 1 / admittance / (1 + s * r3 * c3)
+    open_loop = current * transimpedance * slope / (s * ratio)
+    return open_loop / (1 + open_loop)
+
+
+def test_model_transfer_matches_linear_loop(standin):
+    # fixed codes: band 14, gain 3, the loop settles near 0.767 V
+    values = bench.read_parameters(CASE)
+    nint, frac = 24, 0x000400
+    ratio = nint + frac / bench.ONE
+    for frequency in (0.3e6, 1.0e6, 2.0e6):
+        count = bench.transfer_window(frequency, REFERENCE)
+        text = model.scenario_text(3000 + count, reset=1, start_vctrl=0.765, align=True,
+                                   modulation=(frequency, bench.MODULATION_S))
+        result = model.run(CASE, text, RUNS / f"linear_{frequency / 1e6:.1f}", logic=standin,
+                           plusargs=("+band=14", "+gain=3", f"+nint={nint}", f"+frac={frac}"))
+        part = bench.window(result.trace, 3000, count, "fixed codes")
+        cycles = part["cycle"]
+        stimulus, _ = bench.lock_in(part["ref_time"] - cycles / REFERENCE, cycles, frequency, REFERENCE)
+        response, _ = bench.lock_in(bench.output_phase(part, ratio, REFERENCE), cycles, frequency, REFERENCE)
+        expected = linear_loop(frequency, values, 14, 3, float(part["vctrl"].mean()), ratio)
+        assert abs(response / stimulus) == pytest.approx(abs(expected), rel=0.03)
+        assert np.angle(response / stimulus) == pytest.approx(np.angle(expected), abs=0.05)
+
+
+def test_model_spur_level_matches_lock_in(standin):
+    # a reference tone at the first spur offset stands in for a spur of known size
+    nint, frac = 24, 0x010000
+    ratio = nint + frac / bench.ONE
+    offset = frac / bench.ONE * REFERENCE
+    count = 1 << 16
+    text = model.scenario_text(3000 + count, reset=1, start_vctrl=0.765, align=True, modulation=(offset, 20e-12))
+    result = model.run(CASE, text, RUNS / "spur_tone", logic=standin,
+                       plusargs=("+band=14", "+gain=3", f"+nint={nint}", f"+frac={frac}"))
+    part = bench.window(result.trace, 3000, count, "fixed codes")
+    phase = bench.output_phase(part, ratio, REFERENCE)
+    tone, _ = bench.lock_in(phase, part["cycle"], offset, REFERENCE)
+    rows = bench.spur_levels(phase * ratio * REFERENCE, frac / bench.ONE, harmonics=1)
+    assert abs(tone) > 10e-12
+    assert rows[0][2] == pytest.approx(20 * np.log10(np.pi * abs(tone) * ratio * REFERENCE), abs=0.3)
+
+
+# MODEL WITH THE REAL LOGIC
+
+def test_failed_calibration_is_reported(rtl, tmp_path):
+    # every band 10 % low: the band search ends at band 0 below the target and the sequence fails
+    lines = []
+    for line in CASE.read_text().splitlines():
+        if line.startswith("vco_band_"):
+            name, *numbers = line.split()
+            line = " ".join([name] + [repr(0.9 * float(number)) for number in numbers])
+        lines.append(line)
+    path = tmp_path / "low.params"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match=r"not locked at cycle \d+ \(state 8\)"):
+        bench.cold_start_us(path, tmp_path / "cold", ratios=(24.0,))
+
+
+def test_transfer_case_real_logic(rtl):
+    values = bench.read_parameters(CASE)
+    case = bench.measure_case(CASE, values, 24.6, 0, 1.25, RUNS / "transfer", jobs=2)
+    assert 0.7 < case["bandwidth_mhz"] < 1.4
+    assert 0 < case["peaking_db"] < 2
