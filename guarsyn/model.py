@@ -40,7 +40,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "model"
 MODEL_SOURCES = ["guarsyn_model_pkg.sv", "reference.sv", "pfd.sv", "chargepump.sv", "loopfilter.sv", "vco.sv",
                  "divider.sv", "fcount.sv", "guarsyn_model.sv"]
-STANDIN = ROOT / "tests" / "model" / "guarsyn_logic.sv"
+STANDIN = ROOT / "benches" / "cosim" / "fixed_logic.sv"
 STATUS_ADDRESS = 4                         # STATUS of rtl/regs.sv
 TYPICAL_CASE = ROOT / "tests" / "cases" / "model_typical.params"
 

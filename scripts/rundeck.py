@@ -14,6 +14,8 @@ CORNERS = {
     # corner crossings, for one-off runs
     "ss_cold": ("ss", 1.71, -40, "high", "high"),
     "ff_hot": ("ff", 1.71, 105, "low", "low"),
+    "ss_lowrc": ("ss", 1.71, 105, "low", "low"),
+    "ff_highrc": ("ff", 1.89, -40, "high", "high"),
     "tt_cold": ("tt", 1.8, -40, "nom", "nom"),
     "tt_hot": ("tt", 1.8, 105, "nom", "nom"),
 }

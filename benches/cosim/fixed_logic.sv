@@ -1,4 +1,4 @@
-// Test-only stand-in for the synthesizer logic: fixed codes from registers, the quantizer and lock detect.
+// Synthesizer logic with fixed codes, the quantizer and lock detect, for model runs that mirror the settling run.
 module guarsyn_logic (
   input  logic ref_clk, div_clk, rst_n,
   input  logic [3:0] reg_addr, input logic [15:0] reg_wdata, input logic reg_write, output logic [15:0] reg_rdata,

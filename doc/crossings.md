@@ -1,0 +1,70 @@
+# Corner crossings
+
+The sign-off corners pair slow transistors with high resistance and capacitance, hot and at low supply (ss), and fast transistors with low resistance and capacitance, cold and at high supply (ff). The specification's ranges also allow the other pairings, so we ran each block's shortest bench once at four crossings of them. Every figure below comes from the schematic, in plain ngspice through `scripts/rundeck.py`, one thread a run.
+
+| crossing | transistors | vdd (V) | temperature (C) | res and cap |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 | -40 | high |
+| ff_hot | ff | 1.71 | 105 | low |
+| ss_lowrc | ss | 1.71 | 105 | low |
+| ff_highrc | ff | 1.89 | -40 | high |
+
+## Results
+
+The tt column comes from the same script and was run alongside the crossings, except for the oscillator, whose tt figures are those of the README. A cell gives the figure and whether it meets its limit.
+
+| bench | figure | limit | tt | ss_cold | ff_hot | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|---|---|
+| bias_dc | start-up (us), ib_vco (uA) | bias started | 1.16, 50.1 | 1.18, 34.3, pass | 1.20, 73.2, pass | 1.27, 75.0, pass | 1.02, 34.8, pass |
+| cp_dc | untrimmed abs(beta - 1), gain code 3 and worst code | at most 0.08 | 0.0115, 0.0129 | 0.0404, 0.0422, pass | 0.0115, 0.0141, pass | 0.0147, 0.0184, pass | 0.0108, 0.0116, pass |
+| pfd_pulse | reset overlap (ps) | 100 to 150 | 121.1 | 162.4, miss | 101.4, pass | 131.4, pass | 203.6, miss |
+| filter_ac | closed-loop f3dB (MHz), peaking (dB) | 0.7 to 1.4, at most 2 | 1.02, 1.14 | 1.15, 0.97, pass | 0.91, 1.41, pass | 0.91, 1.44, pass | 1.15, 0.95, pass |
+| vco | fmin, fmax (GHz), least band overlap (%) | at most 2.34, at least 2.46, at least 30 | 2.153, 2.630, 47.2 | 2.101, 2.623, 41.9, pass | 2.211, 2.646, 54.2, pass | 2.260, 2.708, 55.5, pass | 2.053, 2.545, 37.1, pass |
+| buffer | duty cycle (%) | 47 to 53 | 50.47 | 50.31, pass | 50.75, pass | 50.69, pass | 50.31, pass |
+| divider_counts | ratios and half pulses at 16, 19, 24, 29, 31 | exact, floor(N/2) | exact at 2.4 GHz | exact at 2.75 GHz, pass | exact at 2.4 GHz, pass | exact at 2.75 GHz, pass | exact at 2.4 GHz, pass |
+| fcount_count | count of 300 edges at 1.2 and 1.375 GHz | 300, 300 | 300, 300 | 300, 299, miss | 300, 300, pass | 300, 300, pass | 300, 300, pass |
+| divider_sequence | counts of 19, 29, 19, 24, 23, 24 | exact | exact | exact, pass | exact, pass | exact, pass | exact, pass |
+
+Notes on the figures:
+
+- The filter bench compares the filter with its nominal network, and at the crossings the resistors and capacitors move it by up to 9.4 % at 620 kHz. We judge it by the closed loop instead. The bandwidth and peaking come from the bench's transimpedance with the planned loop (100 uA, Kvco times gain 35 MHz/V, N 24), in the same way as `tests/test_filter.py`.
+- The bias figure is the one that moves most. Its outputs go as 1/R^2, so ib_vco runs from 34.3 to 75.0 uA and ib_cml from 13.7 to 30.0 uA. The oscillator and divider benches feed ideal currents of 50 and 20 uA, so those benches do not see this spread.
+- Local Kvco runs from 19.6 to 52.3 MHz/V over the crossings against 25 to 45 planned. It is not a row, and tt already gives 24.7 to 47.9.
+- The divider's delay at modulus 24 is 657 ps at ss_cold and 613 ps at ss_lowrc (both at 2.75 GHz), against 491 ps at tt. The P latch load leads div_clk by 576 to 662 ps, inside the 0.45 to 0.75 ns given in the divider netlist.
+- The PFD's worst net-width error between -100 and 100 ps of offset is at most 10.2 ps (ss_lowrc), against 3.8 ps at tt.
+
+## Misses
+
+**PFD reset overlap at ss_cold and ff_highrc.** The ramp current comes from the PFD's constant-gm bias, which goes as 1/(mu R^2), so high resistance and cold both lengthen the ramp. Over the crossings the overlap spans 101 to 204 ps, more than the 50 ps window, and no width of XMramp_source fits both ends. The best copy so far (bias diode fed from vdd through res_high_po w=0.69 l=67, first lag inverter at wn=1 wp=2) gave 92.7 to 146 ps over tt, ss, ff and the four crossings in a zero-offset copy of the bench, with ff 7 ps short. This is a direction for the mend, not a mend. The trials are in `doc/failures/pfd-crossing-overlap.md`.
+
+**Counter at ss_cold, 1.375 GHz.** The enable latch needs en before half rises for longer than the bench allows at this crossing, so the first edge of the window is left out cleanly and the count is 299. In the loop en is not timed to half, and one count at each end of the window is part of the measurement. The proposed mend is in the bench, with en moved to 0.45 period before the edge, which read 20 of 20 at ss_cold in a 20-edge copy. See `doc/failures/fcount-crossing-enable-setup.md`.
+
+**Divider current from the bias block (beside the benches).** This one was found in copies, not in the benches. With the bias block's ib_cml at ss_cold (13.7 uA), the divider lost half pulses at 2.65 GHz and miscounted modulus 31 at 2.75 GHz. With that crossing's ib_vco of 34.3 uA the oscillator reaches 2.67 GHz. The proposed mend is a divider current that follows R only once, such as twice the pump reference (17.3 to 21.5 uA over the crossings). 17.3 uA counted exactly at ss_cold at 2.65 and 2.75 GHz. See `doc/failures/divider-crossing-bias-current.md`.
+
+## What was not run
+
+- The oscillator bench at tt, whose figures are taken from the README.
+- cp_pulse and filter_preset, because cp_dc and filter_ac are the shorter benches of those blocks.
+- The loop benches, the mismatch runs and the model at any crossing.
+- Other pairings that the ranges allow (for example ss at 1.89 V, or tt with high resistance), and the tt_cold and tt_hot corners of the script.
+- The oscillator and divider benches with the bias block's currents at every crossing. Only the copies in the divider note were run.
+
+## Commands and run time
+
+Each run was one command, with at most two ngspice processes at once:
+
+```
+build/venv/bin/python scripts/rundeck.py benches/BENCH.spice CROSSING --out build/crossings/BENCH-CROSSING
+```
+
+divider_counts ran with `--param fin=2.75e9` at ss_cold and ss_lowrc. The oscillator bench ran over all 32 bands. All 36 crossing runs ended with status 0, and no log held an error or a failed measure.
+
+| runs | CPU time (s) |
+|---|---|
+| ss_cold, nine benches | 1023 |
+| ff_hot, nine benches | 894 |
+| ss_lowrc, nine benches | 851 |
+| ff_highrc, nine benches | 1259 |
+| tt, eight benches | 749 |
+
+The oscillator bench took 242 to 453 s a run and was the longest, followed by fcount_count (223 to 308 s) and divider_counts (198 to 277 s). The machine was shared, so the CPU time of the same bench varied by up to a factor of 1.8. The copies for the misses took about 25 minutes of CPU more, an estimate from the timed runs of each kind.
