@@ -16,14 +16,14 @@ $(VENV)/.done:
 	@missing=""; for package in $(APT_PACKAGES); do \
 	  dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
 	if [ -n "$$missing" ]; then apt-get update -q && apt-get install -y -q $$missing; fi
-	@for tool in ngspice iverilog signoff; do \
+	@for tool in ngspice iverilog verilator yosys signoff; do \
 	  command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
 	/usr/bin/python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q $(PIP_PACKAGES)
 	touch $@
 
 # TESTS
-test: setup
+test: setup lint
 	$(PYTHON) -m pytest -q tests
 
 # LOOP ON TRANSISTORS

@@ -83,28 +83,29 @@ def step_error_pct(first, second, step=STEP, reference_period=1e-8):
 
 # MODEL RUN
 
-def model_step(parameters, folder, band, gain, trim, nint, frac, step=STEP, step_cycle=20000, reference_period=1e-8,
-               overrides=None):
-    """Step response of the model with the loop's codes forced through the register port and tracking off."""
-    control = 0x1 | 0x8 | 0x10 | 0x20       # enable, band, gain and trim overrides
-    writes = [(5, band), (6, gain), (7, trim), (0, control), (1, nint), (2, frac >> 16), (3, frac & 0xFFFF)]
-    actions = [(8 + index, "write", address, value) for index, (address, value) in enumerate(writes)]
-    actions.append((step_cycle, "phase_step", repr(step)))
-    stop = step_cycle + int(RESPONSE_TIME / reference_period) + 50
-    text = model.scenario_text(stop, overrides=overrides, actions=actions)
-    result = model.run(parameters, text, folder)
+def model_settling(parameters, folder, band, table, start_vctrl, phase_error, step_cycle, nint, frac, gain, trim,
+                   reference_period=1e-8):
+    """The settling run again on the model: the same band curve, codes, start, phase error and step.
+
+    The model runs the fixed-code logic that the settling run has, so the two differ only in their
+    analog blocks. Returns the step response and the model's own run summary.
+    """
+    name = f"vco_band_{band:02d}"
+    control = 0b001111                      # bias, pump, quantizer and lock detect on, preset released
+    plusargs = [f"+band={band}", f"+gain={gain}", f"+trim={trim}", f"+nint={nint}", f"+frac={frac}", "+preset=0",
+                f"+control={control}"]
+    # The run goes on until the lock detector has had time to fire, so that lock is judged too.
+    stop = max(step_cycle + int(RESPONSE_TIME / reference_period) + 50, 2000)
+    text = model.scenario_text(stop, start_vctrl=start_vctrl, phase_error=phase_error, overrides={name: table},
+                               actions=[(step_cycle, "phase_step", repr(STEP))])
+    result = model.run(parameters, text, folder, logic="standin", plusargs=plusargs)
     trace = result.trace
-    locked = (trace["flags"] & model.FLAG_LOCKED) != 0
-    before = trace["cycle"] < step_cycle
-    if not np.any(locked & before):
-        raise AgreementError(f"model did not lock before the step at cycle {step_cycle}")
-    if not locked[-1]:
-        raise AgreementError("model lost lock after the step")
-    if np.any(trace["band"][-100:] != band) or np.any(trace["gain"][-100:] != gain):
-        raise AgreementError("model did not run the forced band and gain")
-    step_time = float(trace["ref_time"][trace["cycle"] == step_cycle][0]) - step
+    if not (trace["flags"][-1] & model.FLAG_LOCKED):
+        raise AgreementError("model of the settling run is not locked at its end")
+    step_time = float(trace["ref_time"][trace["cycle"] == step_cycle][0]) - STEP
     ratio = nint + frac / (1 << 24)
-    settled = trace[trace["cycle"] >= step_cycle - int(2 * BASELINE_TIME / reference_period)]
-    times, error = aligned_output_phase(settled["div_time"], settled["modulus"][1:], ratio, reference_period,
+    around = trace[(trace["cycle"] >= step_cycle - int(2 * BASELINE_TIME / reference_period))
+                   & (trace["cycle"] <= step_cycle + int(RESPONSE_TIME / reference_period) + 20)]
+    times, error = aligned_output_phase(around["div_time"], around["modulus"][1:], ratio, reference_period,
                                         quiet_until=step_time)
-    return step_response(times, error, step_time)
+    return step_response(times, error, step_time), result.summary

@@ -3,16 +3,51 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from guarsyn.benchkit import FRAC, NINT, REFERENCE, BenchError, Corner, control_for, pick_band, vco_bands
-from guarsyn.settling import FREQUENCY_PPM, PHASE_SETTLE_PS, settling
-from guarsyn.tencycle import TEN_CYCLES, ten_cycles
+from guarsyn import agreement, model
+from guarsyn.benchkit import (FRAC, GAIN_CODE, NINT, REFERENCE, TRIM_CODE, VCTRL_POINTS, BenchError, Corner,
+                              control_for, pick_band, vco_bands)
+from guarsyn.fit import block_parameters, main_model, write_parameters
+from guarsyn.settling import FREQUENCY_PPM, PHASE_ERROR, PHASE_SETTLE_PS, settling
+from guarsyn.tencycle import ten_cycles
+
+STEP_ERROR_PCT = 20.0
+
+
+def model_agreement(corner, tables, blocks, settled):
+    """The settling run again on the model fitted at the corner, compared on the reference step."""
+    parameters, _ = blocks
+    parameters = dict(parameters)
+    for band, table in tables.items():
+        parameters[f"vco_band_{band:02d}"] = table
+    # The settling run's phase-domain divider has no delay of its own, and a constant delay moves no
+    # step response, so the model's divider runs without one here.
+    parameters["divider_delay_s"] = 0.0
+    parameters.update({"vdd": corner.vdd, "temperature": corner.temp, "reference_hz": REFERENCE,
+                       "vctrl_points": VCTRL_POINTS})
+    path = corner.folder / "agreement_parameters.txt"
+    write_parameters(path, parameters, comment=f"corner {corner.name}: block fits and the oscillator bench's "
+                                               "curves, for the model of the settling run")
+    try:
+        response, summary = agreement.model_settling(
+            path, corner.folder / "agreement_model", settled["band"], settled["table"], settled["vset_mid"],
+            PHASE_ERROR, settled["step_cycle"], NINT, FRAC, GAIN_CODE, TRIM_CODE, 1 / REFERENCE)
+        error = agreement.step_error_pct(settled["response"], response)
+    except (agreement.AgreementError, model.ModelError) as problem:
+        raise BenchError(f"model agreement: {problem}") from None
+    return {"step_error_pct": error, "model_step_final_ps": float(response[1][-50:].mean()) * 1e12,
+            "model_locked_since_cycle": summary.get("locked_since", -1)}
 
 
 def main():
     parser = argparse.ArgumentParser(description="Closed-loop bench: ten cycles on transistors and the settling run.")
-    parser.add_argument("mode", choices=["loop"])
+    parser.add_argument("mode", choices=["loop", "model"])
     parser.add_argument("--corner", help="run outside signoff at this corner, in build/loop/CORNER")
+    parser.add_argument("--folder", help="model: run folder outside signoff, build/fit/CORNER unless given")
+    parser.add_argument("--band", type=int, help="model: print the fitted frequency of this band at --vctrl")
+    parser.add_argument("--vctrl", type=float, help="model: control voltage for --band")
     args = parser.parse_args()
+    if args.mode == "model":
+        return main_model(args.corner, args.folder, args.band, args.vctrl)
     started = time.time()
     try:
         corner = Corner.standalone(args.corner) if args.corner else Corner.from_environment()
@@ -22,11 +57,12 @@ def main():
         vctrl = control_for(table, target)
         print(f"fitted band {band}, control {vctrl:.4f} V for {target / 1e9:.6f} GHz")
 
-        # The two runs are independent, so they run side by side. Each one's figures are printed
-        # even when the other fails.
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        # The runs are independent, so they run side by side, the block fits for the model beside
+        # them. Each one's figures are printed even when another fails.
+        with ThreadPoolExecutor(max_workers=3) as pool:
             jobs = {"ten-cycle run": pool.submit(ten_cycles, corner, tables, band, vctrl),
-                    "settling run": pool.submit(settling, corner, band, table, vctrl)}
+                    "settling run": pool.submit(settling, corner, tables),
+                    "block fits": pool.submit(block_parameters, corner)}
         results, failures = {}, []
         for name, job in jobs.items():
             try:
@@ -36,6 +72,16 @@ def main():
     except BenchError as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
+
+    settled = None
+    if "settling run" in results:
+        results["settling run"], settled = results["settling run"]
+    blocks = results.pop("block fits", None)
+    if settled is not None and blocks is not None:
+        try:
+            results["model agreement"] = model_agreement(corner, tables, blocks, settled)
+        except BenchError as error:
+            failures.append(str(error))
 
     for figures_of_run in results.values():
         for key, value in figures_of_run.items():
@@ -50,8 +96,7 @@ def main():
             print(f"loop bench failed: {failure}", file=sys.stderr)
         return 1
     ten, settle = results["ten-cycle run"], results["settling run"]
-    ten_ok = (ten["count_cycles"] >= TEN_CYCLES and ten["count_errors"] == 0 and ten["charge_sign_errors"] == 0
-              and ten["charge_checked"] > 0)
+    ten_ok = ten["tencycle_ok"] == 1
     settle_ok = (settle["lock_held"] == 1 and abs(settle["frequency_error_ppm"]) <= FREQUENCY_PPM
                  and settle["phase_settle_ps"] <= PHASE_SETTLE_PS)
     print(f"locked = {int(ten_ok and settle_ok)}")

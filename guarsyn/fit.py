@@ -1,0 +1,890 @@
+import importlib.util
+import math
+import re
+import shutil
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from guarsyn import benchkit
+from guarsyn.benchkit import (DRIVERS, FRAC, NINT, REFERENCE, ROOT, TRIM_CODE, VCTRL_POINTS, BenchError, Corner,
+                              codes, crossings, figures, pick_band, read_table)
+
+GAIN_CODES = 8
+TRIM_CODES = 32
+BANDS = 32
+TRIM_RATIO_GAIN = 3
+PARAMETER_FILE = "model_parameters.txt"
+
+STEP_MAX = 5e-12                          # the ten-cycle run's maximum step, which sets the trapezoidal phase error
+OSCILLATOR_START = 24e-9                  # first window opens here, once the kick has settled
+BAND_SETTLE = 4e-9
+BAND_RELEASE = 5e-9                       # more for each doubling of bank units turned off
+BAND_WINDOW = 6e-9
+SWING_MIN = 0.5
+DIVIDER_LOW = 2.5e9
+DIVIDER_HIGH = 3.5e9
+DIVIDER_STEPS = 2
+DIVIDER_PEAK = 0.4                        # per side, as in the divider bench
+DIVIDER_MODULI = (16, 31)
+ARBITER_SPAN = 20e-12
+ARBITER_STEPS = 7
+FILTER_HZ = 1e6
+PRESET_TEST_A = 1e-6
+
+
+def parameter_counts():
+    counts = {"vdd": 1, "temperature": 1, "reference_hz": 1, "vctrl_points": len(VCTRL_POINTS)}
+    counts.update({f"vco_band_{band:02d}": len(VCTRL_POINTS) for band in range(BANDS)})
+    counts.update({f"pump_up_gain_{gain}": len(VCTRL_POINTS) for gain in range(GAIN_CODES)})
+    counts.update({f"pump_down_gain_{gain}": len(VCTRL_POINTS) for gain in range(GAIN_CODES)})
+    counts.update({"pump_trim_ratio": TRIM_CODES, "pump_leak_a": 1, "pfd_reset_delay_s": 1, "pfd_arbiter_offset_s": 1})
+    counts.update({name: 1 for name in ("filter_r1_ohm", "filter_c1_f", "filter_c2_f", "filter_r3_ohm", "filter_c3_f",
+                                         "preset_resistance_ohm", "vset_lo_v", "vset_mid_v", "vset_hi_v",
+                                         "divider_delay_s", "divider_top_hz")})
+    return counts
+
+
+# PARAMETER FILE
+
+def write_parameters(path, parameters, comment=None):
+    counts = parameter_counts()
+    unknown = sorted(set(parameters) - set(counts))
+    if unknown:
+        raise BenchError(f"unknown model parameter {unknown[0]}")
+    lines = [f"# {comment}"] if comment else []
+    for name, count in counts.items():
+        if name not in parameters:
+            raise BenchError(f"model parameter {name} was not measured")
+        values = np.atleast_1d(np.asarray(parameters[name], dtype=float))
+        if values.size != count:
+            raise BenchError(f"model parameter {name} has {values.size} numbers, expected {count}")
+        if not np.all(np.isfinite(values)):
+            raise BenchError(f"model parameter {name} is not finite")
+        lines.append(" ".join([name] + [f"{value:.10g}" for value in values]))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    path = Path(path)
+    counts = parameter_counts()
+    parameters = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        name, numbers = fields[0], fields[1:]
+        where = f"{path.name} line {number}"
+        if name not in counts:
+            raise BenchError(f"{where}: unknown name {name}")
+        if name in parameters:
+            raise BenchError(f"{where}: {name} repeated")
+        if len(numbers) != counts[name]:
+            raise BenchError(f"{where}: {name} has {len(numbers)} numbers, expected {counts[name]}")
+        try:
+            values = [float(value) for value in numbers]
+        except ValueError:
+            raise BenchError(f"{where}: {name} has a value that is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{where}: {name} has a value that is not finite")
+        parameters[name] = values[0] if counts[name] == 1 else np.array(values)
+    missing = [name for name in counts if name not in parameters]
+    if missing:
+        raise BenchError(f"{path.name}: no line for {missing[0]}")
+    return parameters
+
+
+def band_frequency(parameters, band, vctrl):
+    """Fitted frequency of a band at any control voltage; the end segments are extended outside the table."""
+    volts = np.asarray(parameters["vctrl_points"], dtype=float)
+    table = np.asarray(parameters[f"vco_band_{band:02d}"], dtype=float)
+    if vctrl <= volts[0]:
+        segment = 0
+    elif vctrl >= volts[-1]:
+        segment = len(volts) - 2
+    else:
+        segment = int(np.searchsorted(volts, vctrl, side="right")) - 1
+    share = (vctrl - volts[segment]) / (volts[segment + 1] - volts[segment])
+    return float(table[segment] + share * (table[segment + 1] - table[segment]))
+
+
+# LOG READING
+
+def require(values, names, run):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{run}: no figure {missing[0]} in the log")
+    return [values[name] for name in names]
+
+
+# CORNER OUTSIDE SIGNOFF
+
+def fit_corner(name, folder=None):
+    """The corner as Corner.standalone builds it, in a folder of the fit's own."""
+    spec = importlib.util.spec_from_file_location("rundeck", ROOT / "scripts/rundeck.py")
+    rundeck = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(rundeck)
+    if name not in rundeck.CORNERS:
+        raise BenchError(f"unknown corner {name!r}; known: {', '.join(sorted(rundeck.CORNERS))}")
+    library = tomllib.loads((ROOT / "signoff/guarsyn.toml").read_text())["library"]
+    folder = Path(folder).resolve() if folder else ROOT / "build/fit" / name
+    if folder.is_dir() and any(folder.iterdir()) and not (folder / "header.spice").exists():
+        raise BenchError(f"{folder} holds files of another run; the fit empties its folder, so give a new one")
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(rundeck.kit_header(name)) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f".include {ROOT / library['schematic'].format(cell=cell)}\n"
+                               for cell in library["cells"]))
+    _, vdd, temp, _, _ = rundeck.CORNERS[name]
+    return Corner(name, vdd, temp, header, netlist, folder)
+
+
+def level(corner, bit):
+    return corner.vdd if bit else 0
+
+
+def pump_sources(corner, trim, gain):
+    return "\n".join(f"V{pin} {pin} 0 {level(corner, bit)}"
+                     for pin, bit in codes("trim_up", trim, 5) + codes("gain", gain, benchkit.GAIN_BITS))
+
+
+def pump_pins():
+    return benchkit.PUMP_CODES
+
+
+def alter_code(corner, prefix, value, bits):
+    return "\n".join(f"alter v{pin} dc = {level(corner, bit)}" for pin, bit in codes(prefix, value, bits))
+
+
+RECEIVER = "sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16"
+
+
+def varactor_load(corner, name, vctrl):
+    """The oscillator block with its tail off and its tank held at mid-rail: the varactors' load on vctrl."""
+    return "\n".join([
+        f"Vtank_{name} tank_{name} 0 {corner.vdd / 2}",
+        f"Xvaractor_{name} vdd 0 {vctrl} 0 0 0 0 0 tank_{name} tank_{name} vdd vco",
+    ])
+
+
+# BIAS AND PUMP AT DC
+
+def pump_deck(corner):
+    vdd = corner.vdd
+    gains = 2 ** benchkit.GAIN_BITS
+    control = []
+
+    # PUMP SWEEPS
+    for gain in range(gains):
+        control.append(alter_code(corner, "gain", gain, benchkit.GAIN_BITS))
+        for side, up, down in (("up", 1, 0), ("down", 0, 1)):
+            control += [f"alter vup dc = {level(corner, up)}", f"alter vupb dc = {level(corner, 1 - up)}",
+                        f"alter vdn dc = {level(corner, down)}", f"alter vdnb dc = {level(corner, 1 - down)}",
+                        *checked(f"dc vout {VCTRL_POINTS[0]} {VCTRL_POINTS[-1] + 0.01} 0.1", f"{side} sweep at gain {gain}"),
+                        "let count = length(v(out))",
+                        f'echo "{side}_g{gain}_points = $&count"',
+                        "let k = 0",
+                        "while k < count",
+                        "  let current = i(vout)[k]",
+                        "  let point = v(out)[k]",
+                        f'  echo "{side}_g{gain}_p{{$&k}}_a = $&current"',
+                        f'  echo "{side}_g{gain}_p{{$&k}}_v = $&point"',
+                        "  let k = k + 1",
+                        "end"]
+
+    # TRIM AT VSET_MID
+    control += [alter_code(corner, "gain", TRIM_RATIO_GAIN % gains, benchkit.GAIN_BITS),
+                f"alter vup dc = {vdd}", "alter vupb dc = 0", "alter vdn dc = 0", f"alter vdnb dc = {vdd}",
+                "alter vout dc = $mid_volts"]
+    for trim in range(TRIM_CODES):
+        control += [alter_code(corner, "trim_up", trim, 5), *checked("op", f"trim code {trim}"),
+                    "let current = i(vout)", f'echo "trim_{trim}_a = $&current"']
+
+    # LEAK WITH THE PUMP DISABLED
+    control += [alter_code(corner, "trim_up", TRIM_CODE, 5),
+                alter_code(corner, "gain", benchkit.GAIN_CODE, benchkit.GAIN_BITS),
+                "alter ven dc = 0", "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdnb dc = {vdd}",
+                *checked("op", "leak"), "let current = i(vout)", 'echo "leak_a = $&current"']
+
+    return f"""Bias and pump of the model fit
+{corner.includes()}
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* BIAS
+Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
+Vm_cp ib_cp_pump ib_cp 0
+Vm_amp ib_amp_pump ib_amp 0
+Vm_vco rx_vco ib_vco 0
+Vm_cml rx_cml ib_cml 0
+XMrx_vco rx_vco rx_vco vdd vdd {RECEIVER} m=5  $ receivers as in the bias bench
+XMrx_cml rx_cml rx_cml vdd vdd {RECEIVER} m=2
+Cw_lo vset_lo 0 0.2p
+Cw_mid vset_mid 0 0.2p
+Cw_hi vset_hi 0 0.2p
+
+* PUMP
+Xcp vdd 0 en up upb dn dnb out ib_cp_pump ib_amp_pump {pump_pins()} chargepump
+Ven en 0 {vdd}
+Vup up 0 {vdd}
+Vupb upb 0 0
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+{pump_sources(corner, TRIM_CODE, benchkit.GAIN_CODE)}
+Vout out 0 0.85
+
+.control
+set num_threads=1
+{chr(10).join(checked("op", "operating point"))}
+let value = i(vm_cp)
+echo "ib_cp_a = $&value"
+let value = i(vm_amp)
+echo "ib_amp_a = $&value"
+let value = i(vm_vco)
+echo "ib_vco_a = $&value"
+let value = i(vm_cml)
+echo "ib_cml_a = $&value"
+let value = v(vset_lo)
+echo "vset_lo_v = $&value"
+let value = v(vset_mid)
+echo "vset_mid_v = $&value"
+set mid_volts = "$&value"
+let value = v(vset_hi)
+echo "vset_hi_v = $&value"
+{chr(10).join(control)}
+quit 0
+.endc
+.end
+"""
+
+
+# FILTER AND PRESET
+
+def filter_deck(corner):
+    vdd = corner.vdd
+    control = checked(f"ac lin 1 {FILTER_HZ} {FILTER_HZ}", "filter ac")
+    for source in ("in", "c1", "vctrl"):
+        for node, path in (("in", "in"), ("c1", "xlf.c1_top"), ("vctrl", "vctrl")):
+            control += [f"let part = real(v(xgroup_{source}.{path}))", f'echo "z_{node}_{source}_re = $&part"',
+                        f"let part = imag(v(xgroup_{source}.{path}))", f'echo "z_{node}_{source}_im = $&part"']
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        control += [f"alter itest dc = {sign * PRESET_TEST_A}", *checked("op", f"preset {name}"),
+                    "let point = v(vctrl_preset)", f'echo "preset_{name}_v = $&point"']
+    return f"""Loop filter elements and preset of the model fit
+{corner.includes()}
+
+.subckt fit_filter_group vdd
+Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
+XMrx_vco ib_vco ib_vco vdd vdd {RECEIVER} m=5
+XMrx_cml ib_cml ib_cml vdd vdd {RECEIVER} m=2
+Xcp vdd 0 vdd 0 vdd 0 vdd in ib_cp ib_amp {pump_pins()} chargepump
+{pump_sources(corner, TRIM_CODE, benchkit.GAIN_CODE)}
+Xlf vdd 0 in vctrl 0 0 vset_lo vset_mid vset_hi loopfilter
+{varactor_load(corner, "load", "vctrl")}
+Cw_cp_out in 0 6f
+Cw_vctrl vctrl 0 8f
+* The pump holds the filter's input in the loop. A resistor to vset_mid stands in for that at DC, and
+* its conductance lands only on the input's own admittance, from which no element is taken.
+Rhold in vset_mid 10meg
+.ends
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* FILTER ADMITTANCES
+* Each copy of the group takes a current into one of the filter's three nodes.
+Xgroup_in vdd fit_filter_group
+Xgroup_c1 vdd fit_filter_group
+Xgroup_vctrl vdd fit_filter_group
+Iinject_in 0 xgroup_in.in DC 0 AC 1
+Iinject_c1 0 xgroup_c1.xlf.c1_top DC 0 AC 1
+Iinject_vctrl 0 xgroup_vctrl.vctrl DC 0 AC 1
+
+* PRESET AT VSET_MID
+Xbias_preset vdd 0 vdd ib_cp_preset ib_vco_preset ib_cml_preset ib_amp_preset vset_lo_preset vset_mid_preset
++ vset_hi_preset bias
+XMrx_cp_preset ib_cp_preset ib_cp_preset vdd vdd {RECEIVER}
+XMrx_vco_preset ib_vco_preset ib_vco_preset vdd vdd {RECEIVER} m=5
+XMrx_cml_preset ib_cml_preset ib_cml_preset vdd vdd {RECEIVER} m=2
+XMrx_amp_preset ib_amp_preset ib_amp_preset vdd vdd {RECEIVER}
+Xlf_preset vdd 0 in_preset vctrl_preset vdd 0 vset_lo_preset vset_mid_preset vset_hi_preset loopfilter
+Itest 0 vctrl_preset DC 0
+
+.control
+set num_threads=1
+{chr(10).join(checked("op", "operating point"))}
+let value = v(vctrl_preset)
+echo "preset_zero_v = $&value"
+let value = v(vset_mid_preset)
+echo "preset_tap_v = $&value"
+{chr(10).join(control)}
+quit 0
+.endc
+.end
+"""
+
+
+def checked(analysis, what):
+    """An analysis followed by a check that it made a new plot; a failed one leaves the old vectors in place."""
+    return ['set last_plot = "$curplot"', analysis, 'strcmp unchanged "$curplot" "$last_plot"', "if $unchanged eq 0",
+            f'  echo "fit: {what} did not run"', "  quit 1", "end"]
+# OSCILLATOR LOADED AS IN THE WHOLE DECK
+
+def band_schedule(bands):
+    """End of each band's measurement window; a change that turns bank units off waits longer."""
+    ends = []
+    end = OSCILLATOR_START + BAND_WINDOW
+    for index, band in enumerate(bands):
+        if index:
+            released = bands[index - 1] & ~band
+            end += BAND_SETTLE + BAND_RELEASE * math.log2(1 + released) + BAND_WINDOW
+        ends.append(end)
+    return ends
+
+
+def band_waves(corner, bands, ends):
+    lines = []
+    for bit in reversed(range(5)):
+        points = [(0.0, level(corner, (bands[0] >> bit) & 1))]
+        for index in range(1, len(bands)):
+            points.append((ends[index - 1], level(corner, (bands[index - 1] >> bit) & 1)))
+            points.append((ends[index - 1] + 50e-12, level(corner, (bands[index] >> bit) & 1)))
+        text = " ".join(f"{instant:.4e} {value}" for instant, value in points)
+        lines.append(f"Vband{bit} band{bit} 0 PWL({text})")
+    return "\n".join(lines)
+
+
+def oscillator_deck(corner, bands):
+    ends = band_schedule(bands)
+    stop = ends[-1] + 0.2e-9
+    modulus = NINT - 16
+    points = range(len(VCTRL_POINTS))
+    measures = []
+    for point in points:
+        measures.append(f"let vd{point} = v(x{point}.tankp) - v(x{point}.tankn)")
+    for band, end in zip(bands, ends):
+        start = end - BAND_WINDOW
+        for point in points:
+            name = f"b{band:02d}_p{point}"
+            measures += ["let first = -1", "let last = -1", "let swing = -1",
+                         f"meas tran first WHEN vd{point}=0 RISE=1 FROM={start:.4e}",
+                         f"meas tran last WHEN vd{point}=0 RISE=11 FROM={start:.4e}",
+                         f"meas tran swing PP vd{point} FROM={start:.4e} TO={end:.4e}",
+                         "let span = last - first",
+                         f'echo "first_{name}_s = $&first"', f'echo "last_{name}_s = $&last"',
+                         f'echo "span_{name}_s = $&span"', f'echo "swing_{name}_v = $&swing"']
+    common_mode = "(v(x4.tankp) + v(x4.tankn))/2"
+    return f"""Oscillator with the real divider, buffer and bias at nine control voltages
+{corner.includes(parents=("divider",))}
+.options method=trap
+{DRIVERS}
+.subckt fit_oscillator vdd aux tune band4 band3 band2 band1 band0 p3 p2 p1 p0
+Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
+XMrx_cp ib_cp ib_cp vdd vdd {RECEIVER}
+XMrx_amp ib_amp ib_amp vdd vdd {RECEIVER}
+Xlf vdd 0 tune vctrl 0 0 vset_lo vset_mid vset_hi loopfilter
+Xvco vdd 0 vctrl band4 band3 band2 band1 band0 tankp tankn ib_vco vco
+Xcoil tankp tankn coil
+Xdiv vdd 0 tankp tankn ib_cml p3 p2 p1 p0 div_clk half divider
+Xbuf vdd 0 tankp tankn clk_out clk_outb outbuf
+Xload_out clk_out aux next_stage
+Xload_outb clk_outb aux next_stage
+Xload_div div_clk div_load aux bench_inverter  $ stands in for the phase detector's input
+Cw_tankp tankp 0 20f
+Cw_tankn tankn 0 20f
+Cw_vctrl vctrl 0 8f
+Cw_cp_out tune 0 6f
+Cw_div_clk div_clk 0 10f
+.ends
+
+* SUPPLIES
+Vdd vdd 0 {corner.vdd}
+Vaux aux 0 {corner.vdd}
+
+* CODES
+{band_waves(corner, bands, ends)}
+{chr(10).join(f"Vp{bit} p{bit} 0 {level(corner, (modulus >> bit) & 1)}" for bit in reversed(range(4)))}
+
+* ONE OSCILLATOR PER CONTROL VOLTAGE
+* The filter's input stands for the pump's output, which holds it in the loop.
+{chr(10).join(f"Vtune{point} tune{point} 0 {VCTRL_POINTS[point]:.2f}" for point in points)}
+{chr(10).join(f"X{point} vdd aux tune{point} band4 band3 band2 band1 band0 p3 p2 p1 p0 fit_oscillator" for point in points)}
+{chr(10).join(f".ic v(x{point}.tankp)={corner.vdd / 2 + 0.2:.3f} v(x{point}.tankn)={corner.vdd / 2 - 0.2:.3f}" for point in points)}
+
+.control
+set num_threads=1
+save {" ".join(f"x{point}.tankp x{point}.tankn" for point in points)} x4.xdiv.fop x4.xdiv.fon x4.half x4.div_clk
+optran 1 1 1 100p 60n 0
+tran 1p {stop:.4e} 0 {STEP_MAX:.0e}
+{chr(10).join(measures)}
+let common = -1
+let tank_mid = {common_mode}
+meas tran common AVG tank_mid FROM={OSCILLATOR_START:.4e} TO={ends[0]:.4e}
+echo "tank_common_v = $&common"
+wrdata fit_divider_delay.txt v(x4.tankp,x4.tankn) v(x4.xdiv.fop,x4.xdiv.fon) v(x4.half) v(x4.div_clk)
+quit 0
+.endc
+.end
+"""
+
+
+def oscillator_tables(corner, bands, name="fit_oscillator"):
+    """Nine-point tables of the loaded oscillator for the given bands, with the divider's delay and the tank swing."""
+    bands = sorted(set(bands))
+    values = figures(corner.simulate(name, oscillator_deck(corner, bands)))
+    ends = band_schedule(bands)
+    tables = {}
+    swing = []
+    for band, end in zip(bands, ends):
+        table = []
+        for point in range(len(VCTRL_POINTS)):
+            key = f"b{band:02d}_p{point}"
+            # The span is printed on its own, since the echo keeps only six digits of each crossing time.
+            first, last, span, peak = require(values, [f"first_{key}_s", f"last_{key}_s", f"span_{key}_s",
+                                                       f"swing_{key}_v"], name)
+            if first <= 0 or last <= first or span <= 0 or peak < SWING_MIN:
+                raise BenchError(f"{name}: band {band} at {VCTRL_POINTS[point]:.2f} V does not oscillate "
+                                 f"(swing {peak:.3f} V)")
+            if last > end:
+                raise BenchError(f"{name}: band {band} at {VCTRL_POINTS[point]:.2f} V is too slow for the window")
+            table.append(10 / span)
+            swing.append(peak)
+        tables[band] = np.array(table)
+    (common,) = require(values, ["tank_common_v"], name)
+    if not 0 < common < corner.vdd:
+        raise BenchError(f"{name}: tank common mode {common:.3f} V not measured")
+    delay = divider_delay(corner, corner.folder / "fit_divider_delay.txt", OSCILLATOR_START)
+    return tables, {"delay": delay, "swing": float(np.mean(swing)), "common": common}
+
+
+def divider_delay(corner, path, after):
+    """Mean delay from the tank edge that clocks the first cell to div_clk, traced back through half."""
+    time_axis, wave = read_table(path, ["tank", "first", "half", "div"])
+    tank = crossings(time_axis, wave["tank"], 0.0, rising=False)
+    first = crossings(time_axis, wave["first"], 0.0)
+    half = crossings(time_axis, wave["half"], corner.vdd / 2)
+    delays = []
+    for edge in crossings(time_axis, wave["div"], corner.vdd / 2):
+        if edge < after:
+            continue
+        half_edge = half[half < edge]
+        if not half_edge.size:
+            continue
+        first_edge = first[first < half_edge[-1]]
+        if not first_edge.size:
+            continue
+        tank_edge = tank[tank < first_edge[-1]]
+        if tank_edge.size:
+            delays.append(edge - tank_edge[-1])
+    if not delays:
+        raise BenchError(f"{path.name}: no div_clk edge traced back to the tank")
+    return float(np.mean(delays))
+
+
+def light_tables(corner):
+    """Every band from the oscillator bench, with passive copies of the next stages, at the ten-cycle run's step."""
+    text = (ROOT / "benches/vco.spice").read_text()
+    if "t_max=7p" not in text:
+        raise BenchError("oscillator bench: its step parameter t_max=7p was not found")
+    text = text.replace("t_max=7p", f"t_max={STEP_MAX * 1e12:.0f}p").splitlines()
+    body = [line for line in text[1:] if not re.match(r"^\s*\.include\s", line, re.IGNORECASE)]
+    values = figures(corner.simulate("fit_vco_light", "\n".join([text[0], corner.includes()] + body) + "\n"))
+    tables = {}
+    for band in range(BANDS):
+        names = [f"f_b{band:02d}_p{point}_ghz" for point in range(len(VCTRL_POINTS))]
+        tables[band] = np.array(require(values, names, "fit_vco_light")) * 1e9
+    return tables
+
+
+def load_factor(light, loaded):
+    """Tank load as kappa in f_loaded = f_light / sqrt(1 + kappa f_light^2), one value a control voltage."""
+    light = np.asarray(light, dtype=float)
+    loaded = np.asarray(loaded, dtype=float)
+    return ((light / loaded) ** 2 - 1) / light ** 2
+
+
+def apply_load(light, kappa):
+    light = np.asarray(light, dtype=float)
+    return light / np.sqrt(1 + kappa * light ** 2)
+
+
+# PHASE DETECTOR LOADED BY THE PUMP
+
+def pfd_deck(corner):
+    vdd = corner.vdd
+    half = vdd / 2
+    period = 1 / REFERENCE
+    first = 5e-9
+    second = first + period
+    stop = second + 8e-9
+
+    def trial(number, shift):
+        # Loop state is kept in shell variables, because every transient starts a new plot.
+        return [f"let shift_now = {shift}", 'set shift = "$&shift_now"',
+                f"let start_div = {first:.4e} + $shift",
+                f"alter @vdiv[pulse] = [ 0 {vdd} $&start_div 40p 40p 4.96n {period:.4e} ]",
+                *checked(f"tran 1p {stop:.4e} 0 10p", f"phase detector trial {number}"),
+                "let ref_edge = -1", "let div_edge = -1", "let early_min = -1", "let early_max = -1",
+                f"meas tran ref_edge WHEN v(ref_clk)={half} RISE=2",
+                f"meas tran div_edge WHEN v(div_clk)={half} RISE=2",
+                f"meas tran early_min MIN v(early) FROM={second + 3e-9:.4e} TO={stop:.4e}",
+                f"meas tran early_max MAX v(early) FROM={second + 3e-9:.4e} TO={stop:.4e}",
+                "let decision = -1",
+                f"if early_min > {0.8 * vdd}", "  let decision = 1", "end",
+                f"if early_max < {0.2 * vdd}", "  let decision = 0", "end",
+                "let pin_delay = ref_edge - div_edge",
+                f'echo "trial_{number}_shift_s = $shift"',
+                f'echo "trial_{number}_delay_s = $&pin_delay"',
+                f'echo "trial_{number}_early = $&decision"',
+                "if decision < 0", f'  echo "fit: early undecided in trial {number}"', "  quit 1", "end"]
+
+    control = trial(0, 0) + [
+        "let up_rise = -1", "let up_fall = -1", "let dn_rise = -1", "let dn_fall = -1",
+        f"meas tran up_rise WHEN v(up)={half} RISE=1 TD={second - 1e-9:.4e}",
+        f"meas tran dn_rise WHEN v(dn)={half} RISE=1 TD={second - 1e-9:.4e}",
+        f"meas tran up_fall WHEN v(up)={half} FALL=1 TD={second - 1e-9:.4e}",
+        f"meas tran dn_fall WHEN v(dn)={half} FALL=1 TD={second - 1e-9:.4e}",
+        "let overlap = min(up_fall, dn_fall) - max(up_rise, dn_rise)",
+        'echo "overlap_s = $&overlap"', 'echo "overlap_up_rise_s = $&up_rise"', 'echo "overlap_dn_rise_s = $&dn_rise"',
+        f"set low = {-ARBITER_SPAN:.4e}", f"set high = {ARBITER_SPAN:.4e}"]
+    control += trial(1, "$low") + trial(2, "$high")
+    for number in range(3, 3 + ARBITER_STEPS):
+        control += trial(number, "($low + $high)/2")
+        control += ["if decision = 1", '  set high = "$shift"', "else", '  set low = "$shift"', "end"]
+    return f"""Phase detector reset overlap and arbiter offset, loaded by the pump
+{corner.includes()}
+.options method=trap
+{DRIVERS}
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vaux aux 0 {vdd}
+
+* BIAS AND PUMP
+Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
+XMrx_vco ib_vco ib_vco vdd vdd {RECEIVER} m=5
+XMrx_cml ib_cml ib_cml vdd vdd {RECEIVER} m=2
+Xcp vdd 0 vdd up upb dn dnb out ib_cp ib_amp {pump_pins()} chargepump
+{pump_sources(corner, TRIM_CODE, benchkit.GAIN_CODE)}
+Vout out 0 0.85
+
+* CLOCKS THROUGH REAL EDGES
+Vref ref_src 0 PULSE(0 {vdd} {first:.4e} 40p 40p 4.96n {period:.4e})
+Vdiv div_src 0 PULSE(0 {vdd} {first:.4e} 40p 40p 4.96n {period:.4e})
+Xref1 ref_src ref_b aux bench_inverter
+Xref2 ref_b ref_clk aux bench_inverter
+Xdiv1 div_src div_b aux bench_inverter
+Xdiv2 div_b div_clk aux bench_inverter
+Cw_ref_clk ref_clk 0 10f
+Cw_div_clk div_clk 0 10f
+
+* PHASE DETECTOR
+Xpfd vdd 0 ref_clk div_clk up upb dn dnb early pfd
+Cload_early early 0 5f
+
+.control
+set num_threads=1
+{chr(10).join(control)}
+quit 0
+.endc
+.end
+"""
+
+
+def pfd_figures(log):
+    values = figures(log)
+    overlap, up_rise, dn_rise = require(values, ["overlap_s", "overlap_up_rise_s", "overlap_dn_rise_s"], "fit_pfd")
+    if overlap <= 0 or up_rise <= 0 or dn_rise <= 0:
+        raise BenchError(f"fit_pfd: no overlap of up and dn measured ({overlap:.3e} s)")
+    trials = []
+    for trial in range(1, 3 + ARBITER_STEPS):
+        trials.append(require(values, [f"trial_{trial}_shift_s", f"trial_{trial}_delay_s", f"trial_{trial}_early"],
+                              "fit_pfd"))
+    if trials[0][2] != 0 or trials[1][2] != 1:
+        raise BenchError(f"fit_pfd: early does not flip between divider shifts of {-ARBITER_SPAN * 1e12:.0f} and "
+                         f"{ARBITER_SPAN * 1e12:.0f} ps")
+    return overlap, arbiter_offset(trials)
+
+
+def arbiter_offset(trials):
+    """Reference-minus-divider delay at the pins midway between the nearest trials that decided each way."""
+    late = [(shift, delay) for shift, delay, early in trials if early == 0]
+    early = [(shift, delay) for shift, delay, early in trials if early == 1]
+    if not late or not early:
+        raise BenchError("fit_pfd: the arbiter trials do not bracket the flip")
+    low = max(late)
+    high = min(early)
+    if low[0] >= high[0]:
+        raise BenchError("fit_pfd: the arbiter decides both ways at the same shift")
+    return (low[1] + high[1]) / 2
+
+
+# DIVIDER TOP FREQUENCY
+
+def divider_deck(corner):
+    vdd = corner.vdd
+    blocks = []
+    for modulus in DIVIDER_MODULI:
+        bits = modulus - 16
+        pins = " ".join("vdd" if (bits >> bit) & 1 else "0" for bit in reversed(range(4)))
+        blocks += [f"* MODULUS {modulus}",
+                   f"Xbias{modulus} vdd 0 vdd ib_cp{modulus} ib_vco{modulus} ib_cml{modulus} ib_amp{modulus} "
+                   f"vset_lo{modulus} vset_mid{modulus} vset_hi{modulus} bias",
+                   f"XMrx_cp{modulus} ib_cp{modulus} ib_cp{modulus} vdd vdd {RECEIVER}",
+                   f"XMrx_vco{modulus} ib_vco{modulus} ib_vco{modulus} vdd vdd {RECEIVER} m=5",
+                   f"XMrx_amp{modulus} ib_amp{modulus} ib_amp{modulus} vdd vdd {RECEIVER}",
+                   f"Vtankp{modulus} tankp_src{modulus} 0 SIN({vdd / 2} {DIVIDER_PEAK} {DIVIDER_LOW:.4e})",
+                   f"Vtankn{modulus} tankn_src{modulus} 0 SIN({vdd / 2} {-DIVIDER_PEAK} {DIVIDER_LOW:.4e})",
+                   f"Rtankp{modulus} tankp_src{modulus} tankp{modulus} 100",
+                   f"Rtankn{modulus} tankn_src{modulus} tankn{modulus} 100",
+                   f"Xdiv{modulus} vdd 0 tankp{modulus} tankn{modulus} ib_cml{modulus} {pins} "
+                   f"div_clk{modulus} half{modulus} divider",
+                   f"Xload{modulus} div_clk{modulus} div_load{modulus} vdd bench_inverter",
+                   f"Cw_div_clk{modulus} div_clk{modulus} 0 10f", ""]
+
+    def trial(number, frequency):
+        lines = [f"let frequency_now = {frequency}", 'set frequency = "$&frequency_now"']
+        for modulus in DIVIDER_MODULI:
+            lines += [f"alter @vtankp{modulus}[sin] = [ {vdd / 2} {DIVIDER_PEAK} $frequency ]",
+                      f"alter @vtankn{modulus}[sin] = [ {vdd / 2} {-DIVIDER_PEAK} $frequency ]"]
+        lines += ["let step = 1/(50*$frequency)", f"let stop = {3 * max(DIVIDER_MODULI) + 20}/$frequency",
+                  'set step_text = "$&step"', 'set stop_text = "$&stop"',
+                  *checked("tran $step_text $stop_text 0 $step_text", f"divider trial {number}"),
+                  "let counts = 1"]
+        for modulus in DIVIDER_MODULI:
+            lines += ["let edge_a = -1", "let edge_b = -1",
+                      f"meas tran edge_a WHEN v(div_clk{modulus})={vdd / 2} RISE=2",
+                      f"meas tran edge_b WHEN v(div_clk{modulus})={vdd / 2} RISE=3",
+                      "let ratio = (edge_b - edge_a)*$frequency",
+                      f'echo "trial_{number}_ratio_{modulus} = $&ratio"',
+                      f"if edge_a < 0 or edge_b < 0 or abs(ratio - {modulus}) > 0.25", "  let counts = 0", "end"]
+        lines += [f'echo "trial_{number}_hz = $frequency"', f'echo "trial_{number}_counts = $&counts"']
+        return lines
+
+    control = trial(0, f"{DIVIDER_LOW:.4e}") + [f"set low = {DIVIDER_LOW:.4e}", f"set high = {DIVIDER_HIGH:.4e}"]
+    for number in range(1, 1 + DIVIDER_STEPS):
+        control += trial(number, "($low + $high)/2")
+        control += ["if counts = 1", '  set low = "$frequency"', "else", '  set high = "$frequency"', "end"]
+    return f"""Divider top frequency at the extreme moduli, fed by the bias
+{corner.includes(parents=("divider",))}
+.options method=trap
+{DRIVERS}
+Vdd vdd 0 {vdd}
+
+{chr(10).join(blocks)}
+.control
+set num_threads=1
+{chr(10).join(control)}
+quit 0
+.endc
+.end
+"""
+
+
+def divider_top(log):
+    """Highest input frequency of the bisection at which both moduli still counted."""
+    values = figures(log)
+    passed = []
+    for trial in range(1 + DIVIDER_STEPS):
+        frequency, counts = require(values, [f"trial_{trial}_hz", f"trial_{trial}_counts"], "fit_divider")
+        if trial == 0 and counts != 1:
+            raise BenchError(f"fit_divider: a modulus miscounts at {DIVIDER_LOW / 1e9:.2f} GHz")
+        if counts == 1:
+            passed.append(frequency)
+    return max(passed)
+
+
+# FIT AT ONE CORNER
+
+def pump_figures(log, gains):
+    values = figures(log)
+    result = {}
+    for gain in range(gains):
+        for side, sign in (("up", 1), ("down", -1)):
+            (count,) = require(values, [f"{side}_g{gain}_points"], "fit_pump")
+            if count != len(VCTRL_POINTS):
+                raise BenchError(f"fit_pump: {side} sweep at gain {gain} has {count:.0f} points")
+            names = [f"{side}_g{gain}_p{point}_a" for point in range(len(VCTRL_POINTS))]
+            volts = require(values, [f"{side}_g{gain}_p{point}_v" for point in range(len(VCTRL_POINTS))], "fit_pump")
+            if np.max(np.abs(np.array(volts) - VCTRL_POINTS)) > 1e-6:
+                raise BenchError(f"fit_pump: {side} sweep at gain {gain} left the control voltage grid")
+            current = sign * np.array(require(values, names, "fit_pump"))
+            if np.any(current <= 0):
+                raise BenchError(f"fit_pump: {side} current at gain {gain} is not positive")
+            result[f"pump_{side}_gain_{gain}"] = current
+    trim = np.array(require(values, [f"trim_{code}_a" for code in range(TRIM_CODES)], "fit_pump"))
+    if trim[TRIM_CODE] <= 0:
+        raise BenchError("fit_pump: no up current at the nominal trim code")
+    result["pump_trim_ratio"] = trim / trim[TRIM_CODE]
+    (result["pump_leak_a"],) = require(values, ["leak_a"], "fit_pump")
+    for name in ("vset_lo_v", "vset_mid_v", "vset_hi_v"):
+        (result[name],) = require(values, [name], "fit_pump")
+    names = ["ib_cp_a", "ib_amp_a", "ib_vco_a", "ib_cml_a"]
+    side = dict(zip(names, require(values, names, "fit_pump")))
+    for name, value in side.items():
+        if not value > 0:
+            raise BenchError(f"fit_pump: bias current {name} is {value:.3g} A, so its block is not fed")
+    return result, side
+
+
+def filter_elements(impedance, frequency):
+    """R1, C1, C2, R3 and C3 from the impedance matrix of the nodes in, c1_top and vctrl."""
+    admittance = np.linalg.inv(np.asarray(impedance, dtype=complex))
+    omega = 2 * np.pi * frequency
+    r1 = -1 / admittance[0, 1].real
+    r3 = -1 / admittance[0, 2].real
+    c1 = admittance[1, 1].imag / omega
+    c2 = admittance[0, 0].imag / omega
+    c3 = admittance[2, 2].imag / omega
+    return {"filter_r1_ohm": r1, "filter_c1_f": c1, "filter_c2_f": c2, "filter_r3_ohm": r3, "filter_c3_f": c3}
+
+
+def filter_figures(log):
+    values = figures(log)
+    nodes = ("in", "c1", "vctrl")
+    impedance = np.zeros((3, 3), dtype=complex)
+    for column, source in enumerate(nodes):
+        for row, node in enumerate(nodes):
+            real, imag = require(values, [f"z_{node}_{source}_re", f"z_{node}_{source}_im"], "fit_filter")
+            impedance[row, column] = complex(real, imag)
+    result = filter_elements(impedance, FILTER_HZ)
+    for name, value in result.items():
+        if not value > 0:
+            raise BenchError(f"fit_filter: {name} came out at {value:.4g}")
+    plus, minus, zero, tap = require(values, ["preset_plus_v", "preset_minus_v", "preset_zero_v", "preset_tap_v"],
+                                    "fit_filter")
+    result["preset_resistance_ohm"] = (plus - minus) / (2 * PRESET_TEST_A)
+    if not result["preset_resistance_ohm"] > 0:
+        raise BenchError("fit_filter: the preset pulls vctrl the wrong way")
+    return result, {"preset_offset_v": zero - tap}
+
+
+def direct_bands(light):
+    """The band that the loop picks on the bench's curve and the next faster one, which the tank load may call for."""
+    target = (NINT + FRAC / (1 << 24)) * REFERENCE
+    band, _ = pick_band(light, target)
+    return sorted({max(band - 1, 0), band})
+
+
+def measure(corner, bands=None):
+    """Every model parameter at the corner, and the side figures printed with them."""
+    def oscillator():
+        light = light_tables(corner)
+        chosen = bands if bands is not None else direct_bands(light)
+        loaded, extra = oscillator_tables(corner, chosen)
+        return light, loaded, extra
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        oscillator_job = pool.submit(oscillator)
+        blocks_job = pool.submit(block_parameters, corner)
+    light, loaded, extra = oscillator_job.result()
+    parameters, side = blocks_job.result()
+    return assemble(corner, light, loaded, extra, parameters, side)
+
+
+def block_parameters(corner):
+    """Pump, filter, PFD and divider parameters, with their side figures; everything but the oscillator."""
+    gains = 2 ** benchkit.GAIN_BITS
+    pump, side = pump_figures(corner.simulate("fit_pump", pump_deck(corner)), gains)
+    filter_values, filter_side = filter_figures(corner.simulate("fit_filter", filter_deck(corner)))
+    overlap, offset = pfd_figures(corner.simulate("fit_pfd", pfd_deck(corner)))
+    top = divider_top(corner.simulate("fit_divider", divider_deck(corner)))
+    return {**pump, **filter_values, "pfd_reset_delay_s": overlap, "pfd_arbiter_offset_s": offset,
+            "divider_top_hz": top}, {**side, **filter_side}
+
+
+def assemble(corner, light, loaded, extra, parameters, side):
+    # LOADED TABLES
+    # Bands run with the real divider and buffer are taken as measured. The others are the bench's
+    # curve moved by the tank load fitted on those bands, one factor a control voltage.
+    kappa = np.mean([load_factor(light[band], table) for band, table in loaded.items()], axis=0)
+    for band in range(BANDS):
+        table = loaded[band] if band in loaded else apply_load(light[band], kappa)
+        parameters[f"vco_band_{band:02d}"] = table
+    residual = 0.0
+    for band, table in loaded.items():
+        for other, other_table in loaded.items():
+            if other != band:
+                moved = apply_load(light[band], load_factor(light[other], other_table))
+                residual = max(residual, float(np.max(np.abs(moved / table - 1))))
+    side["vco_load_ppm"] = float(np.mean([np.mean(loaded[band] / light[band] - 1) for band in loaded]) * 1e6)
+    side["vco_load_transfer_ppm"] = residual * 1e6
+    side["vco_direct_bands"] = " ".join(str(band) for band in sorted(loaded))
+    side["tank_swing_v"] = extra["swing"]
+    side["tank_common_v"] = extra["common"]
+    parameters["divider_delay_s"] = extra["delay"]
+    parameters.update({"vdd": corner.vdd, "temperature": corner.temp, "reference_hz": REFERENCE,
+                       "vctrl_points": VCTRL_POINTS})
+    return parameters, side
+
+
+# MODEL MODE
+
+def loop_preset(parameters):
+    """Band and control voltage at which the fitted tables give the loop's target, as the ten-cycle run picks them."""
+    target = (NINT + FRAC / (1 << 24)) * REFERENCE
+    tables = {band: np.asarray(parameters[f"vco_band_{band:02d}"]) for band in range(BANDS)}
+    band, table = pick_band(tables, target)
+    return band, benchkit.control_for(table, target)
+
+
+def interpolate(parameters, name, vctrl):
+    return float(np.interp(vctrl, parameters["vctrl_points"], parameters[name]))
+
+
+def model_figures(parameters, side, named_band=None, named_vctrl=None):
+    band, vctrl = loop_preset(parameters)
+    gain = benchkit.GAIN_CODE
+    printed = {
+        "preset_band": band,
+        "preset_vctrl_v": vctrl,
+        "pump_up_at_preset_ua": interpolate(parameters, f"pump_up_gain_{gain}", vctrl) * 1e6,
+        "pump_down_at_preset_ua": interpolate(parameters, f"pump_down_gain_{gain}", vctrl) * 1e6,
+        "vco_at_preset_hz": band_frequency(parameters, band, vctrl),
+    }
+    if named_band is not None:
+        printed["vco_named_hz"] = band_frequency(parameters, named_band, named_vctrl)
+    for name in ("vset_lo_v", "vset_mid_v", "vset_hi_v", "pump_leak_a", "filter_r1_ohm", "filter_c1_f", "filter_c2_f",
+                 "filter_r3_ohm", "filter_c3_f", "preset_resistance_ohm", "pfd_reset_delay_s", "pfd_arbiter_offset_s",
+                 "divider_delay_s", "divider_top_hz"):
+        printed[name] = parameters[name]
+    ratio = parameters["pump_trim_ratio"]
+    printed["pump_trim_step_pct"] = (ratio[-1] - ratio[0]) / (TRIM_CODES - 1) * 100
+    printed["vco_fmin_hz"] = min(np.min(parameters[f"vco_band_{code:02d}"]) for code in range(BANDS))
+    printed["vco_fmax_hz"] = max(np.max(parameters[f"vco_band_{code:02d}"]) for code in range(BANDS))
+    printed.update({name: value for name, value in side.items() if not isinstance(value, str)})
+    return printed
+
+
+def main_model(corner_name=None, folder=None, named_band=None, named_vctrl=None):
+    started = time.time()
+    try:
+        if 2 ** benchkit.GAIN_BITS < GAIN_CODES:
+            raise BenchError(f"the pump has {benchkit.GAIN_BITS} gain bits, and the parameter file needs gain codes "
+                             f"0 to {GAIN_CODES - 1}")
+        if (named_band is None) != (named_vctrl is None):
+            raise BenchError("--band and --vctrl go together")
+        corner = fit_corner(corner_name, folder) if corner_name else Corner.from_environment()
+        parameters, side = measure(corner)
+        path = corner.folder / PARAMETER_FILE
+        write_parameters(path, parameters, comment=f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, "
+                                                   f"from the schematic; bands run with the real divider: "
+                                                   f"{side['vco_direct_bands']}")
+        parameters = read_parameters(path)
+        printed = model_figures(parameters, side, named_band, named_vctrl)
+    except BenchError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in printed.items():
+        print(f"{name} = {value:.7g}")
+    for name, seconds in corner.cpu.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+    print(f"parameters in {path}")
+    return 0

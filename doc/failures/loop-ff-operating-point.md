@@ -28,10 +28,23 @@ floating nodes, judged by whether source stepping completes:
 - a transient operating point over 3 us, long enough for the bias to start (it takes 1.06 us at
   ff in the bias bench): still running after 10 minutes, and stopped.
 
-The ten-cycle run bounds the transient operating-point search to 60 ns, and the pre-roll checks
-that vctrl sits within 50 mV of its preset and the oscillator within 3 % of the bench's curve.
-At ff it stops after 162 s of CPU with "pre-roll ended at vctrl 0.203 V for a preset of
-0.708 V" (`make loop CORNER=ff`), and the row for lock at every corner stands in the pending list
-for ff. The settling run, which has no divider or buffer on transistors, finds its operating point
-and locks at ff (lock from 10.88 us, -1.21 ppm, in the same run). The cause inside the whole deck
-is not found yet.
+Before the change below, the ten-cycle run bounded the transient operating-point search to 60 ns,
+and the pre-roll checked that vctrl sat within 50 mV of its preset and the oscillator within 3 % of
+the bench's curve. At ff it stopped after 162 s of CPU with "pre-roll ended at vctrl 0.203 V for a
+preset of 0.708 V" (`make loop CORNER=ff`).
+
+Fix: the ten-cycle run no longer asks the whole deck for an operating point of its own. Small
+operating-point decks of the bias with the pump and filter, the oscillator, the divider with the
+counter, and the PFD with the output buffer run at the corner through the corner's own includes,
+and the loop deck starts with every node of those blocks held at their values. Holding the nodes
+through the operating point rather than starting with uic is explained in
+`loop-uic-inner-nodes.md`. The filter sits at the preset, the tank is balanced with no current in
+the coil, and opposite 50 mV offsets on the varactor gates kick the oscillator. The tank .ic that
+held 0.4 V across the winding is gone.
+
+At ff (`build/tencycle/final/ff`) every block deck started its bias (10.28 uA in the core branch),
+the held operating point converged, the oscillator was at full swing 4 ns after the start, and the
+pre-roll ended at vctrl 0.7146 V for a preset of 0.7079 V and 2.3872 GHz, inside both limits. The
+ten cycles then counted every cycle right and judged four up and three down corrections, all of
+the right sign. The run still fails at ff, on its start error; see
+`loop-tencycle-start-error-ff.md`.
