@@ -3,12 +3,15 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who saw only the
 specification and the plan. Ten findings (R1 to R10) changed it. A second reading of the
-plan added five cases (S1 to S5). Each row gives the failing case, its severity, the fix
-or the reason for none, and the test or run that covers it with its present status.
+plan added five cases (S1 to S5), and the review of the first closed loop on transistors
+added five more (L1 to L5). Each row gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it with its present status.
 
 Status words: *passes* means the named test or run is in the project and passed in the
-run named; *pending* means the covering test is not built yet and the item stands in
-``signoff/pending``.
+run named; *fails* means it ran and missed, and the item stands in ``signoff/pending``;
+*pending* means the covering test is not built yet and the item stands in
+``signoff/pending``. Figures from the model are marked as such, all others come from the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -25,68 +28,76 @@ run named; *pending* means the covering test is not built yet and the item stand
      - high
      - Filter 30 kOhm, 50 pF, 1.5 pF, 10 kOhm, 0.7 pF with the varactor counted. The pump
        reference is a ladder voltage over a res_high_po of the same shape as R1. Gain
-       calibration sets the pump gain code from the measured Kvco.
-     - ``tests/test_filter.py`` runs ``benches/filter_ac.spice`` at tt and holds the
-       transimpedance to the ideal network of the planned values, then computes bandwidth
-       and peaking from the simulated impedance: passes. ``benches/bias_dc.spice`` prints
-       ib_cp times R. The model bench rows at every corner: pending.
+       calibration sets the pump gain code from the measured slope.
+     - ``tests/test_filter.py`` (filter_ac at tt against the planned network): passes.
+       Model bench on the parameters fitted at tt (``python -m guarsyn.loopbench model
+       --corner tt``, then ``python -m guarsyn.modelbench all``): eight cases of N, band
+       and lock point give 0.82 to 1.02 MHz and at most 1.28 dB, model. The same rows in
+       sign-off at every corner: pending, because the fit is not in CI yet.
    * - R2
      - In closed loop the breakpoint sits at the lock offset, so a table built for one b
        leaves a spur of second order in the mismatch.
      - high
-     - Tables solved on a grid of b from -4/32 to 24/32 of a period. The tracker is not
-       built, so b comes from a register.
-     - ``tests/test_quantizer.py`` holds the designed breakpoint spur-free at beta 1.01 and
-       1.5 and finds spurs with the breakpoint moved by a quarter period: passes. Tracker,
-       closed-loop case at beta 1.5 and model spur sweep: pending.
+     - Tables solved on a grid of b from -4/32 to 24/32 of a period. The tracker
+       (``rtl/tracker.sv``) estimates b from the arbiter against the quantizer's own
+       accumulated error and selects the table.
+     - ``tests/test_quantizer.py``: passes. ``tests/test_logic_tracker.py`` converges on a
+       known b: passes. ``make spurs FRAC=0x000400`` on the typed-in model case, beta 1.5:
+       first harmonic -52.4 dBc (under the floor) with tracking on and -27.6 dBc with it
+       off, model. Spur sweep on the tt fit: -78.0 dBc worst lobe, model. The untrimmed
+       pump beta over the usable range: cp_dc at every corner and crossing, at most 0.042
+       (``doc/crossings.md``).
    * - R3
      - The 2/3 cells read their P bits at different instants, so a word written after the
        divider edge can apply one bit a cycle late.
      - high
      - Each word is computed one cycle ahead and loaded into a P latch at the rising edge
        of the last cell's output, where no cell is reading.
-     - Ten-cycle transistor run of the loop bench forces the moduli 19, 29, 19, 24, 23 and
-       counts every cycle at the divider's contracted latency: 10 of 10 at tt and at ss
-       (``make loop CORNER=tt``, ``signoff sim signoff/guarsyn.toml loop --corner ss``),
-       passes. At ff the whole deck has no operating point, and the row lock stands in
-       ``signoff/pending``. ``benches/divider_sequence.spice`` does the same on the divider
-       alone at tt: passes. Flow constraint on the P path: pending.
+     - Ten-cycle transistor run with the moduli 24, 24, 19, 29, 29, 19, 24, 23 counts
+       every cycle: see L1 for the runs. ``benches/divider_sequence.spice`` at tt and the
+       four crossings: passes. Flow constraint on the P path: pending.
    * - R4
      - Band search by div_clk lands up to 1 % low, beyond a band's reach, and vset had no
        source.
      - high
      - The vset taps come from a res_high_po ladder in the bias. fcount counts the first
-       cell's output. Band search with a last nearest-band decision is not built.
-     - ``benches/bias_dc.spice`` prints the taps: passes. The oscillator bench measures every
-       band at nine points inside 0.45 to 1.25 V. Band search cases: pending.
+       cell's output over 256 reference cycles, and band search ends with a decision
+       between the two nearest bands (``rtl/band_search.sv``).
+     - ``tests/test_logic_band_search.py``: passes. Logic bench cases
+       ``between_bands_lower`` and ``between_bands_upper`` pick the nearer band and lock:
+       pass (``python -m guarsyn.logicbench``, model).
    * - R5
      - Trimming in integer mode puts the loop up to 99 MHz off the commanded frequency.
      - high
-     - Search and lock only at the commanded word. Sequencer not built.
-     - Logic bench cold starts at 23.4, 23.99 and 24.6: pending.
+     - Search and lock only at the commanded word; the trim runs in fractional lock; a
+       calibration that fails ends in CAL_FAIL.
+     - Logic bench cold starts at 23.4, 23.99 and 24.6 lock within 1 ppm of the commanded
+       ratio, and ``calibration_fail`` ends in CAL_FAIL with no hang: pass, model.
    * - R6
      - The lock detector had no magnitude input, and trim votes on the settling tail step
        the wrong way.
      - high
-     - Lock and loss of lock from cycle slips in 64-cycle windows, with the count sampled on
-       the falling reference edge so that wander in lock never reads as a slip.
-     - ``tests/test_lock_detect.py`` locks after 16 windows with 1 ns of wander and holds:
-       passes. Trim after 500 cycles on two agreeing estimates: pending.
+     - Lock and loss of lock from cycle slips in 64-cycle windows. The trim waits 500
+       cycles after lock and steps only on two agreeing estimates 500 cycles apart.
+     - ``tests/test_lock_detect.py``: passes. Logic bench ``preset_error_beta_1_10``: final
+       trim 7, the nulling code 7, lock held: passes, model.
    * - R7
      - The band search probes up to 2.75 GHz, above a first cell designed for 2.5 GHz.
      - medium
-     - Every divider cell is designed to 2.75 GHz at ss.
-     - ``benches/divider_counts.spice`` at ss with a 2.75 GHz input counts 16 and 31 (run
-       outside CI, figures in ``README.md``). Model divider that drops counts above its top
-       frequency: pending.
+     - Every divider cell is designed to 2.75 GHz at ss. The model divider drops counts
+       above its fitted top frequency.
+     - ``benches/divider_counts.spice`` at 2.75 GHz at ss, ss_cold and ss_lowrc: exact
+       (``doc/crossings.md``). The divider fed by the bias block's own current at ss_cold
+       (13.7 uA) loses counts at 2.65 GHz: fails, listed in ``signoff/pending``.
+       ``tests/test_model.py`` holds the model divider's drop above its top: passes.
    * - R8
      - Kvco fitted from the ends of vctrl is a chord, while the varactor's local slope runs
        0.35 to 1.66 times the chord.
      - medium
-     - The oscillator is measured at nine points in every band, and the phase-domain
-       oscillator of the settling run interpolates those points.
-     - Loop bench settling run uses the nine-point curve: passes where the loop locks.
-       Period-change comparison with the model: pending.
+     - The oscillator is measured at nine points in every band. The phase-domain
+       oscillator of the settling run and the model both interpolate those points.
+     - The loop bench compares the settling run with the model on a 200 ps reference step
+       (``step_error_pct``): see L5.
    * - R9
      - The quantization-noise line of the jitter budget was 1.5 to 2.6 times low, and folded
        noise was missing.
@@ -97,50 +108,109 @@ run named; *pending* means the covering test is not built yet and the item stand
      - A settling run that resolves the 2.4 GHz oscillator over 20 us takes 20 to 50 minutes
        a corner.
      - medium
-     - Phase-domain oscillator and divider that emit only div_clk, built from an XSPICE
-       controlled oscillator running at the divided rate. XSPICE would force trtol to 1
-       and double the time points, so the run sets xtrtol to 7. CPU time of each run is
+     - Phase-domain oscillator and divider that emit only div_clk. CPU time of each run is
        printed as a figure.
-     - Loop bench prints the CPU time of each run. At tt: 503 s for the ten cycles and
-       749 s for 13 us of settling (``make loop CORNER=tt``), so a corner took 907 s
-       of wall time with its two runs side by side. The estimate for a 2-core machine is in
-       ``README.md``.
+     - The loop bench prints the CPU time of each run; the times are in ``README.md``.
    * - S1
      - fcount reads about 2 % low, because the first 2/3 cell gives floor(N/2) pulses a
        division cycle while the quantizer runs.
      - high
-     - The band search and gain calibration must hold p0 low (an even modulus) during every
-       count window, and the model's counter must count floor(N/2) a cycle.
-     - The case holds on transistors: ``benches/divider_counts.spice`` at tt gives 9, 14 and
-       15 pulses on half a division cycle at moduli 19, 29 and 31, floor(N/2). Not built:
-       band search, gain calibration and the model stand in ``signoff/pending`` with this
-       rule.
+     - Band search and gain calibration hold p0 low in every count window; the model's
+       counter counts floor(N/2) a cycle.
+     - ``benches/divider_counts.spice``: floor(N/2) at tt. The logic fault
+       ``tests/faults/logic_p0_hold.patch`` drops the hold, and the logic bench then fails
+       7 of its 12 cases (a fault of ``signoff/guarsyn.toml``).
    * - S2
      - The pump cannot be turned off during preset, so it pulls the vset taps and corrupts
        the gain calibration.
      - high
      - The pump has an enable that steers both currents into the dummy branch.
-     - ``benches/cp_dc.spice`` prints leak_na with the enable low (0.002 nA at tt): passes.
-       The tap resistance in the model: pending with the model.
+     - ``benches/cp_dc.spice`` prints the leak with the enable low; the model bench fits it
+       (0.19 pA at tt): passes.
    * - S3
      - Loss of lock is not seen when the oscillator runs out of range and slips one cycle in
        about 480.
      - high
      - Once locked, the slip count is kept from the moment of lock and a drift of 2 drops
        lock.
-     - ``tests/test_lock_detect.py`` drifts the divider 0.21 % off after lock and sees lock
-       drop within two slips: passes. Logic-bench case with the model: pending.
+     - ``tests/test_lock_detect.py``: passes. Logic bench ``drift_relock``: lock lost 73
+       cycles after a 3 % offset, then a new search and lock: passes, model.
    * - S4
      - At integer and simple fractional words the arbiter sees few phases, so breakpoint
        tracking and trim are blind.
      - high
-     - Tracking and trim must run at a nearby word whose phase visits every bin before
-       locked is raised, and hold their results for words with few phases.
-     - Not built: the tracker stands in ``signoff/pending`` with this rule.
+     - Tracking and trim run at a nearby word whose phase visits every bin before locked
+       is raised, and hold whenever a bin of their coverage map is missed.
+     - Logic bench ``blind_word_24_0`` and ``blind_word_24_5``: trim held in lock, lock
+       held: pass, model.
    * - S5
      - A ratio write that arrives before lock does not restart the band search.
      - medium
-     - NINT and FRAC_HI must be buffered and committed with FRAC_LO, and every commit must
-       restart the sequence from band search.
-     - Not built: the register block and sequencer stand in ``signoff/pending`` with this
-       rule.
+     - NINT and FRAC_HI are buffered and committed with FRAC_LO, and every commit restarts
+       the sequence from band search.
+     - Logic bench ``ratio_in_acquisition`` and ``ratio_after_fail``: restart one cycle
+       after the commit and lock at the new ratio: pass, model.
+   * - L1
+     - The ten-cycle run judged only down pulses, so a dead up path still printed locked,
+       and it never judged its start error.
+     - high
+     - Moduli 24, 24, 19, 29, 29, 19, 24, 23; up and down corrections counted apart, at
+       least two of each; charge over plus and minus half a reference period; the start
+       error within 50 ppm is part of locked.
+     - Ten-cycle run alone at each corner (``guarsyn/tencycle.py``, one corner at a time):
+       counts 10 of 10, up and down corrections 2 and 2 at tt and ff, 3 and 2 at ss, none
+       wrong, start -2.5, 5.8 and -2.5 ppm at tt, ss and ff: passes. The moduli are forced
+       through 24, 24, 19, 29, 29, 19, 24, 23 and then 28, because the list alone gives one
+       designed up correction in ten cycles. Copies with up and upb swapped and with upb
+       tied to vdd at tt: ten-cycle verdict 0 (``doc/loop-faults.md``). The same rows in
+       sign-off at every corner: ``lock``.
+   * - L2
+     - The settling run was locked by construction: it started at the lock voltage with the
+       preset released.
+     - high
+     - The settling run starts from the preset at vset_mid in the band nearest the target
+       there, releases it with the pump enabled, keeps the 1 ns phase error, and runs until
+       lock and three 2 us windows after it.
+     - Settling run at tt (the loop bench's settling function alone): band 13, start
+       -1863 ppm, lock 10.88 us after release, 1.3 ppm, 0.9 ps. A copy with a quarter of
+       the pump current still passes it (10.88 us, 3.0 ppm, 4.9 ps). The detector's floor
+       is 1024 cycles, and an acquisition with no slip reaches it, so the lock time cannot
+       show the pump current. The model bench does: the tt fit with the pump currents
+       scaled by a quarter gives 0.25 to 0.29 MHz and 2.6 to 3.2 dB, model.
+   * - L3
+     - No operating point at ff for the whole ten-cycle deck, and the tank .ic put 136 mA
+       into the coil.
+     - high
+     - The deck starts from block operating points at the corner (bias and pump with the
+       filter, oscillator, divider and counter, PFD and buffer), held through the operating
+       point except the coil's inner nodes, the tank balanced and kicked through the
+       varactor gates.
+     - Ten-cycle run at ff: the operating point converges, the pre-roll check passes, and
+       the run passes as at tt (L1). A second pre-roll in the new band took the start error
+       at ff from -94 ppm to -2.5 ppm (``doc/failures/loop-tencycle-start-error-ff.md``).
+       Plain uic from the block values fails at the first step
+       (``doc/failures/loop-uic-inner-nodes.md``).
+   * - L4
+     - A gain code of 25 % steps on a chord Kvco gives 0.68 to 1.44 MHz over the range.
+     - medium
+     - A 3-bit pump gain code, (0.7 + 0.1 code) x 100 uA, and gain calibration on the
+       slope of the half of the band where the loop will lock, with N in the target
+       (``rtl/gain_cal.sv``).
+     - ``benches/cp_dc.spice`` at tt, ss and ff: every code within 0.1 % of its current,
+       worst beta 0.018. ``tests/test_logic_gain_cal.py``: passes. Model bench at tt: see
+       R1.
+   * - L5
+     - The block benches fed their neighbours ideally, so the model would be fitted to
+       another loop.
+     - medium
+     - The model bench measures the pump fed by the bias block and the oscillator with the
+       real divider and buffer on the tank, at the corner, and fits the model from those
+       runs.
+     - Model bench fit at tt and ss (``python -m guarsyn.loopbench model``). The fitted
+       oscillator curve lies within 18 to 27 ppm of the ten-cycle pre-roll at tt and ss:
+       passes. The pump current of the ten cycles at ss (79.0 and 77.4 uA, up and down)
+       lies 2.4 and 3.8 % under the fit (81.0 and 80.5 uA): fails against 2 %; the
+       ten-cycle figure is a charge-against-width slope that holds the switches' own
+       transients. The model against the settling run on a 200 ps reference step: 8.9 %
+       at tt and 8.4 % at ss (``step_error_pct`` of the loop bench, row
+       ``model_agreement``).

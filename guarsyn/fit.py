@@ -788,15 +788,16 @@ def measure(corner, bands=None):
     return assemble(corner, light, loaded, extra, parameters, side)
 
 
-def block_parameters(corner):
+def block_parameters(corner, divider=True):
     """Pump, filter, PFD and divider parameters, with their side figures; everything but the oscillator."""
     gains = 2 ** benchkit.GAIN_BITS
     pump, side = pump_figures(corner.simulate("fit_pump", pump_deck(corner)), gains)
     filter_values, filter_side = filter_figures(corner.simulate("fit_filter", filter_deck(corner)))
     overlap, offset = pfd_figures(corner.simulate("fit_pfd", pfd_deck(corner)))
-    top = divider_top(corner.simulate("fit_divider", divider_deck(corner)))
-    return {**pump, **filter_values, "pfd_reset_delay_s": overlap, "pfd_arbiter_offset_s": offset,
-            "divider_top_hz": top}, {**side, **filter_side}
+    parameters = {**pump, **filter_values, "pfd_reset_delay_s": overlap, "pfd_arbiter_offset_s": offset}
+    if divider:
+        parameters["divider_top_hz"] = divider_top(corner.simulate("fit_divider", divider_deck(corner)))
+    return parameters, {**side, **filter_side}
 
 
 def assemble(corner, light, loaded, extra, parameters, side):

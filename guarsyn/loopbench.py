@@ -8,7 +8,7 @@ from guarsyn.benchkit import (FRAC, GAIN_CODE, NINT, REFERENCE, TRIM_CODE, VCTRL
                               control_for, pick_band, vco_bands)
 from guarsyn.fit import block_parameters, main_model, write_parameters
 from guarsyn.settling import FREQUENCY_PPM, PHASE_ERROR, PHASE_SETTLE_PS, settling
-from guarsyn.tencycle import ten_cycles
+from guarsyn.tencycle import reference_delay, ten_cycles
 
 STEP_ERROR_PCT = 20.0
 
@@ -19,9 +19,12 @@ def model_agreement(corner, tables, blocks, settled):
     parameters = dict(parameters)
     for band, table in tables.items():
         parameters[f"vco_band_{band:02d}"] = table
-    # The settling run's phase-domain divider has no delay of its own, and a constant delay moves no
-    # step response, so the model's divider runs without one here.
-    parameters["divider_delay_s"] = 0.0
+    # The settling run's phase-domain divider reaches the PFD through the bench's two inverters, the
+    # same pair that buffers the reference, so their delay at the corner is the model's divider delay.
+    parameters["divider_delay_s"] = reference_delay(corner)
+
+    # That divider never drops a count, so the model's top frequency is put out of the run's reach.
+    parameters["divider_top_hz"] = 2 * float(max(table.max() for table in tables.values()))
     parameters.update({"vdd": corner.vdd, "temperature": corner.temp, "reference_hz": REFERENCE,
                        "vctrl_points": VCTRL_POINTS})
     path = corner.folder / "agreement_parameters.txt"
@@ -62,7 +65,7 @@ def main():
         with ThreadPoolExecutor(max_workers=3) as pool:
             jobs = {"ten-cycle run": pool.submit(ten_cycles, corner, tables, band, vctrl),
                     "settling run": pool.submit(settling, corner, tables),
-                    "block fits": pool.submit(block_parameters, corner)}
+                    "block fits": pool.submit(block_parameters, corner, divider=False)}
         results, failures = {}, []
         for name, job in jobs.items():
             try:

@@ -8,106 +8,145 @@ charge pump's up and down currents adds no fractional spur.
 
 ```
  ref_clk --> PFD --up/dn--> charge pump --> loop filter --vctrl--> LC oscillator --tank--> output buffer --> clk_out
-              ^  \early                                              |   band[4:0]
-              |   \                                                  v
-           div_clk  +--> logic: quantizer, lock detect        divider 16..31 --half--> fcount
-              ^                 |  p[3:0] (one cycle ahead)        |
-              +-----------------+----------------------------------+
+              ^  \early       ^ gain, trim      ^ preset            |   band[4:0]
+              |   \           |                 |                   v
+           div_clk  +--> logic: quantizer, tracker, sequencer,   divider 16..31 --half--> fcount
+              ^         band search, gain cal, trim, lock, regs     |                        |
+              |                 |  p[3:0] (one cycle ahead)        |                        |
+              +-----------------+----------------------------------+----- count[11:0] ------+
    bias: beta multiplier, pump reference over res_high_po, vset ladder --> every block
 ```
 
 Every block is a hand-written SPICE subcircuit on the kit's devices in `blocks/`, one block a file,
-with its own bench in `benches/`. The logic is SystemVerilog in `rtl/`. The quantizer has a bit-true
-Python model in `guarsyn/`, and the loop bench that joins the transistors and the logic is
-`guarsyn/loopbench.py`. The quantizer's design is in `doc/quantizer.md`, the review of the plan in
-`doc/design_review.rst`, and each design failure met so far has a note in `doc/failures/`.
+with its own bench in `benches/`. The logic is SystemVerilog in `rtl/`, one module a file under the
+top `guarsyn_logic`. A real-number SystemVerilog model of the analog blocks in `model/` wraps the
+real logic and runs in Verilator. The Python in `guarsyn/` holds the quantizer's bit-true model and
+table generator, the loop bench (`loopbench.py` with `tencycle.py`, `settling.py` and
+`agreement.py`), the fits of the model's parameters at a corner (`fit.py`), the model bench's
+figures (`modelbench.py`) and the logic bench (`logicbench.py`). The quantizer's design is in
+`doc/quantizer.md`, the review table in `doc/design_review.rst`, the corner crossings in
+`doc/crossings.md`, the planted loop faults in `doc/loop-faults.md`, and each design failure met so
+far has a note in `doc/failures/`.
 
 ## Getting started
 
-The project needs `signoff`, the sign-off command, on the PATH, and ngspice, Icarus Verilog and
-the SKY130 kit under `PDK_ROOT`. Only a run of `signoff run signoff/guarsyn.toml` whose last line
-reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`.
+The project needs `signoff`, the sign-off command, on the PATH, and ngspice, Icarus Verilog,
+Verilator, Yosys with read_slang, and the SKY130 kit under `PDK_ROOT`. Only a run of
+`signoff run signoff/guarsyn.toml` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine, two commands do the whole set-up and run:
 
 ```
 make loop CORNER=tt     # installs what is missing, then runs the closed loop on transistors at tt
-make test               # the unit and known-answer tests
+make test               # lint, synthesis check and the unit and known-answer tests
 ```
 
-Other targets: `make loop CORNER=ss`, `make bench DECK=benches/cp_dc.spice CORNER=ff` for one block
-bench, `make quantizer-spurs FRAC=0x000400` for the quantizer's spur scan, `make tables` to solve the
-quantizer's tables again (about an hour), and `make signoff`. `make spurs`, `make budget`,
-`make layout` and `make datasheet` stop with the pending item that they wait for.
+Other targets:
+
+| command | what it does |
+|---|---|
+| `make loop CORNER=ss` | the loop bench at one corner outside sign-off, in `build/loop/CORNER` |
+| `make bench DECK=benches/cp_dc.spice CORNER=ff` | one block bench in plain ngspice |
+| `make spurs FRAC=0x000400` | the model's spur lines for one word, with the fitted pump and then beta 1.5 with tracking on and off; the typed-in case unless `PARAMS=` names a fitted file |
+| `make quantizer-spurs FRAC=0x000400` | the quantizer's spur scan without the loop |
+| `make lint`, `make logic` | Verilator lint and Yosys synthesis of every module; the logic bench and the logic tests |
+| `make model`, `make model-speed` | the model around the real logic; its speed in reference cycles a second |
+| `make tables` | the quantizer's tables solved again (about an hour) |
+| `make signoff` | the whole sign-off |
+
+`make budget`, `make layout` and `make datasheet` stop with the pending item that they wait for.
+The model bench's fit runs outside sign-off as
+`build/venv/bin/python -m guarsyn.loopbench model --corner C --folder build/fit/C`, followed by
+`build/venv/bin/python -m guarsyn.modelbench all --parameters build/fit/C/model_parameters.txt`.
 
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads) or from
-the model, as the last column says. Nothing is drawn or extracted yet. The run column names the
-command that made the figure. Rows of the specification that have no figure yet are listed in
-`signoff/pending`.
+the model, as the last column says. Nothing is drawn or extracted yet. The run column names the run
+that made the figure. Rows of the specification that have no figure yet, or miss, are listed in
+`signoff/pending`. The ten-cycle and settling figures come from the loop bench's own functions run
+at one corner at a time outside sign-off (`guarsyn/tencycle.py` and `guarsyn/settling.py`, as
+`make loop CORNER=C` calls them); the sign-off run repeats them at every corner.
 
 | figure | tt | ss | ff | limit | run | from |
 |---|---|---|---|---|---|---|
 | lowest frequency, lowest band (GHz) | 2.153 | 2.046 | 2.262 | at most 2.34 | `signoff sim signoff/guarsyn.toml vco --corner C` | schematic |
 | highest frequency, highest band (GHz) | 2.630 | 2.524 | 2.734 | at least 2.46 | same | schematic |
 | least overlap of adjacent bands (%) | 47.2 | 41.4 | 51.6 | at least 30 | same | schematic |
-| local Kvco over all bands (MHz/V) | 24.7 to 47.9 | | | 25 to 45 planned | same | schematic |
 | output duty cycle (%) | 50.35 | 50.64 | 50.30 | 47 to 53 | `signoff sim signoff/guarsyn.toml buffer --corner tt`; ss and ff by `make bench DECK=benches/buffer.spice` | schematic |
 | duty cycle, 20 mismatch samples at tt (%) | 49.91 to 50.88 | | | 47 to 53 | `signoff sim signoff/guarsyn.toml buffer --corner tt` | schematic |
-| loop locked (ten cycles and settling) | 1 | 1 | no value (ten-cycle run: no operating point) | 1 | tt: `make loop CORNER=tt`; ss: `signoff sim signoff/guarsyn.toml loop --corner ss`; ff: `make loop CORNER=ff` | schematic, settling with phase-domain oscillator and divider |
+| ten cycles: counts as commanded | 10 of 10 | 10 of 10 | | every cycle | ten-cycle run | schematic |
+| ten cycles: up and down corrections judged, wrong | 2 and 2, none | 3 and 2, none | | at least 2 each, none wrong | same | schematic |
+| ten cycles: start off the target (ppm) | -2.5 | 5.8 | | within 50 | same | schematic |
 | supply power in lock, analog blocks (mW) | 14.0 | 12.3 | | at most 50 at tt | same | schematic |
-| ten cycles: counts as commanded | 10 of 10 | 10 of 10 | not run | every cycle | same | schematic |
-| ten cycles: pump charge of the right sign | 10 of 10 | 10 of 10 | not run | every cycle over 30 ps | same | schematic |
-| ten cycles: start from the preset, off the target (ppm) | -2.5 | -6.7 | not run | | same | schematic |
-| settling: lock detector high from (us) | 10.88 | 10.88 | 10.88 | held to the end | same | schematic and model |
-| settling: mean output frequency error (ppm) | -0.38 | -1.10 | -1.21 | within 10 | same | schematic and model |
-| settling: spread of the mean phase error over the last three 2 us windows (ps) | 4.3 | 8.9 | 6.3 | within 10 | same | schematic and model |
-| untrimmed pump mismatch, worst over 0.45 to 1.25 V | 0.0115 | 0.0146 | 0.0108 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` | schematic |
+| settling: band at vset_mid, start off the target (ppm) | 13, -1863 | 6, -959 | 20, 2563 | | settling run | schematic, phase-domain oscillator and divider |
+| settling: lock after release (us) | 10.88 | 10.88 | 10.88 | held to the end | same | same |
+| settling: mean output frequency error (ppm) | 4.6 | 1.7 | 3.8 | within 10 | same | same |
+| settling: spread of the mean phase error over the last three 2 us windows (ps) | 1.2 | 2.8 | 0.2 | within 10 | same | same |
+| model against the settling run, 200 ps reference step (% of the step) | 8.9 | 8.4 | | within 20 | `model_agreement` of the loop bench on those runs | schematic and model |
+| closed-loop bandwidth, eight cases (MHz) | 0.82 to 1.02 | 0.69 to 0.93 | | 0.7 to 1.4 | fit by `python -m guarsyn.loopbench model`, then `python -m guarsyn.modelbench all` | model |
+| closed-loop peaking, eight cases (dB) | 1.05 to 1.28 | 0.97 to 1.13 | | at most 2 | same | model |
+| worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -78.0 | -74.0 | | at most -45 | same | model |
+| cold start to lock, band search included (us) | 81.9 | 82.1 | | at most 30 (stretch) | same | model |
+| logic bench: failed cases of 12, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` | model and RTL |
+| untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0129 | 0.0184 | 0.0116 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` | schematic |
+| pump current at gain codes 0, 3, 7 (uA, up) | 70.0, 99.9, 139.7 | 70.1, 100.0, 139.7 | 70.0, 99.9, 139.7 | (0.7 + 0.1 code) x 100 | same | schematic |
 | PFD reset overlap (ps) | 121 | 137 | 132 | 100 to 150 planned | `make bench DECK=benches/pfd_pulse.spice CORNER=C` | schematic |
 | divider counts 16, 19, 24, 29, 31 at 2.4 GHz | exact | exact | exact | exact | `make bench DECK=benches/divider_counts.spice CORNER=C` | schematic |
-| pulses on half a division cycle at 16, 19, 24, 29, 31 (frequency counter input) | 8, 9, 12, 14, 15 | | | floor(N/2) | `make bench DECK=benches/divider_counts.spice CORNER=tt` | schematic |
 | divider counts 16 and 31 at 2.75 GHz | | exact | | exact | same deck with fin = 2.75 GHz | schematic |
-| filter transimpedance against the planned values, 100 kHz to 3 MHz (%) | within 0.004 | | | | `tests/test_filter.py` (filter_ac at tt) | schematic |
-| closed-loop bandwidth and peaking from that filter, Kvco x gain 35 MHz/V | 1.02 MHz, 1.14 dB | | | 0.7 to 1.4 MHz, 2 dB | `tests/test_filter.py` | schematic filter, linear loop |
 | quantizer at FRAC 0x000400, designed breakpoint 3/32, beta 1.01 and 1.5: worst line over the local floor (dB) | 3.0 | | | no spur (under 10) | `make quantizer-spurs FRAC=0x000400 BREAKPOINT=3` | model |
 | same, pump breakpoint moved to 11/32: first harmonic over the local floor (dB) | 23.6 | | | must show spurs | `make quantizer-spurs FRAC=0x000400 BREAKPOINT=3 KINK=0.34375` | model |
+| beta 1.5 at FRAC 0x000400, first harmonic, tracking on and off (dBc) | -52.4, -27.6 | | | | `make spurs FRAC=0x000400` on the typed-in case | model |
 
-The lock detector raises locked at the end of its sixteenth 64-cycle window without a slip, so
-the settling runs, whose phase error stays inside a cycle from the start, all lock at the same
-instant. The power figure is the whole analog deck in the ten locked cycles: bias, PFD, pump,
-filter, oscillator, divider, counter and output buffer. It does not hold the logic, whose power
-comes with the flow.
+The vco, buffer and quantizer rows are those of the last landing; those blocks are unchanged. The
+ff columns of the ten-cycle run and of the model bench are missing because those runs had not ended
+when this table was written; the sign-off run prints them. The model figures at tt and ss come
+from fitted parameter files in `build/fit/C/`, outside sign-off (the fit takes about 40 minutes of
+CPU a corner, so the model bench is not yet in the sign-off configuration). The model's speed with
+the real logic is 229,000 to 328,000 reference cycles a second in lock (`make model-speed` on a
+loaded machine), 3 to 4 times short of the plan's million. Each cycle holds four events and two
+evaluations of the Verilated model an event, and Verilator's own scheduling costs about 5,500
+instructions a cycle, more than the budget of a million cycles a second allows.
 
-At ff the ten-cycle run stops: the whole transistor deck finds no operating point there, and the
-pre-roll's check (vctrl within 50 mV of its preset, oscillator within 3 % of the bench's curve)
-rejects the state that the bounded transient search leaves. The settling run, which has no divider
-or buffer on transistors, runs at ff; its figures are above. The row lock stands in
-`signoff/pending` for ff, and `doc/failures/loop-ff-operating-point.md` records what was tried.
+Notes on the loop bench:
 
-At tt the whole deck runs 0.42 % below the oscillator bench's curve at the same vctrl, because the
-divider's and buffer's inputs load the tank more than the bench's copies of them. The ten-cycle run
-measures that offset in a pre-roll and picks its band and preset from the shifted curves. The
-oscillator bench itself moves by about 0.07 % with the order of the subcircuits in its netlist
-(band 13 at tt: 2.3814 GHz at 0.45 V in `make loop`, 2.3798 GHz under `signoff sim`), a
-difference of the order of the trapezoidal integration's phase error at the bench's 7 ps step.
-The pre-roll measures the deck as it is run, so the start stays within a few ppm either way.
+- The ten-cycle run forces the moduli 24, 24, 19, 29, 29, 19, 24, 23 and then 28. The ninth word
+  gives a second designed up correction (+3 periods) inside the ten cycles; without it the list
+  gives only one. The pump is enabled 1 ns after the first aligned reference edge, because the
+  pre-roll holds the reference low and leaves the PFD's down flop set.
+- The ten-cycle deck starts from the blocks' own operating points at the corner, computed in the
+  same run, held through the operating point except the coil's inner node, with the tank balanced
+  and kicked through the varactor gates. The pre-roll measures the tank load, and a second pre-roll
+  runs in the new band when the band changes.
+- The settling run starts from the vset_mid preset in the band whose frequency there lies nearest
+  the target, releases the preset and enables the pump at 3 ns, with the reference 1 ns late. A
+  200 ps reference step follows 5 us after the release. An acquisition with no cycle slip locks at
+  the detector's floor of 1024 reference cycles, so the lock time is the same at every corner.
+- The model's agreement runs the settling run again on the model, with the block fits at the
+  corner, the oscillator bench's curve of the same band and the same fixed-code logic, and compares
+  the output phase after the step. The output phase is the divider edge less the quantizer's own
+  accumulated error, rebuilt from the moduli, so the quantization noise drops out.
+- Pump current of the whole deck against the model bench's fit (L5): 79.0 and 77.4 uA (up, down)
+  in the ten cycles at ss against 81.0 and 80.5 uA fitted at the same vctrl, 2.4 and 3.8 % apart
+  against 2 % asked. The ten-cycle figure is the slope of a switch's charge against its pulse
+  width, which holds the switches' own transients. The oscillator curve of the fit lies within
+  18 to 27 ppm of the ten-cycle pre-roll at tt and ss (0.05 % asked).
 
 ## Run time
 
-CPU time of the loop bench at tt, one thread a ngspice run (`make loop CORNER=tt`): oscillator bench
-152 s, pre-roll 122 s, ten cycles 503 s, settling 749 s; the ten cycles and the settling run side by
-side, and the corner took 907 s of wall time. ss took about the same (`signoff sim`, 1060 s of wall
-time). The whole of `.ci/run` on a clean clone with an empty HOME, on 8 cores, took 23.7 minutes
-of wall time and 100 minutes of CPU, most of it the three loop corners, which signoff runs side by
-side. On 2 cores it would take about 50 minutes; that figure is an estimate from the CPU time, not
-a run.
+CPU time of the loop bench at one corner, one thread a ngspice run, on a machine loaded by other
+runs: oscillator bench 257 to 430 s; ten-cycle run 1242 s at tt (block operating points 40 s,
+pre-rolls 180 and 193 s, ten cycles 831 s); settling run 1871 s at tt, 1814 s at ss; block fits
+for the model 470 to 570 s; the model's own run of the settling case 0.01 s. The three runs go
+side by side, so a corner takes about as long as the oscillator bench and the settling run, near
+40 minutes of wall time. The fit of the model bench took 2521 s of CPU at tt and 2533 s at ss.
+The whole of `.ci/run` is timed in the closing run below.
 
 ## Interfaces
 
 The analog top `blocks/guarsyn.spice` brings out the logic's interface as pins. The logic joins it
-through d_cosim in the loop bench.
+through d_cosim in the loop bench, and through the model in `model/guarsyn_model.sv`.
 
 | pin | direction | function |
 |---|---|---|
@@ -118,9 +157,29 @@ through d_cosim in the loop bench.
 | p3..p0 | in | divider word, modulus 16 + p |
 | band4..band0 | in | capacitor bank code; a higher code gives a lower frequency |
 | trim_up4..trim_up0 | in | up-current trim, code 16 nominal, about 1 % a step |
-| gain1, gain0 | in | pump gain 0.75, 1, 1.25, 1.5 times 100 uA |
+| gain2..gain0 | in | pump current (0.7 + 0.1 code) x 100 uA, code 3 nominal |
 | preset1, preset0 | in | filter preset: released, vset_lo, vset_mid, vset_hi |
 | fcount_en, fcount_clear | in | frequency counter window and clear |
 | count11..count0 | out | frequency counter |
 | div_clk | out | divided clock to the logic |
 | early | out | 1 when the reference edge came first |
+
+The logic's top `guarsyn_logic` has the register port (reg_addr[3:0], reg_wdata[15:0], reg_write,
+reg_rdata[15:0], on ref_clk), rst_n and locked. After reset the sequence starts by itself at NINT 24
+and FRAC 0. Writes in the first two reference cycles after rst_n rises are lost in its reset
+synchronizer.
+
+| address | register | bits | reset | function |
+|---|---|---|---|---|
+| 0x0 | CTRL | [0] enable, [1] start, [2] tracking enable, [3] band override, [4] gain override, [5] trim override | 0x0005 | start restarts from band search and reads 0; enable 0 stops the sequence with the bias off |
+| 0x1 | NINT | [4:0] | 24 | buffered, clamped to 20..26 at commit |
+| 0x2 | FRAC_HI | [7:0], FRAC[23:16] | 0 | buffered |
+| 0x3 | FRAC_LO | [15:0], FRAC[15:0] | 0 | the write commits NINT, FRAC_HI and FRAC_LO and restarts from band search |
+| 0x4 | STATUS | [0] locked, [1] lost lock, [2] calibration done, [3] CAL_FAIL, [4] trim done, [8:5] state, [13:9] band | 0x2020 | read only; lost lock is sticky, cleared by writing 1 to bit 1 or by a restart |
+| 0x5 | BAND | [4:0] | 16 | the write sets the override value; the read gives the band in use |
+| 0x6 | GAIN | [2:0] | 3 | as BAND |
+| 0x7 | TRIM | [4:0] | 16 | as BAND |
+| 0x8 | BREAKPOINT | [9:0], signed | 0 | read only, the tracker's estimate in 1/256 period |
+
+State codes: 0 idle, 1 bias wait, 2 band search, 3 gain calibration, 4 settle at vset_mid,
+5 acquire, 6 tracking, 7 locked, 8 failed.

@@ -10,8 +10,7 @@ curves, the run moves to band 19 and sets its preset on the shifted curve of tha
 are linear between points 0.1 V apart, and their error between points differs from band to band,
 so an offset measured at one point of one band carries that band's interpolation error to another.
 
-Open. A second pre-roll in the band that the first one picks, whenever the band changes, would
-measure the offset where the run starts, at the cost of one more pre-roll (223 s of CPU at ff in
-this run). Starting the first pre-roll from curves already shifted by a typical offset (-4133 ppm at
-tt and -5433 ppm at ff in these runs, about -4000 ppm at ss in earlier ones) would make that second
-pre-roll rare.
+Fix: a second pre-roll runs in the new band whenever the first one moves the run to another band,
+and the preset is set from the offset measured there. At ff the run then started -2.5 ppm off
+(`build/tencycle/mine/ff`, 177 to 193 s of CPU for the second pre-roll at each corner), which
+agrees with the cause above without proving it.

@@ -18,12 +18,10 @@ At ss (`build/tencycle/final/ss`) the run fails the same way on two up correctio
 +63.0 ps with -0.21 and -0.20 fC. At ff all four judged up corrections (+45.1, +76.1 and +81.5 ps
 and the +5 period cycle) carry charge of the right sign.
 
-Open. Two changes would give the run designed corrections of both signs well past the pump's
-offset, and neither is made here because the list and the limit belong to the architecture:
+Fix: the pump is enabled 1 ns after the first aligned edge, so the bench gives no pulse of its own,
+and the forced list 24, 24, 19, 29, 29, 19, 24, 23 is kept and followed by a ninth word, 28, whose
++3 period error is the second designed up correction. The runs at tt, ss and ff
+(`build/tencycle/mine/C`) then judged two or three up and two down corrections, none wrong.
 
-- forcing 24, 24, 19, 29, 29, 19, 27, 21, whose phase errors at the ten edges are 0, 0, 0, -5, 0,
-  +5, 0, +3, 0 and -2 periods (quantizer model), two up and two down corrections of 0.8 ns or more;
-- enabling the pump after the first aligned edge, so that no pulse of the bench's own comes first.
-
-The pump's zero-charge phase itself belongs to the PFD and pump static phase error, whose bench is
-not built yet.
+The pump's zero-charge phase of about +37 ps right after a large pulse is left as found. It
+belongs to the PFD and pump static phase error, whose bench is not built yet.
