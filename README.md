@@ -76,15 +76,15 @@ at one corner at a time outside sign-off (`guarsyn/tencycle.py` and `guarsyn/set
 | least overlap of adjacent bands (%) | 47.2 | 41.4 | 51.6 | at least 30 | same | schematic |
 | output duty cycle (%) | 50.35 | 50.64 | 50.30 | 47 to 53 | `signoff sim signoff/guarsyn.toml buffer --corner tt`; ss and ff by `make bench DECK=benches/buffer.spice` | schematic |
 | duty cycle, 20 mismatch samples at tt (%) | 49.91 to 50.88 | | | 47 to 53 | `signoff sim signoff/guarsyn.toml buffer --corner tt` | schematic |
-| ten cycles: counts as commanded | 10 of 10 | 10 of 10 | | every cycle | ten-cycle run | schematic |
-| ten cycles: up and down corrections judged, wrong | 2 and 2, none | 3 and 2, none | | at least 2 each, none wrong | same | schematic |
-| ten cycles: start off the target (ppm) | -2.5 | 5.8 | | within 50 | same | schematic |
-| supply power in lock, analog blocks (mW) | 14.0 | 12.3 | | at most 50 at tt | same | schematic |
+| ten cycles: counts as commanded | 10 of 10 | 10 of 10 | 10 of 10 | every cycle | ten-cycle run | schematic |
+| ten cycles: up and down corrections judged, wrong | 2 and 2, none | 3 and 2, none | 2 and 2, none | at least 2 each, none wrong | same | schematic |
+| ten cycles: start off the target (ppm) | -2.5 | 5.8 | -2.5 | within 50 | same | schematic |
+| supply power in lock, analog blocks (mW) | 14.0 | 12.3 | 16.3 | at most 50 at tt | same | schematic |
 | settling: band at vset_mid, start off the target (ppm) | 13, -1863 | 6, -959 | 20, 2563 | | settling run | schematic, phase-domain oscillator and divider |
 | settling: lock after release (us) | 10.88 | 10.88 | 10.88 | held to the end | same | same |
 | settling: mean output frequency error (ppm) | 4.6 | 1.7 | 3.8 | within 10 | same | same |
 | settling: spread of the mean phase error over the last three 2 us windows (ps) | 1.2 | 2.8 | 0.2 | within 10 | same | same |
-| model against the settling run, 200 ps reference step (% of the step) | 8.9 | 8.4 | | within 20 | `model_agreement` of the loop bench on those runs | schematic and model |
+| model against the settling run, 200 ps reference step (% of the step) | 8.9 | 8.4 | 11.3 | within 20 | `model_agreement` of the loop bench on those runs | schematic and model |
 | closed-loop bandwidth, eight cases (MHz) | 0.82 to 1.02 | 0.69 to 0.93 | | 0.7 to 1.4 | fit by `python -m guarsyn.loopbench model`, then `python -m guarsyn.modelbench all` | model |
 | closed-loop peaking, eight cases (dB) | 1.05 to 1.28 | 0.97 to 1.13 | | at most 2 | same | model |
 | worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -78.0 | -74.0 | | at most -45 | same | model |
@@ -100,10 +100,10 @@ at one corner at a time outside sign-off (`guarsyn/tencycle.py` and `guarsyn/set
 | beta 1.5 at FRAC 0x000400, first harmonic, tracking on and off (dBc) | -52.4, -27.6 | | | | `make spurs FRAC=0x000400` on the typed-in case | model |
 
 The vco, buffer and quantizer rows are those of the last landing; those blocks are unchanged. The
-ff columns of the ten-cycle run and of the model bench are missing because those runs had not ended
-when this table was written; the sign-off run prints them. The model figures at tt and ss come
-from fitted parameter files in `build/fit/C/`, outside sign-off (the fit takes about 40 minutes of
-CPU a corner, so the model bench is not yet in the sign-off configuration). The model's speed with
+model figures at tt and ss come from fitted parameter files in `build/fit/C/`, outside sign-off.
+The fit takes about 40 minutes of CPU a corner, so the model bench is not yet in the sign-off
+configuration, and at ff its divider deck finds no operating point
+(`doc/failures/model-fit-divider-ff-operating-point.md`), so the ff column is empty. The model's speed with
 the real logic is 229,000 to 328,000 reference cycles a second in lock (`make model-speed` on a
 loaded machine), 3 to 4 times short of the plan's million. Each cycle holds four events and two
 evaluations of the Verilated model an event, and Verilator's own scheduling costs about 5,500
