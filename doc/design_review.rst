@@ -162,8 +162,10 @@ schematic.
        wrong, start -2.5, 5.8 and -2.5 ppm at tt, ss and ff: passes. The moduli are forced
        through 24, 24, 19, 29, 29, 19, 24, 23 and then 28, because the list alone gives one
        designed up correction in ten cycles. Copies with up and upb swapped and with upb
-       tied to vdd at tt: ten-cycle verdict 0 (``doc/loop-faults.md``). The same rows in
-       sign-off at every corner: ``lock``.
+       tied to vdd at tt: ten-cycle verdict 0 (``doc/loop-faults.md``). In the sign-off run
+       of a clean clone the ten cycles passed at tt and ff, and at ss one of four judged up
+       corrections had the wrong sign: row ``lock`` fails at ss and stands in
+       ``signoff/pending``.
    * - L2
      - The settling run was locked by construction: it started at the lock voltage with the
        preset released.
@@ -212,5 +214,5 @@ schematic.
        lies 2.4 and 3.8 % under the fit (81.0 and 80.5 uA): fails against 2 %; the
        ten-cycle figure is a charge-against-width slope that holds the switches' own
        transients. The model against the settling run on a 200 ps reference step: 8.9 %
-       at tt and 8.4 % at ss (``step_error_pct`` of the loop bench, row
-       ``model_agreement``).
+       at tt, 8.4 % at ss and 11.3 % at ff, outside sign-off (``loop --with-model``); the row
+       ``model_agreement`` stands in ``signoff/pending`` until the comparison runs there.

@@ -75,18 +75,22 @@ class Corner:
         """Run one deck in this corner's folder and return its log; any error is fatal."""
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
+        errors = self.folder / f"{name}.err"
         deck.write_text(text)
-        with open(log, "w") as handle:
+
+        # Standard error goes to a file of its own, because its notes can land in the middle of a
+        # printed figure's line when both share one file.
+        with open(log, "w") as handle, open(errors, "w") as error_handle:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
-                                       stderr=subprocess.STDOUT)
+                                       stderr=error_handle)
             _, code, usage = os.wait4(process.pid, 0)
         status = os.waitstatus_to_exitcode(code)
         self.cpu[name] = usage.ru_utime + usage.ru_stime
         output = log.read_text(errors="replace")
         if status != 0:
-            raise BenchError(f"{name}: ngspice exited with {status}, see {log}")
+            raise BenchError(f"{name}: ngspice exited with {status}, see {log} and {errors}")
         fatal = re.search(r"^(Error.*|.*failed!.*|.*[Tt]imestep too small.*|.*simulation\(s\) aborted.*)$",
-                          output, re.MULTILINE)
+                          output + "\n" + errors.read_text(errors="replace"), re.MULTILINE)
         if fatal:
             raise BenchError(f"{name}: {fatal.group(1).strip()} (see {log})")
         return output

@@ -48,6 +48,8 @@ def main():
     parser.add_argument("--folder", help="model: run folder outside signoff, build/fit/CORNER unless given")
     parser.add_argument("--band", type=int, help="model: print the fitted frequency of this band at --vctrl")
     parser.add_argument("--vctrl", type=float, help="model: control voltage for --band")
+    parser.add_argument("--with-model", action="store_true",
+                        help="loop: also fit the blocks and run the settling case on the model (step_error_pct)")
     args = parser.parse_args()
     if args.mode == "model":
         return main_model(args.corner, args.folder, args.band, args.vctrl)
@@ -60,12 +62,13 @@ def main():
         vctrl = control_for(table, target)
         print(f"fitted band {band}, control {vctrl:.4f} V for {target / 1e9:.6f} GHz")
 
-        # The runs are independent, so they run side by side, the block fits for the model beside
-        # them. Each one's figures are printed even when another fails.
+        # The runs are independent, so they run side by side, with the block fits for the model
+        # beside them when asked. Each one's figures are printed even when another fails.
         with ThreadPoolExecutor(max_workers=3) as pool:
             jobs = {"ten-cycle run": pool.submit(ten_cycles, corner, tables, band, vctrl),
-                    "settling run": pool.submit(settling, corner, tables),
-                    "block fits": pool.submit(block_parameters, corner, divider=False)}
+                    "settling run": pool.submit(settling, corner, tables)}
+            if args.with_model:
+                jobs["block fits"] = pool.submit(block_parameters, corner, divider=False)
         results, failures = {}, []
         for name, job in jobs.items():
             try:

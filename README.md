@@ -67,7 +67,11 @@ the model, as the last column says. Nothing is drawn or extracted yet. The run c
 that made the figure. Rows of the specification that have no figure yet, or miss, are listed in
 `signoff/pending`. The ten-cycle and settling figures come from the loop bench's own functions run
 at one corner at a time outside sign-off (`guarsyn/tencycle.py` and `guarsyn/settling.py`, as
-`make loop CORNER=C` calls them); the sign-off run repeats them at every corner.
+`make loop CORNER=C` calls them); the sign-off run repeats them at every corner. In the sign-off
+run on a clean clone of this landing the ten cycles passed at tt and ff, and at ss judged four up
+corrections, one of them of the wrong sign, so the row lock stands in `signoff/pending`; its
+settling runs read 3.9, 0.3 and 1.8 ppm and 1.4, 1.9 and 0.7 ps at tt, ss and ff, and its power at
+tt 13.95 mW.
 
 | figure | tt | ss | ff | limit | run | from |
 |---|---|---|---|---|---|---|
@@ -84,7 +88,7 @@ at one corner at a time outside sign-off (`guarsyn/tencycle.py` and `guarsyn/set
 | settling: lock after release (us) | 10.88 | 10.88 | 10.88 | held to the end | same | same |
 | settling: mean output frequency error (ppm) | 4.6 | 1.7 | 3.8 | within 10 | same | same |
 | settling: spread of the mean phase error over the last three 2 us windows (ps) | 1.2 | 2.8 | 0.2 | within 10 | same | same |
-| model against the settling run, 200 ps reference step (% of the step) | 8.9 | 8.4 | 11.3 | within 20 | `model_agreement` of the loop bench on those runs | schematic and model |
+| model against the settling run, 200 ps reference step (% of the step) | 8.9 | 8.4 | 11.3 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs, outside sign-off | schematic and model |
 | closed-loop bandwidth, eight cases (MHz) | 0.82 to 1.02 | 0.69 to 0.93 | | 0.7 to 1.4 | fit by `python -m guarsyn.loopbench model`, then `python -m guarsyn.modelbench all` | model |
 | closed-loop peaking, eight cases (dB) | 1.05 to 1.28 | 0.97 to 1.13 | | at most 2 | same | model |
 | worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -78.0 | -74.0 | | at most -45 | same | model |
@@ -123,7 +127,8 @@ Notes on the loop bench:
   the target, releases the preset and enables the pump at 3 ns, with the reference 1 ns late. A
   200 ps reference step follows 5 us after the release. An acquisition with no cycle slip locks at
   the detector's floor of 1024 reference cycles, so the lock time is the same at every corner.
-- The model's agreement runs the settling run again on the model, with the block fits at the
+- The model's agreement (`python -m guarsyn.loopbench loop --with-model`, not yet in sign-off) runs
+  the settling run again on the model, with the block fits at the
   corner, the oscillator bench's curve of the same band and the same fixed-code logic, and compares
   the output phase after the step. The output phase is the divider edge less the quantizer's own
   accumulated error, rebuilt from the moduli, so the quantization noise drops out.
@@ -141,7 +146,10 @@ pre-rolls 180 and 193 s, ten cycles 831 s); settling run 1871 s at tt, 1814 s at
 for the model 470 to 570 s; the model's own run of the settling case 0.01 s. The three runs go
 side by side, so a corner takes about as long as the oscillator bench and the settling run, near
 40 minutes of wall time. The fit of the model bench took 2521 s of CPU at tt and 2533 s at ss.
-The whole of `.ci/run` is timed in the closing run below.
+The whole of `.ci/run` on a clean clone with an empty HOME, on 8 cores shared with two other runs,
+took 46 minutes of wall time, 44 of them in the sign-off run, whose three loop corners ran side by
+side (tests 1.5 minutes). On 2 cores it would take about an hour and a half; that figure is an
+estimate from the CPU time, not a run.
 
 ## Interfaces
 
