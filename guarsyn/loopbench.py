@@ -10,8 +10,6 @@ from guarsyn.fit import block_parameters, main_model, write_parameters
 from guarsyn.settling import FREQUENCY_PPM, PHASE_ERROR, PHASE_SETTLE_PS, settling
 from guarsyn.tencycle import reference_delay, ten_cycles
 
-STEP_ERROR_PCT = 20.0
-
 
 def model_agreement(corner, tables, blocks, settled):
     """The settling run again on the model fitted at the corner, compared on the reference step."""
