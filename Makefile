@@ -78,7 +78,7 @@ lint:
 logic: setup
 	$(PYTHON) -m guarsyn.logicbench
 	$(PYTHON) -m pytest -q tests/test_logic_reset.py tests/test_logic_band_search.py tests/test_logic_gain_cal.py \
-	  tests/test_logic_pump_trim.py tests/test_logic_tracker.py tests/test_logic_sequence.py
+	  tests/test_logic_pump_trim.py tests/test_logic_tracker.py tests/test_logic_sequence.py tests/test_logic_count_window.py
 
 # REAL-NUMBER MODEL
 .PHONY: model model-speed

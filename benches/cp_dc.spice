@@ -3,7 +3,7 @@ Charge pump up and down currents, mismatch, trim, gain codes and leakage against
 .include ../blocks/chargepump.spice
 
 .param up_state=1 dn_state=0 en_state=1
-.param gain_code=3
+.param gain_code=2
 .param trim4_state=1 trim3_state=0 trim2_state=0 trim1_state=0 trim0_state=0
 
 * SUPPLY AND BIAS
@@ -165,7 +165,7 @@ echo "trim_low_pct = $&trim_low"
 echo "trim_high_pct = $&trim_high"
 
 * GAIN CODES OVER THE OUTPUT RANGE
-* Steps and ratio errors are taken against the mean of the up and down currents at code 3.
+* Steps and ratio errors are taken against the mean of the up and down currents at code 2.
 alterparam trim4_state=1
 alterparam trim3_state=0
 alterparam trim2_state=0
@@ -216,7 +216,7 @@ foreach code 0 1 2 3 4 5 6 7
   let beta_code = vecmax(abs(iup[15,95]/idn[15,95] - 1))
   let code_dummy_error = max({$code_up_plot}.up_dummy_error, vecmax(abs(v(xcp.dummy)[15,95] - v(out)[15,95]))*1000)
   let mean = (up_mid + down_mid)/2
-  let ratio_error = (mean/$nominal/((7 + $code)/10) - 1)*100
+  let ratio_error = (mean/$nominal/((8 + $code)/10) - 1)*100
   echo "iup_gain{$code}_ua = $&up_mid"
   echo "idn_gain{$code}_ua = $&down_mid"
   echo "iup_gain{$code}_lo_ua = $&up_lo"
@@ -246,7 +246,7 @@ echo "dummy_error_all_codes_mv = $dummy_all"
 
 * OUTPUT NOISE AT 0.85 V
 * Densities are printed in pA/sqrt(Hz).
-alterparam gain_code=3
+alterparam gain_code=2
 foreach state 1 0
   alterparam up_state=$state
   let other_state = 1 - $state

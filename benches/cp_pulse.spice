@@ -2,7 +2,7 @@ Charge pump charge per 100 MHz cycle against up to down offset
 
 .include ../blocks/chargepump.spice
 
-.param offset=0 overlap=120p period=10n reset_time=3n gain_code=3
+.param offset=0 overlap=120p period=10n reset_time=3n gain_code=2
 .param up_width={overlap + max(offset, 0)}
 .param down_width={overlap + max(-offset, 0)}
 .options method=trap

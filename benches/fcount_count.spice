@@ -7,8 +7,8 @@ Frequency counter counts a gated window of half at 1.2 and 1.375 GHz
 .param edges=300
 .param tstart=0.5n
 .param tclear=2n
-* en moves while half is low, 0.3 period before a rising edge
-.param ton={tstart+4.7*period}
+* en moves while half is low, 0.45 period before a rising edge, which the enable latch needs at ss_cold
+.param ton={tstart+4.55*period}
 .param toff={ton+edges*period}
 .param tstop={toff+30*period}
 .csparam period={period}

@@ -61,14 +61,14 @@ XMgain2_down_pass_p vcn_gain2 gain2b vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 
 XMgain2_down_off vcn_gain2 gain2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * UP SOURCE
-XMup_base up_source vbp_up vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=28 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ long channel instead of a cascode, for which there is no headroom at 1.25 V and 1.71 V
+XMup_base up_source vbp_up vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ long channel instead of a cascode, for which there is no headroom at 1.25 V and 1.71 V
 XMup_gain0 up_source vbp_gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 4 cells a 10 uA step
 XMup_gain1 up_source vbp_gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMup_gain2 up_source vbp_gain2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * DOWN SINK
-XMdown_base down_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=14 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMdown_base_cascode down_source vcn down_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascodes are switched for the gain code so the sinks carry no series switch
+XMdown_base down_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 80 uA at code 0, so the top code reaches 150 uA for the slowest band at ss
+XMdown_base_cascode down_source vcn down_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascodes are switched for the gain code so the sinks carry no series switch
 XMdown_gain0 down_tail0 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2 cells a 10 uA step
 XMdown_gain0_cascode down_source vcn_gain0 down_tail0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdown_gain1 down_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58

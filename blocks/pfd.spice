@@ -29,8 +29,8 @@ Xsharpen ramp trigger vdd vss pfd_inv wn=0.84 wp=7  $ trips high so the ramp nee
 * The outputs are cleared at their last gates rather than through the flops. Otherwise the reset
 * meets stages that are still settling on the later side, which bends the gain at large offsets.
 Xkillb trigger killb vdd vss pfd_inv wn=6 wp=8
-XMkill_late_n killb vdd killb_late vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ delays the complement outputs by one gate
-XMkill_late_p killb vss killb_late vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMkill_late_n killb vdd killb_late vss sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48  $ narrow, so the complement outputs lag; see the output drivers
+XMkill_late_p killb vss killb_late vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
 Xrst trigger rstb vdd vss pfd_inv wn=1.5 wp=0.84
 Cw_killb killb vss 2f  $ 15 um to both output drivers
 Cw_killb_late killb_late vss 2f
@@ -118,8 +118,11 @@ Xgate lagged killb gate vdd vss pfd_nand2 wn=5 wp=5
 Xout gate out vdd vss pfd_inv wn=4 wp=8
 
 * COMPLEMENT SIDE
-XMset_late_n lagged vdd set_late vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ delays the complement output by one gate
-XMset_late_p lagged vss set_late vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The complement lags the true output by about a gate and a half, through narrow pass gates, and
+* crosses it near 1.45 V on set. With a mid-rail crossing the pump's net charge at zero phase was
+* about -2 fC a cycle, which put its zero-charge phase at +18 ps (tt) and +35 ps (ss).
+XMset_late_n lagged vdd set_late vss sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72  $ sets the complement's lag
+XMset_late_p lagged vss set_late vdd sky130_fd_pr__pfet_01v8 w=1.14 l=0.15 ad=0.3306 as=0.3306 pd=2.86 ps=2.86
 XMoutb_set_a outb set_late stack vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMoutb_set_b stack killb_late vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMoutb_hold outb set_late vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

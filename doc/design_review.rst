@@ -195,11 +195,12 @@ schematic.
    * - L4
      - A gain code of 25 % steps on a chord Kvco gives 0.68 to 1.44 MHz over the range.
      - medium
-     - A 3-bit pump gain code, (0.7 + 0.1 code) x 100 uA, and gain calibration on the
+     - A 3-bit pump gain code, (0.8 + 0.1 code) x 100 uA, and gain calibration on the
        slope of the half of the band where the loop will lock, with N in the target
        (``rtl/gain_cal.sv``).
-     - ``benches/cp_dc.spice`` at tt, ss and ff: every code within 0.1 % of its current,
-       worst beta 0.018. ``tests/test_logic_gain_cal.py``: passes. Model bench at tt: see
+     - ``benches/cp_dc.spice`` at tt, ss and ff: every code within 0.12 % of its current,
+       worst beta 0.0195. The range began at 70 uA and was moved up by one step
+       (``doc/failures/chargepump-gain-range-ss.md``). ``tests/test_logic_gain_cal.py``: passes. Model bench at tt: see
        R1.
    * - L5
      - The block benches fed their neighbours ideally, so the model would be fitted to

@@ -16,7 +16,7 @@ FRAC = 0x000400
 BREAKPOINT = 0
 TRIM_CODE = 16
 GAIN_BITS = 3
-GAIN_CODE = 3
+GAIN_CODE = 2
 VCTRL_POINTS = np.round(np.arange(0.45, 1.2501, 0.1), 2)
 LOGIC_SOURCES = ["rtl/quantizer.sv", "rtl/lock_detect.sv", "benches/cosim/loop_logic.sv"]
 

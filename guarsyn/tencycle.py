@@ -126,12 +126,7 @@ def ten_cycles(corner, tables, band, vctrl):
     # The whole deck loads the tank more than the oscillator bench does, so a short pre-roll
     # measures the offset. The band and preset are then chosen again on the shifted curves, and
     # the small drift of vctrl during the pre-roll is taken off the preset.
-    points = block_operating_points(corner, band, vctrl, NINT)
-    start = ic_lines(initial_conditions(points, vctrl))
-    deck = ten_cycle_deck(corner, band, vctrl, logic, start, delay, preroll_only=True)
-    first = figures(corner.simulate("preroll", deck))
-    if "preroll_vco_hz" not in first or "preroll_vctrl_v" not in first:
-        raise BenchError("pre-roll printed no oscillator frequency or control voltage")
+    points, first = pre_roll(corner, "preroll", band, vctrl, logic, delay)
     end = first["preroll_vctrl_v"]
     expected = float(np.interp(end, VCTRL_POINTS, tables[band]))
     if abs(end - vctrl) > PREROLL_VCTRL_V or abs(first["preroll_vco_hz"] / expected - 1) > PREROLL_FREQUENCY:
@@ -146,12 +141,7 @@ def ten_cycles(corner, tables, band, vctrl):
     # The tank load moves each band by a slightly different share, so an offset measured in one band
     # leaves the next one up to about a hundred ppm off. The offset is measured again in the new band.
     if shifted_band != band:
-        points = block_operating_points(corner, shifted_band, corrected, NINT)
-        start = ic_lines(initial_conditions(points, corrected))
-        deck = ten_cycle_deck(corner, shifted_band, corrected, logic, start, delay, preroll_only=True)
-        second = figures(corner.simulate("preroll_band", deck))
-        if "preroll_vco_hz" not in second or "preroll_vctrl_v" not in second:
-            raise BenchError("second pre-roll printed no oscillator frequency or control voltage")
+        _, second = pre_roll(corner, "preroll_band", shifted_band, corrected, logic, delay)
         drift = second["preroll_vctrl_v"] - corrected
         curve = tables[shifted_band] + (second["preroll_vco_hz"]
                                         - float(np.interp(second["preroll_vctrl_v"], VCTRL_POINTS,
@@ -182,6 +172,17 @@ def ten_cycles(corner, tables, band, vctrl):
     })
     result["tencycle_ok"] = verdict(result)
     return result
+
+
+def pre_roll(corner, name, band, vctrl, logic, delay):
+    """Block operating points at the preset and a pre-roll from them; the points and the printed figures."""
+    points = block_operating_points(corner, band, vctrl, NINT)
+    start = ic_lines(initial_conditions(points, vctrl))
+    values = figures(corner.simulate(name, ten_cycle_deck(corner, band, vctrl, logic, start, delay,
+                                                          preroll_only=True)))
+    if "preroll_vco_hz" not in values or "preroll_vctrl_v" not in values:
+        raise BenchError(f"{name}: no oscillator frequency or control voltage printed")
+    return points, values
 
 
 def reference_delay(corner):

@@ -19,9 +19,6 @@ module band_search #(
   output logic        fail                  // with done: an end band is still beyond the target
 );
 
-  localparam int TimerBits = WindowBits + 1;
-
-  typedef enum logic [2:0] {Idle, Settle, Clear, Window, Read} phase_t;
   typedef enum logic [1:0] {Binary, Found, Next} stage_t;
 
   // TARGET
@@ -35,9 +32,7 @@ module band_search #(
   assign error  = $signed({count, 4'd0} - target);
 
   // STATE
-  phase_t             phase;
   stage_t             stage;
-  logic [TimerBits-1:0] timer;
   logic [2:0]         bit_index;
   logic [4:0]         result;
   logic signed [15:0] found_error;
@@ -49,117 +44,77 @@ module band_search #(
     magnitude = value < 0 ? 16'(-value) : 16'(value);
   endfunction
 
-  assign busy = phase != Idle;
+  // MEASUREMENT
+  logic ready, beyond_end, last_window;
 
+  count_window #(.WindowBits(WindowBits), .SettleCycles(SettleCycles), .ClearCycles(ClearCycles),
+                 .ReadDelay(ReadDelay)) count_window (
+    .clk(clk), .rst_n(rst_n), .start(start || (ready && !last_window)),
+    .fcount_en(fcount_en), .fcount_clear(fcount_clear), .busy(busy), .ready(ready)
+  );
+
+  // LAST WINDOW
+  assign beyond_end = (band == 5'd31 && error > 0) || (band == 5'd0 && error < 0);
+
+  always_comb begin
+    case (stage)
+      Binary:  last_window = 1'b0;
+      Found:   last_window = band == 5'd31 || beyond_end;
+      default: last_window = 1'b1;
+    endcase
+  end
+
+  // DECISION
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase        <= Idle;
-      stage        <= Binary;
-      timer        <= '0;
-      bit_index    <= '0;
-      result       <= '0;
-      found_error  <= '0;
-      band         <= 5'd16;
-      fcount_en    <= 1'b0;
-      fcount_clear <= 1'b0;
-      done         <= 1'b0;
-      fail         <= 1'b0;
+      stage       <= Binary;
+      bit_index   <= '0;
+      result      <= '0;
+      found_error <= '0;
+      band        <= 5'd16;
+      done        <= 1'b0;
+      fail        <= 1'b0;
     end else begin
       done <= 1'b0;
       if (start) begin
-        phase     <= Settle;
         stage     <= Binary;
-        timer     <= '0;
         bit_index <= 3'd4;
         result    <= '0;
         band      <= 5'd16;
         fail      <= 1'b0;
-        fcount_en <= 1'b0;
-        fcount_clear <= 1'b0;
-      end else begin
-        case (phase)
-          Idle: ;
-
-          // MEASUREMENT
-          Settle: begin
-            timer <= timer + 1'b1;
-            if (timer == TimerBits'(SettleCycles - 1)) begin
-              timer        <= '0;
-              fcount_clear <= 1'b1;
-              phase        <= Clear;
+      end else if (ready) begin
+        case (stage)
+          Binary: begin
+            // Keep a bit while the trial band still runs at or above the target.
+            if (error >= 0) begin
+              result <= trial;
+            end
+            if (bit_index == 3'd0) begin
+              stage <= Found;
+              band  <= (error >= 0) ? trial : result;
+            end else begin
+              bit_index <= bit_index - 3'd1;
+              band      <= ((error >= 0) ? trial : result) | (5'd1 << (bit_index - 3'd1));
             end
           end
 
-          Clear: begin
-            timer <= timer + 1'b1;
-            if (timer == TimerBits'(ClearCycles - 1)) begin
-              timer        <= '0;
-              fcount_clear <= 1'b0;
-              fcount_en    <= 1'b1;
-              phase        <= Window;
+          Found: begin
+            found_error <= error;
+            if (last_window) begin
+              done <= 1'b1;
+              if (beyond_end)
+                fail <= 1'b1;
+            end else begin
+              stage <= Next;
+              band  <= band + 5'd1;
             end
           end
 
-          Window: begin
-            timer <= timer + 1'b1;
-            if (timer == TimerBits'((1 << WindowBits) - 1)) begin
-              timer     <= '0;
-              fcount_en <= 1'b0;
-              phase     <= Read;
-            end
+          default: begin
+            done <= 1'b1;
+            if (magnitude(found_error) <= magnitude(error))
+              band <= band - 5'd1;
           end
-
-          // DECISION
-          Read: begin
-            timer <= timer + 1'b1;
-            if (timer == TimerBits'(ReadDelay - 1)) begin
-              timer <= '0;
-              phase <= Settle;
-              case (stage)
-                Binary: begin
-                  // Keep a bit while the trial band still runs at or above the target.
-                  if (error >= 0) begin
-                    result <= trial;
-                  end
-                  if (bit_index == 3'd0) begin
-                    stage <= Found;
-                    band  <= (error >= 0) ? trial : result;
-                  end else begin
-                    bit_index <= bit_index - 3'd1;
-                    band      <= ((error >= 0) ? trial : result) | (5'd1 << (bit_index - 3'd1));
-                  end
-                end
-
-                Found: begin
-                  found_error <= error;
-                  if (band == 5'd31 && error > 0) begin
-                    phase <= Idle;
-                    fail  <= 1'b1;
-                    done  <= 1'b1;
-                  end else if (band == 5'd0 && error < 0) begin
-                    phase <= Idle;
-                    fail  <= 1'b1;
-                    done  <= 1'b1;
-                  end else if (band == 5'd31) begin
-                    phase <= Idle;
-                    done  <= 1'b1;
-                  end else begin
-                    stage <= Next;
-                    band  <= band + 5'd1;
-                  end
-                end
-
-                default: begin
-                  phase <= Idle;
-                  done  <= 1'b1;
-                  if (magnitude(found_error) <= magnitude(error))
-                    band <= band - 5'd1;
-                end
-              endcase
-            end
-          end
-
-          default: phase <= Idle;
         endcase
       end
     end

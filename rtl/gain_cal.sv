@@ -20,21 +20,19 @@ module gain_cal #(
   output logic        done                  // one cycle
 );
 
-  localparam int TimerBits = WindowBits + 1;
-
   localparam logic [1:0] PresetLow  = 2'd1;
   localparam logic [1:0] PresetMid  = 2'd2;
   localparam logic [1:0] PresetHigh = 2'd3;
 
   // REFERENCE SLOPE
   // A slope of S counts over half a band (0.1649 vdd) in 2^WindowBits reference cycles is a Kvco of
-  // S x 200 MHz / 2^WindowBits / (0.1649 x 1.8 V). The nominal loop, code 3 at 35 MHz/V and N = 24,
-  // then has (7 + code) x S / N = 350 x 0.29682 V x 2^WindowBits / 4800, kept here in Q8.
+  // S x 200 MHz / 2^WindowBits / (0.1649 x 1.8 V). The nominal loop, code 2 at 35 MHz/V and N = 24,
+  // then has (8 + code) x S / N = 350 x 0.29682 V x 2^WindowBits / 4800, kept here in Q8.
   // The taps and the pump reference both follow vdd, so the count slope needs no supply reading.
   localparam longint ReferenceQ8 = (64'd350 * 64'd296820 * (64'd1 << WindowBits) * 64'd256 + 64'd2400000000)
                                    / 64'd4800000000;
 
-  typedef enum logic [2:0] {Idle, Settle, Clear, Window, Read, Slope, Select} phase_t;
+  typedef enum logic [1:0] {Idle, Measure, Slope, Select} phase_t;
 
   // TARGET AT VSET_MID
   logic [28:0]        ratio;
@@ -44,12 +42,12 @@ module gain_cal #(
   assign target    = 16'(ratio >> (21 - WindowBits));
 
   // STATE
-  phase_t               phase;
-  logic [TimerBits-1:0] timer;
-  logic [11:0]          count_low, count_high, count_mid;
-  logic [11:0]          slope;
-  logic [15:0]          product;            // (7 + code) x slope
-  logic [32:0]          best;
+  phase_t      phase;
+  logic [2:0]  code;
+  logic [11:0] count_low, count_high, count_mid;
+  logic [11:0] slope;
+  logic [15:0] product;                     // (8 + code) x slope
+  logic [32:0] best;
 
   assign mid_error = $signed({count_mid, 4'd0} - target);
   assign busy      = phase != Idle;
@@ -71,78 +69,50 @@ module gain_cal #(
     distance  = (scaled > reference) ? scaled - reference : reference - scaled;
   end
 
+  // MEASUREMENT AT EACH TAP
+  // The mid tap is measured last, so vctrl and the big capacitor end there for the release.
+  logic ready, last_tap, unused_window_busy;
+  assign last_tap = preset != PresetLow && preset != PresetHigh;
+
+  count_window #(.WindowBits(WindowBits), .SettleCycles(SettleCycles), .ClearCycles(ClearCycles),
+                 .ReadDelay(ReadDelay)) count_window (
+    .clk(clk), .rst_n(rst_n), .start(start || (ready && !last_tap)),
+    .fcount_en(fcount_en), .fcount_clear(fcount_clear), .busy(unused_window_busy), .ready(ready)
+  );
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase        <= Idle;
-      timer        <= '0;
-      preset       <= PresetMid;
-      count_low    <= '0;
-      count_high   <= '0;
-      count_mid    <= '0;
-      slope        <= '0;
-      product      <= '0;
-      best         <= '1;
-      gain         <= 3'd3;
-      upper_half   <= 1'b0;
-      fcount_en    <= 1'b0;
-      fcount_clear <= 1'b0;
-      done         <= 1'b0;
+      phase      <= Idle;
+      code       <= '0;
+      preset     <= PresetMid;
+      count_low  <= '0;
+      count_high <= '0;
+      count_mid  <= '0;
+      slope      <= '0;
+      product    <= '0;
+      best       <= '1;
+      gain       <= 3'd2;
+      upper_half <= 1'b0;
+      done       <= 1'b0;
     end else begin
       done <= 1'b0;
       if (start) begin
-        phase        <= Settle;
-        timer        <= '0;
-        preset       <= PresetLow;
-        fcount_en    <= 1'b0;
-        fcount_clear <= 1'b0;
+        phase  <= Measure;
+        preset <= PresetLow;
       end else begin
         case (phase)
           Idle: ;
 
-          // MEASUREMENT AT EACH TAP
-          Settle: begin
-            timer <= timer + 1'b1;
-            if (timer == TimerBits'(SettleCycles - 1)) begin
-              timer        <= '0;
-              fcount_clear <= 1'b1;
-              phase        <= Clear;
-            end
-          end
-
-          Clear: begin
-            timer <= timer + 1'b1;
-            if (timer == TimerBits'(ClearCycles - 1)) begin
-              timer        <= '0;
-              fcount_clear <= 1'b0;
-              fcount_en    <= 1'b1;
-              phase        <= Window;
-            end
-          end
-
-          Window: begin
-            timer <= timer + 1'b1;
-            if (timer == TimerBits'((1 << WindowBits) - 1)) begin
-              timer     <= '0;
-              fcount_en <= 1'b0;
-              phase     <= Read;
-            end
-          end
-
-          // The mid tap is measured last, so vctrl and the big capacitor end there for the release.
-          Read: begin
-            timer <= timer + 1'b1;
-            if (timer == TimerBits'(ReadDelay - 1)) begin
-              timer <= '0;
+          Measure: begin
+            if (ready) begin
               case (preset)
                 PresetLow: begin
                   count_low <= count;
                   preset    <= PresetHigh;
-                  phase     <= Settle;
                 end
                 PresetHigh: begin
                   count_high <= count;
                   preset     <= PresetMid;
-                  phase      <= Settle;
                 end
                 default: begin
                   count_mid <= count;
@@ -154,10 +124,10 @@ module gain_cal #(
 
           Slope: begin
             slope      <= half_slope;
-            product    <= 16'(half_slope) * 16'd7;
+            product    <= 16'(half_slope) * 16'd8;
             upper_half <= !(mid_error > 0);
             best       <= '1;
-            timer      <= '0;
+            code       <= '0;
             phase      <= Select;
           end
 
@@ -165,17 +135,15 @@ module gain_cal #(
           Select: begin
             if (distance < best) begin
               best <= distance;
-              gain <= 3'(timer);
+              gain <= code;
             end
             product <= product + 16'(slope);
-            timer   <= timer + 1'b1;
-            if (timer == TimerBits'(7)) begin
+            code    <= code + 3'd1;
+            if (code == 3'd7) begin
               phase <= Idle;
               done  <= 1'b1;
             end
           end
-
-          default: phase <= Idle;
         endcase
       end
     end

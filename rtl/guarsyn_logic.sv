@@ -135,7 +135,7 @@ module guarsyn_logic #(
       preset       <= 2'd2;
       locked       <= 1'b0;
       band         <= 5'd16;
-      gain         <= 3'd3;
+      gain         <= 3'd2;
       fcount_en    <= 1'b0;
       fcount_clear <= 1'b0;
     end else begin

@@ -76,7 +76,7 @@ module regs (
       nint            <= 5'd24;
       frac            <= '0;
       band_value      <= 5'd16;
-      gain_value      <= 3'd3;
+      gain_value      <= 3'd2;
       trim_value      <= 5'd16;
     end else begin
       restart    <= 1'b0;

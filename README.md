@@ -94,9 +94,9 @@ tt 13.95 mW.
 | worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -78.0 | -74.0 | | at most -45 | same | model |
 | cold start to lock, band search included (us) | 81.9 | 82.1 | | at most 30 (stretch) | same | model |
 | logic bench: failed cases of 12, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` | model and RTL |
-| untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0129 | 0.0184 | 0.0116 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` | schematic |
-| pump current at gain codes 0, 3, 7 (uA, up) | 70.0, 99.9, 139.7 | 70.1, 100.0, 139.7 | 70.0, 99.9, 139.7 | (0.7 + 0.1 code) x 100 | same | schematic |
-| PFD reset overlap (ps) | 121 | 137 | 132 | 100 to 150 planned | `make bench DECK=benches/pfd_pulse.spice CORNER=C` | schematic |
+| untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0132 | 0.0195 | 0.0118 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` | schematic |
+| pump current at gain codes 0, 2, 7 (uA, up) | 80.0, 99.9, 149.6 | 80.1, 100.0, 149.6 | 79.9, 99.9, 149.6 | (0.8 + 0.1 code) x 100 | same | schematic |
+| PFD reset overlap (ps) | 118 | 133 | 130 | 100 to 150 planned | `make bench DECK=benches/pfd_pulse.spice CORNER=C` | schematic |
 | divider counts 16, 19, 24, 29, 31 at 2.4 GHz | exact | exact | exact | exact | `make bench DECK=benches/divider_counts.spice CORNER=C` | schematic |
 | divider counts 16 and 31 at 2.75 GHz | | exact | | exact | same deck with fin = 2.75 GHz | schematic |
 | quantizer at FRAC 0x000400, designed breakpoint 3/32, beta 1.01 and 1.5: worst line over the local floor (dB) | 3.0 | | | no spur (under 10) | `make quantizer-spurs FRAC=0x000400 BREAKPOINT=3` | model |
@@ -165,7 +165,7 @@ through d_cosim in the loop bench, and through the model in `model/guarsyn_model
 | p3..p0 | in | divider word, modulus 16 + p |
 | band4..band0 | in | capacitor bank code; a higher code gives a lower frequency |
 | trim_up4..trim_up0 | in | up-current trim, code 16 nominal, about 1 % a step |
-| gain2..gain0 | in | pump current (0.7 + 0.1 code) x 100 uA, code 3 nominal |
+| gain2..gain0 | in | pump current (0.8 + 0.1 code) x 100 uA, code 2 nominal |
 | preset1, preset0 | in | filter preset: released, vset_lo, vset_mid, vset_hi |
 | fcount_en, fcount_clear | in | frequency counter window and clear |
 | count11..count0 | out | frequency counter |
@@ -185,7 +185,7 @@ synchronizer.
 | 0x3 | FRAC_LO | [15:0], FRAC[15:0] | 0 | the write commits NINT, FRAC_HI and FRAC_LO and restarts from band search |
 | 0x4 | STATUS | [0] locked, [1] lost lock, [2] calibration done, [3] CAL_FAIL, [4] trim done, [8:5] state, [13:9] band | 0x2020 | read only; lost lock is sticky, cleared by writing 1 to bit 1 or by a restart |
 | 0x5 | BAND | [4:0] | 16 | the write sets the override value; the read gives the band in use |
-| 0x6 | GAIN | [2:0] | 3 | as BAND |
+| 0x6 | GAIN | [2:0] | 2 | as BAND |
 | 0x7 | TRIM | [4:0] | 16 | as BAND |
 | 0x8 | BREAKPOINT | [9:0], signed | 0 | read only, the tracker's estimate in 1/256 period |
 

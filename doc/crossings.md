@@ -11,18 +11,18 @@ The sign-off corners pair slow transistors with high resistance and capacitance,
 
 ## Results
 
-The tt column comes from the same script and was run alongside the crossings, except for the oscillator, whose tt figures are those of the README. A cell gives the figure and whether it meets its limit.
+The tt column comes from the same script and was run alongside the crossings, except for the oscillator, whose tt figures are those of the README. A cell gives the figure and whether it meets its limit. The cp_dc, pfd_pulse and fcount_count rows were run again after the pump's gain range moved up by one step, the PFD's complement outputs were given more lag (`doc/failures/pfd-pump-zero-charge-phase.md`) and the counter bench's enable was moved; the other rows are from the first set of runs.
 
 | bench | figure | limit | tt | ss_cold | ff_hot | ss_lowrc | ff_highrc |
 |---|---|---|---|---|---|---|---|
 | bias_dc | start-up (us), ib_vco (uA) | bias started | 1.16, 50.1 | 1.18, 34.3, pass | 1.20, 73.2, pass | 1.27, 75.0, pass | 1.02, 34.8, pass |
-| cp_dc | untrimmed abs(beta - 1), gain code 3 and worst code | at most 0.08 | 0.0115, 0.0129 | 0.0404, 0.0422, pass | 0.0115, 0.0141, pass | 0.0147, 0.0184, pass | 0.0108, 0.0116, pass |
-| pfd_pulse | reset overlap (ps) | 100 to 150 | 121.1 | 162.4, miss | 101.4, pass | 131.4, pass | 203.6, miss |
+| cp_dc | untrimmed abs(beta - 1), gain code 2 and worst code | at most 0.08 | 0.0115, 0.0132 | 0.0404, 0.0426, pass | 0.0115, 0.0148, pass | 0.0147, 0.0195, pass | 0.0108, 0.0118, pass |
+| pfd_pulse | reset overlap (ps) | 100 to 150 | 117.9 | 159.2, miss | 98.4, miss | 127.5, pass | 200.5, miss |
 | filter_ac | closed-loop f3dB (MHz), peaking (dB) | 0.7 to 1.4, at most 2 | 1.02, 1.14 | 1.15, 0.97, pass | 0.91, 1.41, pass | 0.91, 1.44, pass | 1.15, 0.95, pass |
 | vco | fmin, fmax (GHz), least band overlap (%) | at most 2.34, at least 2.46, at least 30 | 2.153, 2.630, 47.2 | 2.101, 2.623, 41.9, pass | 2.211, 2.646, 54.2, pass | 2.260, 2.708, 55.5, pass | 2.053, 2.545, 37.1, pass |
 | buffer | duty cycle (%) | 47 to 53 | 50.47 | 50.31, pass | 50.75, pass | 50.69, pass | 50.31, pass |
 | divider_counts | ratios and half pulses at 16, 19, 24, 29, 31 | exact, floor(N/2) | exact at 2.4 GHz | exact at 2.75 GHz, pass | exact at 2.4 GHz, pass | exact at 2.75 GHz, pass | exact at 2.4 GHz, pass |
-| fcount_count | count of 300 edges at 1.2 and 1.375 GHz | 300, 300 | 300, 300 | 300, 299, miss | 300, 300, pass | 300, 300, pass | 300, 300, pass |
+| fcount_count | count of 300 edges at 1.2 and 1.375 GHz | 300, 300 | 300, 300 | 300, 300, pass | 300, 300, pass | 300, 300, pass | 300, 300, pass |
 | divider_sequence | counts of 19, 29, 19, 24, 23, 24 | exact | exact | exact, pass | exact, pass | exact, pass | exact, pass |
 
 Notes on the figures:
@@ -31,13 +31,12 @@ Notes on the figures:
 - The bias figure is the one that moves most. Its outputs go as 1/R^2, so ib_vco runs from 34.3 to 75.0 uA and ib_cml from 13.7 to 30.0 uA. The oscillator and divider benches feed ideal currents of 50 and 20 uA, so those benches do not see this spread.
 - Local Kvco runs from 19.6 to 52.3 MHz/V over the crossings against 25 to 45 planned. It is not a row, and tt already gives 24.7 to 47.9.
 - The divider's delay at modulus 24 is 657 ps at ss_cold and 613 ps at ss_lowrc (both at 2.75 GHz), against 491 ps at tt. The P latch load leads div_clk by 576 to 662 ps, inside the 0.45 to 0.75 ns given in the divider netlist.
-- The PFD's worst net-width error between -100 and 100 ps of offset is at most 10.2 ps (ss_lowrc), against 3.8 ps at tt.
+- The PFD's worst net-width error between -100 and 100 ps of offset is at most 8.2 ps (ss_lowrc), against 2.9 ps at tt.
+- fcount_count at ss_cold first read 299 at 1.375 GHz, because the bench's enable reached the counter 160 ps before the first edge, less than the enable latch needs at that crossing (`doc/failures/fcount-crossing-enable-setup.md`). The bench now moves en 0.45 period before the edge, and it reads 300 at both frequencies at ss_cold, tt, ss and ff. In the loop en is not timed to half, and one count at each end of the window is part of the measurement.
 
 ## Misses
 
-**PFD reset overlap at ss_cold and ff_highrc.** The ramp current comes from the PFD's constant-gm bias, which goes as 1/(mu R^2), so high resistance and cold both lengthen the ramp. Over the crossings the overlap spans 101 to 204 ps, more than the 50 ps window, and no width of XMramp_source fits both ends. The best copy so far (bias diode fed from vdd through res_high_po w=0.69 l=67, first lag inverter at wn=1 wp=2) gave 92.7 to 146 ps over tt, ss, ff and the four crossings in a zero-offset copy of the bench, with ff 7 ps short. This is a direction for the mend, not a mend. The trials are in `doc/failures/pfd-crossing-overlap.md`.
-
-**Counter at ss_cold, 1.375 GHz.** The enable latch needs en before half rises for longer than the bench allows at this crossing, so the first edge of the window is left out cleanly and the count is 299. In the loop en is not timed to half, and one count at each end of the window is part of the measurement. The proposed mend is in the bench, with en moved to 0.45 period before the edge, which read 20 of 20 at ss_cold in a 20-edge copy. See `doc/failures/fcount-crossing-enable-setup.md`.
+**PFD reset overlap at ss_cold, ff_hot and ff_highrc.** The ramp current comes from the PFD's constant-gm bias, which goes as 1/(mu R^2), so high resistance and cold both lengthen the ramp. Over the crossings the overlap spans 98 to 201 ps, more than the 50 ps window, and no width of XMramp_source fits both ends. The best copy so far (bias diode fed from vdd through res_high_po w=0.69 l=67, first lag inverter at wn=1 wp=2) gave 92.7 to 146 ps over tt, ss, ff and the four crossings in a zero-offset copy of the bench, with ff 7 ps short. That copy was made before the complement lag changed and has not been run since. This is a direction for the mend, not a mend. The trials are in `doc/failures/pfd-crossing-overlap.md`.
 
 **Divider current from the bias block (beside the benches).** This one was found in copies, not in the benches. With the bias block's ib_cml at ss_cold (13.7 uA), the divider lost half pulses at 2.65 GHz and miscounted modulus 31 at 2.75 GHz. With that crossing's ib_vco of 34.3 uA the oscillator reaches 2.67 GHz. The proposed mend is a divider current that follows R only once, such as twice the pump reference (17.3 to 21.5 uA over the crossings). 17.3 uA counted exactly at ss_cold at 2.65 and 2.75 GHz. See `doc/failures/divider-crossing-bias-current.md`.
 
