@@ -65,6 +65,14 @@ echo "vset_lo_v = $&vset_lo_v"
 echo "vset_mid_v = $&vset_mid_v"
 echo "vset_hi_v = $&vset_hi_v"
 echo "idd_ua = $&idd_ua"
+let cml_ratio = ib_cml_ua / ib_cp_ua
+let cml_source_offset_mv = (v(xbias.cml_source) - v(xbias.cp_source)) * 1e3
+echo "cml_ratio = $&cml_ratio"
+echo "cml_source_offset_mv = $&cml_source_offset_mv"
+if cml_ratio < 1.9 or cml_ratio > 2.1
+  echo "ib_cml is not twice the pump reference"
+  quit 1
+end
 let r1_kohm = -1e-3 / i(Vr1)
 let icp_r1_mv = ib_cp_ua * r1_kohm
 echo "r1_kohm = $&r1_kohm"
@@ -90,6 +98,23 @@ if t90 < 0
 end
 let startup_us = t90 * 1e6
 echo "startup_us = $&startup_us"
+
+* DIVIDER CURRENT AFTER THE PUMP REFERENCE AMPLIFIER
+let icml = i(Vm_cml)
+let icml_end = -1
+meas tran icml_end avg icml from=9u to=10u
+if icml_end < 0.95 * ib_cml_ua * 1e-6
+  echo "ib_cml did not settle in the transient"
+  quit 1
+end
+let target_cml = 0.9 * icml_end
+let t90_cml = -1
+meas tran t90_cml when icml=$&target_cml rise=1
+if t90_cml < 0
+  quit 1
+end
+let cml_startup_us = t90_cml * 1e6
+echo "cml_startup_us = $&cml_startup_us"
 
 * DISABLED
 alter Ven_in $supply

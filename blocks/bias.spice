@@ -24,7 +24,6 @@ XMoff_a amp_out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 
 * OUTPUT MIRRORS
 XMvco ib_vco nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMcml ib_cml nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMamp ib_amp nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * LADDER
@@ -46,5 +45,12 @@ XCc amp_out vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * PUMP REFERENCE
 XMcp ib_cp amp_out cp_source vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ weak inversion, saturated with 0.15 V across it
 XRcp cp_source vss vss sky130_fd_pr__res_high_po w=1.41 l=129.05  $ same geometry as the filter's R1
+
+* DIVIDER CURRENT
+* Taken from the pump reference rather than from nb, because the CML loads are res_high_po and
+* 2 vref/R holds their swing. A mirror of nb goes as 1/R^2 and starved the first cell at high resistance.
+XMcml ib_cml amp_out cml_source vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 m=2 ad=5.8 as=5.8 pd=42.32 ps=42.32  $ two copies of XMcp on half its resistor put cml_source at cp_source
+XRcml1 cml_source vss vss sky130_fd_pr__res_high_po w=1.41 l=129.05
+XRcml2 cml_source vss vss sky130_fd_pr__res_high_po w=1.41 l=129.05
 
 .ends

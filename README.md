@@ -99,6 +99,7 @@ tt 13.95 mW.
 | PFD reset overlap (ps) | 118 | 133 | 130 | 100 to 150 planned | `make bench DECK=benches/pfd_pulse.spice CORNER=C` | schematic |
 | divider counts 16, 19, 24, 29, 31 at 2.4 GHz | exact | exact | exact | exact | `make bench DECK=benches/divider_counts.spice CORNER=C` | schematic |
 | divider counts 16 and 31 at 2.75 GHz | | exact | | exact | same deck with fin = 2.75 GHz | schematic |
+| divider counts 16 to 31 with ib_cml from the bias block, 2.75 GHz (ib_cml, uA) | exact at 2.4 GHz (20.0) | exact (16.1) | exact (25.2) | exact | `make bench DECK=benches/divider_bias.spice CORNER=C` with fin = 2.75 GHz at ss and ff | schematic |
 | quantizer at FRAC 0x000400, designed breakpoint 3/32, beta 1.01 and 1.5: worst line over the local floor (dB) | 3.0 | | | no spur (under 10) | `make quantizer-spurs FRAC=0x000400 BREAKPOINT=3` | model |
 | same, pump breakpoint moved to 11/32: first harmonic over the local floor (dB) | 23.6 | | | must show spurs | `make quantizer-spurs FRAC=0x000400 BREAKPOINT=3 KINK=0.34375` | model |
 | beta 1.5 at FRAC 0x000400, first harmonic, tracking on and off (dBc) | -52.4, -27.6 | | | | `make spurs FRAC=0x000400` on the typed-in case | model |

@@ -11,24 +11,25 @@ The sign-off corners pair slow transistors with high resistance and capacitance,
 
 ## Results
 
-The tt column comes from the same script and was run alongside the crossings, except for the oscillator, whose tt figures are those of the README. A cell gives the figure and whether it meets its limit. The cp_dc, pfd_pulse and fcount_count rows were run again after the pump's gain range moved up by one step, the PFD's complement outputs were given more lag (`doc/failures/pfd-pump-zero-charge-phase.md`) and the counter bench's enable was moved; the other rows are from the first set of runs.
+The tt column comes from the same script and was run alongside the crossings, except for the oscillator, whose tt figures are those of the README. A cell gives the figure and whether it meets its limit. The bias_dc, cp_dc, pfd_pulse and fcount_count rows were run again after the divider's current was taken from the pump reference, the pump's gain range moved up by one step, the PFD's complement outputs were given more lag (`doc/failures/pfd-pump-zero-charge-phase.md`) and the counter bench's enable was moved; the other rows are from the first set of runs.
 
 | bench | figure | limit | tt | ss_cold | ff_hot | ss_lowrc | ff_highrc |
 |---|---|---|---|---|---|---|---|
-| bias_dc | start-up (us), ib_vco (uA) | bias started | 1.16, 50.1 | 1.18, 34.3, pass | 1.20, 73.2, pass | 1.27, 75.0, pass | 1.02, 34.8, pass |
+| bias_dc | start-up (us), ib_vco, ib_cml (uA) | bias started | 1.10, 50.1, 20.0 | 1.13, 34.3, 17.3, pass | 1.14, 73.2, 21.2, pass | 1.20, 75.0, 21.5, pass | 0.98, 34.8, 18.8, pass |
 | cp_dc | untrimmed abs(beta - 1), gain code 2 and worst code | at most 0.08 | 0.0115, 0.0132 | 0.0404, 0.0426, pass | 0.0115, 0.0148, pass | 0.0147, 0.0195, pass | 0.0108, 0.0118, pass |
 | pfd_pulse | reset overlap (ps) | 100 to 150 | 117.9 | 159.2, miss | 98.4, miss | 127.5, pass | 200.5, miss |
 | filter_ac | closed-loop f3dB (MHz), peaking (dB) | 0.7 to 1.4, at most 2 | 1.02, 1.14 | 1.15, 0.97, pass | 0.91, 1.41, pass | 0.91, 1.44, pass | 1.15, 0.95, pass |
 | vco | fmin, fmax (GHz), least band overlap (%) | at most 2.34, at least 2.46, at least 30 | 2.153, 2.630, 47.2 | 2.101, 2.623, 41.9, pass | 2.211, 2.646, 54.2, pass | 2.260, 2.708, 55.5, pass | 2.053, 2.545, 37.1, pass |
 | buffer | duty cycle (%) | 47 to 53 | 50.47 | 50.31, pass | 50.75, pass | 50.69, pass | 50.31, pass |
 | divider_counts | ratios and half pulses at 16, 19, 24, 29, 31 | exact, floor(N/2) | exact at 2.4 GHz | exact at 2.75 GHz, pass | exact at 2.4 GHz, pass | exact at 2.75 GHz, pass | exact at 2.4 GHz, pass |
+| divider_bias | divider_counts with ib from the bias block, ratios and half pulses | exact, floor(N/2) | exact at 2.4 GHz | exact at 2.65 and 2.75 GHz, pass | not run | exact at 2.75 GHz, pass | exact at 2.65 GHz, pass |
 | fcount_count | count of 300 edges at 1.2 and 1.375 GHz | 300, 300 | 300, 300 | 300, 300, pass | 300, 300, pass | 300, 300, pass | 300, 300, pass |
 | divider_sequence | counts of 19, 29, 19, 24, 23, 24 | exact | exact | exact, pass | exact, pass | exact, pass | exact, pass |
 
 Notes on the figures:
 
 - The filter bench compares the filter with its nominal network, and at the crossings the resistors and capacitors move it by up to 9.4 % at 620 kHz. We judge it by the closed loop instead. The bandwidth and peaking come from the bench's transimpedance with the planned loop (100 uA, Kvco times gain 35 MHz/V, N 24), in the same way as `tests/test_filter.py`.
-- The bias figure is the one that moves most. Its outputs go as 1/R^2, so ib_vco runs from 34.3 to 75.0 uA and ib_cml from 13.7 to 30.0 uA. The oscillator and divider benches feed ideal currents of 50 and 20 uA, so those benches do not see this spread.
+- The bias figure is the one that moves most. Its beta multiplier's outputs go as 1/R^2, so ib_vco runs from 34.3 to 75.0 uA. The divider's ib_cml ran from 13.7 to 30.0 uA the same way, and the divider lost counts at ss_cold; it now comes from the pump reference (twice ib_cp, which follows vdd/R) and runs from 17.3 to 21.5 uA over the crossings and 16.1 to 25.1 uA with ss and ff (`doc/failures/divider-crossing-bias-current.md`). The oscillator bench feeds an ideal 50 uA, so it does not see the spread of ib_vco. divider_bias (`benches/divider_bias.spice`) is divider_counts fed by the bias block.
 - Local Kvco runs from 19.6 to 52.3 MHz/V over the crossings against 25 to 45 planned. It is not a row, and tt already gives 24.7 to 47.9.
 - The divider's delay at modulus 24 is 657 ps at ss_cold and 613 ps at ss_lowrc (both at 2.75 GHz), against 491 ps at tt. The P latch load leads div_clk by 576 to 662 ps, inside the 0.45 to 0.75 ns given in the divider netlist.
 - The PFD's worst net-width error between -100 and 100 ps of offset is at most 8.2 ps (ss_lowrc), against 2.9 ps at tt.
@@ -38,15 +39,13 @@ Notes on the figures:
 
 **PFD reset overlap at ss_cold, ff_hot and ff_highrc.** The ramp current comes from the PFD's constant-gm bias, which goes as 1/(mu R^2), so high resistance and cold both lengthen the ramp. Over the crossings the overlap spans 98 to 201 ps, more than the 50 ps window, and no width of XMramp_source fits both ends. The best copy so far (bias diode fed from vdd through res_high_po w=0.69 l=67, first lag inverter at wn=1 wp=2) gave 92.7 to 146 ps over tt, ss, ff and the four crossings in a zero-offset copy of the bench, with ff 7 ps short. That copy was made before the complement lag changed and has not been run since. This is a direction for the mend, not a mend. The trials are in `doc/failures/pfd-crossing-overlap.md`.
 
-**Divider current from the bias block (beside the benches).** This one was found in copies, not in the benches. With the bias block's ib_cml at ss_cold (13.7 uA), the divider lost half pulses at 2.65 GHz and miscounted modulus 31 at 2.75 GHz. With that crossing's ib_vco of 34.3 uA the oscillator reaches 2.67 GHz. The proposed mend is a divider current that follows R only once, such as twice the pump reference (17.3 to 21.5 uA over the crossings). 17.3 uA counted exactly at ss_cold at 2.65 and 2.75 GHz. See `doc/failures/divider-crossing-bias-current.md`.
-
 ## What was not run
 
 - The oscillator bench at tt, whose figures are taken from the README.
 - cp_pulse and filter_preset, because cp_dc and filter_ac are the shorter benches of those blocks.
 - The loop benches, the mismatch runs and the model at any crossing.
 - Other pairings that the ranges allow (for example ss at 1.89 V, or tt with high resistance), and the tt_cold and tt_hot corners of the script.
-- The oscillator and divider benches with the bias block's currents at every crossing. Only the copies in the divider note were run.
+- The oscillator bench with the bias block's current at any crossing, and divider_bias at ff_hot.
 
 ## Commands and run time
 
