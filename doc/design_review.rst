@@ -30,10 +30,10 @@ schematic.
        reference is a ladder voltage over a res_high_po of the same shape as R1. Gain
        calibration sets the pump gain code from the measured slope.
      - ``tests/test_filter.py`` (filter_ac at tt against the planned network): passes.
-       Model bench on the parameters fitted at tt (``python -m guarsyn.loopbench model
-       --corner tt``, then ``python -m guarsyn.modelbench all``): eight cases of N, band
-       and lock point give 0.82 to 1.02 MHz and at most 1.28 dB, model. The same rows in
-       sign-off at every corner: pending, because the fit is not in CI yet.
+       Model bench (``signoff sim signoff/guarsyn.toml model --corner C``, fit at the
+       corner and the model's own calibration): eight cases of N, band and lock point give
+       0.829 to 0.975 MHz at tt, 0.740 to 0.951 MHz at ss and 0.901 to 1.021 MHz at ff, and
+       at most 1.43 dB, model: passes.
    * - R2
      - In closed loop the breakpoint sits at the lock offset, so a table built for one b
        leaves a spur of second order in the mismatch.
@@ -87,8 +87,10 @@ schematic.
      - Every divider cell is designed to 2.75 GHz at ss. The model divider drops counts
        above its fitted top frequency.
      - ``benches/divider_counts.spice`` at 2.75 GHz at ss, ss_cold and ss_lowrc: exact
-       (``doc/crossings.md``). The divider fed by the bias block's own current at ss_cold
-       (13.7 uA) loses counts at 2.65 GHz: fails, listed in ``signoff/pending``.
+       (``doc/crossings.md``). The divider's current now comes from the pump reference,
+       and ``benches/divider_bias.spice`` (the divider fed by the bias block) counts exactly
+       at 2.65 and 2.75 GHz at ss_cold (17.4 uA) and at 2.75 GHz at ss and ss_lowrc: passes.
+       With the old bias (13.8 uA at ss_cold) it miscounts 19, 29 and 31.
        ``tests/test_model.py`` holds the model divider's drop above its top: passes.
    * - R8
      - Kvco fitted from the ends of vctrl is a chord, while the varactor's local slope runs
@@ -163,9 +165,11 @@ schematic.
        through 24, 24, 19, 29, 29, 19, 24, 23 and then 28, because the list alone gives one
        designed up correction in ten cycles. Copies with up and upb swapped and with upb
        tied to vdd at tt: ten-cycle verdict 0 (``doc/loop-faults.md``). In the sign-off run
-       of a clean clone the ten cycles passed at tt and ff, and at ss one of four judged up
-       corrections had the wrong sign: row ``lock`` fails at ss and stands in
-       ``signoff/pending``.
+       of a clean clone of the previous landing, one of four judged up corrections at ss had
+       the wrong sign, because the PFD and pump delivered net down charge up to +35 ps of
+       phase error (``doc/failures/pfd-pump-zero-charge-phase.md``). With the PFD's
+       complement lag changed, ``signoff sim signoff/guarsyn.toml loop --corner C`` judged 2
+       and 2 at tt, 3 and 2 at ss and 2 and 2 at ff, none wrong: row ``lock`` passes.
    * - L2
      - The settling run was locked by construction: it started at the lock voltage with the
        preset released.
@@ -209,11 +213,14 @@ schematic.
      - The model bench measures the pump fed by the bias block and the oscillator with the
        real divider and buffer on the tank, at the corner, and fits the model from those
        runs.
-     - Model bench fit at tt and ss (``python -m guarsyn.loopbench model``). The fitted
-       oscillator curve lies within 18 to 27 ppm of the ten-cycle pre-roll at tt and ss:
-       passes. The pump current of the ten cycles at ss (79.0 and 77.4 uA, up and down)
-       lies 2.4 and 3.8 % under the fit (81.0 and 80.5 uA): fails against 2 %; the
-       ten-cycle figure is a charge-against-width slope that holds the switches' own
-       transients. The model against the settling run on a 200 ps reference step: 8.9 %
-       at tt, 8.4 % at ss and 11.3 % at ff, outside sign-off (``loop --with-model``); the row
-       ``model_agreement`` stands in ``signoff/pending`` until the comparison runs there.
+     - Model bench fit under ``signoff sim`` at each corner. The fitted oscillator at the
+       ten-cycle run's band and preset lies -86, +74 and -109 ppm from the pre-roll of the
+       last clean-clone sign-off run at tt, ss and ff: passes against 500 ppm. An earlier
+       figure of 18 to 27 ppm came from a fit in plain ngspice, which reads about 600 ppm
+       apart from a sign-off run of the same deck, because sign-off starts ngspice with its
+       own settings, and could not be reproduced. The pump current of the ten cycles at ss
+       (80.4 and 77.3 uA, up and down) lies 0.7 and 4.0 % under the DC fit (81.0 and
+       80.5 uA): fails against 2 %; the ten-cycle figure is a charge-against-width slope
+       that holds the switches' own transients. The model against the settling run on a 200 ps reference step
+       (``loop --with-model`` under ``signoff sim``): 9.4 % at tt, 10.9 % at ss and 11.8 %
+       at ff: row ``model_agreement`` passes.

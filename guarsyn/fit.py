@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from guarsyn import benchkit
+from guarsyn import benchkit, modelbench, operating
 from guarsyn.benchkit import (DRIVERS, FRAC, NINT, REFERENCE, ROOT, TRIM_CODE, VCTRL_POINTS, BenchError, Corner,
                               codes, crossings, figures, pick_band, read_table)
 
@@ -19,6 +19,8 @@ TRIM_CODES = 32
 BANDS = 32
 TRIM_RATIO_GAIN = 3
 PARAMETER_FILE = "model_parameters.txt"
+WORKERS = 4                               # ngspice and model runs at once, on any machine
+LIGHT_SLICES = ((0, 15), (16, 31))        # the oscillator bench in two runs side by side
 
 STEP_MAX = 5e-12                          # the ten-cycle run's maximum step, which sets the trapezoidal phase error
 OSCILLATOR_START = 24e-9                  # first window opens here, once the kick has settled
@@ -26,11 +28,20 @@ BAND_SETTLE = 4e-9
 BAND_RELEASE = 5e-9                       # more for each doubling of bank units turned off
 BAND_WINDOW = 6e-9
 SWING_MIN = 0.5
+DELAY_POINT = len(VCTRL_POINTS) // 2      # the loaded oscillator whose divider delay and tank common mode are kept
+DELAY_FILE = "fit_divider_delay.txt"
 DIVIDER_LOW = 2.5e9
 DIVIDER_HIGH = 3.5e9
 DIVIDER_STEPS = 2
 DIVIDER_PEAK = 0.4                        # per side, as in the divider bench
 DIVIDER_MODULI = (16, 31)
+BIAS_CORE = "@m.x.xbias.xm1.msky130_fd_pr__nfet_01v8[id]"  # the bias's core branch inside a loaded oscillator
+BIAS_NETS = {"ib_cp", "ib_vco", "ib_cml", "ib_amp", "vset_lo", "vset_mid", "vset_hi"}
+REST_RAMP = 2e-9
+REST_TIME = 10e-9                         # the dividers settle at rest within a few nanoseconds of the ramp
+VCO_INPUT = "sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48"
+TANK_KICK = 0.2                           # each side of the tank is held this far from mid-rail, as a kick
+DIVIDER_INPUT = "sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16"
 ARBITER_SPAN = 20e-12
 ARBITER_STEPS = 7
 FILTER_HZ = 1e6
@@ -361,29 +372,35 @@ def band_waves(corner, bands, ends):
     return "\n".join(lines)
 
 
-def oscillator_deck(corner, bands):
+def oscillator_deck(corner, bands, point, held=None):
     ends = band_schedule(bands)
     stop = ends[-1] + 0.2e-9
     modulus = NINT - 16
-    points = range(len(VCTRL_POINTS))
-    measures = []
-    for point in points:
-        measures.append(f"let vd{point} = v(x{point}.tankp) - v(x{point}.tankn)")
+    initial = {**(held or {}), "x.tankp": corner.vdd / 2 + TANK_KICK, "x.tankn": corner.vdd / 2 - TANK_KICK}
+    measures = ["let vd = v(x.tankp) - v(x.tankn)", "let core = -1", f"let core_current = {BIAS_CORE}",
+                f"meas tran core AVG core_current FROM={OSCILLATOR_START:.4e} TO={ends[0]:.4e}",
+                "let core_ua = core*1e6", f'echo "bias_core_p{point}_ua = $&core_ua"']
     for band, end in zip(bands, ends):
         start = end - BAND_WINDOW
-        for point in points:
-            name = f"b{band:02d}_p{point}"
-            measures += ["let first = -1", "let last = -1", "let swing = -1",
-                         f"meas tran first WHEN vd{point}=0 RISE=1 FROM={start:.4e}",
-                         f"meas tran last WHEN vd{point}=0 RISE=11 FROM={start:.4e}",
-                         f"meas tran swing PP vd{point} FROM={start:.4e} TO={end:.4e}",
-                         "let span = last - first",
-                         f'echo "first_{name}_s = $&first"', f'echo "last_{name}_s = $&last"',
-                         f'echo "span_{name}_s = $&span"', f'echo "swing_{name}_v = $&swing"']
-    common_mode = "(v(x4.tankp) + v(x4.tankn))/2"
-    return f"""Oscillator with the real divider, buffer and bias at nine control voltages
+        name = f"b{band:02d}_p{point}"
+        measures += ["let first = -1", "let last = -1", "let swing = -1",
+                     f"meas tran first WHEN vd=0 RISE=1 FROM={start:.4e}",
+                     f"meas tran last WHEN vd=0 RISE=11 FROM={start:.4e}",
+                     f"meas tran swing PP vd FROM={start:.4e} TO={end:.4e}",
+                     "let span = last - first",
+                     f'echo "first_{name}_s = $&first"', f'echo "last_{name}_s = $&last"',
+                     f'echo "span_{name}_s = $&span"', f'echo "swing_{name}_v = $&swing"']
+    saved = f"x.tankp x.tankn {BIAS_CORE}"
+    if point == DELAY_POINT:
+        saved += " x.xdiv.fop x.xdiv.fon x.half x.div_clk"
+        measures += ["let common = -1", "let tank_mid = (v(x.tankp) + v(x.tankn))/2",
+                     f"meas tran common AVG tank_mid FROM={OSCILLATOR_START:.4e} TO={ends[0]:.4e}",
+                     'echo "tank_common_v = $&common"',
+                     f"wrdata {DELAY_FILE} v(x.tankp,x.tankn) v(x.xdiv.fop,x.xdiv.fon) v(x.half) v(x.div_clk)"]
+    return f"""Oscillator with the real divider, buffer and bias at {VCTRL_POINTS[point]:.2f} V
 {corner.includes(parents=("divider",))}
 .options method=trap
+.options rshunt=1e10  $ a DC path for the divider's dynamic nodes, as in the divider benches
 {DRIVERS}
 .subckt fit_oscillator vdd aux tune band4 band3 band2 band1 band0 p3 p2 p1 p0
 Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
@@ -412,39 +429,100 @@ Vaux aux 0 {corner.vdd}
 {band_waves(corner, bands, ends)}
 {chr(10).join(f"Vp{bit} p{bit} 0 {level(corner, (modulus >> bit) & 1)}" for bit in reversed(range(4)))}
 
-* ONE OSCILLATOR PER CONTROL VOLTAGE
+* OSCILLATOR
 * The filter's input stands for the pump's output, which holds it in the loop.
-{chr(10).join(f"Vtune{point} tune{point} 0 {VCTRL_POINTS[point]:.2f}" for point in points)}
-{chr(10).join(f"X{point} vdd aux tune{point} band4 band3 band2 band1 band0 p3 p2 p1 p0 fit_oscillator" for point in points)}
-{chr(10).join(f".ic v(x{point}.tankp)={corner.vdd / 2 + 0.2:.3f} v(x{point}.tankn)={corner.vdd / 2 - 0.2:.3f}" for point in points)}
+Vtune tune 0 {VCTRL_POINTS[point]:.2f}
+X vdd aux tune band4 band3 band2 band1 band0 p3 p2 p1 p0 fit_oscillator
+
+* START
+* The operating point of the whole deck is not found at every corner, and a transient search ends
+* with the bias unstarted. The bias and the divider are held at their values from decks of their
+* own, and the tank is held off balance so that it starts with a kick.
+{operating.ic_lines(initial)}
 
 .control
 set num_threads=1
-save {" ".join(f"x{point}.tankp x{point}.tankn" for point in points)} x4.xdiv.fop x4.xdiv.fon x4.half x4.div_clk
+save {saved}
 optran 1 1 1 100p 60n 0
 tran 1p {stop:.4e} 0 {STEP_MAX:.0e}
 {chr(10).join(measures)}
-let common = -1
-let tank_mid = {common_mode}
-meas tran common AVG tank_mid FROM={OSCILLATOR_START:.4e} TO={ends[0]:.4e}
-echo "tank_common_v = $&common"
-wrdata fit_divider_delay.txt v(x4.tankp,x4.tankn) v(x4.xdiv.fop,x4.xdiv.fon) v(x4.half) v(x4.div_clk)
 quit 0
 .endc
 .end
 """
 
 
-def oscillator_tables(corner, bands, name="fit_oscillator"):
-    """Nine-point tables of the loaded oscillator for the given bands, with the divider's delay and the tank swing."""
+def oscillator_rest_deck(corner, ib_cml):
+    """The loaded oscillator's divider powered up on a tank held at its kick."""
+    vdd = corner.vdd
+    ramp = f"0 0 {REST_RAMP:.1e}"
+    modulus = NINT - 16
+    levels = "\n".join(f"Vp{bit} p{bit} 0 PWL({ramp} {level(corner, (modulus >> bit) & 1)})"
+                       for bit in reversed(range(4)))
+    return f"""Divider of the loaded oscillator powered up at rest
+{corner.includes(parents=("divider",))}
+.options method=trap
+{DRIVERS}
+Vdd vdd 0 PWL({ramp} {vdd})
+Vaux aux 0 PWL({ramp} {vdd})
+{levels}
+
+* The sources on the tank and on the divider's input stand in for the oscillator and the bias only
+* while these start values are found.
+Vtankp tankp 0 PWL({ramp} {vdd / 2 + TANK_KICK})
+Vtankn tankn 0 PWL({ramp} {vdd / 2 - TANK_KICK})
+Vib ib_cml 0 PWL({ramp} {ib_cml:.5f})
+Xdiv vdd 0 tankp tankn ib_cml p3 p2 p1 p0 div_clk half divider
+Xload_div div_clk div_load aux bench_inverter
+Cw_div_clk div_clk 0 10f
+
+.control
+set num_threads=1
+{chr(10).join(checked(f"tran 10p {REST_TIME:.1e} {REST_TIME - 0.1e-9:.2e} 10p uic", "divider at rest"))}
+set filetype=ascii
+write fit_oscillator_rest.raw
+quit 0
+.endc
+.end
+"""
+
+
+def oscillator_held_nodes(bias, rest):
+    """.ic values of the loaded oscillator decks, whose blocks sit in the subcircuit instance x."""
+    held = bias_held_nodes(bias, "x.")
+    held.update({f"x.{node}": volts for node, volts in rest.items()
+                 if node.startswith("xdiv.") or node in ("div_clk", "half")})
+    for net in sorted(BIAS_NETS) + ["div_clk", "half"]:
+        if f"x.{net}" not in held:
+            raise BenchError(f"fit_oscillator: no start value for {net}")
+    if not any(name.startswith("x.xdiv.") for name in held):
+        raise BenchError("fit_oscillator: no start value inside the divider")
+    return held
+
+
+def oscillator_start(corner):
+    bias = bias_start(corner, "fit_oscillator_bias", VCO_INPUT)
+    corner.simulate("fit_oscillator_rest", oscillator_rest_deck(corner, bias["ib_cml"]))
+    return oscillator_held_nodes(bias, read_last_point(corner.folder / "fit_oscillator_rest.raw"))
+
+
+def oscillator_name(point):
+    return f"fit_oscillator_p{point}"
+
+
+def oscillator_tables(corner, bands, logs):
+    """Nine-point tables of the loaded oscillator from one log a control voltage, with the divider's
+    delay and the tank's swing and common mode."""
     bands = sorted(set(bands))
-    values = figures(corner.simulate(name, oscillator_deck(corner, bands)))
+    if len(logs) != len(VCTRL_POINTS):
+        raise BenchError(f"fit_oscillator: {len(logs)} logs for {len(VCTRL_POINTS)} control voltages")
     ends = band_schedule(bands)
-    tables = {}
+    tables = {band: [] for band in bands}
     swing = []
-    for band, end in zip(bands, ends):
-        table = []
-        for point in range(len(VCTRL_POINTS)):
+    for point, log in enumerate(logs):
+        name = oscillator_name(point)
+        values = figures(log)
+        for band, end in zip(bands, ends):
             key = f"b{band:02d}_p{point}"
             # The span is printed on its own, since the echo keeps only six digits of each crossing time.
             first, last, span, peak = require(values, [f"first_{key}_s", f"last_{key}_s", f"span_{key}_s",
@@ -454,13 +532,17 @@ def oscillator_tables(corner, bands, name="fit_oscillator"):
                                  f"(swing {peak:.3f} V)")
             if last > end:
                 raise BenchError(f"{name}: band {band} at {VCTRL_POINTS[point]:.2f} V is too slow for the window")
-            table.append(10 / span)
+            tables[band].append(10 / span)
             swing.append(peak)
-        tables[band] = np.array(table)
-    (common,) = require(values, ["tank_common_v"], name)
+        (core,) = require(values, [f"bias_core_p{point}_ua"], name)
+        if core < operating.BIAS_CORE_MIN_UA:
+            raise BenchError(f"{name}: the bias carries {core:.3g} uA in its core, so it has not started")
+        if point == DELAY_POINT:
+            (common,) = require(values, ["tank_common_v"], name)
     if not 0 < common < corner.vdd:
-        raise BenchError(f"{name}: tank common mode {common:.3f} V not measured")
-    delay = divider_delay(corner, corner.folder / "fit_divider_delay.txt", OSCILLATOR_START)
+        raise BenchError(f"{oscillator_name(DELAY_POINT)}: tank common mode {common:.3f} V not measured")
+    delay = divider_delay(corner, corner.folder / DELAY_FILE, OSCILLATOR_START)
+    tables = {band: np.array(table) for band, table in tables.items()}
     return tables, {"delay": delay, "swing": float(np.mean(swing)), "common": common}
 
 
@@ -488,18 +570,36 @@ def divider_delay(corner, path, after):
     return float(np.mean(delays))
 
 
-def light_tables(corner):
-    """Every band from the oscillator bench, with passive copies of the next stages, at the ten-cycle run's step."""
+def light_deck(corner, first, last):
+    """The oscillator bench at the ten-cycle run's step, for bands first to last."""
     text = (ROOT / "benches/vco.spice").read_text()
-    if "t_max=7p" not in text:
-        raise BenchError("oscillator bench: its step parameter t_max=7p was not found")
-    text = text.replace("t_max=7p", f"t_max={STEP_MAX * 1e12:.0f}p").splitlines()
-    body = [line for line in text[1:] if not re.match(r"^\s*\.include\s", line, re.IGNORECASE)]
-    values = figures(corner.simulate("fit_vco_light", "\n".join([text[0], corner.includes()] + body) + "\n"))
+    for old, new in (("t_max=7p", f"t_max={STEP_MAX * 1e12:.0f}p"),
+                     ("band_first=0 band_last=31", f"band_first={first} band_last={last}")):
+        if old not in text:
+            raise BenchError(f"oscillator bench: its parameters {old} were not found")
+        text = text.replace(old, new)
+    lines = text.splitlines()
+    body = [line for line in lines[1:] if not re.match(r"^\s*\.include\s", line, re.IGNORECASE)]
+    return "\n".join([lines[0], corner.includes()] + body) + "\n"
+
+
+def light_name(first, last):
+    return f"fit_vco_light_b{first:02d}_b{last:02d}"
+
+
+def light_tables(slices, logs):
+    """Every band's table from the oscillator bench, run in slices of consecutive bands."""
+    covered = sorted(band for first, last in slices for band in range(first, last + 1))
+    if covered != list(range(BANDS)):
+        raise BenchError(f"the oscillator bench's slices {list(slices)} do not cover bands 0 to {BANDS - 1} once each")
+    if len(logs) != len(slices):
+        raise BenchError(f"{len(logs)} oscillator bench logs for {len(slices)} slices")
     tables = {}
-    for band in range(BANDS):
-        names = [f"f_b{band:02d}_p{point}_ghz" for point in range(len(VCTRL_POINTS))]
-        tables[band] = np.array(require(values, names, "fit_vco_light")) * 1e9
+    for (first, last), log in zip(slices, logs):
+        values = figures(log)
+        for band in range(first, last + 1):
+            names = [f"f_b{band:02d}_p{point}_ghz" for point in range(len(VCTRL_POINTS))]
+            tables[band] = np.array(require(values, names, light_name(first, last))) * 1e9
     return tables
 
 
@@ -625,14 +725,151 @@ def arbiter_offset(trials):
     return (low[1] + high[1]) / 2
 
 
+# START VALUES
+
+def bias_deck(corner, name, vco_load):
+    """The bias alone at its operating point, with the loads that its outputs have in a fit deck."""
+    return f"""Bias of a model fit deck at its operating point
+{corner.includes()}
+Vdd vdd 0 {corner.vdd}
+Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
+XMrx_cp ib_cp ib_cp vdd vdd {RECEIVER}
+XMrx_vco ib_vco ib_vco vdd vdd {vco_load}
+XMrx_amp ib_amp ib_amp vdd vdd {RECEIVER}
+XMrx_cml ib_cml ib_cml vdd vdd {DIVIDER_INPUT}  $ a copy of the divider's input device
+{operating.control(name)}"""
+
+
+def bias_start(corner, name, vco_load):
+    """Node voltages of the bias at its operating point; refused when the bias has not started."""
+    log = corner.simulate(name, bias_deck(corner, name, vco_load))
+    (core,) = require(figures(log), ["bias_core_ua"], name)
+    if core < operating.BIAS_CORE_MIN_UA:
+        raise BenchError(f"{name}: the bias sits in its off state ({core:.3g} uA in the core)")
+    bias = operating.read_operating_point(corner.folder / f"{name}.raw")
+    missing = sorted(BIAS_NETS - set(bias))
+    if missing:
+        raise BenchError(f"{name}: no {missing[0]} in the operating point")
+    return bias
+
+
+def bias_held_nodes(bias, prefix, suffix=""):
+    """The bias's nodes and output nets under the names that a fit deck gives them."""
+    held = {}
+    for node, volts in bias.items():
+        head, dot, rest = node.partition(".")
+        if dot and head == "xbias":
+            held[f"{prefix}xbias{suffix}.{rest}"] = volts
+        elif not dot and node in BIAS_NETS:
+            held[f"{prefix}{node}{suffix}"] = volts
+    return held
+
+
+def divider_rest_deck(corner, ib_cml):
+    """Both dividers powered up on a still tank, their input following the bias's operating point."""
+    vdd = corner.vdd
+    ramp = f"0 0 {REST_RAMP:.1e}"
+    blocks = []
+    for modulus in DIVIDER_MODULI:
+        blocks += [f"* MODULUS {modulus}",
+                   f"Vib{modulus} ib_cml{modulus} 0 PWL({ramp} {ib_cml:.5f})",
+                   f"Vtankp{modulus} tankp_src{modulus} 0 PWL({ramp} {vdd / 2})",
+                   f"Vtankn{modulus} tankn_src{modulus} 0 PWL({ramp} {vdd / 2})",
+                   *divider_block(modulus), ""]
+    return f"""Dividers of the divider fit powered up at rest
+{corner.includes(parents=("divider",))}
+.options method=trap
+{DRIVERS}
+Vdd vdd 0 PWL({ramp} {vdd})
+
+* The source on each divider's input stands in for the bias only while these start values are found.
+{chr(10).join(blocks)}
+.control
+set num_threads=1
+* Every node and every device's inner node starts at 0 V with the supplies, which uic needs. The
+* divider's own operating point is not asked for, because it fails at some corners.
+{chr(10).join(checked(f"tran 10p {REST_TIME:.1e} {REST_TIME - 0.1e-9:.2e} 10p uic", "dividers at rest"))}
+set filetype=ascii
+write fit_divider_rest.raw
+quit 0
+.endc
+.end
+"""
+
+
+def read_last_point(path):
+    """Node voltages at the last time point of an ASCII raw file written after a transient."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"transient {Path(path).name} not written: {error}") from None
+    head, separator, tail = text.partition("\nValues:\n")
+    count = re.search(r"^No\. Variables:\s*(\d+)\s*$", head, re.MULTILINE)
+    points = re.search(r"^No\. Points:\s*(\d+)\s*$", head, re.MULTILINE)
+    if not separator or not count or not points or "Plotname: Transient Analysis" not in head:
+        raise BenchError(f"{Path(path).name} is not a transient")
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+(\S+)\s*$", head.split("Variables:", 1)[1], re.MULTILINE)
+    numbers = tail.split()
+    width = int(count.group(1)) + 1
+    if (len(names) != int(count.group(1)) or not names or names[0][0] != "time" or int(points.group(1)) < 1
+            or len(numbers) != width * int(points.group(1))):
+        raise BenchError(f"{Path(path).name}: {len(names)} names and {len(numbers)} numbers for "
+                         f"{count.group(1)} variables at {points.group(1)} points")
+    try:
+        last = [float(number) for number in numbers[-width + 1:]]
+    except ValueError:
+        raise BenchError(f"{Path(path).name}: a value of the last point is not a number") from None
+    voltages = {}
+    for (name, kind), value in zip(names[1:], last[1:]):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage":
+            voltages[match.group(1) if match else name] = value
+    return voltages
+
+
 # DIVIDER TOP FREQUENCY
 
-def divider_deck(corner):
+def divider_held_nodes(bias, rest):
+    """.ic values of the divider deck: each modulus's bias from the bias deck and its divider from the rest deck."""
+    held = {}
+    for modulus in DIVIDER_MODULI:
+        held.update(bias_held_nodes(bias, "", str(modulus)))
+        for node, volts in rest.items():
+            if node.startswith(f"xdiv{modulus}.") or node in (f"div_clk{modulus}", f"half{modulus}"):
+                held[node] = volts
+    for modulus in DIVIDER_MODULI:
+        for net in sorted(BIAS_NETS) + ["div_clk", "half"]:
+            if f"{net}{modulus}" not in held:
+                raise BenchError(f"fit_divider: no start value for {net}{modulus}")
+        if not any(name.startswith(f"xdiv{modulus}.") for name in held):
+            raise BenchError(f"fit_divider: no start value inside the divider at modulus {modulus}")
+    return held
+
+
+def divider_run(corner):
+    """The divider deck, started with the bias and the dividers held at their own operating points."""
+    bias = bias_start(corner, "fit_divider_bias", f"{RECEIVER} m=5")
+    corner.simulate("fit_divider_rest", divider_rest_deck(corner, bias["ib_cml"]))
+    rest = read_last_point(corner.folder / "fit_divider_rest.raw")
+    held = divider_held_nodes(bias, rest)
+    return corner.simulate("fit_divider", divider_deck(corner, operating.ic_lines(held)))
+
+
+def divider_block(modulus):
+    bits = modulus - 16
+    pins = " ".join("vdd" if (bits >> bit) & 1 else "0" for bit in reversed(range(4)))
+    return [f"Rtankp{modulus} tankp_src{modulus} tankp{modulus} 100",
+            f"Rtankn{modulus} tankn_src{modulus} tankn{modulus} 100",
+            f"Xdiv{modulus} vdd 0 tankp{modulus} tankn{modulus} ib_cml{modulus} {pins} div_clk{modulus} half{modulus} "
+            "divider",
+            f"Xload{modulus} div_clk{modulus} div_load{modulus} vdd bench_inverter",
+            f"Cw_div_clk{modulus} div_clk{modulus} 0 10f"]
+
+
+def divider_deck(corner, start=""):
     vdd = corner.vdd
     blocks = []
     for modulus in DIVIDER_MODULI:
-        bits = modulus - 16
-        pins = " ".join("vdd" if (bits >> bit) & 1 else "0" for bit in reversed(range(4)))
         blocks += [f"* MODULUS {modulus}",
                    f"Xbias{modulus} vdd 0 vdd ib_cp{modulus} ib_vco{modulus} ib_cml{modulus} ib_amp{modulus} "
                    f"vset_lo{modulus} vset_mid{modulus} vset_hi{modulus} bias",
@@ -641,12 +878,7 @@ def divider_deck(corner):
                    f"XMrx_amp{modulus} ib_amp{modulus} ib_amp{modulus} vdd vdd {RECEIVER}",
                    f"Vtankp{modulus} tankp_src{modulus} 0 SIN({vdd / 2} {DIVIDER_PEAK} {DIVIDER_LOW:.4e})",
                    f"Vtankn{modulus} tankn_src{modulus} 0 SIN({vdd / 2} {-DIVIDER_PEAK} {DIVIDER_LOW:.4e})",
-                   f"Rtankp{modulus} tankp_src{modulus} tankp{modulus} 100",
-                   f"Rtankn{modulus} tankn_src{modulus} tankn{modulus} 100",
-                   f"Xdiv{modulus} vdd 0 tankp{modulus} tankn{modulus} ib_cml{modulus} {pins} "
-                   f"div_clk{modulus} half{modulus} divider",
-                   f"Xload{modulus} div_clk{modulus} div_load{modulus} vdd bench_inverter",
-                   f"Cw_div_clk{modulus} div_clk{modulus} 0 10f", ""]
+                   *divider_block(modulus), ""]
 
     def trial(number, frequency):
         lines = [f"let frequency_now = {frequency}", 'set frequency = "$&frequency_now"']
@@ -678,6 +910,12 @@ def divider_deck(corner):
 Vdd vdd 0 {vdd}
 
 {chr(10).join(blocks)}
+* START FROM THE BLOCKS' OWN OPERATING POINTS
+* The deck finds no operating point of its own at ff, and at tt a second trial can stall in the
+* transient search. Every node of the biases and dividers is held at its value from the decks of
+* those blocks alone, so each trial's operating point solves only the devices' inner nodes.
+{start}
+
 .control
 set num_threads=1
 {chr(10).join(control)}
@@ -774,18 +1012,41 @@ def direct_bands(light):
 
 def measure(corner, bands=None):
     """Every model parameter at the corner, and the side figures printed with them."""
-    def oscillator():
-        light = light_tables(corner)
-        chosen = bands if bands is not None else direct_bands(light)
-        loaded, extra = oscillator_tables(corner, chosen)
-        return light, loaded, extra
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        oscillator_job = pool.submit(oscillator)
-        blocks_job = pool.submit(block_parameters, corner)
-    light, loaded, extra = oscillator_job.result()
-    parameters, side = blocks_job.result()
+    pool = ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        # The bench's slices go first, because the loaded oscillators wait for the band they pick.
+        light_jobs = [pool.submit(corner.simulate, light_name(*piece), light_deck(corner, *piece))
+                      for piece in LIGHT_SLICES]
+        start_job = pool.submit(oscillator_start, corner)
+        block_jobs = {"fit_divider": pool.submit(divider_run, corner)}
+        block_jobs.update({name: pool.submit(corner.simulate, name, deck(corner))
+                           for name, deck in (("fit_pfd", pfd_deck), ("fit_pump", pump_deck),
+                                              ("fit_filter", filter_deck))})
+        light = light_tables(LIGHT_SLICES, [job.result() for job in light_jobs])
+        chosen = sorted(set(bands)) if bands is not None else direct_bands(light)
+        held = start_job.result()
+        point_jobs = [pool.submit(corner.simulate, oscillator_name(point),
+                                  oscillator_deck(corner, chosen, point, held))
+                      for point in range(len(VCTRL_POINTS))]
+        logs = {name: job.result() for name, job in block_jobs.items()}
+        loaded, extra = oscillator_tables(corner, chosen, [job.result() for job in point_jobs])
+    except BaseException:
+        # Runs already started are left to finish; nothing queued behind them starts.
+        pool.shutdown(cancel_futures=True)
+        raise
+    pool.shutdown()
+    parameters, side = block_figures(logs)
     return assemble(corner, light, loaded, extra, parameters, side)
+
+
+def block_figures(logs):
+    gains = 2 ** benchkit.GAIN_BITS
+    pump, side = pump_figures(logs["fit_pump"], gains)
+    filter_values, filter_side = filter_figures(logs["fit_filter"])
+    overlap, offset = pfd_figures(logs["fit_pfd"])
+    parameters = {**pump, **filter_values, "pfd_reset_delay_s": overlap, "pfd_arbiter_offset_s": offset,
+                  "divider_top_hz": divider_top(logs["fit_divider"])}
+    return parameters, {**side, **filter_side}
 
 
 def block_parameters(corner, divider=True):
@@ -873,12 +1134,17 @@ def main_model(corner_name=None, folder=None, named_band=None, named_vctrl=None)
             raise BenchError("--band and --vctrl go together")
         corner = fit_corner(corner_name, folder) if corner_name else Corner.from_environment()
         parameters, side = measure(corner)
+        fitted = time.time()
         path = corner.folder / PARAMETER_FILE
         write_parameters(path, parameters, comment=f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, "
                                                    f"from the schematic; bands run with the real divider: "
                                                    f"{side['vco_direct_bands']}")
         parameters = read_parameters(path)
         printed = model_figures(parameters, side, named_band, named_vctrl)
+        try:
+            rows, model_cpu = modelbench.figure_lines(path, corner.folder / "model", WORKERS)
+        except modelbench.MeasurementError as error:
+            raise BenchError(f"model run on {path}: {error}") from None
     except BenchError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
@@ -886,6 +1152,11 @@ def main_model(corner_name=None, folder=None, named_band=None, named_vctrl=None)
         print(f"{name} = {value:.7g}")
     for name, seconds in corner.cpu.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
+    for name, seconds in model_cpu.items():
+        print(f"cpu_model_{name}_s = {seconds:.1f}")
+    print(f"cpu_total_s = {sum(corner.cpu.values()) + sum(model_cpu.values()):.0f}")
+    print(f"wall_fit_s = {fitted - started:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")
     print(f"parameters in {path}")
+    print("\n".join(rows))
     return 0

@@ -431,37 +431,42 @@ def cold_start_us(parameters, folder=None, jobs=1, ratios=COLD_RATIOS):
 
 # COMMAND LINE
 
-def print_transfer(cases):
+def transfer_lines(cases):
+    lines = []
     for case in cases:
-        print(f"# {case['case']}, gain code {case['gain']}")
-        print(f"bandwidth_mhz = {case['bandwidth_mhz']:.3f}")
-        print(f"peaking_db = {case['peaking_db']:.2f}")
+        lines += [f"# {case['case']}, gain code {case['gain']}", f"bandwidth_mhz = {case['bandwidth_mhz']:.3f}",
+                  f"peaking_db = {case['peaking_db']:.2f}"]
+    return lines
 
 
-def print_spur(result):
+def spur_line(result):
     first = result["rows"][0]
-    print(f"# {result['case']}: band {result['band']}, gain {result['gain']}, highest lobe at harmonic "
-          f"{result['harmonic']} ({result['offset_hz'] / 1e3:.2f} kHz) {result['spur_dbc']:.1f} dBc, "
-          f"{result['over_floor_db']:.1f} dB over the local floor, harmonic {first[0]} {first[2]:.1f} dBc and "
-          f"{first[3]:.1f} dB over the floor")
+    return (f"# {result['case']}: band {result['band']}, gain {result['gain']}, highest lobe at harmonic "
+            f"{result['harmonic']} ({result['offset_hz'] / 1e3:.2f} kHz) {result['spur_dbc']:.1f} dBc, "
+            f"{result['over_floor_db']:.1f} dB over the local floor, harmonic {first[0]} {first[2]:.1f} dBc and "
+            f"{first[3]:.1f} dB over the floor")
 
 
-def print_figures(parameters, folder=None, jobs=1, figures=("bandwidth", "spurs", "cold-start")):
-    """Every case of the chosen figures, as name = value lines with the case on a comment line above."""
-    folder = Path(folder or RUNS)
+def figure_lines(parameters, folder, jobs=1, figures=("bandwidth", "spurs", "cold-start")):
+    """Every case of the chosen figures as name = value lines, each under a comment line naming its case,
+    and the model's CPU time for each figure."""
+    folder = Path(folder)
+    lines, cpu = [], {}
     if "bandwidth" in figures:
-        print_transfer(bandwidth_and_peaking(parameters, folder / "transfer", jobs))
+        cases = bandwidth_and_peaking(parameters, folder / "transfer", jobs)
+        lines += transfer_lines(cases)
+        cpu["transfer"] = sum(case["cpu_s"] for case in cases)
     if "spurs" in figures:
         worst_word, results = spur_dbc(parameters, folder / "spurs", jobs)
-        for result in results:
-            print_spur(result)
-        print(f"# worst: {worst_word['case']}")
-        print(f"spur_dbc = {worst_word['spur_dbc']:.1f}")
+        lines += [spur_line(result) for result in results]
+        lines += [f"# worst: {worst_word['case']}", f"spur_dbc = {worst_word['spur_dbc']:.1f}"]
+        cpu["spurs"] = sum(result["cpu_s"] for result in results)
     if "cold-start" in figures:
         worst_start, results = cold_start_us(parameters, folder / "cold", jobs)
-        for result in results:
-            print(f"# {result['case']}: {result['cold_start_us']:.2f} us, band {result['band']}")
-        print(f"cold_start_us = {worst_start['cold_start_us']:.2f}")
+        lines += [f"# {result['case']}: {result['cold_start_us']:.2f} us, band {result['band']}" for result in results]
+        lines.append(f"cold_start_us = {worst_start['cold_start_us']:.2f}")
+        cpu["cold_start"] = sum(result["cpu_s"] for result in results)
+    return lines, cpu
 
 
 def main(argv=None):
@@ -480,11 +485,12 @@ def main(argv=None):
         if arguments.figure == "spurs" and arguments.frac is not None:
             for result in word_cases(arguments.parameters, arguments.frac, arguments.nint, folder / "word",
                                      arguments.jobs):
-                print_spur(result)
+                print(spur_line(result))
                 print(f"spur_dbc = {result['spur_dbc']:.1f}")
         else:
             chosen = ("bandwidth", "spurs", "cold-start") if arguments.figure == "all" else (arguments.figure,)
-            print_figures(arguments.parameters, folder, arguments.jobs, chosen)
+            lines, _ = figure_lines(arguments.parameters, folder, arguments.jobs, chosen)
+            print("\n".join(lines))
     except MeasurementError as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1

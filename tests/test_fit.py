@@ -1,9 +1,10 @@
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from guarsyn import benchkit, fit
+from guarsyn import benchkit, fit, operating
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -212,42 +213,296 @@ def test_pump_without_its_bias_current_fails():
         fit.pump_figures(text, 8)
 
 
-class LogCorner(benchkit.Corner):
-    """A corner whose simulations return a prepared log."""
-
-    def simulate(self, name, text):
-        self.cpu[name] = 0.0
-        return self.log
-
-
-def oscillator_log(bands, period, swing=1.2):
-    lines = []
-    for band, end in zip(bands, fit.band_schedule(bands)):
-        for point in range(len(benchkit.VCTRL_POINTS)):
+def oscillator_logs(bands, period, swing=1.2):
+    """One log a control voltage, as the loaded oscillator decks print them."""
+    logs = []
+    for point in range(len(benchkit.VCTRL_POINTS)):
+        lines = []
+        for band, end in zip(bands, fit.band_schedule(bands)):
             first = end - fit.BAND_WINDOW + 0.1e-9
             lines += [f"first_b{band:02d}_p{point}_s = {first:.6e}", f"last_b{band:02d}_p{point}_s = "
                       f"{first + 10 * period:.6e}", f"span_b{band:02d}_p{point}_s = {10 * period:.6e}",
                       f"swing_b{band:02d}_p{point}_v = {swing}"]
-    return "\n".join(lines + ["tank_common_v = 0.67"])
+        lines.append(f"bias_core_p{point}_ua = 10.1")
+        if point == fit.DELAY_POINT:
+            lines.append("tank_common_v = 0.67")
+        logs.append("\n".join(lines))
+    return logs
 
 
-def test_oscillator_tables_read_the_span_and_refuse_a_stopped_tank(tmp_path):
+def delay_file(folder):
     time_axis = np.arange(0, 40e-9, 1e-12)
     tank = np.sin(2 * np.pi * time_axis / 0.4e-9)
     first = np.sin(2 * np.pi * (time_axis - 0.25e-9) / 0.8e-9)
     half = 1.8 * (np.mod(time_axis - 0.5e-9, 4e-9) < 2e-9)
     div = 1.8 * (np.mod(time_axis - 0.9e-9, 10e-9) < 5e-9)
-    np.savetxt(tmp_path / "fit_divider_delay.txt",
-               np.column_stack([time_axis, tank, time_axis, first, time_axis, half, time_axis, div]))
-    corner = LogCorner("tt", 1.8, 27, Path("h"), Path("n"), tmp_path)
-    corner.log = oscillator_log([12, 13], 1 / 2.4e9)
-    tables, extra = fit.oscillator_tables(corner, [13, 12])
+    np.savetxt(folder / fit.DELAY_FILE, np.column_stack([time_axis, tank, time_axis, first, time_axis, half,
+                                                         time_axis, div]))
+
+
+def test_oscillator_tables_read_one_log_a_point_and_refuse_a_stopped_tank(tmp_path):
+    delay_file(tmp_path)
+    corner = benchkit.Corner("tt", 1.8, 27, Path("h"), Path("n"), tmp_path)
+    logs = oscillator_logs([12, 13], 1 / 2.4e9)
+    logs[3] = logs[3].replace("span_b13_p3_s = 4.166667e-09", "span_b13_p3_s = 4.000000e-09")
+    tables, extra = fit.oscillator_tables(corner, [13, 12], logs)
     assert sorted(tables) == [12, 13]
-    assert tables[13] == pytest.approx(np.full(9, 2.4e9), rel=1e-6)
+    assert tables[12] == pytest.approx(np.full(9, 2.4e9), rel=1e-6)
+    assert tables[13][3] == pytest.approx(2.5e9, rel=1e-6)
+    assert np.delete(tables[13], 3) == pytest.approx(np.full(8, 2.4e9), rel=1e-6)
     assert extra["common"] == 0.67 and extra["swing"] == 1.2
-    corner.log = oscillator_log([12, 13], 1 / 2.4e9, swing=0.1)
-    with pytest.raises(benchkit.BenchError, match="band 12 at 0.45 V does not oscillate"):
-        fit.oscillator_tables(corner, [12, 13])
-    corner.log = oscillator_log([12, 13], 1 / 2.4e9).replace("span_b13_p8_s", "span_b13_p8")
-    with pytest.raises(benchkit.BenchError, match="no figure span_b13_p8_s"):
-        fit.oscillator_tables(corner, [12, 13])
+    with pytest.raises(benchkit.BenchError, match="fit_oscillator_p0: band 12 at 0.45 V does not oscillate"):
+        fit.oscillator_tables(corner, [12, 13], oscillator_logs([12, 13], 1 / 2.4e9, swing=0.1))
+    unstarted = oscillator_logs([12, 13], 1 / 2.4e9)
+    unstarted[2] = unstarted[2].replace("bias_core_p2_ua = 10.1", "bias_core_p2_ua = 0.8")
+    with pytest.raises(benchkit.BenchError, match="fit_oscillator_p2: the bias carries 0.8 uA in its core"):
+        fit.oscillator_tables(corner, [12, 13], unstarted)
+
+
+def test_oscillator_tables_refuse_a_garbled_missing_or_swapped_log(tmp_path):
+    delay_file(tmp_path)
+    corner = benchkit.Corner("tt", 1.8, 27, Path("h"), Path("n"), tmp_path)
+    logs = oscillator_logs([12, 13], 1 / 2.4e9)
+    garbled = list(logs)
+    garbled[8] = garbled[8].replace("span_b13_p8_s", "span_b13_p8")
+    with pytest.raises(benchkit.BenchError, match="fit_oscillator_p8: no figure span_b13_p8_s"):
+        fit.oscillator_tables(corner, [12, 13], garbled)
+    with pytest.raises(benchkit.BenchError, match="8 logs for 9 control voltages"):
+        fit.oscillator_tables(corner, [12, 13], logs[:8])
+    with pytest.raises(benchkit.BenchError, match="fit_oscillator_p0: no figure first_b12_p0_s"):
+        fit.oscillator_tables(corner, [12, 13], [logs[1], logs[0]] + logs[2:])
+    without_common = list(logs)
+    without_common[fit.DELAY_POINT] = without_common[fit.DELAY_POINT].replace("tank_common_v = 0.67", "")
+    with pytest.raises(benchkit.BenchError, match="no figure tank_common_v"):
+        fit.oscillator_tables(corner, [12, 13], without_common)
+
+
+def test_oscillator_decks_hold_one_oscillator_each(tmp_path):
+    corner = benchkit.Corner("tt", 1.8, 27, Path("h"), Path("n"), tmp_path)
+    held = fit.oscillator_held_nodes(*oscillator_points())
+    for point in (0, fit.DELAY_POINT):
+        deck = fit.oscillator_deck(corner, [12], point, held)
+        assert deck.count("fit_oscillator\n") == 1
+        assert f"Vtune tune 0 {benchkit.VCTRL_POINTS[point]:.2f}" in deck
+        assert "tran 1p 3.0200e-08 0 5e-12" in deck
+        assert (fit.DELAY_FILE in deck) == (point == fit.DELAY_POINT)
+        assert "v(x.tankp)=1.10000" in deck and "v(x.tankn)=0.70000" in deck
+        assert "v(x.ib_vco)=0.54475" in deck and "v(x.xdiv.fop)=" in deck
+
+
+def oscillator_points():
+    """The bias case and the modulus-16 divider of the rest case, named as the oscillator's rest deck names them."""
+    bias, rest = start_points()
+    rest = {name[:4] + name[6:] if name.startswith("xdiv16.") else name: value for name, value in rest.items()}
+    rest.update({"div_clk": rest["div_clk16"], "half": rest["half16"]})
+    return bias, rest
+
+
+def test_oscillator_held_nodes_name_the_blocks_inside_the_instance():
+    bias, rest = oscillator_points()
+    held = fit.oscillator_held_nodes(bias, rest)
+    assert held["x.xbias.amp_out"] == pytest.approx(0.9847946)
+    assert held["x.ib_cml"] == pytest.approx(0.6560029)
+    assert held["x.xdiv.fop"] == pytest.approx(1.693865475)
+    assert held["x.div_clk"] == pytest.approx(4.459118e-08)
+    assert not [name for name in held if not name.startswith("x.") or "xdiv31" in name or "tank" in name]
+    del rest["half"]
+    with pytest.raises(benchkit.BenchError, match="fit_oscillator: no start value for half"):
+        fit.oscillator_held_nodes(bias, rest)
+
+
+# OSCILLATOR BENCH IN SLICES
+
+def light_log(first, last, offset=0.0):
+    return "\n".join(f"f_b{band:02d}_p{point}_ghz = {2.0 + 0.01 * band + 0.001 * point + offset:.5f}"
+                     for band in range(first, last + 1) for point in range(len(benchkit.VCTRL_POINTS)))
+
+
+def test_light_tables_join_the_slices():
+    slices = ((0, 15), (16, 31))
+    tables = fit.light_tables(slices, [light_log(0, 15), light_log(16, 31)])
+    assert sorted(tables) == list(range(32))
+    assert tables[0][0] == pytest.approx(2.0e9)
+    assert tables[31][8] == pytest.approx(2.318e9)
+    assert tables[15][4] == pytest.approx(2.154e9)
+    # a slice's log read for the other slice misses its bands
+    with pytest.raises(benchkit.BenchError, match="fit_vco_light_b00_b15: no figure f_b00_p0_ghz"):
+        fit.light_tables(slices, [light_log(16, 31), light_log(0, 15)])
+
+
+def test_light_tables_refuse_slices_that_miss_or_repeat_a_band():
+    with pytest.raises(benchkit.BenchError, match="do not cover"):
+        fit.light_tables(((0, 15), (17, 31)), [light_log(0, 15), light_log(17, 31)])
+    with pytest.raises(benchkit.BenchError, match="do not cover"):
+        fit.light_tables(((0, 16), (16, 31)), [light_log(0, 16), light_log(16, 31)])
+    with pytest.raises(benchkit.BenchError, match="1 oscillator bench logs for 2 slices"):
+        fit.light_tables(((0, 15), (16, 31)), [light_log(0, 31)])
+
+
+def test_light_tables_refuse_a_garbled_figure():
+    text = light_log(16, 31).replace("f_b20_p3_ghz = 2.20300", "f_b20_p3_ghz = 2.2O300")
+    with pytest.raises(benchkit.BenchError, match="fit_vco_light_b16_b31: no figure f_b20_p3_ghz"):
+        fit.light_tables(((0, 15), (16, 31)), [light_log(0, 15), text])
+
+
+def test_light_slices_cover_every_band_once():
+    assert sorted(band for first, last in fit.LIGHT_SLICES for band in range(first, last + 1)) == list(range(32))
+
+
+def test_light_deck_sets_the_slice_and_the_step(tmp_path):
+    corner = benchkit.Corner("tt", 1.8, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    deck = fit.light_deck(corner, 16, 31)
+    assert ".param band_first=16 band_last=31" in deck
+    assert "t_max=5p" in deck and "t_max=7p" not in deck
+    assert deck.splitlines()[1] == f".include {tmp_path / 'header.spice'}"
+    assert "../blocks/vco.spice" not in deck
+
+
+def test_light_deck_refuses_a_bench_without_its_parameters(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/vco.spice").write_text("Oscillator\n.param band_first=0 band_last=31 t_max=6p\n.end\n")
+    monkeypatch.setattr(fit, "ROOT", tmp_path)
+    corner = benchkit.Corner("tt", 1.8, 27, Path("h"), Path("n"), tmp_path)
+    with pytest.raises(benchkit.BenchError, match="t_max=7p were not found"):
+        fit.light_deck(corner, 0, 15)
+
+
+# MODEL MODE
+
+def model_run(monkeypatch, tmp_path, figure_lines):
+    """main_model under sign-off's environment, with the fit and the model runs replaced."""
+    for key, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                       "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                       "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(key, value)
+    typical = fit.read_parameters(CASES / "model_typical.params")
+    side = {"vco_direct_bands": "13 14", "vco_load_ppm": -4500.0}
+    monkeypatch.setattr(fit, "measure", lambda corner: (dict(typical), dict(side)))
+    calls = []
+
+    def lines(parameters, folder, jobs):
+        calls.append((Path(parameters), Path(folder), jobs))
+        return figure_lines()
+
+    monkeypatch.setattr(fit.modelbench, "figure_lines", lines)
+    return fit.main_model(), calls
+
+
+def test_model_mode_prints_the_rows_from_the_fitted_file(monkeypatch, tmp_path, capsys):
+    rows = ["# N 23.4, band 31, lock at 0.45 V, gain code 5", "bandwidth_mhz = 0.912", "peaking_db = 1.10",
+            "# worst: NINT 24, FRAC 0x004000, tracking on", "spur_dbc = -78.0"]
+    code, calls = model_run(monkeypatch, tmp_path, lambda: (rows, {"transfer": 2.5, "spurs": 4.0}))
+    out = capsys.readouterr().out
+    assert code == 0
+    assert calls == [(tmp_path / fit.PARAMETER_FILE, tmp_path / "model", fit.WORKERS)]
+    assert out.endswith("\n".join(rows) + "\n")
+    assert "preset_band = 14\n" in out and "cpu_model_spurs_s = 4.0\n" in out
+    assert fit.read_parameters(tmp_path / fit.PARAMETER_FILE)["filter_r1_ohm"] == pytest.approx(30e3)
+
+
+def test_model_mode_fails_when_a_model_run_fails(monkeypatch, tmp_path, capsys):
+    def failing():
+        raise fit.modelbench.MeasurementError("cold start at N 24.6: not locked at cycle 50000 (state 8)")
+
+    code, _ = model_run(monkeypatch, tmp_path, failing)
+    captured = capsys.readouterr()
+    assert code == 1
+    assert "model bench failed: model run on" in captured.err and "not locked at cycle 50000" in captured.err
+    assert "bandwidth_mhz" not in captured.out and "preset_band" not in captured.out
+
+
+def test_model_mode_under_signoff_names_what_is_missing(monkeypatch, capsys):
+    for key in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(key, raising=False)
+    assert fit.main_model() == 1
+    assert "SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+# DIVIDER START
+
+def test_read_last_point_takes_the_last_time_point():
+    values = fit.read_last_point(CASES / "fit_divider_rest.raw")
+    assert values["div_clk16"] == pytest.approx(4.459118e-08)
+    assert values["half31"] == pytest.approx(-4.303735e-04)
+    assert values["xdiv16.fop"] == pytest.approx(1.693865475)
+    assert values["xdiv31.clk1"] == pytest.approx(7.522464e-04)
+    assert "vdd" in values and "time" not in values and "i(vdd)" not in values and len(values) == 10
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("No. Points: 2", "No. Points: 3"),
+     "12 names and 26 numbers for 12 variables at 3 points"),
+    (lambda text: text.replace("1.693867264676311e+00", "1.69386726467631le+00"), "is not a number"),
+    (lambda text: text.replace("Transient Analysis", "Operating Point"), "is not a transient"),
+    (lambda text: text.rsplit("\n", 3)[0] + "\n", "12 names and 24 numbers for 12 variables at 2 points"),
+])
+def test_read_last_point_refuses_a_garbled_file(tmp_path, change, message):
+    path = tmp_path / "rest.raw"
+    path.write_text(change((CASES / "fit_divider_rest.raw").read_text()))
+    with pytest.raises(benchkit.BenchError, match=message):
+        fit.read_last_point(path)
+    with pytest.raises(benchkit.BenchError, match="not written"):
+        fit.read_last_point(tmp_path / "none.raw")
+
+
+def start_points():
+    return (operating.read_operating_point(CASES / "fit_divider_bias.raw"),
+            fit.read_last_point(CASES / "fit_divider_rest.raw"))
+
+
+def test_divider_held_nodes_hold_each_bias_and_divider():
+    held = fit.divider_held_nodes(*start_points())
+    assert held["ib_cml16"] == held["ib_cml31"] == pytest.approx(0.6560029)
+    assert held["xbias31.amp_out"] == pytest.approx(0.9847946)
+    assert held["div_clk16"] == pytest.approx(4.459118e-08)
+    assert held["xdiv31.fop"] == pytest.approx(1.693867265)
+    # the bias deck's own divider, counter, tank and devices' inner nodes are left out
+    assert not [name for name in held if "xfcount" in name or "tank" in name or "#" in name or name.startswith("xdiv.")]
+    assert "vdd" not in held and len(held) == 2 * (3 + 7) + 2 * 2 + 5
+
+
+def test_divider_held_nodes_need_every_net():
+    bias, rest = start_points()
+    del rest["half31"]
+    with pytest.raises(benchkit.BenchError, match="no start value for half31"):
+        fit.divider_held_nodes(bias, rest)
+    bias, rest = start_points()
+    with pytest.raises(benchkit.BenchError, match="inside the divider at modulus 16"):
+        fit.divider_held_nodes(bias, {name: value for name, value in rest.items() if not name.startswith("xdiv16.")})
+
+
+class StartCorner(benchkit.Corner):
+    """A corner whose start decks leave prepared raw files and print a prepared bias current."""
+
+    def simulate(self, name, text):
+        self.decks[name] = text
+        raws = {"fit_divider_bias": self.bias_raw, "fit_divider_rest": CASES / "fit_divider_rest.raw"}
+        if name in raws:
+            shutil.copy(raws[name], self.folder / f"{name}.raw")
+        return f"bias_core_ua = {self.core}\n" if name == "fit_divider_bias" else "trial_0_hz = 2.5e9\n"
+
+
+def start_corner(tmp_path, core=10.08, bias_raw=CASES / "fit_divider_bias.raw"):
+    corner = StartCorner("tt", 1.8, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    corner.core, corner.bias_raw, corner.decks = core, bias_raw, {}
+    return corner
+
+
+def test_divider_run_starts_from_the_bias_and_the_dividers_at_rest(tmp_path):
+    corner = start_corner(tmp_path)
+    assert fit.divider_run(corner) == "trial_0_hz = 2.5e9\n"
+    assert list(corner.decks) == ["fit_divider_bias", "fit_divider_rest", "fit_divider"]
+    assert "Vib16 ib_cml16 0 PWL(0 0 2.0e-09 0.65600)" in corner.decks["fit_divider_rest"]
+    assert " uic" in corner.decks["fit_divider_rest"]
+    deck = corner.decks["fit_divider"]
+    assert "v(ib_cml31)=0.65600" in deck and "v(xdiv16.fop)=1.69387" in deck
+    assert deck.index(".ic ") < deck.index(".control") and "rshunt" not in deck
+
+
+def test_divider_run_refuses_an_unstarted_bias_or_a_garbled_point(tmp_path):
+    with pytest.raises(benchkit.BenchError, match="fit_divider_bias: the bias sits in its off state"):
+        fit.divider_run(start_corner(tmp_path, core=0.02))
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text((CASES / "fit_divider_bias.raw").read_text().replace("No. Variables: 22", "No. Variables: 23"))
+    with pytest.raises(benchkit.BenchError, match="22 names and 22 values for 23 variables"):
+        fit.divider_run(start_corner(tmp_path, bias_raw=garbled))

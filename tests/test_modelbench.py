@@ -308,3 +308,56 @@ def test_transfer_case_real_logic(rtl):
     case = bench.measure_case(CASE, values, 24.6, 0, 1.25, RUNS / "transfer", jobs=2)
     assert 0.7 < case["bandwidth_mhz"] < 1.4
     assert 0 < case["peaking_db"] < 2
+
+
+# PRINTED ROWS
+
+def stub_figures(monkeypatch, calls, cold_error=None):
+    cases = [{"case": bench.case_label(*case), "gain": index % 8, "bandwidth_mhz": 0.8 + 0.01 * index,
+              "peaking_db": 1.0 + 0.1 * index, "cpu_s": 1.0} for index, case in enumerate(bench.transfer_cases())]
+    words = [{"case": f"word {index}", "band": 12, "gain": 3, "harmonic": 2, "offset_hz": 2e4, "spur_dbc": level,
+              "over_floor_db": 1.0, "rows": [(1, 0.01, -90.0, 2.0, -95.0)], "cpu_s": 2.0}
+             for index, level in enumerate((-80.0, -61.5, -75.0))]
+    starts = [{"case": f"cold start at N {ratio}", "cold_start_us": time, "band": 12, "cpu_s": 0.5}
+              for ratio, time in ((23.4, 80.5), (24.6, 82.25))]
+
+    def transfer(parameters, folder, jobs):
+        calls.append(("transfer", folder, jobs))
+        return cases
+
+    def spurs(parameters, folder, jobs):
+        calls.append(("spurs", folder, jobs))
+        return bench.worst(words, key=lambda word: word["spur_dbc"]), words
+
+    def cold(parameters, folder, jobs):
+        calls.append(("cold", folder, jobs))
+        if cold_error:
+            raise MeasurementError(cold_error)
+        return bench.worst(starts, key=lambda start: start["cold_start_us"]), starts
+
+    monkeypatch.setattr(bench, "bandwidth_and_peaking", transfer)
+    monkeypatch.setattr(bench, "spur_dbc", spurs)
+    monkeypatch.setattr(bench, "cold_start_us", cold)
+
+
+def test_figure_lines_put_each_value_under_its_case(monkeypatch, tmp_path):
+    calls = []
+    stub_figures(monkeypatch, calls)
+    lines, cpu = bench.figure_lines("fitted.params", tmp_path, jobs=4)
+    assert calls == [("transfer", tmp_path / "transfer", 4), ("spurs", tmp_path / "spurs", 4),
+                     ("cold", tmp_path / "cold", 4)]
+    values = [(lines[index - 1], line) for index, line in enumerate(lines) if not line.startswith("#")]
+    assert all(comment.startswith("# ") for comment, _ in values if not comment.startswith("bandwidth"))
+    bandwidths = [line for _, line in values if line.startswith("bandwidth_mhz = ")]
+    assert bandwidths == [f"bandwidth_mhz = {0.8 + 0.01 * index:.3f}" for index in range(8)]
+    assert lines[0] == "# N 23.4, band 31, lock at 0.45 V, gain code 0"
+    assert lines[lines.index("bandwidth_mhz = 0.870") - 1] == "# N 24.6, band 0, lock at 1.25 V, gain code 7"
+    assert lines[lines.index("spur_dbc = -61.5") - 1] == "# worst: word 1"
+    assert lines[-1] == "cold_start_us = 82.25"
+    assert cpu == {"transfer": 8.0, "spurs": 6.0, "cold_start": 1.0}
+
+
+def test_figure_lines_fail_with_a_failed_run(monkeypatch, tmp_path):
+    stub_figures(monkeypatch, [], cold_error="cold start at N 24.6: not locked at cycle 50000 (state 8)")
+    with pytest.raises(MeasurementError, match="not locked at cycle 50000"):
+        bench.figure_lines("fitted.params", tmp_path)

@@ -56,22 +56,23 @@ Other targets:
 | `make signoff` | the whole sign-off |
 
 `make budget`, `make layout` and `make datasheet` stop with the pending item that they wait for.
-The model bench's fit runs outside sign-off as
-`build/venv/bin/python -m guarsyn.loopbench model --corner C --folder build/fit/C`, followed by
-`build/venv/bin/python -m guarsyn.modelbench all --parameters build/fit/C/model_parameters.txt`.
+The model bench runs outside sign-off as
+`build/venv/bin/python -m guarsyn.loopbench model --corner C`: it fits the model at the corner in
+`build/fit/C/`, writes `model_parameters.txt` there and prints the model's rows.
+`build/venv/bin/python -m guarsyn.modelbench all --parameters FILE` runs the rows alone on a
+parameter file.
 
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads) or from
 the model, as the last column says. Nothing is drawn or extracted yet. The run column names the run
 that made the figure. Rows of the specification that have no figure yet, or miss, are listed in
-`signoff/pending`. The ten-cycle and settling figures come from the loop bench's own functions run
-at one corner at a time outside sign-off (`guarsyn/tencycle.py` and `guarsyn/settling.py`, as
-`make loop CORNER=C` calls them); the sign-off run repeats them at every corner. In the sign-off
-run on a clean clone of this landing the ten cycles passed at tt and ff, and at ss judged four up
-corrections, one of them of the wrong sign, so the row lock stands in `signoff/pending`; its
-settling runs read 3.9, 0.3 and 1.8 ppm and 1.4, 1.9 and 0.7 ps at tt, ss and ff, and its power at
-tt 13.95 mW.
+`signoff/pending`. The loop figures come from `signoff sim signoff/guarsyn.toml loop --corner C`,
+one corner at a time, after the PFD's complement lag was changed
+(`doc/failures/pfd-pump-zero-charge-phase.md`). The ss run was made before the pump's gain range
+moved up by one step, and all three before the divider's current was taken from the pump reference;
+the gain code the benches use (2 now, 3 before) sets the same 40 unit cells, so the pump current
+is the same.
 
 | figure | tt | ss | ff | limit | run | from |
 |---|---|---|---|---|---|---|
@@ -80,19 +81,19 @@ tt 13.95 mW.
 | least overlap of adjacent bands (%) | 47.2 | 41.4 | 51.6 | at least 30 | same | schematic |
 | output duty cycle (%) | 50.35 | 50.64 | 50.30 | 47 to 53 | `signoff sim signoff/guarsyn.toml buffer --corner tt`; ss and ff by `make bench DECK=benches/buffer.spice` | schematic |
 | duty cycle, 20 mismatch samples at tt (%) | 49.91 to 50.88 | | | 47 to 53 | `signoff sim signoff/guarsyn.toml buffer --corner tt` | schematic |
-| ten cycles: counts as commanded | 10 of 10 | 10 of 10 | 10 of 10 | every cycle | ten-cycle run | schematic |
+| ten cycles: counts as commanded | 10 of 10 | 10 of 10 | 10 of 10 | every cycle | loop bench under `signoff sim` | schematic |
 | ten cycles: up and down corrections judged, wrong | 2 and 2, none | 3 and 2, none | 2 and 2, none | at least 2 each, none wrong | same | schematic |
-| ten cycles: start off the target (ppm) | -2.5 | 5.8 | -2.5 | within 50 | same | schematic |
-| supply power in lock, analog blocks (mW) | 14.0 | 12.3 | 16.3 | at most 50 at tt | same | schematic |
-| settling: band at vset_mid, start off the target (ppm) | 13, -1863 | 6, -959 | 20, 2563 | | settling run | schematic, phase-domain oscillator and divider |
+| ten cycles: start off the target (ppm) | -2.5 | -2.5 | -2.5 | within 50 | same | schematic |
+| supply power in lock, analog blocks (mW) | 13.9 | 12.3 | 16.1 | at most 50 at tt | same | schematic |
+| settling: band at vset_mid, start off the target (ppm) | 13, -2529 | 6, -1162 | 20, 2486 | | same | schematic, phase-domain oscillator and divider |
 | settling: lock after release (us) | 10.88 | 10.88 | 10.88 | held to the end | same | same |
-| settling: mean output frequency error (ppm) | 4.6 | 1.7 | 3.8 | within 10 | same | same |
-| settling: spread of the mean phase error over the last three 2 us windows (ps) | 1.2 | 2.8 | 0.2 | within 10 | same | same |
-| model against the settling run, 200 ps reference step (% of the step) | 8.9 | 8.4 | 11.3 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs, outside sign-off | schematic and model |
-| closed-loop bandwidth, eight cases (MHz) | 0.82 to 1.02 | 0.69 to 0.93 | | 0.7 to 1.4 | fit by `python -m guarsyn.loopbench model`, then `python -m guarsyn.modelbench all` | model |
-| closed-loop peaking, eight cases (dB) | 1.05 to 1.28 | 0.97 to 1.13 | | at most 2 | same | model |
-| worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -78.0 | -74.0 | | at most -45 | same | model |
-| cold start to lock, band search included (us) | 81.9 | 82.1 | | at most 30 (stretch) | same | model |
+| settling: mean output frequency error (ppm) | 2.8 | 2.8 | 1.0 | within 10 | same | same |
+| settling: spread of the mean phase error over the last three 2 us windows (ps) | 1.4 | 1.8 | 2.6 | within 10 | same | same |
+| model against the settling run, 200 ps reference step (% of the step) | 9.4 | 10.9 | 11.8 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs | schematic and model |
+| closed-loop bandwidth, eight cases (MHz) | 0.829 to 0.975 | 0.740 to 0.951 | 0.901 to 1.021 | 0.7 to 1.4 | `signoff sim signoff/guarsyn.toml model --corner C` (fit at the corner, then the model) | model |
+| closed-loop peaking, eight cases (dB) | 1.09 to 1.27 | 0.94 to 1.10 | 1.34 to 1.43 | at most 2 | same | model |
+| worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -74.0 | -77.3 | -75.2 | at most -45 | same | model |
+| cold start to lock, band search included (us) | 81.8 | 82.1 | 81.6 | at most 30 (stretch) | same | model |
 | logic bench: failed cases of 12, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` | model and RTL |
 | untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0132 | 0.0195 | 0.0118 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` | schematic |
 | pump current at gain codes 0, 2, 7 (uA, up) | 80.0, 99.9, 149.6 | 80.1, 100.0, 149.6 | 79.9, 99.9, 149.6 | (0.8 + 0.1 code) x 100 | same | schematic |
@@ -105,10 +106,8 @@ tt 13.95 mW.
 | beta 1.5 at FRAC 0x000400, first harmonic, tracking on and off (dBc) | -52.4, -27.6 | | | | `make spurs FRAC=0x000400` on the typed-in case | model |
 
 The vco, buffer and quantizer rows are those of the last landing; those blocks are unchanged. The
-model figures at tt and ss come from fitted parameter files in `build/fit/C/`, outside sign-off.
-The fit takes about 40 minutes of CPU a corner, so the model bench is not yet in the sign-off
-configuration, and at ff its divider deck finds no operating point
-(`doc/failures/model-fit-divider-ff-operating-point.md`), so the ff column is empty. The model's speed with
+model bench fits the model at the corner from the block benches (pump fed by the bias block, the
+oscillator loaded by the real divider and buffer) and runs the model's rows on that file. The model's speed with
 the real logic is 229,000 to 328,000 reference cycles a second in lock (`make model-speed` on a
 loaded machine), 3 to 4 times short of the plan's million. Each cycle holds four events and two
 evaluations of the Verilated model an event, and Verilator's own scheduling costs about 5,500
@@ -128,16 +127,19 @@ Notes on the loop bench:
   the target, releases the preset and enables the pump at 3 ns, with the reference 1 ns late. A
   200 ps reference step follows 5 us after the release. An acquisition with no cycle slip locks at
   the detector's floor of 1024 reference cycles, so the lock time is the same at every corner.
-- The model's agreement (`python -m guarsyn.loopbench loop --with-model`, not yet in sign-off) runs
+- The model's agreement (`python -m guarsyn.loopbench loop --with-model`, as sign-off runs it) runs
   the settling run again on the model, with the block fits at the
   corner, the oscillator bench's curve of the same band and the same fixed-code logic, and compares
   the output phase after the step. The output phase is the divider edge less the quantizer's own
   accumulated error, rebuilt from the moduli, so the quantization noise drops out.
-- Pump current of the whole deck against the model bench's fit (L5): 79.0 and 77.4 uA (up, down)
-  in the ten cycles at ss against 81.0 and 80.5 uA fitted at the same vctrl, 2.4 and 3.8 % apart
-  against 2 % asked. The ten-cycle figure is the slope of a switch's charge against its pulse
-  width, which holds the switches' own transients. The oscillator curve of the fit lies within
-  18 to 27 ppm of the ten-cycle pre-roll at tt and ss (0.05 % asked).
+- Pump current of the whole deck against the model bench's fit (L5): 80.4 and 77.3 uA (up, down)
+  in the ten cycles at ss against 81.0 and 80.5 uA fitted at DC at the same vctrl, 0.7 and 4.0 %
+  apart against 2 % asked. The ten-cycle figure is the slope of a switch's charge against its
+  pulse width, which holds the switches' own transients. The fitted oscillator at the ten-cycle
+  run's band and preset lies -86, +74 and -109 ppm from the pre-roll of the last clean-clone
+  sign-off run at tt, ss and ff (0.05 % asked). Both come from sign-off runs: plain ngspice reads
+  the same oscillator deck about 600 ppm apart, because sign-off starts ngspice with its own
+  settings.
 
 ## Run time
 
