@@ -30,7 +30,7 @@ schematic.
        reference is a ladder voltage over a res_high_po of the same shape as R1. Gain
        calibration sets the pump gain code from the measured slope.
      - ``tests/test_filter.py`` (filter_ac at tt against the planned network): passes.
-       Model bench (``signoff sim signoff/guarsyn.toml model --corner C``, fit at the
+       Model bench (sign-off run of ``.ci/run`` on commit b542330, fit at the
        corner and the model's own calibration): eight cases of N, band and lock point give
        0.829 to 0.975 MHz at tt, 0.740 to 0.951 MHz at ss and 0.901 to 1.021 MHz at ff, and
        at most 1.43 dB, model: passes.
@@ -168,8 +168,9 @@ schematic.
        of a clean clone of the previous landing, one of four judged up corrections at ss had
        the wrong sign, because the PFD and pump delivered net down charge up to +35 ps of
        phase error (``doc/failures/pfd-pump-zero-charge-phase.md``). With the PFD's
-       complement lag changed, ``signoff sim signoff/guarsyn.toml loop --corner C`` judged 2
-       and 2 at tt, 3 and 2 at ss and 2 and 2 at ff, none wrong: row ``lock`` passes.
+       complement lag changed, the sign-off run of ``.ci/run`` on a clean clone of commit
+       b542330 judged 2 and 2 at tt, 4 and 2 at ss and 2 and 2 at ff, none wrong: row
+       ``lock`` passes.
    * - L2
      - The settling run was locked by construction: it started at the lock voltage with the
        preset released.
@@ -219,8 +220,9 @@ schematic.
        figure of 18 to 27 ppm came from a fit in plain ngspice, which reads about 600 ppm
        apart from a sign-off run of the same deck, because sign-off starts ngspice with its
        own settings, and could not be reproduced. The pump current of the ten cycles at ss
-       (80.4 and 77.3 uA, up and down) lies 0.7 and 4.0 % under the DC fit (81.0 and
-       80.5 uA): fails against 2 %; the ten-cycle figure is a charge-against-width slope
-       that holds the switches' own transients. The model against the settling run on a 200 ps reference step
-       (``loop --with-model`` under ``signoff sim``): 9.4 % at tt, 10.9 % at ss and 11.8 %
-       at ff: row ``model_agreement`` passes.
+       (80.6 and 77.1 uA, up and down, in the sign-off run of ``.ci/run`` on a clean clone of
+       commit b542330) lies 0.5 and 4.2 % under the DC fit (81.0 and 80.5 uA): fails
+       against 2 %. A probe of the bias, PFD and pump alone gives pulse slopes within 0.7 %
+       of the DC fit, so the gap lies in the whole deck. The model against the settling run
+       on a 200 ps reference step (``loop --with-model``, same run): 9.9 % at tt, 10.7 % at
+       ss and 11.6 % at ff: row ``model_agreement`` passes.

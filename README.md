@@ -67,12 +67,11 @@ parameter file.
 Every figure below comes from the schematic (transistor netlists with estimated wire loads) or from
 the model, as the last column says. Nothing is drawn or extracted yet. The run column names the run
 that made the figure. Rows of the specification that have no figure yet, or miss, are listed in
-`signoff/pending`. The loop figures come from `signoff sim signoff/guarsyn.toml loop --corner C`,
-one corner at a time, after the PFD's complement lag was changed
-(`doc/failures/pfd-pump-zero-charge-phase.md`). The ss run was made before the pump's gain range
-moved up by one step, and all three before the divider's current was taken from the pump reference;
-the gain code the benches use (2 now, 3 before) sets the same 40 unit cells, so the pump current
-is the same.
+`signoff/pending`. The loop and model figures come from the sign-off run of `.ci/run` on a clean
+clone of commit b542330 with an empty HOME (the run named "CI run" below). That run ended in SIGNOFF
+FAIL only because the oscillator bench timed out beside the other benches
+(`doc/failures/vco-bench-signoff-timeout.md`); its time-out was raised afterwards and the whole run
+was not repeated. The oscillator rows therefore come from the last landing.
 
 | figure | tt | ss | ff | limit | run | from |
 |---|---|---|---|---|---|---|
@@ -81,16 +80,16 @@ is the same.
 | least overlap of adjacent bands (%) | 47.2 | 41.4 | 51.6 | at least 30 | same | schematic |
 | output duty cycle (%) | 50.35 | 50.64 | 50.30 | 47 to 53 | `signoff sim signoff/guarsyn.toml buffer --corner tt`; ss and ff by `make bench DECK=benches/buffer.spice` | schematic |
 | duty cycle, 20 mismatch samples at tt (%) | 49.91 to 50.88 | | | 47 to 53 | `signoff sim signoff/guarsyn.toml buffer --corner tt` | schematic |
-| ten cycles: counts as commanded | 10 of 10 | 10 of 10 | 10 of 10 | every cycle | loop bench under `signoff sim` | schematic |
-| ten cycles: up and down corrections judged, wrong | 2 and 2, none | 3 and 2, none | 2 and 2, none | at least 2 each, none wrong | same | schematic |
-| ten cycles: start off the target (ppm) | -2.5 | -2.5 | -2.5 | within 50 | same | schematic |
-| supply power in lock, analog blocks (mW) | 13.9 | 12.3 | 16.1 | at most 50 at tt | same | schematic |
+| ten cycles: counts as commanded | 10 of 10 | 10 of 10 | 10 of 10 | every cycle | loop bench, CI run | schematic |
+| ten cycles: up and down corrections judged, wrong | 2 and 2, none | 4 and 2, none | 2 and 2, none | at least 2 each, none wrong | same | schematic |
+| ten cycles: start off the target (ppm) | -2.5 | 5.8 | -2.5 | within 50 | same | schematic |
+| supply power in lock, analog blocks (mW) | 13.9 | 11.9 | 16.7 | at most 50 at tt | same | schematic |
 | settling: band at vset_mid, start off the target (ppm) | 13, -2529 | 6, -1162 | 20, 2486 | | same | schematic, phase-domain oscillator and divider |
 | settling: lock after release (us) | 10.88 | 10.88 | 10.88 | held to the end | same | same |
-| settling: mean output frequency error (ppm) | 2.8 | 2.8 | 1.0 | within 10 | same | same |
-| settling: spread of the mean phase error over the last three 2 us windows (ps) | 1.4 | 1.8 | 2.6 | within 10 | same | same |
-| model against the settling run, 200 ps reference step (% of the step) | 9.4 | 10.9 | 11.8 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs | schematic and model |
-| closed-loop bandwidth, eight cases (MHz) | 0.829 to 0.975 | 0.740 to 0.951 | 0.901 to 1.021 | 0.7 to 1.4 | `signoff sim signoff/guarsyn.toml model --corner C` (fit at the corner, then the model) | model |
+| settling: mean output frequency error (ppm) | 5.9 | 4.1 | 0.2 | within 10 | same | same |
+| settling: spread of the mean phase error over the last three 2 us windows (ps) | 1.6 | 1.7 | 3.5 | within 10 | same | same |
+| model against the settling run, 200 ps reference step (% of the step) | 9.9 | 10.7 | 11.6 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs | schematic and model |
+| closed-loop bandwidth, eight cases (MHz) | 0.829 to 0.975 | 0.740 to 0.951 | 0.901 to 1.021 | 0.7 to 1.4 | model bench, CI run (fit at the corner, then the model) | model |
 | closed-loop peaking, eight cases (dB) | 1.09 to 1.27 | 0.94 to 1.10 | 1.34 to 1.43 | at most 2 | same | model |
 | worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -74.0 | -77.3 | -75.2 | at most -45 | same | model |
 | cold start to lock, band search included (us) | 81.8 | 82.1 | 81.6 | at most 30 (stretch) | same | model |
@@ -132,9 +131,12 @@ Notes on the loop bench:
   corner, the oscillator bench's curve of the same band and the same fixed-code logic, and compares
   the output phase after the step. The output phase is the divider edge less the quantizer's own
   accumulated error, rebuilt from the moduli, so the quantization noise drops out.
-- Pump current of the whole deck against the model bench's fit (L5): 80.4 and 77.3 uA (up, down)
-  in the ten cycles at ss against 81.0 and 80.5 uA fitted at DC at the same vctrl, 0.7 and 4.0 %
-  apart against 2 % asked. The ten-cycle figure is the slope of a switch's charge against its
+- Pump current of the whole deck against the model bench's fit (L5): 80.6 and 77.1 uA (up, down)
+  in the ten cycles at ss against 81.0 and 80.5 uA fitted at DC at the same vctrl, 0.5 and 4.2 %
+  apart against 2 % asked. A probe of the bias, PFD and pump alone at ss, with the output held at
+  0.675 V, gives 81.6 and 80.6 uA as the slope of output charge over 1 and 2 ns pulses, within
+  0.7 % of the DC fit, so the gap lies between that probe and the whole deck, not between DC and
+  pulses. The probe is a development run and is not kept. The ten-cycle figure is the slope of a switch's charge against its
   pulse width, which holds the switches' own transients. The fitted oscillator at the ten-cycle
   run's band and preset lies -86, +74 and -109 ppm from the pre-roll of the last clean-clone
   sign-off run at tt, ss and ff (0.05 % asked). Both come from sign-off runs: plain ngspice reads
@@ -143,16 +145,15 @@ Notes on the loop bench:
 
 ## Run time
 
-CPU time of the loop bench at one corner, one thread a ngspice run, on a machine loaded by other
-runs: oscillator bench 257 to 430 s; ten-cycle run 1242 s at tt (block operating points 40 s,
-pre-rolls 180 and 193 s, ten cycles 831 s); settling run 1871 s at tt, 1814 s at ss; block fits
-for the model 470 to 570 s; the model's own run of the settling case 0.01 s. The three runs go
-side by side, so a corner takes about as long as the oscillator bench and the settling run, near
-40 minutes of wall time. The fit of the model bench took 2521 s of CPU at tt and 2533 s at ss.
-The whole of `.ci/run` on a clean clone with an empty HOME, on 8 cores shared with two other runs,
-took 46 minutes of wall time, 44 of them in the sign-off run, whose three loop corners ran side by
-side (tests 1.5 minutes). On 2 cores it would take about an hour and a half; that figure is an
-estimate from the CPU time, not a run.
+The CI run (`.ci/run` on a clean clone of commit b542330, empty HOME, 8 cores with no other work
+but a two-process probe of about two minutes) took 70 minutes of wall time: tests 1.3 minutes, the
+sign-off run 68 minutes. CPU time a corner, one thread a ngspice run: the loop bench 4300 to 4920 s
+(oscillator bench 554 to 606 s, ten-cycle run 990 to 1164 s, settling run 1946 to 2295 s, the rest
+block operating points, pre-rolls and block fits), 52 to 56 minutes of wall time with its three runs
+side by side; the model bench 2433 s at tt, about 2450 s at ss and 3290 s at ff, 23 to 28 minutes
+of wall time with four ngspice runs at once. In all the sign-off run used about 24,000 s of CPU, so
+on 2 cores it would take over three hours and the loop bench would run past its 90-minute time-out;
+that is an estimate from the CPU time, not a run.
 
 ## Interfaces
 
