@@ -476,15 +476,7 @@ Xdiv vdd 0 tankp tankn ib_cml p3 p2 p1 p0 div_clk half divider
 Xload_div div_clk div_load aux bench_inverter
 Cw_div_clk div_clk 0 10f
 
-.control
-set num_threads=1
-{chr(10).join(checked(f"tran 10p {REST_TIME:.1e} {REST_TIME - 0.1e-9:.2e} 10p uic", "divider at rest"))}
-set filetype=ascii
-write fit_oscillator_rest.raw
-quit 0
-.endc
-.end
-"""
+{rest_control("divider at rest", "fit_oscillator_rest.raw")}"""
 
 
 def oscillator_held_nodes(bias, rest):
@@ -784,17 +776,17 @@ Vdd vdd 0 PWL({ramp} {vdd})
 
 * The source on each divider's input stands in for the bias only while these start values are found.
 {chr(10).join(blocks)}
-.control
-set num_threads=1
-* Every node and every device's inner node starts at 0 V with the supplies, which uic needs. The
-* divider's own operating point is not asked for, because it fails at some corners.
-{chr(10).join(checked(f"tran 10p {REST_TIME:.1e} {REST_TIME - 0.1e-9:.2e} 10p uic", "dividers at rest"))}
-set filetype=ascii
-write fit_divider_rest.raw
-quit 0
-.endc
-.end
-"""
+{rest_control("dividers at rest", "fit_divider_rest.raw")}"""
+
+
+def rest_control(what, raw):
+    """Control block of a rest deck: a short transient from 0 V and its last point written out."""
+    lines = [".control", "set num_threads=1",
+             "* Every node and every device's inner node starts at 0 V with the supplies, which uic needs. The",
+             "* divider's own operating point is not asked for, because it fails at some corners.",
+             *checked(f"tran 10p {REST_TIME:.1e} {REST_TIME - 0.1e-9:.2e} 10p uic", what),
+             "set filetype=ascii", f"write {raw}", "quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def read_last_point(path):
@@ -1019,9 +1011,7 @@ def measure(corner, bands=None):
                       for piece in LIGHT_SLICES]
         start_job = pool.submit(oscillator_start, corner)
         block_jobs = {"fit_divider": pool.submit(divider_run, corner)}
-        block_jobs.update({name: pool.submit(corner.simulate, name, deck(corner))
-                           for name, deck in (("fit_pfd", pfd_deck), ("fit_pump", pump_deck),
-                                              ("fit_filter", filter_deck))})
+        block_jobs.update({name: pool.submit(corner.simulate, name, deck(corner)) for name, deck in BLOCK_DECKS})
         light = light_tables(LIGHT_SLICES, [job.result() for job in light_jobs])
         chosen = sorted(set(bands)) if bands is not None else direct_bands(light)
         held = start_job.result()
@@ -1039,26 +1029,25 @@ def measure(corner, bands=None):
     return assemble(corner, light, loaded, extra, parameters, side)
 
 
+BLOCK_DECKS = (("fit_pfd", pfd_deck), ("fit_pump", pump_deck), ("fit_filter", filter_deck))
+
+
 def block_figures(logs):
+    """Pump, filter and PFD parameters with their side figures from their logs, and the divider's top
+    frequency when its log is among them."""
     gains = 2 ** benchkit.GAIN_BITS
     pump, side = pump_figures(logs["fit_pump"], gains)
     filter_values, filter_side = filter_figures(logs["fit_filter"])
     overlap, offset = pfd_figures(logs["fit_pfd"])
-    parameters = {**pump, **filter_values, "pfd_reset_delay_s": overlap, "pfd_arbiter_offset_s": offset,
-                  "divider_top_hz": divider_top(logs["fit_divider"])}
-    return parameters, {**side, **filter_side}
-
-
-def block_parameters(corner, divider=True):
-    """Pump, filter, PFD and divider parameters, with their side figures; everything but the oscillator."""
-    gains = 2 ** benchkit.GAIN_BITS
-    pump, side = pump_figures(corner.simulate("fit_pump", pump_deck(corner)), gains)
-    filter_values, filter_side = filter_figures(corner.simulate("fit_filter", filter_deck(corner)))
-    overlap, offset = pfd_figures(corner.simulate("fit_pfd", pfd_deck(corner)))
     parameters = {**pump, **filter_values, "pfd_reset_delay_s": overlap, "pfd_arbiter_offset_s": offset}
-    if divider:
-        parameters["divider_top_hz"] = divider_top(corner.simulate("fit_divider", divider_deck(corner)))
+    if "fit_divider" in logs:
+        parameters["divider_top_hz"] = divider_top(logs["fit_divider"])
     return parameters, {**side, **filter_side}
+
+
+def block_parameters(corner):
+    """Pump, filter and PFD parameters with their side figures, run one after another."""
+    return block_figures({name: corner.simulate(name, deck(corner)) for name, deck in BLOCK_DECKS})
 
 
 def assemble(corner, light, loaded, extra, parameters, side):

@@ -66,7 +66,7 @@ def main():
             jobs = {"ten-cycle run": pool.submit(ten_cycles, corner, tables, band, vctrl),
                     "settling run": pool.submit(settling, corner, tables)}
             if args.with_model:
-                jobs["block fits"] = pool.submit(block_parameters, corner, divider=False)
+                jobs["block fits"] = pool.submit(block_parameters, corner)
         results, failures = {}, []
         for name, job in jobs.items():
             try:
