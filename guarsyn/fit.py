@@ -6,11 +6,13 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
 from guarsyn import benchkit, modelbench, operating
+from guarsyn.tencycle import FORCED, PUMP_WIDTH_SPAN, pump_current
 from guarsyn.benchkit import (DRIVERS, FRAC, NINT, REFERENCE, ROOT, TRIM_CODE, VCTRL_POINTS, BenchError, Corner,
                               codes, crossings, figures, pick_band, read_table)
 
@@ -46,6 +48,9 @@ ARBITER_SPAN = 20e-12
 ARBITER_STEPS = 7
 FILTER_HZ = 1e6
 PRESET_TEST_A = 1e-6
+PULSE_RELEASE = 5e-9                      # the pump pulse run lets the filter go here
+PULSE_FIRST = 10e-9                       # and its first reference edge comes here
+PULSE_TAPS = {"lo": (0, 1), "mid": (1, 0), "hi": (1, 1)}  # preset codes (preset1, preset0) of the pulse runs' start
 
 
 def parameter_counts():
@@ -274,6 +279,130 @@ quit 0
 .endc
 .end
 """
+
+
+# PUMP INTO THE FILTER, DRIVEN BY THE PHASE DETECTOR
+
+def pump_pulse_deck(corner, tap):
+    """The bias, phase detector, pump and loop filter, driven by real edges with the ten-cycle run's
+    phase errors, so the pump sees the filter's ripple as in the loop; the filter starts at a preset tap."""
+    vdd = corner.vdd
+    preset1, preset0 = (level(corner, bit) for bit in PULSE_TAPS[tap])
+    half = vdd / 2
+    period = 1 / REFERENCE
+    vco_period = 1 / ((NINT + FRAC / (1 << 24)) * REFERENCE)
+    errors = np.concatenate([[0.0], np.cumsum(np.array(FORCED) - NINT)]) * vco_period
+    edges = PULSE_FIRST + period * np.arange(errors.size)
+
+    def train(times):
+        points = ["0 0"]
+        for edge in times:
+            points += [f"{edge - 20e-12:.5e} 0", f"{edge + 20e-12:.5e} {vdd}",
+                       f"{edge + period / 2 - 20e-12:.5e} {vdd}", f"{edge + period / 2 + 20e-12:.5e} 0"]
+        return " ".join(points)
+
+    control = ["set num_threads=1",
+               "save cp_out upb dn @m.xcp.xmup_out.msky130_fd_pr__pfet_01v8_lvt[id] "
+               "@m.xcp.xmdown_out.msky130_fd_pr__nfet_01v8[id]",
+               *checked(f"tran 1p {edges[-1] + period / 2:.5e} 0 {STEP_MAX:.0e}", "pump pulse run")]
+    # The first window holds the detector's first decision from rest, so the windows after it count,
+    # as in the ten-cycle run.
+    for window, edge in enumerate(edges[1:], start=1):
+        start, stop = edge - period / 2, edge + period / 2
+        control += [f"meas tran up_fall WHEN v(upb)={half} FALL=1 FROM={start:.5e}",
+                    f"meas tran up_rise WHEN v(upb)={half} RISE=1 FROM={start:.5e}",
+                    f"meas tran dn_rise WHEN v(dn)={half} RISE=1 FROM={start:.5e}",
+                    f"meas tran dn_fall WHEN v(dn)={half} FALL=1 FROM={start:.5e}",
+                    f"meas tran up_q INTEG @m.xcp.xmup_out.msky130_fd_pr__pfet_01v8_lvt[id] FROM={start:.5e} TO={stop:.5e}",
+                    f"meas tran dn_q INTEG @m.xcp.xmdown_out.msky130_fd_pr__nfet_01v8[id] FROM={start:.5e} TO={stop:.5e}",
+                    f"meas tran out_mean AVG v(cp_out) FROM={start:.5e} TO={stop:.5e}",
+                    "let up_width = up_rise - up_fall", "let dn_width = dn_fall - dn_rise",
+                    f'echo "pulse_{window}_up_s = $&up_width"', f'echo "pulse_{window}_up_c = $&up_q"',
+                    f'echo "pulse_{window}_down_s = $&dn_width"', f'echo "pulse_{window}_down_c = $&dn_q"',
+                    f'echo "pulse_{window}_out_v = $&out_mean"']
+    return f"""Pump into the loop filter, driven by the phase detector with the ten-cycle run's phase errors
+{corner.includes()}
+.options method=trap
+{DRIVERS}
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vaux aux 0 {vdd}
+
+* BIAS, PUMP AND FILTER
+* The filter is held at the {tap} tap through the operating point and let go before the first edge.
+Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
+XMrx_vco ib_vco ib_vco vdd vdd {RECEIVER} m=5
+XMrx_cml ib_cml ib_cml vdd vdd {RECEIVER} m=2
+Xcp vdd 0 vdd up upb dn dnb cp_out ib_cp ib_amp {pump_pins()} chargepump
+{pump_sources(corner, TRIM_CODE, benchkit.GAIN_CODE)}
+Xlf vdd 0 cp_out vctrl preset1 preset0 vset_lo vset_mid vset_hi loopfilter
+Vpreset1 preset1 0 PWL(0 {preset1} {PULSE_RELEASE:.4e} {preset1} {PULSE_RELEASE + 50e-12:.4e} 0)
+Vpreset0 preset0 0 PWL(0 {preset0} {PULSE_RELEASE:.4e} {preset0} {PULSE_RELEASE + 50e-12:.4e} 0)
+
+* CLOCKS THROUGH REAL EDGES
+Vref ref_src 0 PWL({train(edges)})
+Vdiv div_src 0 PWL({train(edges + errors)})
+Xref1 ref_src ref_b aux bench_inverter
+Xref2 ref_b ref_clk aux bench_inverter
+Xdiv1 div_src div_b aux bench_inverter
+Xdiv2 div_b div_clk aux bench_inverter
+Cw_ref_clk ref_clk 0 10f
+Cw_div_clk div_clk 0 10f
+
+* PHASE DETECTOR
+Xpfd vdd 0 ref_clk div_clk up upb dn dnb early pfd
+Cload_early early 0 5f
+
+.control
+{chr(10).join(control)}
+quit 0
+.endc
+.end
+"""
+
+
+def pulse_figures(log, run):
+    """Up and down currents of the pump into the filter, from the slope of each switch's charge
+    against its pulse width over the windows, and the filter's mean voltage."""
+    values = figures(log)
+    windows = range(1, len(FORCED) + 1)
+    result = {}
+    for side in ("up", "down"):
+        widths = require(values, [f"pulse_{window}_{side}_s" for window in windows], run)
+        charges = require(values, [f"pulse_{window}_{side}_c" for window in windows], run)
+        if min(widths) <= 0:
+            raise BenchError(f"{run}: a {side} pulse has no width")
+        result[side] = pump_current(np.abs(charges), widths, PUMP_WIDTH_SPAN)
+    result["out_v"] = float(np.mean(require(values, [f"pulse_{window}_out_v" for window in windows], run)))
+    return result
+
+
+def scale_to_pulses(pump, pulses):
+    """Pump tables scaled on each side by the ratio of its current into the filter to its current at
+    DC, both at the nominal gain code; pulses holds each pulse run's figures by its preset tap. The
+    ratio is taken at the filter voltage of each pulse run and
+    interpolated over the control voltage, held beyond the first and last run. Every code shares the
+    switches and their source nodes, whose charge makes the ratio, so one ratio a side serves every code."""
+    runs = [pulses[tap] for tap in PULSE_TAPS]
+    volts = [run["out_v"] for run in runs]
+    if np.any(np.diff(volts) <= 0):
+        raise BenchError("fit_pump_pulse: the pulse runs' filter voltages do not rise from tap to tap")
+    scaled, side = dict(pump), {}
+    for name in ("up", "down"):
+        dc_table = pump[f"pump_{name}_gain_{benchkit.GAIN_CODE}"]
+        ratios = [run[name] / float(np.interp(run["out_v"], VCTRL_POINTS, dc_table)) for run in runs]
+        if not all(0.5 < ratio < 1.5 for ratio in ratios):
+            raise BenchError(f"fit_pump_pulse: {name} current into the filter is {min(ratios):.3f} to "
+                             f"{max(ratios):.3f} times its DC current")
+        ratio = np.interp(VCTRL_POINTS, volts, ratios)
+        for gain in range(2 ** benchkit.GAIN_BITS):
+            scaled[f"pump_{name}_gain_{gain}"] = pump[f"pump_{name}_gain_{gain}"] * ratio
+        for tap, run, value in zip(PULSE_TAPS, runs, ratios):
+            side[f"pump_pulse_{name}_{tap}_ua"] = run[name] * 1e6
+            side[f"pump_pulse_{name}_{tap}_ratio"] = value
+    for tap, run in zip(PULSE_TAPS, runs):
+        side[f"pump_pulse_{tap}_v"] = run["out_v"]
+    return scaled, side
 
 
 # FILTER AND PRESET
@@ -1029,7 +1158,8 @@ def measure(corner, bands=None):
     return assemble(corner, light, loaded, extra, parameters, side)
 
 
-BLOCK_DECKS = (("fit_pfd", pfd_deck), ("fit_pump", pump_deck), ("fit_filter", filter_deck))
+BLOCK_DECKS = (("fit_pfd", pfd_deck), ("fit_pump", pump_deck), ("fit_filter", filter_deck),
+               *((f"fit_pump_pulse_{tap}", partial(pump_pulse_deck, tap=tap)) for tap in PULSE_TAPS))
 
 
 def block_figures(logs):
@@ -1037,6 +1167,9 @@ def block_figures(logs):
     frequency when its log is among them."""
     gains = 2 ** benchkit.GAIN_BITS
     pump, side = pump_figures(logs["fit_pump"], gains)
+    pump, pulse_side = scale_to_pulses(pump, {tap: pulse_figures(logs[f"fit_pump_pulse_{tap}"], f"fit_pump_pulse_{tap}")
+                                              for tap in PULSE_TAPS})
+    side.update(pulse_side)
     filter_values, filter_side = filter_figures(logs["fit_filter"])
     overlap, offset = pfd_figures(logs["fit_pfd"])
     parameters = {**pump, **filter_values, "pfd_reset_delay_s": overlap, "pfd_arbiter_offset_s": offset}

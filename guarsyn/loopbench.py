@@ -1,6 +1,8 @@
 import argparse
 import sys
 import time
+
+import numpy as np
 from concurrent.futures import ThreadPoolExecutor
 
 from guarsyn import agreement, model
@@ -37,6 +39,17 @@ def model_agreement(corner, tables, blocks, settled):
         raise BenchError(f"model agreement: {problem}") from None
     return {"step_error_pct": error, "model_step_final_ps": float(response[1][-50:].mean()) * 1e12,
             "model_locked_since_cycle": summary.get("locked_since", -1)}
+
+
+def pump_comparison(ten, blocks):
+    """The fitted pump currents at the ten-cycle run's filter voltage against that run's own, at the
+    nominal gain code: both from the slope of switch charge against pulse width."""
+    parameters, _ = blocks
+    volts = ten["tencycle_pump_out_v"]
+    fitted = {side: float(np.interp(volts, VCTRL_POINTS, parameters[f"pump_{side}_gain_{GAIN_CODE}"])) * 1e6
+              for side in ("up", "down")}
+    gaps = [abs(fitted[side] / ten[f"tencycle_pump_{side}_ua"] - 1) * 100 for side in ("up", "down")]
+    return {"pump_fit_up_ua": fitted["up"], "pump_fit_down_ua": fitted["down"], "pump_fit_gap_pct": max(gaps)}
 
 
 def main():
@@ -81,6 +94,8 @@ def main():
     if "settling run" in results:
         results["settling run"], settled = results["settling run"]
     blocks = results.pop("block fits", None)
+    if blocks is not None and "ten-cycle run" in results:
+        results["pump comparison"] = pump_comparison(results["ten-cycle run"], blocks)
     if settled is not None and blocks is not None:
         try:
             results["model agreement"] = model_agreement(corner, tables, blocks, settled)

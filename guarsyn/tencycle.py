@@ -251,6 +251,7 @@ def judge_waves(time_axis, wave, aligned, period, vdd):
     down_widths = [active_time(time_axis, wave["dn"], vdd / 2, a, b, high=True) for a, b in enabled]
     up_charges = [abs(window_charge(time_axis, wave["up_switch"], a, b)) for a, b in enabled]
     down_charges = [abs(window_charge(time_axis, wave["down_switch"], a, b)) for a, b in enabled]
+    pump_volts = [window_charge(time_axis, wave["cp_out"], a, b) / (b - a) for a, b in enabled]
 
     # POWER AND END STATE
     inside = (time_axis >= ref_edges[0]) & (time_axis <= ref_edges[0] + TEN_CYCLES * period)
@@ -267,6 +268,7 @@ def judge_waves(time_axis, wave, aligned, period, vdd):
         "phase_error_max_ps": float(np.max(np.abs(errors_ps))),
         "tencycle_pump_up_ua": pump_current(up_charges, up_widths, PUMP_WIDTH_SPAN) * 1e6,
         "tencycle_pump_down_ua": pump_current(down_charges, down_widths, PUMP_WIDTH_SPAN) * 1e6,
+        "tencycle_pump_out_v": float(np.mean(pump_volts)),
         "power_mw": supply * vdd * 1e3,
         "vctrl_start_v": float(np.mean(wave["vctrl"][first])),
         "vctrl_end_v": float(np.mean(wave["vctrl"][last])),

@@ -213,6 +213,102 @@ def test_pump_without_its_bias_current_fails():
         fit.pump_figures(text, 8)
 
 
+# PUMP INTO THE FILTER
+
+def pulse_log(current, out_v, edge_charge=5e-15, widths=None):
+    """A pulse run's log as its deck prints it: nine windows with the ten-cycle run's pulse widths."""
+    widths = widths or [0.18e-9, 0.18e-9, 0.17e-9, 0.18e-9, 2.27e-9, 0.18e-9, 0.18e-9, 0.17e-9, 1.44e-9]
+    lines = []
+    for window, width in enumerate(widths, start=1):
+        for side in ("up", "down"):
+            # The kit's devices report the size of the current, with either sign.
+            lines += [f"pulse_{window}_{side}_s = {width:.6e}",
+                      f"pulse_{window}_{side}_c = {-(current * width + edge_charge):.6e}"]
+        lines.append(f"pulse_{window}_out_v = {out_v + 0.01 * (window % 3 - 1):.6f}")
+    return "\n".join(lines) + "\n"
+
+
+def flat_pump(current):
+    gains = 2 ** benchkit.GAIN_BITS
+    table = np.full(len(benchkit.VCTRL_POINTS), current)
+    return {**{f"pump_up_gain_{gain}": table * (8 + gain) / 10 for gain in range(gains)},
+            **{f"pump_down_gain_{gain}": table * (8 + gain) / 10 for gain in range(gains)}}
+
+
+def test_pulse_figures_take_the_slope_so_the_edge_charge_drops_out():
+    pulse = fit.pulse_figures(pulse_log(78e-6, 0.66), "fit_pump_pulse_mid")
+    assert pulse["up"] == pytest.approx(78e-6, rel=1e-6)
+    assert pulse["down"] == pytest.approx(78e-6, rel=1e-6)
+    assert pulse["out_v"] == pytest.approx(0.66, abs=0.005)
+
+
+def test_pulse_figures_name_the_run_of_a_missing_or_empty_pulse():
+    text = pulse_log(78e-6, 0.66).replace("pulse_4_down_c", "pulse_4_down_q")
+    with pytest.raises(benchkit.BenchError, match="fit_pump_pulse_lo: no figure pulse_4_down_c in the log"):
+        fit.pulse_figures(text, "fit_pump_pulse_lo")
+    text = pulse_log(78e-6, 0.66).replace("pulse_2_up_s = 1.800000e-10", "pulse_2_up_s = 0")
+    with pytest.raises(benchkit.BenchError, match="fit_pump_pulse_hi: a up pulse has no width"):
+        fit.pulse_figures(text, "fit_pump_pulse_hi")
+    narrow = [0.18e-9] * 8 + [0.5e-9]
+    with pytest.raises(benchkit.BenchError, match="pulse widths spread over less than 1.0 ns"):
+        fit.pulse_figures(pulse_log(78e-6, 0.66, widths=narrow), "fit_pump_pulse_mid")
+
+
+def test_scale_to_pulses_interpolates_each_sides_ratio_over_the_control_voltage():
+    pump = flat_pump(100e-6)
+    pulses = {"lo": {"up": 104e-6, "down": 94e-6, "out_v": 0.55},
+              "mid": {"up": 98e-6, "down": 97e-6, "out_v": 0.85},
+              "hi": {"up": 96e-6, "down": 99e-6, "out_v": 1.15}}
+    scaled, side = fit.scale_to_pulses(pump, pulses)
+    code = benchkit.GAIN_CODE
+    points = list(benchkit.VCTRL_POINTS)
+    up = scaled[f"pump_up_gain_{code}"]
+    assert up[points.index(0.55)] == pytest.approx(104e-6)
+    assert up[points.index(0.45)] == pytest.approx(104e-6)     # held below the first run
+    assert up[points.index(0.75)] == pytest.approx(100e-6)     # two thirds of the way from 104 to 98
+    assert up[points.index(1.25)] == pytest.approx(96e-6)      # held above the last run
+    # The ratio is the same for every code, on each side.
+    assert scaled["pump_down_gain_7"] / pump["pump_down_gain_7"] == pytest.approx(
+        scaled[f"pump_down_gain_{code}"] / pump[f"pump_down_gain_{code}"])
+    assert side["pump_pulse_down_lo_ratio"] == pytest.approx(0.94)
+    assert side["pump_pulse_up_hi_ua"] == pytest.approx(96)
+    assert side["pump_pulse_mid_v"] == 0.85
+    assert pump[f"pump_up_gain_{code}"][0] == 100e-6            # the DC tables are left as they were
+
+
+def test_scale_to_pulses_refuses_taps_out_of_order_or_a_wild_ratio():
+    pump = flat_pump(100e-6)
+    pulses = {"lo": {"up": 1e-4, "down": 1e-4, "out_v": 0.85},
+              "mid": {"up": 1e-4, "down": 1e-4, "out_v": 0.55},
+              "hi": {"up": 1e-4, "down": 1e-4, "out_v": 1.15}}
+    with pytest.raises(benchkit.BenchError, match="do not rise from tap to tap"):
+        fit.scale_to_pulses(pump, pulses)
+    pulses["lo"]["out_v"], pulses["mid"]["out_v"] = 0.55, 0.85
+    pulses["hi"]["down"] = 0.2e-4
+    with pytest.raises(benchkit.BenchError, match="down current into the filter is 0.200 to 1.000 times"):
+        fit.scale_to_pulses(pump, pulses)
+
+
+def test_pulse_deck_drives_the_detector_with_the_ten_cycle_errors(tmp_path):
+    corner = benchkit.Corner("tt", 1.8, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    deck = fit.pump_pulse_deck(corner, "hi")
+    assert "Xpfd vdd 0 ref_clk div_clk up upb dn dnb early pfd" in deck
+    assert "Xlf vdd 0 cp_out vctrl preset1 preset0" in deck
+    assert "Vpreset1 preset1 0 PWL(0 1.8 " in deck and "Vpreset0 preset0 0 PWL(0 1.8 " in deck
+    vco_period = 1 / ((benchkit.NINT + benchkit.FRAC / (1 << 24)) * benchkit.REFERENCE)
+
+    def rising_edges(name):
+        values = [float(value) for value in deck.split(f"V{name} {name}_src 0 PWL(")[1].split(")")[0].split()]
+        times = values[0::2]
+        return np.array([start + 20e-12 for start, level, after in zip(times, values[1::2], values[3::2])
+                         if level == 0 and after == 1.8])
+
+    shift = rising_edges("div") - rising_edges("ref")
+    running = np.concatenate([[0], np.cumsum(np.array(fit.FORCED) - benchkit.NINT)])
+    assert shift / vco_period == pytest.approx(running, abs=1e-3)
+    assert deck.count("meas tran up_q INTEG") == len(fit.FORCED)
+
+
 def oscillator_logs(bands, period, swing=1.2):
     """One log a control voltage, as the loaded oscillator decks print them."""
     logs = []

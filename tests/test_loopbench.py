@@ -69,3 +69,16 @@ def test_expected_moduli_start_with_the_forced_list():
     assert moduli[:len(tencycle.FORCED)] == tencycle.FORCED
     assert len(moduli) == 10
     assert all(16 <= word <= 31 for word in moduli)
+
+
+def test_pump_comparison_reads_the_fitted_tables_at_the_ten_cycle_voltage():
+    from guarsyn import loopbench
+    code = benchkit.GAIN_CODE
+    points = benchkit.VCTRL_POINTS
+    parameters = {f"pump_up_gain_{code}": np.linspace(83e-6, 75e-6, len(points)),
+                  f"pump_down_gain_{code}": np.full(len(points), 77e-6)}
+    ten = {"tencycle_pump_out_v": 0.65, "tencycle_pump_up_ua": 80.0, "tencycle_pump_down_ua": 78.54}
+    result = loopbench.pump_comparison(ten, (parameters, {}))
+    assert result["pump_fit_up_ua"] == pytest.approx(81.0)
+    assert result["pump_fit_down_ua"] == pytest.approx(77.0)
+    assert result["pump_fit_gap_pct"] == pytest.approx(1.96, abs=0.01)
