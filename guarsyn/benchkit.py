@@ -46,16 +46,19 @@ class Corner:
                    Path(os.environ["SIGNOFF_DIR"]))
 
     @classmethod
-    def standalone(cls, name):
+    def standalone(cls, name, folder=None):
         """The same corner outside signoff: the kit header from the block-bench runner and the
-        library's schematics from the sign-off configuration, in build/loop/CORNER."""
+        library's schematics from the sign-off configuration, in build/loop/CORNER unless a folder
+        is given. The folder is emptied, so one that holds another run's files is refused."""
         spec = importlib.util.spec_from_file_location("rundeck", ROOT / "scripts/rundeck.py")
         rundeck = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(rundeck)
         if name not in rundeck.CORNERS:
             raise BenchError(f"unknown corner {name!r}; known: {', '.join(sorted(rundeck.CORNERS))}")
         library = tomllib.loads((ROOT / "signoff/guarsyn.toml").read_text())["library"]
-        folder = ROOT / "build/loop" / name
+        folder = Path(folder).resolve() if folder else ROOT / "build/loop" / name
+        if folder.is_dir() and any(folder.iterdir()) and not (folder / "header.spice").exists():
+            raise BenchError(f"{folder} holds files of another run; the run empties its folder, so give a new one")
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
         header = folder / "header.spice"

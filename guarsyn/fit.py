@@ -1,10 +1,7 @@
-import importlib.util
 import math
 import re
-import shutil
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from functools import partial
 from pathlib import Path
@@ -140,25 +137,8 @@ def require(values, names, run):
 # CORNER OUTSIDE SIGNOFF
 
 def fit_corner(name, folder=None):
-    """The corner as Corner.standalone builds it, in a folder of the fit's own."""
-    spec = importlib.util.spec_from_file_location("rundeck", ROOT / "scripts/rundeck.py")
-    rundeck = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(rundeck)
-    if name not in rundeck.CORNERS:
-        raise BenchError(f"unknown corner {name!r}; known: {', '.join(sorted(rundeck.CORNERS))}")
-    library = tomllib.loads((ROOT / "signoff/guarsyn.toml").read_text())["library"]
-    folder = Path(folder).resolve() if folder else ROOT / "build/fit" / name
-    if folder.is_dir() and any(folder.iterdir()) and not (folder / "header.spice").exists():
-        raise BenchError(f"{folder} holds files of another run; the fit empties its folder, so give a new one")
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    header = folder / "header.spice"
-    header.write_text("\n".join(rundeck.kit_header(name)) + "\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".include {ROOT / library['schematic'].format(cell=cell)}\n"
-                               for cell in library["cells"]))
-    _, vdd, temp, _, _ = rundeck.CORNERS[name]
-    return Corner(name, vdd, temp, header, netlist, folder)
+    """The corner as Corner.standalone builds it, in build/fit/CORNER unless a folder is given."""
+    return Corner.standalone(name, folder or ROOT / "build/fit" / name)
 
 
 def level(corner, bit):
