@@ -30,10 +30,12 @@ schematic.
        reference is a ladder voltage over a res_high_po of the same shape as R1. Gain
        calibration sets the pump gain code from the measured slope.
      - ``tests/test_filter.py`` (filter_ac at tt against the planned network): passes.
-       Model bench (sign-off run of ``.ci/run`` on commit b542330, fit at the
-       corner and the model's own calibration): eight cases of N, band and lock point give
-       0.829 to 0.975 MHz at tt, 0.740 to 0.951 MHz at ss and 0.901 to 1.021 MHz at ff, and
-       at most 1.43 dB, model: passes.
+       Model bench (sign-off run of ``.ci/run`` on a clean clone of commit fa34ce6, fit at
+       the corner and the model's own calibration): eight cases of N, band and lock point give
+       0.792 to 0.959 MHz at tt, 0.720 to 0.928 MHz at ss and 0.857 to 0.972 MHz at ff, and
+       at most 1.46 dB, model: passes. The slowest case at ss (0.720 MHz, N 24.6, band 31,
+       lock at 1.25 V) keeps 3 % of margin; it was 0.740 MHz before the pump fit took the
+       current into the filter (L5).
    * - R2
      - In closed loop the breakpoint sits at the lock offset, so a table built for one b
        leaves a spur of second order in the mismatch.
@@ -44,7 +46,10 @@ schematic.
      - ``tests/test_quantizer.py``: passes. ``tests/test_logic_tracker.py`` converges on a
        known b: passes. ``make spurs FRAC=0x000400`` on the typed-in model case, beta 1.5:
        first harmonic -52.4 dBc (under the floor) with tracking on and -27.6 dBc with it
-       off, model. Spur sweep on the tt fit: -78.0 dBc worst lobe, model. The untrimmed
+       off, model. Spur sweep of the model bench (CI run of fa34ce6, pump currents
+       into the filter, L5): -59.6, -58.9 and -56.0 dBc worst lobe at tt, ss and ff, at words
+       near one half, model: passes against -45 dBc. With the DC pump fit it was -74 to -77
+       dBc. The untrimmed
        pump beta over the usable range: cp_dc at every corner and crossing, at most 0.042
        (``doc/crossings.md``).
    * - R3
@@ -168,9 +173,9 @@ schematic.
        of a clean clone of the previous landing, one of four judged up corrections at ss had
        the wrong sign, because the PFD and pump delivered net down charge up to +35 ps of
        phase error (``doc/failures/pfd-pump-zero-charge-phase.md``). With the PFD's
-       complement lag changed, the sign-off run of ``.ci/run`` on a clean clone of commit
-       b542330 judged 2 and 2 at tt, 4 and 2 at ss and 2 and 2 at ff, none wrong: row
-       ``lock`` passes.
+       complement lag changed, the sign-off runs of ``.ci/run`` on clean clones of commits
+       b542330 and fa34ce6 (the transistor runs are the same) judged 2 and 2 at tt, 4 and 2 at
+       ss and 2 and 2 at ff, none wrong: row ``lock`` passes.
    * - L2
      - The settling run was locked by construction: it started at the lock voltage with the
        preset released.
@@ -219,10 +224,14 @@ schematic.
        last clean-clone sign-off run at tt, ss and ff: passes against 500 ppm. An earlier
        figure of 18 to 27 ppm came from a fit in plain ngspice, which reads about 600 ppm
        apart from a sign-off run of the same deck, because sign-off starts ngspice with its
-       own settings, and could not be reproduced. The pump current of the ten cycles at ss
-       (80.6 and 77.1 uA, up and down, in the sign-off run of ``.ci/run`` on a clean clone of
-       commit b542330) lies 0.5 and 4.2 % under the DC fit (81.0 and 80.5 uA): fails
-       against 2 %. A probe of the bias, PFD and pump alone gives pulse slopes within 0.7 %
-       of the DC fit, so the gap lies in the whole deck. The model against the settling run
-       on a 200 ps reference step (``loop --with-model``, same run): 9.9 % at tt, 10.7 % at
-       ss and 11.6 % at ff: row ``model_agreement`` passes.
+       own settings, and could not be reproduced. The pump current: the DC fit lay 0.5 and
+       4.2 % (up, down) from the ten cycles at ss in the clean-clone run of b542330, because
+       in the loop the filter's ripple moves the pump's source nodes during each pulse
+       (``doc/failures/loop-pump-current-filter-ripple.md``, three recorded attempts). The fit
+       now scales the DC tables by the pump's current into the loop filter, driven by the PFD
+       with the ten-cycle run's phase errors, from three runs at the preset taps. In the
+       sign-off run of ``.ci/run`` on a clean clone of commit fa34ce6 the loop bench gives
+       80.8 and 76.8 uA fitted against 80.6 and 77.1 uA in the ten cycles at ss, 0.39 % apart
+       (``pump_fit_gap_pct``; 0.55 % at tt and 0.13 % at ff): passes against 2 %. The model
+       against the settling run on a 200 ps reference step (``loop --with-model``, same run):
+       10.3 % at tt, 10.0 % at ss and 13.1 % at ff: row ``model_agreement`` passes.

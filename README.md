@@ -67,19 +67,18 @@ parameter file.
 Every figure below comes from the schematic (transistor netlists with estimated wire loads) or from
 the model, as the last column says. Nothing is drawn or extracted yet. The run column names the run
 that made the figure. Rows of the specification that have no figure yet, or miss, are listed in
-`signoff/pending`. The loop and model figures come from the sign-off run of `.ci/run` on a clean
-clone of commit b542330 with an empty HOME (the run named "CI run" below). That run ended in SIGNOFF
-FAIL only because the oscillator bench timed out beside the other benches
-(`doc/failures/vco-bench-signoff-timeout.md`); its time-out was raised afterwards and the whole run
-was not repeated. The oscillator rows therefore come from the last landing.
+`signoff/pending`. The loop, model, oscillator and buffer figures come from the sign-off run of
+`.ci/run` on a clean clone of commit fa34ce6 with an empty HOME (the run named "CI run" below). That
+run ended SIGNOFF OPEN, with only the rows of `signoff/pending` open. The loop bench's transistor
+runs did not change from the clean-clone run of commit b542330 before it, and gave the same figures.
 
 | figure | tt | ss | ff | limit | run | from |
 |---|---|---|---|---|---|---|
-| lowest frequency, lowest band (GHz) | 2.153 | 2.046 | 2.262 | at most 2.34 | `signoff sim signoff/guarsyn.toml vco --corner C` | schematic |
+| lowest frequency, lowest band (GHz) | 2.153 | 2.046 | 2.262 | at most 2.34 | oscillator bench, CI run (`signoff sim signoff/guarsyn.toml vco --corner C` alone) | schematic |
 | highest frequency, highest band (GHz) | 2.630 | 2.524 | 2.734 | at least 2.46 | same | schematic |
 | least overlap of adjacent bands (%) | 47.2 | 41.4 | 51.6 | at least 30 | same | schematic |
-| output duty cycle (%) | 50.35 | 50.64 | 50.30 | 47 to 53 | `signoff sim signoff/guarsyn.toml buffer --corner tt`; ss and ff by `make bench DECK=benches/buffer.spice` | schematic |
-| duty cycle, 20 mismatch samples at tt (%) | 49.91 to 50.88 | | | 47 to 53 | `signoff sim signoff/guarsyn.toml buffer --corner tt` | schematic |
+| output duty cycle (%) | 50.35 | 50.60 | 50.06 | 47 to 53 | buffer bench, CI run | schematic |
+| duty cycle, 20 mismatch samples at tt (%) | 49.91 to 50.88 | | | 47 to 53 | buffer bench, CI run | schematic |
 | ten cycles: counts as commanded | 10 of 10 | 10 of 10 | 10 of 10 | every cycle | loop bench, CI run | schematic |
 | ten cycles: up and down corrections judged, wrong | 2 and 2, none | 4 and 2, none | 2 and 2, none | at least 2 each, none wrong | same | schematic |
 | ten cycles: start off the target (ppm) | -2.5 | 5.8 | -2.5 | within 50 | same | schematic |
@@ -88,11 +87,12 @@ was not repeated. The oscillator rows therefore come from the last landing.
 | settling: lock after release (us) | 10.88 | 10.88 | 10.88 | held to the end | same | same |
 | settling: mean output frequency error (ppm) | 5.9 | 4.1 | 0.2 | within 10 | same | same |
 | settling: spread of the mean phase error over the last three 2 us windows (ps) | 1.6 | 1.7 | 3.5 | within 10 | same | same |
-| model against the settling run, 200 ps reference step (% of the step) | 9.9 | 10.7 | 11.6 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs | schematic and model |
-| closed-loop bandwidth, eight cases (MHz) | 0.829 to 0.975 | 0.740 to 0.951 | 0.901 to 1.021 | 0.7 to 1.4 | model bench, CI run (fit at the corner, then the model) | model |
-| closed-loop peaking, eight cases (dB) | 1.09 to 1.27 | 0.94 to 1.10 | 1.34 to 1.43 | at most 2 | same | model |
-| worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -74.0 | -77.3 | -75.2 | at most -45 | same | model |
-| cold start to lock, band search included (us) | 81.8 | 82.1 | 81.6 | at most 30 (stretch) | same | model |
+| model against the settling run, 200 ps reference step (% of the step) | 10.3 | 10.0 | 13.1 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs | schematic and model |
+| closed-loop bandwidth, eight cases (MHz) | 0.792 to 0.959 | 0.720 to 0.928 | 0.857 to 0.972 | 0.7 to 1.4 | model bench, CI run (fit at the corner, then the model) | model |
+| closed-loop peaking, eight cases (dB) | 1.11 to 1.30 | 0.94 to 1.12 | 1.33 to 1.46 | at most 2 | same | model |
+| worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -59.6 | -58.9 | -56.0 | at most -45 | same | model |
+| pump current into the filter at the ten-cycle run's voltage, fitted against the ten-cycle run (uA, up and down) | 94.6, 96.9 against 94.1, 97.0 | 80.8, 76.8 against 80.6, 77.1 | 120.3, 119.3 against 120.3, 119.5 | within 2 % (L5) | loop bench, CI run (`pump_fit_gap_pct` 0.55, 0.39 and 0.13 %) | model fit and schematic |
+| cold start to lock, band search included (us) | 111.8 | 132.1 | 130.2 | at most 30 (stretch) | model bench, CI run | model |
 | logic bench: failed cases of 12, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` | model and RTL |
 | untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0132 | 0.0195 | 0.0118 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` | schematic |
 | pump current at gain codes 0, 2, 7 (uA, up) | 80.0, 99.9, 149.6 | 80.1, 100.0, 149.6 | 79.9, 99.9, 149.6 | (0.8 + 0.1 code) x 100 | same | schematic |
@@ -104,9 +104,18 @@ was not repeated. The oscillator rows therefore come from the last landing.
 | same, pump breakpoint moved to 11/32: first harmonic over the local floor (dB) | 23.6 | | | must show spurs | `make quantizer-spurs FRAC=0x000400 BREAKPOINT=3 KINK=0.34375` | model |
 | beta 1.5 at FRAC 0x000400, first harmonic, tracking on and off (dBc) | -52.4, -27.6 | | | | `make spurs FRAC=0x000400` on the typed-in case | model |
 
-The vco, buffer and quantizer rows are those of the last landing; those blocks are unchanged. The
-model bench fits the model at the corner from the block benches (pump fed by the bias block, the
-oscillator loaded by the real divider and buffer) and runs the model's rows on that file. The model's speed with
+The quantizer rows are those of the last landing; the quantizer is unchanged. The model bench fits
+the model at the corner from the block benches and runs the model's rows on that file. The pump is
+fed by the bias block, measured at DC, and scaled on each side by its current into the loop filter
+when the PFD drives it with the ten-cycle run's phase errors, from three runs that start at the
+three preset taps (`doc/failures/loop-pump-current-filter-ripple.md`). The oscillator is loaded by
+the real divider and buffer. With the pump scaled so, the up and down currents in the model differ
+by up to 8 % at the ends of the usable vctrl, as in the loop. Against the CI run of b542330, whose
+fit took the DC currents, the spur rose from -74 to -77 dBc to -56 to -60 dBc (worst at words near
+one half), the slowest bandwidth fell from 0.740 to 0.720 MHz at ss, and the cold start grew from
+about 82 us to 112 to 132 us: the trim calibration steps one code at a time, about 1,250
+reference cycles a code, and at ss at N 24.0 it stepped from code 16 to 11 (model trace of that
+run). The model's speed with
 the real logic is 229,000 to 328,000 reference cycles a second in lock (`make model-speed` on a
 loaded machine), 3 to 4 times short of the plan's million. Each cycle holds four events and two
 evaluations of the Verilated model an event, and Verilator's own scheduling costs about 5,500
@@ -131,29 +140,29 @@ Notes on the loop bench:
   corner, the oscillator bench's curve of the same band and the same fixed-code logic, and compares
   the output phase after the step. The output phase is the divider edge less the quantizer's own
   accumulated error, rebuilt from the moduli, so the quantization noise drops out.
-- Pump current of the whole deck against the model bench's fit (L5): 80.6 and 77.1 uA (up, down)
-  in the ten cycles at ss against 81.0 and 80.5 uA fitted at DC at the same vctrl, 0.5 and 4.2 %
-  apart against 2 % asked. A probe of the bias, PFD and pump alone at ss, with the output held at
-  0.675 V, gives 81.6 and 80.6 uA as the slope of output charge over 1 and 2 ns pulses, within
-  0.7 % of the DC fit, so the gap lies between that probe and the whole deck, not between DC and
-  pulses. The probe is a development run and is not kept. The ten-cycle figure is the slope of a switch's charge against its
-  pulse width, which holds the switches' own transients. The fitted oscillator at the ten-cycle
-  run's band and preset lies -86, +74 and -109 ppm from the pre-roll of the last clean-clone
-  sign-off run at tt, ss and ff (0.05 % asked). Both come from sign-off runs: plain ngspice reads
-  the same oscillator deck about 600 ppm apart, because sign-off starts ngspice with its own
-  settings.
+- Pump current of the whole deck against the model bench's fit (L5): the loop bench prints the
+  fitted currents at the ten-cycle run's mean filter voltage beside that run's own, both the slope
+  of switch charge against pulse width. In the CI run they lie 0.55, 0.39 and 0.13 % apart at tt,
+  ss and ff (`pump_fit_gap_pct`), against 2 %. The fit at DC alone lay 4.2 % apart at ss, because
+  in the loop the filter's ripple moves the pump's source nodes during each pulse
+  (`doc/failures/loop-pump-current-filter-ripple.md`). The fitted oscillator at the ten-cycle
+  run's band and preset lies -86, +74 and -109 ppm from the pre-roll of the clean-clone sign-off
+  run of b542330 at tt, ss and ff (0.05 % asked); the oscillator fit and the pre-roll did not
+  change since. Both come from sign-off runs: plain ngspice reads the same oscillator deck about
+  600 ppm apart, because sign-off starts ngspice with its own settings.
 
 ## Run time
 
-The CI run (`.ci/run` on a clean clone of commit b542330, empty HOME, 8 cores with no other work
-but a two-process probe of about two minutes) took 70 minutes of wall time: tests 1.3 minutes, the
-sign-off run 68 minutes. CPU time a corner, one thread a ngspice run: the loop bench 4300 to 4920 s
-(oscillator bench 554 to 606 s, ten-cycle run 990 to 1164 s, settling run 1946 to 2295 s, the rest
-block operating points, pre-rolls and block fits), 52 to 56 minutes of wall time with its three runs
-side by side; the model bench 2433 s at tt, about 2450 s at ss and 3290 s at ff, 23 to 28 minutes
-of wall time with four ngspice runs at once. In all the sign-off run used about 24,000 s of CPU, so
-on 2 cores it would take over three hours and the loop bench would run past its 90-minute time-out;
-that is an estimate from the CPU time, not a run.
+The CI run (`.ci/run` on a clean clone of commit fa34ce6, empty HOME, 8 cores with no other work)
+took 77 minutes of wall time: set-up and tests 2 minutes (345 tests in 112 s), the sign-off run's
+benches 74 minutes and the logic fault 37 s. CPU time a corner, one thread a ngspice run: the loop
+bench 4880 to 5420 s (oscillator bench 523 to 562 s, ten-cycle run 1081 to 1337 s, settling run
+2186 to 2445 s, the three pump pulse runs about 320 s, the rest block operating points, pre-rolls
+and block fits), 54 to 60 minutes of wall time with its three runs side by side; the model bench
+2797 s at tt, 2808 s at ss and 3658 s at ff, 26 to 31 minutes of wall time with four ngspice runs
+at once. In all the sign-off run used about 26,500 s of CPU, so on 2 cores it would take close to
+four hours and the loop bench would run past its 90-minute time-out; that is an estimate from the
+CPU time, not a run.
 
 ## Interfaces
 

@@ -50,8 +50,17 @@ against the ten-cycle figures of the clean-clone run of b542330 (the pump, PFD, 
 have not changed since): at ss 80.74 and 76.85 uA fitted against 80.66 and 77.09 (0.1 and 0.3 %);
 at tt 94.4 and 97.1 against 94.06 and 96.96 (0.4 and 0.1 %); at ff 119.8 and 119.4 against 120.33
 and 119.50 (0.4 and 0.1 %). The tt and ff fitted figures are read off the fitted tables by linear
-interpolation between the taps at the ten-cycle run's vctrl. The three pulse runs add about
-300 s of CPU time to a corner's fit.
+interpolation between the taps at the ten-cycle run's vctrl. The sign-off run of `.ci/run` on a
+clean clone of commit fa34ce6 prints `pump_fit_gap_pct` 0.55, 0.39 and 0.13 % at tt, ss and ff
+(80.8 and 76.8 uA fitted against 80.6 and 77.1 uA at ss). The three pulse runs add 320 to 390 s of
+CPU time to a corner's fit.
+
+What it moved in the model (same CI run, against the CI run of b542330): the worst spur of the
+sweep went from -74 to -77 dBc to -56 to -60 dBc, at words near one half (limit -45); the slowest
+bandwidth at ss from 0.740 to 0.720 MHz (limit 0.7); peaking at most 1.46 dB; the model against the
+settling run 10.3, 10.0 and 13.1 % (limit 20); the cold start from about 82 us to 112 to 132 us
+(stretch row, 30 us, missed before and after), because the trim calibration now steps from code
+16 to 11 at ss, one code about every 1,250 reference cycles.
 
 Not done: the ratio is measured at the nominal gain code only and applied to every code. At other
 codes the ramp and the switch drops scale with the current, so the ratio should be close, but this
