@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from guarsyn import benchkit, modelbench, operating
-from guarsyn.tencycle import FORCED, PUMP_WIDTH_SPAN, pump_current
 from guarsyn.benchkit import (DRIVERS, FRAC, NINT, REFERENCE, ROOT, TRIM_CODE, VCTRL_POINTS, BenchError, Corner,
                               codes, crossings, figures, pick_band, read_table)
+from guarsyn.tencycle import FORCED, PUMP_WIDTH_SPAN, pump_current
 
 GAIN_CODES = 8
 TRIM_CODES = 32
@@ -351,7 +351,7 @@ def pulse_figures(log, run):
         widths = require(values, [f"pulse_{window}_{side}_s" for window in windows], run)
         charges = require(values, [f"pulse_{window}_{side}_c" for window in windows], run)
         if min(widths) <= 0:
-            raise BenchError(f"{run}: a {side} pulse has no width")
+            raise BenchError(f"{run}: one of the {side} pulses has no width")
         result[side] = pump_current(np.abs(charges), widths, PUMP_WIDTH_SPAN)
     result["out_v"] = float(np.mean(require(values, [f"pulse_{window}_out_v" for window in windows], run)))
     return result
@@ -360,9 +360,9 @@ def pulse_figures(log, run):
 def scale_to_pulses(pump, pulses):
     """Pump tables scaled on each side by the ratio of its current into the filter to its current at
     DC, both at the nominal gain code; pulses holds each pulse run's figures by its preset tap. The
-    ratio is taken at the filter voltage of each pulse run and
-    interpolated over the control voltage, held beyond the first and last run. Every code shares the
-    switches and their source nodes, whose charge makes the ratio, so one ratio a side serves every code."""
+    ratio is taken at each run's mean filter voltage, interpolated over the control voltage and held
+    beyond the end taps. Every code shares the switches and their source nodes, whose charge makes
+    the ratio, so one ratio a side serves every code (measured at the nominal code only)."""
     runs = [pulses[tap] for tap in PULSE_TAPS]
     volts = [run["out_v"] for run in runs]
     if np.any(np.diff(volts) <= 0):

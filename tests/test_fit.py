@@ -247,7 +247,7 @@ def test_pulse_figures_name_the_run_of_a_missing_or_empty_pulse():
     with pytest.raises(benchkit.BenchError, match="fit_pump_pulse_lo: no figure pulse_4_down_c in the log"):
         fit.pulse_figures(text, "fit_pump_pulse_lo")
     text = pulse_log(78e-6, 0.66).replace("pulse_2_up_s = 1.800000e-10", "pulse_2_up_s = 0")
-    with pytest.raises(benchkit.BenchError, match="fit_pump_pulse_hi: a up pulse has no width"):
+    with pytest.raises(benchkit.BenchError, match="fit_pump_pulse_hi: one of the up pulses has no width"):
         fit.pulse_figures(text, "fit_pump_pulse_hi")
     narrow = [0.18e-9] * 8 + [0.5e-9]
     with pytest.raises(benchkit.BenchError, match="pulse widths spread over less than 1.0 ns"):
