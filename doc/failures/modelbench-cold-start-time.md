@@ -27,3 +27,14 @@ The gain calibration alone, with its 1024-cycle count window at each of three ta
 Open. Shorter count windows in the gain calibration trade count resolution for time, and the
 tracking time is set by the coverage of the 256 fine phase bins. Neither has been tried. Until the
 sequence changes, the row stays unmet with the figure above.
+
+## With the pump's current into the filter
+
+Since the model bench fits the pump from its current into the loop filter
+(`loop-pump-current-filter-ripple.md`), the model's up and down currents differ by several per cent
+at the lock point, as they do in the loop. The cold start of the sign-off run of `.ci/run` on a
+clean clone of commit fa34ce6 took 111.8, 132.1 and 130.2 us at tt, ss and ff (worst of N 23.4,
+24.0 and 24.6). Its trace at ss and N 24.0 (model, read from that run's trace file) spends 6229
+reference cycles (62 us) in the trim step, which walks the trim code from 16 to 11 one code at a
+time, about 1,250 cycles a code. A search that halves the code range would take five steps at any
+mismatch; it has not been tried.
