@@ -261,6 +261,31 @@ quit 0
 """
 
 
+# BIAS AND PHASE DETECTOR AS THE PUMP'S NEIGHBOURS
+
+# The bias block with receivers on its oscillator and divider outputs, as in the bias bench.
+BIAS_WITH_RECEIVERS = f"""Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
+XMrx_vco ib_vco ib_vco vdd vdd {RECEIVER} m=5
+XMrx_cml ib_cml ib_cml vdd vdd {RECEIVER} m=2"""
+
+
+def driven_detector(reference, divider):
+    """The PFD driven by two sources through the bench's inverter pairs on their own supply."""
+    return f"""* CLOCKS THROUGH REAL EDGES
+Vref ref_src 0 {reference}
+Vdiv div_src 0 {divider}
+Xref1 ref_src ref_b aux bench_inverter
+Xref2 ref_b ref_clk aux bench_inverter
+Xdiv1 div_src div_b aux bench_inverter
+Xdiv2 div_b div_clk aux bench_inverter
+Cw_ref_clk ref_clk 0 10f
+Cw_div_clk div_clk 0 10f
+
+* PHASE DETECTOR
+Xpfd vdd 0 ref_clk div_clk up upb dn dnb early pfd
+Cload_early early 0 5f"""
+
+
 # PUMP INTO THE FILTER, DRIVEN BY THE PHASE DETECTOR
 
 def pump_pulse_deck(corner, tap):
@@ -310,28 +335,14 @@ Vaux aux 0 {vdd}
 
 * BIAS, PUMP AND FILTER
 * The filter is held at the {tap} tap through the operating point and let go before the first edge.
-Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
-XMrx_vco ib_vco ib_vco vdd vdd {RECEIVER} m=5
-XMrx_cml ib_cml ib_cml vdd vdd {RECEIVER} m=2
+{BIAS_WITH_RECEIVERS}
 Xcp vdd 0 vdd up upb dn dnb cp_out ib_cp ib_amp {pump_pins()} chargepump
 {pump_sources(corner, TRIM_CODE, benchkit.GAIN_CODE)}
 Xlf vdd 0 cp_out vctrl preset1 preset0 vset_lo vset_mid vset_hi loopfilter
 Vpreset1 preset1 0 PWL(0 {preset1} {PULSE_RELEASE:.4e} {preset1} {PULSE_RELEASE + 50e-12:.4e} 0)
 Vpreset0 preset0 0 PWL(0 {preset0} {PULSE_RELEASE:.4e} {preset0} {PULSE_RELEASE + 50e-12:.4e} 0)
 
-* CLOCKS THROUGH REAL EDGES
-Vref ref_src 0 PWL({train(edges)})
-Vdiv div_src 0 PWL({train(edges + errors)})
-Xref1 ref_src ref_b aux bench_inverter
-Xref2 ref_b ref_clk aux bench_inverter
-Xdiv1 div_src div_b aux bench_inverter
-Xdiv2 div_b div_clk aux bench_inverter
-Cw_ref_clk ref_clk 0 10f
-Cw_div_clk div_clk 0 10f
-
-* PHASE DETECTOR
-Xpfd vdd 0 ref_clk div_clk up upb dn dnb early pfd
-Cload_early early 0 5f
+{driven_detector(f"PWL({train(edges)})", f"PWL({train(edges + errors)})")}
 
 .control
 {chr(10).join(control)}
@@ -401,9 +412,7 @@ def filter_deck(corner):
 {corner.includes()}
 
 .subckt fit_filter_group vdd
-Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
-XMrx_vco ib_vco ib_vco vdd vdd {RECEIVER} m=5
-XMrx_cml ib_cml ib_cml vdd vdd {RECEIVER} m=2
+{BIAS_WITH_RECEIVERS}
 Xcp vdd 0 vdd 0 vdd 0 vdd in ib_cp ib_amp {pump_pins()} chargepump
 {pump_sources(corner, TRIM_CODE, benchkit.GAIN_CODE)}
 Xlf vdd 0 in vctrl 0 0 vset_lo vset_mid vset_hi loopfilter
@@ -759,6 +768,7 @@ def pfd_deck(corner):
     for number in range(3, 3 + ARBITER_STEPS):
         control += trial(number, "($low + $high)/2")
         control += ["if decision = 1", '  set high = "$shift"', "else", '  set low = "$shift"', "end"]
+    clock = f"PULSE(0 {vdd} {first:.4e} 40p 40p 4.96n {period:.4e})"
     return f"""Phase detector reset overlap and arbiter offset, loaded by the pump
 {corner.includes()}
 .options method=trap
@@ -768,26 +778,12 @@ Vdd vdd 0 {vdd}
 Vaux aux 0 {vdd}
 
 * BIAS AND PUMP
-Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
-XMrx_vco ib_vco ib_vco vdd vdd {RECEIVER} m=5
-XMrx_cml ib_cml ib_cml vdd vdd {RECEIVER} m=2
+{BIAS_WITH_RECEIVERS}
 Xcp vdd 0 vdd up upb dn dnb out ib_cp ib_amp {pump_pins()} chargepump
 {pump_sources(corner, TRIM_CODE, benchkit.GAIN_CODE)}
 Vout out 0 0.85
 
-* CLOCKS THROUGH REAL EDGES
-Vref ref_src 0 PULSE(0 {vdd} {first:.4e} 40p 40p 4.96n {period:.4e})
-Vdiv div_src 0 PULSE(0 {vdd} {first:.4e} 40p 40p 4.96n {period:.4e})
-Xref1 ref_src ref_b aux bench_inverter
-Xref2 ref_b ref_clk aux bench_inverter
-Xdiv1 div_src div_b aux bench_inverter
-Xdiv2 div_b div_clk aux bench_inverter
-Cw_ref_clk ref_clk 0 10f
-Cw_div_clk div_clk 0 10f
-
-* PHASE DETECTOR
-Xpfd vdd 0 ref_clk div_clk up upb dn dnb early pfd
-Cload_early early 0 5f
+{driven_detector(clock, clock)}
 
 .control
 set num_threads=1
