@@ -18,6 +18,8 @@ TRIM_CODE = 16
 GAIN_BITS = 3
 GAIN_CODE = 2
 VCTRL_POINTS = np.round(np.arange(0.45, 1.2501, 0.1), 2)
+SURVEY_BELOW = 2                          # faster bands run after the survey; the whole deck runs slower
+SURVEY_ABOVE = 1
 LOGIC_SOURCES = ["rtl/quantizer.sv", "rtl/lock_detect.sv", "benches/cosim/loop_logic.sv"]
 
 
@@ -122,21 +124,69 @@ def crossings(time_axis, signal, level, rising=True):
     return time_axis[index] + share * (time_axis[index + 1] - time_axis[index])
 
 
+# DECKS OF THE BENCHES FOLDER
+
+def bench_deck(corner, name, **values):
+    """A deck of benches/ at the corner, each named .param set to the value given.
+
+    The deck's includes of library cells give way to the corner's netlist, and its other includes
+    (parent blocks, shared bench parts) are made absolute."""
+    path = ROOT / "benches" / f"{name}.spice"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"bench deck {name}: {error}") from None
+    cells = {ROOT / "blocks" / f"{cell}.spice" for cell in _library_cells()}
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^(\s*\.include\s+)(\S+)(.*)$", line, re.IGNORECASE)
+        if match:
+            target = (path.parent / match.group(2)).resolve()
+            if target in cells:
+                continue
+            line = f"{match.group(1)}{target}{match.group(3)}"
+        body.append(line)
+    text = "\n".join([lines[0], corner.includes()] + body) + "\n"
+    for key, value in values.items():
+        pattern = re.compile(rf"^(\.param\b[^\n]*?\s){key}=\S+", re.MULTILINE | re.IGNORECASE)
+        text, count = pattern.subn(lambda match: f"{match.group(1)}{key}={value}", text, count=1)
+        if count != 1:
+            raise BenchError(f"bench deck {name}: no .param {key} to set")
+    return text
+
+
+def _library_cells():
+    return tomllib.loads((ROOT / "signoff/guarsyn.toml").read_text())["library"]["cells"]
+
+
 # OSCILLATOR FIT
 
-def vco_bands(corner):
-    """Frequencies of every band at the nine control voltages, from the oscillator bench."""
-    text = (ROOT / "benches/vco.spice").read_text().splitlines()
-    body = [line for line in text[1:] if not re.match(r"^\s*\.include\s", line, re.IGNORECASE)]
-    deck = "\n".join([text[0], corner.includes()] + body) + "\n"
-    values = figures(corner.simulate("vco", deck))
+def vco_frequencies(log, bands, points, run):
+    """Frequencies (Hz) of the oscillator bench's log, one array a band over the points asked."""
+    values = figures(log)
     tables = {}
-    for band in range(32):
-        table = [values.get(f"f_b{band:02d}_p{point}_ghz") for point in range(len(VCTRL_POINTS))]
-        if any(value is None for value in table):
-            raise BenchError(f"oscillator bench gave no frequency table for band {band}")
-        tables[band] = np.array(table) * 1e9
+    for band in bands:
+        names = [f"f_b{band:02d}_p{point}_ghz" for point in points]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise BenchError(f"{run}: no figure {missing[0]} in the log")
+        tables[band] = np.array([values[name] for name in names]) * 1e9
     return tables
+
+
+def vco_bands(corner):
+    """Nine-point tables of the bands near the loop's target, from the oscillator bench.
+
+    A first run of the middle control voltage alone over every band finds the band nearest the
+    target; a second run gives every point of it and its neighbours."""
+    target = (NINT + FRAC / (1 << 24)) * REFERENCE
+    middle = len(VCTRL_POINTS) // 2
+    survey = vco_frequencies(corner.simulate("vco_survey", bench_deck(corner, "vco_middle")),
+                             range(32), [middle], "vco_survey")
+    nearest = min(survey, key=lambda band: abs(survey[band][0] - target))
+    first, last = max(nearest - SURVEY_BELOW, 0), min(nearest + SURVEY_ABOVE, 31)
+    log = corner.simulate("vco", bench_deck(corner, "vco", band_first=first, band_last=last))
+    return vco_frequencies(log, range(first, last + 1), range(len(VCTRL_POINTS)), "vco")
 
 
 def pick_band(tables, target, offset=0.0):
@@ -199,20 +249,7 @@ def level_sources(corner, band, preset_released=True):
     return "\n".join(lines)
 
 
-DRIVERS = """
-* BENCH DRIVERS AND LOADS ON THEIR OWN SUPPLY
-.subckt bench_inverter in out aux
-XMn out in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMp out in aux aux sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends
-.subckt next_stage in aux
-XMn out in 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMp out in aux aux sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Cw_in in 0 50f
-.ends
-"""
-
-
+DRIVERS = (ROOT / "benches/bench_drivers.spice").read_text()
 
 
 def pins(prefix, bits):

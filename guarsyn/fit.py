@@ -682,15 +682,7 @@ def divider_delay(corner, path, after):
 
 def light_deck(corner, first, last):
     """The oscillator bench at the ten-cycle run's step, for bands first to last."""
-    text = (ROOT / "benches/vco.spice").read_text()
-    for old, new in (("t_max=7p", f"t_max={STEP_MAX * 1e12:.0f}p"),
-                     ("band_first=0 band_last=31", f"band_first={first} band_last={last}")):
-        if old not in text:
-            raise BenchError(f"oscillator bench: its parameters {old} were not found")
-        text = text.replace(old, new)
-    lines = text.splitlines()
-    body = [line for line in lines[1:] if not re.match(r"^\s*\.include\s", line, re.IGNORECASE)]
-    return "\n".join([lines[0], corner.includes()] + body) + "\n"
+    return benchkit.bench_deck(corner, "vco", band_first=first, band_last=last, t_max=f"{STEP_MAX * 1e12:.0f}p")
 
 
 def light_name(first, last):

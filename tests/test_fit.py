@@ -454,13 +454,25 @@ def test_light_deck_sets_the_slice_and_the_step(tmp_path):
     assert "../blocks/vco.spice" not in deck
 
 
-def test_light_deck_refuses_a_bench_without_its_parameters(tmp_path, monkeypatch):
+def test_bench_deck_sets_parameters_and_refuses_a_missing_one(tmp_path, monkeypatch):
     (tmp_path / "benches").mkdir()
-    (tmp_path / "benches/vco.spice").write_text("Oscillator\n.param band_first=0 band_last=31 t_max=6p\n.end\n")
-    monkeypatch.setattr(fit, "ROOT", tmp_path)
-    corner = benchkit.Corner("tt", 1.8, 27, Path("h"), Path("n"), tmp_path)
-    with pytest.raises(benchkit.BenchError, match="t_max=7p were not found"):
-        fit.light_deck(corner, 0, 15)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/guarsyn.toml").write_text('[library]\ncells = ["vco"]\n')
+    (tmp_path / "benches/part.spice").write_text("* part\n")
+    (tmp_path / "benches/osc.spice").write_text("Oscillator\n.include ../blocks/vco.spice\n.include ../blocks/divider.spice\n"
+                                                ".include part.spice\n.param band_first=0 band_last=31 t_max=6p\n.end\n")
+    monkeypatch.setattr(benchkit, "ROOT", tmp_path)
+    corner = benchkit.Corner("tt", 1.8, 27, tmp_path / "h", tmp_path / "n", tmp_path)
+    deck = benchkit.bench_deck(corner, "osc", band_last=15, t_max="5p")
+    assert ".param band_first=0 band_last=15 t_max=5p" in deck
+    assert "blocks/vco.spice" not in deck
+    assert f".include {tmp_path / 'blocks/divider.spice'}" in deck
+    assert f".include {tmp_path / 'benches/part.spice'}" in deck
+    assert deck.splitlines()[1] == f".include {tmp_path / 'h'}"
+    with pytest.raises(benchkit.BenchError, match="osc: no .param t_start to set"):
+        benchkit.bench_deck(corner, "osc", t_start="25n")
+    with pytest.raises(benchkit.BenchError, match="bench deck gone"):
+        benchkit.bench_deck(corner, "gone")
 
 
 # MODEL MODE
