@@ -4,10 +4,10 @@ BREAKPOINT ?= 0
 KINK ?=
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-APT_PACKAGES := make patch rsync python3-venv
+APT_PACKAGES := make patch rsync python3-venv time
 PIP_PACKAGES := numpy pytest
 
-.PHONY: setup test loop spurs quantizer-spurs budget layout datasheet tables signoff bench clean
+.PHONY: setup test loop spurs quantizer-spurs budget layout datasheet tables signoff cpu bench clean
 
 # SET-UP
 setup: $(VENV)/.done
@@ -58,7 +58,12 @@ datasheet:
 
 # SIGN-OFF
 signoff: setup
-	signoff run signoff/guarsyn.toml
+	/usr/bin/time -o build/signoff.time -f "cpu_user_s = %U cpu_system_s = %S wall_s = %e" \
+	  signoff run signoff/guarsyn.toml | tee build/signoff.log
+
+# CPU BY BENCH AND RUN OF THE LAST SIGN-OFF
+cpu: setup
+	$(PYTHON) scripts/cputable.py
 
 clean:
 	rm -rf build

@@ -195,6 +195,8 @@ def pick_band(tables, target, offset=0.0):
     middle = len(VCTRL_POINTS) // 2
     band = min(tables, key=lambda code: abs(tables[code][middle] - target))
     table = tables[band]
+    if band in (min(tables), max(tables)) and band not in (0, 31):
+        raise BenchError(f"band {band} is the last of the bands measured, so a better one may lie beyond it")
     if not (table.min() < target < table.max()):
         raise BenchError(f"band {band} does not reach {target / 1e9:.4f} GHz inside the usable control range")
     return band, table

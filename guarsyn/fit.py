@@ -18,8 +18,9 @@ TRIM_CODES = 32
 BANDS = 32
 TRIM_RATIO_GAIN = 3
 PARAMETER_FILE = "model_parameters.txt"
-WORKERS = 4                               # ngspice and model runs at once, on any machine
-LIGHT_SLICES = ((0, 15), (16, 31))        # the oscillator bench in two runs side by side
+WORKERS = 2                               # ngspice and model runs at once; sign-off already runs a bench a core
+END_BANDS = (31, 0)                       # nine points, every cell on from the start and then all released
+TAP_SLICES = ((1, 15), (16, 30))          # every other band at its taps, in two runs side by side
 
 STEP_MAX = 5e-12                          # the ten-cycle run's maximum step, which sets the trapezoidal phase error
 OSCILLATOR_START = 24e-9                  # first window opens here, once the kick has settled
@@ -28,6 +29,8 @@ BAND_RELEASE = 5e-9                       # more for each doubling of bank units
 BAND_WINDOW = 6e-9
 SWING_MIN = 0.5
 DELAY_POINT = len(VCTRL_POINTS) // 2      # the loaded oscillator whose divider delay and tank common mode are kept
+TAP_POINTS = (0, DELAY_POINT, len(VCTRL_POINTS) - 1)  # both ends and the middle of the usable vctrl
+SHAPE_SCALE = 2.4e9                       # frequencies are fitted as (SHAPE_SCALE / f)^2
 DELAY_FILE = "fit_divider_delay.txt"
 DIVIDER_LOW = 2.5e9
 DIVIDER_HIGH = 3.5e9
@@ -620,16 +623,18 @@ def oscillator_name(point):
     return f"fit_oscillator_p{point}"
 
 
-def oscillator_tables(corner, bands, logs):
-    """Nine-point tables of the loaded oscillator from one log a control voltage, with the divider's
-    delay and the tank's swing and common mode."""
+def oscillator_tables(corner, bands, logs, points=TAP_POINTS):
+    """Tables of the loaded oscillator at the given points, from one log a control voltage, with the
+    divider's delay and the tank's swing and common mode."""
     bands = sorted(set(bands))
-    if len(logs) != len(VCTRL_POINTS):
-        raise BenchError(f"fit_oscillator: {len(logs)} logs for {len(VCTRL_POINTS)} control voltages")
+    if len(logs) != len(points):
+        raise BenchError(f"fit_oscillator: {len(logs)} logs for {len(points)} control voltages")
+    if DELAY_POINT not in points:
+        raise BenchError("fit_oscillator: the middle control voltage, which gives the divider delay, is not run")
     ends = band_schedule(bands)
     tables = {band: [] for band in bands}
     swing = []
-    for point, log in enumerate(logs):
+    for point, log in zip(points, logs):
         name = oscillator_name(point)
         values = figures(log)
         for band, end in zip(bands, ends):
@@ -680,29 +685,75 @@ def divider_delay(corner, path, after):
     return float(np.mean(delays))
 
 
-def light_deck(corner, first, last):
-    """The oscillator bench at the ten-cycle run's step, for bands first to last."""
-    return benchkit.bench_deck(corner, "vco", band_first=first, band_last=last, t_max=f"{STEP_MAX * 1e12:.0f}p")
+def end_deck(corner):
+    """The oscillator bench at the ten-cycle run's step, nine points of the two end bands."""
+    first, last = END_BANDS
+    return benchkit.bench_deck(corner, "vco", band_first=first, band_last=last, band_step=last - first,
+                               t_max=f"{STEP_MAX * 1e12:.0f}p")
 
 
-def light_name(first, last):
-    return f"fit_vco_light_b{first:02d}_b{last:02d}"
+def tap_deck(corner, first, last):
+    """The oscillator bench at the ten-cycle run's step, bands first to last at the taps only."""
+    return benchkit.bench_deck(corner, "vco_taps", band_first=first, band_last=last, t_max=f"{STEP_MAX * 1e12:.0f}p")
 
 
-def light_tables(slices, logs):
-    """Every band's table from the oscillator bench, run in slices of consecutive bands."""
-    covered = sorted(band for first, last in slices for band in range(first, last + 1))
+END_NAME = "fit_vco_ends"
+
+
+def tap_name(first, last):
+    return f"fit_vco_taps_b{first:02d}_b{last:02d}"
+
+
+def light_tables(end_log, tap_logs, slices=TAP_SLICES):
+    """Nine-point tables of every band on the oscillator bench, and the largest residual (ppm) of the
+    shape fit at the taps: the end bands as run, the others from their taps."""
+    covered = sorted(list(END_BANDS) + [band for first, last in slices for band in range(first, last + 1)])
     if covered != list(range(BANDS)):
-        raise BenchError(f"the oscillator bench's slices {list(slices)} do not cover bands 0 to {BANDS - 1} once each")
-    if len(logs) != len(slices):
-        raise BenchError(f"{len(logs)} oscillator bench logs for {len(slices)} slices")
-    tables = {}
-    for (first, last), log in zip(slices, logs):
-        values = figures(log)
-        for band in range(first, last + 1):
-            names = [f"f_b{band:02d}_p{point}_ghz" for point in range(len(VCTRL_POINTS))]
-            tables[band] = np.array(require(values, names, light_name(first, last))) * 1e9
-    return tables
+        raise BenchError(f"the end bands {END_BANDS} and the tap slices {list(slices)} do not cover bands 0 to "
+                         f"{BANDS - 1} once each")
+    if len(tap_logs) != len(slices):
+        raise BenchError(f"{len(tap_logs)} tap logs for {len(slices)} slices")
+    ends = benchkit.vco_frequencies(end_log, END_BANDS, range(len(VCTRL_POINTS)), END_NAME)
+    taps = {}
+    for (first, last), log in zip(slices, tap_logs):
+        taps.update(benchkit.vco_frequencies(log, range(first, last + 1), TAP_POINTS, tap_name(first, last)))
+    shaped, residual = shape_tables(ends, taps)
+    return {**ends, **shaped}, residual
+
+
+def shape_tables(references, taps):
+    """Nine-point tables of the bands run at the taps only, from the curve of the reference bands.
+
+    The bank adds a fixed capacitance to the tank, so 1/f^2 moves over vctrl by about the same amount
+    in every band. Each band takes the references' rise of 1/f^2 from the middle point, interpolated
+    between them by 1/f^2 at the middle, and fits an offset and a scale of it to its own three taps.
+    Returns the tables and the largest residual at the taps in ppm."""
+    middle = TAP_POINTS.index(DELAY_POINT)
+    keys, shapes = [], []
+    for band in sorted(references):
+        inverse = (SHAPE_SCALE / np.asarray(references[band], dtype=float)) ** 2
+        keys.append(inverse[DELAY_POINT])
+        shapes.append(inverse - inverse[DELAY_POINT])
+    order = np.argsort(keys)
+    keys, shapes = np.asarray(keys)[order], np.asarray(shapes)[order]
+    if keys.size < 2 or np.any(np.diff(keys) <= 0):
+        raise BenchError("the reference bands of the oscillator shape must differ in frequency")
+    tables, residual = {}, 0.0
+    for band, measured in taps.items():
+        measured = np.asarray(measured, dtype=float)
+        if measured.shape != (len(TAP_POINTS),) or not np.all(measured > 0):
+            raise BenchError(f"band {band}: {measured.size} tap frequencies, expected {len(TAP_POINTS)} positive ones")
+        inverse = (SHAPE_SCALE / measured) ** 2
+        shape = np.array([np.interp(inverse[middle], keys, shapes[:, point]) for point in range(len(VCTRL_POINTS))])
+        design = np.column_stack([np.ones(len(TAP_POINTS)), shape[list(TAP_POINTS)]])
+        (offset, scale), *_ = np.linalg.lstsq(design, inverse, rcond=None)
+        fitted = offset + scale * shape
+        if not np.all(fitted > 0):
+            raise BenchError(f"band {band}: the oscillator shape gives no frequency")
+        table = SHAPE_SCALE / np.sqrt(fitted)
+        residual = max(residual, float(np.max(np.abs(table[list(TAP_POINTS)] / measured - 1))) * 1e6)
+        tables[band] = table
+    return tables, residual
 
 
 def load_factor(light, loaded):
@@ -710,6 +761,14 @@ def load_factor(light, loaded):
     light = np.asarray(light, dtype=float)
     loaded = np.asarray(loaded, dtype=float)
     return ((light / loaded) ** 2 - 1) / light ** 2
+
+
+def load_curve(kappa_at_taps):
+    """Load factor at every control voltage, the parabola through its values at the taps."""
+    values = np.asarray(kappa_at_taps, dtype=float)
+    if values.shape != (len(TAP_POINTS),):
+        raise BenchError(f"{values.size} load factors for {len(TAP_POINTS)} taps")
+    return np.polyval(np.polyfit(VCTRL_POINTS[list(TAP_POINTS)], values, 2), VCTRL_POINTS)
 
 
 def apply_load(light, kappa):
@@ -1103,18 +1162,18 @@ def measure(corner, bands=None):
     """Every model parameter at the corner, and the side figures printed with them."""
     pool = ThreadPoolExecutor(max_workers=WORKERS)
     try:
-        # The bench's slices go first, because the loaded oscillators wait for the band they pick.
-        light_jobs = [pool.submit(corner.simulate, light_name(*piece), light_deck(corner, *piece))
-                      for piece in LIGHT_SLICES]
+        # The bench's runs go first, because the loaded oscillators wait for the band they pick.
+        end_job = pool.submit(corner.simulate, END_NAME, end_deck(corner))
+        tap_jobs = [pool.submit(corner.simulate, tap_name(*piece), tap_deck(corner, *piece)) for piece in TAP_SLICES]
         start_job = pool.submit(oscillator_start, corner)
         block_jobs = {"fit_divider": pool.submit(divider_run, corner)}
         block_jobs.update({name: pool.submit(corner.simulate, name, deck(corner)) for name, deck in BLOCK_DECKS})
-        light = light_tables(LIGHT_SLICES, [job.result() for job in light_jobs])
+        light, residual = light_tables(end_job.result(), [job.result() for job in tap_jobs])
         chosen = sorted(set(bands)) if bands is not None else direct_bands(light)
         held = start_job.result()
         point_jobs = [pool.submit(corner.simulate, oscillator_name(point),
                                   oscillator_deck(corner, chosen, point, held))
-                      for point in range(len(VCTRL_POINTS))]
+                      for point in TAP_POINTS]
         logs = {name: job.result() for name, job in block_jobs.items()}
         loaded, extra = oscillator_tables(corner, chosen, [job.result() for job in point_jobs])
     except BaseException:
@@ -1123,6 +1182,7 @@ def measure(corner, bands=None):
         raise
     pool.shutdown()
     parameters, side = block_figures(logs)
+    side["vco_shape_residual_ppm"] = residual
     return assemble(corner, light, loaded, extra, parameters, side)
 
 
@@ -1153,19 +1213,21 @@ def block_parameters(corner):
 
 def assemble(corner, light, loaded, extra, parameters, side):
     # LOADED TABLES
-    # Bands run with the real divider and buffer are taken as measured. The others are the bench's
-    # curve moved by the tank load fitted on those bands, one factor a control voltage.
-    kappa = np.mean([load_factor(light[band], table) for band, table in loaded.items()], axis=0)
+    # The loaded oscillators run at the taps. Their load factor over vctrl is smooth, so the parabola
+    # through its three values serves every point. Bands run loaded take their own factor, the others
+    # the mean of those bands' factors.
+    taps = list(TAP_POINTS)
+    own = {band: load_factor(light[band][taps], table) for band, table in loaded.items()}
+    mean = np.mean(list(own.values()), axis=0)
     for band in range(BANDS):
-        table = loaded[band] if band in loaded else apply_load(light[band], kappa)
-        parameters[f"vco_band_{band:02d}"] = table
+        parameters[f"vco_band_{band:02d}"] = apply_load(light[band], load_curve(own.get(band, mean)))
     residual = 0.0
     for band, table in loaded.items():
-        for other, other_table in loaded.items():
+        for other, kappa in own.items():
             if other != band:
-                moved = apply_load(light[band], load_factor(light[other], other_table))
+                moved = apply_load(light[band][taps], kappa)
                 residual = max(residual, float(np.max(np.abs(moved / table - 1))))
-    side["vco_load_ppm"] = float(np.mean([np.mean(loaded[band] / light[band] - 1) for band in loaded]) * 1e6)
+    side["vco_load_ppm"] = float(np.mean([np.mean(loaded[band] / light[band][taps] - 1) for band in loaded]) * 1e6)
     side["vco_load_transfer_ppm"] = residual * 1e6
     side["vco_direct_bands"] = " ".join(str(band) for band in sorted(loaded))
     side["tank_swing_v"] = extra["swing"]

@@ -310,9 +310,9 @@ def test_pulse_deck_drives_the_detector_with_the_ten_cycle_errors(tmp_path):
 
 
 def oscillator_logs(bands, period, swing=1.2):
-    """One log a control voltage, as the loaded oscillator decks print them."""
+    """One log a tap, as the loaded oscillator decks print them."""
     logs = []
-    for point in range(len(benchkit.VCTRL_POINTS)):
+    for point in fit.TAP_POINTS:
         lines = []
         for band, end in zip(bands, fit.band_schedule(bands)):
             first = end - fit.BAND_WINDOW + 0.1e-9
@@ -340,18 +340,18 @@ def test_oscillator_tables_read_one_log_a_point_and_refuse_a_stopped_tank(tmp_pa
     delay_file(tmp_path)
     corner = benchkit.Corner("tt", 1.8, 27, Path("h"), Path("n"), tmp_path)
     logs = oscillator_logs([12, 13], 1 / 2.4e9)
-    logs[3] = logs[3].replace("span_b13_p3_s = 4.166667e-09", "span_b13_p3_s = 4.000000e-09")
+    logs[2] = logs[2].replace("span_b13_p8_s = 4.166667e-09", "span_b13_p8_s = 4.000000e-09")
     tables, extra = fit.oscillator_tables(corner, [13, 12], logs)
     assert sorted(tables) == [12, 13]
-    assert tables[12] == pytest.approx(np.full(9, 2.4e9), rel=1e-6)
-    assert tables[13][3] == pytest.approx(2.5e9, rel=1e-6)
-    assert np.delete(tables[13], 3) == pytest.approx(np.full(8, 2.4e9), rel=1e-6)
+    assert tables[12] == pytest.approx(np.full(3, 2.4e9), rel=1e-6)
+    assert tables[13][2] == pytest.approx(2.5e9, rel=1e-6)
+    assert tables[13][:2] == pytest.approx(np.full(2, 2.4e9), rel=1e-6)
     assert extra["common"] == 0.67 and extra["swing"] == 1.2
     with pytest.raises(benchkit.BenchError, match="fit_oscillator_p0: band 12 at 0.45 V does not oscillate"):
         fit.oscillator_tables(corner, [12, 13], oscillator_logs([12, 13], 1 / 2.4e9, swing=0.1))
     unstarted = oscillator_logs([12, 13], 1 / 2.4e9)
-    unstarted[2] = unstarted[2].replace("bias_core_p2_ua = 10.1", "bias_core_p2_ua = 0.8")
-    with pytest.raises(benchkit.BenchError, match="fit_oscillator_p2: the bias carries 0.8 uA in its core"):
+    unstarted[1] = unstarted[1].replace("bias_core_p4_ua = 10.1", "bias_core_p4_ua = 0.8")
+    with pytest.raises(benchkit.BenchError, match="fit_oscillator_p4: the bias carries 0.8 uA in its core"):
         fit.oscillator_tables(corner, [12, 13], unstarted)
 
 
@@ -360,15 +360,17 @@ def test_oscillator_tables_refuse_a_garbled_missing_or_swapped_log(tmp_path):
     corner = benchkit.Corner("tt", 1.8, 27, Path("h"), Path("n"), tmp_path)
     logs = oscillator_logs([12, 13], 1 / 2.4e9)
     garbled = list(logs)
-    garbled[8] = garbled[8].replace("span_b13_p8_s", "span_b13_p8")
+    garbled[2] = garbled[2].replace("span_b13_p8_s", "span_b13_p8")
     with pytest.raises(benchkit.BenchError, match="fit_oscillator_p8: no figure span_b13_p8_s"):
         fit.oscillator_tables(corner, [12, 13], garbled)
-    with pytest.raises(benchkit.BenchError, match="8 logs for 9 control voltages"):
-        fit.oscillator_tables(corner, [12, 13], logs[:8])
+    with pytest.raises(benchkit.BenchError, match="2 logs for 3 control voltages"):
+        fit.oscillator_tables(corner, [12, 13], logs[:2])
     with pytest.raises(benchkit.BenchError, match="fit_oscillator_p0: no figure first_b12_p0_s"):
-        fit.oscillator_tables(corner, [12, 13], [logs[1], logs[0]] + logs[2:])
+        fit.oscillator_tables(corner, [12, 13], [logs[1], logs[0], logs[2]])
+    with pytest.raises(benchkit.BenchError, match="the middle control voltage"):
+        fit.oscillator_tables(corner, [12, 13], [logs[0], logs[2]], points=(0, 8))
     without_common = list(logs)
-    without_common[fit.DELAY_POINT] = without_common[fit.DELAY_POINT].replace("tank_common_v = 0.67", "")
+    without_common[1] = without_common[1].replace("tank_common_v = 0.67", "")
     with pytest.raises(benchkit.BenchError, match="no figure tank_common_v"):
         fit.oscillator_tables(corner, [12, 13], without_common)
 
@@ -407,51 +409,96 @@ def test_oscillator_held_nodes_name_the_blocks_inside_the_instance():
         fit.oscillator_held_nodes(bias, rest)
 
 
-# OSCILLATOR BENCH IN SLICES
+# OSCILLATOR BENCH: END BANDS AND TAPS
 
-def light_log(first, last, offset=0.0):
-    return "\n".join(f"f_b{band:02d}_p{point}_ghz = {2.0 + 0.01 * band + 0.001 * point + offset:.5f}"
-                     for band in range(first, last + 1) for point in range(len(benchkit.VCTRL_POINTS)))
+def varactor_bands(bands, points, offset=0.0):
+    """Frequencies of a tank whose bank adds 0.02 pF a code to 1 pF, with a varactor falling from 0.3
+    to 0.1 pF over the control range: 1/f^2 moves by the same amount in every band."""
+    volts = benchkit.VCTRL_POINTS[list(points)]
+    varactor = 0.3e-12 - 0.25e-12 * (volts - 0.45) + 0.05e-12 * (volts - 0.45) ** 2
+    inductance = 2e-9
+    return {band: 1 / (2 * np.pi * np.sqrt(inductance * (1e-12 + 0.02e-12 * band + varactor))) * (1 + offset)
+            for band in bands}
 
 
-def test_light_tables_join_the_slices():
-    slices = ((0, 15), (16, 31))
-    tables = fit.light_tables(slices, [light_log(0, 15), light_log(16, 31)])
+def frequency_log(tables, points):
+    return "\n".join(f"f_b{band:02d}_p{point}_ghz = {value / 1e9:.6f}" for band, table in tables.items()
+                     for point, value in zip(points, table))
+
+
+def test_shape_tables_rebuild_every_band_from_its_taps():
+    nine = range(len(benchkit.VCTRL_POINTS))
+    references = varactor_bands((0, 31), nine)
+    truth = varactor_bands(range(1, 31), nine)
+    taps = {band: table[list(fit.TAP_POINTS)] for band, table in truth.items()}
+    tables, residual = fit.shape_tables(references, taps)
+    assert residual < 1.0
+    for band in (1, 15, 30):
+        assert tables[band] == pytest.approx(truth[band], rel=5e-6)
+    # a slope that differs from the shape's shows at the taps
+    bent = dict(taps)
+    bent[15] = bent[15] * np.array([1.0, 1.0, 1.002])
+    _, residual = fit.shape_tables(references, bent)
+    assert 300 < residual < 2000
+
+
+def test_shape_tables_refuse_equal_references_or_a_short_band():
+    nine = range(len(benchkit.VCTRL_POINTS))
+    same = varactor_bands((12,), nine)[12]
+    with pytest.raises(benchkit.BenchError, match="must differ in frequency"):
+        fit.shape_tables({0: same, 31: same}, {5: same[list(fit.TAP_POINTS)]})
+    with pytest.raises(benchkit.BenchError, match="band 5: 2 tap frequencies"):
+        fit.shape_tables(varactor_bands((0, 31), nine), {5: same[:2]})
+
+
+def test_light_tables_join_the_end_bands_and_the_taps():
+    nine = range(len(benchkit.VCTRL_POINTS))
+    ends = frequency_log(varactor_bands(fit.END_BANDS, nine), nine)
+    taps = [frequency_log(varactor_bands(range(first, last + 1), fit.TAP_POINTS), fit.TAP_POINTS)
+            for first, last in fit.TAP_SLICES]
+    tables, residual = fit.light_tables(ends, taps)
     assert sorted(tables) == list(range(32))
-    assert tables[0][0] == pytest.approx(2.0e9)
-    assert tables[31][8] == pytest.approx(2.318e9)
-    assert tables[15][4] == pytest.approx(2.154e9)
+    assert residual < 5.0
+    assert tables[17] == pytest.approx(varactor_bands((17,), nine)[17], rel=1e-5)
     # a slice's log read for the other slice misses its bands
-    with pytest.raises(benchkit.BenchError, match="fit_vco_light_b00_b15: no figure f_b00_p0_ghz"):
-        fit.light_tables(slices, [light_log(16, 31), light_log(0, 15)])
-
-
-def test_light_tables_refuse_slices_that_miss_or_repeat_a_band():
+    with pytest.raises(benchkit.BenchError, match="fit_vco_taps_b01_b15: no figure f_b01_p0_ghz"):
+        fit.light_tables(ends, taps[::-1])
+    with pytest.raises(benchkit.BenchError, match="fit_vco_ends: no figure f_b31_p0_ghz"):
+        fit.light_tables(taps[0], taps)
+    with pytest.raises(benchkit.BenchError, match="1 tap logs for 2 slices"):
+        fit.light_tables(ends, taps[:1])
     with pytest.raises(benchkit.BenchError, match="do not cover"):
-        fit.light_tables(((0, 15), (17, 31)), [light_log(0, 15), light_log(17, 31)])
-    with pytest.raises(benchkit.BenchError, match="do not cover"):
-        fit.light_tables(((0, 16), (16, 31)), [light_log(0, 16), light_log(16, 31)])
-    with pytest.raises(benchkit.BenchError, match="1 oscillator bench logs for 2 slices"):
-        fit.light_tables(((0, 15), (16, 31)), [light_log(0, 31)])
+        fit.light_tables(ends, taps, slices=((1, 15), (17, 30)))
 
 
 def test_light_tables_refuse_a_garbled_figure():
-    text = light_log(16, 31).replace("f_b20_p3_ghz = 2.20300", "f_b20_p3_ghz = 2.2O300")
-    with pytest.raises(benchkit.BenchError, match="fit_vco_light_b16_b31: no figure f_b20_p3_ghz"):
-        fit.light_tables(((0, 15), (16, 31)), [light_log(0, 15), text])
+    nine = range(len(benchkit.VCTRL_POINTS))
+    ends = frequency_log(varactor_bands(fit.END_BANDS, nine), nine)
+    taps = [frequency_log(varactor_bands(range(first, last + 1), fit.TAP_POINTS), fit.TAP_POINTS)
+            for first, last in fit.TAP_SLICES]
+    taps[1] = taps[1].replace("f_b20_p4_ghz = 2", "f_b20_p4_ghz = O")
+    with pytest.raises(benchkit.BenchError, match="fit_vco_taps_b16_b30: no figure f_b20_p4_ghz"):
+        fit.light_tables(ends, taps)
 
 
-def test_light_slices_cover_every_band_once():
-    assert sorted(band for first, last in fit.LIGHT_SLICES for band in range(first, last + 1)) == list(range(32))
+def test_load_curve_passes_through_the_taps_and_refuses_a_short_list():
+    curve = fit.load_curve([1.5e-21, 1.55e-21, 1.6e-21])
+    assert curve[list(fit.TAP_POINTS)] == pytest.approx([1.5e-21, 1.55e-21, 1.6e-21])
+    assert curve[2] == pytest.approx(1.525e-21)
+    with pytest.raises(benchkit.BenchError, match="2 load factors for 3 taps"):
+        fit.load_curve([1.5e-21, 1.6e-21])
 
 
-def test_light_deck_sets_the_slice_and_the_step(tmp_path):
+def test_end_and_tap_decks_set_the_bands_and_the_step(tmp_path):
     corner = benchkit.Corner("tt", 1.8, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    deck = fit.light_deck(corner, 16, 31)
-    assert ".param band_first=16 band_last=31" in deck
+    deck = fit.end_deck(corner)
+    assert ".param band_first=31 band_last=0 band_step=-31 points=9" in deck
     assert "t_max=5p" in deck and "t_max=7p" not in deck
     assert deck.splitlines()[1] == f".include {tmp_path / 'header.spice'}"
-    assert "../blocks/vco.spice" not in deck
+    assert "../blocks/vco.spice" not in deck and deck.count("fixture\n") == 9
+    deck = fit.tap_deck(corner, 16, 30)
+    assert ".param band_first=16 band_last=30 band_step=1 points=3" in deck
+    assert deck.count("fixture\n") == 3 and "t_max=5p" in deck
 
 
 def test_bench_deck_sets_parameters_and_refuses_a_missing_one(tmp_path, monkeypatch):

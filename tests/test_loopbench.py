@@ -45,8 +45,15 @@ def test_pick_band_takes_the_offset_and_refuses_a_target_out_of_reach():
     assert band == 1
     band, _ = benchkit.pick_band(tables, 2.38e9, offset=0.1e9)
     assert band == 0
-    with pytest.raises(benchkit.BenchError, match="does not reach"):
+    with pytest.raises(benchkit.BenchError, match="band 2 is the last of the bands measured"):
         benchkit.pick_band(tables, 3.0e9)
+    every = {band: 2.2e9 + 0.1e9 * band + 0.2e9 * (benchkit.VCTRL_POINTS - 0.45) for band in range(32)}
+    with pytest.raises(benchkit.BenchError, match="band 31 does not reach"):
+        benchkit.pick_band(every, 6.0e9)
+    some = {band: every[band] for band in range(12, 16)}
+    assert benchkit.pick_band(some, 3.68e9)[0] == 14
+    with pytest.raises(benchkit.BenchError, match="band 12 is the last"):
+        benchkit.pick_band(some, 3.3e9)
 
 
 def test_crossings_known_answer():
@@ -82,3 +89,41 @@ def test_pump_comparison_reads_the_fitted_tables_at_the_ten_cycle_voltage():
     assert result["pump_fit_up_ua"] == pytest.approx(81.0)
     assert result["pump_fit_down_ua"] == pytest.approx(77.0)
     assert result["pump_fit_gap_pct"] == pytest.approx(1.96, abs=0.01)
+
+
+class SurveyCorner:
+    """A corner whose oscillator runs print a made-up band table: band b at 2.6 GHz less 15 MHz a code."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.decks = {}
+
+    def includes(self, parents=()):
+        return f".include {self.header}\n.include {self.netlist}"
+
+    def simulate(self, name, text):
+        self.decks[name] = text
+        first = int(text.split("band_first=")[1].split()[0])
+        last = int(text.split("band_last=")[1].split()[0])
+        points = range(9) if "points=9" in text else [4]
+        return "\n".join(f"f_b{band:02d}_p{point}_ghz = {2.6 - 0.015 * band + 0.004 * (point - 4):.6f}"
+                         for band in range(first, last + 1) for point in points)
+
+
+def test_vco_bands_survey_the_middle_then_run_the_bands_near_the_target(tmp_path):
+    corner = SurveyCorner(tmp_path)
+    tables = benchkit.vco_bands(corner)
+    target = (benchkit.NINT + benchkit.FRAC / (1 << 24)) * benchkit.REFERENCE
+    nearest = round((2.6e9 - target) / 15e6)
+    assert sorted(tables) == list(range(nearest - benchkit.SURVEY_BELOW, nearest + benchkit.SURVEY_ABOVE + 1))
+    assert "points=1" in corner.decks["vco_survey"] and "band_first=0 band_last=31" in corner.decks["vco_survey"]
+    assert tables[nearest] == pytest.approx((2.6 - 0.015 * nearest + 0.004 * (np.arange(9) - 4)) * 1e9)
+
+
+def test_vco_frequencies_name_a_missing_point():
+    log = "f_b12_p0_ghz = 2.4\nf_b12_p4_ghz = 2.41\n"
+    assert benchkit.vco_frequencies(log, [12], [0, 4], "run")[12] == pytest.approx([2.4e9, 2.41e9])
+    with pytest.raises(benchkit.BenchError, match="run: no figure f_b12_p8_ghz"):
+        benchkit.vco_frequencies(log, [12], [0, 4, 8], "run")
