@@ -47,6 +47,7 @@ FILTER_HZ = 1e6
 PRESET_TEST_A = 1e-6
 PULSE_RELEASE = 5e-9                      # the pump pulse run lets the filter go here
 PULSE_FIRST = 10e-9                       # and its first reference edge comes here
+PULSE_STEP_MAX = 10e-12                   # 20 ps misses the down current of a 5 ps step by 0.65 % at ff
 PULSE_TAPS = {"lo": (0, 1), "mid": (1, 0), "hi": (1, 1)}  # preset codes (preset1, preset0) of the pulse runs' start
 
 
@@ -261,7 +262,7 @@ quit 0
 """
 
 
-# BIAS AND PHASE DETECTOR AS THE PUMP'S NEIGHBOURS
+# BIAS AS THE FILTER'S NEIGHBOUR
 
 # The bias block with receivers on its oscillator and divider outputs, as in the bias bench.
 BIAS_WITH_RECEIVERS = f"""Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
@@ -269,87 +270,18 @@ XMrx_vco ib_vco ib_vco vdd vdd {RECEIVER} m=5
 XMrx_cml ib_cml ib_cml vdd vdd {RECEIVER} m=2"""
 
 
-def driven_detector(reference, divider):
-    """The PFD driven by two sources through the bench's inverter pairs on their own supply."""
-    return f"""* CLOCKS THROUGH REAL EDGES
-Vref ref_src 0 {reference}
-Vdiv div_src 0 {divider}
-Xref1 ref_src ref_b aux bench_inverter
-Xref2 ref_b ref_clk aux bench_inverter
-Xdiv1 div_src div_b aux bench_inverter
-Xdiv2 div_b div_clk aux bench_inverter
-Cw_ref_clk ref_clk 0 10f
-Cw_div_clk div_clk 0 10f
-
-* PHASE DETECTOR
-Xpfd vdd 0 ref_clk div_clk up upb dn dnb early pfd
-Cload_early early 0 5f"""
-
-
 # PUMP INTO THE FILTER, DRIVEN BY THE PHASE DETECTOR
 
 def pump_pulse_deck(corner, tap):
     """The bias, phase detector, pump and loop filter, driven by real edges with the ten-cycle run's
     phase errors, so the pump sees the filter's ripple as in the loop; the filter starts at a preset tap."""
-    vdd = corner.vdd
-    preset1, preset0 = (level(corner, bit) for bit in PULSE_TAPS[tap])
-    half = vdd / 2
-    period = 1 / REFERENCE
-    vco_period = 1 / ((NINT + FRAC / (1 << 24)) * REFERENCE)
-    errors = np.concatenate([[0.0], np.cumsum(np.array(FORCED) - NINT)]) * vco_period
-    edges = PULSE_FIRST + period * np.arange(errors.size)
-
-    def train(times):
-        points = ["0 0"]
-        for edge in times:
-            points += [f"{edge - 20e-12:.5e} 0", f"{edge + 20e-12:.5e} {vdd}",
-                       f"{edge + period / 2 - 20e-12:.5e} {vdd}", f"{edge + period / 2 + 20e-12:.5e} 0"]
-        return " ".join(points)
-
-    control = ["set num_threads=1",
-               "save cp_out upb dn @m.xcp.xmup_out.msky130_fd_pr__pfet_01v8_lvt[id] "
-               "@m.xcp.xmdown_out.msky130_fd_pr__nfet_01v8[id]",
-               *checked(f"tran 1p {edges[-1] + period / 2:.5e} 0 {STEP_MAX:.0e}", "pump pulse run")]
-    # The first window holds the detector's first decision from rest, so the windows after it count,
-    # as in the ten-cycle run.
-    for window, edge in enumerate(edges[1:], start=1):
-        start, stop = edge - period / 2, edge + period / 2
-        control += [f"meas tran up_fall WHEN v(upb)={half} FALL=1 FROM={start:.5e}",
-                    f"meas tran up_rise WHEN v(upb)={half} RISE=1 FROM={start:.5e}",
-                    f"meas tran dn_rise WHEN v(dn)={half} RISE=1 FROM={start:.5e}",
-                    f"meas tran dn_fall WHEN v(dn)={half} FALL=1 FROM={start:.5e}",
-                    f"meas tran up_q INTEG @m.xcp.xmup_out.msky130_fd_pr__pfet_01v8_lvt[id] FROM={start:.5e} TO={stop:.5e}",
-                    f"meas tran dn_q INTEG @m.xcp.xmdown_out.msky130_fd_pr__nfet_01v8[id] FROM={start:.5e} TO={stop:.5e}",
-                    f"meas tran out_mean AVG v(cp_out) FROM={start:.5e} TO={stop:.5e}",
-                    "let up_width = up_rise - up_fall", "let dn_width = dn_fall - dn_rise",
-                    f'echo "pulse_{window}_up_s = $&up_width"', f'echo "pulse_{window}_up_c = $&up_q"',
-                    f'echo "pulse_{window}_down_s = $&dn_width"', f'echo "pulse_{window}_down_c = $&dn_q"',
-                    f'echo "pulse_{window}_out_v = $&out_mean"']
-    return f"""Pump into the loop filter, driven by the phase detector with the ten-cycle run's phase errors
-{corner.includes()}
-.options method=trap
-{DRIVERS}
-* SUPPLIES
-Vdd vdd 0 {vdd}
-Vaux aux 0 {vdd}
-
-* BIAS, PUMP AND FILTER
-* The filter is held at the {tap} tap through the operating point and let go before the first edge.
-{BIAS_WITH_RECEIVERS}
-Xcp vdd 0 vdd up upb dn dnb cp_out ib_cp ib_amp {pump_pins()} chargepump
-{pump_sources(corner, TRIM_CODE, benchkit.GAIN_CODE)}
-Xlf vdd 0 cp_out vctrl preset1 preset0 vset_lo vset_mid vset_hi loopfilter
-Vpreset1 preset1 0 PWL(0 {preset1} {PULSE_RELEASE:.4e} {preset1} {PULSE_RELEASE + 50e-12:.4e} 0)
-Vpreset0 preset0 0 PWL(0 {preset0} {PULSE_RELEASE:.4e} {preset0} {PULSE_RELEASE + 50e-12:.4e} 0)
-
-{driven_detector(f"PWL({train(edges)})", f"PWL({train(edges + errors)})")}
-
-.control
-{chr(10).join(control)}
-quit 0
-.endc
-.end
-"""
+    preset1, preset0 = PULSE_TAPS[tap]
+    moduli = {f"modulus_{window}": modulus for window, modulus in enumerate(FORCED, start=1)}
+    return benchkit.bench_deck(corner, "pump_pulse", trim=TRIM_CODE, gain=benchkit.GAIN_CODE,
+                               preset1=preset1, preset0=preset0, reference=f"{REFERENCE:.6g}",
+                               modulus_integer=NINT, modulus_fraction=FRAC, **moduli,
+                               t_release=f"{PULSE_RELEASE:.4g}", t_first=f"{PULSE_FIRST:.4g}",
+                               t_max=f"{PULSE_STEP_MAX:.4g}")
 
 
 def pulse_figures(log, run):
@@ -720,70 +652,8 @@ def apply_load(light, kappa):
 # PHASE DETECTOR LOADED BY THE PUMP
 
 def pfd_deck(corner):
-    vdd = corner.vdd
-    half = vdd / 2
-    period = 1 / REFERENCE
-    first = 5e-9
-    second = first + period
-    stop = second + 8e-9
-
-    def trial(number, shift):
-        # Loop state is kept in shell variables, because every transient starts a new plot.
-        return [f"let shift_now = {shift}", 'set shift = "$&shift_now"',
-                f"let start_div = {first:.4e} + $shift",
-                f"alter @vdiv[pulse] = [ 0 {vdd} $&start_div 40p 40p 4.96n {period:.4e} ]",
-                *checked(f"tran 1p {stop:.4e} 0 10p", f"phase detector trial {number}"),
-                "let ref_edge = -1", "let div_edge = -1", "let early_min = -1", "let early_max = -1",
-                f"meas tran ref_edge WHEN v(ref_clk)={half} RISE=2",
-                f"meas tran div_edge WHEN v(div_clk)={half} RISE=2",
-                f"meas tran early_min MIN v(early) FROM={second + 3e-9:.4e} TO={stop:.4e}",
-                f"meas tran early_max MAX v(early) FROM={second + 3e-9:.4e} TO={stop:.4e}",
-                "let decision = -1",
-                f"if early_min > {0.8 * vdd}", "  let decision = 1", "end",
-                f"if early_max < {0.2 * vdd}", "  let decision = 0", "end",
-                "let pin_delay = ref_edge - div_edge",
-                f'echo "trial_{number}_shift_s = $shift"',
-                f'echo "trial_{number}_delay_s = $&pin_delay"',
-                f'echo "trial_{number}_early = $&decision"',
-                "if decision < 0", f'  echo "fit: early undecided in trial {number}"', "  quit 1", "end"]
-
-    control = trial(0, 0) + [
-        "let up_rise = -1", "let up_fall = -1", "let dn_rise = -1", "let dn_fall = -1",
-        f"meas tran up_rise WHEN v(up)={half} RISE=1 TD={second - 1e-9:.4e}",
-        f"meas tran dn_rise WHEN v(dn)={half} RISE=1 TD={second - 1e-9:.4e}",
-        f"meas tran up_fall WHEN v(up)={half} FALL=1 TD={second - 1e-9:.4e}",
-        f"meas tran dn_fall WHEN v(dn)={half} FALL=1 TD={second - 1e-9:.4e}",
-        "let overlap = min(up_fall, dn_fall) - max(up_rise, dn_rise)",
-        'echo "overlap_s = $&overlap"', 'echo "overlap_up_rise_s = $&up_rise"', 'echo "overlap_dn_rise_s = $&dn_rise"',
-        f"set low = {-ARBITER_SPAN:.4e}", f"set high = {ARBITER_SPAN:.4e}"]
-    control += trial(1, "$low") + trial(2, "$high")
-    for number in range(3, 3 + ARBITER_STEPS):
-        control += trial(number, "($low + $high)/2")
-        control += ["if decision = 1", '  set high = "$shift"', "else", '  set low = "$shift"', "end"]
-    clock = f"PULSE(0 {vdd} {first:.4e} 40p 40p 4.96n {period:.4e})"
-    return f"""Phase detector reset overlap and arbiter offset, loaded by the pump
-{corner.includes()}
-.options method=trap
-{DRIVERS}
-* SUPPLIES
-Vdd vdd 0 {vdd}
-Vaux aux 0 {vdd}
-
-* BIAS AND PUMP
-{BIAS_WITH_RECEIVERS}
-Xcp vdd 0 vdd up upb dn dnb out ib_cp ib_amp {pump_pins()} chargepump
-{pump_sources(corner, TRIM_CODE, benchkit.GAIN_CODE)}
-Vout out 0 0.85
-
-{driven_detector(clock, clock)}
-
-.control
-set num_threads=1
-{chr(10).join(control)}
-quit 0
-.endc
-.end
-"""
+    return benchkit.bench_deck(corner, "pfd_loaded", trim=TRIM_CODE, gain=benchkit.GAIN_CODE,
+                               reference=f"{REFERENCE:.6g}", span=f"{ARBITER_SPAN:.4g}", steps=ARBITER_STEPS)
 
 
 def pfd_figures(log):

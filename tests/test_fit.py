@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -150,6 +151,14 @@ def test_arbiter_offset_takes_the_nearest_trials_either_way():
         fit.arbiter_offset([(0.0, 0.0, 1), (1e-12, -1e-12, 1)])
 
 
+def test_pfd_deck_bisects_the_fits_span_in_the_fits_steps(tmp_path):
+    deck = fit.pfd_deck(pulse_corner(tmp_path))
+    assert ".param reference=1e+08 span=2e-11 steps=7" in deck
+    assert ".param band=0 trim=16 gain=2" in deck
+    assert f".include {benchkit.ROOT / 'benches/pump_detector.spice'}" in deck
+    assert "Vout cp_out 0 0.85" in deck
+
+
 def test_divider_top_takes_the_highest_frequency_that_counted():
     log = "\n".join(["trial_0_hz = 2.5e9", "trial_0_counts = 1", "trial_1_hz = 3.0e9", "trial_1_counts = 0",
                      "trial_2_hz = 2.75e9", "trial_2_counts = 1"])
@@ -289,24 +298,60 @@ def test_scale_to_pulses_refuses_taps_out_of_order_or_a_wild_ratio():
         fit.scale_to_pulses(pump, pulses)
 
 
+def source_waves(tmp_path, deck, names):
+    """The PWL points that the deck's .control writes into the named sources, from ngspice running
+    that part of the deck on the sources alone."""
+    circuit, control = deck.split("\n.control\n", 1)
+    kept = [line for line in circuit.splitlines()
+            if line.startswith((".param", ".csparam")) or line.split(" ")[0] in [f"V{name}" for name in names]]
+    header = Path(deck.splitlines()[1].split()[1]).read_text()
+    lines = [control.split("* TRANSIENT")[0], "set numdgt=12"]
+    for name in names:
+        lines += [f"let points = @v{name}[pwl]", "let k = 0", "while k < length(points)",
+                  "  let value = points[k]", f'  echo "{name} $&value"', "  let k = k + 1", "end"]
+    text = "\n".join(["Edge trains", header, *kept, ".control", *lines, "quit 0", ".endc", ".end", ""])
+    (tmp_path / "trains.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "trains.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    waves = {}
+    for name in names:
+        values = [float(line.split()[1]) for line in result.stdout.splitlines() if line.startswith(f"{name} ")]
+        waves[name] = np.array(values).reshape(-1, 2)
+    return waves
+
+
+def rising_edges(wave, vdd):
+    """Midpoints of the ramps from 0 to vdd."""
+    return np.array([(first[0] + second[0]) / 2 for first, second in zip(wave[:-1], wave[1:])
+                     if first[1] == 0 and second[1] == pytest.approx(vdd)])
+
+
+def pulse_corner(tmp_path):
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("")
+    return benchkit.Corner("tt", 1.8, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
 def test_pulse_deck_drives_the_detector_with_the_ten_cycle_errors(tmp_path):
-    corner = benchkit.Corner("tt", 1.8, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    deck = fit.pump_pulse_deck(corner, "hi")
-    assert "Xpfd vdd 0 ref_clk div_clk up upb dn dnb early pfd" in deck
+    deck = fit.pump_pulse_deck(pulse_corner(tmp_path), "hi")
+    assert f".include {benchkit.ROOT / 'benches/pump_detector.spice'}" in deck
     assert "Xlf vdd 0 cp_out vctrl preset1 preset0" in deck
-    assert "Vpreset1 preset1 0 PWL(0 1.8 " in deck and "Vpreset0 preset0 0 PWL(0 1.8 " in deck
+    assert ".param preset1=1 preset0=1" in deck
+    assert ".param band=0 trim=16 gain=2" in deck
     vco_period = 1 / ((benchkit.NINT + benchkit.FRAC / (1 << 24)) * benchkit.REFERENCE)
 
-    def rising_edges(name):
-        values = [float(value) for value in deck.split(f"V{name} {name}_src 0 PWL(")[1].split(")")[0].split()]
-        times = values[0::2]
-        return np.array([start + 20e-12 for start, level, after in zip(times, values[1::2], values[3::2])
-                         if level == 0 and after == 1.8])
-
-    shift = rising_edges("div") - rising_edges("ref")
+    waves = source_waves(tmp_path, deck, ["ref", "div"])
+    reference = rising_edges(waves["ref"], 1.8)
+    assert reference == pytest.approx(fit.PULSE_FIRST + np.arange(len(fit.FORCED) + 1) / benchkit.REFERENCE, abs=1e-13)
+    shift = rising_edges(waves["div"], 1.8) - reference
     running = np.concatenate([[0], np.cumsum(np.array(fit.FORCED) - benchkit.NINT)])
     assert shift / vco_period == pytest.approx(running, abs=1e-3)
-    assert deck.count("meas tran up_q INTEG") == len(fit.FORCED)
+
+
+def test_pulse_deck_refuses_more_moduli_than_windows(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit, "FORCED", fit.FORCED + [24])
+    with pytest.raises(benchkit.BenchError, match="no .param modulus_10 to set"):
+        fit.pump_pulse_deck(pulse_corner(tmp_path), "mid")
 
 
 def oscillator_logs(bands, period, swing=1.2):
