@@ -10,7 +10,10 @@ Phase detector reset overlap and arbiter offset, loaded by the pump
 
 .param band=0 trim=16 gain=2
 .param reference=100e6 span=20p steps=7
-.param t_first=5n t_decide=3n t_stop=8n t_edge=40p t_max=10p
+* The first edge can come early, because the bias and detector start settled from the operating
+* point. early takes about 0.6 ns to settle after an edge at tt and is read from 1.5 ns on. A 20 ps
+* step moves the overlap by up to 1.9 ps (ss).
+.param t_first=1n t_decide=1.5n t_stop=3n t_edge=40p t_max=10p
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
