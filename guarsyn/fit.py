@@ -826,62 +826,15 @@ def divider_block(modulus):
 
 
 def divider_deck(corner, start=""):
-    vdd = corner.vdd
-    blocks = []
-    for modulus in DIVIDER_MODULI:
-        blocks += [f"* MODULUS {modulus}",
-                   f"Xbias{modulus} vdd 0 vdd ib_cp{modulus} ib_vco{modulus} ib_cml{modulus} ib_amp{modulus} "
-                   f"vset_lo{modulus} vset_mid{modulus} vset_hi{modulus} bias",
-                   f"XMrx_cp{modulus} ib_cp{modulus} ib_cp{modulus} vdd vdd {RECEIVER}",
-                   f"XMrx_vco{modulus} ib_vco{modulus} ib_vco{modulus} vdd vdd {RECEIVER} m=5",
-                   f"XMrx_amp{modulus} ib_amp{modulus} ib_amp{modulus} vdd vdd {RECEIVER}",
-                   f"Vtankp{modulus} tankp_src{modulus} 0 SIN({vdd / 2} {DIVIDER_PEAK} {DIVIDER_LOW:.4e})",
-                   f"Vtankn{modulus} tankn_src{modulus} 0 SIN({vdd / 2} {-DIVIDER_PEAK} {DIVIDER_LOW:.4e})",
-                   *divider_block(modulus), ""]
+    deck = benchkit.bench_deck(corner, "divider_top", f_low=f"{DIVIDER_LOW:.4g}", f_high=f"{DIVIDER_HIGH:.4g}",
+                               steps=DIVIDER_STEPS, peak=DIVIDER_PEAK)
 
-    def trial(number, frequency):
-        lines = [f"let frequency_now = {frequency}", 'set frequency = "$&frequency_now"']
-        for modulus in DIVIDER_MODULI:
-            lines += [f"alter @vtankp{modulus}[sin] = [ {vdd / 2} {DIVIDER_PEAK} $frequency ]",
-                      f"alter @vtankn{modulus}[sin] = [ {vdd / 2} {-DIVIDER_PEAK} $frequency ]"]
-        lines += ["let step = 1/(50*$frequency)", f"let stop = {3 * max(DIVIDER_MODULI) + 20}/$frequency",
-                  'set step_text = "$&step"', 'set stop_text = "$&stop"',
-                  *checked("tran $step_text $stop_text 0 $step_text", f"divider trial {number}"),
-                  "let counts = 1"]
-        for modulus in DIVIDER_MODULI:
-            lines += ["let edge_a = -1", "let edge_b = -1",
-                      f"meas tran edge_a WHEN v(div_clk{modulus})={vdd / 2} RISE=2",
-                      f"meas tran edge_b WHEN v(div_clk{modulus})={vdd / 2} RISE=3",
-                      "let ratio = (edge_b - edge_a)*$frequency",
-                      f'echo "trial_{number}_ratio_{modulus} = $&ratio"',
-                      f"if edge_a < 0 or edge_b < 0 or abs(ratio - {modulus}) > 0.25", "  let counts = 0", "end"]
-        lines += [f'echo "trial_{number}_hz = $frequency"', f'echo "trial_{number}_counts = $&counts"']
-        return lines
-
-    control = trial(0, f"{DIVIDER_LOW:.4e}") + [f"set low = {DIVIDER_LOW:.4e}", f"set high = {DIVIDER_HIGH:.4e}"]
-    for number in range(1, 1 + DIVIDER_STEPS):
-        control += trial(number, "($low + $high)/2")
-        control += ["if counts = 1", '  set low = "$frequency"', "else", '  set high = "$frequency"', "end"]
-    return f"""Divider top frequency at the extreme moduli, fed by the bias
-{corner.includes(parents=("divider",))}
-.options method=trap
-{DRIVERS}
-Vdd vdd 0 {vdd}
-
-{chr(10).join(blocks)}
-* START FROM THE BLOCKS' OWN OPERATING POINTS
-* The deck finds no operating point of its own at ff, and at tt a second trial can stall in the
-* transient search. Every node of the biases and dividers is held at its value from the decks of
-* those blocks alone, so each trial's operating point solves only the devices' inner nodes.
-{start}
-
-.control
-set num_threads=1
-{chr(10).join(control)}
-quit 0
-.endc
-.end
-"""
+    # The deck finds no operating point of its own at ff, and at tt a second trial can stall in the
+    # transient search. Every node of the biases and dividers is held at its value from the decks of
+    # those blocks alone, so each trial's operating point solves only the devices' inner nodes.
+    if deck.count("\n.control\n") != 1:
+        raise BenchError("bench deck divider_top: no single .control line to put the start values before")
+    return deck.replace("\n.control\n", f"\n{start}\n\n.control\n")
 
 
 def divider_top(log):

@@ -650,6 +650,7 @@ def test_divider_run_starts_from_the_bias_and_the_dividers_at_rest(tmp_path):
     deck = corner.decks["fit_divider"]
     assert "v(ib_cml31)=0.65600" in deck and "v(xdiv16.fop)=1.69387" in deck
     assert deck.index(".ic ") < deck.index(".control") and "rshunt" not in deck
+    assert ".param f_low=2.5e+09 f_high=3.5e+09 steps=2 peak=0.4" in deck
 
 
 def test_divider_run_refuses_an_unstarted_bias_or_a_garbled_point(tmp_path):
