@@ -126,26 +126,33 @@ def crossings(time_axis, signal, level, rising=True):
 
 # DECKS OF THE BENCHES FOLDER
 
-def bench_deck(corner, name, **values):
+def bench_deck(corner, name, run_files=None, **values):
     """A deck of benches/ at the corner, each named .param set to the value given.
 
     The deck's includes of library cells give way to the corner's netlist, and its other includes
-    (parent blocks, shared bench parts) are made absolute."""
+    (parent blocks, shared bench parts) are made absolute. run_files maps an include's name in the
+    deck to a file that the run writes for itself, such as a start file."""
     path = ROOT / "benches" / f"{name}.spice"
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise BenchError(f"bench deck {name}: {error}") from None
     cells = {ROOT / "blocks" / f"{cell}.spice" for cell in _library_cells()}
+    run_files = dict(run_files or {})
     body = []
     for line in lines[1:]:
         match = re.match(r"^(\s*\.include\s+)(\S+)(.*)$", line, re.IGNORECASE)
         if match:
-            target = (path.parent / match.group(2)).resolve()
+            if match.group(2) in run_files:
+                target = Path(run_files.pop(match.group(2))).resolve()
+            else:
+                target = (path.parent / match.group(2)).resolve()
             if target in cells:
                 continue
             line = f"{match.group(1)}{target}{match.group(3)}"
         body.append(line)
+    if run_files:
+        raise BenchError(f"bench deck {name}: no include of {', '.join(run_files)}")
     text = "\n".join([lines[0], corner.includes()] + body) + "\n"
     for key, value in values.items():
         pattern = re.compile(rf"^(\.param\b[^\n]*?\s){key}=\S+", re.MULTILINE | re.IGNORECASE)

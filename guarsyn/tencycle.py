@@ -1,7 +1,9 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
-from guarsyn.benchkit import (BREAKPOINT, DRIVERS, FRAC, NINT, PUMP_CODES, REFERENCE, VCTRL_POINTS, BenchError,
-                              build_logic, control_for, crossings, figures, level_sources, logic_models, pick_band,
+from guarsyn.benchkit import (BREAKPOINT, DRIVERS, FRAC, GAIN_CODE, NINT, REFERENCE, TRIM_CODE, VCTRL_POINTS,
+                              BenchError, bench_deck, build_logic, control_for, crossings, figures, pick_band,
                               read_table)
 from guarsyn.operating import block_operating_points, ic_lines, initial_conditions
 
@@ -14,111 +16,40 @@ CHARGE_SIGN_MIN_PS = 30.0                 # phase errors smaller than this are n
 CORRECTIONS_MIN = 2                       # judged up and judged down corrections, each
 START_PPM = 50.0
 PUMP_WIDTH_SPAN = 1e-9                    # pump current from pulses at least this far apart in width
-UP_SWITCH = "@m.xtop.xcp.xmup_out.msky130_fd_pr__pfet_01v8_lvt[id]"
-DOWN_SWITCH = "@m.xtop.xcp.xmdown_out.msky130_fd_pr__nfet_01v8[id]"
-UP_GATES = ("@m.xtop.xcp.xmup_enable_p.msky130_fd_pr__pfet_01v8_lvt[id] "
-            "@m.xtop.xcp.xmup_enable_n.msky130_fd_pr__nfet_01v8[id]")
-DOWN_GATES = ("@m.xtop.xcp.xmdown_enable_n.msky130_fd_pr__nfet_01v8[id] "
-              "@m.xtop.xcp.xmdown_enable_p.msky130_fd_pr__pfet_01v8_lvt[id]")
+GAIN_STEP_V = 0.02                        # gain pre-rolls at the preset minus and plus this
+GAIN_SPAN_MIN_V = 0.01                    # their control voltages must end at least this far apart
+FCOUNT_BITS = 12
+FCOUNT_CLEAR_AFTER = 2.5e-9               # clear released this long after the aligned edge
+FCOUNT_START = 0.75                       # en rises this many reference periods after the aligned edge
+FCOUNT_PERIODS = 8                        # and stays high for this many
+FCOUNT_ERROR_MAX = 1                      # en is not timed to half, so each end may gain or lose an edge
+LOGIC_BINARY = "logic_forced.vvp"         # the name the deck's d_cosim model loads
+WAVES = ["tank", "div", "ref", "cp_out", "vctrl", "c1", "supply", "upb", "dn", "up_switch", "down_switch",
+         "up_gates", "down_gates", "up_node", "down_node", "half", "fcount_en"]
 
 
 # TEN CYCLES ON TRANSISTORS
 
-def ten_cycle_deck(corner, band, vctrl, logic, start, reference_delay, preroll_only=False):
-    stop_guess = PREROLL if preroll_only else PREROLL + (TEN_CYCLES + 3) / REFERENCE
-    count_pins = " ".join(f"count{bit}" for bit in reversed(range(12)))
-    return f"""Ten reference cycles of the whole loop on transistors, started in lock
-{corner.includes(parents=("divider", "guarsyn"))}
-.options method=trap
-{DRIVERS}
-* SUPPLIES
-Vdd vdd 0 {corner.vdd}
-Vaux aux 0 {corner.vdd}
-
-* REFERENCE, HELD LOW UNTIL ALIGNED
-Vref ref_src 0 PULSE(0 {corner.vdd} 1 40p 40p 4.96n 10n)
-Xref1 ref_src ref_b aux bench_inverter
-Xref2 ref_b ref_clk aux bench_inverter
-
-* REGISTER LEVELS
-{level_sources(corner, band)}
-Vcp_en cp_en 0 PWL(0 0 1 0)
-Vfcount_en fcount_en 0 0
-Vfcount_clear fcount_clear 0 {corner.vdd}
-Vrst rst_src 0 PWL(0 0 1 0)
-
-{logic_models(corner, logic)}
-.model from_logic dac_bridge out_low=0 out_high={corner.vdd} t_rise=50p t_fall=50p
-abridge_out [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] from_logic
-
-* SYNTHESIZER
-Xtop vdd 0 ref_clk clk_out clk_outb bias_en cp_en p3 p2 p1 p0 band4 band3 band2 band1 band0
-+ {PUMP_CODES} preset1 preset0 fcount_en fcount_clear
-+ {count_pins} div_clk early guarsyn
-Xload_out clk_out aux next_stage
-Xload_outb clk_outb aux next_stage
-Cload_early early 0 5f
-
-* START FROM THE BLOCKS' OWN OPERATING POINTS
-* Every node but the coil's is held at its block's value, so the operating point only solves the
-* devices' inner nodes; the whole deck finds no DC solution of its own at ff. uic is not used
-* because it leaves the kit's inner MOS body nodes at 0 V, and the first time step then fails.
-* The tank starts balanced, with no current in the coil, and opposite offsets on the varactor
-* gates give it a small differential kick.
-{start}
-
-.control
-set num_threads=1
-save time xtop.tankp xtop.tankn div_clk ref_clk xtop.cp_out xtop.vctrl xtop.xlf.c1_top vdd#branch
-save xtop.upb xtop.dn xtop.xcp.up_switch xtop.xcp.down_switch {UP_SWITCH} {DOWN_SWITCH} {UP_GATES} {DOWN_GATES}
-{'' if preroll_only else f'stop when time = {PREROLL}'}
-tran 1p {stop_guess:.4e} 0 5p
-
-* OSCILLATOR AFTER THE PRE-ROLL
-let vd = v(xtop.tankp) - v(xtop.tankn)
-meas tran crossing_first WHEN vd=0 RISE=1 FROM={PREROLL - 6e-9}
-meas tran crossing_last WHEN vd=0 RISE=11 FROM={PREROLL - 6e-9}
-let vco_period = (crossing_last - crossing_first)/10
-let vco_hz = 1/vco_period
-meas tran vctrl_end AVG v(xtop.vctrl) FROM={PREROLL - 6e-9} TO={PREROLL}
-echo "preroll_vco_hz = $&vco_hz"
-echo "preroll_vctrl_v = $&vctrl_end"
-{'quit 0' if preroll_only else ''}
-
-* ALIGN THE REFERENCE WITH THE DIVIDER
-meas tran divider_edge WHEN v(div_clk)={corner.vdd / 2} RISE=1 FROM={PREROLL - 12e-9}
-let divider_period = {NINT}*vco_period
-let reference_period = {1 / REFERENCE}
-let aligned = divider_edge + ceil(({PREROLL} + 2n - divider_edge)/divider_period)*divider_period
-let high_time = reference_period/2 - 40p
-let source_edge = aligned - {reference_delay:.4e}
-alter @vref[pulse] = [ 0 {corner.vdd} $&source_edge 40p 40p $&high_time $&reference_period ]
-let release = aligned - 3n
-let release_end = release + 50p
-alter @vrst[pwl] = [ 0 0 $&release 0 $&release_end {corner.vdd} ]
-* The down flop has been set since the pre-roll, which held the reference low, so the pump is
-* enabled only after the first aligned edge has reset the phase detector.
-let enable = aligned + 1n
-let enable_end = enable + 50p
-alter @vcp_en[pwl] = [ 0 0 $&enable 0 $&enable_end {corner.vdd} ]
-let finish = aligned + {TEN_CYCLES + 0.6}*reference_period
-echo "ten-cycle start $&aligned s, reference period $&reference_period s"
-stop when time = $&finish
-resume
-
-let up_gates = {" + ".join(UP_GATES.split())}
-let down_gates = {" + ".join(DOWN_GATES.split())}
-wrdata tencycle.txt v(xtop.tankp,xtop.tankn) v(div_clk) v(ref_clk) v(xtop.cp_out) v(xtop.vctrl) v(xtop.xlf.c1_top) i(vdd)
-+ v(xtop.upb) v(xtop.dn) {UP_SWITCH} {DOWN_SWITCH} up_gates down_gates v(xtop.xcp.up_switch) v(xtop.xcp.down_switch)
-echo "aligned_s = $&aligned"
-echo "reference_period_s = $&reference_period"
-.endc
-.end
-"""
+def ten_cycle_deck(corner, name, band, vctrl, points, reference_delay, preroll_only=False):
+    """The ten-cycle deck at the corner, started from the block operating points given; the start
+    file is written into the run folder under the run's own name."""
+    values = initial_conditions(points, vctrl)
+    for node in ("xtop.vctrl", "xtop.cp_out", "xtop.xlf.c1_top"):
+        del values[node]
+    start = corner.folder / f"{name}_start.spice"
+    start.write_text(ic_lines(values) + "\n")
+    return bench_deck(corner, "loop_tencycle", run_files={"loop_start.spice": start},
+                      band=band, trim=TRIM_CODE, gain=GAIN_CODE, preset=f"{vctrl:.4f}", modulus=NINT,
+                      reference=f"{REFERENCE:.6g}", reference_delay=f"{reference_delay:.4e}",
+                      preroll=f"{PREROLL:.4e}", preroll_only=int(preroll_only), cycles=TEN_CYCLES,
+                      fcount_clear_after=f"{FCOUNT_CLEAR_AFTER:.4e}", fcount_start=FCOUNT_START,
+                      fcount_periods=FCOUNT_PERIODS)
 
 
 def ten_cycles(corner, tables, band, vctrl):
     logic = build_logic(corner, FORCED)
+    if logic.name != LOGIC_BINARY:
+        raise BenchError(f"the logic was built as {logic.name}, the ten-cycle deck loads {LOGIC_BINARY}")
     target = (NINT + FRAC / (1 << 24)) * REFERENCE
     delay = reference_delay(corner)
 
@@ -126,7 +57,7 @@ def ten_cycles(corner, tables, band, vctrl):
     # The whole deck loads the tank more than the oscillator bench does, so a short pre-roll
     # measures the offset. The band and preset are then chosen again on the shifted curves, and
     # the small drift of vctrl during the pre-roll is taken off the preset.
-    points, first = pre_roll(corner, "preroll", band, vctrl, logic, delay)
+    first = pre_rolls(corner, [("preroll", band, vctrl)], delay)[0]
     end = first["preroll_vctrl_v"]
     expected = float(np.interp(end, VCTRL_POINTS, tables[band]))
     if abs(end - vctrl) > PREROLL_VCTRL_V or abs(first["preroll_vco_hz"] / expected - 1) > PREROLL_FREQUENCY:
@@ -134,39 +65,46 @@ def ten_cycles(corner, tables, band, vctrl):
                          f"{first['preroll_vco_hz'] / 1e9:.4f} GHz against {expected / 1e9:.4f} GHz on the "
                          "bench's curve: the deck's operating point is not the preset one")
     offset = first["preroll_vco_hz"] - expected
-    shifted_band, shifted = pick_band(tables, target, offset)
-    corrected = control_for(shifted, target) - (end - vctrl)
+    shifted_band, _ = pick_band(tables, target, offset)
+    corrected = control_for(tables[shifted_band] + offset, target) - (end - vctrl)
+    table = tables[shifted_band]
 
-    # SECOND PRE-ROLL IN A NEW BAND
-    # The tank load moves each band by a slightly different share, so an offset measured in one band
-    # leaves the next one up to about a hundred ppm off. The offset is measured again in the new band.
-    if shifted_band != band:
-        _, second = pre_roll(corner, "preroll_band", shifted_band, corrected, logic, delay)
-        drift = second["preroll_vctrl_v"] - corrected
-        curve = tables[shifted_band] + (second["preroll_vco_hz"]
-                                        - float(np.interp(second["preroll_vctrl_v"], VCTRL_POINTS,
-                                                          tables[shifted_band])))
-        corrected = control_for(curve, target) - drift
+    # GAIN PAIR IN THE TEN-CYCLE BAND
+    # The tank load moves each band by a slightly different share, so the offset is measured again
+    # in the band the ten cycles use, from two pre-rolls about the preset. The same pair gives the
+    # whole deck's oscillator gain there, with every real load on the tank.
+    presets = (corrected - GAIN_STEP_V, corrected + GAIN_STEP_V)
+    pair = pre_rolls(corner, [("preroll_low", shifted_band, presets[0]), ("preroll_high", shifted_band, presets[1])],
+                     delay)
+    gain = oscillator_gain(pair, table, corrected)
+    final = control_for(table + gain["offset_hz"], target) - gain["drift_v"]
 
     # TEN CYCLES
-    if shifted_band != band:
-        points = block_operating_points(corner, shifted_band, corrected, NINT)
-    start = ic_lines(initial_conditions(points, corrected))
-    log = corner.simulate("tencycle", ten_cycle_deck(corner, shifted_band, corrected, logic, start, delay))
+    points = block_operating_points(corner, shifted_band, final, NINT)
+    log = corner.simulate("tencycle", ten_cycle_deck(corner, "tencycle", shifted_band, final, points, delay))
     values = figures(log)
     for key in ("aligned_s", "reference_period_s", "preroll_vco_hz"):
         if key not in values:
             raise BenchError(f"ten-cycle run printed no {key}")
-    names = ["tank", "div", "ref", "cp_out", "vctrl", "c1", "supply", "upb", "dn", "up_switch", "down_switch",
-             "up_gates", "down_gates", "up_node", "down_node"]
-    time_axis, wave = read_table(corner.folder / "tencycle.txt", names)
+    time_axis, wave = read_table(corner.folder / "tencycle.txt", WAVES)
     result = judge_waves(time_axis, wave, values["aligned_s"], values["reference_period_s"], corner.vdd)
+
+    # COUNTER
+    count = decode_count(values, corner.vdd)
+    expected_edges = window_edges(time_axis, wave["half"], wave["fcount_en"], corner.vdd)
+    result.update({"fcount_count": count, "fcount_expected": expected_edges,
+                   "fcount_error_counts": count - expected_edges})
+
     result.update({
         "deck_offset_ppm": offset / target * 1e6,
         "preroll_drift_v": end - vctrl,
         "reference_delay_ps": delay * 1e12,
         "tencycle_band": shifted_band,
-        "preset_v": corrected,
+        "band_offset_ppm": gain["offset_hz"] / target * 1e6,
+        "kvco_deck_mhz_per_v": gain["kvco_deck_mhz_per_v"],
+        "kvco_table_mhz_per_v": gain["kvco_table_mhz_per_v"],
+        "kvco_gap_pct": gain["kvco_gap_pct"],
+        "preset_v": final,
         "start_error_ppm": (values["preroll_vco_hz"] / target - 1) * 1e6,
         "end_error_ppm": (result["vco_end_ghz"] * 1e9 / target - 1) * 1e6,
     })
@@ -174,15 +112,81 @@ def ten_cycles(corner, tables, band, vctrl):
     return result
 
 
-def pre_roll(corner, name, band, vctrl, logic, delay):
-    """Block operating points at the preset and a pre-roll from them; the points and the printed figures."""
-    points = block_operating_points(corner, band, vctrl, NINT)
-    start = ic_lines(initial_conditions(points, vctrl))
-    values = figures(corner.simulate(name, ten_cycle_deck(corner, band, vctrl, logic, start, delay,
-                                                          preroll_only=True)))
-    if "preroll_vco_hz" not in values or "preroll_vctrl_v" not in values:
-        raise BenchError(f"{name}: no oscillator frequency or control voltage printed")
-    return points, values
+def pre_rolls(corner, runs, delay):
+    """Pre-rolls side by side, each from the block operating points at its own band and preset.
+
+    The operating point decks share their file names, so they run one after another first."""
+    decks = [(name, ten_cycle_deck(corner, name, band, vctrl, block_operating_points(corner, band, vctrl, NINT),
+                                   delay, preroll_only=True), vctrl) for name, band, vctrl in runs]
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        logs = [pool.submit(corner.simulate, name, text) for name, text, _ in decks]
+        results = []
+        for (name, _, vctrl), log in zip(decks, logs):
+            values = figures(log.result())
+            if "preroll_vco_hz" not in values or "preroll_vctrl_v" not in values:
+                raise BenchError(f"{name}: no oscillator frequency or control voltage printed")
+            results.append({**values, "preset_v": vctrl})
+    return results
+
+
+# OSCILLATOR GAIN AT THE LOCK POINT
+
+def oscillator_gain(pair, table, preset):
+    """The whole deck's oscillator gain from two pre-rolls against the table's slope over the same
+    control voltages, and the deck's offset from the table and vctrl drift, interpolated to the preset."""
+    try:
+        presets = np.array([run["preset_v"] for run in pair], dtype=float)
+        volts = np.array([run["preroll_vctrl_v"] for run in pair], dtype=float)
+        deck = np.array([run["preroll_vco_hz"] for run in pair], dtype=float)
+    except KeyError as missing:
+        raise BenchError(f"gain pre-roll figure {missing} missing") from None
+    if len(pair) != 2 or not all(np.all(np.isfinite(array)) for array in (presets, volts, deck)):
+        raise BenchError("the oscillator gain needs two pre-rolls with finite figures")
+    if abs(volts[1] - volts[0]) < GAIN_SPAN_MIN_V or presets[0] == presets[1]:
+        raise BenchError(f"gain pre-rolls ended at {volts[0]:.4f} and {volts[1]:.4f} V, too close for a slope")
+    if not min(presets) <= preset <= max(presets):
+        raise BenchError(f"preset {preset:.4f} V lies outside the gain pre-rolls' presets")
+    curve = np.interp(volts, VCTRL_POINTS, table)
+    deck_slope = (deck[1] - deck[0]) / (volts[1] - volts[0])
+    table_slope = (curve[1] - curve[0]) / (volts[1] - volts[0])
+    if table_slope == 0:
+        raise BenchError("the oscillator table is flat between the gain pre-rolls")
+    share = (preset - presets[0]) / (presets[1] - presets[0])
+    offsets = deck - curve
+    drifts = volts - presets
+    return {
+        "kvco_deck_mhz_per_v": deck_slope / 1e6,
+        "kvco_table_mhz_per_v": table_slope / 1e6,
+        "kvco_gap_pct": abs(deck_slope / table_slope - 1) * 100,
+        "offset_hz": float(offsets[0] + share * (offsets[1] - offsets[0])),
+        "drift_v": float(drifts[0] + share * (drifts[1] - drifts[0])),
+    }
+
+
+# FREQUENCY COUNTER
+
+def decode_count(values, vdd):
+    """The counter's word from the levels printed after the window; a bit that is missing or not at
+    a logic level fails the run."""
+    count = 0
+    for bit in range(FCOUNT_BITS):
+        level = values.get(f"fcount_level_{bit}")
+        if level is None or not np.isfinite(level):
+            raise BenchError(f"count{bit} was not read after the counter window")
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise BenchError(f"count{bit} is at {level:.3f} V, not a logic level")
+        count += (level > 0.5 * vdd) << bit
+    return count
+
+
+def window_edges(time_axis, half, enable, vdd):
+    """Rising edges of half between the rising and the falling edge of the counter's en pin."""
+    rises = crossings(time_axis, enable, vdd / 2)
+    falls = crossings(time_axis, enable, vdd / 2, rising=False)
+    if rises.size != 1 or falls.size != 1 or not rises[0] < falls[0]:
+        raise BenchError(f"counter en rose {rises.size} and fell {falls.size} times, expected one window")
+    edges = crossings(time_axis, half, vdd / 2)
+    return int(np.count_nonzero((edges > rises[0]) & (edges < falls[0])))
 
 
 def reference_delay(corner):
@@ -370,7 +374,8 @@ def verdict(figures_of_run):
                   and figures_of_run["up_judged"] >= CORRECTIONS_MIN
                   and figures_of_run["down_judged"] >= CORRECTIONS_MIN
                   and figures_of_run["up_wrong"] == 0 and figures_of_run["down_wrong"] == 0
-                  and abs(figures_of_run["start_error_ppm"]) <= START_PPM)
+                  and abs(figures_of_run["start_error_ppm"]) <= START_PPM
+                  and abs(figures_of_run["fcount_error_counts"]) <= FCOUNT_ERROR_MAX)
     except KeyError as missing:
         raise BenchError(f"ten-cycle figure {missing} missing") from None
     return int(passed)

@@ -82,3 +82,26 @@ def test_pump_comparison_reads_the_fitted_tables_at_the_ten_cycle_voltage():
     assert result["pump_fit_up_ua"] == pytest.approx(81.0)
     assert result["pump_fit_down_ua"] == pytest.approx(77.0)
     assert result["pump_fit_gap_pct"] == pytest.approx(1.96, abs=0.01)
+
+
+def test_ten_cycle_deck_sets_every_parameter_and_its_own_start_file(tmp_path):
+    corner = benchkit.Corner("tt", 1.8, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    points = {name: {} for name in ("op_pump", "op_divider", "op_pfd_buffer")}
+    points["op_oscillator"] = {"tankp": 1.3, "tankn": 1.3, "xvco.gatelp": 1.1, "xvco.gateln": 1.1,
+                               "xvco.gatehp": 1.8, "xvco.gatehn": 1.8}
+    text = tencycle.ten_cycle_deck(corner, "preroll_low", 12, 0.8123, points, 7.5e-11, preroll_only=True)
+    assert text.splitlines()[0].startswith("Ten reference cycles")
+    assert f".include {tmp_path / 'preroll_low_start.spice'}" in text
+    assert ".param band=12 trim=16 gain=2 preset=0.8123" in text
+    assert "preroll_only=1" in text and "reference_delay=7.5000e-11" in text
+    assert f"fcount_periods={tencycle.FCOUNT_PERIODS}" in text
+    assert "loop_start.spice" not in text
+    start = (tmp_path / "preroll_low_start.spice").read_text()
+    assert "v(tankp)" not in start and "v(xtop.tankp)=1.30000" in start
+    assert "xtop.vctrl" not in start
+
+
+def test_bench_deck_refuses_a_run_file_it_does_not_include(tmp_path):
+    corner = benchkit.Corner("tt", 1.8, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(benchkit.BenchError, match="no include of start.spice"):
+        benchkit.bench_deck(corner, "vco_middle", run_files={"start.spice": tmp_path / "start.spice"})

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from guarsyn import operating, tencycle
-from guarsyn.benchkit import NINT, BenchError
+from guarsyn.benchkit import NINT, VCTRL_POINTS, BenchError, figures
 
 
 # FORCED LIST
@@ -107,26 +107,152 @@ def test_pump_current_refuses_narrow_or_garbled_pulses():
 # VERDICT
 
 PASSING = {"count_cycles": 11, "count_errors": 0, "up_judged": 2, "up_wrong": 0, "down_judged": 3,
-           "down_wrong": 0, "start_error_ppm": -2.5}
+           "down_wrong": 0, "start_error_ppm": -2.5, "fcount_error_counts": 0}
 
 
-@pytest.mark.parametrize("change", [{}, {"start_error_ppm": 49.0}, {"start_error_ppm": -49.0}])
+@pytest.mark.parametrize("change", [{}, {"start_error_ppm": 49.0}, {"start_error_ppm": -49.0},
+                                    {"fcount_error_counts": 1}, {"fcount_error_counts": -1}])
 def test_verdict_passes(change):
     assert tencycle.verdict({**PASSING, **change}) == 1
 
 
 @pytest.mark.parametrize("change", [{"count_cycles": 9}, {"count_errors": 1}, {"up_judged": 1}, {"down_judged": 1},
                                     {"up_wrong": 1}, {"down_wrong": 1}, {"start_error_ppm": 51.0},
-                                    {"start_error_ppm": -51.0}, {"start_error_ppm": float("nan")}])
+                                    {"start_error_ppm": -51.0}, {"start_error_ppm": float("nan")},
+                                    {"fcount_error_counts": 2}, {"fcount_error_counts": -2},
+                                    {"fcount_error_counts": -32}])
 def test_verdict_fails(change):
     assert tencycle.verdict({**PASSING, **change}) == 0
 
 
-def test_verdict_refuses_a_missing_figure():
-    figures = dict(PASSING)
-    del figures["down_wrong"]
-    with pytest.raises(BenchError, match="down_wrong"):
-        tencycle.verdict(figures)
+@pytest.mark.parametrize("name", ["down_wrong", "fcount_error_counts"])
+def test_verdict_refuses_a_missing_figure(name):
+    figures_of_run = dict(PASSING)
+    del figures_of_run[name]
+    with pytest.raises(BenchError, match=name):
+        tencycle.verdict(figures_of_run)
+
+
+# OSCILLATOR GAIN
+
+# 2.30 GHz at 0.45 V rising 500 MHz/V, so 2.45 GHz at 0.75 V
+TABLE = 2.3e9 + 0.5e9 * (VCTRL_POINTS - 0.45)
+
+
+def gain_pair(deck_slope=475e6, offset=-9.6e6, drift=0.002):
+    return [{"preset_v": preset, "preroll_vctrl_v": preset + drift,
+             "preroll_vco_hz": 2.45e9 + offset + deck_slope * (preset + drift - 0.75)}
+            for preset in (0.73, 0.77)]
+
+
+def test_oscillator_gain_known_answer():
+    gain = tencycle.oscillator_gain(gain_pair(), TABLE, 0.75)
+    assert gain["kvco_deck_mhz_per_v"] == pytest.approx(475.0)
+    assert gain["kvco_table_mhz_per_v"] == pytest.approx(500.0)
+    assert gain["kvco_gap_pct"] == pytest.approx(5.0)
+    # offset from the table at the preset's own end point, 0.752 V
+    assert gain["offset_hz"] == pytest.approx(-9.6e6 + (475e6 - 500e6) * 0.002)
+    assert gain["drift_v"] == pytest.approx(0.002)
+
+
+def test_oscillator_gain_gap_takes_the_size_of_the_difference():
+    assert tencycle.oscillator_gain(gain_pair(deck_slope=525e6), TABLE, 0.75)["kvco_gap_pct"] == pytest.approx(5.0)
+    assert tencycle.oscillator_gain(gain_pair(deck_slope=500e6), TABLE, 0.75)["kvco_gap_pct"] == pytest.approx(0.0)
+
+
+def test_oscillator_gain_offset_interpolated_between_the_pair():
+    pair = gain_pair()
+    pair[1]["preroll_vco_hz"] += 4e6
+    gain = tencycle.oscillator_gain(pair, TABLE, 0.76)
+    # three quarters of the way from the low run to the high one, end point 0.762 V
+    assert gain["offset_hz"] == pytest.approx(-9.6e6 - 25e6 * 0.012 + 3e6)
+    assert gain["kvco_deck_mhz_per_v"] == pytest.approx(575.0)
+
+
+def test_oscillator_gain_of_a_swapped_pair_is_the_same():
+    forward = tencycle.oscillator_gain(gain_pair(), TABLE, 0.75)
+    swapped = tencycle.oscillator_gain(gain_pair()[::-1], TABLE, 0.75)
+    assert swapped == pytest.approx(forward)
+
+
+def test_oscillator_gain_refuses_a_missing_or_garbled_figure():
+    pair = gain_pair()
+    del pair[1]["preroll_vco_hz"]
+    with pytest.raises(BenchError, match="preroll_vco_hz"):
+        tencycle.oscillator_gain(pair, TABLE, 0.75)
+    pair = gain_pair()
+    pair[0]["preroll_vctrl_v"] = float("nan")
+    with pytest.raises(BenchError):
+        tencycle.oscillator_gain(pair, TABLE, 0.75)
+    with pytest.raises(BenchError):
+        tencycle.oscillator_gain(gain_pair()[:1], TABLE, 0.75)
+
+
+def test_oscillator_gain_refuses_a_pair_without_spread_or_a_preset_outside_it():
+    pair = gain_pair()
+    pair[1]["preroll_vctrl_v"] = pair[0]["preroll_vctrl_v"] + 0.005
+    with pytest.raises(BenchError, match="too close"):
+        tencycle.oscillator_gain(pair, TABLE, 0.75)
+    with pytest.raises(BenchError, match="outside"):
+        tencycle.oscillator_gain(gain_pair(), TABLE, 0.78)
+
+
+# FREQUENCY COUNTER
+
+def count_log(count, vdd=1.8, levels=None):
+    lines = [f"fcount_level_{bit} = {vdd * ((count >> bit) & 1):.6g}" for bit in range(tencycle.FCOUNT_BITS)]
+    for bit, text in (levels or {}).items():
+        lines[bit] = f"fcount_level_{bit} = {text}"
+    return "\n".join(lines) + "\n"
+
+
+def test_count_decode_known_answer():
+    assert tencycle.decode_count(figures(count_log(96)), 1.8) == 96
+    assert tencycle.decode_count(figures(count_log(4095)), 1.8) == 4095
+    assert tencycle.decode_count(figures(count_log(97, levels={0: "1.65", 4: "0.12"})), 1.8) == 97
+
+
+@pytest.mark.parametrize("text", ["0.9", "0.2", "1.6"])
+def test_count_decode_refuses_a_bit_off_the_rails(text):
+    with pytest.raises(BenchError, match="count3 is at"):
+        tencycle.decode_count(figures(count_log(96, levels={3: text})), 1.8)
+
+
+def test_count_decode_refuses_a_garbled_or_missing_bit():
+    with pytest.raises(BenchError, match="count6"):
+        tencycle.decode_count(figures(count_log(96, levels={6: "1.8 V"})), 1.8)
+    values = figures(count_log(96))
+    del values["fcount_level_11"]
+    with pytest.raises(BenchError, match="count11"):
+        tencycle.decode_count(values, 1.8)
+    with pytest.raises(BenchError, match="count0"):
+        tencycle.decode_count({}, 1.8)
+
+
+def square(time_axis, period, delay, vdd=1.8):
+    return np.where(((time_axis - delay) % period) < period / 2, vdd, 0.0)
+
+
+def test_window_edges_count_half_between_the_en_edges():
+    time_axis = np.arange(0, 100e-9, 1e-12)
+    half = square(time_axis, 1 / 1.2e9, 0.1e-9)          # rising at 0.1 ns + k/1.2 GHz
+    enable = np.where((time_axis > 10.3e-9) & (time_axis < 90.3e-9), 1.8, 0.0)
+    # rising edges from k = 13 (10.93 ns) to k = 108 (90.1 ns)
+    assert tencycle.window_edges(time_axis, half, enable, 1.8) == 96
+
+
+def test_window_edges_refuse_a_missing_or_doubled_window():
+    time_axis = np.arange(0, 50e-9, 1e-12)
+    half = square(time_axis, 1 / 1.2e9, 0.1e-9)
+    with pytest.raises(BenchError, match="one window"):
+        tencycle.window_edges(time_axis, half, np.zeros_like(time_axis), 1.8)
+    twice = np.where(((time_axis > 5e-9) & (time_axis < 15e-9)) | ((time_axis > 25e-9) & (time_axis < 35e-9)),
+                     1.8, 0.0)
+    with pytest.raises(BenchError, match="one window"):
+        tencycle.window_edges(time_axis, half, twice, 1.8)
+    stuck_high = np.where(time_axis > 5e-9, 1.8, 0.0)
+    with pytest.raises(BenchError, match="one window"):
+        tencycle.window_edges(time_axis, half, stuck_high, 1.8)
 
 
 # OPERATING POINTS

@@ -127,10 +127,19 @@ Notes on the loop bench:
   gives a second designed up correction (+3 periods) inside the ten cycles; without it the list
   gives only one. The pump is enabled 1 ns after the first aligned reference edge, because the
   pre-roll holds the reference low and leaves the PFD's down flop set.
-- The ten-cycle deck starts from the blocks' own operating points at the corner, computed in the
-  same run, held through the operating point except the coil's inner node, with the tank balanced
-  and kicked through the varactor gates. The pre-roll measures the tank load, and a second pre-roll
-  runs in the new band when the band changes.
+- The ten-cycle deck (`benches/loop_tencycle.spice`) starts from the blocks' own operating points
+  at the corner, computed in the same run and written into the run folder as a start file, held
+  through the operating point except the coil's inner node, with the tank balanced and kicked
+  through the varactor gates. The pre-rolls are the same deck with `preroll_only=1`. A first
+  pre-roll measures the tank load. Two more run side by side in the band of the ten cycles, at the
+  corrected preset minus and plus 20 mV, and give the deck's offset at the preset (interpolated
+  between them) and the whole deck's oscillator gain, which is judged against the table's slope
+  over the same two control voltages (`kvco_gap_pct`, 10 % at most).
+- The frequency counter runs in the ten cycles. Clear is held through the pre-roll and released
+  2.5 ns after the first aligned reference edge, and en is high for 8 reference periods from 0.75
+  period after it (about 96 edges of the half-rate clock), both through bench inverters. The count
+  is read after the window and must lie within one of the rising edges of half between the en
+  pin's edges (`fcount_error_counts`). This is part of the ten-cycle verdict.
 - The settling run starts from the vset_mid preset in the band whose frequency there lies nearest
   the target, releases the preset and enables the pump at 3 ns, with the reference 1 ns late. A
   200 ps reference step follows 5 us after the release. An acquisition with no cycle slip locks at
