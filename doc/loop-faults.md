@@ -63,3 +63,68 @@ one up correction at +36.8 ps (`doc/failures/loop-tencycle-zero-charge-phase.md`
 - `tencycle_pump_up_ua` and `tencycle_pump_down_ua` are the slopes of the up and down switch charge
   against the pulse width (upb low and dn high, at vdd/2) over cycles 2 to 10. The charge of the
   switch edges then drops out.
+
+## Oscillator gain against the table
+
+The settling run's phase-domain oscillator and the model both interpolate the oscillator bench's
+table, so neither can show a table that is wrong about the lock point. The ten-cycle run measures
+the whole deck's gain there instead. After the first pre-roll has chosen the band and the corrected
+preset, two short pre-rolls run side by side in that band, at the corrected preset minus and plus
+20 mV. The gain of the whole deck is the difference of their oscillator frequencies over the
+difference of the control voltages they end at, and the table's slope is taken over the same two
+voltages. The row `kvco_gap` holds the two within 10 % at every corner. The same pair gives the
+deck's offset from the table at the preset, interpolated between the two runs, from which the
+preset of the ten cycles is set.
+
+We planted `kvco_table_steep.patch`, which scales the table of the ten-cycle band by 1.15 about its
+value at the corrected preset, in `tencycle.py`, so the band and the corrected preset of the run
+stay those of the clean design.
+
+## Frequency counter in the ten cycles
+
+The counter runs in the whole deck during the ten cycles. Its clear is held high through the
+pre-roll and released 2.5 ns after the first aligned reference edge, and its en is high for 8
+reference periods from 0.75 period after that edge, both through bench inverters. The count is read
+as logic levels at the end of the run (a bit between 10 % and 90 % of vdd fails it), and compared
+with the rising edges of half between the en pin's edges. en is not timed to half, so the row
+`fcount` allows one edge more or less, and the same limit is part of the ten-cycle verdict.
+
+We planted `fcount_bit6_dead.patch`, which ties the count6 pin of the counter to vss through 1 ohm
+while the sixth stage keeps counting into the seventh. The window holds about 96 edges at tt, so
+bit 6 is set in the expected count.
+
+## Runs of the gain pair and the counter
+
+The runs are the ten-cycle run alone (oscillator tables from the oscillator bench, block operating
+points, pre-rolls and ten cycles), at tt from the schematic, with ngspice started with sign-off's
+settings, called as `ten_cycles` from a short driver outside the tree. The clean run used the tree
+of the commit that brought the counter and the gain pair. Each fault ran in a copy of that tree (without
+`build/`) with its patch applied, from the same oscillator tables. The settling run was not run.
+The first pre-roll put the run in band 13 at 1.0201 V, measured -4083 ppm, and moved it to band
+12 at a corrected preset of 0.8694 V, so the gain pair ran at 0.8494 and 0.8894 V.
+
+| figure | clean |
+|---|---|
+| gain pair, end vctrl (V) | 0.8556, 0.8959 |
+| gain pair, frequency (GHz) | 2.39930, 2.40074 |
+| kvco_deck_mhz_per_v | 35.73 |
+| kvco_table_mhz_per_v | 36.70 |
+| kvco_gap_pct | 2.65 |
+| band_offset_ppm | -4052 |
+| preset_v | 0.8691 |
+| start_error_ppm | 1.6 |
+| count_errors (of count_cycles = 10) | 0 |
+| up_judged, up_wrong | 2, 0 |
+| down_judged, down_wrong | 2, 0 |
+| fcount_count | 93 |
+| fcount_expected | 93 |
+| fcount_error_counts | 0 |
+| power_mw | 14.07 |
+| tencycle_ok | 1 |
+| CPU of the pre-rolls (s) | 208, 208 and 203 |
+| CPU of the ten cycles (s) | 1249 |
+
+The count is 93 rather than 96, because the half-rate clock comes from the first 2/3 cell, which
+gives floor(N/2) pulses a division cycle, and the forced moduli hold odd words inside the window.
+The ten cycles took about 1250 s of CPU against about 800 s before, on a machine loaded by other
+runs; the counter's switching adds to the time steps as well, which we did not separate.
