@@ -104,7 +104,8 @@ schematic.
      - The oscillator is measured at nine points in every band. The phase-domain
        oscillator of the settling run and the model both interpolate those points.
      - The loop bench compares the settling run with the model on a 200 ps reference step
-       (``step_error_pct``): see L5.
+       (``step_error_pct``): see L5. That comparison cannot see the table, which both sides
+       interpolate; the whole deck's gain against it is M2.
    * - R9
      - The quantization-noise line of the jitter budget was 1.5 to 2.6 times low, and folded
        noise was missing.
@@ -235,3 +236,21 @@ schematic.
        (``pump_fit_gap_pct``; 0.55 % at tt and 0.13 % at ff): passes against 2 %. The model
        against the settling run on a 200 ps reference step (``loop --with-model``, same run):
        10.3 % at tt, 10.0 % at ss and 13.1 % at ff: row ``model_agreement`` passes.
+   * - M2
+     - The settling run's oscillator and the model interpolate the same table, so no judged
+       figure compares the whole deck's oscillator gain with it.
+     - high
+     - Two pre-rolls of the whole deck at the ten-cycle band and preset, 40 mV apart, give
+       its gain, judged against the table's slope over the same control voltages (row
+       ``kvco_gap``, 10 %). The pair also sets the preset.
+     - Ten-cycle run at tt: 35.7 against 36.7 MHz/V, 2.7 %, start error 1.6 ppm: passes.
+       A copy with the table steepened by 15 % fails the row (``doc/loop-faults.md``).
+       Not yet run at ss and ff.
+   * - M4
+     - The frequency counter was never run in sign-off, so a dead counter bit would pass.
+     - medium
+     - The ten-cycle run counts half through fcount over 8 reference periods and compares
+       the count with half's own edges between the en pin's edges (row ``fcount``, one
+       count, and the ten-cycle verdict).
+     - Ten-cycle run at tt: 93 against 93: passes. A copy with count6 dead
+       (``doc/loop-faults.md``). Not yet run at ss and ff.

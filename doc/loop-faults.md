@@ -98,7 +98,7 @@ bit 6 is set in the expected count.
 The runs are the ten-cycle run alone (oscillator tables from the oscillator bench, block operating
 points, pre-rolls and ten cycles), at tt from the schematic, with ngspice started with sign-off's
 settings, called as `ten_cycles` from a short driver outside the tree. The clean run used the tree
-of the commit that brought the counter and the gain pair. Each fault ran in a copy of that tree (without
+of commit 6f25492. Each fault ran in a copy of that tree (without
 `build/`) with its patch applied, from the same oscillator tables. The settling run was not run.
 The first pre-roll put the run in band 13 at 1.0201 V, measured -4083 ppm, and moved it to band
 12 at a corrected preset of 0.8694 V, so the gain pair ran at 0.8494 and 0.8894 V.
@@ -126,5 +126,5 @@ The first pre-roll put the run in band 13 at 1.0201 V, measured -4083 ppm, and m
 
 The count is 93 rather than 96, because the half-rate clock comes from the first 2/3 cell, which
 gives floor(N/2) pulses a division cycle, and the forced moduli hold odd words inside the window.
-The ten cycles took about 1250 s of CPU against about 800 s before, on a machine loaded by other
-runs; the counter's switching adds to the time steps as well, which we did not separate.
+The ten cycles took about 1250 s of CPU against about 800 s before. The machine was loaded by
+other runs, and whether the counter's switching adds time steps was not separated.
