@@ -128,3 +128,10 @@ The count is 93 rather than 96, because the half-rate clock comes from the first
 gives floor(N/2) pulses a division cycle, and the forced moduli hold odd words inside the window.
 The ten cycles took about 1250 s of CPU against about 800 s before. The machine was loaded by
 other runs, and whether the counter's switching adds time steps was not separated.
+
+With `kvco_table_steep.patch` the run took the same band and corrected preset, and its pre-rolls
+printed the same frequencies and control voltages as the clean run. The table's slope over the pair
+read 42.21 MHz/V against the deck's 35.73 MHz/V, so `kvco_gap_pct` was 15.35 and the row `kvco_gap`
+fails. The ten cycles themselves passed (preset 0.8691 V after rounding, start error 1.6 ppm,
+tencycle_ok = 1), as they should, because the table is only wrong away from the preset. CPU: 226,
+209 and 277 s for the pre-rolls and 1209 s for the ten cycles.
