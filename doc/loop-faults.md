@@ -135,3 +135,8 @@ read 42.21 MHz/V against the deck's 35.73 MHz/V, so `kvco_gap_pct` was 15.35 and
 fails. The ten cycles themselves passed (preset 0.8691 V after rounding, start error 1.6 ppm,
 tencycle_ok = 1), as they should, because the table is only wrong away from the preset. CPU: 226,
 209 and 277 s for the pre-rolls and 1209 s for the ten cycles.
+
+With `fcount_bit6_dead.patch` every figure of the clean run came out again except the count. The
+counter read 29 against 93 edges of half (93 less 64), so `fcount_error_counts` was -64, the row
+`fcount` fails, and the ten-cycle verdict was 0 (tencycle_ok = 0), which gives locked = 0. Every
+bit read as a logic level. CPU: 204, 296 and 287 s for the pre-rolls and 1236 s for the ten cycles.
