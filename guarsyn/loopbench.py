@@ -73,9 +73,10 @@ def main():
         vctrl = control_for(table, target)
         print(f"fitted band {band}, control {vctrl:.4f} V for {target / 1e9:.6f} GHz")
 
-        # The runs are independent, so they run side by side, with the block fits for the model
-        # beside them when asked. Each one's figures are printed even when another fails.
-        with ThreadPoolExecutor(max_workers=3) as pool:
+        # The ten-cycle run and the settling run go side by side, and the block fits for the model,
+        # when asked, follow the one that ends first. Sign-off runs a bench a core, so a third run
+        # at once would only slow the others. Each run's figures are printed even when another fails.
+        with ThreadPoolExecutor(max_workers=2) as pool:
             jobs = {"ten-cycle run": pool.submit(ten_cycles, corner, tables, band, vctrl),
                     "settling run": pool.submit(settling, corner, tables)}
             if args.with_model:
