@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who saw only the
 specification and the plan. Ten findings (R1 to R10) changed it. A second reading of the
-plan added five cases (S1 to S5), and the review of the first closed loop on transistors
-added five more (L1 to L5). Each row gives the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it with its present status.
+plan added five cases (S1 to S5), the review of the first closed loop on transistors
+added five more (L1 to L5), and the review of the calibrated loop six (M1 to M6). Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run
+that covers it with its present status. M2 and M4 have their rows below. M1 (the pump's
+charge curve in the model), M3 (the capture of early), M5 (the model's loop gain against
+the exact linear loop) and M6 (the bandwidth at the crossings) have no covering test or run
+yet.
 
 Status words: *passes* means the named test or run is in the project and passed in the
 run named; *fails* means it ran and missed, and the item stands in ``signoff/pending``;
@@ -103,9 +107,11 @@ schematic.
      - medium
      - The oscillator is measured at nine points in every band. The phase-domain
        oscillator of the settling run and the model both interpolate those points.
-     - The loop bench compares the settling run with the model on a 200 ps reference step
-       (``step_error_pct``): see L5. That comparison cannot see the table, which both sides
-       interpolate; the whole deck's gain against it is M2.
+     - The ten-cycle run measures the whole deck's oscillator gain at its band and preset and
+       holds it within 10 % of the table's slope over the same control voltages (row
+       ``kvco_gap``): see M2. An earlier version of this table named ``step_error_pct`` here,
+       which cannot see the table, because the settling run and the model interpolate the
+       same one.
    * - R9
      - The quantization-noise line of the jitter budget was 1.5 to 2.6 times low, and folded
        noise was missing.
