@@ -59,7 +59,7 @@ datasheet:
 # SIGN-OFF
 signoff: setup
 	/usr/bin/time -o build/signoff.time -f "cpu_user_s = %U cpu_system_s = %S wall_s = %e" \
-	  signoff run signoff/guarsyn.toml | tee build/signoff.log
+	  signoff run -j $$(( $$(nproc) + 1 )) signoff/guarsyn.toml | tee build/signoff.log
 
 # CPU BY BENCH AND RUN OF THE LAST SIGN-OFF
 cpu: setup

@@ -18,7 +18,7 @@ TRIM_CODES = 32
 BANDS = 32
 TRIM_RATIO_GAIN = 3
 PARAMETER_FILE = "model_parameters.txt"
-WORKERS = 2                               # ngspice and model runs at once; sign-off already runs a bench a core
+WORKERS = 1                               # ngspice and model runs at once; sign-off already runs a bench a core
 END_BANDS = (31, 0)                       # nine points, every cell on from the start and then all released
 TAP_SLICES = ((1, 15), (16, 30))          # every other band at its taps, in two runs side by side
 

@@ -53,7 +53,8 @@ Other targets:
 | `make lint`, `make logic` | Verilator lint and Yosys synthesis of every module; the logic bench and the logic tests |
 | `make model`, `make model-speed` | the model around the real logic; its speed in reference cycles a second |
 | `make tables` | the quantizer's tables solved again (about an hour) |
-| `make signoff` | the whole sign-off |
+| `make signoff` | the whole sign-off, with its CPU time in `build/signoff.time` |
+| `make cpu` | CPU time by bench, run and corner of the last sign-off run, from the figures the benches print |
 
 `make budget`, `make layout` and `make datasheet` stop with the pending item that they wait for.
 The model bench runs outside sign-off as
@@ -108,8 +109,15 @@ The quantizer rows are those of the last landing; the quantizer is unchanged. Th
 the model at the corner from the block benches and runs the model's rows on that file. The pump is
 fed by the bias block, measured at DC, and scaled on each side by its current into the loop filter
 when the PFD drives it with the ten-cycle run's phase errors, from three runs that start at the
-three preset taps (`doc/failures/loop-pump-current-filter-ripple.md`). The oscillator is loaded by
-the real divider and buffer. With the pump scaled so, the up and down currents in the model differ
+three preset taps (`doc/failures/loop-pump-current-filter-ripple.md`). The oscillator bench
+gives the two end bands at all nine control voltages and every other band at 0.45, 0.85 and
+1.25 V. Because the bank adds a fixed capacitance, 1/f^2 moves over vctrl by about the same
+amount in every band, so each band's other six points follow from the end bands' curve, fitted
+to its own three (`fit.shape_tables`). On the nine-point run of every band at tt, three points a
+band rebuilt the other six within 17 ppm and each 0.1 V segment's slope within 1.2 %. The
+oscillator loaded by the real divider and buffer runs at the same three voltages on the two bands
+nearest the target, and its load factor over vctrl is the parabola through them
+(`doc/failures/model-fit-oscillator-cost.md`). With the pump scaled so, the up and down currents in the model differ
 by up to 8 % at the ends of the usable vctrl, as in the loop. Against the CI run of b542330, whose
 fit took the DC currents, the spur rose from -74 to -77 dBc to -56 to -60 dBc (worst at words near
 one half), the slowest bandwidth fell from 0.740 to 0.720 MHz at ss, and the cold start grew from

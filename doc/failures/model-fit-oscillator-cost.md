@@ -40,3 +40,31 @@ for band 12 alone at tt read 2.40782 GHz at 0.75 V in plain ngspice and 2.40633 
 .spiceinit, the deck, header and cells unchanged (`build/fit/m/order`), 620 ppm apart. The
 ten-cycle run's reference figures come from sign-off, so the fit is compared with them only from a
 sign-off run.
+
+## Taps and shape
+
+The fit still cost about 800 s of CPU a corner in its oscillator runs alone (`signoff sim` of the
+model bench at tt on a63fa9a: 375 s for the bench's 32 bands at nine points, 430 s for the nine
+loaded decks), two thirds of the model bench. It now runs:
+
+- the two end bands at all nine points, band 31 first and then band 0
+  (`doc/failures/vco-end-bands-history.md`);
+- bands 1 to 30 at the taps 0.45, 0.85 and 1.25 V, in two runs of three oscillators
+  (`benches/vco_taps.spice`);
+- the loaded oscillator at the same three voltages only.
+
+A band run at the taps takes the rise of 1/f^2 from the middle point of the end bands,
+interpolated between them by 1/f^2 at the middle, and fits an offset and a scale to its own three
+points. Worked over the nine-point tables of that a63fa9a run, this rebuilt every band within
+17 ppm and every segment's slope within 1.2 %. Each loaded band keeps its own load factor, the
+parabola through its three values, and the other bands take the mean of the two. On the same
+a63fa9a data the parabola left the loaded bands within 26 ppm at the six points between the taps.
+The fit prints the largest residual of the shape fit at the taps as `vco_shape_residual_ppm`.
+
+Under `signoff sim` at tt (99db144 against a63fa9a) the fitted tables moved by at most 35 ppm and
+the segment slopes by at most 2.5 %. The model bench's figures were the same apart from one
+bandwidth case: at N 23.4 on band 31 locked at 0.45 V, the gain calibration chose code 6 instead
+of 5 and the bandwidth went from 0.948 to 0.979 MHz. The calibration takes the slope of half the
+band from counts at the taps, and band 31's lower half moved by about 0.5 %, enough to cross a code
+boundary. The oscillator runs of that fit took 250 s and the loaded decks 261 s, on a machine at a
+load of about 16 (`doc/failures/signoff-cpu-oversubscription.md`).

@@ -1,0 +1,21 @@
+# Sign-off CPU doubled by its own load
+
+The clean-clone sign-off run of a63fa9a used about 32,000 s of CPU, and the model bench alone took
+3,503 s at tt. The same bench at tt under `signoff sim`, on the same machine with three or four
+other ngspice runs beside it, took 1,385 s, with the same decks and figures. The loop bench's
+settling run took 2,715 s at tt in that CI run and 1,318 s when run alone at tt in plain ngspice
+(17.4 us simulated in both).
+
+Cause: oversubscription. Sign-off hands out one slot a core and counts a command bench as one
+slot, while the model bench kept four ngspice runs going and the loop bench three. With eight
+slots the machine carried 15 to 25 runs at once. The CPU time of each run then grows, not only its
+wall time. One pump pulse deck took 27.7 s of CPU alone, 30 to 32 s with 11 other runs beside it,
+and 41 to 42 s with 26 others (24 copies at once on 8 cores). The fit decks of a model bench run at
+a load of about 16 took 1.6 to 1.9 times their CPU at a load of 4 (loaded oscillators 86 against
+46 s, divider 305 against 162 s).
+
+Fix: the benches start fewer runs at once. The model fit runs one ngspice at a time and the loop
+bench two (the ten-cycle run and the settling run, the block fits after the first of them ends).
+The CI run gives sign-off one slot more than the cores, because the loop bench's three corners
+otherwise wait behind the buffer bench's 23 short runs. Every CPU figure in `README.md` names the
+run that made it, since the same decks read up to twice as long on a loaded machine.
