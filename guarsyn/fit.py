@@ -20,7 +20,7 @@ TRIM_RATIO_GAIN = 3
 PARAMETER_FILE = "model_parameters.txt"
 WORKERS = 1                               # ngspice and model runs at once; sign-off already runs a bench a core
 END_BANDS = (31, 0)                       # nine points, every cell on from the start and then all released
-TAP_SLICES = ((1, 15), (16, 30))          # every other band at its taps, in two runs side by side
+TAP_SLICES = ((1, 15), (16, 30))          # every other band at its taps, in two runs
 
 STEP_MAX = 5e-12                          # the ten-cycle run's maximum step, which sets the trapezoidal phase error
 OSCILLATOR_START = 24e-9                  # first window opens here, once the kick has settled

@@ -16,9 +16,7 @@ from guarsyn.tencycle import reference_delay, ten_cycles
 def model_agreement(corner, tables, blocks, settled):
     """The settling run again on the model fitted at the corner, compared on the reference step."""
     parameters, _ = blocks
-    parameters = dict(parameters)
-    for band, table in tables.items():
-        parameters[f"vco_band_{band:02d}"] = table
+    parameters = {**parameters, **every_band(tables)}
     # The settling run's phase-domain divider reaches the PFD through the bench's two inverters, the
     # same pair that buffers the reference, so their delay at the corner is the model's divider delay.
     parameters["divider_delay_s"] = reference_delay(corner)
@@ -29,7 +27,9 @@ def model_agreement(corner, tables, blocks, settled):
                        "vctrl_points": VCTRL_POINTS})
     path = corner.folder / "agreement_parameters.txt"
     write_parameters(path, parameters, comment=f"corner {corner.name}: block fits and the oscillator bench's "
-                                               "curves, for the model of the settling run")
+                                               f"curves of bands {min(tables)} to {max(tables)}, the other "
+                                               "bands repeating the nearest of them, for the model of the "
+                                               "settling run, which holds its band")
     try:
         response, summary = agreement.model_settling(
             path, corner.folder / "agreement_model", settled["band"], settled["table"], settled["vset_mid"],
@@ -39,6 +39,16 @@ def model_agreement(corner, tables, blocks, settled):
         raise BenchError(f"model agreement: {problem}") from None
     return {"step_error_pct": error, "model_step_final_ps": float(response[1][-50:].mean()) * 1e12,
             "model_locked_since_cycle": summary.get("locked_since", -1)}
+
+
+def every_band(tables):
+    """Parameter lines of all 32 bands from the bands that the oscillator bench ran. The model of the
+    settling run holds that run's band, so the other bands, which the file format needs, repeat the
+    nearest band run."""
+    if not tables:
+        raise BenchError("no oscillator band was run")
+    return {f"vco_band_{band:02d}": tables[min(tables, key=lambda measured: abs(measured - band))]
+            for band in range(32)}
 
 
 def pump_comparison(ten, blocks):

@@ -150,3 +150,14 @@ def test_bench_deck_refuses_a_run_file_it_does_not_include(tmp_path):
     corner = benchkit.Corner("tt", 1.8, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     with pytest.raises(benchkit.BenchError, match="no include of start.spice"):
         benchkit.bench_deck(corner, "vco_middle", run_files={"start.spice": tmp_path / "start.spice"})
+
+
+def test_every_band_repeats_the_nearest_band_run():
+    from guarsyn import loopbench
+    tables = {band: np.full(9, 2.4e9 - 15e6 * band) for band in (11, 12, 13, 14)}
+    lines = loopbench.every_band(tables)
+    assert sorted(lines) == [f"vco_band_{band:02d}" for band in range(32)]
+    assert lines["vco_band_12"] is tables[12]
+    assert lines["vco_band_00"] is tables[11] and lines["vco_band_31"] is tables[14]
+    with pytest.raises(benchkit.BenchError, match="no oscillator band"):
+        loopbench.every_band({})
