@@ -18,6 +18,7 @@ TRIM_CODE = 16
 GAIN_BITS = 3
 GAIN_CODE = 2
 VCTRL_POINTS = np.round(np.arange(0.45, 1.2501, 0.1), 2)
+BACKGROUND = 10                           # niceness of runs off the sign-off's longest path
 SURVEY_BELOW = 2                          # faster bands run after the survey; the whole deck runs slower
 SURVEY_ABOVE = 1
 LOGIC_SOURCES = ["rtl/quantizer.sv", "rtl/lock_detect.sv", "benches/cosim/loop_logic.sv"]
@@ -36,6 +37,7 @@ class Corner:
     netlist: Path
     folder: Path
     cpu: dict = field(default_factory=dict)
+    niceness: int = 0
 
     @classmethod
     def from_environment(cls):
@@ -86,8 +88,8 @@ class Corner:
         # Standard error goes to a file of its own, because its notes can land in the middle of a
         # printed figure's line when both share one file.
         with open(log, "w") as handle, open(errors, "w") as error_handle:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
-                                       stderr=error_handle)
+            process = subprocess.Popen(["nice", "-n", str(self.niceness), "ngspice", "-b", deck.name],
+                                       cwd=self.folder, stdout=handle, stderr=error_handle)
             _, code, usage = os.wait4(process.pid, 0)
         status = os.waitstatus_to_exitcode(code)
         self.cpu[name] = usage.ru_utime + usage.ru_stime

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import sys
 import time
@@ -1108,6 +1109,9 @@ def main_model(corner_name=None, folder=None, named_band=None, named_vctrl=None)
         if (named_band is None) != (named_vctrl is None):
             raise BenchError("--band and --vctrl go together")
         corner = fit_corner(corner_name, folder) if corner_name else Corner.from_environment()
+
+        # The loop bench sets the sign-off's length, so the fit and the model runs yield the cores to it.
+        os.nice(benchkit.BACKGROUND)
         parameters, side = measure(corner)
         fitted = time.time()
         path = corner.folder / PARAMETER_FILE

@@ -2,12 +2,13 @@ import argparse
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 
 import numpy as np
 
 from guarsyn import agreement, model
-from guarsyn.benchkit import (FRAC, GAIN_CODE, NINT, REFERENCE, TRIM_CODE, VCTRL_POINTS, BenchError, Corner,
-                              control_for, pick_band, vco_bands)
+from guarsyn.benchkit import (BACKGROUND, FRAC, GAIN_CODE, NINT, REFERENCE, TRIM_CODE, VCTRL_POINTS, BenchError,
+                              Corner, control_for, pick_band, vco_bands)
 from guarsyn.fit import block_parameters, main_model, write_parameters
 from guarsyn.settling import FREQUENCY_PPM, PHASE_ERROR, PHASE_SETTLE_PS, settling
 from guarsyn.tencycle import reference_delay, ten_cycles
@@ -83,14 +84,15 @@ def main():
         vctrl = control_for(table, target)
         print(f"fitted band {band}, control {vctrl:.4f} V for {target / 1e9:.6f} GHz")
 
-        # The ten-cycle run and the settling run go side by side, and the block fits for the model,
-        # when asked, follow the one that ends first. Sign-off runs a bench a core, so a third run
-        # at once would only slow the others. Each run's figures are printed even when another fails.
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        # The runs are independent, so they run side by side, with the block fits for the model
+        # beside them when asked. The settling run and the ten-cycle run set the sign-off's length,
+        # so the block fits run at a lower priority and take only the cores that are left over.
+        # Each run's figures are printed even when another fails.
+        with ThreadPoolExecutor(max_workers=3) as pool:
             jobs = {"ten-cycle run": pool.submit(ten_cycles, corner, tables, band, vctrl),
                     "settling run": pool.submit(settling, corner, tables)}
             if args.with_model:
-                jobs["block fits"] = pool.submit(block_parameters, corner)
+                jobs["block fits"] = pool.submit(block_parameters, replace(corner, niceness=BACKGROUND))
         results, failures = {}, []
         for name, job in jobs.items():
             try:
