@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import sys
 import time
@@ -19,7 +18,7 @@ TRIM_CODES = 32
 BANDS = 32
 TRIM_RATIO_GAIN = 3
 PARAMETER_FILE = "model_parameters.txt"
-WORKERS = 1                               # ngspice and model runs at once; sign-off already runs a bench a core
+WORKERS = 2                               # ngspice and model runs at once
 END_BANDS = (31, 0)                       # nine points, every cell on from the start and then all released
 TAP_SLICES = ((1, 15), (16, 30))          # every other band at its taps, in two runs
 
@@ -1109,9 +1108,6 @@ def main_model(corner_name=None, folder=None, named_band=None, named_vctrl=None)
         if (named_band is None) != (named_vctrl is None):
             raise BenchError("--band and --vctrl go together")
         corner = fit_corner(corner_name, folder) if corner_name else Corner.from_environment()
-
-        # The loop bench sets the sign-off's length, so the fit and the model runs yield the cores to it.
-        os.nice(benchkit.BACKGROUND)
         parameters, side = measure(corner)
         fitted = time.time()
         path = corner.folder / PARAMETER_FILE

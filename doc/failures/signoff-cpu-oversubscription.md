@@ -14,8 +14,16 @@ and 41 to 42 s with 26 others (24 copies at once on 8 cores). The fit decks of a
 a load of about 16 took 1.6 to 1.9 times their CPU at a load of 4 (loaded oscillators 86 against
 46 s, divider 305 against 162 s).
 
-Fix: the benches start fewer runs at once. The model fit runs one ngspice at a time and the loop
-bench two (the ten-cycle run and the settling run, the block fits after the first of them ends).
-The CI run gives sign-off one slot more than the cores, because the loop bench's three corners
-otherwise wait behind the buffer bench's 23 short runs. Every CPU figure in `README.md` names the
-run that made it, since the same decks read up to twice as long on a loaded machine.
+Fix, first try: the model fit ran one ngspice at a time and at a lower priority (nice 10), the
+loop bench's block fits at the lower priority too, and the CI run gave sign-off one slot more than
+the cores, because the loop bench's three corners otherwise wait behind the buffer bench's 23 short
+runs. In the clean-clone run of 25790f8 the three loop corners started together, but the run still
+carried 13 to 17 processes for its first 35 minutes, the settling runs took about 50 minutes of CPU
+each (about 25 on a quiet machine), and the model benches, starved by the loop benches, passed
+their 60-minute time-out at every corner. The machine behaves as if its eight cores shared fewer
+execution units: past about four busy runs every run slows, whatever its priority.
+
+Fix: the model fit runs two ngspice at a time again, at normal priority, with a 90-minute
+time-out. The loop bench keeps its block fits at the lower priority, beside its ten-cycle and
+settling runs. Every CPU figure in `README.md` names the run that made it, since the same decks
+read up to twice as long on a loaded machine.
