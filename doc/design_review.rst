@@ -249,14 +249,17 @@ schematic.
      - Two pre-rolls of the whole deck at the ten-cycle band and preset, 40 mV apart, give
        its gain, judged against the table's slope over the same control voltages (row
        ``kvco_gap``, 10 %). The pair also sets the preset.
-     - Ten-cycle run at tt: 35.7 against 36.7 MHz/V, 2.7 %, start error 1.6 ppm: passes.
-       A copy with the table steepened by 15 % fails the row (``doc/loop-faults.md``).
-       Not yet run at ss and ff.
+     - Loop bench in the sign-off run of ``.ci/run`` on a clean clone of commit 25790f8:
+       35.73 against 36.70, 36.95 against 38.90 and 32.40 against 33.60 MHz/V at tt, ss and
+       ff, gaps 2.65, 5.03 and 3.58 %, start errors 1.6, 5.8 and -6.7 ppm: row ``kvco_gap``
+       passes. A copy with the table steepened by 15 % gives 15.35 % at tt and fails the row
+       (``doc/loop-faults.md``).
    * - M4
      - The frequency counter was never run in sign-off, so a dead counter bit would pass.
      - medium
      - The ten-cycle run counts half through fcount over 8 reference periods and compares
        the count with half's own edges between the en pin's edges (row ``fcount``, one
        count, and the ten-cycle verdict).
-     - Ten-cycle run at tt: 93 against 93: passes. A copy with count6 dead
-       (``doc/loop-faults.md``). Not yet run at ss and ff.
+     - Same run: 93 against 93 edges at tt, ss and ff, row ``fcount`` passes and locked is 1
+       at every corner. A copy with count6 dead reads 29 against 93 at tt and gives locked = 0
+       (``doc/loop-faults.md``).
