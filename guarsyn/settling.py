@@ -1,8 +1,8 @@
 import numpy as np
 
 from guarsyn import agreement
-from guarsyn.benchkit import (DRIVERS, FRAC, NINT, PUMP_CODES, REFERENCE, VCTRL_POINTS, BenchError, build_logic,
-                              crossings, figures, level_sources, logic_models, read_table)
+from guarsyn.benchkit import (FRAC, GAIN_CODE, NINT, REFERENCE, TRIM_CODE, VCTRL_POINTS, BenchError, bench_deck,
+                              build_logic, crossings, figures, read_table)
 
 PHASE_ERROR = 1e-9
 RELEASE = 3e-9                            # preset released and pump enabled, before the first divider edge
@@ -13,129 +13,42 @@ SETTLE_STEP = 1e-9                        # every settling figure holds at 1 ns;
 WINDOW = 2e-6
 FREQUENCY_PPM = 10.0
 PHASE_SETTLE_PS = 10.0
+LOGIC_BINARY = "logic.vvp"                # the name the deck's d_cosim model loads
 
 
 # SETTLING RUN WITH THE PHASE-DOMAIN OSCILLATOR AND DIVIDER
 
-def settling_deck(corner, band, table, vset_mid, logic):
-    period = 1 / REFERENCE
-    # The model starts at phase 0 and its first edge comes half a cycle later.
-    first_edge = 0.5 * NINT / (np.interp(vset_mid, VCTRL_POINTS, table))
-    # Outside the fitted range the end segments are extended, so the model keeps its gain there.
+def settling_deck(corner, band, table, vset_mid):
+    """The settling deck of benches/ at the corner, with the band's fitted curve written into the run
+    folder as the phase-domain oscillator's."""
+    curve = corner.folder / "settling_curve.spice"
+    curve.write_text(curve_text(corner, band, table))
+    first_ref = first_reference(table, vset_mid)
+    return bench_deck(corner, "loop_settling", run_files={"loop_settling_curve.spice": curve},
+                      band=band, trim=TRIM_CODE, gain=GAIN_CODE, vset_mid=f"{vset_mid:.4f}",
+                      **{f"start{bit}": ((NINT - 16) >> bit) & 1 for bit in range(4)},
+                      reference=f"{REFERENCE:.6g}", first_ref=f"{first_ref:.4e}",
+                      step_pulses=step_pulse_count(first_ref), step=f"{agreement.STEP:.4e}",
+                      release=f"{RELEASE:.4e}", settle_limit=f"{SETTLE_LIMIT:.4e}",
+                      settled_span=f"{SETTLED_SPAN:.4e}", settle_step=f"{SETTLE_STEP:.1e}")
+
+
+def curve_text(corner, band, table):
+    """The divider's rate as the fitted oscillator curve over the modulus in force. Outside the fitted
+    range the end segments are extended, so the model keeps its gain there."""
     low_slope = (table[1] - table[0]) / (VCTRL_POINTS[1] - VCTRL_POINTS[0])
     high_slope = (table[-1] - table[-2]) / (VCTRL_POINTS[-1] - VCTRL_POINTS[-2])
     volts = [0.0] + list(VCTRL_POINTS) + [corner.vdd]
     freqs = [table[0] - low_slope * VCTRL_POINTS[0]] + list(table) + [table[-1] + high_slope * (corner.vdd - VCTRL_POINTS[-1])]
     points = ", ".join(f"{v:.3f}, {f:.6e}" for v, f in zip(volts, freqs))
-    first_ref = first_edge + PHASE_ERROR
-    step_pulses = step_pulse_count(first_ref)
-    return f"""Settling of the loop from the vset_mid preset, with transistor PFD, pump, filter and bias, and a phase-domain oscillator and divider
-{corner.includes()}
-.options method=trap klu
-{DRIVERS}
-* SUPPLIES
-Vdd vdd 0 {corner.vdd}
-Vaux aux 0 {corner.vdd}
-
-* REFERENCE WITH AN INITIAL PHASE ERROR AND A LATER STEP
-* The first source gives the edges before the step, and the second one in series the rest, delayed.
-Vref ref_early 0 PULSE(0 {corner.vdd} {first_ref:.4e} 40p 40p {period / 2 - 40e-12:.4e} {period:.4e} {step_pulses})
-Vref_step ref_src ref_early PULSE(0 {corner.vdd} {first_ref + step_pulses * period + agreement.STEP:.4e} 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})
-Xref1 ref_src ref_b aux bench_inverter
-Xref2 ref_b ref_clk aux bench_inverter
-
-* REGISTER LEVELS
-{level_sources(corner, 0, preset_released=False)}
-Vrst rst_src 0 PWL(0 0 2n 0 2.05n {corner.vdd})
-
-* PRESET AT VSET_MID, THEN RELEASED
-* The pump stays off while the preset holds, as in the start-up sequence, so it cannot pull the tap.
-Vpreset1 preset1 0 PWL(0 {corner.vdd} {RELEASE:.3e} {corner.vdd} {RELEASE + 50e-12:.3e} 0)
-Vpreset0 preset0 0 0
-Vcp_en cp_en 0 PWL(0 0 {RELEASE:.3e} 0 {RELEASE + 50e-12:.3e} {corner.vdd})
-
-* BLOCKS ON TRANSISTORS
-Xbias vdd 0 bias_en ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
-Xpfd vdd 0 ref_clk div_clk up upb dn dnb early pfd
-Xcp vdd 0 cp_en up upb dn dnb cp_out ib_cp ib_amp {PUMP_CODES} chargepump
-Xlf vdd 0 cp_out vctrl preset1 preset0 vset_lo vset_mid vset_hi loopfilter
-Cw_cp_out cp_out 0 6f
-Cw_vctrl vctrl 0 8f
-Cload_early early 0 5f
-{receivers()}
-{varactor_load(corner, band)}
-
-* PHASE-DOMAIN OSCILLATOR AND DIVIDER
-* The divider's output frequency is the fitted oscillator frequency over the modulus in force.
-Bfreq divider_rate 0 V = pwl(v(vctrl), {points}) / (16 + 8*v(m3) + 4*v(m2) + 2*v(m1) + v(m0))
-.model phase_domain d_osc cntl_array=[0 1e12] freq_array=[0 1e12] duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13
-aosc divider_rate div_model phase_domain
-* The modulus changes on the model's own edge. A flop of the event simulator does this with no
-* delay; the logic's outputs arrive later, as from real flops, and are settled by then.
-{modulus_flops()}
-.model model_bits dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
-abits [m3_d m2_d m1_d m0_d] [m3 m2 m1 m0] model_bits
-.model divider_edge dac_bridge out_low=0 out_high={corner.vdd} t_rise=40p t_fall=40p
-aedge [div_model] [div_drive] divider_edge
-Xdiv1 div_drive div_b vdd bench_inverter
-Xdiv2 div_b div_clk vdd bench_inverter
-Cw_div_clk div_clk 0 10f
-
-{logic_models(corner, logic)}
-.model lock_level dac_bridge out_low=0 out_high=1 t_rise=50p t_fall=50p
-alock [locked_d lost_d] [locked lost] lock_level
-
-.ic v(vctrl)={vset_mid:.4f} v(cp_out)={vset_mid:.4f} v(xlf.c1_top)={vset_mid:.4f}
-
-.control
-set num_threads=1
-* XSPICE would force trtol to 1 and double the time points; the analog default serves here.
-set xtrtol=7
-save time vctrl ref_clk div_clk locked lost m3 m2 m1 m0
-
-* UNTIL LOCK, THEN THREE WINDOWS MORE
-stop when v(locked) > 0.5
-tran 10p {SETTLE_LIMIT:.4e} 0 {SETTLE_STEP:.1e}
-let now = time[length(time) - 1]
-if now < {SETTLE_LIMIT - SETTLED_SPAN:.4e}
-  delete all
-  let finish = now + {SETTLED_SPAN:.4e}
-  stop when time = $&finish
-  resume
-end
-wrdata settling.txt v(vctrl) v(ref_clk) v(div_clk) v(locked) v(lost) v(m3) v(m2) v(m1) v(m0)
-.endc
-.end
-"""
+    return (f"* Oscillator curve of band {band} at corner {corner.name}, written by guarsyn.settling for this run\n"
+            f"Bfreq divider_rate 0 V = pwl(v(vctrl), {points}) / (16 + 8*v(m3) + 4*v(m2) + 2*v(m1) + v(m0))\n")
 
 
-def modulus_flops():
-    """Flops that give the phase-domain divider its modulus on its own edge, starting at NINT."""
-    lines = []
-    for bit in reversed(range(4)):
-        start = ((NINT - 16) >> bit) & 1
-        lines.append(f".model modulus_flop{bit} d_dff clk_delay=1e-13 set_delay=1e-13 reset_delay=1e-13 ic={start}")
-        lines.append(f"aflop{bit} p{bit}_d div_model null null m{bit}_d m{bit}_n modulus_flop{bit}")
-    return "\n".join(lines)
-
-
-def receivers():
-    """Diode loads for the bias outputs that feed blocks outside this run."""
-    return """XMrx_vco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 m=5 ad=1.16 as=1.16 pd=5.16 ps=5.16
-XMrx_cml ib_cml ib_cml vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 m=2 ad=1.16 as=1.16 pd=5.16 ps=5.16"""
-
-
-def varactor_load(corner, band):
-    """The oscillator block with its tail off, so that vctrl sees the varactors of the band in use."""
-    bits = " ".join(f"{corner.vdd if (band >> bit) & 1 else 0}" for bit in reversed(range(5)))
-    return "\n".join([
-        "* VARACTOR LOAD",
-        "* The oscillator block is placed with no tail current and its tank held at mid-rail, so vctrl",
-        "* carries the varactors' small-signal load while the phase-domain model stands in for the tank.",
-        f"Vtank_mid tank_mid 0 {corner.vdd / 2}",
-        "Vvco_off vco_off 0 {}".format(corner.vdd),
-        "Xvco_load vdd 0 vctrl band_load4 band_load3 band_load2 band_load1 band_load0 tank_mid tank_mid vco_off vco",
-    ] + [f"Vband_load{bit} band_load{bit} 0 {value}" for bit, value in zip(reversed(range(5)), bits.split())])
+def first_reference(table, vset_mid):
+    """The reference's first edge: the model starts at phase 0 and its first edge comes half a cycle
+    later, and the reference comes PHASE_ERROR after it."""
+    return 0.5 * NINT / float(np.interp(vset_mid, VCTRL_POINTS, table)) + PHASE_ERROR
 
 
 def step_pulse_count(first_ref):
@@ -150,7 +63,8 @@ def vset_mid_at(corner):
 Vdd vdd 0 {corner.vdd}
 Vbias_en bias_en 0 {corner.vdd}
 Xbias vdd 0 bias_en ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
-{receivers()}
+XMrx_vco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 m=5 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XMrx_cml ib_cml ib_cml vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 m=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
 XMrx_cp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
 XMrx_amp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
 .control
@@ -183,7 +97,9 @@ def settling(corner, tables):
     band, table = band_at_preset(tables, target, vset_mid)
     start_hz = float(np.interp(vset_mid, VCTRL_POINTS, table))
     logic = build_logic(corner, None)
-    corner.simulate("settling", settling_deck(corner, band, table, vset_mid, logic))
+    if logic.name != LOGIC_BINARY:
+        raise BenchError(f"the logic was built as {logic.name}, the settling deck loads {LOGIC_BINARY}")
+    corner.simulate("settling", settling_deck(corner, band, table, vset_mid))
     names = ["vctrl", "ref", "div", "locked", "lost", "m3", "m2", "m1", "m0"]
     time_axis, wave = read_table(corner.folder / "settling.txt", names)
     ref_edges = crossings(time_axis, wave["ref"], corner.vdd / 2)
@@ -225,7 +141,7 @@ def settling(corner, tables):
     phase_spread = float(np.ptp(means))
 
     # RESPONSE TO THE REFERENCE STEP
-    first_ref = 0.5 * NINT / start_hz + PHASE_ERROR
+    first_ref = first_reference(table, vset_mid)
     step_time = first_ref + step_pulse_count(first_ref) / REFERENCE
     around = div_edges[div_edges > step_time - 2 * agreement.BASELINE_TIME]
     moduli = np.round(np.interp(around[:-1] + 2e-9, time_axis, modulus))

@@ -156,9 +156,12 @@ Notes on the loop bench:
   period after it (about 96 edges of the half-rate clock), both through bench inverters. The count
   is read after the window and must lie within one of the rising edges of half between the en
   pin's edges (`fcount_error_counts`). This is part of the ten-cycle verdict.
-- The settling run starts from the vset_mid preset in the band whose frequency there lies nearest
+- The settling run (`benches/loop_settling.spice`, with the band's fitted curve written into the
+  run folder) starts from the vset_mid preset in the band whose frequency there lies nearest
   the target, releases the preset and enables the pump at 3 ns, with the reference 1 ns late. A
-  200 ps reference step follows 5 us after the release. An acquisition with no cycle slip locks at
+  200 ps reference step follows 5 us after the release; ngspice computes the step's edge itself,
+  because a time printed with five digits rounded the step to 190.7 ps at tt
+  (`doc/failures/loop-settling-step-rounding.md`). An acquisition with no cycle slip locks at
   the detector's floor of 1024 reference cycles, so the lock time is the same at every corner.
 - The model's agreement (`python -m guarsyn.loopbench loop --with-model`, as sign-off runs it) runs
   the settling run again on the model, with the block fits at the

@@ -27,3 +27,13 @@ Fix: the model fit runs two ngspice at a time again, at normal priority, with a 
 time-out. The loop bench keeps its block fits at the lower priority, beside its ten-cycle and
 settling runs. Every CPU figure in `README.md` names the run that made it, since the same decks
 read up to twice as long on a loaded machine.
+
+Fix, third try: a slot a core for every ngspice run of the loop and model benches
+(`benchkit.ngspice_slot`). The slots are lock files in build/ngspice-slots that all benches of
+the sign-off share, so the loop and model benches of the three corners never start more ngspice
+runs than the machine has cores; a run waits for a free slot instead. The loop bench's block
+fits, which are off its longest path, take a slot only while another one stays free. The decks
+that signoff runs itself (oscillator and buffer benches) are not counted. A measurement in a
+development run on this machine: one settling deck over 0.4 us took 57 s of CPU with one other
+run beside it, and 65 to 75 s with seven copies of itself and one other run beside it (eight
+runs on eight cores). Oversubscription, not the number of busy cores alone, doubled the CPU.
