@@ -1,12 +1,9 @@
-import fcntl
 import importlib.util
 import os
 import re
 import shutil
 import subprocess
-import time
 import tomllib
-from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,8 +19,6 @@ GAIN_BITS = 3
 GAIN_CODE = 2
 VCTRL_POINTS = np.round(np.arange(0.45, 1.2501, 0.1), 2)
 BACKGROUND = 10                           # niceness of runs off the sign-off's longest path
-SLOT_FOLDER = ROOT / "build/ngspice-slots"  # one lock file a core, shared by the benches of a sign-off run
-SLOT_POLL = 0.5                           # seconds between tries for a free slot
 SURVEY_BELOW = 2                          # faster bands run after the survey; the whole deck runs slower
 SURVEY_ABOVE = 1
 LOGIC_SOURCES = ["rtl/quantizer.sv", "rtl/lock_detect.sv", "benches/cosim/loop_logic.sv"]
@@ -92,8 +87,7 @@ class Corner:
 
         # Standard error goes to a file of its own, because its notes can land in the middle of a
         # printed figure's line when both share one file.
-        with ngspice_slot(background=self.niceness > 0), open(log, "w") as handle, \
-                open(errors, "w") as error_handle:
+        with open(log, "w") as handle, open(errors, "w") as error_handle:
             process = subprocess.Popen(["nice", "-n", str(self.niceness), "ngspice", "-b", deck.name],
                                        cwd=self.folder, stdout=handle, stderr=error_handle)
             _, code, usage = os.wait4(process.pid, 0)
@@ -107,49 +101,6 @@ class Corner:
         if fatal:
             raise BenchError(f"{name}: {fatal.group(1).strip()} (see {log})")
         return output
-
-
-@contextmanager
-def ngspice_slot(background=False, folder=None, count=None):
-    """Hold one of the machine's ngspice slots, a slot a core, while a run lasts.
-
-    The loop and model benches of all three corners run side by side, and past one run a core every
-    run takes more CPU, not only more time (doc/failures/signoff-cpu-oversubscription.md). The slots
-    are lock files that every bench of the run shares; a lock held by a process that dies is freed
-    with it. A run off the longest path takes a slot only while another one stays free for a run on it."""
-    folder = Path(folder) if folder else SLOT_FOLDER
-    count = count or len(os.sched_getaffinity(0))
-    folder.mkdir(parents=True, exist_ok=True)
-    paths = [folder / f"slot{index}.lock" for index in range(count)]
-    while True:
-        held = _take_slot(paths)
-        if held is not None and background and count > 1:
-            spare = _take_slot([path for path in paths if path != held[1]])
-            if spare is None:
-                os.close(held[0])
-                held = None
-            else:
-                os.close(spare[0])
-        if held is not None:
-            break
-        time.sleep(SLOT_POLL)
-    try:
-        yield held[1]
-    finally:
-        os.close(held[0])
-
-
-def _take_slot(paths):
-    """The first slot whose lock is free, as an open descriptor holding the lock and its path."""
-    for path in paths:
-        descriptor = os.open(path, os.O_CREAT | os.O_RDWR, 0o644)
-        try:
-            fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            os.close(descriptor)
-            continue
-        return descriptor, path
-    return None
 
 
 def figures(text):

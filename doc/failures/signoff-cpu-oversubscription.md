@@ -28,12 +28,22 @@ time-out. The loop bench keeps its block fits at the lower priority, beside its 
 settling runs. Every CPU figure in `README.md` names the run that made it, since the same decks
 read up to twice as long on a loaded machine.
 
-Fix, third try: a slot a core for every ngspice run of the loop and model benches
-(`benchkit.ngspice_slot`). The slots are lock files in build/ngspice-slots that all benches of
-the sign-off share, so the loop and model benches of the three corners never start more ngspice
-runs than the machine has cores; a run waits for a free slot instead. The loop bench's block
-fits, which are off its longest path, take a slot only while another one stays free. The decks
-that signoff runs itself (oscillator and buffer benches) are not counted. A measurement in a
-development run on this machine: one settling deck over 0.4 us took 57 s of CPU with one other
-run beside it, and 65 to 75 s with seven copies of itself and one other run beside it (eight
-runs on eight cores). Oversubscription, not the number of busy cores alone, doubled the CPU.
+Third try, measured and taken back: a slot a core for every ngspice run of the loop and model
+benches, lock files in build/ngspice-slots that all benches of the sign-off shared, so that the
+loop and model benches of the three corners never ran more ngspice at once than the machine has
+cores (the decks that signoff runs itself were not counted). In a development run on this machine
+one settling deck over 0.4 us took 57 s of CPU with one other run beside it and 65 to 75 s with
+eight runs on eight cores, so the slots promised to keep each run near its quiet CPU. The
+clean-clone run of 83a9a16 with the slots took 81 minutes and 28,038 s of CPU, SIGNOFF OPEN. The
+loop bench's runs took as much CPU as in the run of 25790f8 without slots (settling 3,044, 2,945
+and 3,520 s against 2,864, 2,673 and 3,260 s; ten cycles 1,414, 1,392 and 1,490 s against 1,430,
+1,380 and 1,536 s), and the third settling run waited 12 minutes for a slot, which made the
+sign-off 10 minutes longer. The settling run also took 2,862 s at tt under
+`signoff sim signoff/guarsyn.toml loop --corner tt` with at most two other ngspice runs beside
+it, so its CPU is its own and not the machine's load. The slots were taken out again.
+
+The settling run's CPU alone quoted above (1,318 s) came from plain ngspice. Sign-off starts
+ngspice with its own settings (its .spiceinit sets `ngbehavior=hsa`), and with them the first
+0.4 us of the same settling deck took 62 s against 51 s in plain ngspice, side by side
+(development runs). The loop and model figures are those of sign-off's settings, so its CPU is
+the one to budget.
