@@ -39,7 +39,9 @@ schematic.
        0.792 to 0.959 MHz at tt, 0.720 to 0.928 MHz at ss and 0.857 to 0.972 MHz at ff, and
        at most 1.46 dB, model: passes. The slowest case at ss (0.720 MHz, N 24.6, band 31,
        lock at 1.25 V) keeps 3 % of margin; it was 0.740 MHz before the pump fit took the
-       current into the filter (L5).
+       current into the filter (L5). In the clean-clone run of 83a9a16, after the oscillator
+       fit from taps: 0.795 to 0.979, 0.715 to 0.927 and 0.877 to 0.991 MHz, at most 1.44 dB,
+       model: passes, with 2 % of margin at ss.
    * - R2
      - In closed loop the breakpoint sits at the lock offset, so a table built for one b
        leaves a spur of second order in the mismatch.
@@ -53,7 +55,8 @@ schematic.
        off, model. Spur sweep of the model bench (CI run of fa34ce6, pump currents
        into the filter, L5): -59.6, -58.9 and -56.0 dBc worst lobe at tt, ss and ff, at words
        near one half, model: passes against -45 dBc. With the DC pump fit it was -74 to -77
-       dBc. The untrimmed
+       dBc. In the clean-clone run of 83a9a16: -59.4, -54.8 and -56.2 dBc
+       (``doc/failures/model-spur-ss-after-fit.md``), model: passes. The untrimmed
        pump beta over the usable range: cp_dc at every corner and crossing, at most 0.042
        (``doc/crossings.md``).
    * - R3
@@ -241,7 +244,10 @@ schematic.
        80.8 and 76.8 uA fitted against 80.6 and 77.1 uA in the ten cycles at ss, 0.39 % apart
        (``pump_fit_gap_pct``; 0.55 % at tt and 0.13 % at ff): passes against 2 %. The model
        against the settling run on a 200 ps reference step (``loop --with-model``, same run):
-       10.3 % at tt, 10.0 % at ss and 13.1 % at ff: row ``model_agreement`` passes.
+       10.3 % at tt, 10.0 % at ss and 13.1 % at ff: row ``model_agreement`` passes. In the
+       clean-clone run of 83a9a16, with the transistor run's step at 200 ps instead of a
+       rounded 190.7 ps at tt (``doc/failures/loop-settling-step-rounding.md``): 6.3, 7.8 and
+       7.5 %, and pump fit gaps 0.54, 0.37 and 0.12 %: both rows pass.
    * - M2
      - The settling run's oscillator and the model interpolate the same table, so no judged
        figure compares the whole deck's oscillator gain with it.

@@ -68,16 +68,11 @@ parameter file.
 Every figure below comes from the schematic (transistor netlists with estimated wire loads) or from
 the model, as the last column says. Nothing is drawn or extracted yet. The run column names the run
 that made the figure. Rows of the specification that have no figure yet, or miss, are listed in
-`signoff/pending`. The loop, oscillator and buffer figures come from the sign-off run of `.ci/run`
-on a clean clone of commit 25790f8 with an empty HOME, on 8 cores (the run named "CI run" below).
-That run ended SIGNOFF FAIL: every row that it judged was met or pending, but the model bench,
-which then ran one fit deck at a time at a lower priority, passed its 60-minute time-out at every
-corner, so the bandwidth, peaking and spur rows had no value
-(`doc/failures/signoff-cpu-oversubscription.md`). Commit d80b76f gives the fit two runs at normal
-priority again and a 90-minute time-out. No clean-clone run of it was made. The model figures at tt
-come from `signoff sim signoff/guarsyn.toml model --corner tt` on commit cec9e99, whose fit is that
-of the CI run apart from those two settings; the model figures at ss and ff are those of the
-clean-clone run of fa34ce6, before the fit changed.
+`signoff/pending`. The loop, model, oscillator and buffer figures come from the sign-off run of
+`.ci/run` on a clean clone of commit 83a9a16 with an empty HOME, on 8 cores (the run named "CI run"
+below). It ended SIGNOFF OPEN, with only the pending rows open, and caught the logic fault; 382
+tests passed. Commit be564a0 takes out that commit's ngspice slots (see Run time) and changes no
+deck or figure.
 
 | figure | tt | ss | ff | limit | run | from |
 |---|---|---|---|---|---|---|
@@ -92,16 +87,16 @@ clean-clone run of fa34ce6, before the fit changed.
 | supply power in lock, analog blocks (mW) | 14.1 | 12.0 | 16.8 | at most 50 at tt | same | schematic |
 | settling: band at vset_mid, start off the target (ppm) | 13, -2525 | 6, -1160 | 20, 2488 | | same | schematic, phase-domain oscillator and divider |
 | settling: lock after release (us) | 10.88 | 10.88 | 10.88 | held to the end | same | same |
-| settling: mean output frequency error (ppm) | 2.6 | 3.5 | 3.8 | within 10 | same | same |
-| settling: spread of the mean phase error over the last three 2 us windows (ps) | 1.7 | 2.4 | 2.7 | within 10 | same | same |
-| model against the settling run, 200 ps reference step (% of the step) | 9.9 | 10.6 | 13.5 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs | schematic and model |
+| settling: mean output frequency error (ppm) | 3.1 | 2.9 | -0.1 | within 10 | same | same |
+| settling: spread of the mean phase error over the last three 2 us windows (ps) | 1.2 | 2.3 | 2.6 | within 10 | same | same |
+| model against the settling run, 200 ps reference step (% of the step) | 6.3 | 7.8 | 7.5 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs | schematic and model |
 | ten cycles: whole deck's oscillator gain against the table's slope over the same two control voltages (MHz/V, gap) | 35.73 against 36.70, 2.65 % | 36.95 against 38.90, 5.03 % | 32.40 against 33.60, 3.58 % | gap within 10 % (project row `kvco_gap`, M2) | loop bench, CI run | schematic against the oscillator bench |
 | ten cycles: counter over 8 reference periods against the half-rate clock's edges | 93 of 93 | 93 of 93 | 93 of 93 | within 1 (project row `fcount`, M4) | same | schematic |
-| closed-loop bandwidth, eight cases (MHz) | 0.795 to 0.979 | 0.720 to 0.928 | 0.857 to 0.972 | 0.7 to 1.4 | model bench (tt: `signoff sim` on cec9e99; ss and ff: clean-clone run of fa34ce6) | model |
-| closed-loop peaking, eight cases (dB) | 1.07 to 1.30 | 0.94 to 1.12 | 1.33 to 1.46 | at most 2 | same | model |
-| worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -59.4 | -58.9 | -56.0 | at most -45 | same | model |
+| closed-loop bandwidth, eight cases (MHz) | 0.795 to 0.979 | 0.715 to 0.927 | 0.877 to 0.991 | 0.7 to 1.4 | model bench, CI run | model |
+| closed-loop peaking, eight cases (dB) | 1.07 to 1.30 | 0.94 to 1.13 | 1.34 to 1.44 | at most 2 | same | model |
+| worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -59.4 (0x800400) | -54.8 (0x7FFC00) | -56.2 (0x7FFC00) | at most -45 | same | model |
 | pump current into the filter at the ten-cycle run's voltage, fitted against the ten-cycle run (uA, up and down) | 94.6, 97.0 against 94.1, 97.0 | 80.8, 76.8 against 80.6, 77.1 | 120.3, 119.4 against 120.3, 119.5 | within 2 % (L5) | loop bench, CI run (`pump_fit_gap_pct` 0.54, 0.37 and 0.12 %) | model fit and schematic |
-| cold start to lock, band search included (us) | 111.8 | 132.1 | 130.2 | at most 30 (stretch) | model bench, as for the bandwidth | model |
+| cold start to lock, band search included (us) | 111.8 | 132.1 | 130.6 | at most 30 (stretch) | model bench, CI run | model |
 | logic bench: failed cases of 12, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` | model and RTL |
 | untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0132 | 0.0195 | 0.0118 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` | schematic |
 | pump current at gain codes 0, 2, 7 (uA, up) | 80.0, 99.9, 149.6 | 80.1, 100.0, 149.6 | 79.9, 99.9, 149.6 | (0.8 + 0.1 code) x 100 | same | schematic |
@@ -170,7 +165,7 @@ Notes on the loop bench:
   accumulated error, rebuilt from the moduli, so the quantization noise drops out.
 - Pump current of the whole deck against the model bench's fit (L5): the loop bench prints the
   fitted currents at the ten-cycle run's mean filter voltage beside that run's own, both the slope
-  of switch charge against pulse width. In the CI run they lie 0.55, 0.39 and 0.13 % apart at tt,
+  of switch charge against pulse width. In the CI run they lie 0.54, 0.37 and 0.12 % apart at tt,
   ss and ff (`pump_fit_gap_pct`), against 2 %. The fit at DC alone lay 4.2 % apart at ss, because
   in the loop the filter's ripple moves the pump's source nodes during each pulse
   (`doc/failures/loop-pump-current-filter-ripple.md`). The fitted oscillator at the ten-cycle
@@ -181,78 +176,101 @@ Notes on the loop bench:
 
 ## Run time
 
-The CI run (`.ci/run` on a clean clone of commit 25790f8, empty HOME, 8 cores with no other work)
-took 67 minutes of sign-off (3,998 s of wall time) and 24,608 s of CPU in all, by GNU time around
-`signoff run`. The tests ran beside it (375 passed) and the logic fault was caught in 30 s. It
-ended SIGNOFF FAIL because the model bench passed its 60-minute time-out at every corner, so the
-model bench's own CPU is not printed below and lies in the remainder.
-
-CPU by bench and run from that run (`make cpu`, seconds, one thread a ngspice run):
+The CI run (`.ci/run` on a clean clone of commit 83a9a16, empty HOME, 8 cores with no other work)
+took 81 minutes of sign-off (4,858 s of wall time) and 28,038 s of CPU in all, by GNU time around
+`signoff run`, and ended SIGNOFF OPEN. The tests ran beside it (382 passed) and the logic fault was
+caught in 36 s. CPU by bench and run from that run (`make cpu`, seconds, one thread a ngspice run):
 
 | bench | run | tt | ss | ff |
 |---|---|---|---|---|
-| loop | oscillator bench (the middle voltage over 32 bands, then nine points on four bands) | 138 | 123 | 136 |
-| loop | phase detector fit | 162 | 159 | 176 |
-| loop | three pump pulse fits | 328 | 345 | 312 |
-| loop | pump and filter at DC | 186 | 170 | 268 |
-| loop | operating points and start values | 40 | 28 | 39 |
-| loop | three pre-rolls (the first, then the gain pair) | 793 | 752 | 1012 |
-| loop | ten-cycle run | 1430 | 1380 | 1536 |
-| loop | settling run (17.4 us simulated) | 2864 | 2673 | 3260 |
-| loop | in all | 5940 | 5629 | 6740 |
-| vco, buffer, logic, the model bench until its time-out, sign-off itself | | | | 6,299 in all |
+| loop | oscillator bench (the middle voltage over 32 bands, then nine points on four bands) | 217 | 189 | 208 |
+| loop | phase detector fit | 136 | 150 | 116 |
+| loop | three pump pulse fits | 239 | 339 | 336 |
+| loop | pump and filter at DC | 157 | 144 | 193 |
+| loop | operating points and start values | 42 | 34 | 34 |
+| loop | three pre-rolls (the first, then the gain pair) | 950 | 898 | 1133 |
+| loop | ten-cycle run | 1414 | 1392 | 1490 |
+| loop | settling run (17.4 us simulated) | 3044 | 2945 | 3520 |
+| loop | in all | 6197 | 6091 | 7032 |
+| model | oscillator bench (end bands at nine points, the rest at three) | 412 | 409 | 438 |
+| model | loaded oscillators | 347 | 367 | 662 |
+| model | divider top frequency | 282 | 259 | 351 |
+| model | phase detector fit | 157 | 156 | 180 |
+| model | three pump pulse fits | 336 | 348 | 332 |
+| model | pump and filter at DC | 174 | 148 | 224 |
+| model | operating points and start values | 29 | 29 | 32 |
+| model | the model's own runs (transfer, spurs, cold start) | 35 | 36 | 32 |
+| model | in all | 1772 | 1752 | 2251 |
+| vco, buffer, logic and sign-off itself | | | | 2,944 in all |
 
-The same decks take up to twice as much CPU on a loaded machine as on a quiet one
-(`doc/failures/signoff-cpu-oversubscription.md`), so the rows above are comparable only with runs
-of the same load. The settling run took 1,462 s of CPU at tt alone on the machine (development run
-of the same deck), 2,864 s in the CI run. Under `signoff sim` at tt on cec9e99, beside one loop
-bench, the model bench took 1,291 s (oscillator bench 312 s, loaded oscillators 270 s, divider top
-frequency 230 s, pump pulse fits 234 s, the model's own runs 30 s).
+That commit gave every ngspice run of the loop and model benches one of a slot a core, shared by
+lock files, so that the benches of the three corners never ran more ngspice at once than the
+machine has cores. It saved no CPU: the loop bench's runs took as much as in the clean-clone run
+of 25790f8 without slots, and the third corner's settling run waited 12 minutes for a slot. Commit
+be564a0 takes the slots out again (`doc/failures/signoff-cpu-oversubscription.md`).
+
+The settling run is the longest run, one after the loop bench's oscillator decks. Under sign-off's
+ngspice settings it took 2,862 s of CPU at tt with at most two other runs beside it
+(`signoff sim signoff/guarsyn.toml loop --corner tt` on the parent of 83a9a16, a development
+run), about 160 s a simulated microsecond, so it is not the machine's load that makes it long. Its
+17.4 us are set by the lock detector's floor (10.24 us) and the three 2 us windows after lock, and
+cutting the windows short moved the phase spread from 1 ps to 4.5 to 8.6 ps
+(`doc/failures/loop-settling-span.md`).
 
 Before and after, CPU a corner at tt:
 
-| run | a63fa9a, clean-clone CI | 25790f8, clean-clone CI |
-|---|---|---|
-| loop bench's oscillator runs | 740 | 138 |
-| loop bench's block fits | 812 | 676 |
-| operating points and pre-rolls | 596 | 833 (a third pre-roll for the oscillator gain) |
-| ten-cycle run | 1,318 | 1,430 (with the counter) |
-| settling run | 2,715 | 2,864 |
-| loop bench in all | 6,181 | 5,940 |
-| model bench in all | 3,503 | not finished (1,291 under `signoff sim`, 1,385 before) |
-| sign-off in all | about 32,000 | 24,608 with the model bench cut off |
+| run | a63fa9a, clean-clone CI | 25790f8, clean-clone CI | 83a9a16, clean-clone CI |
+|---|---|---|---|
+| loop bench's oscillator runs | 740 | 138 | 217 |
+| loop bench's block fits | 812 | 676 | 532 |
+| operating points and pre-rolls | 596 | 833 (a third pre-roll for the oscillator gain) | 992 |
+| ten-cycle run | 1,318 | 1,430 (with the counter) | 1,414 |
+| settling run | 2,715 | 2,864 | 3,044 |
+| loop bench in all | 6,181 | 5,940 | 6,197 |
+| model bench in all | 3,503 | not finished (1,291 under `signoff sim`) | 1,772 |
+| sign-off in all | about 32,000 | 24,608 with the model bench cut off | 28,038 |
+| sign-off's wall time | 78 min | 67 min | 81 min |
 
 The sign-off's budget (at most 14,000 s of CPU and 35 minutes on 8 cores) is not met. The
-settling run and the ten-cycle run, which no lever above shortened without moving their figures,
-take about 4,300 s a corner by themselves in a loaded run.
+settling run alone takes 2,900 to 3,500 s a corner and the ten-cycle run with its pre-rolls 2,300
+to 2,600 s, so the loop bench by itself is near 20,000 s of CPU at the three corners, and its
+longest chain (oscillator decks, then the settling run) 55 to 62 minutes.
 
 ## Figures before and after
 
-Loop figures from the clean-clone runs of fa34ce6 (before, whose transistor runs a63fa9a repeats)
-and 25790f8 (after). Model figures at tt from the clean-clone run of fa34ce6 and from
-`signoff sim` on cec9e99. The transistor decks of the ten cycles and the settling run are the same
-in both, but the ten cycles now start from a preset set by the gain pair and count through fcount.
+Loop and model figures from the clean-clone runs of 25790f8 (before; its model figures at tt from
+`signoff sim` on cec9e99 and at ss and ff from the clean-clone run of fa34ce6, because the model
+bench of 25790f8 did not finish) and 83a9a16 (after). The ten-cycle deck is the same in both; the
+settling deck moved into benches/ and now takes the 200 ps step exactly
+(`doc/failures/loop-settling-step-rounding.md`).
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
 | ten cycles: counts, up and down judged, wrong | 10, 2/2, 0 | 10, 2/2, 0 | 10, 4/2, 0 | 10, 4/2, 0 | 10, 2/2, 0 | 10, 2/2, 0 |
-| ten cycles: start off the target (ppm) | -2.5 | 1.6 | 5.8 | 5.8 | -2.5 | -6.7 |
-| power (mW) | 13.9 | 14.1 | 11.9 | 12.0 | 16.7 | 16.8 |
+| ten cycles: start off the target (ppm) | 1.6 | 1.6 | 5.8 | 5.8 | -6.7 | -6.7 |
+| ten cycles: kvco gap (%) | 2.65 | 2.65 | 5.03 | 5.03 | 3.58 | 3.58 |
+| ten cycles: counter against the half-rate clock | 93 of 93 | 93 of 93 | 93 of 93 | 93 of 93 | 93 of 93 | 93 of 93 |
+| power (mW) | 14.1 | 14.1 | 12.0 | 12.0 | 16.8 | 16.8 |
 | settling: lock after release (us) | 10.88 | 10.88 | 10.88 | 10.88 | 10.88 | 10.88 |
-| settling: frequency error (ppm) | 5.9 | 2.6 | 4.1 | 3.5 | 0.2 | 3.8 |
-| settling: phase spread (ps) | 1.6 | 1.7 | 1.7 | 2.4 | 3.5 | 2.7 |
-| model against the settling run (%) | 10.3 | 9.9 | 10.0 | 10.6 | 13.1 | 13.5 |
-| pump fit against the ten cycles (%) | 0.55 | 0.54 | 0.39 | 0.37 | 0.13 | 0.12 |
-| bandwidth, eight cases (MHz) | 0.792 to 0.959 | 0.795 to 0.979 | | | | |
-| peaking, eight cases (dB) | 1.11 to 1.30 | 1.07 to 1.30 | | | | |
-| spur (dBc) | -59.6 | -59.4 | | | | |
-| cold start (us) | 111.8 | 111.8 | | | | |
+| settling: frequency error (ppm) | 2.6 | 3.1 | 3.5 | 2.9 | 3.8 | -0.1 |
+| settling: phase spread (ps) | 1.7 | 1.2 | 2.4 | 2.3 | 2.7 | 2.6 |
+| model against the settling run (%) | 9.9 | 6.3 | 10.6 | 7.8 | 13.5 | 7.5 |
+| pump fit against the ten cycles (%) | 0.54 | 0.54 | 0.37 | 0.37 | 0.12 | 0.12 |
+| bandwidth, eight cases (MHz) | 0.795 to 0.979 | 0.795 to 0.979 | 0.720 to 0.928 | 0.715 to 0.927 | 0.857 to 0.972 | 0.877 to 0.991 |
+| peaking, eight cases (dB) | 1.07 to 1.30 | 1.07 to 1.30 | 0.94 to 1.12 | 0.94 to 1.13 | 1.33 to 1.46 | 1.34 to 1.44 |
+| spur (dBc) | -59.4 | -59.4 | -58.9 | -54.8 | -56.0 | -56.2 |
+| cold start (us) | 111.8 | 111.8 | 132.1 | 132.1 | 130.2 | 130.6 |
 
-The settling run's frequency error and phase spread move by a few ppm and ps between runs whose
-oscillator tables differ by a few ppm, well inside their limits. At tt one bandwidth case (N 23.4,
-band 31, lock at 0.45 V) took gain code 6 instead of 5 and went from 0.948 to 0.979 MHz, because
-the oscillator fit from taps moved band 31's lower half by about 0.5 %
-(`doc/failures/model-fit-oscillator-cost.md`).
+The model's agreement with the settling run improved by 2.8 to 6.0 points because the transistor
+run's step was 4.7 % short at tt before (190.7 ps), and by other amounts at the other corners. The
+settling run's frequency error and phase spread move by a few ppm and ps with the step, well
+inside their limits. The model figures at ss and ff moved with the fit changes of 99db144 (the
+oscillator fit from taps and the loaded oscillator at three voltages), which no clean-clone run
+had shown at those corners: the spur at ss by 4.1 dB, to -54.8 dBc at FRAC 0x7FFC00 in band 2 at
+gain code 1 (`doc/failures/model-spur-ss-after-fit.md`), and the slowest bandwidth at ss from
+0.720 to 0.715 MHz. At tt one bandwidth case (N 23.4, band 31, lock at 0.45 V) took gain code 6
+instead of 5 since fa34ce6 and went from 0.948 to 0.979 MHz, because the oscillator fit from taps
+moved band 31's lower half by about 0.5 % (`doc/failures/model-fit-oscillator-cost.md`).
 
 ## Interfaces
 
