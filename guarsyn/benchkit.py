@@ -233,19 +233,6 @@ def build_logic(corner, forced):
     return binary
 
 
-def logic_models(corner, binary):
-    """d_cosim and its input bridge, shared by both closed-loop decks."""
-    return "\n".join([
-        "* LOGIC",
-        "* One threshold on the bridges into the logic: a band between two would pass an unknown state,",
-        "* which the logic takes as a second clock edge.",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{binary}"]',
-        f".model to_logic adc_bridge in_low={0.5 * corner.vdd} in_high={0.5 * corner.vdd}",
-        "abridge_in [ref_clk div_clk rst_src] [ref_d div_d rst_d] to_logic",
-        "alogic [ref_d div_d rst_d] [p3_d p2_d p1_d p0_d locked_d lost_d] logic",
-    ])
-
-
 def codes(prefix, value, bits):
     return [(f"{prefix}{bit}", (value >> bit) & 1) for bit in reversed(range(bits))]
 
