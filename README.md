@@ -207,7 +207,12 @@ That commit gave every ngspice run of the loop and model benches one of a slot a
 lock files, so that the benches of the three corners never ran more ngspice at once than the
 machine has cores. It saved no CPU: the loop bench's runs took as much as in the clean-clone run
 of 25790f8 without slots, and the third corner's settling run waited 12 minutes for a slot. Commit
-be564a0 takes the slots out again (`doc/failures/signoff-cpu-oversubscription.md`).
+be564a0 takes the slots out again (`doc/failures/signoff-cpu-oversubscription.md`). Its clean-clone
+run (same settings) took 76 minutes of sign-off (4,548 s of wall time) and 26,425 s of CPU,
+SIGNOFF OPEN, with the logic fault caught and 378 tests passed, and gave every loop and model
+figure of the 83a9a16 run to the last printed digit. Its CPU a corner: loop 5,814, 5,548 and
+6,831 s (settling 2,781, 2,615 and 3,362 s; ten cycles 1,317, 1,288 and 1,397 s; pre-rolls 906,
+875 and 1,178 s), model 1,662, 1,650 and 2,094 s, the rest 2,825 s.
 
 The settling run is the longest run, one after the loop bench's oscillator decks. Under sign-off's
 ngspice settings it took 2,862 s of CPU at tt with at most two other runs beside it
@@ -219,17 +224,17 @@ cutting the windows short moved the phase spread from 1 ps to 4.5 to 8.6 ps
 
 Before and after, CPU a corner at tt:
 
-| run | a63fa9a, clean-clone CI | 25790f8, clean-clone CI | 83a9a16, clean-clone CI |
-|---|---|---|---|
-| loop bench's oscillator runs | 740 | 138 | 217 |
-| loop bench's block fits | 812 | 676 | 532 |
-| operating points and pre-rolls | 596 | 833 (a third pre-roll for the oscillator gain) | 992 |
-| ten-cycle run | 1,318 | 1,430 (with the counter) | 1,414 |
-| settling run | 2,715 | 2,864 | 3,044 |
-| loop bench in all | 6,181 | 5,940 | 6,197 |
-| model bench in all | 3,503 | not finished (1,291 under `signoff sim`) | 1,772 |
-| sign-off in all | about 32,000 | 24,608 with the model bench cut off | 28,038 |
-| sign-off's wall time | 78 min | 67 min | 81 min |
+| run | a63fa9a, clean-clone CI | 25790f8, clean-clone CI | 83a9a16, clean-clone CI | be564a0, clean-clone CI |
+|---|---|---|---|---|
+| loop bench's oscillator runs | 740 | 138 | 217 | 190 |
+| loop bench's block fits | 812 | 676 | 532 | 583 |
+| operating points and pre-rolls | 596 | 833 (a third pre-roll for the oscillator gain) | 992 | 943 |
+| ten-cycle run | 1,318 | 1,430 (with the counter) | 1,414 | 1,317 |
+| settling run | 2,715 | 2,864 | 3,044 | 2,781 |
+| loop bench in all | 6,181 | 5,940 | 6,197 | 5,814 |
+| model bench in all | 3,503 | not finished (1,291 under `signoff sim`) | 1,772 | 1,662 |
+| sign-off in all | about 32,000 | 24,608 with the model bench cut off | 28,038 | 26,425 |
+| sign-off's wall time | 78 min | 67 min | 81 min | 76 min |
 
 The sign-off's budget (at most 14,000 s of CPU and 35 minutes on 8 cores) is not met. The
 settling run alone takes 2,900 to 3,500 s a corner and the ten-cycle run with its pre-rolls 2,300
