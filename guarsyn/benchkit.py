@@ -219,12 +219,14 @@ def control_for(table, target):
 
 # LOGIC
 
-def build_logic(corner, forced):
+def build_logic(corner, forced, name):
+    """The closed-loop logic built by Icarus into the run folder under name, the file that the deck's
+    d_cosim model loads; forced lists the moduli of a run that forces them."""
     defines = [f"-DNINT={NINT}", f"-DFRAC=24'h{FRAC:06x}", f"-DBREAKPOINT={BREAKPOINT}"]
     if forced:
         defines.append("-DFORCED")
         (corner.folder / "moduli.hex").write_text("\n".join(f"{value:02x}" for value in forced) + "\n")
-    binary = corner.folder / ("logic_forced.vvp" if forced else "logic.vvp")
+    binary = corner.folder / name
     result = subprocess.run(["iverilog", "-g2012", "-Wno-sensitivity-entire-vector", "-I", str(ROOT / "rtl"), *defines,
                              "-o", str(binary), *[str(ROOT / source) for source in LOGIC_SOURCES]],
                             capture_output=True, text=True)

@@ -96,9 +96,7 @@ def settling(corner, tables):
     vset_mid = vset_mid_at(corner)
     band, table = band_at_preset(tables, target, vset_mid)
     start_hz = float(np.interp(vset_mid, VCTRL_POINTS, table))
-    logic = build_logic(corner, None)
-    if logic.name != LOGIC_BINARY:
-        raise BenchError(f"the logic was built as {logic.name}, the settling deck loads {LOGIC_BINARY}")
+    build_logic(corner, None, LOGIC_BINARY)
     corner.simulate("settling", settling_deck(corner, band, table, vset_mid))
     names = ["vctrl", "ref", "div", "locked", "lost", "m3", "m2", "m1", "m0"]
     time_axis, wave = read_table(corner.folder / "settling.txt", names)

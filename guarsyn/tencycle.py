@@ -47,9 +47,7 @@ def ten_cycle_deck(corner, name, band, vctrl, points, reference_delay, preroll_o
 
 
 def ten_cycles(corner, tables, band, vctrl):
-    logic = build_logic(corner, FORCED)
-    if logic.name != LOGIC_BINARY:
-        raise BenchError(f"the logic was built as {logic.name}, the ten-cycle deck loads {LOGIC_BINARY}")
+    build_logic(corner, FORCED, LOGIC_BINARY)
     target = (NINT + FRAC / (1 << 24)) * REFERENCE
     delay = reference_delay(corner)
 
