@@ -127,7 +127,9 @@ schematic.
      - medium
      - Phase-domain oscillator and divider that emit only div_clk. CPU time of each run is
        printed as a figure.
-     - The loop bench prints the CPU time of each run; the times are in ``README.md``.
+     - The loop bench prints the CPU time of each run; the times are in ``README.md``. The
+       sign-off's own budget of 14,000 s of CPU and 35 minutes *fails*: 26,425 s and
+       76 minutes in the clean-clone run of be564a0 (``cpu_budget``).
    * - S1
      - fcount reads about 2 % low, because the first 2/3 cell gives floor(N/2) pulses a
        division cycle while the quantizer runs.
