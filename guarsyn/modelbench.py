@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from guarsyn import model, spurs
+from guarsyn import linearloop, model, spurs
 from guarsyn.model import ModelError
 from guarsyn.quantizer import ONE
 
@@ -28,6 +28,7 @@ SETTLE_CYCLES = 2000
 WINDOW_CYCLES = 8192
 LOCK_LIMIT = 30000                          # cold start bound, reference cycles
 TRANSFER_NOISE = 0.01                       # largest standard error of |H|
+LOCK_RECORD = 1000                          # cycles at the end of the cold start that give the lock point
 
 # SPURS
 SPUR_WORDS = ((24, 0x000400), (24, 0x004000), (23, 0xFFFC00), (24, 0x7FFC00), (24, 0x800400), (23, 0x666666),
@@ -261,14 +262,17 @@ def measure_case(parameters, values, ratio, band, vctrl, folder, jobs=1):
     # COLD START WITHOUT MODULATION
     text = transfer_scenario(nint, frac, band, substitute, LOCK_LIMIT)
     start = run_checked(label, parameters, text, folder / "start")
-    locked_at = lock_cycle(start.trace, label)
+    locked_at = lock_cycle(start.trace, label, hold=LOCK_RECORD)
     last = start.trace[-1]
     gain = int(last["gain"])
     if int(last["band"]) != band:
         raise MeasurementError(f"{label}: the band override did not hold (band {last['band']})")
-    settled_vctrl = float(np.mean(start.trace["vctrl"][-1000:]))
+    settled = window(start.trace, int(start.trace["cycle"][-LOCK_RECORD]), LOCK_RECORD, label)
+    settled_vctrl = float(np.mean(settled["vctrl"]))
     if abs(settled_vctrl - vctrl) > 0.02:
         raise MeasurementError(f"{label}: locked at {settled_vctrl:.3f} V instead of {vctrl} V")
+    trim = int(last["trim"])
+    share = up_share(settled)
 
     # ONE MODULATED RUN A FREQUENCY
     def point(frequency):
@@ -293,8 +297,36 @@ def measure_case(parameters, values, ratio, band, vctrl, folder, jobs=1):
     transfer = np.array([value for value, _ in points])
     bandwidth, peaking = closed_loop_figures(FREQUENCIES_HZ, np.abs(transfer))
     cpu = float(start.summary["cpu_s"]) + sum(seconds for _, seconds in points)
-    return {"case": label, "gain": gain, "locked_cycle": locked_at, "bandwidth_mhz": bandwidth / 1e6,
-            "peaking_db": peaking, "transfer": transfer, "cpu_s": cpu}
+    linear = linear_figures(values, substitute, gain, trim, settled_vctrl, exact, share)
+    return {"case": label, "gain": gain, "trim": trim, "vctrl": settled_vctrl, "up_share": share,
+            "locked_cycle": locked_at, "bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking, "transfer": transfer,
+            **linear, "cpu_s": cpu}
+
+
+# LINEAR LOOP AT THE LOCK POINT
+
+def up_share(part):
+    """Share of the cycles on which the reference edge leads, so the up side sets the pump's gain."""
+    lead = part["div_time"] - part["ref_time"]
+    if lead.size == 0 or not np.all(np.isfinite(lead)):
+        raise MeasurementError("no phase errors to place the lock point on the pump's two sides")
+    return float(np.mean(lead > 0))
+
+
+def linear_figures(values, band_table, gain, trim, vctrl, ratio, share):
+    """Bandwidth and peaking of the exact sampled linear loop at the model's lock point.
+
+    They are read on the bench's own grid with the same routine as the model's transfer, so the gap
+    holds only what the model adds to the linear loop.
+    """
+    try:
+        point = linearloop.lock_point(values, band_table, gain, trim, vctrl, ratio, up_share=share)
+        transfer = linearloop.closed_loop(linearloop.sampled_open_loop(point, FREQUENCIES_HZ))
+    except linearloop.LinearLoopError as error:
+        raise MeasurementError(f"linear loop: {error}") from None
+    bandwidth, peaking = closed_loop_figures(FREQUENCIES_HZ, np.abs(transfer))
+    return {"linear_bandwidth_mhz": bandwidth / 1e6, "linear_peaking_db": peaking,
+            "linear_current_ua": point.current_a * 1e6, "linear_slope_mhz_per_v": point.slope_hz_per_v / 1e6}
 
 
 def bandwidth_and_peaking(parameters, folder=None, jobs=1):
@@ -434,8 +466,14 @@ def cold_start_us(parameters, folder=None, jobs=1, ratios=COLD_RATIOS):
 def transfer_lines(cases):
     lines = []
     for case in cases:
-        lines += [f"# {case['case']}, gain code {case['gain']}", f"bandwidth_mhz = {case['bandwidth_mhz']:.3f}",
-                  f"peaking_db = {case['peaking_db']:.2f}"]
+        gap = 100 * (case["bandwidth_mhz"] / case["linear_bandwidth_mhz"] - 1)
+        lines += [f"# {case['case']}, gain code {case['gain']}, trim {case['trim']}, locked at {case['vctrl']:.3f} V, "
+                  f"reference first on {100 * case['up_share']:.0f} % of the cycles, linear loop at "
+                  f"{case['linear_current_ua']:.1f} uA and {case['linear_slope_mhz_per_v']:.2f} MHz/V",
+                  f"bandwidth_mhz = {case['bandwidth_mhz']:.3f}", f"peaking_db = {case['peaking_db']:.2f}",
+                  f"linear_bandwidth_mhz = {case['linear_bandwidth_mhz']:.3f}",
+                  f"linear_peaking_db = {case['linear_peaking_db']:.2f}", f"bandwidth_gap_pct = {gap:.1f}",
+                  f"peaking_gap_db = {case['peaking_db'] - case['linear_peaking_db']:.2f}"]
     return lines
 
 

@@ -287,6 +287,120 @@ def test_model_spur_level_matches_lock_in(standin):
     assert rows[0][2] == pytest.approx(20 * np.log10(np.pi * abs(tone) * ratio * REFERENCE), abs=0.3)
 
 
+def test_up_share_counts_the_cycles_led_by_the_reference():
+    trace = records(8)
+    trace["ref_time"] = trace["cycle"] / REFERENCE
+    trace["div_time"] = trace["ref_time"] + np.array([1, -1, 2, -3, 0, 4, -1, 5]) * 1e-10
+    assert bench.up_share(trace) == pytest.approx(0.5)
+    trace["div_time"][3] = np.nan
+    with pytest.raises(MeasurementError, match="phase errors"):
+        bench.up_share(trace)
+
+
+def test_linear_figures_refuse_a_lock_point_off_the_supply():
+    values = bench.read_parameters(CASE)
+    with pytest.raises(MeasurementError, match="linear loop"):
+        bench.linear_figures(values, values["vco_band_14"], 3, 16, 1.95, 24.0, 0.5)
+
+
+# MODEL AGAINST THE LINEAR LOOP
+# The tt fit of a sign-off run, band 31 at either end of the usable vctrl with the gain code that the
+# model's calibration chose there. N 23 is the integer word nearest the case's 23.4.
+
+FITTED = model.ROOT / "tests" / "cases" / "model_fitted_tt.params"
+END_CASES = [(0.45, 6), (1.25, 5)]
+
+
+def held_pump(values, lock_vctrl, margin=0.15):
+    """Overrides that hold every pump table at its end current for margin beyond the fitted point
+    nearest the lock point, as the transistors do. The far end point is dropped to keep nine points,
+    and each band's end segment is extended, so the oscillator near the lock point is unchanged."""
+    points = values["vctrl_points"]
+    if lock_vctrl < points.mean():
+        moved = np.concatenate(([points[0] - margin], points[:-1]))
+    else:
+        moved = np.concatenate((points[1:], [points[-1] + margin]))
+    overrides = {"vctrl_points": moved}
+    for name, table in values.items():
+        if name.startswith("pump_up_gain_") or name.startswith("pump_down_gain_"):
+            overrides[name] = np.interp(moved, points, table)
+        elif name.startswith("vco_band_"):
+            low = (table[1] - table[0]) / (points[1] - points[0])
+            high = (table[-1] - table[-2]) / (points[-1] - points[-2])
+            overrides[name] = np.where(moved < points[0], table[0] + low * (moved - points[0]),
+                                       np.where(moved > points[-1], table[-1] + high * (moved - points[-1]),
+                                                np.interp(moved, points, table)))
+    return overrides
+
+
+def fixed_code_case(name, lock_vctrl, gain, fractional, mismatch, held, scale=1.0, band=31):
+    """The model's transfer with fixed codes beside the linear loop of the same file and lock point."""
+    values = bench.read_parameters(FITTED)
+    nint, frac = bench.ratio_word(23.4) if fractional else (23, 0)
+    ratio = nint + frac / bench.ONE
+    if not mismatch:
+        values[f"pump_down_gain_{gain}"] = values[f"pump_up_gain_{gain}"] * values["pump_trim_ratio"][16]
+    if held:
+        values.update(held_pump(values, lock_vctrl))
+    values[f"vco_band_{band:02d}"] = bench.band_substitute(values, band, ratio, lock_vctrl)
+    overrides = {key: values[key] for key in values if key.startswith(("vco_band_", "pump_", "vctrl_points"))}
+    for side in ("up", "down"):
+        overrides[f"pump_{side}_gain_{gain}"] = scale * values[f"pump_{side}_gain_{gain}"]
+    control = 0b001111 if fractional else 0b001011
+    plusargs = (f"+band={band}", f"+gain={gain}", "+trim=16", f"+nint={nint}", f"+frac={frac}", f"+control={control}")
+    transfer, vctrl, share = [], [], []
+    for frequency in bench.FREQUENCIES_HZ:
+        count = bench.transfer_window(frequency, REFERENCE)
+        text = model.scenario_text(3000 + count, reset=1, start_vctrl=lock_vctrl, align=True, overrides=overrides,
+                                   modulation=(float(frequency), bench.MODULATION_S))
+        result = model.run(FITTED, text, RUNS / name / f"f{frequency / 1e6:.2f}", logic="standin", plusargs=plusargs)
+        part = bench.window(result.trace, 3000, count, name)
+        cycles = part["cycle"]
+        stimulus, _ = bench.lock_in(part["ref_time"] - cycles / REFERENCE, cycles, frequency, REFERENCE)
+        response, _ = bench.lock_in(bench.output_phase(part, ratio, REFERENCE), cycles, frequency, REFERENCE)
+        transfer.append(response / stimulus)
+        vctrl.append(part["vctrl"].mean())
+        share.append(bench.up_share(part))
+    measured = bench.closed_loop_figures(bench.FREQUENCIES_HZ, np.abs(transfer))
+    linear = bench.linear_figures(values, values[f"vco_band_{band:02d}"], gain, 16, float(np.mean(vctrl)), ratio,
+                                  float(np.mean(share)))
+    return measured, (linear["linear_bandwidth_mhz"] * 1e6, linear["linear_peaking_db"])
+
+
+@pytest.mark.parametrize("lock_vctrl, gain", END_CASES)
+def test_linear_case_matches_the_linear_loop(standin, lock_vctrl, gain):
+    # integer word, no mismatch, pump held beyond the fitted points
+    (bandwidth, peaking), (linear, linear_peaking) = fixed_code_case(f"linear_{lock_vctrl}", lock_vctrl, gain,
+                                                                     fractional=False, mismatch=False, held=True)
+    assert bandwidth == pytest.approx(linear, rel=0.03)
+    assert peaking == pytest.approx(linear_peaking, abs=0.1)
+
+
+@pytest.mark.parametrize("lock_vctrl, gain", END_CASES)
+def test_fractional_case_with_mismatch_matches_the_linear_loop(standin, lock_vctrl, gain):
+    # the pump's gain is the up and down currents weighted by the sides the phase errors fall on
+    (bandwidth, peaking), (linear, linear_peaking) = fixed_code_case(f"fitted_{lock_vctrl}", lock_vctrl, gain,
+                                                                     fractional=True, mismatch=True, held=True)
+    assert bandwidth == pytest.approx(linear, rel=0.03)
+    assert peaking == pytest.approx(linear_peaking, abs=0.1)
+
+
+def test_comparison_sees_a_pump_off_by_ten_percent(standin):
+    (bandwidth, _), (linear, _) = fixed_code_case("low_pump", 0.45, 6, fractional=False, mismatch=False, held=True,
+                                                  scale=0.9)
+    assert bandwidth < 0.97 * linear
+
+
+@pytest.mark.xfail(strict=True, reason="the model's pump falls linearly to zero beyond the fitted points, so the "
+                                       "pump node's swing about an end point takes up to 15 % of one side's current")
+@pytest.mark.parametrize("lock_vctrl, gain", END_CASES)
+def test_fitted_case_at_the_end_of_the_usable_vctrl(standin, lock_vctrl, gain):
+    (bandwidth, peaking), (linear, linear_peaking) = fixed_code_case(f"own_pump_{lock_vctrl}", lock_vctrl, gain,
+                                                                     fractional=True, mismatch=True, held=False)
+    assert bandwidth == pytest.approx(linear, rel=0.03)
+    assert peaking == pytest.approx(linear_peaking, abs=0.1)
+
+
 # MODEL WITH THE REAL LOGIC
 
 def test_failed_calibration_is_reported(rtl, tmp_path):
@@ -308,13 +422,17 @@ def test_transfer_case_real_logic(rtl):
     case = bench.measure_case(CASE, values, 24.6, 0, 1.25, RUNS / "transfer", jobs=2)
     assert 0.7 < case["bandwidth_mhz"] < 1.4
     assert 0 < case["peaking_db"] < 2
+    assert case["trim"] == bench.TRIM_NOMINAL and case["vctrl"] == pytest.approx(1.25, abs=0.02)
+    assert 0.7 < case["linear_bandwidth_mhz"] < 1.6 and 0 < case["linear_peaking_db"] < 2
 
 
 # PRINTED ROWS
 
 def stub_figures(monkeypatch, calls, cold_error=None):
-    cases = [{"case": bench.case_label(*case), "gain": index % 8, "bandwidth_mhz": 0.8 + 0.01 * index,
-              "peaking_db": 1.0 + 0.1 * index, "cpu_s": 1.0} for index, case in enumerate(bench.transfer_cases())]
+    cases = [{"case": bench.case_label(*case), "gain": index % 8, "trim": 16, "vctrl": case[2], "up_share": 0.5,
+              "bandwidth_mhz": 0.8 + 0.01 * index, "peaking_db": 1.0 + 0.1 * index, "linear_bandwidth_mhz": 1.0,
+              "linear_peaking_db": 1.5, "linear_current_ua": 100.0, "linear_slope_mhz_per_v": 30.0, "cpu_s": 1.0}
+             for index, case in enumerate(bench.transfer_cases())]
     words = [{"case": f"word {index}", "band": 12, "gain": 3, "harmonic": 2, "offset_hz": 2e4, "spur_dbc": level,
               "over_floor_db": 1.0, "rows": [(1, 0.01, -90.0, 2.0, -95.0)], "cpu_s": 2.0}
              for index, level in enumerate((-80.0, -61.5, -75.0))]
@@ -347,11 +465,16 @@ def test_figure_lines_put_each_value_under_its_case(monkeypatch, tmp_path):
     assert calls == [("transfer", tmp_path / "transfer", 4), ("spurs", tmp_path / "spurs", 4),
                      ("cold", tmp_path / "cold", 4)]
     values = [(lines[index - 1], line) for index, line in enumerate(lines) if not line.startswith("#")]
-    assert all(comment.startswith("# ") for comment, _ in values if not comment.startswith("bandwidth"))
+    transfer_names = ("bandwidth_mhz", "peaking_db", "linear_bandwidth_mhz", "linear_peaking_db", "bandwidth_gap_pct")
+    assert all(comment.startswith("# ") or comment.split(" = ")[0] in transfer_names for comment, _ in values)
     bandwidths = [line for _, line in values if line.startswith("bandwidth_mhz = ")]
     assert bandwidths == [f"bandwidth_mhz = {0.8 + 0.01 * index:.3f}" for index in range(8)]
-    assert lines[0] == "# N 23.4, band 31, lock at 0.45 V, gain code 0"
-    assert lines[lines.index("bandwidth_mhz = 0.870") - 1] == "# N 24.6, band 0, lock at 1.25 V, gain code 7"
+    assert lines[0] == ("# N 23.4, band 31, lock at 0.45 V, gain code 0, trim 16, locked at 0.450 V, reference first "
+                        "on 50 % of the cycles, linear loop at 100.0 uA and 30.00 MHz/V")
+    last = lines.index("bandwidth_mhz = 0.870")
+    assert lines[last - 1].startswith("# N 24.6, band 0, lock at 1.25 V, gain code 7, trim 16, locked at 1.250 V")
+    assert lines[last + 1:last + 6] == ["peaking_db = 1.70", "linear_bandwidth_mhz = 1.000", "linear_peaking_db = 1.50",
+                                        "bandwidth_gap_pct = -13.0", "peaking_gap_db = 0.20"]
     assert lines[lines.index("spur_dbc = -61.5") - 1] == "# worst: word 1"
     assert lines[-1] == "cold_start_us = 82.25"
     assert cpu == {"transfer": 8.0, "spurs": 6.0, "cold_start": 1.0}

@@ -23,7 +23,8 @@ top `guarsyn_logic`. A real-number SystemVerilog model of the analog blocks in `
 real logic and runs in Verilator. The Python in `guarsyn/` holds the quantizer's bit-true model and
 table generator, the loop bench (`loopbench.py` with `tencycle.py`, `settling.py` and
 `agreement.py`), the fits of the model's parameters at a corner (`fit.py`), the model bench's
-figures (`modelbench.py`) and the logic bench (`logicbench.py`). The quantizer's design is in
+figures (`modelbench.py`) with the exact linear loop of a parameter file (`linearloop.py`) and the
+logic bench (`logicbench.py`). The quantizer's design is in
 `doc/quantizer.md`, the review table in `doc/design_review.rst`, the corner crossings in
 `doc/crossings.md`, the planted loop faults in `doc/loop-faults.md`, and each design failure met so
 far has a note in `doc/failures/`.
@@ -94,6 +95,7 @@ deck or figure.
 | ten cycles: counter over 8 reference periods against the half-rate clock's edges | 93 of 93 | 93 of 93 | 93 of 93 | within 1 (project row `fcount`, M4) | same | schematic |
 | closed-loop bandwidth, eight cases (MHz) | 0.795 to 0.979 | 0.715 to 0.927 | 0.877 to 0.991 | 0.7 to 1.4 | model bench, CI run | model |
 | closed-loop peaking, eight cases (dB) | 1.07 to 1.30 | 0.94 to 1.13 | 1.34 to 1.44 | at most 2 | same | model |
+| bandwidth against the exact linear loop of the same file and lock point, eight cases (%, dB) | -5.7 to -10.8, -0.01 to -0.11 | -7.0 to -11.9, -0.05 to -0.15 | -5.8 to -11.0, -0.01 to -0.11 | within 3 and 0.1 (M5), or the cause named | `python -m guarsyn.modelbench bandwidth --parameters FILE` on the CI run's fitted files of be564a0 | model and linear loop |
 | worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -59.4 (0x800400) | -54.8 (0x7FFC00) | -56.2 (0x7FFC00) | at most -45 | same | model |
 | pump current into the filter at the ten-cycle run's voltage, fitted against the ten-cycle run (uA, up and down) | 94.6, 97.0 against 94.1, 97.0 | 80.8, 76.8 against 80.6, 77.1 | 120.3, 119.4 against 120.3, 119.5 | within 2 % (L5) | loop bench, CI run (`pump_fit_gap_pct` 0.54, 0.37 and 0.12 %) | model fit and schematic |
 | cold start to lock, band search included (us) | 111.8 | 132.1 | 130.6 | at most 30 (stretch) | model bench, CI run | model |
@@ -131,6 +133,26 @@ the real logic is 229,000 to 328,000 reference cycles a second in lock (`make mo
 loaded machine), 3 to 4 times short of the plan's million. Each cycle holds four events and two
 evaluations of the Verilated model an event, and Verilator's own scheduling costs about 5,500
 instructions a cycle, more than the budget of a million cycles a second allows.
+
+Beside each bandwidth case the model bench prints the exact linear loop of the same parameter file
+at the model's own lock point (`linear_bandwidth_mhz`, `linear_peaking_db`, `bandwidth_gap_pct`,
+`peaking_gap_db`). The loop is taken as sampled: the pump's charge arrives at each reference edge and
+the divider reports the oscillator's phase one divider delay earlier, with the filter's three modes
+in closed form (`guarsyn/linearloop.py`). Its pump current weights the up and down currents at the
+locked vctrl by the share of cycles on which the reference leads, read from the same cold start,
+because a fractional word's phase errors of about 0.4 ns rms fall on both sides of the PFD's kink.
+Its figures are read on the bench's own frequency grid. With the pump held at its end current beyond
+the fitted points, the model (fixed codes, tt fit) matches the linear loop within 0.1 % and 0.01 dB
+for an integer word without mismatch, and within 0.7 % and 0.03 dB with both, at every case and
+corner (`tests/test_modelbench.py` at tt, and development runs of every case at the three corners). The gap that
+the bench prints comes from the model's pump alone. Beyond the fitted points its current falls
+linearly to zero at the rail, about 2 % every 10 mV, while the transistor pump holds its current
+within 0.5 % from 0.35 to 1.33 V at tt (schematic, a development copy of `benches/cp_dc.spice`
+that prints its sweeps at more voltages). At a lock point at either end of the usable vctrl the
+pump node swings some tens of millivolts about vctrl, so one side loses part of its current
+(`doc/failures/model-pump-compliance-bandwidth.md`). The model's bandwidth figures at 0.45 and
+1.25 V are therefore 6 to 12 % low, and its peaking up to 0.15 dB low. The model's pump is to be
+mended, and until then the gap is printed rather than judged.
 
 Notes on the loop bench:
 

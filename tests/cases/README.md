@@ -8,3 +8,4 @@ These inputs are written by the project for its own tests.
 | fit_pump.log, fit_filter.log | figure lines printed by the model fit's pump and filter decks (`guarsyn/fit.py`) at tt |
 | fit_pump_missing.log, fit_filter_garbled.log | the same logs with one line removed or given a unit, by hand |
 | fit_divider_bias.raw, fit_divider_rest.raw | ngspice ASCII operating points written by the divider fit's two start decks (`guarsyn/fit.py`) |
+| model_fitted_tt.params | the model parameter file that `guarsyn/fit.py` wrote at tt in the clean-clone sign-off run of be564a0, read by the model's comparison with the linear loop |
