@@ -29,6 +29,7 @@ WINDOW_CYCLES = 8192
 LOCK_LIMIT = 30000                          # cold start bound, reference cycles
 TRANSFER_NOISE = 0.01                       # largest standard error of |H|
 LOCK_RECORD = 1000                          # cycles at the end of the cold start that give the lock point
+GAIN_OVERRIDE = 0x10
 
 # SPURS
 SPUR_WORDS = ((24, 0x000400), (24, 0x004000), (23, 0xFFFC00), (24, 0x7FFC00), (24, 0x800400), (23, 0x666666),
@@ -236,10 +237,13 @@ def case_folder(ratio, band, vctrl):
     return f"n{ratio}_band{band}_v{vctrl}"
 
 
-def transfer_scenario(nint, frac, band, substitute, stop, frequency=None):
+def transfer_scenario(nint, frac, band, substitute, stop, frequency=None, gain=None):
     # Tracking is off, so the commanded word runs from the release and the trim stays at its reset
     # code. The runs then stay short.
-    actions = setup_writes(nint, frac, ENABLE | BAND_OVERRIDE, band)
+    control = ENABLE | BAND_OVERRIDE | (0 if gain is None else GAIN_OVERRIDE)
+    actions = setup_writes(nint, frac, control, band)
+    if gain is not None:
+        actions.append((actions[-1][0] + 2, "write", GAIN, gain))
     modulation = None if frequency is None else (float(frequency), MODULATION_S)
     return model.scenario_text(stop, watch=STATUS, overrides={f"vco_band_{band:02d}": substitute},
                                modulation=modulation, actions=actions)
@@ -275,14 +279,19 @@ def measure_case(parameters, values, ratio, band, vctrl, folder, jobs=1):
     share = up_share(settled)
 
     # ONE MODULATED RUN A FREQUENCY
+    # The modulation runs from the start and moves the calibration's counts, which picked a
+    # neighbouring code in some runs near a code boundary. Every run therefore holds the code that
+    # the unmodulated cold start chose.
     def point(frequency):
         count = transfer_window(frequency, reference_hz)
         stop = locked_at + SETTLE_CYCLES + count + 1000
         name = f"{label}, {frequency / 1e6:.2f} MHz"
-        run = run_checked(name, parameters, transfer_scenario(nint, frac, band, substitute, stop, frequency),
+        run = run_checked(name, parameters, transfer_scenario(nint, frac, band, substitute, stop, frequency, gain),
                           folder / f"f{frequency / 1e6:.2f}")
         begin = lock_cycle(run.trace, name) + SETTLE_CYCLES
         part = window(run.trace, begin, count, name)
+        if np.any(part["gain"] != gain) or np.any(part["band"] != band):
+            raise MeasurementError(f"{name}: the record left gain code {gain} or band {band}")
         cycles = part["cycle"]
         stimulus, _ = lock_in(part["ref_time"] - cycles / reference_hz, cycles, frequency, reference_hz)
         response, error = lock_in(output_phase(part, exact, reference_hz), cycles, frequency, reference_hz)

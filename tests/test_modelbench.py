@@ -216,6 +216,15 @@ def test_ratio_words():
     assert bench.ratio_word(24.0) == (24, 0)
 
 
+def test_transfer_scenario_holds_the_gain_code():
+    lines = bench.transfer_scenario(23, 0x666666, 31, np.linspace(2.3e9, 2.4e9, 9), 5000, 1e6, gain=5).splitlines()
+    writes = [line.split()[1:] for line in lines if line.startswith("at ")]
+    assert ["18", "write", str(bench.CTRL), str(bench.ENABLE | bench.BAND_OVERRIDE | bench.GAIN_OVERRIDE)] in writes
+    assert writes[-1] == ["20", "write", str(bench.GAIN), "5"]
+    free = bench.transfer_scenario(23, 0x666666, 31, np.linspace(2.3e9, 2.4e9, 9), 5000)
+    assert f"write {bench.GAIN} " not in free and f"write {bench.CTRL} {bench.ENABLE | bench.BAND_OVERRIDE}" in free
+
+
 def test_transfer_window_holds_whole_periods():
     for frequency in bench.FREQUENCIES_HZ:
         count = bench.transfer_window(frequency, REFERENCE)

@@ -95,7 +95,7 @@ deck or figure.
 | ten cycles: counter over 8 reference periods against the half-rate clock's edges | 93 of 93 | 93 of 93 | 93 of 93 | within 1 (project row `fcount`, M4) | same | schematic |
 | closed-loop bandwidth, eight cases (MHz) | 0.795 to 0.979 | 0.715 to 0.927 | 0.877 to 0.991 | 0.7 to 1.4 | model bench, CI run | model |
 | closed-loop peaking, eight cases (dB) | 1.07 to 1.30 | 0.94 to 1.13 | 1.34 to 1.44 | at most 2 | same | model |
-| bandwidth against the exact linear loop of the same file and lock point, eight cases (%, dB) | -5.7 to -10.8, -0.01 to -0.11 | -7.0 to -11.9, -0.05 to -0.15 | -5.8 to -11.0, -0.01 to -0.11 | within 3 and 0.1 (M5), or the cause named | `python -m guarsyn.modelbench bandwidth --parameters FILE` on the CI run's fitted files of be564a0 | model and linear loop |
+| bandwidth against the exact linear loop of the same file and lock point, eight cases (%, dB) | -5.5 to -11.0, -0.04 to -0.10 | -7.4 to -12.2, -0.05 to -0.15 | -5.8 to -11.2, -0.04 to -0.10 | within 3 and 0.1 (M5), or the cause named | `python -m guarsyn.modelbench bandwidth --parameters FILE` on the CI run's fitted files of be564a0 | model and linear loop |
 | worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -59.4 (0x800400) | -54.8 (0x7FFC00) | -56.2 (0x7FFC00) | at most -45 | same | model |
 | pump current into the filter at the ten-cycle run's voltage, fitted against the ten-cycle run (uA, up and down) | 94.6, 97.0 against 94.1, 97.0 | 80.8, 76.8 against 80.6, 77.1 | 120.3, 119.4 against 120.3, 119.5 | within 2 % (L5) | loop bench, CI run (`pump_fit_gap_pct` 0.54, 0.37 and 0.12 %) | model fit and schematic |
 | cold start to lock, band search included (us) | 111.8 | 132.1 | 130.6 | at most 30 (stretch) | model bench, CI run | model |
@@ -152,7 +152,19 @@ that prints its sweeps at more voltages). At a lock point at either end of the u
 pump node swings some tens of millivolts about vctrl, so one side loses part of its current
 (`doc/failures/model-pump-compliance-bandwidth.md`). The model's bandwidth figures at 0.45 and
 1.25 V are therefore 6 to 12 % low, and its peaking up to 0.15 dB low. The model's pump is to be
-mended, and until then the gap is printed rather than judged.
+mended, and until then the gap is printed rather than judged. A copy of the model with the pump held
+to 0.3 V from either rail (development run, not kept) gave every case within 0.9 % and 0.03 dB of
+the linear loop at the three corners, with the slowest case at ss at 0.806 MHz.
+
+Each modulated run of a bandwidth case holds the gain code that the unmodulated cold start chose
+(the GAIN register with its override). The modulation runs from the start and moved the
+calibration's counts, so that in the CI run's files 2 to 4 of the 20 frequencies took a neighbouring
+code in four cases (tt N 23.4 band 31 at 1.25 V and N 24.6 band 31 at 0.45 V, ss N 24.6 band 0 at
+1.25 V, ff N 24.6 band 31 at 0.45 V). With the code held the eight cases give 0.798 to 0.978 MHz
+at tt, 0.710 to 0.924 MHz at ss and 0.882 to 0.990 MHz at ff, against 0.795 to 0.979, 0.715 to
+0.927 and 0.877 to 0.991 MHz before (model, same files). The rest of the change is the
+nonlinearity of the pump's compliance, which makes the figures depend slightly on the run's
+timing.
 
 Notes on the loop bench:
 

@@ -5,9 +5,9 @@ Beside each case the bench now prints the exact sampled linear loop of the same 
 the model's own lock point (gain code, trim, locked vctrl, the band's segment slope there, the up
 and down currents weighted by the share of cycles that the reference leads, N, the filter and the
 divider delay). On the fitted files of the clean-clone sign-off run of be564a0, the model's
-bandwidth lies 5.7 to 10.8 % under the linear loop at tt, 7.0 to 11.9 % at ss and 5.8 to 11.0 % at
-ff, and its peaking 0.01 to 0.15 dB under (`python -m guarsyn.modelbench bandwidth --parameters
-FILE` on each corner's file, model).
+bandwidth lies 5.5 to 11.0 % under the linear loop at tt, 7.4 to 12.2 % at ss and 5.8 to 11.2 % at
+ff, and its peaking 0.04 to 0.15 dB under (`python -m guarsyn.modelbench bandwidth --parameters
+FILE` on each corner's file, model, with every modulated run held at the cold start's gain code).
 
 ## Cause
 
@@ -52,18 +52,31 @@ The model with the pump held (run 3) against the model as it is, the linear loop
 
 | corner | bandwidth, model as it is (MHz) | bandwidth, pump held (MHz) | linear loop (MHz) |
 |---|---|---|---|
-| tt | 0.795 to 0.979 | 0.841 to 1.091 | 0.844 to 1.097 |
-| ss | 0.715 to 0.927 | 0.804 to 1.031 | 0.809 to 1.041 |
-| ff | 0.877 to 0.991 | 0.952 to 1.068 | 0.961 to 1.070 |
+| tt | 0.798 to 0.978 | 0.841 to 1.091 | 0.844 to 1.097 |
+| ss | 0.710 to 0.924 | 0.804 to 1.031 | 0.809 to 1.041 |
+| ff | 0.882 to 0.990 | 0.952 to 1.068 | 0.961 to 1.070 |
 
 Peaking with the pump held is at most 1.55 dB (ff, N 24.6, band 31, 1.25 V).
+
+A copy of the model whose pump holds its end current out to 0.3 V from either rail and only then
+falls to zero at the rail (development run, not kept) gives, through the model bench with the real
+logic and the codes it calibrates itself:
+
+| corner | bandwidth (MHz) | gap to the linear loop (%) | peaking gap (dB) |
+|---|---|---|---|
+| tt | 0.843 to 1.093 | -0.1 to -0.4 | -0.01 to 0.01 |
+| ss | 0.806 to 1.033 | -0.2 to -0.8 | -0.03 to 0.00 |
+| ff | 0.952 to 1.068 | -0.0 to -0.9 | -0.03 to 0.01 |
+
+With the same copy the expected failure in `tests/test_modelbench.py` passes, which its strict
+marker reports as a failure.
 
 ## Fix
 
 Open, in the model's pump. Beyond the fitted points it should hold its end current to where the
 transistor pump's DC sweep leaves saturation (about 0.35 and 1.35 V at tt) and only then fall
 towards the rail, or take its compliance from that sweep at the corner. The slowest case at ss would
-then read about 0.80 MHz against 0.715 MHz now. Until then the model's bandwidth at the ends of the
+then read 0.806 MHz against 0.710 MHz now. Until then the model's bandwidth at the ends of the
 usable vctrl is pessimistic by the gap that the bench prints. `tests/test_modelbench.py` holds the
 comparison at both ends of the tt fit with the pump held, a run with the pump 10 % low that the
 comparison catches, and the fitted case with the model's own pump as an expected failure that will
