@@ -1,4 +1,4 @@
-Phase detector reset overlap and arbiter offset, loaded by the pump
+Phase detector reset overlap, arbiter offset and arbiter decision delay, loaded by the pump
 
 .include ../blocks/bias.spice
 .include ../blocks/chargepump.spice
@@ -11,8 +11,8 @@ Phase detector reset overlap and arbiter offset, loaded by the pump
 .param band=0 trim=16 gain=2
 .param reference=100e6 span=20p steps=7
 * The first edge can come early, because the bias and detector start settled from the operating
-* point. early takes about 0.6 ns to settle after an edge at tt and is read from 1.5 ns on. A 20 ps
-* step moves the overlap by up to 1.9 ps (ss).
+* point. early settles up to 0.8 ns after the later edge at tt (1.0 ns at ss) and is read from
+* 1.5 ns on. A 20 ps step moves the overlap by up to 1.9 ps (ss).
 .param t_first=1n t_decide=1.5n t_stop=3n t_edge=40p t_max=10p
 
 * SUPPLIES
@@ -153,6 +153,88 @@ while $trial < trials
   let next = $trial + 1
   set trial = "$&next"
 end
+
+* DECISION DELAY
+* Each run decides its two pairs of edges opposite ways. The divider's period is stretched or
+* shortened so that its second edge crosses the reference edge, and early then changes after that
+* pair's later edge. The mutex is slowest at the 3 ps lead, and 300 ps is about the phase spread
+* in lock.
+set run = 0
+foreach lead 3e-12 3e-10
+  foreach rising 1 0
+    if $rising = 1
+      let start_div = t_first - $lead
+      let period_div = period + 2*$lead
+    else
+      let start_div = t_first + $lead
+      let period_div = period - 2*$lead
+    end
+    let source = vector(7)*0
+    let source[1] = supply
+    let source[2] = start_div
+    let source[3] = t_edge
+    let source[4] = t_edge
+    let source[5] = pulse_width
+    let source[6] = period_div
+    alter @vdiv[pulse] = source
+    let applied = @vdiv[pulse]
+    if abs(applied[6] - period_div) > 1e-18
+      echo "pfd bench: the divider source was not changed in decision run $run"
+      quit 1
+    end
+
+    set last_plot = "$curplot"
+    tran 1p $&stop 0 $&t_max
+    strcmp unchanged "$curplot" "$last_plot"
+    if $unchanged eq 0
+      echo "pfd bench: decision run $run did not run"
+      quit 1
+    end
+
+    let ref_edge = -1
+    let div_edge = -1
+    meas tran ref_edge WHEN v(ref_clk)=$&half RISE=2
+    meas tran div_edge WHEN v(div_clk)=$&half RISE=2
+    if ref_edge < 0 | div_edge < 0
+      echo "pfd bench: an edge was not found in decision run $run"
+      quit 1
+    end
+    let earlier = ref_edge
+    let later = div_edge
+    if div_edge < ref_edge
+      let earlier = div_edge
+      let later = ref_edge
+    end
+
+    * early must hold the first pair's decision up to the second pair and the other one after it.
+    let early_before = -1e3
+    let early_min = -1e3
+    let early_max = -1e3
+    let early_change = -1
+    let early_from = later + t_decide
+    meas tran early_before FIND v(early) AT=$&earlier
+    meas tran early_min MIN v(early) FROM=$&early_from TO=$&stop
+    meas tran early_max MAX v(early) FROM=$&early_from TO=$&stop
+    if $rising = 1
+      meas tran early_change WHEN v(early)=$&half RISE=1 TD=$&earlier
+      let flipped = early_before < low_level & early_min > high_level
+    else
+      meas tran early_change WHEN v(early)=$&half FALL=1 TD=$&earlier
+      let flipped = early_before > high_level & early_max < low_level
+    end
+    if flipped = 0 | early_change < 0
+      echo "pfd bench: early did not change after the second pair in decision run $run"
+      quit 1
+    end
+    let decision_delay = early_change - later
+    echo "decision_{$run}_lead_s = $lead"
+    echo "decision_{$run}_rising = $rising"
+    echo "decision_{$run}_delay_s = $&decision_delay"
+    let next = $run + 1
+    set run = "$&next"
+  end
+end
+echo "decision_runs = $run"
 quit 0
 .endc
 .end

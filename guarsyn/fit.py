@@ -46,6 +46,7 @@ TANK_KICK = 0.2                           # each side of the tank is held this f
 DIVIDER_INPUT = "sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16"
 ARBITER_SPAN = 20e-12
 ARBITER_STEPS = 7
+DECISION_MAX = 1.5e-9                     # the deck reads early as settled from here on
 FILTER_HZ = 1e6
 PRESET_TEST_A = 1e-6
 PULSE_RELEASE = 5e-9                      # the pump pulse run lets the filter go here
@@ -59,7 +60,8 @@ def parameter_counts():
     counts.update({f"vco_band_{band:02d}": len(VCTRL_POINTS) for band in range(BANDS)})
     counts.update({f"pump_up_gain_{gain}": len(VCTRL_POINTS) for gain in range(GAIN_CODES)})
     counts.update({f"pump_down_gain_{gain}": len(VCTRL_POINTS) for gain in range(GAIN_CODES)})
-    counts.update({"pump_trim_ratio": TRIM_CODES, "pump_leak_a": 1, "pfd_reset_delay_s": 1, "pfd_arbiter_offset_s": 1})
+    counts.update({"pump_trim_ratio": TRIM_CODES, "pump_leak_a": 1, "pfd_reset_delay_s": 1, "pfd_arbiter_offset_s": 1,
+                   "pfd_arbiter_delay_s": 1})
     counts.update({name: 1 for name in ("filter_r1_ohm", "filter_c1_f", "filter_c2_f", "filter_r3_ohm", "filter_c3_f",
                                          "preset_resistance_ohm", "vset_lo_v", "vset_mid_v", "vset_hi_v",
                                          "divider_delay_s", "divider_top_hz")})
@@ -743,6 +745,24 @@ def arbiter_offset(trials):
     return (low[1] + high[1]) / 2
 
 
+def arbiter_delays(log):
+    """Lead, direction and delay of each decision run: when early crosses mid-rail after the later edge."""
+    values = figures(log)
+    (runs,) = require(values, ["decision_runs"], "fit_pfd")
+    if runs < 1 or runs != int(runs):
+        raise BenchError(f"fit_pfd: {runs:g} decision runs")
+    delays = []
+    for run in range(int(runs)):
+        lead, rising, delay = require(values, [f"decision_{run}_lead_s", f"decision_{run}_rising",
+                                               f"decision_{run}_delay_s"], "fit_pfd")
+        if not 0 < delay < DECISION_MAX:
+            raise BenchError(f"fit_pfd: decision run {run} gives a delay of {delay:.3e} s")
+        delays.append((lead, int(rising), delay))
+    if {rising for _, rising, _ in delays} != {0, 1}:
+        raise BenchError("fit_pfd: the decision runs do not change early both ways")
+    return delays
+
+
 # START VALUES
 
 def bias_deck(corner, name, vco_load):
@@ -1023,7 +1043,10 @@ def block_figures(logs):
     side.update(pulse_side)
     filter_values, filter_side = filter_figures(logs["fit_filter"])
     overlap, offset = pfd_figures(logs["fit_pfd"])
-    parameters = {**pump, **filter_values, "pfd_reset_delay_s": overlap, "pfd_arbiter_offset_s": offset}
+    decisions = [delay for _, _, delay in arbiter_delays(logs["fit_pfd"])]
+    parameters = {**pump, **filter_values, "pfd_reset_delay_s": overlap, "pfd_arbiter_offset_s": offset,
+                  "pfd_arbiter_delay_s": max(decisions)}
+    side["pfd_arbiter_delay_min_s"] = min(decisions)
     if "fit_divider" in logs:
         parameters["divider_top_hz"] = divider_top(logs["fit_divider"])
     return parameters, {**side, **filter_side}
@@ -1089,7 +1112,7 @@ def model_figures(parameters, side, named_band=None, named_vctrl=None):
         printed["vco_named_hz"] = band_frequency(parameters, named_band, named_vctrl)
     for name in ("vset_lo_v", "vset_mid_v", "vset_hi_v", "pump_leak_a", "filter_r1_ohm", "filter_c1_f", "filter_c2_f",
                  "filter_r3_ohm", "filter_c3_f", "preset_resistance_ohm", "pfd_reset_delay_s", "pfd_arbiter_offset_s",
-                 "divider_delay_s", "divider_top_hz"):
+                 "pfd_arbiter_delay_s", "divider_delay_s", "divider_top_hz"):
         printed[name] = parameters[name]
     ratio = parameters["pump_trim_ratio"]
     printed["pump_trim_step_pct"] = (ratio[-1] - ratio[0]) / (TRIM_CODES - 1) * 100

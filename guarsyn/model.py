@@ -11,6 +11,8 @@ Scenario files are plain text, one statement a line, '#' starts a comment:
     start_vctrl V            every filter node at rest at V at time 0 (default vset_mid_v)
     align                    first divider edge one reference period after time 0
     phase_error S            every reference edge delayed by S
+    clock_delay S            the logic's div_clk later than the divider's edge by S, its clock tree (default 0,
+                             below a quarter of the reference period)
     modulation HZ S          sinusoidal reference phase modulation, peak deviation S
     trace EVERY              one record every EVERY cycles, 0 for none (default 1)
     watch ADDR               register read into each record's state field
@@ -39,7 +41,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "model"
 MODEL_SOURCES = ["guarsyn_model_pkg.sv", "reference.sv", "pfd.sv", "chargepump.sv", "loopfilter.sv", "vco.sv",
-                 "divider.sv", "fcount.sv", "guarsyn_model.sv"]
+                 "divider.sv", "fcount.sv", "clock_tree.sv", "guarsyn_model.sv"]
 STANDIN = ROOT / "benches" / "cosim" / "fixed_logic.sv"
 STATUS_ADDRESS = 4                         # STATUS of rtl/regs.sv
 TYPICAL_CASE = ROOT / "tests" / "cases" / "model_typical.params"
@@ -110,8 +112,8 @@ def build_locked(logic, inputs, folder, jobs):
 
 # SCENARIO
 
-def scenario_text(stop, reset=2, start_vctrl=None, align=False, phase_error=None, modulation=None, trace=1,
-                  watch=None, status=None, overrides=None, actions=()):
+def scenario_text(stop, reset=2, start_vctrl=None, align=False, phase_error=None, clock_delay=None, modulation=None,
+                  trace=1, watch=None, status=None, overrides=None, actions=()):
     """Scenario text; actions are (cycle, name, values...) tuples."""
     lines = [f"stop {int(stop)}", f"reset {int(reset)}", f"trace {int(trace)}"]
     if start_vctrl is not None:
@@ -120,6 +122,8 @@ def scenario_text(stop, reset=2, start_vctrl=None, align=False, phase_error=None
         lines.append("align")
     if phase_error is not None:
         lines.append(f"phase_error {phase_error!r}")
+    if clock_delay is not None:
+        lines.append(f"clock_delay {clock_delay!r}")
     if modulation is not None:
         lines.append(f"modulation {modulation[0]!r} {modulation[1]!r}")
     if watch is not None:

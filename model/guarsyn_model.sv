@@ -19,6 +19,7 @@ module guarsyn_model import guarsyn_model_pkg::*; (
   input  real         modulation_s,
   input  real         beta,
   input  real         offset_ppm,
+  input  real         clock_delay,          // the logic's div_clk after the divider's
 
   // SCHEDULE AND RECORD
   output real         next_time,
@@ -42,9 +43,9 @@ module guarsyn_model import guarsyn_model_pkg::*; (
   output logic [11:0] count
 );
 
-  logic div_clk, up, dn, fcount_clear, pump_driving;
+  logic div_clk, logic_div_clk, up, dn, fcount_clear, pump_driving;
   real beta_held, offset_held;
-  real ref_next, pfd_next, divider_next, filter_next, limit, horizon;
+  real ref_next, pfd_next, tree_next, divider_next, filter_next, soonest, limit, horizon;
   real pump_current, vpump_start, vctrl_start, vctrl_before, interval_area;
   trajectory_t trajectory;
   curve_t frequency;
@@ -80,8 +81,11 @@ module guarsyn_model import guarsyn_model_pkg::*; (
 
   fcount fcount (.tick, .half_pulses, .en(fcount_en), .clear(fcount_clear), .count);
 
+  clock_tree clock_tree (.tick, .now, .delay(clock_delay), .source(div_clk), .delayed(logic_div_clk),
+                         .next_event(tree_next));
+
   guarsyn_logic logic_core (
-    .ref_clk, .div_clk, .rst_n, .reg_addr, .reg_wdata, .reg_write, .reg_rdata, .early, .count,
+    .ref_clk, .div_clk(logic_div_clk), .rst_n, .reg_addr, .reg_wdata, .reg_write, .reg_rdata, .early, .count,
     .bias_en, .cp_en, .p, .band, .gain, .trim_up, .preset, .fcount_en, .fcount_clear, .locked
   );
 
@@ -98,7 +102,9 @@ module guarsyn_model import guarsyn_model_pkg::*; (
   end
 
   // NEXT EVENT
-  assign limit = (ref_next < pfd_next) ? ref_next : pfd_next;
+  // The logic's delayed edge can change the pump's trim, so it bounds the plans like the PFD's events.
+  assign soonest = (ref_next < pfd_next) ? ref_next : pfd_next;
+  assign limit = (soonest < tree_next) ? soonest : tree_next;
   assign horizon = (limit < filter_next) ? limit : filter_next;
   assign next_time = (horizon < divider_next) ? horizon : divider_next;
 

@@ -28,7 +28,7 @@ std::map<std::string, size_t> required_parameters() {
     std::map<std::string, size_t> counts = {
         {"vdd", 1}, {"temperature", 1}, {"reference_hz", 1}, {"vctrl_points", 9},
         {"pump_trim_ratio", 32}, {"pump_leak_a", 1}, {"pfd_reset_delay_s", 1},
-        {"pfd_arbiter_offset_s", 1}, {"filter_r1_ohm", 1}, {"filter_c1_f", 1}, {"filter_c2_f", 1},
+        {"pfd_arbiter_offset_s", 1}, {"pfd_arbiter_delay_s", 1}, {"filter_r1_ohm", 1}, {"filter_c1_f", 1}, {"filter_c2_f", 1},
         {"filter_r3_ohm", 1}, {"filter_c3_f", 1}, {"preset_resistance_ohm", 1}, {"vset_lo_v", 1},
         {"vset_mid_v", 1}, {"vset_hi_v", 1}, {"divider_delay_s", 1}, {"divider_top_hz", 1},
     };
@@ -91,7 +91,8 @@ void check_ranges(const Parameters& parameters, const std::string& path) {
     auto positive = [&](const char* name) {
         if (!(parameters.at(name)[0] > 0)) throw InputError(path + ": '" + name + "' must be positive");
     };
-    for (const char* name : {"vdd", "reference_hz", "pfd_reset_delay_s", "filter_r1_ohm", "filter_c1_f",
+    for (const char* name : {"vdd", "reference_hz", "pfd_reset_delay_s", "pfd_arbiter_delay_s", "filter_r1_ohm",
+                             "filter_c1_f",
                              "filter_c2_f", "filter_r3_ohm", "filter_c3_f", "preset_resistance_ohm",
                              "divider_delay_s", "divider_top_hz"})
         positive(name);
@@ -142,6 +143,7 @@ struct Scenario {
     double start_vctrl = NAN;
     bool align = false;
     double phase_error = 0;
+    double clock_delay = 0;
     double modulation_hz = 0, modulation_s = 0;
     double step_size = 0;
     long long step_cycle = -1;
@@ -185,6 +187,10 @@ Scenario read_scenario(const std::string& path) {
         } else if (key == "phase_error") {
             expect(2);
             scenario.phase_error = number(words[1], where);
+        } else if (key == "clock_delay") {
+            expect(2);
+            scenario.clock_delay = number(words[1], where);
+            if (scenario.clock_delay < 0) throw InputError(where + ": clock_delay must not be negative");
         } else if (key == "modulation") {
             expect(3);
             scenario.modulation_hz = number(words[1], where);
@@ -283,6 +289,9 @@ int run(const std::string& parameter_path, const std::string& scenario_path, con
 
     auto model = std::make_unique<Vguarsyn_model>(context);
     const double period = 1.0 / active.at("reference_hz")[0];
+    // A longer tree would let the logic's edge fall after the divider's next one.
+    if (scenario.clock_delay >= 0.25 * period)
+        throw InputError(scenario_path + ": clock_delay must be below a quarter of the reference period");
     model->tick = 0;
     model->plan = 0;
     model->now = 0;
@@ -293,6 +302,7 @@ int run(const std::string& parameter_path, const std::string& scenario_path, con
     model->start_vctrl = std::isnan(scenario.start_vctrl) ? active.at("vset_mid_v")[0] : scenario.start_vctrl;
     model->align = scenario.align;
     model->phase_error = scenario.phase_error;
+    model->clock_delay = scenario.clock_delay;
     model->step_size = scenario.step_size;
     model->step_cycle = scenario.step_cycle >= 0 ? scenario.step_cycle : INT64_MAX;
     model->modulation_hz = scenario.modulation_hz;

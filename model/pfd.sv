@@ -10,13 +10,18 @@ module pfd import guarsyn_model_pkg::*; (
   output real  next_event
 );
 
-  real reset_delay, arbiter_offset;
-  real ref_time, div_time;
+  real reset_delay, arbiter_offset, arbiter_delay;
+  real ref_time, div_time, reset_at, decide_at;
   logic ref_set, ref_cleared, div_set, div_cleared;
+  logic decision, pending;
 
   initial begin
     reset_delay = param_scalar("pfd_reset_delay_s");
     arbiter_offset = param_scalar("pfd_arbiter_offset_s");
+    arbiter_delay = param_scalar("pfd_arbiter_delay_s");
+    decision = 1'b0;
+    pending = 1'b0;
+    decide_at = NoEvent;
     ref_set = 1'b0;
     ref_cleared = 1'b0;
     div_set = 1'b0;
@@ -45,16 +50,30 @@ module pfd import guarsyn_model_pkg::*; (
     end
 
   // RESET AFTER THE LATER EDGE
-  assign next_event = (up && dn) ? ((ref_time > div_time ? ref_time : div_time) + reset_delay) : NoEvent;
+  assign reset_at = (up && dn) ? ((ref_time > div_time ? ref_time : div_time) + reset_delay) : NoEvent;
+  assign next_event = reset_at;
 
   // ARBITER
-  // The decision latch is written once the later edge has arrived and holds until the next pair
-  // is decided, so the logic never sees it change at a divider edge.
-  always @(posedge tick or negedge tick)
-    if (up && dn && next_event <= now) begin
+  // The decision latch is written the fitted decision delay after the later edge and holds until
+  // the next pair is decided. A divider edge that reaches the logic later than that sees the new
+  // decision, as on the transistors. The write is no event of its own, because the logic reads
+  // early only at its clock edges, which are events, so it is made at the first event due.
+  always @(posedge tick or negedge tick) begin
+    if (pending && decide_at <= now) begin
+      early <= decision;
+      pending <= 1'b0;
+    end
+    if (up && dn && reset_at <= now) begin
       ref_cleared <= !ref_cleared;
       div_cleared <= !div_cleared;
-      early <= (ref_time - div_time) < arbiter_offset;
+      if (arbiter_delay <= reset_delay)
+        early <= (ref_time - div_time) < arbiter_offset;
+      else begin
+        decision <= (ref_time - div_time) < arbiter_offset;
+        decide_at <= reset_at - reset_delay + arbiter_delay;
+        pending <= 1'b1;
+      end
     end
+  end
 
 endmodule

@@ -43,8 +43,8 @@ def test_writer_refuses_a_missing_or_short_parameter(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda lines: lines + ["vdd 1.8"], "line 68: vdd repeated"),
-    (lambda lines: lines + ["vco_band_32 1 2 3 4 5 6 7 8 9"], "line 68: unknown name vco_band_32"),
+    (lambda lines: lines + ["vdd 1.8"], "line 69: vdd repeated"),
+    (lambda lines: lines + ["vco_band_32 1 2 3 4 5 6 7 8 9"], "line 69: unknown name vco_band_32"),
     (lambda lines: [line for line in lines if not line.startswith("divider_top_hz")], "no line for divider_top_hz"),
     (lambda lines: [line + " 3" if line.startswith("pump_leak_a") else line for line in lines],
      r"line \d+: pump_leak_a has 2 numbers, expected 1"),
@@ -149,6 +149,28 @@ def test_arbiter_offset_takes_the_nearest_trials_either_way():
     assert fit.arbiter_offset(trials[::-1]) == pytest.approx(8.5e-12)
     with pytest.raises(benchkit.BenchError, match="do not bracket"):
         fit.arbiter_offset([(0.0, 0.0, 1), (1e-12, -1e-12, 1)])
+
+
+def test_arbiter_delays_of_the_ss_log():
+    log = (CASES / "fit_pfd_ss.log").read_text()
+    delays = fit.arbiter_delays(log)
+    assert delays == [(3e-12, 1, pytest.approx(1.02419e-9)), (3e-12, 0, pytest.approx(9.6388e-10)),
+                      (3e-10, 1, pytest.approx(6.7079e-10)), (3e-10, 0, pytest.approx(6.1192e-10))]
+    overlap, _ = fit.pfd_figures(log)
+    assert overlap == pytest.approx(1.2519e-10)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("decision_2_delay_s = 6.7079E-10\n", ""), "no figure decision_2_delay_s"),
+    (lambda text: text.replace("decision_runs = 4\n", ""), "no figure decision_runs"),
+    (lambda text: text.replace("decision_1_delay_s = 9.6388E-10", "decision_1_delay_s = 2E-09"),
+     "decision run 1 gives a delay of 2.000e-09 s"),
+    (lambda text: text.replace("decision_1_rising = 0", "decision_1_rising = 1")
+                      .replace("decision_3_rising = 0", "decision_3_rising = 1"), "both ways"),
+])
+def test_arbiter_delays_refuse_a_bad_log(edit, message):
+    with pytest.raises(benchkit.BenchError, match=message):
+        fit.arbiter_delays(edit((CASES / "fit_pfd_ss.log").read_text()))
 
 
 def test_pfd_deck_bisects_the_fits_span_in_the_fits_steps(tmp_path):

@@ -54,6 +54,8 @@ def assert_whole(ratios, tolerance=1e-6):
     (lambda lines: [line if not line.startswith("vdd") else "vdd 1.8V" for line in lines], "'1.8V' is not a number"),
     (lambda lines: [line if not line.startswith("vdd") else "vdd 1.2" for line in lines],
      "vctrl_points must lie between 0 and vdd"),
+    (lambda lines: [line if not line.startswith("pfd_arbiter_delay_s") else "pfd_arbiter_delay_s 0" for line in lines],
+     "'pfd_arbiter_delay_s' must be positive"),
 ])
 def test_parameter_reader_refuses(standin, tmp_path, edit, message):
     lines = CASE.read_text().splitlines()
@@ -199,6 +201,36 @@ def test_arbiter_reads_first_edge(standin, delay, expected):
     trace = run(f"arbiter_{delay}", scenario, "+band=14", "+control=1").trace
     early = (trace["flags"][5:] & model.FLAG_EARLY) > 0
     assert np.all(early == bool(expected))
+
+
+@pytest.mark.parametrize("delay, changed", [(0.77e-9, 20), (5.5e-9, 21)])
+def test_arbiter_decides_after_its_delay(standin, delay, changed):
+    # pump off, the divider 1 ns first and then from cycle 20 the reference 1 ns first. Records are
+    # taken at the reference's falling edge, 4 ns after the divider edge of the step's first pair.
+    scenario = model.scenario_text(30, reset=1, start_vctrl=0.765, align=True, phase_error=1e-9,
+                                   overrides={"pfd_arbiter_delay_s": delay}, actions=[(20, "phase_step", -2e-9)])
+    trace = run(f"arbiter_delay_{delay}", scenario, "+band=14", "+control=1").trace
+    early = (trace["flags"] & model.FLAG_EARLY) > 0
+    assert not np.any(early[5:changed - 1])
+    assert np.all(early[changed - 1:])
+
+
+def test_logic_clock_delay_keeps_the_divider(standin):
+    # Fixed codes: a logic edge 1 ns late still reaches the P latch in time, so the divider edges hold.
+    # The reference leads, so that the reset is released before the first divider edge in both runs.
+    traces = []
+    for delay in (None, 1e-9):
+        scenario = model.scenario_text(400, reset=1, start_vctrl=0.765, align=True, phase_error=-1.5e-9,
+                                       clock_delay=delay)
+        traces.append(run(f"clock_delay_{delay}", scenario, "+band=14").trace)
+    assert np.allclose(traces[0]["div_time"], traces[1]["div_time"], rtol=0, atol=1e-15, equal_nan=True)
+    assert np.array_equal(traces[0]["modulus"], traces[1]["modulus"])
+
+
+@pytest.mark.parametrize("delay, message", [(-1e-12, "must not be negative"), (2.5e-9, "below a quarter")])
+def test_logic_clock_delay_refused(standin, tmp_path, delay, message):
+    with pytest.raises(ModelError, match=message):
+        model.run(CASE, model.scenario_text(20, clock_delay=delay), tmp_path, logic=standin)
 
 
 def test_pump_node_held_inside_supply(standin):
