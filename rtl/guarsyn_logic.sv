@@ -253,12 +253,38 @@ module guarsyn_logic #(
 
   assign p = 4'(modulus - 5'd16);
 
+  // ARBITER CROSSING
+  // The arbiter rewrites early most of a nanosecond after the later PFD edge, so a div_clk that
+  // trails the divider by its clock tree would race the next decision. early is held instead at
+  // the reference's falling edge, half a period from either decision. In lock every divider edge
+  // lies near a reference rising edge, so the held bit is steady for about 5 ns either side of it,
+  // and two div_clk flops hand the decision of the pair at edge k to the tracker after edge k+2.
+  // The flow must keep the path into early_meta under half a reference period to hold that count.
+  logic early_held, early_meta, early_sync;
+
+  always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n)
+      early_held <= 1'b0;
+    else
+      early_held <= early;
+  end
+
+  always_ff @(posedge div_clk or negedge div_rst_n) begin
+    if (!div_rst_n) begin
+      early_meta <= 1'b0;
+      early_sync <= 1'b0;
+    end else begin
+      early_meta <= early_held;
+      early_sync <= early_meta;
+    end
+  end
+
   // BREAKPOINT AND TRIM
   // Both hold while the phase of the running word leaves the estimate blind.
   logic covered;
 
   tracker tracker (
-    .clk(div_clk), .rst_n(div_rst_n), .run(bundle_div.track_run), .early(early),
+    .clk(div_clk), .rst_n(div_rst_n), .run(bundle_div.track_run), .early(early_sync),
     .accumulated(accumulated), .estimate(estimate), .code(breakpoint_code), .covered(covered)
   );
 

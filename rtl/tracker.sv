@@ -5,7 +5,7 @@ module tracker #(
   input  logic                clk,          // div_clk
   input  logic                rst_n,
   input  logic                run,          // low holds the estimate
-  input  logic                early,        // arbiter, reference edge first
+  input  logic                early,        // arbiter, reference edge first, two edges after its pair
   input  logic signed [31:0]  accumulated,  // quantizer t, registered with its word
   output logic signed [9:0]   estimate,     // 1/256 period
   output logic signed [5:0]   code,         // table in 1/32 period, -4..24
@@ -18,15 +18,21 @@ module tracker #(
 
   // ERROR PIPELINE
   // The word registered with t at edge k is counted from edge k+1 and ends at edge k+2, whose
-  // arbiter decision is sampled at edge k+3. Two stages bring t level with that decision.
-  logic signed [31:0] delayed, aligned;
+  // arbiter decision crosses from the reference domain and is sampled at edge k+5. Four stages
+  // bring t level with that decision.
+  logic signed [31:0] delayed [3];
+  logic signed [31:0] aligned;
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      delayed <= '0;
-      aligned <= '0;
+      delayed[0] <= '0;
+      delayed[1] <= '0;
+      delayed[2] <= '0;
+      aligned    <= '0;
     end else begin
-      delayed <= accumulated;
-      aligned <= delayed;
+      delayed[0] <= accumulated;
+      delayed[1] <= delayed[0];
+      delayed[2] <= delayed[1];
+      aligned    <= delayed[2];
     end
   end
 

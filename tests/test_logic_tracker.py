@@ -61,8 +61,8 @@ def test_pipeline_one_stage_short_does_not_converge(tmp_path):
     shutil.copytree(ROOT / "rtl", rtl)
     tracker = rtl / "tracker.sv"
     text = tracker.read_text()
-    assert "aligned <= delayed;" in text
-    tracker.write_text(text.replace("aligned <= delayed;", "aligned <= accumulated;"))
+    assert "aligned    <= delayed[2];" in text
+    tracker.write_text(text.replace("aligned    <= delayed[2];", "aligned    <= delayed[1];"))
     # The mean still settles near b, because sign-sign matches quantiles, but half the decisions
     # then disagree with the estimate.
     result = track(build(tmp_path, rtl), 0x0A8001, 24.3)

@@ -7,6 +7,7 @@ module tracker_tb;
   logic               clk = 1'b0;
   logic               rst_n;
   logic               early = 1'b0;
+  logic [1:0]         crossing = 2'b00;     // decisions on their way through the capture and synchronizer
   logic [23:0]        frac;
   logic [4:0]         modulus;
   logic signed [3:0]  step_out;
@@ -35,6 +36,7 @@ module tracker_tb;
   // DIVIDER AND ARBITER
   // A word registered at one edge sets the length of the cycle after the next, as the P latch does.
   // The first edge is placed so that the divider edge trails the reference by (t - b) periods.
+  // Each decision reaches the tracker two edges after its pair, as through the top's crossing.
   initial begin
     int  length;
     real first_edge, edge_time, reference_time;
@@ -57,7 +59,8 @@ module tracker_tb;
       if (edge_index >= cycles / 2 && dut.above != early) disagreements++;
       clk = 1'b1;
       #0.001;
-      early = edge_time > reference_time;
+      early = crossing[1];
+      crossing = {crossing[0], edge_time > reference_time};
       if (dump != 0) $display("%0d %0d %0d %0d", step_out, accumulated, early, estimate);
       counted += length;
       length = modulus;
