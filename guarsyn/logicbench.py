@@ -136,6 +136,8 @@ BAND_PAIR = (9, 10)
 HIGH_SCALE = 1.10
 DRIFT_PPM = 30000.0                         # beyond the reach of any band down to the rail
 LOSS_CYCLES = 1000                          # a 3 % error slips a reference cycle in about 33 cycles
+# Insertion delay of the logic's div_clk in the trim cases, at least the ss estimate of the clock tree.
+CLOCK_TREE_S = 1e-9
 
 
 class CaseError(RuntimeError):
@@ -326,11 +328,11 @@ class Bench:
         self.runs[name] = Run(result, stop, masked)
         return self.runs[name]
 
-    def cold_start(self, name, ratio, stop=RUN_CYCLES, beta=None, overrides=None):
+    def cold_start(self, name, ratio, stop=RUN_CYCLES, beta=None, overrides=None, clock_delay=None):
         actions = ratio_writes(WRITE_CYCLE + 2, ratio)
         if beta is not None:
             actions.append((0, "beta", beta))
-        return self.run(name, stop, actions, overrides)
+        return self.run(name, stop, actions, overrides, clock_delay=clock_delay)
 
 
 # CHECKS SHARED BY THE CASES
@@ -406,7 +408,13 @@ def cold_start_case(ratio):
     return case
 
 
-def preset_error_case(bench, name):
+def preset_error_case(clock_delay=0.0):
+    def case(bench, name):
+        return preset_error(bench, name, clock_delay)
+    return case
+
+
+def preset_error(bench, name, clock_delay):
     ratio, beta, band = 24.0, 1.10, 14
     target = ratio * bench.reference_hz
     vctrl = float(np.interp(target, bench.tables[band], bench.points))
@@ -415,8 +423,8 @@ def preset_error_case(bench, name):
     actions = [(WRITE_CYCLE, "write", ADDRESS["band"], band), (WRITE_CYCLE + 1, "write", ADDRESS["ctrl"], CTRL_OVERRIDES),
                (0, "beta", beta)]
     run = bench.run(name, TRIM_RUN_CYCLES, actions, overrides={"vset_mid_v": vctrl}, start_vctrl=vctrl, align=True,
-                    phase_error=1e-9)
-    checks, figures = {}, {}
+                    phase_error=1e-9, clock_delay=clock_delay)
+    checks, figures = {}, {"clock_delay_ns": round(clock_delay * 1e9, 3)}
     release = np.nonzero(run.trace["preset"] == 0)[0]
     if release.size == 0:
         raise CaseError("the preset was never released")
@@ -431,11 +439,11 @@ def preset_error_case(bench, name):
     return checks, figures
 
 
-def blind_word_case(ratio):
+def blind_word_case(ratio, clock_delay=0.0):
     def case(bench, name):
         beta = 1.10
-        run = bench.cold_start(name, ratio, stop=TRIM_RUN_CYCLES, beta=beta)
-        checks, figures = {}, {}
+        run = bench.cold_start(name, ratio, stop=TRIM_RUN_CYCLES, beta=beta, clock_delay=clock_delay)
+        checks, figures = {}, {"clock_delay_ns": round(clock_delay * 1e9, 3)}
         first = lock_checks(bench, run, ratio, checks, figures)
         trim_checks(bench, run, beta, checks, figures)
         # The commanded word visits too few phases for the tracker, so the trim must stand still in lock.
@@ -569,9 +577,12 @@ CASES = {
     "cold_start_23_4": cold_start_case(23.4),
     "cold_start_23_99": cold_start_case(23.99),
     "cold_start_24_6": cold_start_case(24.6),
-    "preset_error_beta_1_10": preset_error_case,
+    "preset_error_beta_1_10": preset_error_case(),
+    "preset_error_beta_1_10_clock_1ns": preset_error_case(CLOCK_TREE_S),
     "blind_word_24_0": blind_word_case(24.0),
+    "blind_word_24_0_clock_1ns": blind_word_case(24.0, CLOCK_TREE_S),
     "blind_word_24_5": blind_word_case(24.5),
+    "blind_word_24_5_clock_1ns": blind_word_case(24.5, CLOCK_TREE_S),
     "between_bands_lower": between_bands_case(0.3),
     "between_bands_upper": between_bands_case(0.7),
     "drift_relock": drift_case,
