@@ -6,10 +6,9 @@ specification and the plan. Ten findings (R1 to R10) changed it. A second readin
 plan added five cases (S1 to S5), the review of the first closed loop on transistors
 added five more (L1 to L5), and the review of the calibrated loop six (M1 to M6). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run
-that covers it with its present status. M2 and M4 have their rows below. M1 (the pump's
-charge curve in the model), M3 (the capture of early), M5 (the model's loop gain against
-the exact linear loop) and M6 (the bandwidth at the crossings) have no covering test or run
-yet.
+that covers it with its present status. M2, M3 and M4 have their rows below. M1 (the
+pump's charge curve in the model), M5 (the model's loop gain against the exact linear loop)
+and M6 (the bandwidth at the crossings) have no covering test or run yet.
 
 Status words: *passes* means the named test or run is in the project and passed in the
 run named; *fails* means it ran and missed, and the item stands in ``signoff/pending``;
@@ -260,6 +259,24 @@ schematic.
        ff, gaps 2.65, 5.03 and 3.58 %, start errors 1.6, 5.8 and -6.7 ppm: row ``kvco_gap``
        passes. A copy with the table steepened by 15 % gives 15.35 % at tt and fails the row
        (``doc/loop-faults.md``).
+   * - M3
+     - The tracker sampled early on div_clk and relied on edge k+3 catching the decision of
+       the pair at edge k+2. The arbiter rewrites early well after the later edge, so a
+       div_clk late by its clock tree read the next decision. The model wrote early 120 ps
+       after the later edge with no clock tree, so it could not show the race.
+     - medium
+     - early is held at the reference's falling edge and crosses to div_clk through two
+       flops, and the tracker's error pipeline is two stages longer. The model writes early
+       the fitted decision delay after the later edge and can delay the logic's div_clk. The
+       latest decision at ss and the earliest at ff are written for the flow's input delays
+       of early (``flow/early_delays.tcl``).
+     - PFD fit deck, decision runs at leads of 3 and 300 ps: 0.47 to 0.77 ns at tt, 0.61 to
+       1.02 ns at ss and 0.37 to 0.59 ns at ff. Logic bench at commit 684394f (model, typical
+       case, decision delay 0.77 ns): the three trim cases at 0 and 1 ns of clock delay end
+       at trim 7, 7, 7 and 7, 6, 7 against a nulling code of 7, and all 15 cases pass. A copy
+       with the old capture ends at trim 31 in the three 1 ns cases
+       (``doc/failures/logic-early-capture-race.md``). The flow's setup and hold report of
+       the early path: pending, with the flow.
    * - M4
      - The frequency counter was never run in sign-off, so a dead counter bit would pass.
      - medium

@@ -97,7 +97,7 @@ deck or figure.
 | worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -59.4 (0x800400) | -54.8 (0x7FFC00) | -56.2 (0x7FFC00) | at most -45 | same | model |
 | pump current into the filter at the ten-cycle run's voltage, fitted against the ten-cycle run (uA, up and down) | 94.6, 97.0 against 94.1, 97.0 | 80.8, 76.8 against 80.6, 77.1 | 120.3, 119.4 against 120.3, 119.5 | within 2 % (L5) | loop bench, CI run (`pump_fit_gap_pct` 0.54, 0.37 and 0.12 %) | model fit and schematic |
 | cold start to lock, band search included (us) | 111.8 | 132.1 | 130.6 | at most 30 (stretch) | model bench, CI run | model |
-| logic bench: failed cases of 12, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` | model and RTL |
+| logic bench: failed cases of 15, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` at commit 684394f | model and RTL |
 | untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0132 | 0.0195 | 0.0118 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` | schematic |
 | pump current at gain codes 0, 2, 7 (uA, up) | 80.0, 99.9, 149.6 | 80.1, 100.0, 149.6 | 79.9, 99.9, 149.6 | (0.8 + 0.1 code) x 100 | same | schematic |
 | PFD reset overlap (ps) | 118 | 133 | 130 | 100 to 150 planned | `make bench DECK=benches/pfd_pulse.spice CORNER=C` | schematic |
@@ -296,7 +296,7 @@ through d_cosim in the loop bench, and through the model in `model/guarsyn_model
 | fcount_en, fcount_clear | in | frequency counter window and clear |
 | count11..count0 | out | frequency counter |
 | div_clk | out | divided clock to the logic |
-| early | out | 1 when the reference edge came first |
+| early | out | 1 when the reference edge came first; settles 0.37 ns (ff) to 1.02 ns (ss) after the later edge, PFD fit deck |
 
 The logic's top `guarsyn_logic` has the register port (reg_addr[3:0], reg_wdata[15:0], reg_write,
 reg_rdata[15:0], on ref_clk), rst_n and locked. After reset the sequence starts by itself at NINT 24
