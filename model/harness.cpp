@@ -28,8 +28,8 @@ std::map<std::string, size_t> required_parameters() {
     std::map<std::string, size_t> counts = {
         {"vdd", 1}, {"temperature", 1}, {"reference_hz", 1}, {"vctrl_points", 9},
         {"pump_trim_ratio", 32}, {"pump_leak_a", 1}, {"pfd_reset_delay_s", 1},
-        {"pfd_arbiter_offset_s", 1}, {"pfd_arbiter_delay_s", 1}, {"filter_r1_ohm", 1}, {"filter_c1_f", 1}, {"filter_c2_f", 1},
-        {"filter_r3_ohm", 1}, {"filter_c3_f", 1}, {"preset_resistance_ohm", 1}, {"vset_lo_v", 1},
+        {"pfd_arbiter_offset_s", 1}, {"pfd_arbiter_delay_s", 1}, {"filter_r1_ohm", 1}, {"filter_c1_f", 1},
+        {"filter_c2_f", 1}, {"filter_r3_ohm", 1}, {"filter_c3_f", 1}, {"preset_resistance_ohm", 1}, {"vset_lo_v", 1},
         {"vset_mid_v", 1}, {"vset_hi_v", 1}, {"divider_delay_s", 1}, {"divider_top_hz", 1},
     };
     char name[32];
@@ -92,8 +92,7 @@ void check_ranges(const Parameters& parameters, const std::string& path) {
         if (!(parameters.at(name)[0] > 0)) throw InputError(path + ": '" + name + "' must be positive");
     };
     for (const char* name : {"vdd", "reference_hz", "pfd_reset_delay_s", "pfd_arbiter_delay_s", "filter_r1_ohm",
-                             "filter_c1_f",
-                             "filter_c2_f", "filter_r3_ohm", "filter_c3_f", "preset_resistance_ohm",
+                             "filter_c1_f", "filter_c2_f", "filter_r3_ohm", "filter_c3_f", "preset_resistance_ohm",
                              "divider_delay_s", "divider_top_hz"})
         positive(name);
     const std::vector<double>& points = parameters.at("vctrl_points");
