@@ -53,6 +53,9 @@ PULSE_RELEASE = 5e-9                      # the pump pulse run lets the filter g
 PULSE_FIRST = 10e-9                       # and its first reference edge comes here
 PULSE_STEP_MAX = 10e-12                   # 20 ps misses the down current of a 5 ps step by 0.65 % at ff
 PULSE_TAPS = {"lo": (0, 1), "mid": (1, 0), "hi": (1, 1)}  # preset codes (preset1, preset0) of the pulse runs' start
+PUMP_SWEEP = np.round(np.arange(0.05, 1.7501, 0.1), 2)  # the pump node's DC sweep, beyond the usable vctrl too
+OUTER = (PUMP_SWEEP < VCTRL_POINTS[0] - 1e-6) | (PUMP_SWEEP > VCTRL_POINTS[-1] + 1e-6)
+OUTER_POINTS = PUMP_SWEEP[OUTER]
 
 
 def parameter_counts():
@@ -60,6 +63,9 @@ def parameter_counts():
     counts.update({f"vco_band_{band:02d}": len(VCTRL_POINTS) for band in range(BANDS)})
     counts.update({f"pump_up_gain_{gain}": len(VCTRL_POINTS) for gain in range(GAIN_CODES)})
     counts.update({f"pump_down_gain_{gain}": len(VCTRL_POINTS) for gain in range(GAIN_CODES)})
+    counts["pump_outer_v"] = len(OUTER_POINTS)
+    counts.update({f"pump_{side}_outer_gain_{gain}": len(OUTER_POINTS) for side in ("up", "down")
+                   for gain in range(GAIN_CODES)})
     counts.update({"pump_trim_ratio": TRIM_CODES, "pump_leak_a": 1, "pfd_reset_delay_s": 1, "pfd_arbiter_offset_s": 1,
                    "pfd_arbiter_delay_s": 1})
     counts.update({name: 1 for name in ("filter_r1_ohm", "filter_c1_f", "filter_c2_f", "filter_r3_ohm", "filter_c3_f",
@@ -178,93 +184,8 @@ def varactor_load(corner, name, vctrl):
 # BIAS AND PUMP AT DC
 
 def pump_deck(corner):
-    vdd = corner.vdd
-    gains = 2 ** benchkit.GAIN_BITS
-    control = []
-
-    # PUMP SWEEPS
-    for gain in range(gains):
-        control.append(alter_code(corner, "gain", gain, benchkit.GAIN_BITS))
-        for side, up, down in (("up", 1, 0), ("down", 0, 1)):
-            control += [f"alter vup dc = {level(corner, up)}", f"alter vupb dc = {level(corner, 1 - up)}",
-                        f"alter vdn dc = {level(corner, down)}", f"alter vdnb dc = {level(corner, 1 - down)}",
-                        *checked(f"dc vout {VCTRL_POINTS[0]} {VCTRL_POINTS[-1] + 0.01} 0.1", f"{side} sweep at gain {gain}"),
-                        "let count = length(v(out))",
-                        f'echo "{side}_g{gain}_points = $&count"',
-                        "let k = 0",
-                        "while k < count",
-                        "  let current = i(vout)[k]",
-                        "  let point = v(out)[k]",
-                        f'  echo "{side}_g{gain}_p{{$&k}}_a = $&current"',
-                        f'  echo "{side}_g{gain}_p{{$&k}}_v = $&point"',
-                        "  let k = k + 1",
-                        "end"]
-
-    # TRIM AT VSET_MID
-    control += [alter_code(corner, "gain", TRIM_RATIO_GAIN % gains, benchkit.GAIN_BITS),
-                f"alter vup dc = {vdd}", "alter vupb dc = 0", "alter vdn dc = 0", f"alter vdnb dc = {vdd}",
-                "alter vout dc = $mid_volts"]
-    for trim in range(TRIM_CODES):
-        control += [alter_code(corner, "trim_up", trim, 5), *checked("op", f"trim code {trim}"),
-                    "let current = i(vout)", f'echo "trim_{trim}_a = $&current"']
-
-    # LEAK WITH THE PUMP DISABLED
-    control += [alter_code(corner, "trim_up", TRIM_CODE, 5),
-                alter_code(corner, "gain", benchkit.GAIN_CODE, benchkit.GAIN_BITS),
-                "alter ven dc = 0", "alter vup dc = 0", f"alter vupb dc = {vdd}", f"alter vdnb dc = {vdd}",
-                *checked("op", "leak"), "let current = i(vout)", 'echo "leak_a = $&current"']
-
-    return f"""Bias and pump of the model fit
-{corner.includes()}
-
-* SUPPLY
-Vdd vdd 0 {vdd}
-
-* BIAS
-Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
-Vm_cp ib_cp_pump ib_cp 0
-Vm_amp ib_amp_pump ib_amp 0
-Vm_vco rx_vco ib_vco 0
-Vm_cml rx_cml ib_cml 0
-XMrx_vco rx_vco rx_vco vdd vdd {RECEIVER} m=5  $ receivers as in the bias bench
-XMrx_cml rx_cml rx_cml vdd vdd {RECEIVER} m=2
-Cw_lo vset_lo 0 0.2p
-Cw_mid vset_mid 0 0.2p
-Cw_hi vset_hi 0 0.2p
-
-* PUMP
-Xcp vdd 0 en up upb dn dnb out ib_cp_pump ib_amp_pump {pump_pins()} chargepump
-Ven en 0 {vdd}
-Vup up 0 {vdd}
-Vupb upb 0 0
-Vdn dn 0 0
-Vdnb dnb 0 {vdd}
-{pump_sources(corner, TRIM_CODE, benchkit.GAIN_CODE)}
-Vout out 0 0.85
-
-.control
-set num_threads=1
-{chr(10).join(checked("op", "operating point"))}
-let value = i(vm_cp)
-echo "ib_cp_a = $&value"
-let value = i(vm_amp)
-echo "ib_amp_a = $&value"
-let value = i(vm_vco)
-echo "ib_vco_a = $&value"
-let value = i(vm_cml)
-echo "ib_cml_a = $&value"
-let value = v(vset_lo)
-echo "vset_lo_v = $&value"
-let value = v(vset_mid)
-echo "vset_mid_v = $&value"
-set mid_volts = "$&value"
-let value = v(vset_hi)
-echo "vset_hi_v = $&value"
-{chr(10).join(control)}
-quit 0
-.endc
-.end
-"""
+    return benchkit.bench_deck(corner, "pump_currents", trim=TRIM_CODE, gain=benchkit.GAIN_CODE,
+                               trim_gain=TRIM_RATIO_GAIN % GAIN_CODES)
 
 
 # BIAS AS THE FILTER'S NEIGHBOUR
@@ -932,21 +853,25 @@ def divider_top(log):
 # FIT AT ONE CORNER
 
 def pump_figures(log, gains):
+    """The sources' currents on the usable vctrl's points, and beyond them as ratios to the nearer end point."""
     values = figures(log)
-    result = {}
+    result = {"pump_outer_v": OUTER_POINTS}
+    inner, outer = ~OUTER, OUTER
     for gain in range(gains):
         for side, sign in (("up", 1), ("down", -1)):
             (count,) = require(values, [f"{side}_g{gain}_points"], "fit_pump")
-            if count != len(VCTRL_POINTS):
+            if count != len(PUMP_SWEEP):
                 raise BenchError(f"fit_pump: {side} sweep at gain {gain} has {count:.0f} points")
-            names = [f"{side}_g{gain}_p{point}_a" for point in range(len(VCTRL_POINTS))]
-            volts = require(values, [f"{side}_g{gain}_p{point}_v" for point in range(len(VCTRL_POINTS))], "fit_pump")
-            if np.max(np.abs(np.array(volts) - VCTRL_POINTS)) > 1e-6:
+            names = [f"{side}_g{gain}_p{point}_a" for point in range(len(PUMP_SWEEP))]
+            volts = require(values, [f"{side}_g{gain}_p{point}_v" for point in range(len(PUMP_SWEEP))], "fit_pump")
+            if np.max(np.abs(np.array(volts) - PUMP_SWEEP)) > 1e-6:
                 raise BenchError(f"fit_pump: {side} sweep at gain {gain} left the control voltage grid")
             current = sign * np.array(require(values, names, "fit_pump"))
-            if np.any(current <= 0):
+            if np.any(current[inner] <= 0):
                 raise BenchError(f"fit_pump: {side} current at gain {gain} is not positive")
-            result[f"pump_{side}_gain_{gain}"] = current
+            result[f"pump_{side}_gain_{gain}"] = current[inner]
+            ends = np.where(PUMP_SWEEP[outer] < VCTRL_POINTS[0], current[inner][0], current[inner][-1])
+            result[f"pump_{side}_outer_gain_{gain}"] = np.clip(current[outer] / ends, 0.0, None)
     trim = np.array(require(values, [f"trim_{code}_a" for code in range(TRIM_CODES)], "fit_pump"))
     if trim[TRIM_CODE] <= 0:
         raise BenchError("fit_pump: no up current at the nominal trim code")

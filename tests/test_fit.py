@@ -43,8 +43,8 @@ def test_writer_refuses_a_missing_or_short_parameter(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda lines: lines + ["vdd 1.8"], "line 69: vdd repeated"),
-    (lambda lines: lines + ["vco_band_32 1 2 3 4 5 6 7 8 9"], "line 69: unknown name vco_band_32"),
+    (lambda lines: lines + ["vdd 1.8"], "line {end}: vdd repeated"),
+    (lambda lines: lines + ["vco_band_32 1 2 3 4 5 6 7 8 9"], "line {end}: unknown name vco_band_32"),
     (lambda lines: [line for line in lines if not line.startswith("divider_top_hz")], "no line for divider_top_hz"),
     (lambda lines: [line + " 3" if line.startswith("pump_leak_a") else line for line in lines],
      r"line \d+: pump_leak_a has 2 numbers, expected 1"),
@@ -56,7 +56,7 @@ def test_reader_names_the_bad_line(tmp_path, change, message):
     fit.write_parameters(path, complete_parameters())
     lines = path.read_text().splitlines()
     path.write_text("\n".join(change(lines)) + "\n")
-    with pytest.raises(benchkit.BenchError, match=message):
+    with pytest.raises(benchkit.BenchError, match=message.replace("{end}", str(len(lines) + 1))):
         fit.read_parameters(path)
 
 
@@ -81,12 +81,30 @@ def test_band_frequency_interpolates_and_extends_the_end_segments():
 
 def test_pump_log_gives_positive_currents_and_the_trim_ratio():
     pump, side = fit.pump_figures((CASES / "fit_pump.log").read_text(), 8)
-    # Gain code g gives about (0.7 + 0.1 g) x 100 uA.
-    assert pump["pump_up_gain_0"][4] == pytest.approx(70e-6, rel=0.03)
-    assert pump["pump_down_gain_7"][4] == pytest.approx(140e-6, rel=0.03)
+    # Gain code g gives about (0.8 + 0.1 g) x 100 uA.
+    assert pump["pump_up_gain_0"][4] == pytest.approx(80e-6, rel=0.03)
+    assert pump["pump_down_gain_7"][4] == pytest.approx(150e-6, rel=0.03)
     assert pump["pump_trim_ratio"][16] == 1
     assert pump["pump_trim_ratio"][0] < 0.9 < 1.1 < pump["pump_trim_ratio"][31]
     assert side["ib_cp_a"] == pytest.approx(10e-6, rel=0.05)
+
+
+def test_pump_log_gives_the_sources_beyond_the_usable_vctrl_as_ratios():
+    pump, _ = fit.pump_figures((CASES / "fit_pump.log").read_text(), 8)
+    outer = pump["pump_outer_v"]
+    assert list(outer) == pytest.approx([0.05, 0.15, 0.25, 0.35, 1.35, 1.45, 1.55, 1.65, 1.75])
+    for gain in range(8):
+        up, down = pump[f"pump_up_outer_gain_{gain}"], pump[f"pump_down_outer_gain_{gain}"]
+        # each source holds near the end points and gives way only near the rail it drives towards
+        assert up[outer == 0.35][0] == pytest.approx(1, abs=0.02)
+        assert down[outer == 1.35][0] == pytest.approx(1, abs=0.02)
+        assert down[0] < 0.7 and up[-1] < 0.7
+
+
+def test_pump_sweep_off_its_grid_fails():
+    text = (CASES / "fit_pump.log").read_text().replace("up_g3_p4_v = 0.45", "up_g3_p4_v = 0.5")
+    with pytest.raises(benchkit.BenchError, match="up sweep at gain 3 left the control voltage grid"):
+        fit.pump_figures(text, 8)
 
 
 def test_missing_figure_in_the_pump_log_fails_with_its_name():

@@ -5,7 +5,7 @@ These inputs are written by the project for its own tests.
 | file | what it is |
 |---|---|
 | model_typical.params | typed-in model parameters of a typical loop, read by the logic bench and the model tests |
-| fit_pump.log, fit_filter.log | figure lines printed by the model fit's pump and filter decks (`guarsyn/fit.py`) at tt |
+| fit_pump.log, fit_filter.log | figure lines printed by the model fit's pump deck (`benches/pump_currents.spice`) and filter deck (`guarsyn/fit.py`) at tt |
 | fit_pump_missing.log, fit_filter_garbled.log | the same logs with one line removed or given a unit, by hand |
 | fit_pfd_ss.log | figure lines printed by the model fit's PFD deck at ss, from the run of `scripts/early_delays.py` |
 | fit_divider_bias.raw, fit_divider_rest.raw | ngspice ASCII operating points written by the divider fit's two start decks (`guarsyn/fit.py`) |
