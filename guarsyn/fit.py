@@ -11,7 +11,6 @@ import numpy as np
 from guarsyn import benchkit, modelbench, operating
 from guarsyn.benchkit import (DRIVERS, FRAC, NINT, REFERENCE, ROOT, TRIM_CODE, VCTRL_POINTS, BenchError, Corner,
                               codes, crossings, figures, pick_band, read_table)
-from guarsyn.tencycle import FORCED, PUMP_WIDTH_SPAN, pump_current
 
 GAIN_CODES = 8
 TRIM_CODES = 32
@@ -48,10 +47,17 @@ ARBITER_SPAN = 20e-12
 ARBITER_STEPS = 7
 FILTER_HZ = 1e6
 PRESET_TEST_A = 1e-6
-PULSE_RELEASE = 5e-9                      # the pump pulse run lets the filter go here
-PULSE_FIRST = 10e-9                       # and its first reference edge comes here
-PULSE_STEP_MAX = 10e-12                   # 20 ps misses the down current of a 5 ps step by 0.65 % at ff
-PULSE_TAPS = {"lo": (0, 1), "mid": (1, 0), "hi": (1, 1)}  # preset codes (preset1, preset0) of the pulse runs' start
+CHARGE_RELEASE = 5e-9                     # the pump charge run lets the filter go here
+CHARGE_FIRST = 10e-9                      # and its first reference edge comes here
+CHARGE_STEP_MAX = 10e-12                  # 20 ps misses the down current of a 5 ps step by 0.65 % at ff
+CHARGE_TAPS = {"lo": (0, 1), "mid": (1, 0), "hi": (1, 1)}  # preset codes (preset1, preset0) of the charge runs' start
+# Phase errors of the charge runs in the order they run. Each magnitude is followed by its opposite,
+# so the filter stays near its tap.
+CHARGE_ERRORS = (0.0, 50e-12, -50e-12, 100e-12, -100e-12, 150e-12, -150e-12, 200e-12, -200e-12, 350e-12, -350e-12,
+                 600e-12, -600e-12, 900e-12, -900e-12, 1.2e-9, -1.2e-9, 1.5e-9, -1.5e-9)
+CHARGE_POINTS = len(CHARGE_ERRORS)
+LINE_POINTS_MIN = 3                       # points beyond the reset overlap on each side of the curve
+LINE_SLOPE_MIN = 1e-6                     # a side whose line rises less than this is taken as dead (A)
 
 
 def parameter_counts():
@@ -60,6 +66,8 @@ def parameter_counts():
     counts.update({f"pump_up_gain_{gain}": len(VCTRL_POINTS) for gain in range(GAIN_CODES)})
     counts.update({f"pump_down_gain_{gain}": len(VCTRL_POINTS) for gain in range(GAIN_CODES)})
     counts.update({"pump_trim_ratio": TRIM_CODES, "pump_leak_a": 1, "pfd_reset_delay_s": 1, "pfd_arbiter_offset_s": 1})
+    counts.update({"pump_charge_error_s": CHARGE_POINTS, "pump_charge_v": len(CHARGE_TAPS),
+                   "pump_charge_c": CHARGE_POINTS * len(CHARGE_TAPS)})
     counts.update({name: 1 for name in ("filter_r1_ohm", "filter_c1_f", "filter_c2_f", "filter_r3_ohm", "filter_c3_f",
                                          "preset_resistance_ohm", "vset_lo_v", "vset_mid_v", "vset_hi_v",
                                          "divider_delay_s", "divider_top_hz")})
@@ -275,59 +283,119 @@ XMrx_cml ib_cml ib_cml vdd vdd {RECEIVER} m=2"""
 
 # PUMP INTO THE FILTER, DRIVEN BY THE PHASE DETECTOR
 
-def pump_pulse_deck(corner, tap):
-    """The bias, phase detector, pump and loop filter, driven by real edges with the ten-cycle run's
-    phase errors, so the pump sees the filter's ripple as in the loop; the filter starts at a preset tap."""
-    preset1, preset0 = PULSE_TAPS[tap]
-    moduli = {f"modulus_{window}": modulus for window, modulus in enumerate(FORCED, start=1)}
-    return benchkit.bench_deck(corner, "pump_pulse", trim=TRIM_CODE, gain=benchkit.GAIN_CODE,
-                               preset1=preset1, preset0=preset0, reference=f"{REFERENCE:.6g}",
-                               modulus_integer=NINT, modulus_fraction=FRAC, **moduli,
-                               t_release=f"{PULSE_RELEASE:.4g}", t_first=f"{PULSE_FIRST:.4g}",
-                               t_max=f"{PULSE_STEP_MAX:.4g}")
+def pump_charge_deck(corner, tap, errors=CHARGE_ERRORS):
+    """The bias, phase detector, pump and loop filter, one phase error a reference cycle, the filter
+    released from a preset tap."""
+    preset1, preset0 = CHARGE_TAPS[tap]
+    values = {f"error_{cycle}": f"{error:.6g}" for cycle, error in enumerate(errors, start=1)}
+    return benchkit.bench_deck(corner, "pump_charge", trim=TRIM_CODE, gain=benchkit.GAIN_CODE,
+                               preset1=preset1, preset0=preset0, period=f"{1 / REFERENCE:.6g}", cycles=len(errors),
+                               **values, t_release=f"{CHARGE_RELEASE:.4g}", t_first=f"{CHARGE_FIRST:.4g}",
+                               t_max=f"{CHARGE_STEP_MAX:.4g}")
 
 
-def pulse_figures(log, run):
-    """Up and down currents of the pump into the filter, from the slope of each switch's charge
-    against its pulse width over the windows, and the filter's mean voltage."""
+def charge_figures(log, run, errors=CHARGE_ERRORS):
+    """Net charge per cycle against the phase error, sorted by the error, and the filter's mean voltage."""
     values = figures(log)
-    windows = range(1, len(FORCED) + 1)
-    result = {}
-    for side in ("up", "down"):
-        widths = require(values, [f"pulse_{window}_{side}_s" for window in windows], run)
-        charges = require(values, [f"pulse_{window}_{side}_c" for window in windows], run)
-        if min(widths) <= 0:
-            raise BenchError(f"{run}: one of the {side} pulses has no width")
-        result[side] = pump_current(np.abs(charges), widths, PUMP_WIDTH_SPAN)
-    result["out_v"] = float(np.mean(require(values, [f"pulse_{window}_out_v" for window in windows], run)))
-    return result
+    (count,) = require(values, ["cycles"], run)
+    if count != len(errors):
+        raise BenchError(f"{run}: {count:.0f} cycles in the log, expected {len(errors)}")
+    cycles = range(1, len(errors) + 1)
+    printed = np.array(require(values, [f"cycle_{cycle}_error_s" for cycle in cycles], run))
+    charges = np.array(require(values, [f"cycle_{cycle}_charge_c" for cycle in cycles], run))
+    volts = np.array(require(values, [f"cycle_{cycle}_out_v" for cycle in cycles], run))
+    wrong = np.flatnonzero(np.abs(printed - np.asarray(errors)) > 1e-15)
+    if wrong.size:
+        raise BenchError(f"{run}: cycle {wrong[0] + 1} ran at {printed[wrong[0]]:.4g} s, not the phase error given")
+    if len(set(errors)) != len(errors):
+        raise BenchError(f"{run}: a phase error repeats")
+    order = np.argsort(printed)
+    return {"error": printed[order], "charge": charges[order], "out_v": float(np.mean(volts))}
 
 
-def scale_to_pulses(pump, pulses):
-    """Pump tables scaled on each side by the ratio of its current into the filter to its current at
-    DC, both at the nominal gain code; pulses holds each pulse run's figures by its preset tap. The
-    ratio is taken at each run's mean filter voltage, interpolated over the control voltage and held
-    beyond the end taps. Every code shares the switches and their source nodes, whose charge makes
-    the ratio, so one ratio a side serves every code (measured at the nominal code only)."""
-    runs = [pulses[tap] for tap in PULSE_TAPS]
+def two_lines(errors, charges, overlap):
+    """Straight lines through the charge curve beyond the reset overlap on each side, as (slope,
+    intercept) for the up and down sides, and the largest departure of those points from their line."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise BenchError("phase errors and charges do not match")
+    lines, residual = {}, 0.0
+    for side, chosen in (("up", errors > overlap), ("down", errors < -overlap)):
+        if np.count_nonzero(chosen) < LINE_POINTS_MIN:
+            raise BenchError(f"fewer than {LINE_POINTS_MIN} phase errors beyond the {overlap * 1e12:.0f} ps "
+                             f"reset overlap on the {side} side")
+        slope, intercept = np.polyfit(errors[chosen], charges[chosen], 1)
+        if not slope > LINE_SLOPE_MIN:
+            raise BenchError(f"the {side} side's charge does not grow with the phase error "
+                             f"({slope * 1e6:.3g} uA)")
+        lines[side] = (float(slope), float(intercept))
+        residual = max(residual, float(np.max(np.abs(charges[chosen] - (slope * errors[chosen] + intercept)))))
+    return lines, residual
+
+
+def charge_table(curves):
+    """Table parameters from each tap's curve: the phase errors, the taps' filter voltages and the
+    charges, tap by tap."""
+    runs = [curves[tap] for tap in CHARGE_TAPS]
     volts = [run["out_v"] for run in runs]
     if np.any(np.diff(volts) <= 0):
-        raise BenchError("fit_pump_pulse: the pulse runs' filter voltages do not rise from tap to tap")
-    scaled, side = dict(pump), {}
+        raise BenchError("fit_pump_charge: the charge runs' filter voltages do not rise from tap to tap")
+    points = runs[0]["error"]
+    if any(not np.array_equal(run["error"], points) for run in runs):
+        raise BenchError("fit_pump_charge: the taps ran different phase errors")
+    return {"pump_charge_error_s": points, "pump_charge_v": np.array(volts),
+            "pump_charge_c": np.concatenate([run["charge"] for run in runs])}
+
+
+def table_charge(parameters, error, vctrl):
+    """Charge of the table at a phase error and control voltage, linear between the points and the
+    taps and held beyond the end tap; the phase error must lie inside the table."""
+    points = np.asarray(parameters["pump_charge_error_s"], dtype=float)
+    volts = np.asarray(parameters["pump_charge_v"], dtype=float)
+    if not points[0] <= error <= points[-1]:
+        raise BenchError(f"phase error {error:.4g} s lies outside the charge table")
+    table = np.asarray(parameters["pump_charge_c"], dtype=float).reshape(len(volts), len(points))
+    at_taps = [float(np.interp(error, points, row)) for row in table]
+    return float(np.interp(vctrl, volts, at_taps))
+
+
+def scale_to_charge(pump, curves, overlap):
+    """Pump tables scaled on each side by the ratio of the slope of its line through the charge curve
+    to its current at DC, both at the nominal gain code, and the table of the curves; curves holds each
+    charge run's figures by its preset tap. The ratio is taken at each run's mean filter voltage,
+    interpolated over the control voltage and held beyond the end taps. Every code shares the
+    switches and their source nodes, whose charge makes the ratio, so one ratio a side serves every
+    code (measured at the nominal code only)."""
+    table = charge_table(curves)
+    runs = [curves[tap] for tap in CHARGE_TAPS]
+    volts = table["pump_charge_v"]
+    scaled, side = {**pump, **table}, {}
+    slopes = {}
+    for tap, run in zip(CHARGE_TAPS, runs):
+        try:
+            lines, residual = two_lines(run["error"], run["charge"], overlap)
+        except BenchError as error:
+            raise BenchError(f"fit_pump_charge_{tap}: {error}") from None
+        slopes[tap] = {name: lines[name][0] for name in lines}
+        side[f"pump_curve_up_{tap}_ua"] = lines["up"][0] * 1e6
+        side[f"pump_curve_down_{tap}_ua"] = lines["down"][0] * 1e6
+        side[f"pump_curve_beta_{tap}"] = lines["up"][0] / lines["down"][0]
+        side[f"pump_curve_residual_fc_{tap}"] = residual * 1e15
+        side[f"pump_curve_{tap}_v"] = run["out_v"]
+    side["pump_curve_residual_fc"] = max(side[f"pump_curve_residual_fc_{tap}"] for tap in CHARGE_TAPS)
     for name in ("up", "down"):
         dc_table = pump[f"pump_{name}_gain_{benchkit.GAIN_CODE}"]
-        ratios = [run[name] / float(np.interp(run["out_v"], VCTRL_POINTS, dc_table)) for run in runs]
+        ratios = [slopes[tap][name] / float(np.interp(run["out_v"], VCTRL_POINTS, dc_table))
+                  for tap, run in zip(CHARGE_TAPS, runs)]
         if not all(0.5 < ratio < 1.5 for ratio in ratios):
-            raise BenchError(f"fit_pump_pulse: {name} current into the filter is {min(ratios):.3f} to "
+            raise BenchError(f"fit_pump_charge: {name} current into the filter is {min(ratios):.3f} to "
                              f"{max(ratios):.3f} times its DC current")
         ratio = np.interp(VCTRL_POINTS, volts, ratios)
         for gain in range(2 ** benchkit.GAIN_BITS):
             scaled[f"pump_{name}_gain_{gain}"] = pump[f"pump_{name}_gain_{gain}"] * ratio
-        for tap, run, value in zip(PULSE_TAPS, runs, ratios):
-            side[f"pump_pulse_{name}_{tap}_ua"] = run[name] * 1e6
-            side[f"pump_pulse_{name}_{tap}_ratio"] = value
-    for tap, run in zip(PULSE_TAPS, runs):
-        side[f"pump_pulse_{tap}_v"] = run["out_v"]
+        for tap, value in zip(CHARGE_TAPS, ratios):
+            side[f"pump_curve_{name}_{tap}_ratio"] = value
     return scaled, side
 
 
@@ -1010,7 +1078,7 @@ def measure(corner, bands=None):
 
 
 BLOCK_DECKS = (("fit_pfd", pfd_deck), ("fit_pump", pump_deck), ("fit_filter", filter_deck),
-               *((f"fit_pump_pulse_{tap}", partial(pump_pulse_deck, tap=tap)) for tap in PULSE_TAPS))
+               *((f"fit_pump_charge_{tap}", partial(pump_charge_deck, tap=tap)) for tap in CHARGE_TAPS))
 
 
 def block_figures(logs):
@@ -1018,11 +1086,11 @@ def block_figures(logs):
     frequency when its log is among them."""
     gains = 2 ** benchkit.GAIN_BITS
     pump, side = pump_figures(logs["fit_pump"], gains)
-    pump, pulse_side = scale_to_pulses(pump, {tap: pulse_figures(logs[f"fit_pump_pulse_{tap}"], f"fit_pump_pulse_{tap}")
-                                              for tap in PULSE_TAPS})
-    side.update(pulse_side)
-    filter_values, filter_side = filter_figures(logs["fit_filter"])
     overlap, offset = pfd_figures(logs["fit_pfd"])
+    curves = {tap: charge_figures(logs[f"fit_pump_charge_{tap}"], f"fit_pump_charge_{tap}") for tap in CHARGE_TAPS}
+    pump, curve_side = scale_to_charge(pump, curves, overlap)
+    side.update(curve_side)
+    filter_values, filter_side = filter_figures(logs["fit_filter"])
     parameters = {**pump, **filter_values, "pfd_reset_delay_s": overlap, "pfd_arbiter_offset_s": offset}
     if "fit_divider" in logs:
         parameters["divider_top_hz"] = divider_top(logs["fit_divider"])

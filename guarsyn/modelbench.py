@@ -459,7 +459,9 @@ def figure_lines(parameters, folder, jobs=1, figures=("bandwidth", "spurs", "col
     if "spurs" in figures:
         worst_word, results = spur_dbc(parameters, folder / "spurs", jobs)
         lines += [spur_line(result) for result in results]
-        lines += [f"# worst: {worst_word['case']}", f"spur_dbc = {worst_word['spur_dbc']:.1f}"]
+        lines += [f"# worst: {worst_word['case']}", f"spur_dbc = {worst_word['spur_dbc']:.1f}",
+                  f"spur_nint = {worst_word['nint']}", f"spur_frac = {worst_word['frac']}",
+                  f"spur_harmonic = {worst_word['harmonic']}"]
         cpu["spurs"] = sum(result["cpu_s"] for result in results)
     if "cold-start" in figures:
         worst_start, results = cold_start_us(parameters, folder / "cold", jobs)

@@ -8,15 +8,24 @@ module chargepump import guarsyn_model_pkg::*; (
   input  logic [4:0] trim_up,
   input  real        beta,                  // extra scale of the up current
   input  real        vout,                  // pump node at the start of the interval
+  input  real        now,
+  input  real        reset_time,            // end of the reset overlap while both sides are on
   output real        current,               // into the filter
   output logic       driving                // a source is on
 );
+
+  localparam int NominalGain = 2;
+  localparam int NominalTrim = 16;
 
   real points [9];
   real up_table [8][9];
   real down_table [8][9];
   real trim_ratio [32];
   real leak, vdd;
+  real charge_error [ChargePoints];
+  real charge_v [ChargeTaps];
+  real charge_table [ChargeTaps][ChargePoints];
+  real up_start, down_start, overlap_current;
 
   initial begin
     for (int k = 0; k < 9; k++)
@@ -30,25 +39,96 @@ module chargepump import guarsyn_model_pkg::*; (
       trim_ratio[code] = param_real("pump_trim_ratio", code);
     leak = param_scalar("pump_leak_a");
     vdd = param_scalar("vdd");
+    for (int k = 0; k < ChargePoints; k++)
+      charge_error[k] = param_real("pump_charge_error_s", k);
+    for (int tap = 0; tap < ChargeTaps; tap++) begin
+      charge_v[tap] = param_real("pump_charge_v", tap);
+      for (int k = 0; k < ChargePoints; k++)
+        charge_table[tap][k] = param_real("pump_charge_c", tap * ChargePoints + k);
+    end
+    up_start = 0.0;
+    down_start = 0.0;
+    overlap_current = 0.0;
   end
 
   // COMPLIANCE
   // Beyond the fitted points each source falls linearly to zero at the rail it drives towards, and
   // holds its end current on the other side. The filter stops at the rail, so no node leaves the supply.
-  function automatic real up_current(real v);
+  function automatic real up_current(int code, real v);
     if (v >= vdd)
       return 0.0;
     if (v > points[8])
-      return up_table[gain][8] * (vdd - v) / (vdd - points[8]);
-    return interpolate(v, points, up_table[gain]);
+      return up_table[code][8] * (vdd - v) / (vdd - points[8]);
+    return interpolate(v, points, up_table[code]);
   endfunction
 
-  function automatic real down_current(real v);
+  function automatic real down_current(int code, real v);
     if (v <= 0.0)
       return 0.0;
     if (v < points[0])
-      return down_table[gain][0] * v / points[0];
-    return interpolate(v, points, down_table[gain]);
+      return down_table[code][0] * v / points[0];
+    return interpolate(v, points, down_table[code]);
+  endfunction
+
+  // CHARGE CURVE
+  // The table is measured at the nominal gain and trim codes. The model keeps the sources' current
+  // times width at every code and adds, in the reset overlap, the table's departure from the nominal
+  // codes' current times width at the same phase error and voltage. Other codes therefore move only
+  // the straight part of the curve, by the ratio of their DC tables to the nominal ones, and keep the
+  // nominal codes' bend. Beyond the table's phase errors and its end taps the departure is held at
+  // its end value, and beyond the fitted points it falls to zero at the rails with the sources, so
+  // that it never drives the pump node into a rail.
+  function automatic real table_charge(real error, real v);
+    real at_tap [ChargeTaps];
+    int k, tap;
+    k = 0;
+    while (k < ChargePoints - 2 && error > charge_error[k + 1])
+      k++;
+    for (tap = 0; tap < ChargeTaps; tap++)
+      at_tap[tap] = charge_table[tap][k] + (charge_table[tap][k + 1] - charge_table[tap][k]) *
+                    (error - charge_error[k]) / (charge_error[k + 1] - charge_error[k]);
+    if (v <= charge_v[0])
+      return at_tap[0];
+    if (v >= charge_v[ChargeTaps - 1])
+      return at_tap[ChargeTaps - 1];
+    tap = 0;
+    while (v > charge_v[tap + 1])
+      tap++;
+    return at_tap[tap] + (at_tap[tap + 1] - at_tap[tap]) * (v - charge_v[tap]) / (charge_v[tap + 1] - charge_v[tap]);
+  endfunction
+
+  function automatic real departure(real error, real overlap, real v);
+    real held, tap_v, up_width, down_width, rail;
+    held = (error < charge_error[0]) ? charge_error[0] :
+           (error > charge_error[ChargePoints - 1]) ? charge_error[ChargePoints - 1] : error;
+    tap_v = (v < charge_v[0]) ? charge_v[0] : (v > charge_v[ChargeTaps - 1]) ? charge_v[ChargeTaps - 1] : v;
+    up_width = overlap + ((held > 0.0) ? held : 0.0);
+    down_width = overlap + ((held < 0.0) ? -held : 0.0);
+    rail = (v < points[0]) ? v / points[0] : (v > points[8]) ? (vdd - v) / (vdd - points[8]) : 1.0;
+    return rail * (table_charge(held, tap_v) - trim_ratio[NominalTrim] * up_current(NominalGain, tap_v) * up_width
+                   + down_current(NominalGain, tap_v) * down_width);
+  endfunction
+
+  // OVERLAP
+  // Taken at the later edge, from the pump node there, and held until the reset.
+  always @(posedge up) begin
+    up_start = now;
+    if (dn)
+      overlap_current = later_edge(down_start, now);
+  end
+
+  always @(posedge dn) begin
+    down_start = now;
+    if (up)
+      overlap_current = later_edge(now, up_start);
+  end
+
+  function automatic real later_edge(real down_time, real up_time);
+    real overlap;
+    overlap = reset_time - now;
+    if (!(overlap > 0.0) || vout <= 0.0 || vout >= vdd)
+      return 0.0;
+    return departure(down_time - up_time, overlap, vout) / overlap;
   endfunction
 
   assign driving = cp_en && bias_en && (up || dn);
@@ -59,9 +139,11 @@ module chargepump import guarsyn_model_pkg::*; (
     else begin
       current = 0.0;
       if (up)
-        current += beta * trim_ratio[trim_up] * up_current(vout);
+        current += beta * trim_ratio[trim_up] * up_current(gain, vout);
       if (dn)
-        current -= down_current(vout);
+        current -= down_current(gain, vout);
+      if (up && dn)
+        current += overlap_current;
     end
   end
 

@@ -61,8 +61,8 @@ module guarsyn_model import guarsyn_model_pkg::*; (
   pfd pfd (.tick, .now, .ref_clk, .div_clk, .up, .dn, .early, .next_event(pfd_next));
 
   chargepump chargepump (
-    .up, .dn, .cp_en, .bias_en, .gain, .trim_up, .beta(beta_held), .vout(vpump_start), .current(pump_current),
-    .driving(pump_driving)
+    .up, .dn, .cp_en, .bias_en, .gain, .trim_up, .beta(beta_held), .vout(vpump_start), .now,
+    .reset_time(pfd_next), .current(pump_current), .driving(pump_driving)
   );
 
   loopfilter loopfilter (

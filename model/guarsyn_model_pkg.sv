@@ -3,6 +3,8 @@ package guarsyn_model_pkg;
 
   localparam real NoEvent = 1.0e300;
   localparam int MaxKnees = 24;
+  localparam int ChargePoints = 19;           // phase errors of the pump's charge table
+  localparam int ChargeTaps = 3;
 
   import "DPI-C" function real param_real(input string name, input int index);
 

@@ -24,6 +24,9 @@ struct InputError : std::runtime_error {
 
 // PARAMETER FILE
 
+const size_t charge_points = 19;  // as ChargePoints in the model package
+const size_t charge_taps = 3;
+
 std::map<std::string, size_t> required_parameters() {
     std::map<std::string, size_t> counts = {
         {"vdd", 1}, {"temperature", 1}, {"reference_hz", 1}, {"vctrl_points", 9},
@@ -31,6 +34,8 @@ std::map<std::string, size_t> required_parameters() {
         {"pfd_arbiter_offset_s", 1}, {"filter_r1_ohm", 1}, {"filter_c1_f", 1}, {"filter_c2_f", 1},
         {"filter_r3_ohm", 1}, {"filter_c3_f", 1}, {"preset_resistance_ohm", 1}, {"vset_lo_v", 1},
         {"vset_mid_v", 1}, {"vset_hi_v", 1}, {"divider_delay_s", 1}, {"divider_top_hz", 1},
+        {"pump_charge_error_s", charge_points}, {"pump_charge_v", charge_taps},
+        {"pump_charge_c", charge_points * charge_taps},
     };
     char name[32];
     for (int band = 0; band < 32; ++band) {
@@ -100,6 +105,11 @@ void check_ranges(const Parameters& parameters, const std::string& path) {
         if (!(points[k] > points[k - 1])) throw InputError(path + ": vctrl_points must rise");
     if (!(points.front() > 0 && points.back() < parameters.at("vdd")[0]))
         throw InputError(path + ": vctrl_points must lie between 0 and vdd");
+    for (const char* name : {"pump_charge_error_s", "pump_charge_v"}) {
+        const std::vector<double>& axis = parameters.at(name);
+        for (size_t k = 1; k < axis.size(); ++k)
+            if (!(axis[k] > axis[k - 1])) throw InputError(path + ": " + name + " must rise");
+    }
 }
 
 Parameters read_parameters(const std::string& path) {

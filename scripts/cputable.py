@@ -14,7 +14,7 @@ GROUPS = (
     ("loaded oscillators", r"^fit_oscillator_p\d+$"),
     ("divider top frequency", r"^fit_divider$"),
     ("phase detector", r"^fit_pfd$"),
-    ("pump pulses", r"^fit_pump_pulse_.*$"),
+    ("pump charge curve", r"^fit_pump_charge_.*$"),
     ("pump and filter at DC", r"^fit_(pump|filter)$"),
     ("operating points and start values", r"^(op_.*|vset_mid|reference_delay|fit_.*_(bias|rest))$"),
     ("pre-rolls", r"^preroll.*$"),

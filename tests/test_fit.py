@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -43,8 +44,8 @@ def test_writer_refuses_a_missing_or_short_parameter(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda lines: lines + ["vdd 1.8"], "line 68: vdd repeated"),
-    (lambda lines: lines + ["vco_band_32 1 2 3 4 5 6 7 8 9"], "line 68: unknown name vco_band_32"),
+    (lambda lines: lines + ["vdd 1.8"], "line 71: vdd repeated"),
+    (lambda lines: lines + ["vco_band_32 1 2 3 4 5 6 7 8 9"], "line 71: unknown name vco_band_32"),
     (lambda lines: [line for line in lines if not line.startswith("divider_top_hz")], "no line for divider_top_hz"),
     (lambda lines: [line + " 3" if line.startswith("pump_leak_a") else line for line in lines],
      r"line \d+: pump_leak_a has 2 numbers, expected 1"),
@@ -224,17 +225,19 @@ def test_pump_without_its_bias_current_fails():
 
 # PUMP INTO THE FILTER
 
-def pulse_log(current, out_v, edge_charge=5e-15, widths=None):
-    """A pulse run's log as its deck prints it: nine windows with the ten-cycle run's pulse widths."""
-    widths = widths or [0.18e-9, 0.18e-9, 0.17e-9, 0.18e-9, 2.27e-9, 0.18e-9, 0.18e-9, 0.17e-9, 1.44e-9]
-    lines = []
-    for window, width in enumerate(widths, start=1):
-        for side in ("up", "down"):
-            # The kit's devices report the size of the current, with either sign.
-            lines += [f"pulse_{window}_{side}_s = {width:.6e}",
-                      f"pulse_{window}_{side}_c = {-(current * width + edge_charge):.6e}"]
-        lines.append(f"pulse_{window}_out_v = {out_v + 0.01 * (window % 3 - 1):.6f}")
+def charge_log(charges, out_v, errors=fit.CHARGE_ERRORS):
+    """A charge run's log as its deck prints it: one line a figure for each cycle, in the run's order."""
+    lines = [f"cycles = {len(errors)}", "pump_out_f = 2.05e-13"]
+    for cycle, (error, charge) in enumerate(zip(errors, charges), start=1):
+        lines += [f"cycle_{cycle}_error_s = {error:.6g}", f"cycle_{cycle}_charge_c = {charge:.6e}",
+                  f"cycle_{cycle}_out_v = {out_v + 0.002 * (cycle % 3 - 1):.6f}"]
     return "\n".join(lines) + "\n"
+
+
+def straight_curve(up, down, errors=fit.CHARGE_ERRORS, overlap=120e-12):
+    """Current times width on each side with the reset overlap, as the model's sources give it."""
+    errors = np.asarray(errors)
+    return up * (np.maximum(errors, 0) + overlap) - down * (np.maximum(-errors, 0) + overlap)
 
 
 def flat_pump(current):
@@ -244,31 +247,74 @@ def flat_pump(current):
             **{f"pump_down_gain_{gain}": table * (8 + gain) / 10 for gain in range(gains)}}
 
 
-def test_pulse_figures_take_the_slope_so_the_edge_charge_drops_out():
-    pulse = fit.pulse_figures(pulse_log(78e-6, 0.66), "fit_pump_pulse_mid")
-    assert pulse["up"] == pytest.approx(78e-6, rel=1e-6)
-    assert pulse["down"] == pytest.approx(78e-6, rel=1e-6)
-    assert pulse["out_v"] == pytest.approx(0.66, abs=0.005)
+def test_charge_figures_sort_the_cycles_by_phase_error():
+    charges = straight_curve(95e-6, 97e-6)
+    curve = fit.charge_figures(charge_log(charges, 0.85), "fit_pump_charge_mid")
+    order = np.argsort(fit.CHARGE_ERRORS)
+    assert curve["error"] == pytest.approx(np.array(fit.CHARGE_ERRORS)[order], abs=1e-18)
+    assert curve["charge"] == pytest.approx(charges[order], rel=1e-6)
+    assert np.all(np.diff(curve["error"]) > 0)
+    assert curve["out_v"] == pytest.approx(0.85, abs=0.002)
 
 
-def test_pulse_figures_name_the_run_of_a_missing_or_empty_pulse():
-    text = pulse_log(78e-6, 0.66).replace("pulse_4_down_c", "pulse_4_down_q")
-    with pytest.raises(benchkit.BenchError, match="fit_pump_pulse_lo: no figure pulse_4_down_c in the log"):
-        fit.pulse_figures(text, "fit_pump_pulse_lo")
-    text = pulse_log(78e-6, 0.66).replace("pulse_2_up_s = 1.800000e-10", "pulse_2_up_s = 0")
-    with pytest.raises(benchkit.BenchError, match="fit_pump_pulse_hi: one of the up pulses has no width"):
-        fit.pulse_figures(text, "fit_pump_pulse_hi")
-    narrow = [0.18e-9] * 8 + [0.5e-9]
-    with pytest.raises(benchkit.BenchError, match="pulse widths spread over less than 1.0 ns"):
-        fit.pulse_figures(pulse_log(78e-6, 0.66, widths=narrow), "fit_pump_pulse_mid")
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("cycle_7_charge_c", "cycle_7_charge"), "fit_pump_charge_lo: no figure cycle_7_charge_c"),
+    (lambda text: re.sub(r"cycle_12_out_v = \S+", "cycle_12_out_v = 0.86V", text),
+     "fit_pump_charge_lo: no figure cycle_12_out_v"),
+    (lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("cycle_19_")),
+     "fit_pump_charge_lo: no figure cycle_19_error_s"),
+    (lambda text: text.replace("cycles = 19", "cycles = 18"), "18 cycles in the log, expected 19"),
+    (lambda text: text.replace("cycle_4_error_s = 1e-10", "cycle_4_error_s = 0"),
+     "cycle 4 ran at 0 s, not the phase error given"),
+])
+def test_charge_figures_refuse_a_missing_or_garbled_cycle(change, message):
+    text = change(charge_log(straight_curve(95e-6, 97e-6), 0.55))
+    with pytest.raises(benchkit.BenchError, match=message):
+        fit.charge_figures(text, "fit_pump_charge_lo")
 
 
-def test_scale_to_pulses_interpolates_each_sides_ratio_over_the_control_voltage():
+def test_two_lines_known_answer_on_a_concave_curve():
+    # Beyond a 100 ps overlap the up side is a parabola -c e^2 on top of 90 uA, sampled at 0.2, 0.6 and
+    # 1.0 ns: its least-squares line has the chord's slope, 90 uA - c (0.2 + 1.0) ns, and lies c h^2 / 3
+    # above the chord, so the middle point departs by 2 c h^2 / 3 with h = 0.4 ns. The down side is straight.
+    errors = np.array([-1.0, -0.6, -0.2, -0.05, 0.0, 0.05, 0.2, 0.6, 1.0]) * 1e-9
+    bend = 1.875e4                                             # 2 c h^2 / 3 = 2 fC
+    charges = np.where(errors > 0, 90e-6 * errors - bend * errors ** 2, 80e-6 * errors) + 1e-15
+    charges[3:6] = [-3e-15, 1e-15, 7e-15]                      # inside the overlap, left out of both lines
+    lines, residual = fit.two_lines(errors, charges, 100e-12)
+    assert lines["up"][0] == pytest.approx(90e-6 - bend * 1.2e-9, rel=1e-9)
+    assert lines["down"][0] == pytest.approx(80e-6, rel=1e-9)
+    assert lines["down"][1] == pytest.approx(1e-15, abs=1e-24)
+    assert residual == pytest.approx(2e-15, rel=1e-6)
+
+
+def test_two_lines_refuse_too_few_points_or_a_dead_side():
+    errors = np.array(fit.CHARGE_ERRORS)
+    with pytest.raises(benchkit.BenchError, match="fewer than 3 phase errors beyond the 1000 ps reset overlap"):
+        fit.two_lines(errors, straight_curve(95e-6, 97e-6), 1e-9)
+    dead = np.where(errors > 0, -97e-6 * 120e-12, straight_curve(95e-6, 97e-6))
+    with pytest.raises(benchkit.BenchError, match="the up side's charge does not grow"):
+        fit.two_lines(errors, dead, 120e-12)
+
+
+def test_table_charge_interpolates_between_points_and_taps():
+    errors = np.array([-1e-9, 0.0, 1e-9])
+    parameters = {"pump_charge_error_s": errors, "pump_charge_v": np.array([0.55, 0.85, 1.15]),
+                  "pump_charge_c": np.concatenate([[-90e-15, 2e-15, 100e-15], [-80e-15, 0.0, 90e-15],
+                                                   [-70e-15, -2e-15, 80e-15]])}
+    assert fit.table_charge(parameters, 0.5e-9, 0.85) == pytest.approx(45e-15)
+    assert fit.table_charge(parameters, 0.5e-9, 0.70) == pytest.approx((51e-15 + 45e-15) / 2)
+    assert fit.table_charge(parameters, -0.25e-9, 1.3) == pytest.approx(-0.75 * 2e-15 - 0.25 * 70e-15)
+    with pytest.raises(benchkit.BenchError, match="outside the charge table"):
+        fit.table_charge(parameters, 1.2e-9, 0.85)
+
+
+def test_scale_to_charge_takes_the_slopes_and_writes_the_table():
     pump = flat_pump(100e-6)
-    pulses = {"lo": {"up": 104e-6, "down": 94e-6, "out_v": 0.55},
-              "mid": {"up": 98e-6, "down": 97e-6, "out_v": 0.85},
-              "hi": {"up": 96e-6, "down": 99e-6, "out_v": 1.15}}
-    scaled, side = fit.scale_to_pulses(pump, pulses)
+    currents = {"lo": (104e-6, 94e-6, 0.55), "mid": (98e-6, 97e-6, 0.85), "hi": (96e-6, 99e-6, 1.15)}
+    curves = {tap: {"error": np.sort(fit.CHARGE_ERRORS), "charge": straight_curve(up, down, np.sort(fit.CHARGE_ERRORS)),
+                    "out_v": volts} for tap, (up, down, volts) in currents.items()}
+    scaled, side = fit.scale_to_charge(pump, curves, 112e-12)
     code = benchkit.GAIN_CODE
     points = list(benchkit.VCTRL_POINTS)
     up = scaled[f"pump_up_gain_{code}"]
@@ -276,36 +322,49 @@ def test_scale_to_pulses_interpolates_each_sides_ratio_over_the_control_voltage(
     assert up[points.index(0.45)] == pytest.approx(104e-6)     # held below the first run
     assert up[points.index(0.75)] == pytest.approx(100e-6)     # two thirds of the way from 104 to 98
     assert up[points.index(1.25)] == pytest.approx(96e-6)      # held above the last run
-    # The ratio is the same for every code, on each side.
     assert scaled["pump_down_gain_7"] / pump["pump_down_gain_7"] == pytest.approx(
         scaled[f"pump_down_gain_{code}"] / pump[f"pump_down_gain_{code}"])
-    assert side["pump_pulse_down_lo_ratio"] == pytest.approx(0.94)
-    assert side["pump_pulse_up_hi_ua"] == pytest.approx(96)
-    assert side["pump_pulse_mid_v"] == 0.85
+    assert side["pump_curve_down_lo_ratio"] == pytest.approx(0.94)
+    assert side["pump_curve_up_hi_ua"] == pytest.approx(96)
+    assert side["pump_curve_beta_lo"] == pytest.approx(104 / 94)
+    assert side["pump_curve_residual_fc"] == pytest.approx(0, abs=1e-6)
+    assert side["pump_curve_mid_v"] == 0.85
+    assert scaled["pump_charge_v"] == pytest.approx([0.55, 0.85, 1.15])
+    assert scaled["pump_charge_c"][fit.CHARGE_POINTS:2 * fit.CHARGE_POINTS] == pytest.approx(curves["mid"]["charge"])
     assert pump[f"pump_up_gain_{code}"][0] == 100e-6            # the DC tables are left as they were
 
 
-def test_scale_to_pulses_refuses_taps_out_of_order_or_a_wild_ratio():
+def test_scale_to_charge_refuses_taps_out_of_order_or_a_wild_ratio():
     pump = flat_pump(100e-6)
-    pulses = {"lo": {"up": 1e-4, "down": 1e-4, "out_v": 0.85},
-              "mid": {"up": 1e-4, "down": 1e-4, "out_v": 0.55},
-              "hi": {"up": 1e-4, "down": 1e-4, "out_v": 1.15}}
+    errors = np.sort(fit.CHARGE_ERRORS)
+    curves = {tap: {"error": errors, "charge": straight_curve(1e-4, 1e-4, errors), "out_v": volts}
+              for tap, volts in (("lo", 0.85), ("mid", 0.55), ("hi", 1.15))}
     with pytest.raises(benchkit.BenchError, match="do not rise from tap to tap"):
-        fit.scale_to_pulses(pump, pulses)
-    pulses["lo"]["out_v"], pulses["mid"]["out_v"] = 0.55, 0.85
-    pulses["hi"]["down"] = 0.2e-4
+        fit.scale_to_charge(pump, curves, 112e-12)
+    curves["lo"]["out_v"], curves["mid"]["out_v"] = 0.55, 0.85
+    curves["hi"]["charge"] = straight_curve(1e-4, 0.2e-4, errors)
     with pytest.raises(benchkit.BenchError, match="down current into the filter is 0.200 to 1.000 times"):
-        fit.scale_to_pulses(pump, pulses)
+        fit.scale_to_charge(pump, curves, 112e-12)
 
 
-def source_waves(tmp_path, deck, names):
+def test_charge_curve_with_a_dead_up_side_is_refused():
+    # The up source never turns on: every cycle takes the down pulse's and the overlap's charge.
+    errors = np.sort(fit.CHARGE_ERRORS)
+    dead = -97e-6 * (np.maximum(-errors, 0) + 120e-12)
+    curves = {tap: {"error": errors, "charge": dead if tap == "mid" else straight_curve(95e-6, 97e-6, errors),
+                    "out_v": volts} for tap, volts in (("lo", 0.55), ("mid", 0.85), ("hi", 1.15))}
+    with pytest.raises(benchkit.BenchError, match="fit_pump_charge_mid: the up side's charge does not grow"):
+        fit.scale_to_charge(flat_pump(100e-6), curves, 112e-12)
+
+
+def source_waves(tmp_path, deck, names, stop="* TRANSIENT"):
     """The PWL points that the deck's .control writes into the named sources, from ngspice running
-    that part of the deck on the sources alone."""
+    that part of the deck, up to the comment stop, on the sources alone."""
     circuit, control = deck.split("\n.control\n", 1)
     kept = [line for line in circuit.splitlines()
             if line.startswith((".param", ".csparam")) or line.split(" ")[0] in [f"V{name}" for name in names]]
     header = Path(deck.splitlines()[1].split()[1]).read_text()
-    lines = [control.split("* TRANSIENT")[0], "set numdgt=12"]
+    lines = [control.split(stop)[0], "set numdgt=12"]
     for name in names:
         lines += [f"let points = @v{name}[pwl]", "let k = 0", "while k < length(points)",
                   "  let value = points[k]", f'  echo "{name} $&value"', "  let k = k + 1", "end"]
@@ -332,26 +391,25 @@ def pulse_corner(tmp_path):
     return benchkit.Corner("tt", 1.8, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
 
 
-def test_pulse_deck_drives_the_detector_with_the_ten_cycle_errors(tmp_path):
-    deck = fit.pump_pulse_deck(pulse_corner(tmp_path), "hi")
+def test_charge_deck_gives_each_cycle_its_phase_error(tmp_path):
+    deck = fit.pump_charge_deck(pulse_corner(tmp_path), "hi")
     assert f".include {benchkit.ROOT / 'benches/pump_detector.spice'}" in deck
-    assert "Xlf vdd 0 cp_out vctrl preset1 preset0" in deck
+    assert "Xlf vdd 0 lf_in vctrl preset1 preset0" in deck
     assert ".param preset1=1 preset0=1" in deck
     assert ".param band=0 trim=16 gain=2" in deck
-    vco_period = 1 / ((benchkit.NINT + benchkit.FRAC / (1 << 24)) * benchkit.REFERENCE)
+    assert ".param period=1e-08 cycles=19" in deck
 
-    waves = source_waves(tmp_path, deck, ["ref", "div"])
+    waves = source_waves(tmp_path, deck, ["ref", "div"], "* PUMP OUTPUT CAPACITANCE")
     reference = rising_edges(waves["ref"], 1.8)
-    assert reference == pytest.approx(fit.PULSE_FIRST + np.arange(len(fit.FORCED) + 1) / benchkit.REFERENCE, abs=1e-13)
+    cycles = len(fit.CHARGE_ERRORS)
+    assert reference == pytest.approx(fit.CHARGE_FIRST + np.arange(cycles + 1) / benchkit.REFERENCE, abs=1e-13)
     shift = rising_edges(waves["div"], 1.8) - reference
-    running = np.concatenate([[0], np.cumsum(np.array(fit.FORCED) - benchkit.NINT)])
-    assert shift / vco_period == pytest.approx(running, abs=1e-3)
+    assert shift == pytest.approx(np.concatenate([[0], fit.CHARGE_ERRORS]), abs=1e-15)
 
 
-def test_pulse_deck_refuses_more_moduli_than_windows(tmp_path, monkeypatch):
-    monkeypatch.setattr(fit, "FORCED", fit.FORCED + [24])
-    with pytest.raises(benchkit.BenchError, match="no .param modulus_10 to set"):
-        fit.pump_pulse_deck(pulse_corner(tmp_path), "mid")
+def test_charge_deck_refuses_more_errors_than_it_holds(tmp_path):
+    with pytest.raises(benchkit.BenchError, match="no .param error_20 to set"):
+        fit.pump_charge_deck(pulse_corner(tmp_path), "mid", fit.CHARGE_ERRORS + (2e-9,))
 
 
 def oscillator_logs(bands, period, swing=1.2):

@@ -54,6 +54,10 @@ def assert_whole(ratios, tolerance=1e-6):
     (lambda lines: [line if not line.startswith("vdd") else "vdd 1.8V" for line in lines], "'1.8V' is not a number"),
     (lambda lines: [line if not line.startswith("vdd") else "vdd 1.2" for line in lines],
      "vctrl_points must lie between 0 and vdd"),
+    (lambda lines: [line if not line.startswith("pump_charge_v") else "pump_charge_v 0.85 0.55 1.15" for line in lines],
+     "pump_charge_v must rise"),
+    (lambda lines: [line if not line.startswith("pump_charge_c") else " ".join(line.split()[:40]) for line in lines],
+     "'pump_charge_c' takes 57 numbers, found 39"),
 ])
 def test_parameter_reader_refuses(standin, tmp_path, edit, message):
     lines = CASE.read_text().splitlines()
@@ -221,9 +225,11 @@ def test_reference_modulation_exact(standin):
 
 # CLOSED LOOP
 
-def locked_run(name, stop, *actions, modulation=None, control=11, leak=None):
+def locked_run(name, stop, *actions, modulation=None, control=11, leak=None, charge=None):
     # quantizer off, so the divider runs 24 and the lock offset is the pump's alone
-    overrides = {"pump_leak_a": leak} if leak is not None else None
+    overrides = {"pump_leak_a": leak} if leak is not None else {}
+    if charge is not None:
+        overrides["pump_charge_c"] = charge
     scenario = model.scenario_text(stop, reset=1, start_vctrl=0.765, align=True, modulation=modulation,
                                    overrides=overrides, actions=actions)
     trace = run(name, scenario, "+band=14", f"+control={control}").trace
@@ -287,6 +293,25 @@ def test_beta_moves_lock_offset(standin):
         mismatch = scale * np.interp(np.mean(chosen["vctrl"]), POINTS, ratio)
         offset = np.mean(chosen["div_time"] - chosen["ref_time"])
         assert abs(offset + (mismatch - 1) * reset_delay) < 1e-12
+
+
+def case_line(name):
+    for line in CASE.read_text().splitlines():
+        if line.startswith(f"{name} "):
+            return np.array([float(word) for word in line.split()[1:]])
+    raise AssertionError(f"{name} not in the case")
+
+
+def test_charge_table_moves_lock_offset(standin):
+    # The case's table is the nominal codes' current times width, so an extra 3 fC at every point
+    # must be cancelled by a longer down pulse of 3 fC over the down current of the code in force.
+    extra = 3e-15
+    plain = locked_run("charge_plain", 2000, leak=0.0)
+    moved = locked_run("charge_moved", 2000, leak=0.0, charge=case_line("pump_charge_c") + extra)
+    offsets = [np.mean(error_in(trace, 1500, 2000)) for trace in (plain, moved)]
+    down = np.interp(np.mean(between(moved, 1500, 2000)["vctrl"]), POINTS, pump_table("down", 3))
+    assert offsets[1] < 0
+    assert abs(offsets[1] - offsets[0] + extra / down) < 1e-12
 
 
 def test_oscillator_offset_from_cycle(standin):

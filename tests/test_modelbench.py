@@ -315,7 +315,8 @@ def test_transfer_case_real_logic(rtl):
 def stub_figures(monkeypatch, calls, cold_error=None):
     cases = [{"case": bench.case_label(*case), "gain": index % 8, "bandwidth_mhz": 0.8 + 0.01 * index,
               "peaking_db": 1.0 + 0.1 * index, "cpu_s": 1.0} for index, case in enumerate(bench.transfer_cases())]
-    words = [{"case": f"word {index}", "band": 12, "gain": 3, "harmonic": 2, "offset_hz": 2e4, "spur_dbc": level,
+    words = [{"case": f"word {index}", "nint": 24, "frac": 0x000400 << index, "band": 12, "gain": 3,
+              "harmonic": 2 + index, "offset_hz": 2e4, "spur_dbc": level,
               "over_floor_db": 1.0, "rows": [(1, 0.01, -90.0, 2.0, -95.0)], "cpu_s": 2.0}
              for index, level in enumerate((-80.0, -61.5, -75.0))]
     starts = [{"case": f"cold start at N {ratio}", "cold_start_us": time, "band": 12, "cpu_s": 0.5}
@@ -347,12 +348,13 @@ def test_figure_lines_put_each_value_under_its_case(monkeypatch, tmp_path):
     assert calls == [("transfer", tmp_path / "transfer", 4), ("spurs", tmp_path / "spurs", 4),
                      ("cold", tmp_path / "cold", 4)]
     values = [(lines[index - 1], line) for index, line in enumerate(lines) if not line.startswith("#")]
-    assert all(comment.startswith("# ") for comment, _ in values if not comment.startswith("bandwidth"))
+    assert all(comment.startswith("# ") for comment, _ in values if not comment.startswith(("bandwidth", "spur_")))
     bandwidths = [line for _, line in values if line.startswith("bandwidth_mhz = ")]
     assert bandwidths == [f"bandwidth_mhz = {0.8 + 0.01 * index:.3f}" for index in range(8)]
     assert lines[0] == "# N 23.4, band 31, lock at 0.45 V, gain code 0"
     assert lines[lines.index("bandwidth_mhz = 0.870") - 1] == "# N 24.6, band 0, lock at 1.25 V, gain code 7"
     assert lines[lines.index("spur_dbc = -61.5") - 1] == "# worst: word 1"
+    assert lines[lines.index("spur_dbc = -61.5") + 1:][:3] == ["spur_nint = 24", "spur_frac = 2048", "spur_harmonic = 3"]
     assert lines[-1] == "cold_start_us = 82.25"
     assert cpu == {"transfer": 8.0, "spurs": 6.0, "cold_start": 1.0}
 
