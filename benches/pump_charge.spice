@@ -69,7 +69,6 @@ set num_threads=1
 * EDGE TRAINS
 * Edge 0 has no error, because the detector's first decision from rest is not counted. Edge k
 * carries error_k, positive when the divider edge comes late, so that the up side leads.
-let half = vdd/2
 let n = 2 + 8*(cycles + 1)
 let ref_wave = vector(n)*0
 let shift = vector(n)*0

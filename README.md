@@ -111,8 +111,16 @@ deck or figure.
 The quantizer rows are those of the last landing; the quantizer is unchanged. The model bench fits
 the model at the corner from the block benches and runs the model's rows on that file. The pump is
 fed by the bias block, measured at DC, and scaled on each side by its current into the loop filter
-when the PFD drives it with the ten-cycle run's phase errors, from three runs that start at the
-three preset taps (`doc/failures/loop-pump-current-filter-ripple.md`). The oscillator bench
+(`doc/failures/loop-pump-current-filter-ripple.md`). That current is the slope of a straight line
+through the pump's charge curve beyond the reset overlap, on each side. The curve is the net charge
+of each reference cycle against its phase error, 19 errors from -1.5 to +1.5 ns with the PFD
+driving the pump into the released filter (`benches/pump_charge.spice`), from three runs that start
+at the three preset taps. It counts the charge left on the pump's own output capacitance, which the
+filter fit counts in C2. The model's pump delivers the curve's charge each cycle, read from the
+table at the cycle's phase error and pump node voltage, and its gain and trim codes move only the
+straight part of the curve, by their DC tables. The rows in the table above come from the pulse
+runs that the charge runs replaced. With the curve the spur row misses
+(`doc/failures/model-spur-pump-charge-curve.md`). The oscillator bench
 gives the two end bands at all nine control voltages and every other band at 0.45, 0.85 and
 1.25 V. Because the bank adds a fixed capacitance, 1/f^2 moves over vctrl by about the same
 amount in every band, so each band's other six points follow from the end bands' curve, fitted
@@ -164,9 +172,10 @@ Notes on the loop bench:
   the output phase after the step. The output phase is the divider edge less the quantizer's own
   accumulated error, rebuilt from the moduli, so the quantization noise drops out.
 - Pump current of the whole deck against the model bench's fit (L5): the loop bench prints the
-  fitted currents at the ten-cycle run's mean filter voltage beside that run's own, both the slope
-  of switch charge against pulse width. In the CI run they lie 0.54, 0.37 and 0.12 % apart at tt,
-  ss and ff (`pump_fit_gap_pct`), against 2 %. The fit at DC alone lay 4.2 % apart at ss, because
+  fitted currents at the ten-cycle run's mean filter voltage beside that run's own, the slope of
+  switch charge against pulse width. In the CI run, with the pulse fits, they lie 0.54, 0.37 and
+  0.12 % apart at tt, ss and ff (`pump_fit_gap_pct`), against 2 %. The slopes of the charge curve
+  at tt (`build/charge/tt`, schematic) lie 1.35 % apart from the ten-cycle run of that CI run. The fit at DC alone lay 4.2 % apart at ss, because
   in the loop the filter's ripple moves the pump's source nodes during each pulse
   (`doc/failures/loop-pump-current-filter-ripple.md`). The fitted oscillator at the ten-cycle
   run's band and preset lies -86, +74 and -109 ppm from the pre-roll of the clean-clone sign-off

@@ -1,0 +1,96 @@
+# Pump charge curve
+
+The model's pump delivers, each reference cycle, the net charge that the pump delivers on
+transistors at that cycle's phase error. The curve comes from three runs of the model fit at each
+corner (`fit_pump_charge_lo`, `_mid` and `_hi`), one a preset tap, of `benches/pump_charge.spice`.
+
+## Charge runs
+
+The deck holds the bias block, the PFD driven through its bench inverters, the pump and the loop
+filter, as the loop has them. The filter is held at its preset tap through the operating point and
+released 5 ns before the first reference edge. The first edge carries no phase error, because the
+detector's first decision from rest is not counted. Each of the next 19 reference cycles moves the
+divider edge by its own phase error, positive when the divider comes late:
+
+- 0, then plus and minus 50, 100, 150 and 200 ps, 50 ps apart inside the reset overlap and the up
+  side's turn-on;
+- plus and minus 350, 600, 900, 1200 and 1500 ps beyond it.
+
+Each magnitude is followed by its opposite, so the pump node's cycle means stay within 13 to 29 mV
+of the tap. The
+reference period is the loop's own 10 ns, so the pump recovers between pulses as in the loop. The
+phase errors, their number, the trim and the gain code are parameters of the deck, so a static
+phase error bench can run it with a few errors near the zero-charge phase at any trim code.
+
+The printed figure of a cycle is its net charge: the charge through a zero-volt source in front of
+the filter over one period around the reference edge, plus the charge left on the pump's own output
+node. The filter fit counts that node's capacitance in C2, so the model's pump charges it too. The
+deck takes the capacitance from an ac analysis of the idle pump at the tap (100 MHz, flat from
+0.1 to 100 MHz) and multiplies it by the change of the pump node over the cycle. It is 0.10 to
+0.13 pF at the low tap and 0.20 to 0.22 pF at the other two, at every corner. Without it the lines'
+slopes at the middle tap at tt came out 10 % lower (84 against 94 uA up).
+
+## Fit
+
+The fit sorts each tap's cycles by phase error and fits a straight line on each side through the
+points beyond the PFD's reset overlap, which the same fit measures (112 ps at tt). The up line's
+slope is the up current into the filter, the down line's the down current, and their ratio the
+untrimmed beta. `pump_curve_residual_fc` is the largest departure of those points from their line.
+The DC tables of every gain code are scaled by the ratio of each side's slope to its DC current at
+the nominal code, as before with the pulse runs. The curves go into the parameter file as
+`pump_charge_error_s` (19 points), `pump_charge_v` (the taps' mean pump node voltages) and
+`pump_charge_c` (the charges, tap by tap).
+
+A side whose line rises by less than 1 uA is refused, as are a missing or garbled cycle, a cycle
+that ran at another phase error than the one given, and taps whose voltages do not rise.
+
+## Model
+
+At the later edge of each cycle the pump takes the table's charge at that phase error and the pump
+node's voltage, linear between the points and the taps, and subtracts the nominal codes' current
+times width. The rest is delivered as a constant current over the reset overlap, on top of the
+sources. The table is measured at the nominal gain code (2) and trim code (16), so other codes keep
+the nominal codes' bend and move the straight part by their own DC tables. Beyond 1.5 ns of phase
+error and beyond the end taps the departure is held at its end value, and outside the fitted
+control voltages it falls to zero at the rails with the sources.
+
+## Figures
+
+From the schematic, the charge runs of `build/charge/C` with the pump, PFD and filter runs of the
+same folder:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| up line, taps lo, mid, hi (uA) | 95.4, 93.5, 92.8 | 79.0, 77.6, 76.3 | 116.5, 113.7, 113.6 |
+| down line, taps lo, mid, hi (uA) | 96.6, 95.6, 95.3 | 78.4, 78.0, 77.6 | 119.9, 116.7, 116.4 |
+| untrimmed beta, taps lo, mid, hi | 0.988, 0.978, 0.974 | 1.008, 0.996, 0.984 | 0.971, 0.974, 0.976 |
+| pump_curve_residual_fc, taps lo, mid, hi | 0.76, 0.62, 0.29 | 0.87, 0.67, 0.37 | 0.57, 0.63, 0.61 |
+| CPU of the three runs (s) | 132 (mid alone) | 364 | 409 |
+
+The up side's incremental current at the middle tap at tt is 123 uA over the first 50 ps and
+falls to 92 uA beyond 900 ps. The down side holds 95 to 97 uA. The bend lies inside the overlap
+and up to 350 ps, so the residual from the lines stays under 1 fC while the model's spur row
+misses (`doc/failures/model-spur-pump-charge-curve.md`). The clean-clone sign-off run of be564a0
+took 332 to 349 s of CPU for the three pulse runs of the model bench at each corner.
+
+## Agreement with the ten-cycle run
+
+The loop bench compares the fitted currents at the ten-cycle run's mean filter voltage with the
+slopes of that run's up and down switch charge against pulse width (`pump_fit_gap_pct`, at most
+2 %). Against the ten-cycle runs of the clean-clone run of be564a0, the curves' slopes lie 1.35 %
+apart at tt, 2.6 % at ss and 4.1 % at ff, so the check fails at ss and ff.
+
+A run of the ff middle tap that also integrated both output switches' channel currents
+(`build/charge/diag`) shows why. The net charge of each cycle equals the up switch's charge less
+the down switch's within 0.6 fC, but the down switch's charge grows from 13.9 to 19.2 fC as the
+up side's phase error grows from 50 to 1500 ps. The up switch alone rises at 117.7 uA, the net
+charge at 113.7 uA. The ten-cycle run takes each switch alone, so it reads each side high by the
+other switch's drift. The loop integrates the net charge. The check is left as it stands.
+
+## Fault run
+
+`tests/faults/pump_charge_up_dead.patch` ties the pump's upb input to vdd in
+`benches/pump_detector.spice`. On a copy of the tree with it, the middle tap's charge run at tt
+(`build/charge/fault`, 121 s of CPU) gives -9.9 fC at zero phase error and -9.1 to -11.4 fC for
+every up error from 50 ps to 1.5 ns, and the fit refuses it: "fit_pump_charge_mid: the up side's
+charge does not grow with the phase error (-1.49 uA)".
