@@ -54,7 +54,8 @@ def every_band(tables):
 
 def pump_comparison(ten, blocks):
     """The fitted pump currents at the ten-cycle run's filter voltage against that run's own, at the
-    nominal gain code: both from the slope of switch charge against pulse width."""
+    nominal gain code: the fit's from the lines through the charge curve beyond the reset overlap,
+    the run's from the slope of each switch's charge against its pulse width."""
     parameters, _ = blocks
     volts = ten["tencycle_pump_out_v"]
     fitted = {side: float(np.interp(volts, VCTRL_POINTS, parameters[f"pump_{side}_gain_{GAIN_CODE}"])) * 1e6
