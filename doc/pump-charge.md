@@ -65,13 +65,21 @@ same folder:
 | down line, taps lo, mid, hi (uA) | 96.6, 95.6, 95.3 | 78.4, 78.0, 77.6 | 119.9, 116.7, 116.4 |
 | untrimmed beta, taps lo, mid, hi | 0.988, 0.978, 0.974 | 1.008, 0.996, 0.984 | 0.971, 0.974, 0.976 |
 | pump_curve_residual_fc, taps lo, mid, hi | 0.76, 0.62, 0.29 | 0.87, 0.67, 0.37 | 0.57, 0.63, 0.61 |
-| CPU of the three runs (s) | 132 (mid alone) | 364 | 409 |
+| CPU of the three runs (s) | 391 | 364 | 409 |
 
 The up side's incremental current at the middle tap at tt is 123 uA over the first 50 ps and
 falls to 92 uA beyond 900 ps. The down side holds 95 to 97 uA. The bend lies inside the overlap
 and up to 350 ps, so the residual from the lines stays under 1 fC while the model's spur row
-misses (`doc/failures/model-spur-pump-charge-curve.md`). The clean-clone sign-off run of be564a0
-took 332 to 349 s of CPU for the three pulse runs of the model bench at each corner.
+misses (`doc/failures/model-spur-pump-charge-curve.md`). The tt CPU figure is from
+`signoff sim signoff/guarsyn.toml model --corner tt` on this tree (`build/sim-model-tt`), which
+also printed the same lines and a worst spur of -33.4 dBc.
+
+The charge runs cost about twice the pulse runs they replace. The clean-clone sign-off run of
+be564a0 took 332 to 349 s of CPU for the three pulse runs of the model bench at each corner, and
+on the same machine one run of each at tt took 67 s (pulse) and 130 s (charge). A 5 ns reference
+period would halve the cost, but at the middle tap at tt it moved the charge by up to 1.0 fC on the
+up side and 2.5 fC on the down side at 1.5 ns, about 1.7 %, because the pump has less time to
+recover between pulses, so the runs keep the loop's 10 ns.
 
 ## Agreement with the ten-cycle run
 
