@@ -78,8 +78,8 @@ The charge runs cost about twice the pulse runs they replace. The clean-clone si
 be564a0 took 332 to 349 s of CPU for the three pulse runs of the model bench at each corner, and
 on the same machine one run of each at tt took 67 s (pulse) and 130 s (charge). A 5 ns reference
 period would halve the cost, but at the middle tap at tt it moved the charge by up to 1.0 fC on the
-up side and 2.5 fC on the down side at 1.5 ns, about 1.7 %, because the pump has less time to
-recover between pulses, so the runs keep the loop's 10 ns.
+up side and 2.5 fC on the down side at 1.5 ns (up to 1.7 %), which we take for the pump's shorter
+recovery between pulses, so the runs keep the loop's 10 ns.
 
 ## Agreement with the ten-cycle run
 
