@@ -442,7 +442,8 @@ def stub_figures(monkeypatch, calls, cold_error=None):
               "bandwidth_mhz": 0.8 + 0.01 * index, "peaking_db": 1.0 + 0.1 * index, "linear_bandwidth_mhz": 1.0,
               "linear_peaking_db": 1.5, "linear_current_ua": 100.0, "linear_slope_mhz_per_v": 30.0, "cpu_s": 1.0}
              for index, case in enumerate(bench.transfer_cases())]
-    words = [{"case": f"word {index}", "band": 12, "gain": 3, "harmonic": 2, "offset_hz": 2e4, "spur_dbc": level,
+    words = [{"case": f"word {index}", "nint": 24, "frac": 0x000400 << index, "band": 12, "gain": 3,
+              "harmonic": 2 + index, "offset_hz": 2e4, "spur_dbc": level,
               "over_floor_db": 1.0, "rows": [(1, 0.01, -90.0, 2.0, -95.0)], "cpu_s": 2.0}
              for index, level in enumerate((-80.0, -61.5, -75.0))]
     starts = [{"case": f"cold start at N {ratio}", "cold_start_us": time, "band": 12, "cpu_s": 0.5}
@@ -475,7 +476,8 @@ def test_figure_lines_put_each_value_under_its_case(monkeypatch, tmp_path):
                      ("cold", tmp_path / "cold", 4)]
     values = [(lines[index - 1], line) for index, line in enumerate(lines) if not line.startswith("#")]
     transfer_names = ("bandwidth_mhz", "peaking_db", "linear_bandwidth_mhz", "linear_peaking_db", "bandwidth_gap_pct")
-    assert all(comment.startswith("# ") or comment.split(" = ")[0] in transfer_names for comment, _ in values)
+    assert all(comment.startswith("# ") or comment.split(" = ")[0] in transfer_names or comment.startswith("spur_")
+               for comment, _ in values)
     bandwidths = [line for _, line in values if line.startswith("bandwidth_mhz = ")]
     assert bandwidths == [f"bandwidth_mhz = {0.8 + 0.01 * index:.3f}" for index in range(8)]
     assert lines[0] == ("# N 23.4, band 31, lock at 0.45 V, gain code 0, trim 16, locked at 0.450 V, reference first "
@@ -485,6 +487,7 @@ def test_figure_lines_put_each_value_under_its_case(monkeypatch, tmp_path):
     assert lines[last + 1:last + 6] == ["peaking_db = 1.70", "linear_bandwidth_mhz = 1.000", "linear_peaking_db = 1.50",
                                         "bandwidth_gap_pct = -13.0", "peaking_gap_db = 0.20"]
     assert lines[lines.index("spur_dbc = -61.5") - 1] == "# worst: word 1"
+    assert lines[lines.index("spur_dbc = -61.5") + 1:][:3] == ["spur_nint = 24", "spur_frac = 2048", "spur_harmonic = 3"]
     assert lines[-1] == "cold_start_us = 82.25"
     assert cpu == {"transfer": 8.0, "spurs": 6.0, "cold_start": 1.0}
 
