@@ -3,6 +3,8 @@ from dataclasses import dataclass
 import numpy as np
 
 FILTER_NAMES = ("filter_r1_ohm", "filter_c1_f", "filter_c2_f", "filter_r3_ohm", "filter_c3_f")
+NOMINAL_GAIN = 2                          # codes of the pump charge table
+NOMINAL_TRIM = 16
 
 
 class LinearLoopError(ValueError):
@@ -77,38 +79,73 @@ def local_slope(table, points, vctrl):
 def pump_current(values, side, gain, vctrl):
     """Fitted up or down current of a gain code at vctrl, linear between the fitted points.
 
-    Beyond the points each source falls linearly to zero at the rail it drives towards and holds its
-    end value on the other side, as in the model's pump.
+    Beyond the points each source follows the fit's ratios to its nearer end point, as in the
+    model's pump.
     """
     points, table = values["vctrl_points"], values[f"pump_{side}_gain_{gain}"]
     vdd = float(values["vdd"][0])
     if not 0.0 < vctrl < vdd:
         raise LinearLoopError(f"lock point {vctrl:.3f} V lies outside 0 to {vdd} V")
-    if side == "up" and vctrl > points[-1]:
-        return float(table[-1] * (vdd - vctrl) / (vdd - points[-1]))
-    if side == "down" and vctrl < points[0]:
-        return float(table[0] * vctrl / points[0])
-    return float(np.interp(vctrl, points, table))
+    if points[0] <= vctrl <= points[-1]:
+        return float(np.interp(vctrl, points, table))
+    end = table[0] if vctrl < points[0] else table[-1]
+    return float(end * outer_ratio(values, side, gain, vctrl))
 
 
-def incremental_current(values, gain, trim, vctrl, up_share):
+def outer_ratio(values, side, gain, vctrl):
+    """A source's current beyond the fitted points over its value at the nearer end point."""
+    points, outer = values["vctrl_points"], np.asarray(values["pump_outer_v"], dtype=float)
+    ratios = np.asarray(values[f"pump_{side}_outer_gain_{gain}"], dtype=float)
+    grid = np.concatenate((outer[outer < points[0]], [points[0], points[-1]], outer[outer > points[-1]]))
+    table = np.concatenate((ratios[outer < points[0]], [1.0, 1.0], ratios[outer > points[-1]]))
+    return float(np.interp(vctrl, grid, table))
+
+
+def curve_slope(values, vctrl, errors):
+    """Mean slope over the given phase errors of the charge table's departure from the nominal
+    codes' current times width (A).
+
+    The model adds that departure to each cycle's current times width, so its pump's incremental
+    current is the straight part's plus this. Past the table's phase errors the departure is held,
+    and its slope there is zero.
+    """
+    axis = np.asarray(values["pump_charge_error_s"], dtype=float)
+    taps = np.asarray(values["pump_charge_v"], dtype=float)
+    charge = np.asarray(values["pump_charge_c"], dtype=float).reshape(taps.size, axis.size)
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise LinearLoopError("no phase errors to take the charge curve's slope at")
+    held = float(np.clip(vctrl, taps[0], taps[-1]))
+    curve = np.array([np.interp(held, taps, charge[:, point]) for point in range(axis.size)])
+    segment = np.clip(np.searchsorted(axis, errors, side="right") - 1, 0, axis.size - 2)
+    table_slope = (curve[segment + 1] - curve[segment]) / (axis[segment + 1] - axis[segment])
+    up = values["pump_trim_ratio"][NOMINAL_TRIM] * pump_current(values, "up", NOMINAL_GAIN, held)
+    down = pump_current(values, "down", NOMINAL_GAIN, held)
+    straight = np.where(errors > 0, up, down)
+    inside = (errors >= axis[0]) & (errors <= axis[-1])
+    return float(np.mean(np.where(inside, table_slope - straight, 0.0)))
+
+
+def incremental_current(values, gain, trim, vctrl, up_share, errors=None):
     """Slope of the mean charge over the phase error (A).
 
     The PFD's charge is I_up e with the reference first and I_dn e with the divider first, so a loop
     whose phase errors lie on the up side a share s of the cycles has the gain s I_up + (1 - s) I_dn.
+    With the cycles' phase errors given, the charge curve's bend at those errors is added.
     """
     if not 0.0 <= up_share <= 1.0:
         raise LinearLoopError(f"up share {up_share} lies outside 0 to 1")
     up = values["pump_trim_ratio"][trim] * pump_current(values, "up", gain, vctrl)
     down = pump_current(values, "down", gain, vctrl)
-    return up_share * up + (1.0 - up_share) * down
+    bend = 0.0 if errors is None else curve_slope(values, vctrl, errors)
+    return up_share * up + (1.0 - up_share) * down + bend
 
 
-def lock_point(values, band_table, gain, trim, vctrl, ratio, up_share=0.5, sample_lead_s=None):
+def lock_point(values, band_table, gain, trim, vctrl, ratio, up_share=0.5, sample_lead_s=None, errors=None):
     """LoopPoint of a parameter file at a locked vctrl, gain and trim code."""
     rates, residues = parameter_modes(values)
     lead = float(values["divider_delay_s"][0]) if sample_lead_s is None else sample_lead_s
-    return LoopPoint(current_a=incremental_current(values, gain, trim, vctrl, up_share),
+    return LoopPoint(current_a=incremental_current(values, gain, trim, vctrl, up_share, errors),
                      slope_hz_per_v=local_slope(band_table, values["vctrl_points"], vctrl), ratio=float(ratio),
                      reference_hz=float(values["reference_hz"][0]), rates=rates, residues=residues,
                      sample_lead_s=lead)

@@ -306,7 +306,8 @@ def measure_case(parameters, values, ratio, band, vctrl, folder, jobs=1):
     transfer = np.array([value for value, _ in points])
     bandwidth, peaking = closed_loop_figures(FREQUENCIES_HZ, np.abs(transfer))
     cpu = float(start.summary["cpu_s"]) + sum(seconds for _, seconds in points)
-    linear = linear_figures(values, substitute, gain, trim, settled_vctrl, exact, share)
+    linear = linear_figures(values, substitute, gain, trim, settled_vctrl, exact, share,
+                            settled["div_time"] - settled["ref_time"])
     return {"case": label, "gain": gain, "trim": trim, "vctrl": settled_vctrl, "up_share": share,
             "locked_cycle": locked_at, "bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking, "transfer": transfer,
             **linear, "cpu_s": cpu}
@@ -322,14 +323,15 @@ def up_share(part):
     return float(np.mean(lead > 0))
 
 
-def linear_figures(values, band_table, gain, trim, vctrl, ratio, share):
+def linear_figures(values, band_table, gain, trim, vctrl, ratio, share, errors=None):
     """Bandwidth and peaking of the exact sampled linear loop at the model's lock point.
 
     They are read on the bench's own grid with the same routine as the model's transfer, so the gap
-    holds only what the model adds to the linear loop.
+    holds only what the model adds to the linear loop. With the settled cycles' phase errors given,
+    the pump's gain includes the charge curve's bend at those errors.
     """
     try:
-        point = linearloop.lock_point(values, band_table, gain, trim, vctrl, ratio, up_share=share)
+        point = linearloop.lock_point(values, band_table, gain, trim, vctrl, ratio, up_share=share, errors=errors)
         transfer = linearloop.closed_loop(linearloop.sampled_open_loop(point, FREQUENCIES_HZ))
     except linearloop.LinearLoopError as error:
         raise MeasurementError(f"linear loop: {error}") from None

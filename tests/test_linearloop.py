@@ -119,9 +119,10 @@ def test_pump_current_and_its_two_sides():
     up = values["pump_up_gain_3"]
     down = values["pump_down_gain_3"]
     assert loop.pump_current(values, "up", 3, 0.60) == pytest.approx(0.5 * (up[1] + up[2]))
-    assert loop.pump_current(values, "down", 3, 0.40) == pytest.approx(down[0] * 0.40 / 0.45)
-    assert loop.pump_current(values, "up", 3, 0.40) == pytest.approx(up[0])
-    assert loop.pump_current(values, "up", 3, 1.30) == pytest.approx(up[-1] * 0.5 / 0.55)
+    # beyond the fitted points, halfway to the case's outer points at 0.35 and 1.35 V
+    assert loop.pump_current(values, "down", 3, 0.40) == pytest.approx(down[0] * 0.9985)
+    assert loop.pump_current(values, "up", 3, 0.40) == pytest.approx(up[0] * 1.0001)
+    assert loop.pump_current(values, "up", 3, 1.30) == pytest.approx(up[-1] * 0.998)
     trim = values["pump_trim_ratio"][20]
     mixed = loop.incremental_current(values, 3, 20, 0.45, 0.25)
     assert mixed == pytest.approx(0.25 * trim * up[0] + 0.75 * down[0])
@@ -129,3 +130,24 @@ def test_pump_current_and_its_two_sides():
         loop.incremental_current(values, 3, 16, 0.45, 1.2)
     with pytest.raises(loop.LinearLoopError, match="outside"):
         loop.pump_current(values, "up", 3, 1.9)
+
+
+def test_curve_slope_is_the_departure_of_the_table():
+    # a table of the nominal codes' current times width plus k e gives k inside the table and 0 past it
+    values = bench.read_parameters(CASE)
+    bend = 20e-6
+    axis = values["pump_charge_error_s"]
+    overlap = values["pfd_reset_delay_s"][0]
+    rows = []
+    for tap in values["pump_charge_v"]:
+        up = values["pump_trim_ratio"][16] * loop.pump_current(values, "up", 2, tap)
+        down = loop.pump_current(values, "down", 2, tap)
+        rows.append(up * (overlap + np.maximum(axis, 0)) - down * (overlap + np.maximum(-axis, 0)) + bend * axis)
+    values["pump_charge_c"] = np.concatenate(rows)
+    assert loop.curve_slope(values, 0.85, [100e-12, -100e-12, 25e-12, -1.2e-9]) == pytest.approx(bend)
+    assert loop.curve_slope(values, 0.85, [2e-9, -2e-9]) == 0.0
+    assert loop.curve_slope(values, 0.85, [100e-12, 2e-9]) == pytest.approx(bend / 2)
+    straight = loop.incremental_current(values, 2, 16, 0.85, 0.5)
+    assert loop.incremental_current(values, 2, 16, 0.85, 0.5, [100e-12]) == pytest.approx(straight + bend)
+    with pytest.raises(loop.LinearLoopError, match="no phase errors"):
+        loop.curve_slope(values, 0.85, [])

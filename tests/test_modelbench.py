@@ -329,9 +329,13 @@ def held_pump(values, lock_vctrl, margin=0.15):
         moved = np.concatenate(([points[0] - margin], points[:-1]))
     else:
         moved = np.concatenate((points[1:], [points[-1] + margin]))
-    overrides = {"vctrl_points": moved}
+    # held flat beyond the moved points too, on an outer grid clear of them
+    outer = np.concatenate((np.linspace(0.02, moved[0] - 0.02, 4), np.linspace(moved[-1] + 0.02, 1.78, 5)))
+    overrides = {"vctrl_points": moved, "pump_outer_v": outer}
     for name, table in values.items():
-        if name.startswith("pump_up_gain_") or name.startswith("pump_down_gain_"):
+        if "_outer_gain_" in name:
+            overrides[name] = np.ones(outer.size)
+        elif name.startswith("pump_up_gain_") or name.startswith("pump_down_gain_"):
             overrides[name] = np.interp(moved, points, table)
         elif name.startswith("vco_band_"):
             low = (table[1] - table[0]) / (points[1] - points[0])
@@ -357,7 +361,7 @@ def fixed_code_case(name, lock_vctrl, gain, fractional, mismatch, held, scale=1.
         overrides[f"pump_{side}_gain_{gain}"] = scale * values[f"pump_{side}_gain_{gain}"]
     control = 0b001111 if fractional else 0b001011
     plusargs = (f"+band={band}", f"+gain={gain}", "+trim=16", f"+nint={nint}", f"+frac={frac}", f"+control={control}")
-    transfer, vctrl, share = [], [], []
+    transfer, vctrl, share, errors = [], [], [], []
     for frequency in bench.FREQUENCIES_HZ:
         count = bench.transfer_window(frequency, REFERENCE)
         text = model.scenario_text(3000 + count, reset=1, start_vctrl=lock_vctrl, align=True, overrides=overrides,
@@ -370,9 +374,10 @@ def fixed_code_case(name, lock_vctrl, gain, fractional, mismatch, held, scale=1.
         transfer.append(response / stimulus)
         vctrl.append(part["vctrl"].mean())
         share.append(bench.up_share(part))
+        errors.append(part["div_time"] - part["ref_time"])
     measured = bench.closed_loop_figures(bench.FREQUENCIES_HZ, np.abs(transfer))
     linear = bench.linear_figures(values, values[f"vco_band_{band:02d}"], gain, 16, float(np.mean(vctrl)), ratio,
-                                  float(np.mean(share)))
+                                  float(np.mean(share)), np.concatenate(errors))
     return measured, (linear["linear_bandwidth_mhz"] * 1e6, linear["linear_peaking_db"])
 
 
@@ -400,8 +405,6 @@ def test_comparison_sees_a_pump_off_by_ten_percent(standin):
     assert bandwidth < 0.97 * linear
 
 
-@pytest.mark.xfail(strict=True, reason="the model's pump falls linearly to zero beyond the fitted points, so the "
-                                       "pump node's swing about an end point takes up to 15 % of one side's current")
 @pytest.mark.parametrize("lock_vctrl, gain", END_CASES)
 def test_fitted_case_at_the_end_of_the_usable_vctrl(standin, lock_vctrl, gain):
     (bandwidth, peaking), (linear, linear_peaking) = fixed_code_case(f"own_pump_{lock_vctrl}", lock_vctrl, gain,
