@@ -146,23 +146,29 @@ Beside each bandwidth case the model bench prints the exact linear loop of the s
 at the model's own lock point (`linear_bandwidth_mhz`, `linear_peaking_db`, `bandwidth_gap_pct`,
 `peaking_gap_db`). The loop is taken as sampled: the pump's charge arrives at each reference edge and
 the divider reports the oscillator's phase one divider delay earlier, with the filter's three modes
-in closed form (`guarsyn/linearloop.py`). Its pump current weights the up and down currents at the
-locked vctrl by the share of cycles on which the reference leads, read from the same cold start,
-because a fractional word's phase errors of about 0.4 ns rms fall on both sides of the PFD's kink.
-Its figures are read on the bench's own frequency grid. With the pump held at its end current beyond
-the fitted points, the model (fixed codes, tt fit) matches the linear loop within 0.1 % and 0.01 dB
-for an integer word without mismatch, and within 0.7 % and 0.03 dB with both, at every case and
-corner (`tests/test_modelbench.py` at tt, and development runs of every case at the three corners). The gap that
-the bench prints comes from the model's pump alone. Beyond the fitted points its current falls
-linearly to zero at the rail, about 2 % every 10 mV, while the transistor pump holds its current
-within 0.5 % from 0.35 to 1.33 V at tt (schematic, a development copy of `benches/cp_dc.spice`
-that prints its sweeps at more voltages). At a lock point at either end of the usable vctrl the
-pump node swings some tens of millivolts about vctrl, so one side loses part of its current
-(`doc/failures/model-pump-compliance-bandwidth.md`). The model's bandwidth figures at 0.45 and
-1.25 V are therefore 6 to 12 % low, and its peaking up to 0.15 dB low. The model's pump is to be
-mended, and until then the gap is printed rather than judged. A copy of the model with the pump held
-to 0.3 V from either rail (development run, not kept) gave every case within 0.9 % and 0.03 dB of
-the linear loop at the three corners, with the slowest case at ss at 0.806 MHz.
+in closed form (`guarsyn/linearloop.py`). Its pump gain is the slope of the model's charge per
+cycle at the settled cycles' own phase errors: the up and down currents at the locked vctrl weighted
+by the share of cycles on which the reference leads, plus the charge curve's bend at those errors.
+Its figures are read on the bench's own frequency grid. Two parts of the model once put its
+bandwidth 6 to 12 % under the linear loop at the cases' lock points, 0.45 and 1.25 V
+(`doc/failures/model-pump-compliance-bandwidth.md`):
+
+- The pump's current beyond the fitted points fell linearly to zero at the rails, about 2 % every
+  10 mV, while the transistor pump holds within 0.5 % from 0.35 to 1.33 V at tt. The pump node
+  swings some tens of millivolts about vctrl, so one side lost part of its current. The fit now
+  sweeps the pump node from 0.05 to 1.75 V (`benches/pump_currents.spice`), and the model's
+  sources follow that sweep's ratios to their end points.
+- Once the model's pump carries the measured charge curve, its gain near zero phase error is the
+  curve's local slope. At tt the up side gives 123 uA over the first 50 ps of phase error against
+  93.5 uA for its straight line (mid tap, `doc/pump-charge.md`). The linear loop takes that slope
+  from the same table at the cycles' phase errors, because it is a true effect of the pump as
+  built.
+
+With both, the eight cases at tt lie 0.5 to 1.2 % under the linear loop and within 0.01 dB
+(model, `signoff sim signoff/guarsyn.toml model --corner tt` on commit 1ab61d0, the linear loop
+recomputed on its fitted file at commit 90ec094). `tests/test_modelbench.py` holds the model with
+fixed codes, on that fitted file, within 3 % and 0.1 dB of the linear loop at both ends, with the
+pump held flat and with the model's own pump, and shows that a pump 10 % low fails the comparison.
 
 Each modulated run of a bandwidth case holds the gain code that the unmodulated cold start chose
 (the GAIN register with its override). The modulation runs from the start and moved the
