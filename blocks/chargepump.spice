@@ -23,7 +23,7 @@ XMdown_ref_cascode vbn vcn down_ref vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=5 ad
 XMdown_ref down_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * UP TRIM
-XMtrim_fixed vbn_up ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=85 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 85 cells, not 84, to offset the lower drain voltage of the up units
+XMtrim_fixed vbn_up ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=86 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 86 cells, not 84, for the lower drain voltage of the up units behind their cascode
 XMtrim0 trim_cell0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtrim1 trim_cell1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtrim2 trim_cell2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,10 +61,17 @@ XMgain2_down_pass_p vcn_gain2 gain2b vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 
 XMgain2_down_off vcn_gain2 gain2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * UP SOURCE
-XMup_base up_source vbp_up vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ long channel instead of a cascode, for which there is no headroom at 1.25 V and 1.71 V
-XMup_gain0 up_source vbp_gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 4 cells a 10 uA step
-XMup_gain1 up_source vbp_gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMup_gain2 up_source vbp_gain2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMup_base up_tail vbp_up vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMup_gain0 up_tail vbp_gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 4 cells a 10 uA step
+XMup_gain1 up_tail vbp_gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMup_gain2 up_tail vbp_gain2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* UP CASCODE
+* The drains of the 60 up units load up_tail with a few hundred fF. Behind the cascode they no longer
+* sit on the switched node, whose turn-on transient otherwise outlasted the reset overlap.
+XMup_cascode_sink vcp_up vbn_up vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 10 uA, follows the trim
+XMup_cascode_bias vcp_up vcp_up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ up_tail 0.29 V under vdd at ss and 1.25 V, where w=2 cost 3.7 % of gain code 7
+XMup_cascode up_source vcp_up up_tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DOWN SINK
 XMdown_base down_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 80 uA at code 0, so the top code reaches 150 uA for the slowest band at ss
@@ -76,9 +83,18 @@ XMdown_gain1_cascode down_source vcn_gain1 down_tail1 vss sky130_fd_pr__nfet_01v
 XMdown_gain2 down_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMdown_gain2_cascode down_source vcn_gain2 down_tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* DUMMY SWITCH DELAY
+* The dummy switch opens two gate delays after up rises, once upb has closed the output switch. With
+* both open while up leads upb, up_source rose by 0.2 V and charged up_tail, which the filter then
+* got back over half a nanosecond.
+XMup_late_n1 up_delay up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMup_late_p1 up_delay up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMup_late_n2 up_late up_delay vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMup_late_p2 up_late up_delay vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
 * UP STEERING
-XMup_out up_switch upb up_source vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ low threshold keeps the drop small at the top of the range
-XMup_dummy up_dummy_switch up up_source vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMup_out up_switch upb up_source vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ low threshold keeps the drop small at the top of the range. Four times wider loaded upb and bent the PFD's widths.
+XMup_dummy up_dummy_switch up_late up_source vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMup_idle dummy en up_source vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMup_enable_p out enb up_switch vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ static, so it is made wide for a small drop
 XMup_enable_n out en up_switch vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

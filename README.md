@@ -98,8 +98,8 @@ deck or figure.
 | pump current into the filter at the ten-cycle run's voltage, fitted against the ten-cycle run (uA, up and down) | 94.6, 97.0 against 94.1, 97.0 | 80.8, 76.8 against 80.6, 77.1 | 120.3, 119.4 against 120.3, 119.5 | within 2 % (L5) | loop bench, CI run (`pump_fit_gap_pct` 0.54, 0.37 and 0.12 %) | model fit and schematic |
 | cold start to lock, band search included (us) | 111.8 | 132.1 | 130.6 | at most 30 (stretch) | model bench, CI run | model |
 | logic bench: failed cases of 12, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` | model and RTL |
-| untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0132 | 0.0195 | 0.0118 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` | schematic |
-| pump current at gain codes 0, 2, 7 (uA, up) | 80.0, 99.9, 149.6 | 80.1, 100.0, 149.6 | 79.9, 99.9, 149.6 | (0.8 + 0.1 code) x 100 | same | schematic |
+| untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0095 | 0.0242 | 0.0091 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` | schematic |
+| pump current at gain codes 0, 2, 7 (uA, up) | 80.0, 99.9, 149.6 | 80.3, 100.3, 150.0 | 79.7, 99.6, 149.1 | (0.8 + 0.1 code) x 100 | same | schematic |
 | PFD reset overlap (ps) | 118 | 133 | 130 | 100 to 150 planned | `make bench DECK=benches/pfd_pulse.spice CORNER=C` | schematic |
 | divider counts 16, 19, 24, 29, 31 at 2.4 GHz | exact | exact | exact | exact | `make bench DECK=benches/divider_counts.spice CORNER=C` | schematic |
 | divider counts 16 and 31 at 2.75 GHz | | exact | | exact | same deck with fin = 2.75 GHz | schematic |
