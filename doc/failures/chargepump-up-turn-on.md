@@ -16,7 +16,7 @@ block, the PFD through the bench inverters, the pump at gain code 2 and trim cod
 released from vset_mid, and a 0 V source between the pump and the filter. After three cycles at zero,
 each reference cycle carries one phase error, 25, 50, 100, 150, 200, 300, 450, 600, 800, 1000 and
 1200 ps of alternating sign, and a last cycle at zero checks the drift. The deck prints the charge
-through the sense source in each cycle and the widths of upb and dn at mid-rail. A run takes 123 to
+through the sense source in each cycle and the widths of upb and dn at mid-rail. A run takes 96 to
 173 s of CPU. Each run is named by its attempt and corner (for example fix-ss, the fixed pump at ss)
 in the development folder build/mend/runs, which is not kept.
 
@@ -104,9 +104,17 @@ Pump as built against the fix, from the mid tap:
 | ff, as built | 1.49 | 103.3, 103.6 | 130 to 100 | -18.1 | -39.2, -47.2 |
 | ff, fix | 0.55 | 105.1, 105.5 | 124 to 104 | -2.8 | -52.2, -53.2 |
 
-From the high tap at tt (filter near 1.16 V) the residual went from 1.27 to 0.95 fC and the estimate
-from -35.0 to -36.2 dBc at 0x000400. The cascode has less voltage across it there (0.09 V with
-the output held at 1.25 V at tt, in a DC run).
+The same deck released from the other taps (figures as built, then fixed):
+
+| tap and corner | residual (fC) | up and down (uA) | against widths (fC) | spur estimate, 0x000400 (dBc) | spur estimate, 0x7FFC00 (dBc) | zero-charge phase (ps) |
+|---|---|---|---|---|---|---|
+| low, tt (0.55 V) | 2.09, 0.75 | 93.9 and 92.1, 90.2 and 91.4 | 1.86, 0.48 | -32.5, -38.0 | -44.7, -50.1 | +12.4, +17.9 |
+| high, tt (1.16 V) | 1.27, 0.95 | 85.1 and 85.4, 85.5 and 85.9 | 0.99, 0.68 | -35.0, -36.2 | -44.7, -45.1 | -26.8, -29.5 |
+| high, ss (1.10 V) | 1.58, 1.38 | 71.6 and 70.9, 71.2 and 71.3 | 1.14, 0.79 | -30.5, -30.2 | -39.6, -38.1 | -28.9, -25.3 |
+
+From the high tap the pump's own part still falls, but the estimate hardly moves, and at ss it is
+0.3 and 1.5 dB worse. There the cascode has little voltage across it (0.09 V with the output held at
+1.25 V at tt, in a DC run), and the PFD's widths alone give -37.1 dBc at ss.
 
 The pump's block benches (`make bench DECK=benches/cp_dc.spice CORNER=C` and cp_pulse), as built
 and fixed:
@@ -140,5 +148,6 @@ tt, ss and ff for 0x000400, and on those measured as built -46.3, -39.1 and -56.
 is the PFD's own. The pump's own remainder, its charge against the widths, went from 1.62, 1.65 and
 1.38 fC to 0.35, 0.41 and 0.43 fC at tt, ss and ff, a shallow bow over the whole range.
 
-The model bench, the loop bench and the ten-cycle run have not been run on the fixed pump, nor the
-corner crossings, and the curve was not measured from the low tap.
+From the high tap at ss the cascode leaves the up side little headroom, and a cascode that helps
+there costs gain code 7 at 1.25 V. The model bench, the loop bench, the ten-cycle run and the corner
+crossings have not been run on the fixed pump, and the curve was measured at gain code 2 only.
