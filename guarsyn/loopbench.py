@@ -9,9 +9,16 @@ import numpy as np
 from guarsyn import agreement, model
 from guarsyn.benchkit import (BACKGROUND, FRAC, GAIN_CODE, NINT, REFERENCE, TRIM_CODE, VCTRL_POINTS, BenchError,
                               Corner, control_for, pick_band, vco_bands)
-from guarsyn.fit import block_parameters, main_model, write_parameters
+from guarsyn.fit import block_parameters, main_model, table_charge, write_parameters
 from guarsyn.settling import FREQUENCY_PPM, PHASE_ERROR, PHASE_SETTLE_PS, settling
-from guarsyn.tencycle import reference_delay, ten_cycles
+from guarsyn.tencycle import CHARGE_SIGN_MIN_PS, TEN_CYCLES, reference_delay, ten_cycles
+
+# Pump windows are judged from 1 ns of phase error on, either sign. There they carry 95 fC or more,
+# against the few fC by which the run's windows near zero error depart from the table.
+PUMP_JUDGED_PS = 1000.0
+PUMP_WINDOWS_MIN = 1                      # on each side
+PUMP_PARAMETERS = ("pfd_reset_delay_s", "pump_trim_ratio", f"pump_up_gain_{GAIN_CODE}", f"pump_down_gain_{GAIN_CODE}",
+                   "pump_charge_error_s", "pump_charge_v", "pump_charge_c")
 
 
 def model_agreement(corner, tables, blocks, settled):
@@ -53,15 +60,98 @@ def every_band(tables):
 
 
 def pump_comparison(ten, blocks):
-    """The fitted pump currents at the ten-cycle run's filter voltage against that run's own, at the
-    nominal gain code: the fit's from the lines through the charge curve beyond the reset overlap,
-    the run's from the slope of each switch's charge against its pulse width."""
+    """The model's net charge per cycle against the ten-cycle run's, window by window.
+
+    The run's charge is the up output switch's charge less the down switch's over one reference
+    period around each edge, at the phase error between ref_clk and div_clk at the PFD's pins. The
+    model's comes from the fitted parameters at that phase error and the window's mean pump node
+    voltage, as model_charge computes it. Windows with the pump enabled and at least PUMP_JUDGED_PS
+    of phase error are judged, and pump_fit_gap_pct is the largest difference there as a share of
+    the run's charge. Windows near zero error depart from the table by a few fC in the run, so a
+    percentage on a shorter pulse would measure that departure and not the pump's current. The
+    largest of those departures is printed as pump_fit_zero_fc. The fitted sources at the run's
+    mean pump node voltage are printed for the run's own per-switch currents."""
     parameters, _ = blocks
-    volts = ten["tencycle_pump_out_v"]
-    fitted = {side: float(np.interp(volts, VCTRL_POINTS, parameters[f"pump_{side}_gain_{GAIN_CODE}"])) * 1e6
-              for side in ("up", "down")}
-    gaps = [abs(fitted[side] / ten[f"tencycle_pump_{side}_ua"] - 1) * 100 for side in ("up", "down")]
-    return {"pump_fit_up_ua": fitted["up"], "pump_fit_down_ua": fitted["down"], "pump_fit_gap_pct": max(gaps)}
+    missing = [name for name in PUMP_PARAMETERS if name not in parameters]
+    if missing:
+        raise BenchError(f"pump comparison: no fitted {missing[0]}")
+    windows = ten_cycle_windows(ten)
+    judged = [window for window in windows if abs(window[1]) >= PUMP_JUDGED_PS * 1e-12]
+    for name, sign in (("up", 1), ("down", -1)):
+        count = sum(1 for window in judged if np.sign(window[1]) == sign)
+        if count < PUMP_WINDOWS_MIN:
+            raise BenchError(f"pump comparison: {count} {name} windows beyond {PUMP_JUDGED_PS:.0f} ps of phase "
+                             f"error, at least {PUMP_WINDOWS_MIN} needed")
+
+    if "tencycle_pump_out_v" not in ten:
+        raise BenchError("pump comparison: the ten-cycle run printed no tencycle_pump_out_v")
+    result = {}
+    for side in ("up", "down"):
+        table = parameters[f"pump_{side}_gain_{GAIN_CODE}"]
+        result[f"pump_fit_{side}_ua"] = float(np.interp(ten["tencycle_pump_out_v"], VCTRL_POINTS, table)) * 1e6
+    gaps, offsets = [], []
+    for number, error, charge, volts in windows:
+        fitted = model_charge(parameters, error, volts)
+        result[f"pump_fit_window_{number}_fc"] = fitted * 1e15
+        if abs(error) >= PUMP_JUDGED_PS * 1e-12:
+            gaps.append(abs(fitted - charge) / abs(charge) * 100 if charge else float("inf"))
+        elif abs(error) < CHARGE_SIGN_MIN_PS * 1e-12:
+            offsets.append((charge - fitted) * 1e15)
+    result["pump_fit_gap_pct"] = max(gaps)
+    if offsets:
+        result["pump_fit_zero_fc"] = max(offsets, key=abs)
+    return result
+
+
+def ten_cycle_windows(ten):
+    """Window number, phase error (s), net charge (C) and pump node voltage of every enabled window."""
+    windows = []
+    for number in range(1, TEN_CYCLES):
+        names = [f"tencycle_window_{number}_{name}" for name in ("error_ps", "charge_fc", "pump_v")]
+        missing = [name for name in names if name not in ten]
+        if missing:
+            raise BenchError(f"pump comparison: the ten-cycle run printed no {missing[0]}")
+        error, charge, volts = (ten[name] for name in names)
+        if not all(np.isfinite(value) for value in (error, charge, volts)):
+            raise BenchError(f"pump comparison: window {number} has a figure that is not a number")
+        windows.append((number, error * 1e-12, charge * 1e-15, volts))
+    return windows
+
+
+# MODEL PUMP
+
+def model_charge(parameters, error, vout):
+    """Net charge of one cycle from the model's pump at the nominal gain and trim codes: the sources'
+    current times width, plus the table's departure from it in the reset overlap."""
+    if not VCTRL_POINTS[0] <= vout <= VCTRL_POINTS[-1]:
+        raise BenchError(f"pump comparison: pump node at {vout:.3f} V lies outside the fitted points")
+    overlap = parameters["pfd_reset_delay_s"]
+    up_width = overlap + max(error, 0.0)
+    down_width = overlap + max(-error, 0.0)
+    sources = (trim_ratio(parameters) * source_current(parameters, "up", vout) * up_width
+               - source_current(parameters, "down", vout) * down_width)
+    return sources + departure(parameters, error, overlap, vout)
+
+
+def departure(parameters, error, overlap, vout):
+    """The table's charge less the nominal codes' current times width, held at the table's ends."""
+    points = np.asarray(parameters["pump_charge_error_s"], dtype=float)
+    taps = np.asarray(parameters["pump_charge_v"], dtype=float)
+    held = float(np.clip(error, points[0], points[-1]))
+    tap_v = float(np.clip(vout, taps[0], taps[-1]))
+    up_width = overlap + max(held, 0.0)
+    down_width = overlap + max(-held, 0.0)
+    return (table_charge(parameters, held, tap_v)
+            - trim_ratio(parameters) * source_current(parameters, "up", tap_v) * up_width
+            + source_current(parameters, "down", tap_v) * down_width)
+
+
+def source_current(parameters, side, volts):
+    return float(np.interp(volts, VCTRL_POINTS, parameters[f"pump_{side}_gain_{GAIN_CODE}"]))
+
+
+def trim_ratio(parameters):
+    return float(np.asarray(parameters["pump_trim_ratio"], dtype=float)[TRIM_CODE])
 
 
 def main():
@@ -109,7 +199,10 @@ def main():
         results["settling run"], settled = results["settling run"]
     blocks = results.pop("block fits", None)
     if blocks is not None and "ten-cycle run" in results:
-        results["pump comparison"] = pump_comparison(results["ten-cycle run"], blocks)
+        try:
+            results["pump comparison"] = pump_comparison(results["ten-cycle run"], blocks)
+        except BenchError as error:
+            failures.append(str(error))
     if settled is not None and blocks is not None:
         try:
             results["model agreement"] = model_agreement(corner, tables, blocks, settled)

@@ -254,6 +254,8 @@ def judge_waves(time_axis, wave, aligned, period, vdd):
     up_charges = [abs(window_charge(time_axis, wave["up_switch"], a, b)) for a, b in enabled]
     down_charges = [abs(window_charge(time_axis, wave["down_switch"], a, b)) for a, b in enabled]
     pump_volts = [window_charge(time_axis, wave["cp_out"], a, b) / (b - a) for a, b in enabled]
+    switched = [up - down for up, down in zip(up_charges, down_charges)]
+    per_window = window_figures(errors_ps[1:], switched, charges[1:], pump_volts)
 
     # POWER AND END STATE
     inside = (time_axis >= ref_edges[0]) & (time_axis <= ref_edges[0] + TEN_CYCLES * period)
@@ -271,6 +273,7 @@ def judge_waves(time_axis, wave, aligned, period, vdd):
         "tencycle_pump_up_ua": pump_current(up_charges, up_widths, PUMP_WIDTH_SPAN) * 1e6,
         "tencycle_pump_down_ua": pump_current(down_charges, down_widths, PUMP_WIDTH_SPAN) * 1e6,
         "tencycle_pump_out_v": float(np.mean(pump_volts)),
+        **per_window,
         "power_mw": supply * vdd * 1e3,
         "vctrl_start_v": float(np.mean(wave["vctrl"][first])),
         "vctrl_end_v": float(np.mean(wave["vctrl"][last])),
@@ -280,6 +283,27 @@ def judge_waves(time_axis, wave, aligned, period, vdd):
 
 
 # MEASUREMENTS
+
+def window_figures(errors_ps, switched, output, volts, first=1):
+    """Phase error, net charge and mean pump node voltage of each reference window, named by the
+    window's number from the aligned edge.
+
+    The net charge is the up output switch's charge less the down switch's, which is what the model
+    fit's charge runs count (into the filter and onto the pump's own output capacitance). The
+    output gate pairs' charge is printed beside it. It leaves out the charge that follows the pump
+    node onto the switch nodes behind those gates, about 0.09 pF times the window's change of cp_out."""
+    if not len(errors_ps) == len(switched) == len(output) == len(volts):
+        raise BenchError(f"{len(errors_ps)} phase errors, {len(switched)} and {len(output)} charges and "
+                         f"{len(volts)} voltages")
+    result = {}
+    for window, values in enumerate(zip(errors_ps, switched, output, volts), start=first):
+        error, charge, gates, volt = (float(value) for value in values)
+        result[f"tencycle_window_{window}_error_ps"] = error
+        result[f"tencycle_window_{window}_charge_fc"] = charge * 1e15
+        result[f"tencycle_window_{window}_output_fc"] = gates * 1e15
+        result[f"tencycle_window_{window}_pump_v"] = volt
+    return result
+
 
 def phase_errors(ref_edges, div_edges):
     """Divider edge less reference edge, nearest divider edge to each reference edge (seconds)."""

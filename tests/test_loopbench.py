@@ -78,17 +78,115 @@ def test_expected_moduli_start_with_the_forced_list():
     assert all(16 <= word <= 31 for word in moduli)
 
 
-def test_pump_comparison_reads_the_fitted_tables_at_the_ten_cycle_voltage():
-    from guarsyn import loopbench
-    code = benchkit.GAIN_CODE
+# PUMP COMPARISON
+
+ERRORS = (0.0, 50e-12, -50e-12, 100e-12, -100e-12, 150e-12, -150e-12, 200e-12, -200e-12, 350e-12, -350e-12,
+          600e-12, -600e-12, 900e-12, -900e-12, 1.2e-9, -1.2e-9, 1.5e-9, -1.5e-9)
+TAPS_V = (0.5, 0.85, 1.2)
+
+
+def pump_parameters(up=100e-6, down=95e-6, bend=2e-15, up_scale=1.0):
+    """Fitted pump of flat sources, whose table follows them beyond 200 ps with a constant extra
+    charge there, and up_scale on the up side of both."""
     points = benchkit.VCTRL_POINTS
-    parameters = {f"pump_up_gain_{code}": np.linspace(83e-6, 75e-6, len(points)),
-                  f"pump_down_gain_{code}": np.full(len(points), 77e-6)}
-    ten = {"tencycle_pump_out_v": 0.65, "tencycle_pump_up_ua": 80.0, "tencycle_pump_down_ua": 78.54}
-    result = loopbench.pump_comparison(ten, (parameters, {}))
-    assert result["pump_fit_up_ua"] == pytest.approx(81.0)
-    assert result["pump_fit_down_ua"] == pytest.approx(77.0)
-    assert result["pump_fit_gap_pct"] == pytest.approx(1.96, abs=0.01)
+    errors = np.array(sorted(ERRORS))
+    curve = np.where(errors > 0, up * up_scale * errors, down * errors) + bend
+    return {f"pump_up_gain_{benchkit.GAIN_CODE}": np.full(len(points), up * up_scale),
+            f"pump_down_gain_{benchkit.GAIN_CODE}": np.full(len(points), down),
+            "pump_trim_ratio": np.ones(32), "pfd_reset_delay_s": 110e-12,
+            "pump_charge_error_s": errors, "pump_charge_v": np.array(TAPS_V),
+            "pump_charge_c": np.tile(curve, len(TAPS_V))}
+
+
+def ten_cycle_figures(errors_ps, charges_fc, volts=0.85):
+    figures = {"tencycle_pump_out_v": volts}
+    for number, (error, charge) in enumerate(zip(errors_ps, charges_fc), start=1):
+        figures.update({f"tencycle_window_{number}_error_ps": error, f"tencycle_window_{number}_charge_fc": charge,
+                        f"tencycle_window_{number}_pump_v": volts})
+    return figures
+
+
+# the forced list's running errors at 417 ps a period
+RUN_ERRORS_PS = (0.0, 0.0, -2085.0, 0.0, 2085.0, 0.0, 0.0, -417.0, 1251.0)
+
+
+def test_model_charge_is_the_sources_plus_the_departure():
+    from guarsyn import loopbench
+    parameters = pump_parameters()
+    # Inside the table the model delivers the table, whatever the reset overlap.
+    assert loopbench.model_charge(parameters, 0.0, 0.85) == pytest.approx(2e-15, abs=1e-21)
+    assert loopbench.model_charge(parameters, 0.6e-9, 0.7) == pytest.approx(62e-15, abs=1e-21)
+    assert loopbench.model_charge(parameters, -0.9e-9, 1.0) == pytest.approx(-83.5e-15, abs=1e-21)
+    # Beyond 1.5 ns the departure is held and the sources carry the rest.
+    assert loopbench.model_charge(parameters, 2.0e-9, 0.85) == pytest.approx(202e-15, abs=1e-21)
+    assert loopbench.model_charge(parameters, -2.0e-9, 0.85) == pytest.approx(-188e-15, abs=1e-21)
+    with pytest.raises(benchkit.BenchError, match="outside the fitted points"):
+        loopbench.model_charge(parameters, 1e-9, 1.3)
+
+
+def test_model_charge_scales_the_straight_part_with_the_sources():
+    from guarsyn import loopbench
+    parameters = pump_parameters()
+    parameters[f"pump_up_gain_{benchkit.GAIN_CODE}"] = np.full(len(benchkit.VCTRL_POINTS), 110e-6)
+    # The table and the held departure beyond it: 152 fC at 1.5 ns, less 15 fC of sources there, plus 110 uA
+    # over the whole width at 2 ns.
+    expected = 152e-15 - 110e-6 * 1.61e-9 + 110e-6 * 2.11e-9
+    assert loopbench.model_charge(parameters, 2.0e-9, 0.85) == pytest.approx(expected, abs=1e-21)
+    assert loopbench.model_charge(parameters, 1.0e-9, 0.85) == pytest.approx(102e-15, abs=1e-21)
+
+
+def test_pump_comparison_known_answer():
+    from guarsyn import loopbench
+    parameters = pump_parameters()
+    charges = [loopbench.model_charge(parameters, error * 1e-12, 0.85) * 1e15 for error in RUN_ERRORS_PS]
+    charges[4] *= 1.015
+    charges[1] += 0.4
+    # A window short of 1 ns is printed but not judged.
+    charges[7] *= 1.1
+    result = loopbench.pump_comparison(ten_cycle_figures(RUN_ERRORS_PS, charges), (parameters, {}))
+    assert result["pump_fit_gap_pct"] == pytest.approx(100 * (1 - 1 / 1.015), abs=1e-6)
+    assert result["pump_fit_window_5_fc"] == pytest.approx(100e-6 * 2.085e-9 * 1e15 + 2.0, abs=1e-6)
+    assert result["pump_fit_window_8_fc"] == pytest.approx(-95e-6 * 0.417e-9 * 1e15 + 2.0, abs=1e-6)
+    assert result["pump_fit_zero_fc"] == pytest.approx(0.4, abs=1e-9)
+    assert result["pump_fit_up_ua"] == pytest.approx(100.0)
+    assert result["pump_fit_down_ua"] == pytest.approx(95.0)
+
+
+def test_pump_comparison_fails_on_an_up_side_scaled_by_0_9():
+    from guarsyn import loopbench
+    parameters = pump_parameters()
+    charges = [loopbench.model_charge(parameters, error * 1e-12, 0.85) * 1e15 for error in RUN_ERRORS_PS]
+    ten = ten_cycle_figures(RUN_ERRORS_PS, charges)
+    assert loopbench.pump_comparison(ten, (parameters, {}))["pump_fit_gap_pct"] < 1e-9
+    result = loopbench.pump_comparison(ten, (pump_parameters(up_scale=0.9), {}))
+    assert result["pump_fit_gap_pct"] > 2.0
+    assert result["pump_fit_gap_pct"] == pytest.approx(10 * 208.5 / 210.5, abs=0.05)
+
+
+def test_pump_comparison_refuses_too_few_windows_beyond_the_overlap():
+    from guarsyn import loopbench
+    parameters = pump_parameters()
+    errors = list(RUN_ERRORS_PS)
+    errors[2] = -417.0
+    charges = [loopbench.model_charge(parameters, error * 1e-12, 0.85) * 1e15 for error in errors]
+    with pytest.raises(benchkit.BenchError, match="0 down windows beyond 1000 ps"):
+        loopbench.pump_comparison(ten_cycle_figures(errors, charges), (parameters, {}))
+
+
+def test_pump_comparison_refuses_a_missing_or_garbled_window():
+    from guarsyn import loopbench
+    parameters = pump_parameters()
+    ten = ten_cycle_figures(RUN_ERRORS_PS, [1.0] * len(RUN_ERRORS_PS))
+    del ten["tencycle_window_9_pump_v"]
+    with pytest.raises(benchkit.BenchError, match="no tencycle_window_9_pump_v"):
+        loopbench.pump_comparison(ten, (parameters, {}))
+    ten = ten_cycle_figures(RUN_ERRORS_PS, [1.0] * len(RUN_ERRORS_PS))
+    ten["tencycle_window_3_charge_fc"] = float("nan")
+    with pytest.raises(benchkit.BenchError, match="window 3"):
+        loopbench.pump_comparison(ten, (parameters, {}))
+    del parameters["pump_charge_v"]
+    with pytest.raises(benchkit.BenchError, match="no fitted pump_charge_v"):
+        loopbench.pump_comparison(ten_cycle_figures(RUN_ERRORS_PS, [1.0] * 9), (parameters, {}))
 
 
 class SurveyCorner:

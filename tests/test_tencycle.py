@@ -80,6 +80,16 @@ def test_window_charge_known_answer_and_range():
         tencycle.window_charge(time_axis, current, 5e-9, 11e-9)
 
 
+def test_window_figures_named_from_the_first_enabled_window():
+    result = tencycle.window_figures([1.5, -2085.0], [1.9e-15, -1.96e-13], [1.7e-15, -1.9e-13], [0.87, 0.81])
+    assert result == pytest.approx({
+        "tencycle_window_1_error_ps": 1.5, "tencycle_window_1_charge_fc": 1.9, "tencycle_window_1_output_fc": 1.7,
+        "tencycle_window_1_pump_v": 0.87, "tencycle_window_2_error_ps": -2085.0, "tencycle_window_2_charge_fc": -196.0,
+        "tencycle_window_2_output_fc": -190.0, "tencycle_window_2_pump_v": 0.81})
+    with pytest.raises(BenchError):
+        tencycle.window_figures([1.5, -2085.0], [1.9e-15, -1.96e-13], [1.7e-15], [0.87, 0.81])
+
+
 def test_active_time_of_a_pulse_with_sloped_edges():
     time_axis = np.array([0, 1e-9, 1.1e-9, 3e-9, 3.1e-9, 10e-9])
     signal = np.array([0, 0, 1.8, 1.8, 0, 0])
