@@ -235,20 +235,25 @@ schematic.
        last clean-clone sign-off run at tt, ss and ff: passes against 500 ppm. An earlier
        figure of 18 to 27 ppm came from a fit in plain ngspice, which reads about 600 ppm
        apart from a sign-off run of the same deck, because sign-off starts ngspice with its
-       own settings, and could not be reproduced. The pump current: the DC fit lay 0.5 and
-       4.2 % (up, down) from the ten cycles at ss in the clean-clone run of b542330, because
-       in the loop the filter's ripple moves the pump's source nodes during each pulse
+       own settings, and could not be reproduced. The pump: the DC fit lay 0.5 and 4.2 %
+       (up, down) from the ten cycles at ss in the clean-clone run of b542330, because in the
+       loop the filter's ripple moves the pump's source nodes during each pulse
        (``doc/failures/loop-pump-current-filter-ripple.md``, three recorded attempts). The fit
-       now scales the DC tables by the pump's current into the loop filter, driven by the PFD
-       with the ten-cycle run's phase errors, from three runs at the preset taps. In the
-       sign-off run of ``.ci/run`` on a clean clone of commit fa34ce6 the loop bench gives
-       80.8 and 76.8 uA fitted against 80.6 and 77.1 uA in the ten cycles at ss, 0.39 % apart
-       (``pump_fit_gap_pct``; 0.55 % at tt and 0.13 % at ff): passes against 2 %. The model
-       against the settling run on a 200 ps reference step (``loop --with-model``, same run):
-       10.3 % at tt, 10.0 % at ss and 13.1 % at ff: row ``model_agreement`` passes. In the
-       clean-clone run of 83a9a16, with the transistor run's step at 200 ps instead of a
-       rounded 190.7 ps at tt (``doc/failures/loop-settling-step-rounding.md``): 6.3, 7.8 and
-       7.5 %, and pump fit gaps 0.54, 0.37 and 0.12 %: both rows pass.
+       now takes the pump's net charge per cycle over phase error, driven by the PFD into the
+       released filter from three preset taps, and scales the DC tables by the slopes of its
+       lines. The loop bench compares the model's net charge per cycle, computed from the
+       fitted parameters as the model's pump computes it, with the ten-cycle run's (up output
+       switch less down switch) at each window's own phase error and pump node voltage, on
+       the windows with at least 1 ns of error (``pump_fit_gap_pct``). On the ten-cycle run and
+       block fits at tt in ``build/l5-pump/tt`` (schematic, tree of 1ab61d0) the model lies
+       3.40 % above the run at +2.1 ns, 1.98 % at -2.1 ns and 0.47 % at +1.27 ns: fails
+       against 2 %, cause open. ss and ff were not run on this comparison. The earlier figures
+       (0.54, 0.37 and 0.12 % in the clean-clone run of 83a9a16) compared per-switch slopes,
+       which read each side high by the other switch's drift. The model against the settling
+       run on a 200 ps reference step (``loop --with-model``, clean-clone run of 83a9a16, with
+       the transistor run's step at 200 ps instead of a rounded 190.7 ps at tt,
+       ``doc/failures/loop-settling-step-rounding.md``): 6.3, 7.8 and 7.5 %, row
+       ``model_agreement`` passes.
    * - M2
      - The settling run's oscillator and the model interpolate the same table, so no judged
        figure compares the whole deck's oscillator gain with it.

@@ -97,7 +97,7 @@ deck or figure.
 | closed-loop peaking, eight cases (dB) | 1.07 to 1.30 | 0.94 to 1.13 | 1.34 to 1.44 | at most 2 | same | model |
 | bandwidth against the exact linear loop of the same file and lock point, eight cases (%, dB) | -5.5 to -11.0, -0.04 to -0.10 | -7.4 to -12.2, -0.05 to -0.15 | -5.8 to -11.2, -0.04 to -0.10 | within 3 and 0.1 (M5), or the cause named | `python -m guarsyn.modelbench bandwidth --parameters FILE` on the CI run's fitted files of be564a0 | model and linear loop |
 | worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -59.4 (0x800400) | -54.8 (0x7FFC00) | -56.2 (0x7FFC00) | at most -45 | same | model |
-| pump current into the filter at the ten-cycle run's voltage, fitted against the ten-cycle run (uA, up and down) | 94.6, 97.0 against 94.1, 97.0 | 80.8, 76.8 against 80.6, 77.1 | 120.3, 119.4 against 120.3, 119.5 | within 2 % (L5) | loop bench, CI run (`pump_fit_gap_pct` 0.54, 0.37 and 0.12 %) | model fit and schematic |
+| pump net charge per cycle, model against the ten-cycle run, windows of 1 ns or more (largest difference, %) | 3.40 (fails) | not run | not run | within 2 % (L5) | loop bench's pump comparison on the ten-cycle run and block fits at tt in `build/l5-pump/tt` (tree of 1ab61d0) | model fit and schematic |
 | cold start to lock, band search included (us) | 111.8 | 132.1 | 130.6 | at most 30 (stretch) | model bench, CI run | model |
 | logic bench: failed cases of 15, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` at commit 684394f | model and RTL |
 | untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0132 | 0.0195 | 0.0118 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` | schematic |
@@ -205,12 +205,17 @@ Notes on the loop bench:
   corner, the oscillator bench's curve of the same band and the same fixed-code logic, and compares
   the output phase after the step. The output phase is the divider edge less the quantizer's own
   accumulated error, rebuilt from the moduli, so the quantization noise drops out.
-- Pump current of the whole deck against the model bench's fit (L5): the loop bench prints the
-  fitted currents at the ten-cycle run's mean filter voltage beside that run's own, the slope of
-  switch charge against pulse width. In the CI run, with the pulse fits, they lie 0.54, 0.37 and
-  0.12 % apart at tt, ss and ff (`pump_fit_gap_pct`), against 2 %. The slopes of the charge curve
-  at tt (`build/charge/tt`, schematic) lie 1.35 % apart from the ten-cycle run of that CI run. The fit at DC alone lay 4.2 % apart at ss, because
-  in the loop the filter's ripple moves the pump's source nodes during each pulse
+- Pump charge of the whole deck against the model bench's fit (L5): the loop bench computes the
+  model's net charge per cycle from the fitted parameters, as the model's pump does, at each
+  ten-cycle window's phase error and pump node voltage, and compares it with the run's net charge
+  (up output switch less down switch) on the windows with at least 1 ns of error
+  (`pump_fit_gap_pct`, 2 %). The run's per-switch currents are printed beside it. At tt
+  (`build/l5-pump/tt`, schematic) the model lies 3.40 % above the run at +2.1 ns and 1.98 % at
+  -2.1 ns, and agrees within 0.5 % at +1.27 ns, so the row fails. The cause is open (failure note
+  "Pump charge of the model 3.4 % above the ten-cycle run's on 2.1 ns pulses"). ss and ff were
+  not run on this comparison. The per-switch slopes compared before read each side high by the
+  other switch's drift, so they are no longer judged. The fit at DC alone lay 4.2 % apart at ss,
+  because in the loop the filter's ripple moves the pump's source nodes during each pulse
   (`doc/failures/loop-pump-current-filter-ripple.md`). The fitted oscillator at the ten-cycle
   run's band and preset lies -86, +74 and -109 ppm from the pre-roll of the clean-clone sign-off
   run of b542330 at tt, ss and ff (0.05 % asked); the oscillator fit and the pre-roll did not

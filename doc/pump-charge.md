@@ -83,17 +83,58 @@ recovery between pulses, so the runs keep the loop's 10 ns.
 
 ## Agreement with the ten-cycle run
 
-The loop bench compares the fitted currents at the ten-cycle run's mean filter voltage with the
-slopes of that run's up and down switch charge against pulse width (`pump_fit_gap_pct`, at most
-2 %). Against the ten-cycle runs of the clean-clone run of be564a0, the curves' slopes lie 1.35 %
-apart at tt, 2.6 % at ss and 4.1 % at ff, so the check fails at ss and ff.
+The loop bench compares the model's charge per cycle with the ten-cycle run's, window by window
+(`pump_fit_gap_pct`, at most 2 %, row L5 of the design review). Each window is one reference
+period around a reference edge. Both sides count the same charge:
 
-A run of the ff middle tap that also integrated both output switches' channel currents
-(`build/charge/diag`) shows why. The net charge of each cycle equals the up switch's charge less
-the down switch's within 0.6 fC, but the down switch's charge grows from 13.9 to 19.2 fC as the
-up side's phase error grows from 50 to 1500 ps. The up switch alone rises at 117.7 uA, the net
-charge at 113.7 uA. The ten-cycle run takes each switch alone, so it reads each side high by the
-other switch's drift. The loop integrates the net charge. The check is left as it stands.
+- The run's net charge is the up output switch's charge less the down switch's. In the charge
+  runs that difference equals the printed net charge (into the filter and onto the pump's output
+  capacitance) within 0.6 fC (`build/charge/diag`, ff, middle tap). The output gate pairs' charge,
+  also printed, leaves out what follows the pump node onto the switch nodes behind those gates. In
+  the run below that is about 0.09 pF times the window's change of cp_out, up to 9 fC.
+- The model's charge is computed from the fitted parameters as the model's pump computes it, at
+  the nominal gain and trim codes: the sources' current times width plus the table's departure,
+  at the window's phase error and mean pump node voltage. Inside the table this is the table's
+  charge. Beyond 1.5 ns it is the end point plus the scaled source times the extra width.
+
+The phase errors are taken at the PFD's pins in both decks. The charge runs set them at the
+bench sources, but the two inverter chains and pin loads are equal, so the pins see the same
+difference. In the ten-cycle run div_clk comes from the divider and rises in 46 ps (20 to 80 %)
+against 33 ps for ref_clk, and the errors are read at half the supply. Windows 1 and 2, which
+follow quiet cycles, carry 0.5 to 0.6 fC more than the table at the same error, about 5 ps at the
+curve's slope there, so the offset between the two decks' errors is below 0.5 % of a 2 ns window.
+
+Only windows with at least 1 ns of error are judged. Windows near zero error depart from the
+table by up to 4.3 fC in the run, most right after a large pulse (the pump's zero-charge phase
+moves after a large pulse, as recorded in the failure note "Ten-cycle run at tt: one up
+correction of the wrong sign"). On the 36 fC of the -1 period window that alone is 12 %.
+
+Ten-cycle run and block fits at tt in `build/l5-pump/tt` (schematic, tree of 1ab61d0, windows
+judged by the loop bench's comparison from the run's waves):
+
+| window | phase error (ps) | pump node (V) | run (fC) | model (fC) | difference (%) |
+|---|---|---|---|---|---|
+| 1 | +0.9 | 0.833 | 1.46 | 0.82 | |
+| 2 | +1.5 | 0.835 | 1.41 | 0.90 | |
+| 3 | -2081.3 | 0.780 | -196.35 | -200.24 | 1.98 |
+| 4 | +7.6 | 0.770 | 3.50 | 1.12 | |
+| 5 | +2101.0 | 0.821 | 194.38 | 200.99 | 3.40 |
+| 6 | +21.2 | 0.862 | -0.70 | 3.55 | |
+| 7 | +21.7 | 0.849 | 4.51 | 3.52 | |
+| 8 | -395.1 | 0.837 | -36.04 | -37.91 | 5.2, not judged |
+| 9 | +1270.9 | 0.856 | 122.83 | 123.40 | 0.47 |
+
+`pump_fit_gap_pct` is 3.40 % and the check fails at tt. The model is higher on both ±2.1 ns
+windows, while at +1.27 ns it agrees within 0.5 %. The ten-cycle run's per-switch currents are
+94.80 and 96.66 uA (`tencycle_pump_up_ua`, `_down_ua`), the fitted sources at its mean pump node
+voltage 93.75 and 95.76 uA. CPU of the run: 1,545 s in all, 559 s of it the ten-cycle deck and
+433 s the block fits. The cause of the gap is open (failure note "Pump charge of the model 3.4 % above the
+ten-cycle run's on 2.1 ns pulses").
+Applied to the waves of the clean-clone run of be564a0 at tt with the same fits, the comparison
+gives 3.59 %.
+
+The comparison can fail. With the up side of the same fits scaled by 0.9 (every gain code's up
+table and the table's charges at positive errors) it gives 9.58 % on the same run.
 
 ## Fault run
 
