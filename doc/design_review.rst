@@ -247,7 +247,11 @@ schematic.
        the windows with at least 1 ns of error (``pump_fit_gap_pct``). On the ten-cycle run and
        block fits at tt in ``build/l5-pump/tt`` (schematic, tree of 1ab61d0) the model lies
        3.40 % above the run at +2.1 ns, 1.98 % at -2.1 ns and 0.47 % at +1.27 ns: fails
-       against 2 %, cause open. ss and ff were not run on this comparison. The earlier figures
+       against 2 %. The charge deck run in the ten-cycle run's order of errors matches the
+       whole deck within 0.81 fC on every window, so the pump is fitted to the same loop and
+       the gap is the pump's memory of the cycles before, which the model's table lacks
+       (``doc/failures/loop-pump-charge-long-pulse.md``). ss and ff were not run on this
+       comparison. The earlier figures
        (0.54, 0.37 and 0.12 % in the clean-clone run of 83a9a16) compared per-switch slopes,
        which read each side high by the other switch's drift. The model against the settling
        run on a 200 ps reference step (``loop --with-model``, clean-clone run of 83a9a16, with

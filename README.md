@@ -211,9 +211,11 @@ Notes on the loop bench:
   (up output switch less down switch) on the windows with at least 1 ns of error
   (`pump_fit_gap_pct`, 2 %). The run's per-switch currents are printed beside it. At tt
   (`build/l5-pump/tt`, schematic) the model lies 3.40 % above the run at +2.1 ns and 1.98 % at
-  -2.1 ns, and agrees within 0.5 % at +1.27 ns, so the row fails. The cause is open (failure note
-  "Pump charge of the model 3.4 % above the ten-cycle run's on 2.1 ns pulses"). ss and ff were
-  not run on this comparison. The per-switch slopes compared before read each side high by the
+  -2.1 ns, and agrees within 0.5 % at +1.27 ns, so the row fails. The cause is the pump's memory
+  of the cycles before, which the model's table lacks. The charge deck run in the ten-cycle run's
+  order of errors matches the whole deck within 0.81 fC on every window (failure note "Pump charge
+  of the model 3.4 % above the ten-cycle run's on 2.1 ns pulses"). ss and ff were not run on this
+  comparison. The per-switch slopes compared before read each side high by the
   other switch's drift, so they are no longer judged. The fit at DC alone lay 4.2 % apart at ss,
   because in the loop the filter's ripple moves the pump's source nodes during each pulse
   (`doc/failures/loop-pump-current-filter-ripple.md`). The fitted oscillator at the ten-cycle

@@ -10,23 +10,31 @@ ten-cycle run and block fits at tt in `build/l5-pump/tt` (schematic) it gives 3.
 | 5 | +2101.0 | 194.38 | 200.99 | -6.62 |
 | 9 | +1270.9 | 122.83 | 123.40 | -0.57 |
 
-The waves of the clean-clone run of be564a0 at tt give 3.59 % with the same fits.
+The waves of the clean-clone run of be564a0 at tt give 3.59 % with the same fits. The pulse
+widths in the ten-cycle run follow the measured phase errors within 6 ps, so the PFD sees the
+errors that the comparison uses.
 
-What the runs show:
+## Cause
 
-- The pulse widths in the ten-cycle run follow the measured phase errors within 6 ps, so the PFD
-  sees the errors that the comparison uses.
-- Between the +1.27 and +2.1 ns windows the run's net charge grows by 86.2 uA times the extra
-  width. The charge runs' up side grows by 92 to 93 uA from 600 ps to 1.5 ns at the middle tap,
-  and the model extends it beyond 1.5 ns at the line's 93.5 uA.
-- The charge runs stop at 1.5 ns, so the ±2.1 ns windows are the model's extension and not the
-  table. Their change of cp_out over the window (73 and -78 mV at ±1.5 ns in the charge runs,
-  -80 and +97 mV at ±2.1 ns in the ten-cycle run) scales with the charge in both decks.
-- The windows near zero error depart from the table by 2.4 and -4.3 fC right after the ±2.1 ns
-  windows, against 0.5 to 0.6 fC after quiet cycles.
+The pump's charge in a cycle depends on the cycles before it, and the model's table does not. The
+fit's charge runs put every error right after its opposite, while in the ten-cycle run the
++2.1 ns window comes two cycles after the -2.1 ns one, with a quiet cycle between.
+`scripts/pump_charge_order.py` runs the charge deck at the middle tap at tt twice
+(`build/l5-pump/order/tt`, schematic, 154 s of CPU):
 
-Cause not established. Two readings fit the figures and neither has been run: the pump's memory
-of the large pulse before (the dummy node follows the pump node slowly, so a source node can start
-the next pulse from another voltage) and a bend of the up side beyond 1.5 ns that the table does
-not reach. A charge run with the ten-cycle run's errors in its order, and one with errors out to
-2.1 ns, would tell the two apart.
+- In the ten-cycle run's order of errors the deck gives -196.84, 194.36 and 122.09 fC on the
+  three judged windows and matches the whole deck within 0.81 fC on all nine windows, the quiet
+  ones included. The pump in the loop thus behaves as in its block bench.
+- Alternating out to ±2.1 ns, as the fit runs it, the deck gives 199.36 and -201.80 fC at +2.1
+  and -2.1 ns. The model's extension beyond the table lies 0.63 and 0.44 % from these.
+
+So the order moves the +2.1 ns charge by 4.7 to 5.0 fC (2.5 %) and the -2.1 ns charge by 5.0 to
+6.8 fC, in both repeats of the sequence, while the model extends the table correctly. A table over the present phase error cannot
+carry this memory.
+
+## Fix
+
+None made yet. The model's pump or the fit's charge runs must change, and both lie outside the
+loop bench. Either the model's pump takes a term of the cycle before, fitted from runs like the
+ones above, or the charge runs measure the table in an order nearer the loop's. The comparison
+stays as it is and fails at tt until then.
