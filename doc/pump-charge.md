@@ -128,15 +128,14 @@ judged by the loop bench's comparison from the run's waves):
 windows, while at +1.27 ns it agrees within 0.5 %. The ten-cycle run's per-switch currents are
 94.80 and 96.66 uA (`tencycle_pump_up_ua`, `_down_ua`), the fitted sources at its mean pump node
 voltage 93.75 and 95.76 uA. CPU of the run: 1,545 s in all, 559 s of it the ten-cycle deck and
-433 s the block fits.
+433 s the block fits. Applied to the waves of the clean-clone run of be564a0 at tt with the same
+fits, the comparison gives 3.59 %.
 
 The gap is the pump's memory of the cycles before, which the table lacks. The charge deck run in
 the ten-cycle run's order of errors (`scripts/pump_charge_order.py`, middle tap, tt) matches the
 whole deck within 0.81 fC on every window, and run alternating out to ±2.1 ns it lies within
 0.63 % of the model's extension beyond the table. The failure note "Pump charge of the model
 3.4 % above the ten-cycle run's on 2.1 ns pulses" gives the figures.
-Applied to the waves of the clean-clone run of be564a0 at tt with the same fits, the comparison
-gives 3.59 %.
 
 The comparison can fail. With the up side of the same fits scaled by 0.9 (every gain code's up
 table and the table's charges at positive errors) it gives 9.58 % on the same run.
