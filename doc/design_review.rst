@@ -257,6 +257,22 @@ schematic.
        the transistor run's step at 200 ps instead of a rounded 190.7 ps at tt,
        ``doc/failures/loop-settling-step-rounding.md``): 6.3, 7.8 and 7.5 %, row
        ``model_agreement`` passes.
+   * - M1
+     - The pump's charge per cycle is not two straight lines over the phase error: the up
+       side's turn-on transient outlasted the reset overlap. The model's pump was a current
+       times a width and could not show the bend.
+     - high
+     - The fit measures the charge curve (``benches/pump_charge.spice``, 19 phase errors from
+       -1.5 to +1.5 ns at each preset tap), prints the two lines beyond the reset overlap and
+       ``pump_curve_residual_fc``, and the model's pump delivers the table's charge. The up
+       units sit behind an lvt cascode and the dummy switch opens only after the output switch
+       closes (``doc/failures/chargepump-up-turn-on.md``, seven attempts).
+     - ``signoff sim`` of the model bench at tt on commit 77ca02f (model on the fitted curve):
+       residual 0.23 fC (0.76 fC before the mend), spur -39.2 dBc at 0x004000 (-33.4 dBc
+       before): *fails* against -45 dBc, ``guarsyn:spec:spur``. The rest of the bend comes
+       from the PFD's widths near zero phase error. ``tests/test_fit.py`` fits the two lines
+       of a synthetic concave curve. The planted pump fault: pending
+       (``fault_circuit_model``).
    * - M2
      - The settling run's oscillator and the model interpolate the same table, so no judged
        figure compares the whole deck's oscillator gain with it.
