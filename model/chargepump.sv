@@ -95,20 +95,20 @@ module chargepump import guarsyn_model_pkg::*; (
     return ratio[k] + (ratio[k + 1] - ratio[k]) * (v - extended_v[k]) / (extended_v[k + 1] - extended_v[k]);
   endfunction
 
-  function automatic real up_current(int code, real v);
+  function automatic real source_current(real fitted [9], real extended [OuterPoints + 2], logic to_ground, real v);
     if (v < points[0])
-      return up_table[code][0] * outer_ratio(v, up_extended[code], 1'b0);
+      return fitted[0] * outer_ratio(v, extended, to_ground);
     if (v > points[8])
-      return up_table[code][8] * outer_ratio(v, up_extended[code], 1'b0);
-    return interpolate(v, points, up_table[code]);
+      return fitted[8] * outer_ratio(v, extended, to_ground);
+    return interpolate(v, points, fitted);
+  endfunction
+
+  function automatic real up_current(int code, real v);
+    return source_current(up_table[code], up_extended[code], 1'b0, v);
   endfunction
 
   function automatic real down_current(int code, real v);
-    if (v < points[0])
-      return down_table[code][0] * outer_ratio(v, down_extended[code], 1'b1);
-    if (v > points[8])
-      return down_table[code][8] * outer_ratio(v, down_extended[code], 1'b1);
-    return interpolate(v, points, down_table[code]);
+    return source_current(down_table[code], down_extended[code], 1'b1, v);
   endfunction
 
   // CHARGE CURVE

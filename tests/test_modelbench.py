@@ -381,20 +381,14 @@ def fixed_code_case(name, lock_vctrl, gain, fractional, mismatch, held, scale=1.
     return measured, (linear["linear_bandwidth_mhz"] * 1e6, linear["linear_peaking_db"])
 
 
+@pytest.mark.parametrize("fractional, name", [(False, "linear"), (True, "fitted")])
 @pytest.mark.parametrize("lock_vctrl, gain", END_CASES)
-def test_linear_case_matches_the_linear_loop(standin, lock_vctrl, gain):
-    # integer word, no mismatch, pump held beyond the fitted points
-    (bandwidth, peaking), (linear, linear_peaking) = fixed_code_case(f"linear_{lock_vctrl}", lock_vctrl, gain,
-                                                                     fractional=False, mismatch=False, held=True)
-    assert bandwidth == pytest.approx(linear, rel=0.03)
-    assert peaking == pytest.approx(linear_peaking, abs=0.1)
-
-
-@pytest.mark.parametrize("lock_vctrl, gain", END_CASES)
-def test_fractional_case_with_mismatch_matches_the_linear_loop(standin, lock_vctrl, gain):
-    # the pump's gain is the up and down currents weighted by the sides the phase errors fall on
-    (bandwidth, peaking), (linear, linear_peaking) = fixed_code_case(f"fitted_{lock_vctrl}", lock_vctrl, gain,
-                                                                     fractional=True, mismatch=True, held=True)
+def test_held_pump_matches_the_linear_loop(standin, lock_vctrl, gain, fractional, name):
+    # the integer word without mismatch, and the fractional word with it, whose pump gain is the up
+    # and down currents weighted by the sides the phase errors fall on
+    (bandwidth, peaking), (linear, linear_peaking) = fixed_code_case(f"{name}_{lock_vctrl}", lock_vctrl, gain,
+                                                                     fractional=fractional, mismatch=fractional,
+                                                                     held=True)
     assert bandwidth == pytest.approx(linear, rel=0.03)
     assert peaking == pytest.approx(linear_peaking, abs=0.1)
 
