@@ -56,6 +56,8 @@ Other targets:
 | `make tables` | the quantizer's tables solved again (about an hour) |
 | `make signoff` | the whole sign-off, with its CPU time in `build/signoff.time` |
 | `make cpu` | CPU time by bench, run and corner of the last sign-off run, from the figures the benches print |
+| `build/venv/bin/python scripts/early_delays.py` | runs the PFD fit deck at ss and ff and writes the arbiter's decision delays for the flow's input delays of early (`flow/early_delays.tcl`) |
+| `build/venv/bin/python scripts/pump_charge_order.py --corner tt` | the pump charge deck run in the ten-cycle run's order of phase errors and alternating out to 2.1 ns, to show the pump's memory of earlier cycles |
 
 `make budget`, `make layout` and `make datasheet` stop with the pending item that they wait for.
 The model bench runs outside sign-off as
