@@ -45,6 +45,13 @@ calibration at N 24.0 at tt stepped from code 16 to 9, one code each 1,000 cycle
 
 ## Fix
 
-Not found yet. The model now shows the bend, so the row judges the pump as built. The
-architecture asks that the up side's turn-on settle inside the reset overlap, which the pump
-does not do at any corner.
+The model shows the bend, so the row judges the pump as built. The up side was then mended: its
+units sit behind an lvt cascode, and the dummy switch opens only after the output switch has
+closed (`doc/failures/chargepump-up-turn-on.md`, seven attempts). Under `signoff sim` of the model
+bench at tt on commit 77ca02f the worst residual from the two lines fell from 0.76 to 0.23 fC, the
+worst spur rose from -33.4 to -39.2 dBc (0x004000, harmonic 1) and the cold start fell to
+96.8 us. The row still misses at tt. The rest of the bend lies in the PFD's own output widths near
+zero phase error, whose up-minus-down width grows 1.10 times as fast as the phase error at tt and
+1.17 times at ss up to about 200 ps, and an ideal pump on those widths alone gives -45.9 and
+-38.9 dBc at tt and ss (estimate from the charge curve through the quantizer's sequence, in the
+note on the up side). The spur row stays in `signoff/pending` until the PFD is mended.
