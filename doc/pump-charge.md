@@ -52,12 +52,14 @@ times width. The rest is delivered as a constant current over the reset overlap,
 sources. The table is measured at the nominal gain code (2) and trim code (16), so other codes keep
 the nominal codes' bend and move the straight part by their own DC tables. Beyond 1.5 ns of phase
 error and beyond the end taps the departure is held at its end value, and outside the fitted
-control voltages it falls to zero at the rails with the sources.
+control voltages it follows the source that gives way at that end of the fit's DC sweep.
 
 ## Figures
 
 From the schematic, the charge runs of `build/charge/C` with the pump, PFD and filter runs of the
-same folder:
+same folder. These runs and the ten-cycle comparison below were made on the pump before its up
+side was mended (commit 70e77b9, `doc/failures/chargepump-up-turn-on.md`); `README.md` gives the
+mended pump's figures.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
