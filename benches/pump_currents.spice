@@ -6,9 +6,10 @@ Pump currents at DC over the pump node for every gain code, with the trim ratios
 
 .param band=0 trim=16 gain=2
 * The gain code of the trim sweep, and the sweep of the pump node: beyond the usable vctrl
-* (0.45 to 1.25 V) too, so that the model can take the sources' compliance from it.
+* (0.45 to 1.25 V) too, so that the model can take the sources' compliance from it, and under
+* the lowest corner's supply (1.71 V).
 .param trim_gain=3
-.param sweep_start=0.05 sweep_stop=1.76 sweep_step=0.1
+.param sweep_start=0.05 sweep_stop=1.66 sweep_step=0.1
 .csparam vdd={vdd}
 .csparam trim={trim}
 .csparam gain={gain}

@@ -59,7 +59,7 @@ CHARGE_ERRORS = (0.0, 50e-12, -50e-12, 100e-12, -100e-12, 150e-12, -150e-12, 200
 CHARGE_POINTS = len(CHARGE_ERRORS)
 LINE_POINTS_MIN = 3                       # points beyond the reset overlap on each side of the curve
 LINE_SLOPE_MIN = 1e-6                     # a side whose line rises less than this is taken as dead (A)
-PUMP_SWEEP = np.round(np.arange(0.05, 1.7501, 0.1), 2)  # the pump node's DC sweep, beyond the usable vctrl too
+PUMP_SWEEP = np.round(np.arange(0.05, 1.6501, 0.1), 2)  # the pump node's DC sweep, under the lowest corner's vdd
 OUTER = (PUMP_SWEEP < VCTRL_POINTS[0] - 1e-6) | (PUMP_SWEEP > VCTRL_POINTS[-1] + 1e-6)
 OUTER_POINTS = PUMP_SWEEP[OUTER]
 
@@ -192,6 +192,8 @@ def varactor_load(corner, name, vctrl):
 # BIAS AND PUMP AT DC
 
 def pump_deck(corner):
+    if PUMP_SWEEP[-1] > corner.vdd - 0.05:
+        raise BenchError(f"fit_pump: the pump node's sweep to {PUMP_SWEEP[-1]} V passes vdd {corner.vdd} V less 50 mV")
     return benchkit.bench_deck(corner, "pump_currents", trim=TRIM_CODE, gain=benchkit.GAIN_CODE,
                                trim_gain=TRIM_RATIO_GAIN % GAIN_CODES)
 

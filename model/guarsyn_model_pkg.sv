@@ -5,7 +5,7 @@ package guarsyn_model_pkg;
   localparam int MaxKnees = 24;
   localparam int ChargePoints = 19;           // phase errors of the pump's charge table
   localparam int ChargeTaps = 3;
-  localparam int OuterPoints = 9;            // pump's DC sweep beyond the usable vctrl
+  localparam int OuterPoints = 8;            // pump's DC sweep beyond the usable vctrl
 
   import "DPI-C" function real param_real(input string name, input int index);
 

@@ -26,7 +26,7 @@ struct InputError : std::runtime_error {
 
 const size_t charge_points = 19;  // as ChargePoints in the model package
 const size_t charge_taps = 3;
-const size_t outer_points = 9;    // as OuterPoints in the model package
+const size_t outer_points = 8;    // as OuterPoints in the model package
 
 std::map<std::string, size_t> required_parameters() {
     std::map<std::string, size_t> counts = {

@@ -93,13 +93,13 @@ def test_pump_log_gives_positive_currents_and_the_trim_ratio():
 def test_pump_log_gives_the_sources_beyond_the_usable_vctrl_as_ratios():
     pump, _ = fit.pump_figures((CASES / "fit_pump.log").read_text(), 8)
     outer = pump["pump_outer_v"]
-    assert list(outer) == pytest.approx([0.05, 0.15, 0.25, 0.35, 1.35, 1.45, 1.55, 1.65, 1.75])
+    assert list(outer) == pytest.approx([0.05, 0.15, 0.25, 0.35, 1.35, 1.45, 1.55, 1.65])
     for gain in range(8):
         up, down = pump[f"pump_up_outer_gain_{gain}"], pump[f"pump_down_outer_gain_{gain}"]
         # each source holds near the end points and gives way only near the rail it drives towards
         assert up[outer == 0.35][0] == pytest.approx(1, abs=0.02)
         assert down[outer == 1.35][0] == pytest.approx(1, abs=0.02)
-        assert down[0] < 0.7 and up[-1] < 0.7
+        assert down[0] < 0.7 and up[-1] < 0.9
 
 
 def test_pump_sweep_off_its_grid_fails():

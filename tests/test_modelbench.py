@@ -330,7 +330,7 @@ def held_pump(values, lock_vctrl, margin=0.15):
     else:
         moved = np.concatenate((points[1:], [points[-1] + margin]))
     # held flat beyond the moved points too, on an outer grid clear of them
-    outer = np.concatenate((np.linspace(0.02, moved[0] - 0.02, 4), np.linspace(moved[-1] + 0.02, 1.78, 5)))
+    outer = np.concatenate((np.linspace(0.02, moved[0] - 0.02, 4), np.linspace(moved[-1] + 0.02, 1.78, 4)))
     overrides = {"vctrl_points": moved, "pump_outer_v": outer}
     for name, table in values.items():
         if "_outer_gain_" in name:

@@ -9,4 +9,4 @@ These inputs are written by the project for its own tests.
 | fit_pump_missing.log, fit_filter_garbled.log | the same logs with one line removed or given a unit, by hand |
 | fit_pfd_ss.log | figure lines printed by the model fit's PFD deck at ss, from the run of `scripts/early_delays.py` |
 | fit_divider_bias.raw, fit_divider_rest.raw | ngspice ASCII operating points written by the divider fit's two start decks (`guarsyn/fit.py`) |
-| model_fitted_tt.params | the model parameter file that `guarsyn/fit.py` wrote at tt under `signoff sim signoff/guarsyn.toml model --corner tt` on commit 1ab61d0, read by the model's comparison with the linear loop |
+| model_fitted_tt.params | the model parameter file that `guarsyn/fit.py` wrote at tt under `signoff sim signoff/guarsyn.toml model --corner tt` on commit 1ab61d0, with the pump's outer point at 1.75 V dropped by hand when the fit's sweep was cut to 1.65 V, read by the model's comparison with the linear loop |
