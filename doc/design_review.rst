@@ -126,8 +126,8 @@ schematic.
      - Phase-domain oscillator and divider that emit only div_clk. CPU time of each run is
        printed as a figure.
      - The loop bench prints the CPU time of each run; the times are in ``README.md``. The
-       sign-off's own budget of 14,000 s of CPU and 35 minutes *fails*: 26,425 s and
-       76 minutes in the clean-clone run of be564a0 (``cpu_budget``).
+       sign-off's own budget of 14,000 s of CPU and 35 minutes *fails*: 20,393 s and
+       51 minutes in the clean-clone run of 95485cf (``cpu_budget``).
    * - S1
      - fcount reads about 2 % low, because the first 2/3 cell gives floor(N/2) pulses a
        division cycle while the quantizer runs.
@@ -250,12 +250,12 @@ schematic.
        whole deck within 0.81 fC on every window, so the pump is fitted to the same loop and
        the gap is the pump's memory of the cycles before, which the model's table lacks
        (``doc/failures/loop-pump-charge-long-pulse.md``). ss and ff were not run on this
-       comparison. The earlier figures
-       (0.54, 0.37 and 0.12 % in the clean-clone run of 83a9a16) compared per-switch slopes,
-       which read each side high by the other switch's drift. The model against the settling
-       run on a 200 ps reference step (``loop --with-model``, clean-clone run of 83a9a16, with
-       the transistor run's step at 200 ps instead of a rounded 190.7 ps at tt,
-       ``doc/failures/loop-settling-step-rounding.md``): 6.3, 7.8 and 7.5 %, row
+       comparison in that run. In the sign-off run of ``.ci/run`` on a clean clone of commit
+       95485cf, with the pump's up side mended: 1.64, 2.15 and 1.53 % at tt, ss and ff,
+       *fails* at ss (``review_l5``). The earlier figures (0.54, 0.37 and 0.12 % in the
+       clean-clone run of 83a9a16) compared per-switch slopes, which read each side high by
+       the other switch's drift. The model against the settling run on a 200 ps reference
+       step (``loop --with-model``, same run of 95485cf): 3.9, 8.3 and 4.7 %, row
        ``model_agreement`` passes.
    * - M1
      - The pump's charge per cycle is not two straight lines over the phase error: the up
@@ -267,9 +267,10 @@ schematic.
        ``pump_curve_residual_fc``, and the model's pump delivers the table's charge. The up
        units sit behind an lvt cascode and the dummy switch opens only after the output switch
        closes (``doc/failures/chargepump-up-turn-on.md``, seven attempts).
-     - ``signoff sim`` of the model bench at tt on commit 77ca02f (model on the fitted curve):
-       residual 0.23 fC (0.76 fC before the mend), spur -39.2 dBc at 0x004000 (-33.4 dBc
-       before): *fails* against -45 dBc, ``guarsyn:spec:spur``. The rest of the bend comes
+     - Model bench in the sign-off run of ``.ci/run`` on a clean clone of commit 95485cf
+       (model on the fitted curve): residual 0.23, 0.22 and 0.48 fC at tt, ss and ff (0.76 fC
+       at tt before the mend), spur -39.2, -33.7 and -48.5 dBc at 0x004000 (-33.4 dBc at tt
+       before): *fails* against -45 dBc at tt and ss, ``guarsyn:spec:spur``. The rest of the bend comes
        from the PFD's widths near zero phase error. ``tests/test_fit.py`` fits the two lines
        of a synthetic concave curve. The planted pump fault: pending
        (``fault_circuit_model``).
@@ -324,12 +325,11 @@ schematic.
        the pump's gain as the slope of the model's charge per cycle at the settled cycles'
        phase errors, which includes the charge curve's bend of M1, a true effect of the pump.
      - The model bench prints the linear loop's bandwidth and peaking and both gaps beside
-       every case. ``signoff sim`` of the model bench at tt on commit 1ab61d0 (model, linear
-       loop recomputed at commit 90ec094): gaps -0.5 to -1.2 % and within 0.01 dB at the
-       eight cases. ``tests/test_modelbench.py`` holds the model with fixed codes within 3 %
+       every case. Sign-off run of ``.ci/run`` on a clean clone of commit 95485cf (model):
+       gaps -0.6 to 0.8, -1.4 to 0.5 and -0.2 to 0.4 % and within 0.03 dB at the eight cases
+       at tt, ss and ff: passes. ``tests/test_modelbench.py`` holds the model with fixed codes within 3 %
        and 0.1 dB of the linear loop at both ends on that fitted file, with the pump held
-       flat and with the model's own pump, and a pump 10 % low fails the comparison. ss and
-       ff are not run yet on this model.
+       flat and with the model's own pump, and a pump 10 % low fails the comparison.
    * - M6
      - The gain calibration does not hold the bandwidth at the crossings (0.574 MHz at
        ss_cold on band 31 locked at 1.25 V).

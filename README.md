@@ -72,10 +72,10 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 the model, as the last column says. Nothing is drawn or extracted yet. The run column names the run
 that made the figure. Rows of the specification that have no figure yet, or miss, are listed in
 `signoff/pending`. The loop, model, oscillator and buffer figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 83a9a16 with an empty HOME, on 8 cores (the run named "CI run"
-below). It ended SIGNOFF OPEN, with only the pending rows open, and caught the logic fault; 382
-tests passed. Commit be564a0 takes out that commit's ngspice slots (see Run time) and changes no
-deck or figure.
+`.ci/run` on a clean clone of commit 95485cf with an empty HOME, on 8 cores (the run named "CI run"
+below). It ended SIGNOFF OPEN, with only the pending rows open, and caught the logic fault; 436
+tests passed. The pump in that run has its cascoded up side, and the model's pump carries the
+measured charge curve.
 
 | figure | tt | ss | ff | limit | run | from |
 |---|---|---|---|---|---|---|
@@ -87,20 +87,22 @@ deck or figure.
 | ten cycles: counts as commanded | 10 of 10 | 10 of 10 | 10 of 10 | every cycle | loop bench, CI run | schematic |
 | ten cycles: up and down corrections judged, wrong | 2 and 2, none | 4 and 2, none | 2 and 2, none | at least 2 each, none wrong | same | schematic |
 | ten cycles: start off the target (ppm) | 1.6 | 5.8 | -6.7 | within 50 | same | schematic |
-| supply power in lock, analog blocks (mW) | 14.1 | 12.0 | 16.8 | at most 50 at tt | same | schematic |
+| supply power in lock, analog blocks (mW) | 14.1 | 12.0 | 16.9 | at most 50 at tt | same | schematic |
 | settling: band at vset_mid, start off the target (ppm) | 13, -2525 | 6, -1160 | 20, 2488 | | same | schematic, phase-domain oscillator and divider |
 | settling: lock after release (us) | 10.88 | 10.88 | 10.88 | held to the end | same | same |
-| settling: mean output frequency error (ppm) | 3.1 | 2.9 | -0.1 | within 10 | same | same |
-| settling: spread of the mean phase error over the last three 2 us windows (ps) | 1.2 | 2.3 | 2.6 | within 10 | same | same |
-| model against the settling run, 200 ps reference step (% of the step) | 6.3 | 7.8 | 7.5 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs | schematic and model |
+| settling: mean output frequency error (ppm) | 3.1 | 6.1 | 2.6 | within 10 | same | same |
+| settling: spread of the mean phase error over the last three 2 us windows (ps) | 1.7 | 3.3 | 2.4 | within 10 | same | same |
+| model against the settling run, 200 ps reference step (% of the step) | 3.9 | 8.3 | 4.7 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs | schematic and model |
 | ten cycles: whole deck's oscillator gain against the table's slope over the same two control voltages (MHz/V, gap) | 35.73 against 36.70, 2.65 % | 36.95 against 38.90, 5.03 % | 32.40 against 33.60, 3.58 % | gap within 10 % (project row `kvco_gap`, M2) | loop bench, CI run | schematic against the oscillator bench |
 | ten cycles: counter over 8 reference periods against the half-rate clock's edges | 93 of 93 | 93 of 93 | 93 of 93 | within 1 (project row `fcount`, M4) | same | schematic |
-| closed-loop bandwidth, eight cases (MHz) | 0.795 to 0.979 | 0.715 to 0.927 | 0.877 to 0.991 | 0.7 to 1.4 | model bench, CI run | model |
-| closed-loop peaking, eight cases (dB) | 1.07 to 1.30 | 0.94 to 1.13 | 1.34 to 1.44 | at most 2 | same | model |
-| bandwidth against the exact linear loop of the same file and lock point, eight cases (%, dB) | -5.5 to -11.0, -0.04 to -0.10 | -7.4 to -12.2, -0.05 to -0.15 | -5.8 to -11.2, -0.04 to -0.10 | within 3 and 0.1 (M5), or the cause named | `python -m guarsyn.modelbench bandwidth --parameters FILE` on the CI run's fitted files of be564a0 | model and linear loop |
-| worst fractional spur of the sweep, untrimmed pump, tracking on (dBc) | -59.4 (0x800400) | -54.8 (0x7FFC00) | -56.2 (0x7FFC00) | at most -45 | same | model |
-| pump net charge per cycle, model against the ten-cycle run, windows of 1 ns or more (largest difference, %) | 3.40 (fails) | not run | not run | within 2 % (L5) | loop bench's pump comparison on the ten-cycle run and block fits at tt in `build/l5-pump/tt` (tree of 1ab61d0) | model fit and schematic |
-| cold start to lock, band search included (us) | 111.8 | 132.1 | 130.6 | at most 30 (stretch) | model bench, CI run | model |
+| closed-loop bandwidth, eight cases (MHz) | 0.867 to 1.084 | 0.814 to 1.038 | 0.969 to 1.057 | 0.7 to 1.4 | model bench, CI run | model |
+| closed-loop peaking, eight cases (dB) | 1.18 to 1.33 | 1.07 to 1.14 | 1.44 to 1.54 | at most 2 | same | model |
+| bandwidth and peaking against the exact linear loop of the same file and lock point, eight cases (%, dB) | -0.6 to 0.8, within 0.01 | -1.4 to 0.5, within 0.03 | -0.2 to 0.4, within 0.01 | within 3 and 0.1 (M5) | same | model and linear loop |
+| gain codes chosen by the calibration, eight cases | 6, 5, 0, 0, 6, 6, 0, 0 | 7, 7, 1, 1, 7, 7, 1, 2 | 4, 4, 0, 0, 5, 4, 0, 0 | 0 to 7 (one to spare at each end asked by M6, pending) | same | model |
+| worst fractional spur of the sweep, untrimmed pump on its measured charge curve, tracking on (dBc) | -39.2 (0x004000, harmonic 1) | -33.7 (0x004000, harmonic 1) | -48.5 (0x004000, harmonic 1) | at most -45 (misses at tt and ss, pending) | same | model |
+| pump charge curve: untrimmed beta (up line over down line) at the taps lo, mid, hi; largest residual from the two lines (fC) | 0.977, 0.986, 0.977; 0.23 | 0.985, 0.992, 0.980; 0.22 | 0.968, 0.984, 0.982; 0.48 | | model fit in the model bench, CI run | schematic |
+| pump net charge per cycle, model against the ten-cycle run, windows of 1 ns or more (largest difference, %) | 1.64 | 2.15 (fails) | 1.53 | within 2 % (L5) | loop bench, CI run | model fit and schematic |
+| cold start to lock, band search included (us) | 96.8 | 121.0 | 116.6 | at most 30 (stretch) | model bench, CI run | model |
 | logic bench: failed cases of 15, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` at commit 684394f | model and RTL |
 | untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0095 | 0.0242 | 0.0091 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` on commit 70e77b9 | schematic |
 | pump current at gain codes 0, 2, 7 (uA, up) | 80.0, 99.9, 149.6 | 80.3, 100.3, 150.0 | 79.7, 99.6, 149.1 | (0.8 + 0.1 code) x 100 | same | schematic |
@@ -217,13 +219,14 @@ Notes on the loop bench:
   model's net charge per cycle from the fitted parameters, as the model's pump does, at each
   ten-cycle window's phase error and pump node voltage, and compares it with the run's net charge
   (up output switch less down switch) on the windows with at least 1 ns of error
-  (`pump_fit_gap_pct`, 2 %). The run's per-switch currents are printed beside it. At tt
-  (`build/l5-pump/tt`, schematic) the model lies 3.40 % above the run at +2.1 ns and 1.98 % at
-  -2.1 ns, and agrees within 0.5 % at +1.27 ns, so the row fails. The cause is the pump's memory
-  of the cycles before, which the model's table lacks. The charge deck run in the ten-cycle run's
-  order of errors matches the whole deck within 0.81 fC on every window (failure note "Pump charge
-  of the model 3.4 % above the ten-cycle run's on 2.1 ns pulses"). ss and ff were not run on this
-  comparison. The per-switch slopes compared before read each side high by the
+  (`pump_fit_gap_pct`, 2 %). The run's per-switch currents are printed beside it. In the CI run,
+  with the pump's up side mended, the largest difference is 1.64, 2.15 and 1.53 % at tt, ss and
+  ff, so the check fails at ss. Before the mend, at tt (`build/l5-pump/tt`, schematic, tree of
+  1ab61d0), the model lay 3.40 % above the run at +2.1 ns and 1.98 % at -2.1 ns, and agreed
+  within 0.5 % at +1.27 ns. The cause is the pump's memory of the cycles before, which the model's
+  table lacks. The charge deck run in the ten-cycle run's order of errors matches the whole deck
+  within 0.81 fC on every window (failure note "Pump charge of the model 3.4 % above the ten-cycle
+  run's on 2.1 ns pulses"). The per-switch slopes compared before read each side high by the
   other switch's drift, so they are no longer judged. The fit at DC alone lay 4.2 % apart at ss,
   because in the loop the filter's ripple moves the pump's source nodes during each pulse
   (`doc/failures/loop-pump-current-filter-ripple.md`). The fitted oscillator at the ten-cycle
@@ -234,78 +237,64 @@ Notes on the loop bench:
 
 ## Run time
 
-The CI run (`.ci/run` on a clean clone of commit 83a9a16, empty HOME, 8 cores with no other work)
-took 81 minutes of sign-off (4,858 s of wall time) and 28,038 s of CPU in all, by GNU time around
-`signoff run`, and ended SIGNOFF OPEN. The tests ran beside it (382 passed) and the logic fault was
-caught in 36 s. CPU by bench and run from that run (`make cpu`, seconds, one thread a ngspice run):
+The CI run (`.ci/run` on a clean clone of commit 95485cf, empty HOME, 8 cores with no other work)
+took 51 minutes of sign-off (3,055 s of wall time) and 20,393 s of CPU in all, by GNU time around
+`signoff run`, and ended SIGNOFF OPEN. The tests ran beside it (436 passed) and the logic fault was
+caught in 26 s. CPU by bench and run from that run (`make cpu`, seconds, one thread a ngspice run):
 
 | bench | run | tt | ss | ff |
 |---|---|---|---|---|
-| loop | oscillator bench (the middle voltage over 32 bands, then nine points on four bands) | 217 | 189 | 208 |
-| loop | phase detector fit | 136 | 150 | 116 |
-| loop | three pump pulse fits | 239 | 339 | 336 |
-| loop | pump and filter at DC | 157 | 144 | 193 |
-| loop | operating points and start values | 42 | 34 | 34 |
-| loop | three pre-rolls (the first, then the gain pair) | 950 | 898 | 1133 |
-| loop | ten-cycle run | 1414 | 1392 | 1490 |
-| loop | settling run (17.4 us simulated) | 3044 | 2945 | 3520 |
-| loop | in all | 6197 | 6091 | 7032 |
-| model | oscillator bench (end bands at nine points, the rest at three) | 412 | 409 | 438 |
-| model | loaded oscillators | 347 | 367 | 662 |
-| model | divider top frequency | 282 | 259 | 351 |
-| model | phase detector fit | 157 | 156 | 180 |
-| model | three pump pulse fits | 336 | 348 | 332 |
-| model | pump and filter at DC | 174 | 148 | 224 |
-| model | operating points and start values | 29 | 29 | 32 |
-| model | the model's own runs (transfer, spurs, cold start) | 35 | 36 | 32 |
-| model | in all | 1772 | 1752 | 2251 |
-| vco, buffer, logic and sign-off itself | | | | 2,944 in all |
+| loop | oscillator bench | 120 | 107 | 116 |
+| loop | phase detector fit | 161 | 155 | 172 |
+| loop | pump charge curve (three runs) | 361 | 367 | 339 |
+| loop | pump and filter at DC | 173 | 160 | 273 |
+| loop | operating points and start values | 30 | 23 | 29 |
+| loop | three pre-rolls (the first, then the gain pair) | 692 | 675 | 908 |
+| loop | ten-cycle run | 967 | 949 | 1004 |
+| loop | settling run (17.4 us simulated) | 1826 | 1749 | 2124 |
+| loop | in all | 4329 | 4185 | 4966 |
+| model | oscillator bench (end bands at nine points, the rest at three) | 238 | 231 | 253 |
+| model | loaded oscillators | 237 | 261 | 392 |
+| model | divider top frequency | 200 | 193 | 244 |
+| model | phase detector fit | 162 | 136 | 164 |
+| model | pump charge curve (three runs) | 470 | 477 | 474 |
+| model | pump and filter at DC | 192 | 174 | 270 |
+| model | operating points and start values | 18 | 18 | 18 |
+| model | the model's own runs (transfer, spurs, cold start) | 23 | 26 | 25 |
+| model | in all | 1540 | 1515 | 1842 |
+| vco, buffer, logic and sign-off itself | | | | 2,015 in all |
 
-That commit gave every ngspice run of the loop and model benches one of a slot a core, shared by
-lock files, so that the benches of the three corners never ran more ngspice at once than the
-machine has cores. It saved no CPU: the loop bench's runs took as much as in the clean-clone run
-of 25790f8 without slots, and the third corner's settling run waited 12 minutes for a slot. Commit
-be564a0 takes the slots out again (`doc/failures/signoff-cpu-oversubscription.md`). Its clean-clone
-run (same settings) took 76 minutes of sign-off (4,548 s of wall time) and 26,425 s of CPU,
-SIGNOFF OPEN, with the logic fault caught and 378 tests passed, and gave every loop and model
-figure of the 83a9a16 run to the last printed digit. Its CPU a corner: loop 5,814, 5,548 and
-6,831 s (settling 2,781, 2,615 and 3,362 s; ten cycles 1,317, 1,288 and 1,397 s; pre-rolls 906,
-875 and 1,178 s), model 1,662, 1,650 and 2,094 s, the rest 2,825 s.
+Before and after, CPU a corner at tt (clean-clone runs):
 
-The settling run is the longest run, one after the loop bench's oscillator decks. Under sign-off's
-ngspice settings it took 2,862 s of CPU at tt with at most two other runs beside it
-(`signoff sim signoff/guarsyn.toml loop --corner tt` on the parent of 83a9a16, a development
-run), about 160 s a simulated microsecond, so it is not the machine's load that makes it long. Its
-17.4 us are set by the lock detector's floor (10.24 us) and the three 2 us windows after lock, and
-cutting the windows short moved the phase spread from 1 ps to 4.5 to 8.6 ps
-(`doc/failures/loop-settling-span.md`).
+| run | be564a0 | 95485cf |
+|---|---|---|
+| loop bench's block fits (phase detector, pump at DC and in the filter, filter) | 583 | 695 |
+| operating points and pre-rolls | 943 | 722 |
+| ten-cycle run | 1,317 | 967 |
+| settling run | 2,781 | 1,826 |
+| loop bench in all | 5,814 | 4,329 |
+| model bench in all | 1,662 | 1,540 |
+| sign-off in all | 26,425 | 20,393 |
+| sign-off's wall time | 76 min | 51 min |
 
-Before and after, CPU a corner at tt:
+The charge curve's three runs cost 100 to 160 s each against 67 to 110 s for the pulse runs they
+replaced, about 130 s more a bench and corner. The ten-cycle and settling runs, whose decks did not
+change, took a third less CPU than in the run of be564a0. The pump is the only block of those decks
+that changed, and we have not measured whether its new cascode lets ngspice take longer steps after
+each pump pulse or whether the machine was less loaded, so the saving is not claimed for the
+design.
 
-| run | a63fa9a, clean-clone CI | 25790f8, clean-clone CI | 83a9a16, clean-clone CI | be564a0, clean-clone CI |
-|---|---|---|---|---|
-| loop bench's oscillator runs | 740 | 138 | 217 | 190 |
-| loop bench's block fits | 812 | 676 | 532 | 583 |
-| operating points and pre-rolls | 596 | 833 (a third pre-roll for the oscillator gain) | 992 | 943 |
-| ten-cycle run | 1,318 | 1,430 (with the counter) | 1,414 | 1,317 |
-| settling run | 2,715 | 2,864 | 3,044 | 2,781 |
-| loop bench in all | 6,181 | 5,940 | 6,197 | 5,814 |
-| model bench in all | 3,503 | not finished (1,291 under `signoff sim`) | 1,772 | 1,662 |
-| sign-off in all | about 32,000 | 24,608 with the model bench cut off | 28,038 | 26,425 |
-| sign-off's wall time | 78 min | 67 min | 81 min | 76 min |
-
-The sign-off's budget (at most 14,000 s of CPU and 35 minutes on 8 cores) is not met. The
-settling run alone takes 2,900 to 3,500 s a corner and the ten-cycle run with its pre-rolls 2,300
-to 2,600 s, so the loop bench by itself is near 20,000 s of CPU at the three corners, and its
-longest chain (oscillator decks, then the settling run) 55 to 62 minutes.
+The sign-off's budget (at most 14,000 s of CPU and 35 minutes on 8 cores) is still not met
+(`cpu_budget` in `signoff/pending`). The settling run alone takes 1,700 to 2,100 s a corner and
+the ten-cycle run with its pre-rolls 1,600 to 1,900 s. The earlier attempts are in
+`doc/failures/signoff-cpu-oversubscription.md` and `doc/failures/loop-settling-span.md`.
 
 ## Figures before and after
 
-Loop and model figures from the clean-clone runs of 25790f8 (before; its model figures at tt from
-`signoff sim` on cec9e99 and at ss and ff from the clean-clone run of fa34ce6, because the model
-bench of 25790f8 did not finish) and 83a9a16 (after). The ten-cycle deck is the same in both; the
-settling deck moved into benches/ and now takes the 200 ps step exactly
-(`doc/failures/loop-settling-step-rounding.md`).
+Loop and model figures from the clean-clone runs of be564a0 (before) and 95485cf (after). Between
+them the pump's up side was cascoded and its dummy switch delayed, the model's pump took the
+measured charge curve and the DC sweep beyond the usable vctrl, the loop bench's pump comparison
+moved to the net charge per cycle, and early got its capture by the reference's falling edge.
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
@@ -313,27 +302,30 @@ settling deck moved into benches/ and now takes the 200 ps step exactly
 | ten cycles: start off the target (ppm) | 1.6 | 1.6 | 5.8 | 5.8 | -6.7 | -6.7 |
 | ten cycles: kvco gap (%) | 2.65 | 2.65 | 5.03 | 5.03 | 3.58 | 3.58 |
 | ten cycles: counter against the half-rate clock | 93 of 93 | 93 of 93 | 93 of 93 | 93 of 93 | 93 of 93 | 93 of 93 |
-| power (mW) | 14.1 | 14.1 | 12.0 | 12.0 | 16.8 | 16.8 |
+| power (mW) | 14.1 | 14.1 | 12.0 | 12.0 | 16.8 | 16.9 |
 | settling: lock after release (us) | 10.88 | 10.88 | 10.88 | 10.88 | 10.88 | 10.88 |
-| settling: frequency error (ppm) | 2.6 | 3.1 | 3.5 | 2.9 | 3.8 | -0.1 |
-| settling: phase spread (ps) | 1.7 | 1.2 | 2.4 | 2.3 | 2.7 | 2.6 |
-| model against the settling run (%) | 9.9 | 6.3 | 10.6 | 7.8 | 13.5 | 7.5 |
-| pump fit against the ten cycles (%) | 0.54 | 0.54 | 0.37 | 0.37 | 0.12 | 0.12 |
-| bandwidth, eight cases (MHz) | 0.795 to 0.979 | 0.795 to 0.979 | 0.720 to 0.928 | 0.715 to 0.927 | 0.857 to 0.972 | 0.877 to 0.991 |
-| peaking, eight cases (dB) | 1.07 to 1.30 | 1.07 to 1.30 | 0.94 to 1.12 | 0.94 to 1.13 | 1.33 to 1.46 | 1.34 to 1.44 |
-| spur (dBc) | -59.4 | -59.4 | -58.9 | -54.8 | -56.0 | -56.2 |
-| cold start (us) | 111.8 | 111.8 | 132.1 | 132.1 | 130.2 | 130.6 |
+| settling: frequency error (ppm) | 3.1 | 3.1 | 2.9 | 6.1 | -0.1 | 2.6 |
+| settling: phase spread (ps) | 1.2 | 1.7 | 2.3 | 3.3 | 2.6 | 2.4 |
+| model against the settling run (%) | 6.3 | 3.9 | 7.8 | 8.3 | 7.5 | 4.7 |
+| pump fit against the ten cycles (%) | 0.54 (per switch) | 1.64 (net charge) | 0.37 (per switch) | 2.15 (net charge) | 0.12 (per switch) | 1.53 (net charge) |
+| bandwidth, eight cases (MHz) | 0.795 to 0.979 | 0.867 to 1.084 | 0.715 to 0.927 | 0.814 to 1.038 | 0.877 to 0.991 | 0.969 to 1.057 |
+| peaking, eight cases (dB) | 1.07 to 1.30 | 1.18 to 1.33 | 0.94 to 1.13 | 1.07 to 1.14 | 1.34 to 1.44 | 1.44 to 1.54 |
+| spur (dBc) | -59.4 | -39.2 | -54.8 | -33.7 | -56.2 | -48.5 |
+| cold start (us) | 111.8 | 96.8 | 132.1 | 121.0 | 130.6 | 116.6 |
 
-The model's agreement with the settling run improved by 2.8 to 6.0 points because the transistor
-run's step was 4.7 % short at tt before (190.7 ps), and by other amounts at the other corners. The
-settling run's frequency error and phase spread move by a few ppm and ps with the step, well
-inside their limits. The model figures at ss and ff moved with the fit changes of 99db144 (the
-oscillator fit from taps and the loaded oscillator at three voltages), which no clean-clone run
-had shown at those corners: the spur at ss by 4.1 dB, to -54.8 dBc at FRAC 0x7FFC00 in band 2 at
-gain code 1 (`doc/failures/model-spur-ss-after-fit.md`), and the slowest bandwidth at ss from
-0.720 to 0.715 MHz. At tt one bandwidth case (N 23.4, band 31, lock at 0.45 V) took gain code 6
-instead of 5 since fa34ce6 and went from 0.948 to 0.979 MHz, because the oscillator fit from taps
-moved band 31's lower half by about 0.5 % (`doc/failures/model-fit-oscillator-cost.md`).
+The ten-cycle run's counts, corrections, start, kvco gap and counter did not move, and its power
+moved by 0.05 mW at ff with the pump's new cascode bias. The spur moved because the model's pump
+now carries the measured charge curve, which the current times width hid
+(`doc/failures/model-spur-pump-charge-curve.md`). The bandwidth rose by 9 to 14 % at its lowest
+case because the model's sources no longer fall towards the rails just beyond the fitted points
+and because the curve's slope near zero phase error is steeper than its lines
+(`doc/failures/model-pump-compliance-bandwidth.md`). The pump comparison changed its measure: the
+per-switch currents read each side high, because the down switch's charge grows with the up
+pulse, so the loop bench now compares the net charge per cycle on windows of 1 ns or more
+(`doc/failures/loop-pump-charge-long-pulse.md`). The settling figures and the model agreement moved
+with the pump's new curve, inside their limits. The cold start is shorter at every corner. We have not traced
+why in the model's traces; the pump's zero-charge phase at the middle tap moved from -8.7 to -2.1 ps
+at tt with the mend (schematic, `doc/failures/chargepump-up-turn-on.md`), which is one candidate.
 
 ## Interfaces
 
