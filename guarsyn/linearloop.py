@@ -2,9 +2,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from guarsyn.benchkit import GAIN_CODE, TRIM_CODE
+
 FILTER_NAMES = ("filter_r1_ohm", "filter_c1_f", "filter_c2_f", "filter_r3_ohm", "filter_c3_f")
-NOMINAL_GAIN = 2                          # codes of the pump charge table
-NOMINAL_TRIM = 16
 
 
 class LinearLoopError(ValueError):
@@ -119,8 +119,9 @@ def curve_slope(values, vctrl, errors):
     curve = np.array([np.interp(held, taps, charge[:, point]) for point in range(axis.size)])
     segment = np.clip(np.searchsorted(axis, errors, side="right") - 1, 0, axis.size - 2)
     table_slope = (curve[segment + 1] - curve[segment]) / (axis[segment + 1] - axis[segment])
-    up = values["pump_trim_ratio"][NOMINAL_TRIM] * pump_current(values, "up", NOMINAL_GAIN, held)
-    down = pump_current(values, "down", NOMINAL_GAIN, held)
+    # the charge runs' own codes
+    up = values["pump_trim_ratio"][TRIM_CODE] * pump_current(values, "up", GAIN_CODE, held)
+    down = pump_current(values, "down", GAIN_CODE, held)
     straight = np.where(errors > 0, up, down)
     inside = (errors >= axis[0]) & (errors <= axis[-1])
     return float(np.mean(np.where(inside, table_slope - straight, 0.0)))
