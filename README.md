@@ -264,6 +264,11 @@ caught in 26 s. CPU by bench and run from that run (`make cpu`, seconds, one thr
 | model | in all | 1540 | 1515 | 1842 |
 | vco, buffer, logic and sign-off itself | | | | 2,015 in all |
 
+Commit 7a1b595 changes only where the linear loop takes the nominal codes from. Its clean-clone
+run (same settings) took 55 minutes of sign-off (3,318 s of wall time) and 22,120 s of CPU,
+SIGNOFF OPEN, with the logic fault caught and 436 tests passed, and gave every loop and model
+figure of the 95485cf run to the last printed digit.
+
 Before and after, CPU a corner at tt (clean-clone runs):
 
 | run | be564a0 | 95485cf |
