@@ -66,7 +66,7 @@ class Corner:
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
         header = folder / "header.spice"
-        header.write_text("\n".join(rundeck.kit_header(name)) + "\n")
+        header.write_text("\n".join(rundeck.kit_header(name) + [f".options {spice_options()}"]) + "\n")
         netlist = folder / "cells.spice"
         netlist.write_text("".join(f".include {ROOT / library['schematic'].format(cell=cell)}\n"
                                    for cell in library["cells"]))
@@ -162,6 +162,11 @@ def bench_deck(corner, name, run_files=None, **values):
         if count != 1:
             raise BenchError(f"bench deck {name}: no .param {key} to set")
     return text
+
+
+def spice_options():
+    """The solver options that sign-off puts in every header, for runs outside it."""
+    return tomllib.loads((ROOT / "signoff/guarsyn.toml").read_text())["spice"]["options"]
 
 
 def _library_cells():
