@@ -97,7 +97,11 @@ meas tran crossing_last WHEN vd=0 RISE=11 FROM=$&window_start
 let vco_period = (crossing_last - crossing_first)/10
 let vco_hz = 1/vco_period
 meas tran vctrl_end AVG v(xtop.vctrl) FROM=$&window_start TO=$&preroll
-echo "preroll_vco_hz = $&vco_hz"
+* print keeps ten digits where echo keeps six, which would resolve the gain pair's 1.3 MHz
+* difference only to about 1 %
+set numdgt=10
+let preroll_vco_hz = vco_hz
+print preroll_vco_hz
 echo "preroll_vctrl_v = $&vctrl_end"
 if preroll_only > 0
   quit 0

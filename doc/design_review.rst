@@ -272,8 +272,9 @@ schematic.
        at tt before the mend), spur -39.2, -33.7 and -48.5 dBc at 0x004000 (-33.4 dBc at tt
        before): *fails* against -45 dBc at tt and ss, ``guarsyn:spec:spur``. The rest of the bend comes
        from the PFD's widths near zero phase error. ``tests/test_fit.py`` fits the two lines
-       of a synthetic concave curve. The planted pump fault: pending
-       (``fault_circuit_model``).
+       of a synthetic concave curve. Three planted slips in the up side moved the spur at ff
+       by 1.6 to 3.1 dB and left it inside -45 dBc (``doc/pump-faults.md``, model), so the
+       pump fault is not caught yet (``fault_circuit_model``).
    * - M2
      - The settling run's oscillator and the model interpolate the same table, so no judged
        figure compares the whole deck's oscillator gain with it.
@@ -335,4 +336,7 @@ schematic.
        ss_cold on band 31 locked at 1.25 V).
      - high
      - Calibrate on the slope where the loop will lock and widen the gain code's reach.
-     - Pending (``review_m6``).
+     - Model bench at ss_cold and ff_highrc, outside CI, on the tree of cf09194
+       (``doc/crossings.md``, model): every case lies in 0.846 to 1.117 MHz with at most
+       1.18 dB, and the linear loop within 1.6 %. The calibration still picks code 0 or 7 in
+       11 of the 16 cases, so the fix is pending (``review_m6``).

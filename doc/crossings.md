@@ -35,6 +35,33 @@ Notes on the figures:
 - The PFD's worst net-width error between -100 and 100 ps of offset is at most 8.2 ps (ss_lowrc), against 2.9 ps at tt.
 - fcount_count at ss_cold first read 299 at 1.375 GHz, because the bench's enable reached the counter 160 ps before the first edge, less than the enable latch needs at that crossing (`doc/failures/fcount-crossing-enable-setup.md`). The bench now moves en 0.45 period before the edge, and it reads 300 at both frequencies at ss_cold, tt, ss and ff. In the loop en is not timed to half, and one count at each end of the window is part of the measurement.
 
+## The model at ss_cold and ff_highrc
+
+The model bench ran once at each of the two crossings where the calibrated loop is weakest, outside
+CI, on the tree of cf09194 with sign-off's ngspice settings:
+`build/venv/bin/python -m guarsyn.loopbench model --corner CROSSING --folder FOLDER`. It fits every
+block at the crossing and runs the bandwidth cases, the spur sweep and the cold starts on the model.
+The cases lock at 0.45 or 1.25 V, the ends of the usable vctrl, in the slowest and fastest band.
+
+| N, band, lock point | ss_cold: MHz, dB, gain code | ff_highrc: MHz, dB, gain code |
+|---|---|---|
+| 23.4, band 31, 0.45 V | 1.005, 1.09, 7 | 1.057, 1.07, 7 |
+| 23.4, band 31, 1.25 V | 0.928, 1.11, 6 | 1.117, 1.08, 6 |
+| 23.4, band 0, 0.45 V | 0.912, 1.13, 0 | 0.890, 1.14, 0 |
+| 23.4, band 0, 1.25 V | 1.116, 1.04, 1 | 1.019, 1.10, 0 |
+| 24.6, band 31, 0.45 V | 0.956, 1.11, 7 | 1.009, 1.10, 7 |
+| 24.6, band 31, 1.25 V | 0.943, 1.10, 7 | 1.065, 1.09, 6 |
+| 24.6, band 0, 0.45 V | 0.869, 1.17, 0 | 0.846, 1.18, 0 |
+| 24.6, band 0, 1.25 V | 1.066, 1.06, 1 | 0.971, 1.12, 0 |
+
+Every case lies inside 0.7 to 1.4 MHz with at most 2 dB of peaking, and the exact linear loop of
+each case's file and lock point lies within 1.6 % and 0.02 dB of the model. The slowest case is
+0.846 MHz, where the review's run of an earlier tree gave 0.574 MHz at ss_cold. The gain code is still at an end of its
+range in 11 of the 16 cases (code 7 on band 31, code 0 on band 0), so the calibration has no code
+to spare there. The spur sweep's worst line is -39.5 dBc at ss_cold and -47.1 dBc at ff_highrc, and
+the longest cold start 165.7 and 122.1 us. The runs took 760 and 868 s of CPU with up to seven other
+ngspice runs beside them.
+
 ## Misses
 
 **PFD reset overlap at ss_cold, ff_hot and ff_highrc.** The ramp current comes from the PFD's constant-gm bias, which goes as 1/(mu R^2), so high resistance and cold both lengthen the ramp. Over the crossings the overlap spans 98 to 201 ps, more than the 50 ps window, and no width of XMramp_source fits both ends. The best copy so far (bias diode fed from vdd through res_high_po w=0.69 l=67, first lag inverter at wn=1 wp=2) gave 92.7 to 146 ps over tt, ss, ff and the four crossings in a zero-offset copy of the bench, with ff 7 ps short. That copy was made before the complement lag changed and has not been run since. This is a direction for the mend, not a mend. The trials are in `doc/failures/pfd-crossing-overlap.md`.
@@ -43,7 +70,7 @@ Notes on the figures:
 
 - The oscillator bench at tt, whose figures are taken from the README.
 - cp_pulse and filter_preset, because cp_dc and filter_ac are the shorter benches of those blocks.
-- The loop benches, the mismatch runs and the model at any crossing.
+- The loop benches and the mismatch runs at any crossing, and the model at ss_lowrc and ff_hot.
 - Other pairings that the ranges allow (for example ss at 1.89 V, or tt with high resistance), and the tt_cold and tt_hot corners of the script.
 - The oscillator bench with the bias block's current at any crossing, and divider_bias at ff_hot.
 

@@ -34,3 +34,18 @@ d_cosim replaced by fixed levels took 12 % less CPU, and ngspice's gear integrat
 abstol (1e-10) and a looser vntol (1e-5) took the same or more. The run's time goes to the
 transistors' model evaluation (about 1.1 ms for each Newton iteration, 2,168 equations, about 130
 time points a reference cycle at 4.7 iterations each).
+
+## An earlier phase step, measured and not taken
+
+We also ran the settling deck at tt with the reference step 2.5 us after the release instead of
+5 us (development runs on the tree of 57d3c44, the deck's own typed-in curve of band 13, sign-off's
+ngspice settings, 935 and 957 s of CPU with up to five other runs beside them). Both locked at
+10.88 us. The step response, read as the bench reads it, differs between the two runs by 66 % of
+the step: 4 us after the earlier step the output phase has moved 61 ps against 183 ps, because
+the acquisition's own tail still moves the phase by about 120 ps over those 4 us. The model
+comparison would then judge the acquisition as much as the step, so the step stays at 5 us.
+
+In both runs the three window means wander by about 3 ps at the same times after the release,
+with the quantizer's own sequence. The spread read at lock + 2.0 to 6.5 us lay between 1.7 and
+5.9 ps with the earlier step and between 2.3 and 6.9 ps with the step at 5 us, with no steady
+fall as the end moves later. The run's end was not moved.

@@ -1,0 +1,35 @@
+# Planted pump faults in the model bench
+
+The model's spur row must fail when the pump's up side settles slowly, which is the fault that the
+charge curve was built to show. We planted three slips that a designer could make in the up side of
+`blocks/chargepump.spice` and ran the model bench at ff, the one corner where the spur row is met
+today. Each patch is in `tests/faults/` and was applied to a copy of the tree, never to the design.
+
+| patch | change |
+|---|---|
+| `pump_cascode_gate.patch` | the up cascode's gate on vss instead of vcp_up |
+| `pump_dummy_undelayed.patch` | the up dummy switch driven by up instead of the two-inverter delay |
+| `pump_units_on_switch_node.patch` | the up units' drains on up_source instead of up_tail |
+
+## Runs
+
+Each run is `build/venv/bin/python -m guarsyn.loopbench model --corner ff` in the copy, outside
+CI, on the tree of cf09194 with sign-off's ngspice settings. The clean run reproduces the ff
+figures of that commit's clean-clone CI run. All figures are from the model fitted on the
+schematic.
+
+| figure | clean | cascode gate | dummy undelayed | units on switch node |
+|---|---|---|---|---|
+| worst spur of the sweep (dBc) | -48.5 | -45.4 | -46.9 | -46.0 |
+| untrimmed beta at the middle tap | 0.984 | 0.939 | 0.981 | 0.974 |
+| charge curve residual (fC) | 0.48 | 0.59 | 0.61 | 0.62 |
+| bandwidth, eight cases (MHz) | 0.969 to 1.057 | 0.926 to 1.051 | 0.968 to 1.068 | 0.938 to 1.053 |
+| longest cold start (us) | 116.6 | 156.6 | 160.6 | 156.6 |
+| CPU (s) | 879 | 919 | 789 | 762 |
+
+Every slip moved the spur by 1.6 to 3.1 dB and left it inside -45 dBc, so none of them turns a
+passing item of a model row into a failing one. The slowest bandwidth case moved by at most 4.4 %, and the cold
+start, which grew by 40 us, is a stretch row that gates nothing. At tt and ss the spur row already
+misses, so a fault run there shows nothing either. The fault waits for the spur row to be met with
+margin at every corner, which the reset overlap of the review's P1 is expected to give, and stays
+in `signoff/pending` as `fault_circuit_model`.
