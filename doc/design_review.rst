@@ -126,8 +126,9 @@ schematic.
      - Phase-domain oscillator and divider that emit only div_clk. CPU time of each run is
        printed as a figure.
      - The loop bench prints the CPU time of each run; the times are in ``README.md``. The
-       sign-off's own budget of 14,000 s of CPU and 35 minutes *fails*: 20,393 s and
-       51 minutes in the clean-clone run of 95485cf (``cpu_budget``).
+       sign-off took 10,667 s of CPU and 29 minutes in the clean-clone run of 8006dc2, within
+       14,000 s and 35 minutes on that machine. The budget holds on the slower machine, where
+       the one tree run on both took 2.2 times the CPU, so it stays open (``cpu_budget``).
    * - S1
      - fcount reads about 2 % low, because the first 2/3 cell gives floor(N/2) pulses a
        division cycle while the quantizer runs.
@@ -282,10 +283,10 @@ schematic.
      - Two pre-rolls of the whole deck at the ten-cycle band and preset, 40 mV apart, give
        its gain, judged against the table's slope over the same control voltages (row
        ``kvco_gap``, 10 %). The pair also sets the preset.
-     - Loop bench in the sign-off run of ``.ci/run`` on a clean clone of commit 25790f8:
-       35.73 against 36.70, 36.95 against 38.90 and 32.40 against 33.60 MHz/V at tt, ss and
-       ff, gaps 2.65, 5.03 and 3.58 %, start errors 1.6, 5.8 and -6.7 ppm: row ``kvco_gap``
-       passes. A copy with the table steepened by 15 % gives 15.35 % at tt and fails the row
+     - Loop bench in the sign-off run of ``.ci/run`` on a clean clone of commit 8006dc2, with
+       the pre-roll's frequency printed to ten digits: 35.58 against 36.70, 36.78 against 38.91
+       and 32.32 against 33.60 MHz/V at tt, ss and ff, gaps 3.04, 5.47 and 3.81 %, start
+       errors 1.5, 3.9 and -5.7 ppm: row ``kvco_gap`` passes. A copy with the table steepened by 15 % gives 15.35 % at tt and fails the row
        (``doc/loop-faults.md``).
    * - M3
      - The tracker sampled early on div_clk and relied on edge k+3 catching the decision of

@@ -72,10 +72,10 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 the model, as the last column says. Nothing is drawn or extracted yet. The run column names the run
 that made the figure. Rows of the specification that have no figure yet, or miss, are listed in
 `signoff/pending`. The loop, model, oscillator and buffer figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 95485cf with an empty HOME, on 8 cores (the run named "CI run"
+`.ci/run` on a clean clone of commit 8006dc2 with an empty HOME, on 8 cores (the run named "CI run"
 below). It ended SIGNOFF OPEN, with only the pending rows open, and caught the logic fault; 436
 tests passed. The pump in that run has its cascoded up side, and the model's pump carries the
-measured charge curve.
+measured charge curve. Every deck runs on ngspice's KLU solver.
 
 | figure | tt | ss | ff | limit | run | from |
 |---|---|---|---|---|---|---|
@@ -86,14 +86,14 @@ measured charge curve.
 | duty cycle, 20 mismatch samples at tt (%) | 49.91 to 50.88 | | | 47 to 53 | buffer bench, CI run | schematic |
 | ten cycles: counts as commanded | 10 of 10 | 10 of 10 | 10 of 10 | every cycle | loop bench, CI run | schematic |
 | ten cycles: up and down corrections judged, wrong | 2 and 2, none | 4 and 2, none | 2 and 2, none | at least 2 each, none wrong | same | schematic |
-| ten cycles: start off the target (ppm) | 1.6 | 5.8 | -6.7 | within 50 | same | schematic |
+| ten cycles: start off the target (ppm) | 1.5 | 3.9 | -5.7 | within 50 | same | schematic |
 | supply power in lock, analog blocks (mW) | 14.1 | 12.0 | 16.9 | at most 50 at tt | same | schematic |
 | settling: band at vset_mid, start off the target (ppm) | 13, -2525 | 6, -1160 | 20, 2488 | | same | schematic, phase-domain oscillator and divider |
 | settling: lock after release (us) | 10.88 | 10.88 | 10.88 | held to the end | same | same |
 | settling: mean output frequency error (ppm) | 3.1 | 6.1 | 2.6 | within 10 | same | same |
 | settling: spread of the mean phase error over the last three 2 us windows (ps) | 1.7 | 3.3 | 2.4 | within 10 | same | same |
 | model against the settling run, 200 ps reference step (% of the step) | 3.9 | 8.3 | 4.7 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs | schematic and model |
-| ten cycles: whole deck's oscillator gain against the table's slope over the same two control voltages (MHz/V, gap) | 35.73 against 36.70, 2.65 % | 36.95 against 38.90, 5.03 % | 32.40 against 33.60, 3.58 % | gap within 10 % (project row `kvco_gap`, M2) | loop bench, CI run | schematic against the oscillator bench |
+| ten cycles: whole deck's oscillator gain against the table's slope over the same two control voltages (MHz/V, gap) | 35.58 against 36.70, 3.04 % | 36.78 against 38.91, 5.47 % | 32.32 against 33.60, 3.81 % | gap within 10 % (project row `kvco_gap`, M2) | loop bench, CI run | schematic against the oscillator bench |
 | ten cycles: counter over 8 reference periods against the half-rate clock's edges | 93 of 93 | 93 of 93 | 93 of 93 | within 1 (project row `fcount`, M4) | same | schematic |
 | closed-loop bandwidth, eight cases (MHz) | 0.867 to 1.084 | 0.814 to 1.038 | 0.969 to 1.057 | 0.7 to 1.4 | model bench, CI run | model |
 | closed-loop peaking, eight cases (dB) | 1.18 to 1.33 | 1.07 to 1.14 | 1.44 to 1.54 | at most 2 | same | model |
@@ -101,7 +101,7 @@ measured charge curve.
 | gain codes chosen by the calibration, eight cases | 6, 5, 0, 0, 6, 6, 0, 0 | 7, 7, 1, 1, 7, 7, 1, 2 | 4, 4, 0, 0, 5, 4, 0, 0 | 0 to 7 (one to spare at each end asked by M6, pending) | same | model |
 | worst fractional spur of the sweep, untrimmed pump on its measured charge curve, tracking on (dBc) | -39.2 (0x004000, harmonic 1) | -33.7 (0x004000, harmonic 1) | -48.5 (0x004000, harmonic 1) | at most -45 (misses at tt and ss, pending) | same | model |
 | pump charge curve: untrimmed beta (up line over down line) at the taps lo, mid, hi; largest residual from the two lines (fC) | 0.977, 0.986, 0.977; 0.23 | 0.985, 0.992, 0.980; 0.22 | 0.968, 0.984, 0.982; 0.48 | | model fit in the model bench, CI run | schematic |
-| pump net charge per cycle, model against the ten-cycle run, windows of 1 ns or more (largest difference, %) | 1.64 | 2.15 (fails) | 1.53 | within 2 % (L5) | loop bench, CI run | model fit and schematic |
+| pump net charge per cycle, model against the ten-cycle run, windows of 1 ns or more (largest difference, %) | 1.64 | 2.15 (fails) | 1.52 | within 2 % (L5) | loop bench, CI run | model fit and schematic |
 | cold start to lock, band search included (us) | 96.8 | 121.0 | 116.6 | at most 30 (stretch) | model bench, CI run | model |
 | logic bench: failed cases of 15, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` at commit 684394f | model and RTL |
 | untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0095 | 0.0242 | 0.0091 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` on commit 70e77b9 | schematic |
@@ -220,7 +220,7 @@ Notes on the loop bench:
   ten-cycle window's phase error and pump node voltage, and compares it with the run's net charge
   (up output switch less down switch) on the windows with at least 1 ns of error
   (`pump_fit_gap_pct`, 2 %). The run's per-switch currents are printed beside it. In the CI run,
-  with the pump's up side mended, the largest difference is 1.64, 2.15 and 1.53 % at tt, ss and
+  with the pump's up side mended, the largest difference is 1.64, 2.15 and 1.52 % at tt, ss and
   ff, so the check fails at ss. Before the mend, at tt (`build/l5-pump/tt`, schematic, tree of
   1ab61d0), the model lay 3.40 % above the run at +2.1 ns and 1.98 % at -2.1 ns, and agreed
   within 0.5 % at +1.27 ns. The cause is the pump's memory of the cycles before, which the model's
@@ -237,100 +237,87 @@ Notes on the loop bench:
 
 ## Run time
 
-The CI run (`.ci/run` on a clean clone of commit 95485cf, empty HOME, 8 cores with no other work)
-took 51 minutes of sign-off (3,055 s of wall time) and 20,393 s of CPU in all, by GNU time around
+The CI run (`.ci/run` on a clean clone of commit 8006dc2, empty HOME, 8 cores with no other work)
+took 29 minutes of sign-off (1,740 s of wall time) and 10,667 s of CPU in all, by GNU time around
 `signoff run`, and ended SIGNOFF OPEN. The tests ran beside it (436 passed) and the logic fault was
-caught in 26 s. CPU by bench and run from that run (`make cpu`, seconds, one thread a ngspice run):
+caught in 19 s. CPU by bench and run from that run (`make cpu`, seconds, one thread a ngspice run):
 
 | bench | run | tt | ss | ff |
 |---|---|---|---|---|
-| loop | oscillator bench | 120 | 107 | 116 |
-| loop | phase detector fit | 161 | 155 | 172 |
-| loop | pump charge curve (three runs) | 361 | 367 | 339 |
-| loop | pump and filter at DC | 173 | 160 | 273 |
-| loop | operating points and start values | 30 | 23 | 29 |
-| loop | three pre-rolls (the first, then the gain pair) | 692 | 675 | 908 |
-| loop | ten-cycle run | 967 | 949 | 1004 |
-| loop | settling run (17.4 us simulated) | 1826 | 1749 | 2124 |
-| loop | in all | 4329 | 4185 | 4966 |
-| model | oscillator bench (end bands at nine points, the rest at three) | 238 | 231 | 253 |
-| model | loaded oscillators | 237 | 261 | 392 |
-| model | divider top frequency | 200 | 193 | 244 |
-| model | phase detector fit | 162 | 136 | 164 |
-| model | pump charge curve (three runs) | 470 | 477 | 474 |
-| model | pump and filter at DC | 192 | 174 | 270 |
-| model | operating points and start values | 18 | 18 | 18 |
-| model | the model's own runs (transfer, spurs, cold start) | 23 | 26 | 25 |
-| model | in all | 1540 | 1515 | 1842 |
-| vco, buffer, logic and sign-off itself | | | | 2,015 in all |
+| loop | oscillator bench | 62 | 61 | 66 |
+| loop | phase detector fit | 85 | 84 | 89 |
+| loop | pump charge curve (three runs) | 178 | 180 | 179 |
+| loop | pump and filter at DC | 97 | 84 | 142 |
+| loop | operating points and start values | 17 | 17 | 16 |
+| loop | three pre-rolls (the first, then the gain pair) | 296 | 285 | 384 |
+| loop | ten-cycle run | 471 | 458 | 480 |
+| loop | settling run (17.4 us simulated) | 1090 | 1008 | 1248 |
+| loop | in all | 2296 | 2177 | 2604 |
+| model | oscillator bench (end bands at nine points, the rest at three) | 148 | 147 | 160 |
+| model | loaded oscillators | 114 | 132 | 164 |
+| model | divider top frequency | 94 | 82 | 102 |
+| model | phase detector fit | 80 | 71 | 85 |
+| model | pump charge curve (three runs) | 215 | 230 | 243 |
+| model | pump and filter at DC | 122 | 102 | 166 |
+| model | operating points and start values | 10 | 10 | 10 |
+| model | the model's own runs (transfer, spurs, cold start) | 17 | 17 | 17 |
+| model | in all | 800 | 789 | 946 |
+| vco, buffer, logic and sign-off itself | | | | 1,055 in all |
 
-Commit 7a1b595 changes only where the linear loop takes the nominal codes from. Its clean-clone
-run (same settings) took 55 minutes of sign-off (3,318 s of wall time) and 22,120 s of CPU,
-SIGNOFF OPEN, with the logic fault caught and 436 tests passed, and gave every loop and model
-figure of the 95485cf run to the last printed digit.
+The clean-clone run of cf09194, whose tree differs only in the digits of one printed figure, took
+27 minutes and 9,158 s on the same machine an hour earlier, so the same work varied by about 16 %
+from run to run there.
 
 Before and after, CPU a corner at tt (clean-clone runs):
 
-| run | be564a0 | 95485cf |
+| run | 95485cf | 8006dc2 |
 |---|---|---|
-| loop bench's block fits (phase detector, pump at DC and in the filter, filter) | 583 | 695 |
-| operating points and pre-rolls | 943 | 722 |
-| ten-cycle run | 1,317 | 967 |
-| settling run | 2,781 | 1,826 |
-| loop bench in all | 5,814 | 4,329 |
-| model bench in all | 1,662 | 1,540 |
-| sign-off in all | 26,425 | 20,393 |
-| sign-off's wall time | 76 min | 51 min |
+| loop bench's block fits (phase detector, pump at DC and in the filter, filter) | 695 | 360 |
+| operating points and pre-rolls | 722 | 313 |
+| ten-cycle run | 967 | 471 |
+| settling run | 1,826 | 1,090 |
+| loop bench in all | 4,329 | 2,296 |
+| model bench in all | 1,540 | 800 |
+| sign-off in all | 20,393 | 10,667 |
+| sign-off's wall time | 51 min | 29 min |
 
-The charge curve's three runs cost 100 to 160 s each against 67 to 110 s for the pulse runs they
-replaced, about 130 s more a bench and corner. The ten-cycle and settling runs, whose decks did not
-change, took a third less CPU than in the run of be564a0. The pump is the only block of those decks
-that changed, and we have not measured whether its new cascode lets ngspice take longer steps after
-each pump pulse or whether the machine was less loaded, so the saving is not claimed for the
-design.
-
-The sign-off's budget (at most 14,000 s of CPU and 35 minutes on 8 cores) is still not met
-(`cpu_budget` in `signoff/pending`). The settling run alone takes 1,700 to 2,100 s a corner and
-the ten-cycle run with its pre-rolls 1,600 to 1,900 s. The earlier attempts are in
-`doc/failures/signoff-cpu-oversubscription.md` and `doc/failures/loop-settling-span.md`.
+The two runs were made on different machines, and most of the difference is the machine's. Side by
+side on one machine, KLU takes a tenth to a fifth off the large transient decks
+(`doc/failures/signoff-cpu-oversubscription.md`), and the tree of 7a1b595 took 22,120 s on the
+machine of its landing against 10,061 s on another. The run on this machine meets the
+budget of 14,000 s and 35 minutes, while the same tree on the slower machine would take about
+twice as long. The budget holds on the slower machine, so it stays open (`cpu_budget` in
+`signoff/pending`). The earlier attempts are in `doc/failures/signoff-cpu-oversubscription.md` and
+`doc/failures/loop-settling-span.md`.
 
 ## Figures before and after
 
-Loop and model figures from the clean-clone runs of be564a0 (before) and 95485cf (after). Between
-them the pump's up side was cascoded and its dummy switch delayed, the model's pump took the
-measured charge curve and the DC sweep beyond the usable vctrl, the loop bench's pump comparison
-moved to the net charge per cycle, and early got its capture by the reference's falling edge.
+Loop and model figures from the clean-clone runs of 95485cf (before) and 8006dc2 (after). Between
+them every deck moved to the KLU solver, and the ten-cycle deck prints the pre-roll's oscillator
+frequency with ten digits instead of six.
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
 | ten cycles: counts, up and down judged, wrong | 10, 2/2, 0 | 10, 2/2, 0 | 10, 4/2, 0 | 10, 4/2, 0 | 10, 2/2, 0 | 10, 2/2, 0 |
-| ten cycles: start off the target (ppm) | 1.6 | 1.6 | 5.8 | 5.8 | -6.7 | -6.7 |
-| ten cycles: kvco gap (%) | 2.65 | 2.65 | 5.03 | 5.03 | 3.58 | 3.58 |
+| ten cycles: start off the target (ppm) | 1.6 | 1.5 | 5.8 | 3.9 | -6.7 | -5.7 |
+| ten cycles: kvco gap (%) | 2.65 | 3.04 | 5.03 | 5.47 | 3.58 | 3.81 |
 | ten cycles: counter against the half-rate clock | 93 of 93 | 93 of 93 | 93 of 93 | 93 of 93 | 93 of 93 | 93 of 93 |
-| power (mW) | 14.1 | 14.1 | 12.0 | 12.0 | 16.8 | 16.9 |
+| power (mW) | 14.1 | 14.1 | 12.0 | 12.0 | 16.9 | 16.9 |
 | settling: lock after release (us) | 10.88 | 10.88 | 10.88 | 10.88 | 10.88 | 10.88 |
-| settling: frequency error (ppm) | 3.1 | 3.1 | 2.9 | 6.1 | -0.1 | 2.6 |
-| settling: phase spread (ps) | 1.2 | 1.7 | 2.3 | 3.3 | 2.6 | 2.4 |
-| model against the settling run (%) | 6.3 | 3.9 | 7.8 | 8.3 | 7.5 | 4.7 |
-| pump fit against the ten cycles (%) | 0.54 (per switch) | 1.64 (net charge) | 0.37 (per switch) | 2.15 (net charge) | 0.12 (per switch) | 1.53 (net charge) |
-| bandwidth, eight cases (MHz) | 0.795 to 0.979 | 0.867 to 1.084 | 0.715 to 0.927 | 0.814 to 1.038 | 0.877 to 0.991 | 0.969 to 1.057 |
-| peaking, eight cases (dB) | 1.07 to 1.30 | 1.18 to 1.33 | 0.94 to 1.13 | 1.07 to 1.14 | 1.34 to 1.44 | 1.44 to 1.54 |
-| spur (dBc) | -59.4 | -39.2 | -54.8 | -33.7 | -56.2 | -48.5 |
-| cold start (us) | 111.8 | 96.8 | 132.1 | 121.0 | 130.6 | 116.6 |
+| settling: frequency error (ppm) | 3.1 | 3.1 | 6.1 | 6.1 | 2.6 | 2.6 |
+| settling: phase spread (ps) | 1.7 | 1.7 | 3.3 | 3.3 | 2.4 | 2.4 |
+| model against the settling run (%) | 3.9 | 3.9 | 8.3 | 8.3 | 4.7 | 4.7 |
+| pump fit against the ten cycles (%) | 1.64 | 1.64 | 2.15 | 2.15 | 1.53 | 1.52 |
+| bandwidth, eight cases (MHz) | 0.867 to 1.084 | 0.867 to 1.084 | 0.814 to 1.038 | 0.814 to 1.038 | 0.969 to 1.057 | 0.969 to 1.057 |
+| peaking, eight cases (dB) | 1.18 to 1.33 | 1.18 to 1.33 | 1.07 to 1.14 | 1.07 to 1.14 | 1.44 to 1.54 | 1.44 to 1.54 |
+| spur (dBc) | -39.2 | -39.2 | -33.7 | -33.7 | -48.5 | -48.5 |
+| cold start (us) | 96.8 | 96.8 | 121.0 | 121.0 | 116.6 | 116.6 |
 
-The ten-cycle run's counts, corrections, start, kvco gap and counter did not move, and its power
-moved by 0.05 mW at ff with the pump's new cascode bias. The spur moved because the model's pump
-now carries the measured charge curve, which the current times width hid
-(`doc/failures/model-spur-pump-charge-curve.md`). The bandwidth rose by 9 to 14 % at its lowest
-case because the model's sources no longer fall towards the rails just beyond the fitted points
-and because the curve's slope near zero phase error is steeper than its lines
-(`doc/failures/model-pump-compliance-bandwidth.md`). The pump comparison changed its measure: the
-per-switch currents read each side high, because the down switch's charge grows with the up
-pulse, so the loop bench now compares the net charge per cycle on windows of 1 ns or more
-(`doc/failures/loop-pump-charge-long-pulse.md`). The settling figures and the model agreement moved
-with the pump's new curve, inside their limits. The cold start is shorter at every corner. We have not traced
-why in the model's traces; the pump's zero-charge phase at the middle tap moved from -8.7 to -2.1 ps
-at tt with the mend (schematic, `doc/failures/chargepump-up-turn-on.md`), which is one candidate.
+Only the figures that rest on the pre-roll's frequency moved. Six digits resolved the gain pair's
+difference of about 1.3 MHz to 0.8 % a digit and the start error to 4 ppm, and the run of cf09194,
+with KLU but six digits, had already moved the kvco gap at ff to 4.33 % by one such digit
+(`doc/failures/loop-kvco-gap-print-digits.md`). The pump fit gap at ff moved by 0.01 point with
+KLU. The oscillator and buffer benches gave the same figures to the printed digit.
 
 ## Interfaces
 

@@ -15,3 +15,7 @@ same figure, was resolved to 4 ppm against its 50 ppm limit.
 Fix: the ten-cycle deck prints `preroll_vco_hz` with `print` and ten digits. The table's side of the
 row still reads the oscillator bench's six digits, 10 kHz in about 3.4 MHz a 0.1 V segment, so the
 table slope carries up to 0.3 % of rounding.
+
+With ten digits, the clean-clone run of 8006dc2 gives a gap of 3.04, 5.47 and 3.81 % at tt, ss and ff
+(whole deck 35.58, 36.78 and 32.32 MHz/V) and start errors of 1.5, 3.9 and -5.7 ppm, against 2.65,
+5.03 and 3.58 % and 1.6, 5.8 and -6.7 ppm with six digits in the run of 95485cf.
