@@ -31,6 +31,13 @@ def test_outside_signoff_without_corner_names_what_is_missing():
     assert "SIGNOFF_CORNER" in result.stderr
 
 
+def test_a_run_outside_signoff_takes_the_solver_options_of_signoff(tmp_path):
+    corner = benchkit.Corner.standalone("ss", tmp_path / "run")
+    lines = corner.header.read_text().splitlines()
+    assert ".options klu" in lines
+    assert ".param vdd=1.71" in lines
+
+
 def test_control_for_known_answer():
     # 2.3 GHz at 0.45 V rising 50 MHz a step of 0.1 V: 2.4 GHz lies at 0.65 V.
     table = 2.3e9 + 0.5e9 * (benchkit.VCTRL_POINTS - 0.45)
