@@ -24,10 +24,10 @@ real logic and runs in Verilator. The Python in `guarsyn/` holds the quantizer's
 table generator, the loop bench (`loopbench.py` with `tencycle.py`, `settling.py` and
 `agreement.py`), the fits of the model's parameters at a corner (`fit.py`), the model bench's
 figures (`modelbench.py`) with the exact linear loop of a parameter file (`linearloop.py`) and the
-logic bench (`logicbench.py`). The quantizer's design is in
-`doc/quantizer.md`, the review table in `doc/design_review.rst`, the corner crossings in
-`doc/crossings.md`, the planted loop faults in `doc/loop-faults.md`, and each design failure met so
-far has a note in `doc/failures/`.
+logic bench (`logicbench.py`). The quantizer's design is in `doc/quantizer.md`, the review table
+in `doc/design_review.rst`, the corner crossings in `doc/crossings.md`, the planted loop faults in
+`doc/loop-faults.md`, the pump faults tried on the model in `doc/pump-faults.md`, and each design
+failure met so far has a note in `doc/failures/`.
 
 ## Getting started
 

@@ -28,8 +28,8 @@ schematic.
 | CPU (s) | 879 | 919 | 789 | 762 |
 
 Every slip moved the spur by 1.6 to 3.1 dB and left it inside -45 dBc, so none of them turns a
-passing item of a model row into a failing one. The slowest bandwidth case moved by at most 4.4 %, and the cold
-start, which grew by 40 us, is a stretch row that gates nothing. At tt and ss the spur row already
+passing item of a model row into a failing one. The slowest bandwidth case moved by at most
+4.4 %, and the cold start, which grew by 40 to 44 us, is a stretch row that gates nothing. At tt and ss the spur row already
 misses, so a fault run there shows nothing either. The fault waits for the spur row to be met with
 margin at every corner, which the reset overlap of the review's P1 is expected to give, and stays
 in `signoff/pending` as `fault_circuit_model`.

@@ -39,7 +39,7 @@ time points a reference cycle at 4.7 iterations each).
 
 We also ran the settling deck at tt with the reference step 2.5 us after the release instead of
 5 us (development runs on the tree of 57d3c44, the deck's own typed-in curve of band 13, sign-off's
-ngspice settings, 935 and 957 s of CPU with up to five other runs beside them). Both locked at
+ngspice settings, 935 and 957 s of CPU with other runs beside them). Both locked at
 10.88 us. The step response, read as the bench reads it, differs between the two runs by 66 % of
 the step: 4 us after the earlier step the output phase has moved 61 ps against 183 ps, because
 the acquisition's own tail still moves the phase by about 120 ps over those 4 us. The model

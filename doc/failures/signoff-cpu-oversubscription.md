@@ -54,8 +54,8 @@ Every deck of the loop and model benches but the settling run used ngspice's def
 solver. With KLU, one pre-roll of the ten-cycle deck at tt took 76 s of CPU against 97 s, the two
 side by side, and printed the same oscillator frequency and control voltage to the digit. The model
 bench at tt took 625 s against 702 s, the two side by side with two ngspice runs each. Its fitted
-parameters and rows agreed to the fifth printed digit or better (C2 1.6944 against 1.6942 pF, the
-largest move), and the spur sweep printed the same lines. The buffer and oscillator benches under
+parameters and rows agreed within 0.03 % (the arbiter delay 770.7 against 770.5 ps, the largest
+move), and the spur sweep printed the same levels. The buffer and oscillator benches under
 `signoff sim` at tt printed the same figures as the CI run of 95485cf. These were development runs
 with sign-off's ngspice settings, on the tree of cf09194 and its parent. KLU now comes from the
 sign-off's header (`[spice] options`) and from the header of runs outside sign-off.
@@ -64,4 +64,9 @@ The same pre-roll deck run 4, 8 and 16 times at once took 58 to 74 s, 96 to 105 
 of CPU a run. So the runs slow each other from about four busy cores up to eight, and more runs
 than cores cost no more CPU each. The sign-off keeps more than eight runs going for most of its
 length, so its CPU is that of a full machine, about 1.5 times that of a quiet one. A sign-off held
-to four runs at once would spend about a third less CPU but take about half as long again.
+to four runs at once would spend about a third less CPU but take about a third longer.
+
+With KLU, the clean-clone runs of cf09194 and 8006dc2 took 9,158 and 10,667 s of CPU and 27 and 29
+minutes of sign-off, on one machine an hour apart. The run of 95485cf without it took 20,393 s and
+51 minutes on the machine of its landing. Most of that difference is the machine's, so the budget,
+which holds on the slower machine, stays open (`cpu_budget`).
