@@ -59,7 +59,7 @@ class Corner:
         spec.loader.exec_module(rundeck)
         if name not in rundeck.CORNERS:
             raise BenchError(f"unknown corner {name!r}; known: {', '.join(sorted(rundeck.CORNERS))}")
-        library = tomllib.loads((ROOT / "signoff/guarsyn.toml").read_text())["library"]
+        library = signoff_configuration()["library"]
         folder = Path(folder).resolve() if folder else ROOT / "build/loop" / name
         if folder.is_dir() and any(folder.iterdir()) and not (folder / "header.spice").exists():
             raise BenchError(f"{folder} holds files of another run; the run empties its folder, so give a new one")
@@ -164,13 +164,17 @@ def bench_deck(corner, name, run_files=None, **values):
     return text
 
 
+def signoff_configuration():
+    return tomllib.loads((ROOT / "signoff/guarsyn.toml").read_text())
+
+
 def spice_options():
     """The solver options that sign-off puts in every header, for runs outside it."""
-    return tomllib.loads((ROOT / "signoff/guarsyn.toml").read_text())["spice"]["options"]
+    return signoff_configuration()["spice"]["options"]
 
 
 def _library_cells():
-    return tomllib.loads((ROOT / "signoff/guarsyn.toml").read_text())["library"]["cells"]
+    return signoff_configuration()["library"]["cells"]
 
 
 # OSCILLATOR FIT
