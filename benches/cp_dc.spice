@@ -3,7 +3,7 @@ Charge pump up and down currents, mismatch, trim, gain codes and leakage against
 .include ../blocks/chargepump.spice
 
 .param up_state=1 dn_state=0 en_state=1
-.param gain_code=2
+.param gain_code=6
 .param trim4_state=1 trim3_state=0 trim2_state=0 trim1_state=0 trim0_state=0
 
 * SUPPLY AND BIAS
@@ -19,7 +19,8 @@ Vdnb dnb 0 {(1-dn_state)*vdd}
 Ven en 0 {en_state*vdd}
 
 * CODES
-Vgain2 gain2 0 {floor(gain_code/4)*vdd}
+Vgain3 gain3 0 {floor(gain_code/8)*vdd}
+Vgain2 gain2 0 {(floor(gain_code/4) - 2*floor(gain_code/8))*vdd}
 Vgain1 gain1 0 {(floor(gain_code/2) - 2*floor(gain_code/4))*vdd}
 Vgain0 gain0 0 {(gain_code - 2*floor(gain_code/2))*vdd}
 Vtrim4 trim_up4 0 {trim4_state*vdd}
@@ -32,7 +33,7 @@ Vtrim0 trim_up0 0 {trim0_state*vdd}
 Vout out 0 dc 0.85 ac 1
 Hsense sense 0 Vout 1  $ 1 V per A, so the noise voltage reads as current
 
-Xcp vdd 0 en up upb dn dnb out ib ibamp trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain2 gain1 gain0 chargepump
+Xcp vdd 0 en up upb dn dnb out ib ibamp trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain3 gain2 gain1 gain0 chargepump
 
 .control
 set num_threads=1
@@ -165,7 +166,7 @@ echo "trim_low_pct = $&trim_low"
 echo "trim_high_pct = $&trim_high"
 
 * GAIN CODES OVER THE OUTPUT RANGE
-* Steps and ratio errors are taken against the mean of the up and down currents at code 2.
+* Steps and ratio errors are taken against the mean of the up and down currents at code 6.
 alterparam trim4_state=1
 alterparam trim3_state=0
 alterparam trim2_state=0
@@ -176,7 +177,7 @@ set beta_all = 0
 set dummy_all = 0
 set step_min = 1e30
 set step_max = -1e30
-foreach code 0 1 2 3 4 5 6 7
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam gain_code=$code
   alterparam up_state=1
   alterparam dn_state=0
@@ -216,7 +217,7 @@ foreach code 0 1 2 3 4 5 6 7
   let beta_code = vecmax(abs(iup[15,95]/idn[15,95] - 1))
   let code_dummy_error = max({$code_up_plot}.up_dummy_error, vecmax(abs(v(xcp.dummy)[15,95] - v(out)[15,95]))*1000)
   let mean = (up_mid + down_mid)/2
-  let ratio_error = (mean/$nominal/((8 + $code)/10) - 1)*100
+  let ratio_error = (mean/$nominal/((4 + $code)/10) - 1)*100
   echo "iup_gain{$code}_ua = $&up_mid"
   echo "idn_gain{$code}_ua = $&down_mid"
   echo "iup_gain{$code}_lo_ua = $&up_lo"
@@ -246,7 +247,7 @@ echo "dummy_error_all_codes_mv = $dummy_all"
 
 * OUTPUT NOISE AT 0.85 V
 * Densities are printed in pA/sqrt(Hz).
-alterparam gain_code=2
+alterparam gain_code=6
 foreach state 1 0
   alterparam up_state=$state
   let other_state = 1 - $state

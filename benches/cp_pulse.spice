@@ -2,7 +2,7 @@ Charge pump charge per 100 MHz cycle against up to down offset
 
 .include ../blocks/chargepump.spice
 
-.param offset=0 overlap=120p period=10n reset_time=3n gain_code=2
+.param offset=0 overlap=120p period=10n reset_time=3n gain_code=6
 .param up_width={overlap + max(offset, 0)}
 .param down_width={overlap + max(-offset, 0)}
 .options method=trap
@@ -12,7 +12,8 @@ Vdd vdd 0 {vdd}
 Iib ib 0 10u
 Iibamp ibamp 0 10u
 Ven en 0 {vdd}
-Vgain2 gain2 0 {floor(gain_code/4)*vdd}
+Vgain3 gain3 0 {floor(gain_code/8)*vdd}
+Vgain2 gain2 0 {(floor(gain_code/4) - 2*floor(gain_code/8))*vdd}
 Vgain1 gain1 0 {(floor(gain_code/2) - 2*floor(gain_code/4))*vdd}
 Vgain0 gain0 0 {(gain_code - 2*floor(gain_code/2))*vdd}
 Vtrim4 trim_up4 0 {vdd}
@@ -43,7 +44,7 @@ Cw_dnb dnb 0 5f
 * FILTER NODE
 Vout out 0 0.85
 
-Xcp vdd 0 en up upb dn dnb out ib ibamp trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain2 gain1 gain0 chargepump
+Xcp vdd 0 en up upb dn dnb out ib ibamp trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain3 gain2 gain1 gain0 chargepump
 
 .control
 set num_threads=1

@@ -10,6 +10,7 @@ Vtrim_up3 trim_up3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
 Vtrim_up2 trim_up2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
 Vtrim_up1 trim_up1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 Vtrim_up0 trim_up0 0 {vdd*(trim-2*floor(trim/2))}
+Vgain3 gain3 0 {vdd*(floor(gain/8)-2*floor(gain/16))}
 Vgain2 gain2 0 {vdd*(floor(gain/4)-2*floor(gain/8))}
 Vgain1 gain1 0 {vdd*(floor(gain/2)-2*floor(gain/4))}
 Vgain0 gain0 0 {vdd*(gain-2*floor(gain/2))}

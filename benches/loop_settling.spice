@@ -6,7 +6,7 @@ Settling of the loop from the vset_mid preset, with transistor PFD, pump, filter
 
 * band, trim and gain set the register levels of loop_codes.spice; the curve file holds the
 * oscillator's fitted frequency over vctrl in that band, and vset_mid the preset tap's voltage.
-.param band=13 trim=16 gain=2 vset_mid=0.851
+.param band=13 trim=16 gain=6 vset_mid=0.851
 * The bits of the modulus the divider starts at, 24 (NINT) less 16, as plain integers: the event
 * simulator's flops read an expression's result as 0.
 .param start3=1 start2=0 start1=0 start0=0
@@ -44,7 +44,7 @@ Vcp_en cp_en 0 PWL(0 0 {release} 0 {release+50p} {vdd})
 * BLOCKS ON TRANSISTORS
 Xbias vdd 0 bias_en ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
 Xpfd vdd 0 ref_clk div_clk up upb dn dnb early pfd
-Xcp vdd 0 cp_en up upb dn dnb cp_out ib_cp ib_amp trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain2 gain1 gain0 chargepump
+Xcp vdd 0 cp_en up upb dn dnb cp_out ib_cp ib_amp trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain3 gain2 gain1 gain0 chargepump
 Xlf vdd 0 cp_out vctrl preset1 preset0 vset_lo vset_mid vset_hi loopfilter
 Cw_cp_out cp_out 0 6f
 Cw_vctrl vctrl 0 8f

@@ -5,7 +5,7 @@ Ten reference cycles of the whole loop on transistors, started in lock
 .include bench_drivers.spice
 .include loop_codes.spice
 
-.param band=13 trim=16 gain=2 preset=0.85
+.param band=13 trim=16 gain=6 preset=0.85
 .param modulus=24 reference=100meg reference_delay=75p
 .param preroll=30n preroll_only=0 cycles=10
 .param fcount_clear_after=2.5n fcount_start=0.75 fcount_periods=8
@@ -57,7 +57,7 @@ abridge_out [p3_d p2_d p1_d p0_d] [p3 p2 p1 p0] from_logic
 
 * SYNTHESIZER
 Xtop vdd 0 ref_clk clk_out clk_outb bias_en cp_en p3 p2 p1 p0 band4 band3 band2 band1 band0
-+ trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain2 gain1 gain0 preset1 preset0 fcount_en fcount_clear
++ trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain3 gain2 gain1 gain0 preset1 preset0 fcount_en fcount_clear
 + count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 div_clk early guarsyn
 Xload_out clk_out aux next_stage
 Xload_outb clk_outb aux next_stage

@@ -8,7 +8,7 @@ Phase detector reset overlap, arbiter offset and arbiter decision delay, loaded 
 .include pump_detector.spice
 .options method=trap
 
-.param band=0 trim=16 gain=2
+.param band=0 trim=16 gain=6
 .param reference=100e6 span=20p steps=7
 * The first edge can come early, because the bias and detector start settled from the operating
 * point. early settles up to 0.8 ns after the later edge at tt (1.0 ns at ss) and is read from

@@ -9,7 +9,7 @@ Pump charge into the loop filter, driven by the phase detector with one phase er
 .include pump_detector.spice
 .options method=trap
 
-.param band=0 trim=16 gain=2
+.param band=0 trim=16 gain=6
 .param preset1=1 preset0=0  $ filter tap held until the release
 .param period=10n cycles=19
 .param error_1=0 error_2=50p error_3=-50p error_4=100p error_5=-100p error_6=150p error_7=-150p

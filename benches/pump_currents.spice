@@ -4,11 +4,11 @@ Pump currents at DC over the pump node for every gain code, with the trim ratios
 .include ../blocks/chargepump.spice
 .include loop_codes.spice
 
-.param band=0 trim=16 gain=2
+.param band=0 trim=16 gain=6
 * The gain code of the trim sweep, and the sweep of the pump node: beyond the usable vctrl
 * (0.45 to 1.25 V) too, so that the model can take the sources' compliance from it, and under
 * the lowest corner's supply (1.71 V).
-.param trim_gain=3
+.param trim_gain=7
 .param sweep_start=0.05 sweep_stop=1.66 sweep_step=0.1
 .csparam vdd={vdd}
 .csparam trim={trim}
@@ -34,7 +34,7 @@ Cw_mid vset_mid 0 0.2p
 Cw_hi vset_hi 0 0.2p
 
 * PUMP
-Xcp vdd 0 en up upb dn dnb out ib_cp_pump ib_amp_pump trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain2 gain1 gain0 chargepump
+Xcp vdd 0 en up upb dn dnb out ib_cp_pump ib_amp_pump trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain3 gain2 gain1 gain0 chargepump
 Ven en 0 {vdd}
 Vup up 0 {vdd}
 Vupb upb 0 0
@@ -71,7 +71,9 @@ echo "vset_hi_v = $&value"
 
 * PUMP SWEEPS
 * One sweep a side and gain code. The up source alone, then the down source alone.
-foreach setting 0 1 2 3 4 5 6 7
+foreach setting 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level = vdd*(floor($setting/8) - 2*floor($setting/16))
+  alter vgain3 dc = $&level
   let level = vdd*(floor($setting/4) - 2*floor($setting/8))
   alter vgain2 dc = $&level
   let level = vdd*(floor($setting/2) - 2*floor($setting/4))
@@ -125,6 +127,8 @@ foreach setting 0 1 2 3 4 5 6 7
 end
 
 * TRIM AT VSET_MID
+let level = vdd*(floor(trim_gain/8) - 2*floor(trim_gain/16))
+alter vgain3 dc = $&level
 let level = vdd*(floor(trim_gain/4) - 2*floor(trim_gain/8))
 alter vgain2 dc = $&level
 let level = vdd*(floor(trim_gain/2) - 2*floor(trim_gain/4))
@@ -169,6 +173,8 @@ let level = vdd*(floor(trim/2) - 2*floor(trim/4))
 alter vtrim_up1 dc = $&level
 let level = vdd*(trim - 2*floor(trim/2))
 alter vtrim_up0 dc = $&level
+let level = vdd*(floor(gain/8) - 2*floor(gain/16))
+alter vgain3 dc = $&level
 let level = vdd*(floor(gain/4) - 2*floor(gain/8))
 alter vgain2 dc = $&level
 let level = vdd*(floor(gain/2) - 2*floor(gain/4))

@@ -5,7 +5,7 @@ XMrx_cml ib_cml ib_cml vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1
 
 * PUMP
 * Its codes come from the register levels, and the deck that includes this file loads cp_out.
-Xcp vdd 0 vdd up upb dn dnb cp_out ib_cp ib_amp trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain2 gain1 gain0 chargepump
+Xcp vdd 0 vdd up upb dn dnb cp_out ib_cp ib_amp trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain3 gain2 gain1 gain0 chargepump
 
 * CLOCKS THROUGH REAL EDGES
 * The deck that includes this file drives ref_src and div_src.

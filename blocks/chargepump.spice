@@ -1,4 +1,4 @@
-.subckt chargepump vdd vss en up upb dn dnb out ib ibamp trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain2 gain1 gain0
+.subckt chargepump vdd vss en up upb dn dnb out ib ibamp trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain3 gain2 gain1 gain0
 
 * CONTROL INVERTERS
 XMen_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -9,6 +9,8 @@ XMgain1_p gain1b gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XMgain1_n gain1b gain1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMgain2_p gain2b gain2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgain2_n gain2b gain2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMgain3_p gain3b gain3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgain3_n gain3b gain3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * REFERENCE
 XMref_diode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same cell as the trim array, so one cell is 1 % of the up reference
@@ -59,29 +61,38 @@ XMgain2_up_off vbp_gain2 gain2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 XMgain2_down_pass_n vcn_gain2 gain2 vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgain2_down_pass_p vcn_gain2 gain2b vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgain2_down_off vcn_gain2 gain2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgain3_up_pass_n vbp_gain3 gain3 vbp_up vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgain3_up_pass_p vbp_gain3 gain3b vbp_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgain3_up_off vbp_gain3 gain3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgain3_down_pass_n vcn_gain3 gain3 vcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgain3_down_pass_p vcn_gain3 gain3b vcn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgain3_down_off vcn_gain3 gain3b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * UP SOURCE
-XMup_base up_tail vbp_up vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMup_base up_tail vbp_up vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 40 uA at code 0, so codes 0 to 15 give 40 to 190 uA in 10 uA steps
 XMup_gain0 up_tail vbp_gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 4 cells a 10 uA step
 XMup_gain1 up_tail vbp_gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMup_gain2 up_tail vbp_gain2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMup_gain3 up_tail vbp_gain3 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 m=32 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * UP CASCODE
-* The drains of the 60 up units load up_tail with a few hundred fF. Behind the cascode they no longer
+* The drains of the 76 up units load up_tail with a few hundred fF. Behind the cascode they no longer
 * sit on the switched node, whose turn-on transient otherwise outlasted the reset overlap.
 XMup_cascode_sink vcp_up vbn_up vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 10 uA, follows the trim
-XMup_cascode_bias vcp_up vcp_up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ up_tail 0.29 V under vdd at ss and 1.25 V, where w=2 cost 3.7 % of gain code 7
+XMup_cascode_bias vcp_up vcp_up vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ up_tail 0.29 V under vdd at ss and 1.25 V, where w=2 cost 3.7 % of the pump current at 150 uA
 XMup_cascode up_source vcp_up up_tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DOWN SINK
-XMdown_base down_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 80 uA at code 0, so the top code reaches 150 uA for the slowest band at ss
-XMdown_base_cascode down_source vcn down_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascodes are switched for the gain code so the sinks carry no series switch
+XMdown_base down_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 40 uA at code 0; the calibration asks for 68 to 165 uA over corners and crossings, so two codes stay spare at each end
+XMdown_base_cascode down_source vcn down_tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cascodes are switched for the gain code so the sinks carry no series switch
 XMdown_gain0 down_tail0 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2 cells a 10 uA step
 XMdown_gain0_cascode down_source vcn_gain0 down_tail0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdown_gain1 down_tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMdown_gain1_cascode down_source vcn_gain1 down_tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdown_gain2 down_tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMdown_gain2_cascode down_source vcn_gain2 down_tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdown_gain3 down_tail3 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMdown_gain3_cascode down_source vcn_gain3 down_tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DUMMY SWITCH DELAY
 * The dummy switch opens two gate delays after up rises, once upb has closed the output switch. With

@@ -1,5 +1,5 @@
 .subckt guarsyn vdd vss ref_clk clk_out clk_outb bias_en cp_en p3 p2 p1 p0
-+ band4 band3 band2 band1 band0 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain2 gain1 gain0
++ band4 band3 band2 band1 band0 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 gain3 gain2 gain1 gain0
 + preset1 preset0 fcount_en fcount_clear count11 count10 count9 count8 count7 count6
 + count5 count4 count3 count2 count1 count0 div_clk early
 
@@ -9,7 +9,7 @@ Xbias vdd vss bias_en ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
 * PHASE DETECTOR AND PUMP
 Xpfd vdd vss ref_clk div_clk up upb dn dnb early pfd
 Xcp vdd vss cp_en up upb dn dnb cp_out ib_cp ib_amp trim_up4 trim_up3 trim_up2 trim_up1 trim_up0
-+ gain2 gain1 gain0 chargepump
++ gain3 gain2 gain1 gain0 chargepump
 
 * FILTER
 Xlf vdd vss cp_out vctrl preset1 preset0 vset_lo vset_mid vset_hi loopfilter

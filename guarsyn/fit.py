@@ -12,10 +12,10 @@ from guarsyn import benchkit, modelbench, operating
 from guarsyn.benchkit import (DRIVERS, FRAC, NINT, REFERENCE, ROOT, TRIM_CODE, VCTRL_POINTS, BenchError, Corner,
                               codes, crossings, figures, pick_band, read_table)
 
-GAIN_CODES = 8
+GAIN_CODES = 16
 TRIM_CODES = 32
 BANDS = 32
-TRIM_RATIO_GAIN = 3
+TRIM_RATIO_GAIN = 7
 PARAMETER_FILE = "model_parameters.txt"
 WORKERS = 2                               # ngspice and model runs at once
 END_BANDS = (31, 0)                       # nine points, every cell on from the start and then all released

@@ -18,7 +18,7 @@ RUN_TIMEOUT_S = 120
 
 # Output bits of guarsyn_logic, in the order the reset bench prints them.
 OUTPUTS = {
-    "bias_en": 1, "cp_en": 1, "p": 4, "band": 5, "gain": 3, "trim_up": 5, "preset": 2,
+    "bias_en": 1, "cp_en": 1, "p": 4, "band": 5, "gain": 4, "trim_up": 5, "preset": 2,
     "fcount_en": 1, "fcount_clear": 1, "locked": 1,
 }
 REGISTER_ADDRESSES = 16

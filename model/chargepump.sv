@@ -4,7 +4,7 @@ module chargepump import guarsyn_model_pkg::*; (
   input  logic       dn,
   input  logic       cp_en,
   input  logic       bias_en,
-  input  logic [2:0] gain,
+  input  logic [3:0] gain,
   input  logic [4:0] trim_up,
   input  real        beta,                  // extra scale of the up current
   input  real        vout,                  // pump node at the start of the interval
@@ -14,18 +14,18 @@ module chargepump import guarsyn_model_pkg::*; (
   output logic       driving                // a source is on
 );
 
-  localparam int NominalGain = 2;
+  localparam int NominalGain = 6;
   localparam int NominalTrim = 16;
 
   real points [9];
-  real up_table [8][9];
-  real down_table [8][9];
+  real up_table [GainCodes][9];
+  real down_table [GainCodes][9];
   real trim_ratio [32];
   real leak, vdd;
   real outer_v [OuterPoints];
   real extended_v [OuterPoints + 2];
-  real up_extended [8][OuterPoints + 2];
-  real down_extended [8][OuterPoints + 2];
+  real up_extended [GainCodes][OuterPoints + 2];
+  real down_extended [GainCodes][OuterPoints + 2];
   real charge_error [ChargePoints];
   real charge_v [ChargeTaps];
   real charge_table [ChargeTaps][ChargePoints];
@@ -34,7 +34,7 @@ module chargepump import guarsyn_model_pkg::*; (
   initial begin
     for (int k = 0; k < 9; k++)
       points[k] = param_real("vctrl_points", k);
-    for (int code = 0; code < 8; code++)
+    for (int code = 0; code < GainCodes; code++)
       for (int k = 0; k < 9; k++) begin
         up_table[code][k] = param_real($sformatf("pump_up_gain_%0d", code), k);
         down_table[code][k] = param_real($sformatf("pump_down_gain_%0d", code), k);
@@ -45,7 +45,7 @@ module chargepump import guarsyn_model_pkg::*; (
     vdd = param_scalar("vdd");
     for (int k = 0; k < OuterPoints; k++)
       outer_v[k] = param_real("pump_outer_v", k);
-    for (int code = 0; code < 8; code++)
+    for (int code = 0; code < GainCodes; code++)
       extend(code);
     for (int k = 0; k < ChargePoints; k++)
       charge_error[k] = param_real("pump_charge_error_s", k);

@@ -32,7 +32,7 @@ module guarsyn_model import guarsyn_model_pkg::*; (
   output logic [4:0]  modulus,
   output logic [3:0]  p,
   output logic [4:0]  band,
-  output logic [2:0]  gain,
+  output logic [3:0]  gain,
   output logic [4:0]  trim_up,
   output logic [1:0]  preset,
   output logic        locked,

@@ -6,6 +6,7 @@ package guarsyn_model_pkg;
   localparam int ChargePoints = 19;           // phase errors of the pump's charge table
   localparam int ChargeTaps = 3;
   localparam int OuterPoints = 8;            // pump's DC sweep beyond the usable vctrl
+  localparam int GainCodes = 16;             // pump gain codes, (4 + code) x 10 uA
 
   import "DPI-C" function real param_real(input string name, input int index);
 

@@ -43,7 +43,7 @@ std::map<std::string, size_t> required_parameters() {
         std::snprintf(name, sizeof name, "vco_band_%02d", band);
         counts[name] = 9;
     }
-    for (int gain = 0; gain < 8; ++gain) {
+    for (int gain = 0; gain < 16; ++gain) {
         std::snprintf(name, sizeof name, "pump_up_gain_%d", gain);
         counts[name] = 9;
         std::snprintf(name, sizeof name, "pump_down_gain_%d", gain);

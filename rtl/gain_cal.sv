@@ -14,7 +14,7 @@ module gain_cal #(
   output logic [1:0]  preset,               // tap under measurement
   output logic        fcount_en,
   output logic        fcount_clear,
-  output logic [2:0]  gain,
+  output logic [3:0]  gain,
   output logic        upper_half,           // the loop will lock above vset_mid
   output logic        busy,
   output logic        done                  // one cycle
@@ -26,8 +26,8 @@ module gain_cal #(
 
   // REFERENCE SLOPE
   // A slope of S counts over half a band (0.1649 vdd) in 2^WindowBits reference cycles is a Kvco of
-  // S x 200 MHz / 2^WindowBits / (0.1649 x 1.8 V). The nominal loop, code 2 at 35 MHz/V and N = 24,
-  // then has (8 + code) x S / N = 350 x 0.29682 V x 2^WindowBits / 4800, kept here in Q8.
+  // S x 200 MHz / 2^WindowBits / (0.1649 x 1.8 V). The nominal loop, code 6 at 35 MHz/V and N = 24,
+  // then has (4 + code) x S / N = 350 x 0.29682 V x 2^WindowBits / 4800, kept here in Q8.
   // The taps and the pump reference both follow vdd, so the count slope needs no supply reading.
   localparam longint ReferenceQ8 = (64'd350 * 64'd296820 * (64'd1 << WindowBits) * 64'd256 + 64'd2400000000)
                                    / 64'd4800000000;
@@ -43,11 +43,11 @@ module gain_cal #(
 
   // STATE
   phase_t      phase;
-  logic [2:0]  code;
+  logic [3:0]  code;
   logic [11:0] count_low, count_high, count_mid;
   logic [11:0] slope;
-  logic [15:0] product;                     // (8 + code) x slope
-  logic [32:0] best;
+  logic [16:0] product;                     // (4 + code) x slope, 19 x 4095 at most
+  logic [33:0] best;
 
   assign mid_error = $signed({count_mid, 4'd0} - target);
   assign busy      = phase != Idle;
@@ -62,9 +62,9 @@ module gain_cal #(
   end
 
   // DISTANCE FROM THE REFERENCE
-  logic [32:0] reference, scaled, distance;
+  logic [33:0] reference, scaled, distance;
   always_comb begin
-    reference = 33'(ReferenceQ8) * 33'({nint, frac[23:16]});
+    reference = 34'(ReferenceQ8) * 34'({nint, frac[23:16]});
     scaled    = {1'b0, product, 16'd0};
     distance  = (scaled > reference) ? scaled - reference : reference - scaled;
   end
@@ -91,7 +91,7 @@ module gain_cal #(
       slope      <= '0;
       product    <= '0;
       best       <= '1;
-      gain       <= 3'd2;
+      gain       <= 4'd6;
       upper_half <= 1'b0;
       done       <= 1'b0;
     end else begin
@@ -124,7 +124,7 @@ module gain_cal #(
 
           Slope: begin
             slope      <= half_slope;
-            product    <= 16'(half_slope) * 16'd8;
+            product    <= 17'(half_slope) * 17'd4;
             upper_half <= !(mid_error > 0);
             best       <= '1;
             code       <= '0;
@@ -137,9 +137,9 @@ module gain_cal #(
               best <= distance;
               gain <= code;
             end
-            product <= product + 16'(slope);
-            code    <= code + 3'd1;
-            if (code == 3'd7) begin
+            product <= product + 17'(slope);
+            code    <= code + 4'd1;
+            if (code == 4'd15) begin
               phase <= Idle;
               done  <= 1'b1;
             end

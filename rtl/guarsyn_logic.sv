@@ -21,7 +21,7 @@ module guarsyn_logic #(
   output logic        cp_en,
   output logic [3:0]  p,
   output logic [4:0]  band,
-  output logic [2:0]  gain,
+  output logic [3:0]  gain,
   output logic [4:0]  trim_up,
   output logic [1:0]  preset,
   output logic        fcount_en,
@@ -58,7 +58,7 @@ module guarsyn_logic #(
   logic [4:0]  nint;
   logic [23:0] frac;
   logic [4:0]  band_value, trim_value;
-  logic [2:0]  gain_value;
+  logic [3:0]  gain_value;
   logic        lost, cal_done, cal_fail;
   logic [3:0]  state;
   logic        trim_done_seen;
@@ -110,7 +110,7 @@ module guarsyn_logic #(
     .busy(search_busy), .done(search_done), .fail(search_fail)
   );
 
-  logic [2:0] gain_code;
+  logic [3:0] gain_code;
   logic       gain_fcount_en, gain_fcount_clear, unused_upper_half;
 
   gain_cal #(.WindowBits(GainWindowBits)) gain_cal (
@@ -135,7 +135,7 @@ module guarsyn_logic #(
       preset       <= 2'd2;
       locked       <= 1'b0;
       band         <= 5'd16;
-      gain         <= 3'd2;
+      gain         <= 4'd6;
       fcount_en    <= 1'b0;
       fcount_clear <= 1'b0;
     end else begin

@@ -18,7 +18,7 @@ module regs (
   output logic [4:0]        nint,
   output logic [23:0]       frac,
   output logic [4:0]        band_value,
-  output logic [2:0]        gain_value,
+  output logic [3:0]        gain_value,
   output logic [4:0]        trim_value,
 
   // STATUS
@@ -29,7 +29,7 @@ module regs (
   input  logic              trim_done,
   input  logic [3:0]        state,
   input  logic [4:0]        band,
-  input  logic [2:0]        gain,
+  input  logic [3:0]        gain,
   input  logic [4:0]        trim,
   input  logic signed [9:0] breakpoint
 );
@@ -76,7 +76,7 @@ module regs (
       nint            <= 5'd24;
       frac            <= '0;
       band_value      <= 5'd16;
-      gain_value      <= 3'd2;
+      gain_value      <= 4'd6;
       trim_value      <= 5'd16;
     end else begin
       restart    <= 1'b0;
@@ -100,7 +100,7 @@ module regs (
           end
           AddrStatus: lost_clear <= wdata[1];
           AddrBand:   band_value <= wdata[4:0];
-          AddrGain:   gain_value <= wdata[2:0];
+          AddrGain:   gain_value <= wdata[3:0];
           AddrTrim:   trim_value <= wdata[4:0];
           default: ;
         endcase
@@ -117,7 +117,7 @@ module regs (
       AddrFracLo:     rdata = frac[15:0];
       AddrStatus:     rdata = {2'd0, band, state, trim_done, cal_fail, cal_done, lost, locked};
       AddrBand:       rdata = {11'd0, band};
-      AddrGain:       rdata = {13'd0, gain};
+      AddrGain:       rdata = {12'd0, gain};
       AddrTrim:       rdata = {11'd0, trim};
       AddrBreakpoint: rdata = {{6{breakpoint[9]}}, breakpoint};
       default:        rdata = '0;

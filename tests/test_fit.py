@@ -34,8 +34,8 @@ def test_parameter_file_round_trip(tmp_path):
 
 def test_writer_refuses_a_missing_or_short_parameter(tmp_path):
     parameters = complete_parameters()
-    del parameters["pump_up_gain_7"]
-    with pytest.raises(benchkit.BenchError, match="pump_up_gain_7 was not measured"):
+    del parameters["pump_up_gain_15"]
+    with pytest.raises(benchkit.BenchError, match="pump_up_gain_15 was not measured"):
         fit.write_parameters(tmp_path / "model.txt", parameters)
     parameters = complete_parameters()
     parameters["pump_trim_ratio"] = np.ones(31)
@@ -81,20 +81,21 @@ def test_band_frequency_interpolates_and_extends_the_end_segments():
 # LOGS
 
 def test_pump_log_gives_positive_currents_and_the_trim_ratio():
-    pump, side = fit.pump_figures((CASES / "fit_pump.log").read_text(), 8)
-    # Gain code g gives about (0.8 + 0.1 g) x 100 uA.
-    assert pump["pump_up_gain_0"][4] == pytest.approx(80e-6, rel=0.03)
-    assert pump["pump_down_gain_7"][4] == pytest.approx(150e-6, rel=0.03)
+    pump, side = fit.pump_figures((CASES / "fit_pump.log").read_text(), 16)
+    # Gain code g gives about (0.4 + 0.1 g) x 100 uA.
+    assert pump["pump_up_gain_0"][4] == pytest.approx(40e-6, rel=0.03)
+    assert pump["pump_up_gain_6"][4] == pytest.approx(100e-6, rel=0.03)
+    assert pump["pump_down_gain_15"][4] == pytest.approx(190e-6, rel=0.03)
     assert pump["pump_trim_ratio"][16] == 1
     assert pump["pump_trim_ratio"][0] < 0.9 < 1.1 < pump["pump_trim_ratio"][31]
     assert side["ib_cp_a"] == pytest.approx(10e-6, rel=0.05)
 
 
 def test_pump_log_gives_the_sources_beyond_the_usable_vctrl_as_ratios():
-    pump, _ = fit.pump_figures((CASES / "fit_pump.log").read_text(), 8)
+    pump, _ = fit.pump_figures((CASES / "fit_pump.log").read_text(), 16)
     outer = pump["pump_outer_v"]
     assert list(outer) == pytest.approx([0.05, 0.15, 0.25, 0.35, 1.35, 1.45, 1.55, 1.65])
-    for gain in range(8):
+    for gain in range(16):
         up, down = pump[f"pump_up_outer_gain_{gain}"], pump[f"pump_down_outer_gain_{gain}"]
         # each source holds near the end points and gives way only near the rail it drives towards
         assert up[outer == 0.35][0] == pytest.approx(1, abs=0.02)
@@ -105,12 +106,12 @@ def test_pump_log_gives_the_sources_beyond_the_usable_vctrl_as_ratios():
 def test_pump_sweep_off_its_grid_fails():
     text = (CASES / "fit_pump.log").read_text().replace("up_g3_p4_v = 0.45", "up_g3_p4_v = 0.5")
     with pytest.raises(benchkit.BenchError, match="up sweep at gain 3 left the control voltage grid"):
-        fit.pump_figures(text, 8)
+        fit.pump_figures(text, 16)
 
 
 def test_missing_figure_in_the_pump_log_fails_with_its_name():
     with pytest.raises(benchkit.BenchError, match="fit_pump: no figure leak_a in the log"):
-        fit.pump_figures((CASES / "fit_pump_missing.log").read_text(), 8)
+        fit.pump_figures((CASES / "fit_pump_missing.log").read_text(), 16)
 
 
 def test_garbled_figure_in_the_filter_log_fails_with_its_name():
@@ -195,7 +196,7 @@ def test_arbiter_delays_refuse_a_bad_log(edit, message):
 def test_pfd_deck_bisects_the_fits_span_in_the_fits_steps(tmp_path):
     deck = fit.pfd_deck(pulse_corner(tmp_path))
     assert ".param reference=1e+08 span=2e-11 steps=7" in deck
-    assert ".param band=0 trim=16 gain=2" in deck
+    assert ".param band=0 trim=16 gain=6" in deck
     assert f".include {benchkit.ROOT / 'benches/pump_detector.spice'}" in deck
     assert "Vout cp_out 0 0.85" in deck
 
@@ -258,9 +259,9 @@ def test_fit_folder_that_holds_other_files_is_left_alone(tmp_path):
 
 
 def test_pump_without_its_bias_current_fails():
-    text = (CASES / "fit_pump.log").read_text().replace("ib_cp_a = 9.99863E-06", "ib_cp_a = 0")
+    text = (CASES / "fit_pump.log").read_text().replace("ib_cp_a = 9.99766E-06", "ib_cp_a = 0")
     with pytest.raises(benchkit.BenchError, match="bias current ib_cp_a is 0 A"):
-        fit.pump_figures(text, 8)
+        fit.pump_figures(text, 16)
 
 
 # PUMP INTO THE FILTER
@@ -283,8 +284,8 @@ def straight_curve(up, down, errors=fit.CHARGE_ERRORS, overlap=120e-12):
 def flat_pump(current):
     gains = 2 ** benchkit.GAIN_BITS
     table = np.full(len(benchkit.VCTRL_POINTS), current)
-    return {**{f"pump_up_gain_{gain}": table * (8 + gain) / 10 for gain in range(gains)},
-            **{f"pump_down_gain_{gain}": table * (8 + gain) / 10 for gain in range(gains)}}
+    return {**{f"pump_up_gain_{gain}": table * (4 + gain) / 10 for gain in range(gains)},
+            **{f"pump_down_gain_{gain}": table * (4 + gain) / 10 for gain in range(gains)}}
 
 
 def test_charge_figures_sort_the_cycles_by_phase_error():
@@ -362,7 +363,7 @@ def test_scale_to_charge_takes_the_slopes_and_writes_the_table():
     assert up[points.index(0.45)] == pytest.approx(104e-6)     # held below the first run
     assert up[points.index(0.75)] == pytest.approx(100e-6)     # two thirds of the way from 104 to 98
     assert up[points.index(1.25)] == pytest.approx(96e-6)      # held above the last run
-    assert scaled["pump_down_gain_7"] / pump["pump_down_gain_7"] == pytest.approx(
+    assert scaled["pump_down_gain_15"] / pump["pump_down_gain_15"] == pytest.approx(
         scaled[f"pump_down_gain_{code}"] / pump[f"pump_down_gain_{code}"])
     assert side["pump_curve_down_lo_ratio"] == pytest.approx(0.94)
     assert side["pump_curve_up_hi_ua"] == pytest.approx(96)
@@ -436,7 +437,7 @@ def test_charge_deck_gives_each_cycle_its_phase_error(tmp_path):
     assert f".include {benchkit.ROOT / 'benches/pump_detector.spice'}" in deck
     assert "Xlf vdd 0 lf_in vctrl preset1 preset0" in deck
     assert ".param preset1=1 preset0=1" in deck
-    assert ".param band=0 trim=16 gain=2" in deck
+    assert ".param band=0 trim=16 gain=6" in deck
     assert ".param period=1e-08 cycles=19" in deck
 
     waves = source_waves(tmp_path, deck, ["ref", "div"], "* PUMP OUTPUT CAPACITANCE")

@@ -13,7 +13,7 @@ FILTER = dict(r1=30e3, c1=50e-12, c2=1.5e-12, r3=10e3, c3=1.0e-12)
 
 def typical_point(**changes):
     values = bench.read_parameters(CASE)
-    point = loop.lock_point(values, values["vco_band_14"], 3, 16, 0.767, 24.0)
+    point = loop.lock_point(values, values["vco_band_14"], 7, 16, 0.767, 24.0)
     return replace(point, **changes)
 
 
@@ -116,20 +116,20 @@ def test_local_slope_takes_the_segment():
 
 def test_pump_current_and_its_two_sides():
     values = bench.read_parameters(CASE)
-    up = values["pump_up_gain_3"]
-    down = values["pump_down_gain_3"]
-    assert loop.pump_current(values, "up", 3, 0.60) == pytest.approx(0.5 * (up[1] + up[2]))
+    up = values["pump_up_gain_7"]
+    down = values["pump_down_gain_7"]
+    assert loop.pump_current(values, "up", 7, 0.60) == pytest.approx(0.5 * (up[1] + up[2]))
     # beyond the fitted points, halfway to the case's outer points at 0.35 and 1.35 V
-    assert loop.pump_current(values, "down", 3, 0.40) == pytest.approx(down[0] * 0.9985)
-    assert loop.pump_current(values, "up", 3, 0.40) == pytest.approx(up[0] * 1.0001)
-    assert loop.pump_current(values, "up", 3, 1.30) == pytest.approx(up[-1] * 0.998)
+    assert loop.pump_current(values, "down", 7, 0.40) == pytest.approx(down[0] * 0.9985)
+    assert loop.pump_current(values, "up", 7, 0.40) == pytest.approx(up[0] * 1.0001)
+    assert loop.pump_current(values, "up", 7, 1.30) == pytest.approx(up[-1] * 0.998)
     trim = values["pump_trim_ratio"][20]
-    mixed = loop.incremental_current(values, 3, 20, 0.45, 0.25)
+    mixed = loop.incremental_current(values, 7, 20, 0.45, 0.25)
     assert mixed == pytest.approx(0.25 * trim * up[0] + 0.75 * down[0])
     with pytest.raises(loop.LinearLoopError, match="share"):
-        loop.incremental_current(values, 3, 16, 0.45, 1.2)
+        loop.incremental_current(values, 7, 16, 0.45, 1.2)
     with pytest.raises(loop.LinearLoopError, match="outside"):
-        loop.pump_current(values, "up", 3, 1.9)
+        loop.pump_current(values, "up", 7, 1.9)
 
 
 def test_curve_slope_is_the_departure_of_the_table():
@@ -140,14 +140,14 @@ def test_curve_slope_is_the_departure_of_the_table():
     overlap = values["pfd_reset_delay_s"][0]
     rows = []
     for tap in values["pump_charge_v"]:
-        up = values["pump_trim_ratio"][16] * loop.pump_current(values, "up", 2, tap)
-        down = loop.pump_current(values, "down", 2, tap)
+        up = values["pump_trim_ratio"][16] * loop.pump_current(values, "up", 6, tap)
+        down = loop.pump_current(values, "down", 6, tap)
         rows.append(up * (overlap + np.maximum(axis, 0)) - down * (overlap + np.maximum(-axis, 0)) + bend * axis)
     values["pump_charge_c"] = np.concatenate(rows)
     assert loop.curve_slope(values, 0.85, [100e-12, -100e-12, 25e-12, -1.2e-9]) == pytest.approx(bend)
     assert loop.curve_slope(values, 0.85, [2e-9, -2e-9]) == 0.0
     assert loop.curve_slope(values, 0.85, [100e-12, 2e-9]) == pytest.approx(bend / 2)
-    straight = loop.incremental_current(values, 2, 16, 0.85, 0.5)
-    assert loop.incremental_current(values, 2, 16, 0.85, 0.5, [100e-12]) == pytest.approx(straight + bend)
+    straight = loop.incremental_current(values, 6, 16, 0.85, 0.5)
+    assert loop.incremental_current(values, 6, 16, 0.85, 0.5, [100e-12]) == pytest.approx(straight + bend)
     with pytest.raises(loop.LinearLoopError, match="no phase errors"):
         loop.curve_slope(values, 0.85, [])

@@ -23,7 +23,7 @@ def counts_for(ratio, offset, kvco_low, kvco_high):
 
 def expected_code(kvco, ratio):
     reference = 1.0 * 35e6 / 24
-    return min(range(8), key=lambda code: abs((0.8 + 0.1 * code) * kvco / ratio - reference))
+    return min(range(16), key=lambda code: abs((0.4 + 0.1 * code) * kvco / ratio - reference))
 
 
 def calibrate(binary, counts, nint, frac):
@@ -32,8 +32,9 @@ def calibrate(binary, counts, nint, frac):
     return {name: int(value) for name, value in figures(text, NAMES).items()}
 
 
-@pytest.mark.parametrize("kvco, ratio, code", [(35e6, 24.0, 2), (25e6, 24.0, 6), (22e6, 24.0, 7), (45e6, 24.0, 0),
-                                               (30e6, 23.4, 3), (40e6, 24.6, 1), (60e6, 24.0, 0)])
+@pytest.mark.parametrize("kvco, ratio, code", [(35e6, 24.0, 6), (25e6, 24.0, 10), (22e6, 24.0, 12), (45e6, 24.0, 4),
+                                               (30e6, 23.4, 7), (40e6, 24.6, 5), (60e6, 24.0, 2),
+                                               (100e6, 24.0, 0), (15e6, 24.0, 15)])
 def test_code_for_known_slope(binary, kvco, ratio, code):
     assert expected_code(kvco, ratio) == code
     nint, frac = int(ratio), round((ratio - int(ratio)) * (1 << 24))
@@ -56,12 +57,12 @@ def test_counts_that_wrap(binary):
     counts = counts_for(24.0, 0.002, 35e6, 35e6)
     assert counts[1] > 4096
     result = calibrate(binary, counts, 24, 0)
-    assert result["gain"] == 2
+    assert result["gain"] == 6
 
 
 def test_flat_slope_takes_the_highest_code(binary):
     result = calibrate(binary, [12300, 12300, 12300], 24, 0)
-    assert result["gain"] == 7
+    assert result["gain"] == 15
     assert result["cycles"] < 10000
 
 

@@ -26,7 +26,7 @@ def test_clean_logic_has_no_unknown_bit():
     assert values["released_preset"] == "10"
     assert values["released_trim_up"] == "10000"
     assert values["released_band"] == "10000"
-    assert values["released_gain"] == "010"
+    assert values["released_gain"] == "0110"
 
 
 def test_undriven_output_is_counted(tmp_path):

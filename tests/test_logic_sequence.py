@@ -30,7 +30,7 @@ def test_cold_start_at_the_reset_word(binary):
     assert result["locked"] == 1 and result["status_locked"] == 1 and result["state"] == LOCKED
     assert result["cal_done"] == 1 and result["cal_fail"] == 0 and result["lost"] == 0
     assert result["band"] == 16 == result["status_band"]
-    assert result["gain"] == 2
+    assert result["gain"] == 6
     assert result["preset"] == 0 and result["cp_en"] == 1
     assert result["odd_in_window"] == 0 and result["windows"] == 10
     # Trim moves from 16 toward the nulling code 13; the closed-loop estimate stops it short.
@@ -40,11 +40,11 @@ def test_cold_start_at_the_reset_word(binary):
 
 
 def test_cold_start_at_a_written_word(binary):
-    # 23.99 with a weak oscillator: band 16 is nearest, and 25 MHz/V takes gain code 6.
+    # 23.99 with a weak oscillator: band 16 is nearest, and 25 MHz/V takes gain code 10.
     result = run(binary, "written_word", 20000, kvco=25e6, beta=1.0)
     assert result["locked"] == 1 and result["cal_fail"] == 0
     assert result["band"] == 16
-    assert result["gain"] == 6
+    assert result["gain"] == 10
     assert 15 <= result["trim_up"] <= 17
     assert result["odd_in_window"] == 0
 

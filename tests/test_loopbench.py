@@ -242,7 +242,7 @@ def test_ten_cycle_deck_sets_every_parameter_and_its_own_start_file(tmp_path):
     text = tencycle.ten_cycle_deck(corner, "preroll_low", 12, 0.8123, points, 7.5e-11, preroll_only=True)
     assert text.splitlines()[0].startswith("Ten reference cycles")
     assert f".include {tmp_path / 'preroll_low_start.spice'}" in text
-    assert ".param band=12 trim=16 gain=2 preset=0.8123" in text
+    assert ".param band=12 trim=16 gain=6 preset=0.8123" in text
     assert "preroll_only=1" in text and "reference_delay=7.5000e-11" in text
     assert f"fcount_periods={tencycle.FCOUNT_PERIODS}" in text
     assert "loop_start.spice" not in text

@@ -319,7 +319,7 @@ def test_beta_moves_lock_offset(standin):
     # With no net charge a cycle the divider leads by (beta Iup / Idn - 1) times the reset delay.
     beta, reset_delay = 1.5, 120e-12
     trace = locked_run("beta", 4000, (2000, "beta", beta), leak=0.0)
-    ratio = pump_table("up", 3) / pump_table("down", 3)
+    ratio = pump_table("up", 7) / pump_table("down", 7)
     for first, scale in ((1500, 1.0), (3500, beta)):
         chosen = between(trace, first, first + 500)
         mismatch = scale * np.interp(np.mean(chosen["vctrl"]), POINTS, ratio)
@@ -341,7 +341,7 @@ def test_charge_table_moves_lock_offset(standin):
     plain = locked_run("charge_plain", 2000, leak=0.0)
     moved = locked_run("charge_moved", 2000, leak=0.0, charge=case_line("pump_charge_c") + extra)
     offsets = [np.mean(error_in(trace, 1500, 2000)) for trace in (plain, moved)]
-    down = np.interp(np.mean(between(moved, 1500, 2000)["vctrl"]), POINTS, pump_table("down", 3))
+    down = np.interp(np.mean(between(moved, 1500, 2000)["vctrl"]), POINTS, pump_table("down", 7))
     assert offsets[1] < 0
     assert abs(offsets[1] - offsets[0] + extra / down) < 1e-12
 

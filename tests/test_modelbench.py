@@ -260,7 +260,7 @@ def linear_loop(frequency, values, band, gain, vctrl, ratio):
 
 
 def test_model_transfer_matches_linear_loop(standin):
-    # fixed codes: band 14, gain 3, the loop settles near 0.767 V
+    # fixed codes: band 14, gain 7 (110 uA), the loop settles near 0.767 V
     values = bench.read_parameters(CASE)
     nint, frac = 24, 0x000400
     ratio = nint + frac / bench.ONE
@@ -269,12 +269,12 @@ def test_model_transfer_matches_linear_loop(standin):
         text = model.scenario_text(3000 + count, reset=1, start_vctrl=0.765, align=True,
                                    modulation=(frequency, bench.MODULATION_S))
         result = model.run(CASE, text, RUNS / f"linear_{frequency / 1e6:.1f}", logic=standin,
-                           plusargs=("+band=14", "+gain=3", f"+nint={nint}", f"+frac={frac}"))
+                           plusargs=("+band=14", "+gain=7", f"+nint={nint}", f"+frac={frac}"))
         part = bench.window(result.trace, 3000, count, "fixed codes")
         cycles = part["cycle"]
         stimulus, _ = bench.lock_in(part["ref_time"] - cycles / REFERENCE, cycles, frequency, REFERENCE)
         response, _ = bench.lock_in(bench.output_phase(part, ratio, REFERENCE), cycles, frequency, REFERENCE)
-        expected = linear_loop(frequency, values, 14, 3, float(part["vctrl"].mean()), ratio)
+        expected = linear_loop(frequency, values, 14, 7, float(part["vctrl"].mean()), ratio)
         assert abs(response / stimulus) == pytest.approx(abs(expected), rel=0.03)
         assert np.angle(response / stimulus) == pytest.approx(np.angle(expected), abs=0.05)
 
@@ -287,7 +287,7 @@ def test_model_spur_level_matches_lock_in(standin):
     count = 1 << 16
     text = model.scenario_text(3000 + count, reset=1, start_vctrl=0.765, align=True, modulation=(offset, 20e-12))
     result = model.run(CASE, text, RUNS / "spur_tone", logic=standin,
-                       plusargs=("+band=14", "+gain=3", f"+nint={nint}", f"+frac={frac}"))
+                       plusargs=("+band=14", "+gain=7", f"+nint={nint}", f"+frac={frac}"))
     part = bench.window(result.trace, 3000, count, "fixed codes")
     phase = bench.output_phase(part, ratio, REFERENCE)
     tone, _ = bench.lock_in(phase, part["cycle"], offset, REFERENCE)
@@ -309,7 +309,7 @@ def test_up_share_counts_the_cycles_led_by_the_reference():
 def test_linear_figures_refuse_a_lock_point_off_the_supply():
     values = bench.read_parameters(CASE)
     with pytest.raises(MeasurementError, match="linear loop"):
-        bench.linear_figures(values, values["vco_band_14"], 3, 16, 1.95, 24.0, 0.5)
+        bench.linear_figures(values, values["vco_band_14"], 7, 16, 1.95, 24.0, 0.5)
 
 
 # MODEL AGAINST THE LINEAR LOOP
@@ -317,7 +317,7 @@ def test_linear_figures_refuse_a_lock_point_off_the_supply():
 # model's calibration chose there. N 23 is the integer word nearest the case's 23.4.
 
 FITTED = model.ROOT / "tests" / "cases" / "model_fitted_tt.params"
-END_CASES = [(0.45, 6), (1.25, 5)]
+END_CASES = [(0.45, 10), (1.25, 9)]
 
 
 def held_pump(values, lock_vctrl, margin=0.15):
@@ -394,7 +394,7 @@ def test_held_pump_matches_the_linear_loop(standin, lock_vctrl, gain, fractional
 
 
 def test_comparison_sees_a_pump_off_by_ten_percent(standin):
-    (bandwidth, _), (linear, _) = fixed_code_case("low_pump", 0.45, 6, fractional=False, mismatch=False, held=True,
+    (bandwidth, _), (linear, _) = fixed_code_case("low_pump", 0.45, 10, fractional=False, mismatch=False, held=True,
                                                   scale=0.9)
     assert bandwidth < 0.97 * linear
 

@@ -18,7 +18,7 @@ def test_the_deck_runs_the_curve_written_for_the_run(tmp_path):
     assert f".include {curve}" in deck
     assert "loop_settling_curve.spice" not in deck
     assert "pwl(v(vctrl), 0.000, " in curve.read_text()
-    assert ".param band=13 trim=16 gain=2 vset_mid=0.8500" in deck
+    assert ".param band=13 trim=16 gain=6 vset_mid=0.8500" in deck
 
 
 def test_the_phase_step_is_left_to_ngspice_at_full_precision(tmp_path):

@@ -7,7 +7,7 @@ module guarsyn_logic (
   output logic bias_en, cp_en,
   output logic [3:0] p,
   output logic [4:0] band,
-  output logic [2:0] gain,
+  output logic [3:0] gain,
   output logic [4:0] trim_up,
   output logic [1:0] preset,
   output logic fcount_en, fcount_clear, locked);
@@ -18,7 +18,7 @@ module guarsyn_logic (
   logic [5:0]  control, control_reset;
   logic [4:0]  nint, nint_reset, band_reset, trim_reset;
   logic [23:0] frac, frac_reset;
-  logic [2:0]  gain_reset;
+  logic [3:0]  gain_reset;
   logic [1:0]  preset_reset;
   logic        lost;
   int          value;
@@ -28,14 +28,14 @@ module guarsyn_logic (
     nint_reset = 5'd24;
     frac_reset = '0;
     band_reset = 5'd16;
-    gain_reset = 3'd3;
+    gain_reset = 4'd7;
     trim_reset = 5'd16;
     preset_reset = 2'd0;
     if ($value$plusargs("control=%d", value)) control_reset = 6'(value);
     if ($value$plusargs("nint=%d", value)) nint_reset = 5'(value);
     if ($value$plusargs("frac=%d", value)) frac_reset = 24'(value);
     if ($value$plusargs("band=%d", value)) band_reset = 5'(value);
-    if ($value$plusargs("gain=%d", value)) gain_reset = 3'(value);
+    if ($value$plusargs("gain=%d", value)) gain_reset = 4'(value);
     if ($value$plusargs("trim=%d", value)) trim_reset = 5'(value);
     if ($value$plusargs("preset=%d", value)) preset_reset = 2'(value);
   end
@@ -56,7 +56,7 @@ module guarsyn_logic (
         4'd2: frac[23:12] <= reg_wdata[11:0];
         4'd3: frac[11:0] <= reg_wdata[11:0];
         4'd4: band <= reg_wdata[4:0];
-        4'd5: gain <= reg_wdata[2:0];
+        4'd5: gain <= reg_wdata[3:0];
         4'd6: trim_up <= reg_wdata[4:0];
         4'd7: preset <= reg_wdata[1:0];
         default: ;

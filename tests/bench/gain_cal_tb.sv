@@ -10,7 +10,7 @@ module gain_cal_tb;
   logic [11:0] count = '0;
   logic [1:0]  preset;
   logic        fcount_en, fcount_clear, busy, done, upper_half;
-  logic [2:0]  gain;
+  logic [3:0]  gain;
   int          rate [1:3];                  // counts a 1024-cycle window, by tap
   int          low, mid, high;
   longint      accumulated = 0;

@@ -20,7 +20,7 @@ module guarsyn_logic_tb;
   logic        bias_en, cp_en, fcount_en, fcount_clear, locked;
   logic [3:0]  p;
   logic [4:0]  band, trim_up;
-  logic [2:0]  gain;
+  logic [3:0]  gain;
   logic [1:0]  preset;
 
   guarsyn_logic dut (.*);
@@ -138,7 +138,7 @@ module guarsyn_logic_tb;
       #0.001 early = phase_error > 0.0;
 
       if (cp_en && !pump_broken && preset == 2'd0) begin
-        down_current = 100.0e-6 * (0.8 + 0.1 * gain);
+        down_current = 100.0e-6 * (0.4 + 0.1 * gain);
         up_current = down_current * beta * (1.0 + 0.01 * (real'(trim_up) - 16.0));
         charge = up_current * ((phase_error > 0.0 ? phase_error : 0.0) + ResetOverlap) * 1.0e-9
                - down_current * ((phase_error < 0.0 ? -phase_error : 0.0) + ResetOverlap) * 1.0e-9;

@@ -14,7 +14,7 @@ module guarsyn_reset_tb;
   logic        bias_en, cp_en, fcount_en, fcount_clear, locked;
   logic [3:0]  p;
   logic [4:0]  band, trim_up;
-  logic [2:0]  gain;
+  logic [3:0]  gain;
   logic [1:0]  preset;
 
   guarsyn_logic dut (.*);
