@@ -6,8 +6,7 @@ specification and the plan. Ten findings (R1 to R10) changed it. A second readin
 plan added five cases (S1 to S5), the review of the first closed loop on transistors
 added five more (L1 to L5), and the review of the calibrated loop six (M1 to M6). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run
-that covers it with its present status. M1 to M6 have their rows below. M6 (the bandwidth
-at the crossings) has no covering run yet.
+that covers it with its present status. M1 to M6 have their rows below.
 
 Status words: *passes* means the named test or run is in the project and passed in the
 run named; *fails* means it ran and missed, and the item stands in ``signoff/pending``;
@@ -336,8 +335,13 @@ schematic.
      - The gain calibration does not hold the bandwidth at the crossings (0.574 MHz at
        ss_cold on band 31 locked at 1.25 V).
      - high
-     - Calibrate on the slope where the loop will lock and widen the gain code's reach.
-     - Model bench at ss_cold and ff_highrc, outside CI, on the tree of cf09194
-       (``doc/crossings.md``, model): every case lies in 0.846 to 1.117 MHz with at most
-       1.18 dB, and the linear loop within 1.6 %. The calibration still picks code 0 or 7 in
-       11 of the 16 cases, so the fix is pending (``review_m6``).
+     - Widen the gain code's reach: four bits, (4 + code) x 10 uA from 40 to 190 uA, code 6
+       nominal. The calibration keeps the slope of the locking half, because no estimator from
+       the three tap counts came closer to the local slope (failure note "Gain calibration: the
+       code sat at an end of its range at the crossings").
+     - Model bench at ss_cold and ff_highrc, outside CI, on the tree of 8a0f5e4
+       (``doc/crossings.md``, model): every case lies in 0.796 to 1.127 MHz with at most
+       1.23 dB, the linear loop within 1.5 %, and the calibration picks codes 3 to 13 of 0 to
+       15, two or more to spare at each end. The model bench at tt, ss and ff in CI prints the
+       code of every case. The calibration on the slope where the loop locks is not built, so
+       the row stays pending (``review_m6``).

@@ -333,7 +333,7 @@ through d_cosim in the loop bench, and through the model in `model/guarsyn_model
 | p3..p0 | in | divider word, modulus 16 + p |
 | band4..band0 | in | capacitor bank code; a higher code gives a lower frequency |
 | trim_up4..trim_up0 | in | up-current trim, code 16 nominal, about 1 % a step |
-| gain2..gain0 | in | pump current (0.8 + 0.1 code) x 100 uA, code 2 nominal |
+| gain3..gain0 | in | pump current (0.4 + 0.1 code) x 100 uA, code 6 nominal |
 | preset1, preset0 | in | filter preset: released, vset_lo, vset_mid, vset_hi |
 | fcount_en, fcount_clear | in | frequency counter window and clear |
 | count11..count0 | out | frequency counter |

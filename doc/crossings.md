@@ -38,29 +38,35 @@ Notes on the figures:
 ## The model at ss_cold and ff_highrc
 
 The model bench ran once at each of the two crossings where the calibrated loop is weakest, outside
-CI, on the tree of cf09194 with sign-off's ngspice settings:
+CI, on the tree of 8a0f5e4 (the pump with four gain bits, codes 0 to 15 giving 40 to 190 uA) with
+sign-off's ngspice settings:
 `build/venv/bin/python -m guarsyn.loopbench model --corner CROSSING --folder FOLDER`. It fits every
 block at the crossing and runs the bandwidth cases, the spur sweep and the cold starts on the model.
 The cases lock at 0.45 or 1.25 V, the ends of the usable vctrl, in the slowest and fastest band.
+The gain code is the one that the calibration in the real logic chose in the case's cold start.
 
 | N, band, lock point | ss_cold: MHz, dB, gain code | ff_highrc: MHz, dB, gain code |
 |---|---|---|
-| 23.4, band 31, 0.45 V | 1.005, 1.09, 7 | 1.057, 1.07, 7 |
-| 23.4, band 31, 1.25 V | 0.928, 1.11, 6 | 1.117, 1.08, 6 |
-| 23.4, band 0, 0.45 V | 0.912, 1.13, 0 | 0.890, 1.14, 0 |
-| 23.4, band 0, 1.25 V | 1.116, 1.04, 1 | 1.019, 1.10, 0 |
-| 24.6, band 31, 0.45 V | 0.956, 1.11, 7 | 1.009, 1.10, 7 |
-| 24.6, band 31, 1.25 V | 0.943, 1.10, 7 | 1.065, 1.09, 6 |
-| 24.6, band 0, 0.45 V | 0.869, 1.17, 0 | 0.846, 1.18, 0 |
-| 24.6, band 0, 1.25 V | 1.066, 1.06, 1 | 0.971, 1.12, 0 |
+| 23.4, band 31, 0.45 V | 1.002, 1.09, 11 | 1.116, 1.06, 12 |
+| 23.4, band 31, 1.25 V | 0.928, 1.11, 10 | 1.116, 1.08, 10 |
+| 23.4, band 0, 0.45 V | 0.796, 1.23, 3 | 0.884, 1.15, 4 |
+| 23.4, band 0, 1.25 V | 1.116, 1.04, 5 | 1.019, 1.10, 4 |
+| 24.6, band 31, 0.45 V | 1.072, 1.07, 13 | 1.127, 1.07, 13 |
+| 24.6, band 31, 1.25 V | 0.943, 1.10, 11 | 1.065, 1.09, 10 |
+| 24.6, band 0, 0.45 V | 0.865, 1.17, 4 | 0.841, 1.18, 4 |
+| 24.6, band 0, 1.25 V | 1.066, 1.06, 5 | 0.971, 1.12, 4 |
 
-Every case lies inside 0.7 to 1.4 MHz with at most 2 dB of peaking, and the exact linear loop of
-each case's file and lock point lies within 1.6 % and 0.02 dB of the model. The slowest case is
-0.846 MHz, where the review's run of an earlier tree gave 0.574 MHz at ss_cold. The gain code is still at an end of its
-range in 11 of the 16 cases (code 7 on band 31, code 0 on band 0), so the calibration has no code
-to spare there. The spur sweep's worst line is -39.5 dBc at ss_cold and -47.1 dBc at ff_highrc, and
-the longest cold start 165.7 and 122.1 us. The runs took 760 and 868 s of CPU with up to seven other
-ngspice runs beside them.
+Every case lies inside 0.7 to 1.4 MHz (0.796 to 1.127 MHz) with at most 1.23 dB of peaking, and
+the exact linear loop of each case's file and lock point lies within 1.5 % and 0.02 dB of the
+model. The calibration chose codes 3 to 13 of 0 to 15, so every case keeps at least two codes to
+spare at each end; with the three-bit pump of cf09194 it chose code 0 or 7, an end of the range, in
+11 of the 16 cases. The slowest case, band 0 locked at 0.45 V at ss_cold, fell from 0.912 MHz at
+code 0 to 0.796 MHz at code 3: the three-bit range could not go below 80 uA, and the calibration's
+half-band slope (the failure note "Gain calibration: the code sat at an end of its range at the
+crossings") overstates the local slope there, so with the reach to go lower it went lower. The spur
+sweep's worst line is -39.5 dBc (0x004000, harmonic 1) at ss_cold and -47.4 dBc (0x000400,
+harmonic 1) at ff_highrc, and the longest cold start 160.7 and 122.0 us. The runs took 642 and
+780 s of CPU and 5.6 and 6.7 minutes, beside up to five cp_dc runs.
 
 ## Misses
 

@@ -49,7 +49,7 @@ that ran at another phase error than the one given, and taps whose voltages do n
 At the later edge of each cycle the pump takes the table's charge at that phase error and the pump
 node's voltage, linear between the points and the taps, and subtracts the nominal codes' current
 times width. The rest is delivered as a constant current over the reset overlap, on top of the
-sources. The table is measured at the nominal gain code (2) and trim code (16), so other codes keep
+sources. The table is measured at the nominal gain code (6, 100 uA) and trim code (16), so other codes keep
 the nominal codes' bend and move the straight part by their own DC tables. Beyond 1.5 ns of phase
 error and beyond the end taps the departure is held at its end value, and outside the fitted
 control voltages it follows the source that gives way at that end of the fit's DC sweep.
