@@ -13,15 +13,17 @@ Xflop_up ref_clk ref_clkb rstb set_up q_up qb_up vdd vss pfd_flop
 Xflop_dn div_clk div_clkb rstb set_dn q_dn qb_dn vdd vss pfd_flop
 
 * RESET DELAY
-* The ramp is discharged by a mirror of the constant-gm bias. That current rises with temperature,
-* which offsets the slower gates at ss and keeps the overlap inside 100 to 150 ps at every corner.
+* The ramp is discharged by a mirror of the constant-gm bias. The overlap must outlast the turn-on
+* of the outputs and of the pump's up side, so that beyond it the pump's charge curve is two lines
+* that meet at zero phase error; a step between them is a sign term that the quantizer cannot
+* cancel. 261 to 334 ps over tt, ss and ff and 216 to 552 ps over the crossings (pfd_pulse).
 XMclear_up ramp set_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMclear_dn ramp set_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMswitch_up_first ramp set_up stack_up vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two stacks in swapped order load set_up and set_dn alike
 XMswitch_dn_second stack_up set_dn tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMswitch_dn_first ramp set_dn stack_dn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMswitch_up_second stack_dn set_up tail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMramp_source tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ same length as the bias diode, width trims the overlap
+XMramp_source tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ same length as the bias diode; narrow, so the overlap (about 270 ps at tt) outlasts the outputs' and the up side's turn-on
 XMramp_snap tail trigger vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xsharpen ramp trigger vdd vss pfd_inv wn=0.84 wp=7  $ trips high so the ramp need not fall far
 

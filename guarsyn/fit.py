@@ -59,6 +59,7 @@ CHARGE_ERRORS = (0.0, 50e-12, -50e-12, 100e-12, -100e-12, 150e-12, -150e-12, 200
 CHARGE_POINTS = len(CHARGE_ERRORS)
 LINE_POINTS_MIN = 3                       # points beyond the reset overlap on each side of the curve
 LINE_SLOPE_MIN = 1e-6                     # a side whose line rises less than this is taken as dead (A)
+LINE_GAP_FROM_S = 300e-12                 # the step's lines take the points beyond this, 350 ps to 1.5 ns a side
 PUMP_SWEEP = np.round(np.arange(0.05, 1.6501, 0.1), 2)  # the pump node's DC sweep, under the lowest corner's vdd
 OUTER = (PUMP_SWEEP < VCTRL_POINTS[0] - 1e-6) | (PUMP_SWEEP > VCTRL_POINTS[-1] + 1e-6)
 OUTER_POINTS = PUMP_SWEEP[OUTER]
@@ -259,6 +260,14 @@ def two_lines(errors, charges, overlap):
     return lines, residual
 
 
+def line_gap(errors, charges):
+    """Step between the curve's two outer lines at zero phase error (up line less down line), with the
+    lines fitted where the curve no longer bends, beyond LINE_GAP_FROM_S on each side. A step is a
+    sign term of the charge, which the quantizer does not cancel."""
+    lines, _ = two_lines(errors, charges, LINE_GAP_FROM_S)
+    return lines["up"][1] - lines["down"][1]
+
+
 def charge_table(curves):
     """Table parameters from each tap's curve: the phase errors, the taps' filter voltages and the
     charges, tap by tap."""
@@ -307,8 +316,10 @@ def scale_to_charge(pump, curves, overlap):
         side[f"pump_curve_down_{tap}_ua"] = lines["down"][0] * 1e6
         side[f"pump_curve_beta_{tap}"] = lines["up"][0] / lines["down"][0]
         side[f"pump_curve_residual_fc_{tap}"] = residual * 1e15
+        side[f"pump_line_gap_fc_{tap}"] = line_gap(run["error"], run["charge"]) * 1e15
         side[f"pump_curve_{tap}_v"] = run["out_v"]
     side["pump_curve_residual_fc"] = max(side[f"pump_curve_residual_fc_{tap}"] for tap in CHARGE_TAPS)
+    side["pump_line_gap_fc"] = max((side[f"pump_line_gap_fc_{tap}"] for tap in CHARGE_TAPS), key=abs)
     for name in ("up", "down"):
         dc_table = pump[f"pump_{name}_gain_{benchkit.GAIN_CODE}"]
         ratios = [slopes[tap][name] / float(np.interp(run["out_v"], VCTRL_POINTS, dc_table))

@@ -329,6 +329,17 @@ def test_two_lines_known_answer_on_a_concave_curve():
     assert residual == pytest.approx(2e-15, rel=1e-6)
 
 
+def test_line_gap_is_the_step_between_the_outer_lines_at_zero():
+    # Current times width with a 120 ps overlap is two lines that meet at zero error, at
+    # (up - down) x overlap, whatever the mismatch. An excess of 1.5 fC that every up cycle carries
+    # opens a step of 1.5 fC, and a bend inside 300 ps, which the gap's lines leave out, adds nothing.
+    errors = np.array(fit.CHARGE_ERRORS)
+    plain = straight_curve(100e-6, 96e-6, errors)
+    assert fit.line_gap(errors, plain) == pytest.approx(0, abs=1e-24)
+    stepped = plain + np.where(errors > 0, 1.5e-15, 0.0) + np.where(np.abs(errors) < 300e-12, 0.8e-15, 0.0)
+    assert fit.line_gap(errors, stepped) == pytest.approx(1.5e-15, rel=1e-9)
+
+
 def test_two_lines_refuse_too_few_points_or_a_dead_side():
     errors = np.array(fit.CHARGE_ERRORS)
     with pytest.raises(benchkit.BenchError, match="fewer than 3 phase errors beyond the 1000 ps reset overlap"):
@@ -369,6 +380,7 @@ def test_scale_to_charge_takes_the_slopes_and_writes_the_table():
     assert side["pump_curve_up_hi_ua"] == pytest.approx(96)
     assert side["pump_curve_beta_lo"] == pytest.approx(104 / 94)
     assert side["pump_curve_residual_fc"] == pytest.approx(0, abs=1e-6)
+    assert side["pump_line_gap_fc"] == pytest.approx(0, abs=1e-6)
     assert side["pump_curve_mid_v"] == 0.85
     assert scaled["pump_charge_v"] == pytest.approx([0.55, 0.85, 1.15])
     assert scaled["pump_charge_c"][fit.CHARGE_POINTS:2 * fit.CHARGE_POINTS] == pytest.approx(curves["mid"]["charge"])

@@ -104,8 +104,8 @@ measured charge curve. Every deck runs on ngspice's KLU solver.
 | pump net charge per cycle, model against the ten-cycle run, windows of 1 ns or more (largest difference, %) | 1.64 | 2.15 (fails) | 1.52 | within 2 % (L5) | loop bench, CI run | model fit and schematic |
 | cold start to lock, band search included (us) | 96.8 | 121.0 | 116.6 | at most 30 (stretch) | model bench, CI run | model |
 | logic bench: failed cases of 15, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` at commit 684394f | model and RTL |
-| untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0095 | 0.0242 | 0.0091 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` on commit 70e77b9 | schematic |
-| pump current at gain codes 0, 2, 7 (uA, up) | 80.0, 99.9, 149.6 | 80.3, 100.3, 150.0 | 79.7, 99.6, 149.1 | (0.8 + 0.1 code) x 100 | same | schematic |
+| untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0132 | 0.0487 | 0.0107 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` on commit 8a0f5e4 | schematic |
+| pump current at gain codes 0, 6, 15 (uA, up, 0.85 V); gain steps (%) | 40.1, 99.9, 189.2; 9.95 to 10.00 | 40.3, 100.3, 189.4; 9.90 to 10.00 | 39.9, 99.6, 188.7; 9.96 to 10.00 | (0.4 + 0.1 code) x 100 | same | schematic |
 | PFD reset overlap (ps) | 118 | 133 | 130 | 100 to 150 planned | `make bench DECK=benches/pfd_pulse.spice CORNER=C` | schematic |
 | divider counts 16, 19, 24, 29, 31 at 2.4 GHz | exact | exact | exact | exact | `make bench DECK=benches/divider_counts.spice CORNER=C` | schematic |
 | divider counts 16 and 31 at 2.75 GHz | | exact | | exact | same deck with fin = 2.75 GHz | schematic |

@@ -11,12 +11,12 @@ The sign-off corners pair slow transistors with high resistance and capacitance,
 
 ## Results
 
-The tt column comes from the same script and was run alongside the crossings, except for the oscillator, whose tt figures are those of the README. A cell gives the figure and whether it meets its limit. The bias_dc, cp_dc, pfd_pulse and fcount_count rows were run again after the divider's current was taken from the pump reference, the pump's gain range moved up by one step, the PFD's complement outputs were given more lag (`doc/failures/pfd-pump-zero-charge-phase.md`) and the counter bench's enable was moved; the other rows are from the first set of runs.
+The tt column comes from the same script and was run alongside the crossings, except for the oscillator, whose tt figures are those of the README. A cell gives the figure and whether it meets its limit. The cp_dc row was run again on the pump with four gain bits (commit 8a0f5e4); its ideal bias sources make ss_lowrc equal ss and ff_highrc equal ff, whose figures are 0.0110, 0.0487 and 0.0071, 0.0107. The bias_dc, pfd_pulse and fcount_count rows were run again after the divider's current was taken from the pump reference, the pump's gain range moved up by one step, the PFD's complement outputs were given more lag (`doc/failures/pfd-pump-zero-charge-phase.md`) and the counter bench's enable was moved; the other rows are from the first set of runs.
 
 | bench | figure | limit | tt | ss_cold | ff_hot | ss_lowrc | ff_highrc |
 |---|---|---|---|---|---|---|---|
 | bias_dc | start-up (us), ib_vco, ib_cml (uA) | bias started | 1.10, 50.1, 20.0 | 1.13, 34.3, 17.3, pass | 1.14, 73.2, 21.2, pass | 1.20, 75.0, 21.5, pass | 0.98, 34.8, 18.8, pass |
-| cp_dc | untrimmed abs(beta - 1), gain code 2 and worst code | at most 0.08 | 0.0115, 0.0132 | 0.0404, 0.0426, pass | 0.0115, 0.0148, pass | 0.0147, 0.0195, pass | 0.0108, 0.0118, pass |
+| cp_dc | untrimmed abs(beta - 1), gain code 6 and worst of codes 0 to 15 | at most 0.08 | 0.0060, 0.0132 | 0.0352, 0.0455, pass | 0.0077, 0.0297, pass | 0.0110, 0.0487, pass | 0.0071, 0.0107, pass |
 | pfd_pulse | reset overlap (ps) | 100 to 150 | 117.9 | 159.2, miss | 98.4, miss | 127.5, pass | 200.5, miss |
 | filter_ac | closed-loop f3dB (MHz), peaking (dB) | 0.7 to 1.4, at most 2 | 1.02, 1.14 | 1.15, 0.97, pass | 0.91, 1.41, pass | 0.91, 1.44, pass | 1.15, 0.95, pass |
 | vco | fmin, fmax (GHz), least band overlap (%) | at most 2.34, at least 2.46, at least 30 | 2.153, 2.630, 47.2 | 2.101, 2.623, 41.9, pass | 2.211, 2.646, 54.2, pass | 2.260, 2.708, 55.5, pass | 2.053, 2.545, 37.1, pass |
