@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who saw only the
 specification and the plan. Ten findings (R1 to R10) changed it. A second reading of the
 plan added five cases (S1 to S5), the review of the first closed loop on transistors
-added five more (L1 to L5), and the review of the calibrated loop six (M1 to M6). Each row
+added five more (L1 to L5), the review of the calibrated loop six (M1 to M6), and the review of the pump as built seven (P1 to P7). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run
-that covers it with its present status. M1 to M6 have their rows below.
+that covers it with its present status. M1 to M6 and P1 to P7 have their rows below.
 
 Status words: *passes* means the named test or run is in the project and passed in the
 run named; *fails* means it ran and missed, and the item stands in ``signoff/pending``;
@@ -266,15 +266,14 @@ schematic.
        -1.5 to +1.5 ns at each preset tap), prints the two lines beyond the reset overlap and
        ``pump_curve_residual_fc``, and the model's pump delivers the table's charge. The up
        units sit behind an lvt cascode and the dummy switch opens only after the output switch
-       closes (``doc/failures/chargepump-up-turn-on.md``, seven attempts).
-     - Model bench in the sign-off run of ``.ci/run`` on a clean clone of commit 95485cf
-       (model on the fitted curve): residual 0.23, 0.22 and 0.48 fC at tt, ss and ff (0.76 fC
-       at tt before the mend), spur -39.2, -33.7 and -48.5 dBc at 0x004000 (-33.4 dBc at tt
-       before): *fails* against -45 dBc at tt and ss, ``guarsyn:spec:spur``. The rest of the bend comes
-       from the PFD's widths near zero phase error. ``tests/test_fit.py`` fits the two lines
-       of a synthetic concave curve. Three planted slips in the up side moved the spur at ff
-       by 1.6 to 3.1 dB and left it inside -45 dBc (``doc/pump-faults.md``, model), so the
-       pump fault is not caught yet (``fault_circuit_model``).
+       closes, and the PFD's reset overlap outlasts the turn-on (P1)
+       (``doc/failures/chargepump-up-turn-on.md``, eight attempts).
+     - Model bench on commit 535e007, outside sign-off (model on the fitted curve): spur
+       -47.2, -45.2 and -48.4 dBc at tt, ss and ff (-39.2, -33.7 and -48.5 dBc in the
+       clean-clone run of d8222a2): passes. ``tests/test_fit.py`` fits the two lines of a
+       synthetic concave curve. The planted slip ``pump_units_on_switch_node`` (the up units'
+       drains on the switched node) moved the spur at ss from -45.2 to -43.6 dBc on a patched
+       copy and is a ``[[fault]]`` of the sign-off.
    * - M2
      - The settling run's oscillator and the model interpolate the same table, so no judged
        figure compares the whole deck's oscillator gain with it.
@@ -345,3 +344,55 @@ schematic.
        15, two or more to spare at each end. The model bench at tt, ss and ff in CI prints the
        code of every case. The calibration on the slope where the loop locks is not built, so
        the row stays pending (``review_m6``).
+   * - P1
+     - The two outer lines of the charge curve do not meet at zero phase error: the 118 ps
+       reset overlap is shorter than the turn-on of the PFD's outputs and the up side.
+     - high
+     - The PFD's ramp source is narrowed to w=0.8, so the overlap is 261 to 334 ps over the
+       corners and 216 to 552 ps over the crossings; the plan's 100 to 150 ps window is
+       withdrawn. The fit prints ``pump_line_gap_fc``, the step between lines fitted from
+       350 ps to 1.5 ns on each side, at each tap. The longer on-time raises the pump's noise
+       in lock by 3.6 dB (README, estimate).
+     - pfd_pulse on commit 535e007 (schematic) and the model bench on that commit outside
+       sign-off (model): steps of -0.10 to 0.87, 0.44 to 0.99 and -1.35 to 0.15 fC and spur
+       -47.2, -45.2 and -48.4 dBc at tt, ss and ff: passes. At the crossings
+       (``doc/crossings.md``) the middle tap's step is 0.41, 0.87 and -0.23 fC at ss_cold,
+       ff_hot and ff_highrc; the model's spur at ff_highrc is -44.1 dBc with small steps
+       (``crossing_spur_ff_highrc``) and the fit stops at ff_hot (``crossing_ff_hot_pfd_fit``).
+   * - P2
+     - The model adds the nominal codes' departure from current times width unchanged at
+       every gain and trim code.
+     - medium
+     - Not built: the width part of the departure is to scale with the code's current, trim
+       and beta, with the table's codes carried in the parameter file.
+     - pending (``review_p2``).
+   * - P3
+     - The pump has a memory of the previous cycle as large as the step of P1, and the table
+       is measured in one fixed order.
+     - medium
+     - Not built: a stretch of the quantizer's own phase errors in the charge deck and
+       ``pump_memory_fc``.
+     - pending (``review_p3``). The L5 comparison, which sees the same memory, misses 2 % at
+       tt and ss on commit 535e007 (``review_l5``).
+   * - P4
+     - No row judges the model's shaped oscillator table.
+     - medium
+     - Not built.
+     - pending (``review_p4``).
+   * - P5
+     - The frequency counter's clear is never exercised in the ten-cycle run.
+     - medium
+     - Not built.
+     - pending (``review_p5``).
+   * - P6
+     - The linear loop beside the model takes the model's own settled phase errors, and the M5
+       case does not run in sign-off.
+     - low
+     - Not built.
+     - pending (``review_p6``).
+   * - P7
+     - The spur sweep's words 0x666666 and 0x99999A add no in-band line; the L5 comparison
+       judges a Python copy of the model's pump.
+     - low
+     - Not built.
+     - pending (``review_p7``).

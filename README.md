@@ -106,7 +106,7 @@ measured charge curve. Every deck runs on ngspice's KLU solver.
 | logic bench: failed cases of 15, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` at commit 684394f | model and RTL |
 | untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0132 | 0.0487 | 0.0107 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` on commit 8a0f5e4 | schematic |
 | pump current at gain codes 0, 6, 15 (uA, up, 0.85 V); gain steps (%) | 40.1, 99.9, 189.2; 9.95 to 10.00 | 40.3, 100.3, 189.4; 9.90 to 10.00 | 39.9, 99.6, 188.7; 9.96 to 10.00 | (0.4 + 0.1 code) x 100 | same | schematic |
-| PFD reset overlap (ps) | 118 | 133 | 130 | 100 to 150 planned | `make bench DECK=benches/pfd_pulse.spice CORNER=C` | schematic |
+| PFD reset overlap (ps) | 269.6 | 261.1 | 334.2 | long enough for the charge curve's outer lines to meet (P1; the plan's 100 to 150 ps is withdrawn) | `make bench DECK=benches/pfd_pulse.spice CORNER=C` on commit 535e007 | schematic |
 | divider counts 16, 19, 24, 29, 31 at 2.4 GHz | exact | exact | exact | exact | `make bench DECK=benches/divider_counts.spice CORNER=C` | schematic |
 | divider counts 16 and 31 at 2.75 GHz | | exact | | exact | same deck with fin = 2.75 GHz | schematic |
 | divider counts 16 to 31 with ib_cml from the bias block, 2.75 GHz (ib_cml, uA) | exact at 2.4 GHz (20.0) | exact (16.1) | exact (25.2) | exact | `make bench DECK=benches/divider_bias.spice CORNER=C` with fin = 2.75 GHz at ss and ff | schematic |
@@ -125,8 +125,21 @@ at the three preset taps. It counts the charge left on the pump's own output cap
 filter fit counts in C2. The model's pump delivers the curve's charge each cycle, read from the
 table at the cycle's phase error and pump node voltage, and its gain and trim codes move only the
 straight part of the curve, by their DC tables. The rows in the table above come from the pulse
-runs that the charge runs replaced. With the curve the spur row misses
-(`doc/failures/model-spur-pump-charge-curve.md`). The oscillator bench
+runs that the charge runs replaced. With the curve the spur row missed at tt and ss
+(`doc/failures/model-spur-pump-charge-curve.md`) until the PFD's reset overlap was lengthened so
+that it outlasts the turn-on of the PFD's outputs and of the pump's up side: beyond it the curve
+is two lines, and the fit prints `pump_line_gap_fc`, their step at zero phase error, from lines
+fitted between 350 ps and 1.5 ns on each side (failure note "Pump up side: turn-on charge that
+outlasted the reset overlap", attempt 8).
+
+The longer overlap keeps both pump sources on for about 270 ps of each 10 ns cycle in lock at tt
+instead of 118 ps, so the pump's noise in lock rises by the ratio of the on-times, 3.6 dB. As an
+estimate from the pump bench's noise densities at tt (46.6 and 35.9 pA/sqrt(Hz) for the up and
+down sources at 100 kHz, `make bench DECK=benches/cp_dc.spice` on commit 8a0f5e4), the pump's
+in-band output phase noise at 100 kHz is about -100 dBc/Hz (N = 24, 100 uA, both sources on for
+the overlap), against about -103 dBc/Hz at 118 ps. Taken flat over a 1 MHz loop this is about
+1.2 ps of the 2.0 ps jitter row against about 0.8 ps before; it is a hand calculation, not the
+jitter budget, which is not built yet (`budget` in `signoff/pending`). The oscillator bench
 gives the two end bands at all nine control voltages and every other band at 0.45, 0.85 and
 1.25 V. Because the bank adds a fixed capacitance, 1/f^2 moves over vctrl by about the same
 amount in every band, so each band's other six points follow from the end bands' curve, fitted

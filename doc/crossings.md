@@ -11,13 +11,14 @@ The sign-off corners pair slow transistors with high resistance and capacitance,
 
 ## Results
 
-The tt column comes from the same script and was run alongside the crossings, except for the oscillator, whose tt figures are those of the README. A cell gives the figure and whether it meets its limit. The cp_dc row was run again on the pump with four gain bits (commit 8a0f5e4); its ideal bias sources make ss_lowrc equal ss and ff_highrc equal ff, whose figures are 0.0110, 0.0487 and 0.0071, 0.0107. The bias_dc, pfd_pulse and fcount_count rows were run again after the divider's current was taken from the pump reference, the pump's gain range moved up by one step, the PFD's complement outputs were given more lag (`doc/failures/pfd-pump-zero-charge-phase.md`) and the counter bench's enable was moved; the other rows are from the first set of runs.
+The tt column comes from the same script and was run alongside the crossings, except for the oscillator, whose tt figures are those of the README. A cell gives the figure and whether it meets its limit. The pfd_pulse row and the pump charge row were run on commit 535e007, whose PFD holds a longer reset overlap (the plan's 100 to 150 ps is withdrawn by the specification's review, P1); the charge row is the model fit's middle-tap charge deck with its two-line fit (tt from the model bench's fit at tt; at ff_hot the lines start at the pfd_pulse overlap, because the fit's own PFD deck stops there, see the misses). The cp_dc row was run again on the pump with four gain bits (commit 8a0f5e4); its ideal bias sources make ss_lowrc equal ss and ff_highrc equal ff, whose figures are 0.0110, 0.0487 and 0.0071, 0.0107. The bias_dc, pfd_pulse and fcount_count rows were run again after the divider's current was taken from the pump reference, the pump's gain range moved up by one step, the PFD's complement outputs were given more lag (`doc/failures/pfd-pump-zero-charge-phase.md`) and the counter bench's enable was moved; the other rows are from the first set of runs.
 
 | bench | figure | limit | tt | ss_cold | ff_hot | ss_lowrc | ff_highrc |
 |---|---|---|---|---|---|---|---|
 | bias_dc | start-up (us), ib_vco, ib_cml (uA) | bias started | 1.10, 50.1, 20.0 | 1.13, 34.3, 17.3, pass | 1.14, 73.2, 21.2, pass | 1.20, 75.0, 21.5, pass | 0.98, 34.8, 18.8, pass |
 | cp_dc | untrimmed abs(beta - 1), gain code 6 and worst of codes 0 to 15 | at most 0.08 | 0.0060, 0.0132 | 0.0352, 0.0455, pass | 0.0077, 0.0297, pass | 0.0110, 0.0487, pass | 0.0071, 0.0107, pass |
-| pfd_pulse | reset overlap (ps) | 100 to 150 | 117.9 | 159.2, miss | 98.4, miss | 127.5, pass | 200.5, miss |
+| pfd_pulse | reset overlap (ps) | outlasts the outputs' and the pump's turn-on (P1) | 269.6 | 405.4 | 216.0 | 237.7 | 551.6 |
+| pump charge, middle tap | step between the curve's outer lines at zero phase error (fC) | | 0.02 | 0.41 | 0.87 | not run | -0.23 |
 | filter_ac | closed-loop f3dB (MHz), peaking (dB) | 0.7 to 1.4, at most 2 | 1.02, 1.14 | 1.15, 0.97, pass | 0.91, 1.41, pass | 0.91, 1.44, pass | 1.15, 0.95, pass |
 | vco | fmin, fmax (GHz), least band overlap (%) | at most 2.34, at least 2.46, at least 30 | 2.153, 2.630, 47.2 | 2.101, 2.623, 41.9, pass | 2.211, 2.646, 54.2, pass | 2.260, 2.708, 55.5, pass | 2.053, 2.545, 37.1, pass |
 | buffer | duty cycle (%) | 47 to 53 | 50.47 | 50.31, pass | 50.75, pass | 50.69, pass | 50.31, pass |
@@ -37,40 +38,51 @@ Notes on the figures:
 
 ## The model at ss_cold and ff_highrc
 
-The model bench ran once at each of the two crossings where the calibrated loop is weakest, outside
-CI, on the tree of 8a0f5e4 (the pump with four gain bits, codes 0 to 15 giving 40 to 190 uA) with
-sign-off's ngspice settings:
+The model bench ran at each of the two crossings where the calibrated loop is weakest, outside CI,
+with sign-off's ngspice settings:
 `build/venv/bin/python -m guarsyn.loopbench model --corner CROSSING --folder FOLDER`. It fits every
 block at the crossing and runs the bandwidth cases, the spur sweep and the cold starts on the model.
 The cases lock at 0.45 or 1.25 V, the ends of the usable vctrl, in the slowest and fastest band.
 The gain code is the one that the calibration in the real logic chose in the case's cold start.
+The table is the run on commit 535e007 (four gain bits, codes 0 to 15 giving 40 to 190 uA, and the
+longer reset overlap).
 
 | N, band, lock point | ss_cold: MHz, dB, gain code | ff_highrc: MHz, dB, gain code |
 |---|---|---|
-| 23.4, band 31, 0.45 V | 1.002, 1.09, 11 | 1.116, 1.06, 12 |
-| 23.4, band 31, 1.25 V | 0.928, 1.11, 10 | 1.116, 1.08, 10 |
-| 23.4, band 0, 0.45 V | 0.796, 1.23, 3 | 0.884, 1.15, 4 |
-| 23.4, band 0, 1.25 V | 1.116, 1.04, 5 | 1.019, 1.10, 4 |
-| 24.6, band 31, 0.45 V | 1.072, 1.07, 13 | 1.127, 1.07, 13 |
-| 24.6, band 31, 1.25 V | 0.943, 1.10, 11 | 1.065, 1.09, 10 |
-| 24.6, band 0, 0.45 V | 0.865, 1.17, 4 | 0.841, 1.18, 4 |
-| 24.6, band 0, 1.25 V | 1.066, 1.06, 5 | 0.971, 1.12, 4 |
+| 23.4, band 31, 0.45 V | 0.980, 1.08, 11 | 1.111, 1.05, 12 |
+| 23.4, band 31, 1.25 V | 0.907, 1.11, 10 | 1.108, 1.09, 10 |
+| 23.4, band 0, 0.45 V | 0.764, 1.26, 3 | 0.878, 1.15, 4 |
+| 23.4, band 0, 1.25 V | 1.091, 1.05, 5 | 1.009, 1.11, 4 |
+| 24.6, band 31, 0.45 V | 1.053, 1.08, 13 | 1.121, 1.06, 13 |
+| 24.6, band 31, 1.25 V | 0.921, 1.10, 11 | 1.057, 1.10, 10 |
+| 24.6, band 0, 0.45 V | 0.834, 1.19, 4 | 0.835, 1.18, 4 |
+| 24.6, band 0, 1.25 V | 1.040, 1.07, 5 | 0.961, 1.12, 4 |
 
-Every case lies inside 0.7 to 1.4 MHz (0.796 to 1.127 MHz) with at most 1.23 dB of peaking, and
-the exact linear loop of each case's file and lock point lies within 1.5 % and 0.02 dB of the
-model. The calibration chose codes 3 to 13 of 0 to 15, so every case keeps at least two codes to
-spare at each end; with the three-bit pump of cf09194 it chose code 0 or 7, an end of the range, in
-11 of the 16 cases. The slowest case, band 0 locked at 0.45 V at ss_cold, fell from 0.912 MHz at
-code 0 to 0.796 MHz at code 3: the three-bit range could not go below 80 uA, and the calibration's
-half-band slope (the failure note "Gain calibration: the code sat at an end of its range at the
-crossings") overstates the local slope there, so with the reach to go lower it went lower. The spur
-sweep's worst line is -39.5 dBc (0x004000, harmonic 1) at ss_cold and -47.4 dBc (0x000400,
-harmonic 1) at ff_highrc, and the longest cold start 160.7 and 122.0 us. The runs took 642 and
-780 s of CPU and 5.6 and 6.7 minutes, beside up to five cp_dc runs.
+Every case lies inside 0.7 to 1.4 MHz (0.764 to 1.121 MHz) with at most 1.26 dB of peaking, and
+the exact linear loop of each case's file and lock point lies within 1.4 % of the model. The
+calibration chose codes 3 to 13 of 0 to 15, so every case keeps at least two codes to spare at
+each end; with the three-bit pump of cf09194 it chose code 0 or 7, an end of the range, in 11 of
+the 16 cases. The same runs on commit 8a0f5e4 (four gain bits, the shorter overlap) chose the same
+codes and gave 0.796 to 1.127 MHz. The slowest case, band 0 locked at 0.45 V at ss_cold, fell from
+0.912 MHz at code 0 (cf09194) to 0.764 MHz at code 3: the three-bit range could not go below
+80 uA, and the calibration's half-band slope (failure note "Gain calibration: the code sat at an
+end of its range at the crossings") overstates the local slope there, so with the reach to go
+lower it went lower.
+
+The spur sweep's worst line is -55.2 dBc (0x000400, harmonic 1) at ss_cold and -44.1 dBc
+(0x000400, harmonic 1) at ff_highrc, against -39.5 and -47.4 dBc on 8a0f5e4; the steps between
+the charge curve's lines are 0.00, 0.41 and 0.34 fC at ss_cold and -0.04, -0.23 and 0.15 fC at
+ff_highrc at the taps lo, mid and hi, and the fitted overlap 404 and 550 ps. The longest cold
+start is 150.1 and 112.0 us. The runs took 661 and 793 s of CPU and 6.3 and 7.4 minutes, beside
+three loop benches.
 
 ## Misses
 
-**PFD reset overlap at ss_cold, ff_hot and ff_highrc.** The ramp current comes from the PFD's constant-gm bias, which goes as 1/(mu R^2), so high resistance and cold both lengthen the ramp. Over the crossings the overlap spans 98 to 201 ps, more than the 50 ps window, and no width of XMramp_source fits both ends. The best copy so far (bias diode fed from vdd through res_high_po w=0.69 l=67, first lag inverter at wn=1 wp=2) gave 92.7 to 146 ps over tt, ss, ff and the four crossings in a zero-offset copy of the bench, with ff 7 ps short. That copy was made before the complement lag changed and has not been run since. This is a direction for the mend, not a mend. The trials are in `doc/failures/pfd-crossing-overlap.md`.
+**The fit's PFD deck at ff_hot.** The model fit stops at ff_hot in its PFD deck: in a decision run that leads by 3 ps, early holds the opposite of the first pair's decision before the second pair, so the deck's measure of the decision delay fails. The PFD before the reset overlap changed (commit aa1ea15) stops at the same place, so the longer overlap did not cause it, and the model cannot be fitted at ff_hot until it is understood (`crossing_ff_hot_pfd_fit` in `signoff/pending`). A lead of 3 ps may lie inside the arbiter's offset at that crossing; that has not been measured.
+
+**The model's spur at ff_highrc.** With the longer overlap the model bench at ff_highrc gives -44.1 dBc (0x000400, harmonic 1), against -47.4 dBc before it, although the steps between the lines are at most 0.23 fC at the three taps there. The step is not the cause, and what is has not been found (`crossing_spur_ff_highrc`). The spur row is judged at tt, ss and ff, where it is met.
+
+The earlier miss of the reset overlap against the plan's 100 to 150 ps window is withdrawn with that window (`doc/failures/pfd-crossing-overlap.md` keeps the trials).
 
 ## What was not run
 

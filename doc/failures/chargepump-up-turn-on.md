@@ -151,3 +151,31 @@ is the PFD's own. The pump's own remainder, its charge against the widths, went 
 From the high tap at ss the cascode leaves the up side little headroom, and a cascode that helps
 there costs gain code 7 at 1.25 V. The model bench, the loop bench, the ten-cycle run and the corner
 crossings have not been run on the fixed pump, and the curve was measured at gain code 2 only.
+
+## Attempt 8: a reset overlap that outlasts the turn-on
+
+Cause found since: the 118 ps reset overlap was shorter than the turn-on of the PFD's outputs and
+of the pump's up side, so the side that turned on first carried an excess that the later side did
+not, and the two lines of the charge curve beyond the overlap missed each other at zero phase
+error. A step between them is a sign term of the charge, which the quantizer does not cancel.
+
+Fix: the PFD's ramp source is narrowed from w=2.5 to w=0.8 (blocks/pfd.spice), which lengthens
+the overlap to 269.6, 261.1 and 334.2 ps at tt, ss and ff and to 216 to 552 ps over the crossings
+(pfd_pulse on commit 535e007). The fit now prints `pump_line_gap_fc`, the step at zero between the
+two lines fitted from 350 ps to 1.5 ns on each side. The model bench, run outside sign-off on
+commit 535e007 at each corner (`python -m guarsyn.loopbench model --corner C --folder F`, model on
+the charge curves of the schematic):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| reset overlap, fitted (ps) | 268.3 | 260.8 | 332.7 |
+| step between the lines at the taps lo, mid, hi (fC) | -0.10, 0.02, 0.87 | 0.44, 0.66, 0.99 | -1.05, -1.35, 0.15 |
+| worst spur of the sweep (dBc) | -47.2 (0x004000, harmonic 1) | -45.2 (0x004000, harmonic 1) | -48.4 (0x004000, harmonic 1) |
+| spur before, clean-clone run of d8222a2 (dBc) | -39.2 | -33.7 | -48.5 |
+
+The row is met at all three corners, at ss by only 0.2 dB, where the step stays positive at all
+three taps: the overlap at ss is the shortest of the three corners while its turn-on is the
+slowest. At ff the step has turned negative, so a longer overlap there would not help. The middle
+tap's charge deck at the crossings (development runs on 535e007) gave steps of 0.41 fC at ss_cold,
+0.87 fC at ff_hot and -0.23 fC at ff_highrc. The longer on-time raises the pump's noise in lock by
+the ratio of the on-times, about 3.6 dB at tt (see the README's results).

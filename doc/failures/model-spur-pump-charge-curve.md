@@ -55,3 +55,10 @@ zero phase error, whose up-minus-down width grows 1.10 times as fast as the phas
 1.17 times at ss up to about 200 ps, and an ideal pump on those widths alone gives -45.9 and
 -38.9 dBc at tt and ss (estimate from the charge curve through the quantizer's sequence, in the
 note on the up side). The spur row stays in `signoff/pending` until the PFD is mended.
+
+## Met after the reset overlap was lengthened
+
+The later attempts are in the failure note "Pump up side: turn-on charge that outlasted the reset
+overlap". The eighth lengthened the PFD's reset overlap to 261 to 334 ps over the corners, and the
+model bench on commit 535e007 (outside sign-off, model on the fitted curves) gave -47.2, -45.2 and
+-48.4 dBc at tt, ss and ff, all at 0x004000, harmonic 1.
