@@ -76,7 +76,7 @@ def parameter_counts():
     counts.update({"pump_trim_ratio": TRIM_CODES, "pump_leak_a": 1, "pfd_reset_delay_s": 1, "pfd_arbiter_offset_s": 1,
                    "pfd_arbiter_delay_s": 1})
     counts.update({"pump_charge_error_s": CHARGE_POINTS, "pump_charge_v": len(CHARGE_TAPS),
-                   "pump_charge_c": CHARGE_POINTS * len(CHARGE_TAPS)})
+                   "pump_charge_c": CHARGE_POINTS * len(CHARGE_TAPS), "pump_charge_gain": 1, "pump_charge_trim": 1})
     counts.update({name: 1 for name in ("filter_r1_ohm", "filter_c1_f", "filter_c2_f", "filter_r3_ohm", "filter_c3_f",
                                          "preset_resistance_ohm", "vset_lo_v", "vset_mid_v", "vset_hi_v",
                                          "divider_delay_s", "divider_top_hz")})
@@ -279,7 +279,8 @@ def charge_table(curves):
     if any(not np.array_equal(run["error"], points) for run in runs):
         raise BenchError("fit_pump_charge: the taps ran different phase errors")
     return {"pump_charge_error_s": points, "pump_charge_v": np.array(volts),
-            "pump_charge_c": np.concatenate([run["charge"] for run in runs])}
+            "pump_charge_c": np.concatenate([run["charge"] for run in runs]),
+            "pump_charge_gain": np.array([float(benchkit.GAIN_CODE)]), "pump_charge_trim": np.array([float(TRIM_CODE)])}
 
 
 def table_charge(parameters, error, vctrl):

@@ -2,7 +2,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from guarsyn.benchkit import GAIN_CODE, TRIM_CODE
 
 FILTER_NAMES = ("filter_r1_ohm", "filter_c1_f", "filter_c2_f", "filter_r3_ohm", "filter_c3_f")
 
@@ -120,11 +119,30 @@ def curve_slope(values, vctrl, errors):
     segment = np.clip(np.searchsorted(axis, errors, side="right") - 1, 0, axis.size - 2)
     table_slope = (curve[segment + 1] - curve[segment]) / (axis[segment + 1] - axis[segment])
     # the charge runs' own codes
-    up = values["pump_trim_ratio"][TRIM_CODE] * pump_current(values, "up", GAIN_CODE, held)
-    down = pump_current(values, "down", GAIN_CODE, held)
+    gain, trim = table_codes(values)
+    up = values["pump_trim_ratio"][trim] * pump_current(values, "up", gain, held)
+    down = pump_current(values, "down", gain, held)
     straight = np.where(errors > 0, up, down)
     inside = (errors >= axis[0]) & (errors <= axis[-1])
     return float(np.mean(np.where(inside, table_slope - straight, 0.0)))
+
+
+def table_codes(values):
+    """Gain and trim codes at which the charge table was measured, from the parameter file."""
+    return (int(np.atleast_1d(values["pump_charge_gain"])[0]), int(np.atleast_1d(values["pump_charge_trim"])[0]))
+
+
+def code_scale(values, gain, trim, vctrl):
+    """Scale of the charge table's departure at a gain and trim code, as in the model's pump: the mean
+    of the two sides' current ratios to the table's codes, taken inside the charge runs' taps."""
+    taps = np.asarray(values["pump_charge_v"], dtype=float)
+    held = float(np.clip(vctrl, taps[0], taps[-1]))
+    table_gain, table_trim = table_codes(values)
+    ratio = values["pump_trim_ratio"]
+    up = ratio[trim] * pump_current(values, "up", gain, held) / (
+        ratio[table_trim] * pump_current(values, "up", table_gain, held))
+    down = pump_current(values, "down", gain, held) / pump_current(values, "down", table_gain, held)
+    return 0.5 * (up + down)
 
 
 def incremental_current(values, gain, trim, vctrl, up_share, errors=None):
@@ -138,7 +156,7 @@ def incremental_current(values, gain, trim, vctrl, up_share, errors=None):
         raise LinearLoopError(f"up share {up_share} lies outside 0 to 1")
     up = values["pump_trim_ratio"][trim] * pump_current(values, "up", gain, vctrl)
     down = pump_current(values, "down", gain, vctrl)
-    bend = 0.0 if errors is None else curve_slope(values, vctrl, errors)
+    bend = 0.0 if errors is None else curve_slope(values, vctrl, errors) * code_scale(values, gain, trim, vctrl)
     return up_share * up + (1.0 - up_share) * down + bend
 
 

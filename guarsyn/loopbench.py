@@ -6,7 +6,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from guarsyn import agreement, model
+from guarsyn import agreement, linearloop, model
 from guarsyn.benchkit import (BACKGROUND, FRAC, GAIN_CODE, NINT, REFERENCE, TRIM_CODE, VCTRL_POINTS, BenchError,
                               Corner, control_for, pick_band, vco_bands)
 from guarsyn.fit import block_parameters, main_model, table_charge, write_parameters
@@ -120,17 +120,19 @@ def ten_cycle_windows(ten):
 
 # MODEL PUMP
 
-def model_charge(parameters, error, vout):
-    """Net charge of one cycle from the model's pump at the nominal gain and trim codes: the sources'
-    current times width, plus the table's departure from it in the reset overlap."""
+def model_charge(parameters, error, vout, gain=GAIN_CODE, trim=TRIM_CODE):
+    """Net charge of one cycle from the model's pump at a gain and trim code, the nominal ones unless
+    given: the sources' current times width, plus the table's departure from it in the reset overlap,
+    scaled to the code as the model's pump scales it."""
     if not VCTRL_POINTS[0] <= vout <= VCTRL_POINTS[-1]:
         raise BenchError(f"pump comparison: pump node at {vout:.3f} V lies outside the fitted points")
     overlap = parameters["pfd_reset_delay_s"]
     up_width = overlap + max(error, 0.0)
     down_width = overlap + max(-error, 0.0)
-    sources = (trim_ratio(parameters) * source_current(parameters, "up", vout) * up_width
-               - source_current(parameters, "down", vout) * down_width)
-    return sources + departure(parameters, error, overlap, vout)
+    sources = (trim_ratio(parameters, trim) * source_current(parameters, "up", vout, gain) * up_width
+               - source_current(parameters, "down", vout, gain) * down_width)
+    scale = 1.0 if (gain, trim) == (GAIN_CODE, TRIM_CODE) else linearloop.code_scale(parameters, gain, trim, vout)
+    return sources + scale * departure(parameters, error, overlap, vout)
 
 
 def departure(parameters, error, overlap, vout):
@@ -146,12 +148,12 @@ def departure(parameters, error, overlap, vout):
             + source_current(parameters, "down", tap_v) * down_width)
 
 
-def source_current(parameters, side, volts):
-    return float(np.interp(volts, VCTRL_POINTS, parameters[f"pump_{side}_gain_{GAIN_CODE}"]))
+def source_current(parameters, side, volts, gain=GAIN_CODE):
+    return float(np.interp(volts, VCTRL_POINTS, parameters[f"pump_{side}_gain_{gain}"]))
 
 
-def trim_ratio(parameters):
-    return float(np.asarray(parameters["pump_trim_ratio"], dtype=float)[TRIM_CODE])
+def trim_ratio(parameters, trim=TRIM_CODE):
+    return float(np.asarray(parameters["pump_trim_ratio"], dtype=float)[trim])
 
 
 def main():

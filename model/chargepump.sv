@@ -14,8 +14,7 @@ module chargepump import guarsyn_model_pkg::*; (
   output logic       driving                // a source is on
 );
 
-  localparam int NominalGain = 6;
-  localparam int NominalTrim = 16;
+  int table_gain, table_trim;                 // the codes at which the charge table was measured
 
   real points [9];
   real up_table [GainCodes][9];
@@ -41,6 +40,10 @@ module chargepump import guarsyn_model_pkg::*; (
       end
     for (int code = 0; code < 32; code++)
       trim_ratio[code] = param_real("pump_trim_ratio", code);
+    table_gain = int'(param_scalar("pump_charge_gain"));
+    table_trim = int'(param_scalar("pump_charge_trim"));
+    if (table_gain < 0 || table_gain >= GainCodes || table_trim < 0 || table_trim >= 32)
+      $fatal(1, "pump_charge_gain %0d or pump_charge_trim %0d lies outside the codes", table_gain, table_trim);
     leak = param_scalar("pump_leak_a");
     vdd = param_scalar("vdd");
     for (int k = 0; k < OuterPoints; k++)
@@ -112,13 +115,18 @@ module chargepump import guarsyn_model_pkg::*; (
   endfunction
 
   // CHARGE CURVE
-  // The table is measured at the nominal gain and trim codes. The model keeps the sources' current
-  // times width at every code and adds, in the reset overlap, the table's departure from the nominal
-  // codes' current times width at the same phase error and voltage. Other codes therefore move only
-  // the straight part of the curve, by the ratio of their DC tables to the nominal ones, and keep the
-  // nominal codes' bend. Beyond the table's phase errors and its end taps the departure is held at
-  // its end value, and beyond the fitted points it follows the source that gives way at that end,
-  // so that it never drives the pump node into a rail.
+  // The table is measured at the codes that the parameter file names (pump_charge_gain and
+  // pump_charge_trim). The model keeps the sources' current times width at every code and adds, in
+  // the reset overlap, the table's departure from those codes' current times width at the same phase
+  // error and voltage. A departure is mostly a width error of the PFD's outputs, which delivers the
+  // code in force's own current, so it is scaled by the mean of the two sides' current ratios to the
+  // table's codes, the up side's with its trim and beta:
+  //   departure x (beta trim_ratio[trim] I_up(gain) / (trim_ratio[table_trim] I_up(table_gain))
+  //                + I_down(gain) / I_down(table_gain)) / 2
+  // The mean keeps the charge continuous at zero phase error, where a side-by-side scale would open a
+  // step. Beyond the table's phase errors and its end taps the departure is held at its end value,
+  // and beyond the fitted points it follows the source that gives way at that end, so that it never
+  // drives the pump node into a rail.
   function automatic real table_charge(real error, real v);
     real at_tap [ChargeTaps];
     int k, tap;
@@ -145,10 +153,19 @@ module chargepump import guarsyn_model_pkg::*; (
     tap_v = (v < charge_v[0]) ? charge_v[0] : (v > charge_v[ChargeTaps - 1]) ? charge_v[ChargeTaps - 1] : v;
     up_width = overlap + ((held > 0.0) ? held : 0.0);
     down_width = overlap + ((held < 0.0) ? -held : 0.0);
-    rail = (v < points[0]) ? outer_ratio(v, down_extended[NominalGain], 1'b1) :
-           (v > points[8]) ? outer_ratio(v, up_extended[NominalGain], 1'b0) : 1.0;
-    return rail * (table_charge(held, tap_v) - trim_ratio[NominalTrim] * up_current(NominalGain, tap_v) * up_width
-                   + down_current(NominalGain, tap_v) * down_width);
+    rail = (v < points[0]) ? outer_ratio(v, down_extended[table_gain], 1'b1) :
+           (v > points[8]) ? outer_ratio(v, up_extended[table_gain], 1'b0) : 1.0;
+    return rail * (table_charge(held, tap_v) - trim_ratio[table_trim] * up_current(table_gain, tap_v) * up_width
+                   + down_current(table_gain, tap_v) * down_width);
+  endfunction
+
+  function automatic real code_scale(real v);
+    real up_table_current, down_table_current, tap_v;
+    tap_v = (v < charge_v[0]) ? charge_v[0] : (v > charge_v[ChargeTaps - 1]) ? charge_v[ChargeTaps - 1] : v;
+    up_table_current = trim_ratio[table_trim] * up_current(table_gain, tap_v);
+    down_table_current = down_current(table_gain, tap_v);
+    return 0.5 * (beta * trim_ratio[trim_up] * up_current(gain, tap_v) / up_table_current
+                  + down_current(gain, tap_v) / down_table_current);
   endfunction
 
   // OVERLAP
@@ -170,7 +187,7 @@ module chargepump import guarsyn_model_pkg::*; (
     overlap = reset_time - now;
     if (!(overlap > 0.0) || vout <= 0.0 || vout >= vdd)
       return 0.0;
-    return departure(down_time - up_time, overlap, vout) / overlap;
+    return code_scale(vout) * departure(down_time - up_time, overlap, vout) / overlap;
   endfunction
 
   assign driving = cp_en && bias_en && (up || dn);

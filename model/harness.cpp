@@ -36,7 +36,8 @@ std::map<std::string, size_t> required_parameters() {
         {"filter_c2_f", 1}, {"filter_r3_ohm", 1}, {"filter_c3_f", 1}, {"preset_resistance_ohm", 1}, {"vset_lo_v", 1},
         {"vset_mid_v", 1}, {"vset_hi_v", 1}, {"divider_delay_s", 1}, {"divider_top_hz", 1},
         {"pump_charge_error_s", charge_points}, {"pump_charge_v", charge_taps},
-        {"pump_charge_c", charge_points * charge_taps}, {"pump_outer_v", outer_points},
+        {"pump_charge_c", charge_points * charge_taps}, {"pump_charge_gain", 1}, {"pump_charge_trim", 1},
+        {"pump_outer_v", outer_points},
     };
     char name[32];
     for (int band = 0; band < 32; ++band) {
@@ -119,6 +120,13 @@ void check_ranges(const Parameters& parameters, const std::string& path) {
         for (size_t k = 1; k < axis.size(); ++k)
             if (!(axis[k] > axis[k - 1])) throw InputError(path + ": " + name + " must rise");
     }
+    auto code = [&](const char* name, int codes) {
+        double value = parameters.at(name)[0];
+        if (!(value >= 0 && value < codes && value == std::floor(value)))
+            throw InputError(path + ": '" + name + "' must be a code from 0 to " + std::to_string(codes - 1));
+    };
+    code("pump_charge_gain", 16);
+    code("pump_charge_trim", 32);
 }
 
 Parameters read_parameters(const std::string& path) {

@@ -151,3 +151,21 @@ def test_curve_slope_is_the_departure_of_the_table():
     assert loop.incremental_current(values, 6, 16, 0.85, 0.5, [100e-12]) == pytest.approx(straight + bend)
     with pytest.raises(loop.LinearLoopError, match="no phase errors"):
         loop.curve_slope(values, 0.85, [])
+
+
+def test_departure_scales_with_the_code_in_force():
+    # The case's table is measured at gain code 6 and trim 16: there the scale is 1, and at gain code
+    # 0 (40 uA) it is the mean of the two sides' ratios, 0.4 on the case's flat-shaped tables.
+    values = bench.read_parameters(CASE)
+    assert loop.table_codes(values) == (6, 16)
+    assert loop.code_scale(values, 6, 16, 0.85) == pytest.approx(1.0, abs=1e-12)
+    assert loop.code_scale(values, 0, 16, 0.85) == pytest.approx(0.4, rel=1e-3)
+    trim = values["pump_trim_ratio"][20] / values["pump_trim_ratio"][16]
+    assert loop.code_scale(values, 6, 20, 0.85) == pytest.approx(0.5 * (trim + 1), rel=1e-9)
+    # beyond the charge runs' taps the ratios are taken at the end tap
+    assert loop.code_scale(values, 0, 16, 0.30) == loop.code_scale(values, 0, 16, 0.55)
+    errors = [100e-12, -100e-12]
+    bend = loop.curve_slope(values, 0.85, errors)
+    plain = loop.incremental_current(values, 0, 16, 0.85, 0.5)
+    assert loop.incremental_current(values, 0, 16, 0.85, 0.5, errors) == pytest.approx(
+        plain + bend * loop.code_scale(values, 0, 16, 0.85))

@@ -60,6 +60,11 @@ def assert_whole(ratios, tolerance=1e-6):
      "pump_charge_v must rise"),
     (lambda lines: [line if not line.startswith("pump_charge_c") else " ".join(line.split()[:40]) for line in lines],
      "'pump_charge_c' takes 57 numbers, found 39"),
+    (lambda lines: [line if not line.startswith("pump_charge_gain") else "pump_charge_gain 16" for line in lines],
+     "'pump_charge_gain' must be a code from 0 to 15"),
+    (lambda lines: [line if not line.startswith("pump_charge_trim") else "pump_charge_trim 2.5" for line in lines],
+     "'pump_charge_trim' must be a code from 0 to 31"),
+    (lambda lines: [line for line in lines if not line.startswith("pump_charge_gain")], "missing parameter 'pump_charge_gain'"),
 ])
 def test_parameter_reader_refuses(standin, tmp_path, edit, message):
     lines = CASE.read_text().splitlines()
@@ -335,15 +340,21 @@ def case_line(name):
 
 
 def test_charge_table_moves_lock_offset(standin):
-    # The case's table is the nominal codes' current times width, so an extra 3 fC at every point
-    # must be cancelled by a longer down pulse of 3 fC over the down current of the code in force.
+    # The case's table is current times width at gain code 6 (100 uA) and the stand-in runs at code 7
+    # (110 uA). An extra 3 fC at every point is scaled to the code in force by the mean of the two
+    # sides' current ratios, and must be cancelled by a longer down pulse of that charge over the down
+    # current of code 7.
     extra = 3e-15
     plain = locked_run("charge_plain", 2000, leak=0.0)
     moved = locked_run("charge_moved", 2000, leak=0.0, charge=case_line("pump_charge_c") + extra)
     offsets = [np.mean(error_in(trace, 1500, 2000)) for trace in (plain, moved)]
-    down = np.interp(np.mean(between(moved, 1500, 2000)["vctrl"]), POINTS, pump_table("down", 7))
+    vctrl = np.mean(between(moved, 1500, 2000)["vctrl"])
+    down = np.interp(vctrl, POINTS, pump_table("down", 7))
+    scale = 0.5 * (np.interp(vctrl, POINTS, pump_table("up", 7)) / np.interp(vctrl, POINTS, pump_table("up", 6))
+                   + down / np.interp(vctrl, POINTS, pump_table("down", 6)))
+    assert scale == pytest.approx(1.1, abs=0.002)
     assert offsets[1] < 0
-    assert abs(offsets[1] - offsets[0] + extra / down) < 1e-12
+    assert abs(offsets[1] - offsets[0] + scale * extra / down) < 1e-12
 
 
 def test_oscillator_offset_from_cycle(standin):

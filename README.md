@@ -123,8 +123,10 @@ of each reference cycle against its phase error, 19 errors from -1.5 to +1.5 ns 
 driving the pump into the released filter (`benches/pump_charge.spice`), from three runs that start
 at the three preset taps. It counts the charge left on the pump's own output capacitance, which the
 filter fit counts in C2. The model's pump delivers the curve's charge each cycle, read from the
-table at the cycle's phase error and pump node voltage, and its gain and trim codes move only the
-straight part of the curve, by their DC tables. The rows in the table above come from the pulse
+table at the cycle's phase error and pump node voltage. Its gain and trim codes move the straight
+part of the curve by their DC tables and scale the table's departure from current times width by
+the mean of the two sides' current ratios to the codes of the charge runs, which the parameter
+file names (P2). The rows in the table above come from the pulse
 runs that the charge runs replaced. With the curve the spur row missed at tt and ss
 (`doc/failures/model-spur-pump-charge-curve.md`) until the PFD's reset overlap was lengthened so
 that it outlasts the turn-on of the PFD's outputs and of the pump's up side: beyond it the curve

@@ -49,8 +49,12 @@ that ran at another phase error than the one given, and taps whose voltages do n
 At the later edge of each cycle the pump takes the table's charge at that phase error and the pump
 node's voltage, linear between the points and the taps, and subtracts the nominal codes' current
 times width. The rest is delivered as a constant current over the reset overlap, on top of the
-sources. The table is measured at the nominal gain code (6, 100 uA) and trim code (16), so other codes keep
-the nominal codes' bend and move the straight part by their own DC tables. Beyond 1.5 ns of phase
+sources. The table is measured at the codes that the parameter file names (`pump_charge_gain` and
+`pump_charge_trim`, the nominal gain code 6, 100 uA, and trim code 16). Other codes move the
+straight part by their own DC tables, and the departure is scaled by the mean of the two sides'
+current ratios to the table's codes, the up side's with its trim and beta, because a width error of
+the PFD's outputs delivers the current of the code in force (the specification's review, P2). The
+mean keeps the charge continuous at zero phase error. Beyond 1.5 ns of phase
 error and beyond the end taps the departure is held at its end value, and outside the fitted
 control voltages it follows the source that gives way at that end of the fit's DC sweep.
 
