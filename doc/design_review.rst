@@ -327,9 +327,14 @@ schematic.
      - The model bench prints the linear loop's bandwidth and peaking and both gaps beside
        every case. Sign-off run of ``.ci/run`` on a clean clone of commit 95485cf (model):
        gaps -0.6 to 0.8, -1.4 to 0.5 and -0.2 to 0.4 % and within 0.03 dB at the eight cases
-       at tt, ss and ff: passes. ``tests/test_modelbench.py`` holds the model with fixed codes within 3 %
+       at tt, ss and ff: passes then. ``tests/test_modelbench.py`` holds the model with fixed codes within 3 %
        and 0.1 dB of the linear loop at both ends on that fitted file, with the pump held
-       flat and with the model's own pump, and a pump 10 % low fails the comparison.
+       flat and with the model's own pump, and a pump 10 % low fails the comparison. With the
+       four-bit gain code the calibration picks codes 12 and 13 at ss for band 31 locked at
+       1.25 V, and there the model lies 3.1 and 4.1 % under the linear loop (model bench on
+       commit 1a23344, outside sign-off): *fails* (``review_m5``). Held flat beyond the
+       fitted points, the pump gives a gap of 0.8 % in the first case, so the up source's
+       compliance above 1.25 V at those codes makes the gap.
    * - M6
      - The gain calibration does not hold the bandwidth at the crossings (0.574 MHz at
        ss_cold on band 31 locked at 1.25 V).
@@ -363,9 +368,16 @@ schematic.
      - The model adds the nominal codes' departure from current times width unchanged at
        every gain and trim code.
      - medium
-     - Not built: the width part of the departure is to scale with the code's current, trim
-       and beta, with the table's codes carried in the parameter file.
-     - pending (``review_p2``).
+     - The parameter file carries the charge runs' codes (``pump_charge_gain``,
+       ``pump_charge_trim``), and the model's pump and the linear loop scale the departure by
+       the mean of the two sides' current ratios to those codes, the up side's with its trim
+       and beta; the mean keeps the charge continuous at zero phase error.
+     - ``scripts/charge_codes.py`` on commit 1a23344 outside sign-off (schematic against the
+       model's pump on the fitted files of the same commit): at gain codes 0 and 15 at the
+       middle tap the largest difference per cycle is 0.22 and 1.66 fC at tt and 0.30 and
+       2.03 fC at ss, against 0.75, 2.50, 0.85 and 2.22 fC unscaled (``doc/pump-charge.md``):
+       passes. ``tests/test_linearloop.py`` and ``tests/test_model.py`` hold the scale at
+       another code and the parameter file's codes.
    * - P3
      - The pump has a memory of the previous cycle as large as the step of P1, and the table
        is measured in one fixed order.

@@ -153,3 +153,24 @@ table and the table's charges at positive errors) it gives 9.58 % on the same ru
 (`build/charge/fault`, 121 s of CPU) gives -9.9 fC at zero phase error and -9.1 to -11.4 fC for
 every up error from 50 ps to 1.5 ns, and the fit refuses it: "fit_pump_charge_mid: the up side's
 charge does not grow with the phase error (-1.49 uA)".
+
+## Other gain codes
+
+The charge table is measured at gain code 6. `scripts/charge_codes.py` runs the middle tap's charge
+deck at other codes and prints each cycle's charge beside the model's pump at the same phase error,
+pump node voltage and code, from the fitted file of the same corner, with the departure scaled to
+the code and unscaled. On commit 1a23344 (schematic against the model, outside sign-off;
+`python scripts/charge_codes.py --corner C --parameters FILE --gain 0 --gain 15 --folder F`, with
+the files of the model bench at tt and ss on that commit):
+
+| corner, gain code | largest difference per cycle, scaled (fC) | unscaled (fC) | at zero phase error: deck, scaled, unscaled (fC) |
+|---|---|---|---|
+| tt, 0 (40 uA) | 0.22 | 0.75 | 0.41, 0.21, 0.76 |
+| tt, 15 (190 uA) | 1.66 | 2.50 | 1.22, 0.74, -0.08 |
+| ss, 0 | 0.30 | 0.85 | 0.53, 0.37, 0.99 |
+| ss, 15 | 2.03 | 2.22 | 2.04, 1.47, 0.53 |
+
+Scaling brings the charge near zero phase error closer at both ends of the range. What is left at
+code 15 is mostly a difference of slope, up to 1.3 fC at 1.5 ns at tt: the charge runs' ratio of
+the current into the filter to the DC current is measured at code 6 and applied to every code.
+Each run took 46 to 50 s of CPU.

@@ -30,6 +30,15 @@ schematic.
 Every slip moved the spur by 1.6 to 3.1 dB and left it inside -45 dBc, so none of them turns a
 passing item of a model row into a failing one. The slowest bandwidth case moved by at most
 4.4 %, and the cold start, which grew by 40 to 44 us, is a stretch row that gates nothing. At tt and ss the spur row already
-misses, so a fault run there shows nothing either. The fault waits for the spur row to be met with
-margin at every corner, which the reset overlap of the review's P1 is expected to give, and stays
-in `signoff/pending` as `fault_circuit_model`.
+misses, so a fault run there shows nothing either. The fault waited for the spur row to be met at every corner.
+
+## After the longer reset overlap
+
+With the PFD's reset overlap lengthened (commit 535e007) the spur row is met at tt, ss and ff
+(-47.2, -45.2 and -48.4 dBc, model bench outside sign-off). The slip "units on switch node"
+(`tests/faults/pump_units_on_switch_node.patch`), run in the model bench at ss on a patched copy of
+that commit, moved the spur from -45.2 to -43.6 dBc (0x004000, harmonic 1), past the row, with the
+steps between the charge curve's lines at 1.11, 1.07 and 0.72 fC at the taps lo, mid and hi against
+0.44, 0.66 and 0.99 fC clean. It is now the sign-off's `[[fault]]` `pump_units_on_switch_node`
+on the spur row. The catch rests on the spur's small margin at ss (0.2 dB); the other two slips
+were not run again.
