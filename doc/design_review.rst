@@ -268,12 +268,12 @@ schematic.
        units sit behind an lvt cascode and the dummy switch opens only after the output switch
        closes, and the PFD's reset overlap outlasts the turn-on (P1)
        (``doc/failures/chargepump-up-turn-on.md``, eight attempts).
-     - Model bench on commit 535e007, outside sign-off (model on the fitted curve): spur
-       -47.2, -45.2 and -48.4 dBc at tt, ss and ff (-39.2, -33.7 and -48.5 dBc in the
-       clean-clone run of d8222a2): passes. ``tests/test_fit.py`` fits the two lines of a
+     - Model bench in the sign-off run of ``.ci/run`` on a clean clone of commit 563536c
+       (model on the fitted curve): spur -47.2, -45.2 and -48.4 dBc at tt, ss and ff (-39.2,
+       -33.7 and -48.5 dBc in the clean-clone run of d8222a2): passes. ``tests/test_fit.py`` fits the two lines of a
        synthetic concave curve. The planted slip ``pump_units_on_switch_node`` (the up units'
        drains on the switched node) moved the spur at ss from -45.2 to -43.6 dBc on a patched
-       copy and is a ``[[fault]]`` of the sign-off.
+       copy and is a ``[[fault]]`` of the sign-off, caught in that run.
    * - M2
      - The settling run's oscillator and the model interpolate the same table, so no judged
        figure compares the whole deck's oscillator gain with it.
@@ -331,8 +331,8 @@ schematic.
        and 0.1 dB of the linear loop at both ends on that fitted file, with the pump held
        flat and with the model's own pump, and a pump 10 % low fails the comparison. With the
        four-bit gain code the calibration picks codes 12 and 13 at ss for band 31 locked at
-       1.25 V, and there the model lies 3.1 and 4.1 % under the linear loop (model bench on
-       commit 1a23344, outside sign-off): *fails* (``review_m5``). Held flat beyond the
+       1.25 V, and there the model lies 3.1 and 4.1 % under the linear loop (model bench in the
+       clean-clone sign-off run of 563536c): *fails* (``review_m5``). Held flat beyond the
        fitted points, the pump gives a gap of 0.8 % in the first case, so the up source's
        compliance above 1.25 V at those codes makes the gap.
    * - M6
@@ -358,8 +358,8 @@ schematic.
        withdrawn. The fit prints ``pump_line_gap_fc``, the step between lines fitted from
        350 ps to 1.5 ns on each side, at each tap. The longer on-time raises the pump's noise
        in lock by 3.6 dB (README, estimate).
-     - pfd_pulse on commit 535e007 (schematic) and the model bench on that commit outside
-       sign-off (model): steps of -0.10 to 0.87, 0.44 to 0.99 and -1.35 to 0.15 fC and spur
+     - pfd_pulse on commit 535e007 (schematic) and the model bench in the clean-clone sign-off
+       run of 563536c (model): steps of -0.10 to 0.87, 0.44 to 0.99 and -1.35 to 0.15 fC and spur
        -47.2, -45.2 and -48.4 dBc at tt, ss and ff: passes. At the crossings
        (``doc/crossings.md``) the middle tap's step is 0.41, 0.87 and -0.23 fC at ss_cold,
        ff_hot and ff_highrc; the model's spur at ff_highrc is -44.1 dBc with small steps

@@ -72,10 +72,12 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 the model, as the last column says. Nothing is drawn or extracted yet. The run column names the run
 that made the figure. Rows of the specification that have no figure yet, or miss, are listed in
 `signoff/pending`. The loop, model, oscillator and buffer figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 8006dc2 with an empty HOME, on 8 cores (the run named "CI run"
-below). It ended SIGNOFF OPEN, with only the pending rows open, and caught the logic fault; 436
-tests passed. The pump in that run has its cascoded up side, and the model's pump carries the
-measured charge curve. Every deck runs on ngspice's KLU solver.
+`.ci/run` on a clean clone of commit 563536c with an empty HOME, on 8 cores (the run named "CI run"
+below). It ended SIGNOFF OPEN, with only the pending rows open, and caught both planted faults (the
+logic fault and the pump slip `pump_units_on_switch_node` on the spur row); 444 tests passed. The
+pump in that run has its cascoded up side and four gain bits (40 to 190 uA), the PFD's reset
+overlap outlasts the turn-on, and the model's pump carries the measured charge curve, scaled to the
+code in force. Every deck runs on ngspice's KLU solver.
 
 | figure | tt | ss | ff | limit | run | from |
 |---|---|---|---|---|---|---|
@@ -85,24 +87,24 @@ measured charge curve. Every deck runs on ngspice's KLU solver.
 | output duty cycle (%) | 50.35 | 50.60 | 50.06 | 47 to 53 | buffer bench, CI run | schematic |
 | duty cycle, 20 mismatch samples at tt (%) | 49.91 to 50.88 | | | 47 to 53 | buffer bench, CI run | schematic |
 | ten cycles: counts as commanded | 10 of 10 | 10 of 10 | 10 of 10 | every cycle | loop bench, CI run | schematic |
-| ten cycles: up and down corrections judged, wrong | 2 and 2, none | 4 and 2, none | 2 and 2, none | at least 2 each, none wrong | same | schematic |
+| ten cycles: up and down corrections judged, wrong | 2 and 2, none | 3 and 2, none | 2 and 2, none | at least 2 each, none wrong | same | schematic |
 | ten cycles: start off the target (ppm) | 1.5 | 3.9 | -5.7 | within 50 | same | schematic |
 | supply power in lock, analog blocks (mW) | 14.1 | 12.0 | 16.9 | at most 50 at tt | same | schematic |
 | settling: band at vset_mid, start off the target (ppm) | 13, -2525 | 6, -1160 | 20, 2488 | | same | schematic, phase-domain oscillator and divider |
 | settling: lock after release (us) | 10.88 | 10.88 | 10.88 | held to the end | same | same |
-| settling: mean output frequency error (ppm) | 3.1 | 6.1 | 2.6 | within 10 | same | same |
-| settling: spread of the mean phase error over the last three 2 us windows (ps) | 1.7 | 3.3 | 2.4 | within 10 | same | same |
-| model against the settling run, 200 ps reference step (% of the step) | 3.9 | 8.3 | 4.7 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs | schematic and model |
+| settling: mean output frequency error (ppm) | 0.0 | 3.4 | 4.0 | within 10 | same | same |
+| settling: spread of the mean phase error over the last three 2 us windows (ps) | 5.9 | 6.0 | 3.1 | within 10 | same | same |
+| model against the settling run, 200 ps reference step (% of the step) | 5.9 | 6.0 | 4.4 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs | schematic and model |
 | ten cycles: whole deck's oscillator gain against the table's slope over the same two control voltages (MHz/V, gap) | 35.58 against 36.70, 3.04 % | 36.78 against 38.91, 5.47 % | 32.32 against 33.60, 3.81 % | gap within 10 % (project row `kvco_gap`, M2) | loop bench, CI run | schematic against the oscillator bench |
 | ten cycles: counter over 8 reference periods against the half-rate clock's edges | 93 of 93 | 93 of 93 | 93 of 93 | within 1 (project row `fcount`, M4) | same | schematic |
-| closed-loop bandwidth, eight cases (MHz) | 0.867 to 1.084 | 0.814 to 1.038 | 0.969 to 1.057 | 0.7 to 1.4 | model bench, CI run | model |
-| closed-loop peaking, eight cases (dB) | 1.18 to 1.33 | 1.07 to 1.14 | 1.44 to 1.54 | at most 2 | same | model |
-| bandwidth and peaking against the exact linear loop of the same file and lock point, eight cases (%, dB) | -0.6 to 0.8, within 0.01 | -1.4 to 0.5, within 0.03 | -0.2 to 0.4, within 0.01 | within 3 and 0.1 (M5) | same | model and linear loop |
-| gain codes chosen by the calibration, eight cases | 6, 5, 0, 0, 6, 6, 0, 0 | 7, 7, 1, 1, 7, 7, 1, 2 | 4, 4, 0, 0, 5, 4, 0, 0 | 0 to 7 (one to spare at each end asked by M6, pending) | same | model |
-| worst fractional spur of the sweep, untrimmed pump on its measured charge curve, tracking on (dBc) | -39.2 (0x004000, harmonic 1) | -33.7 (0x004000, harmonic 1) | -48.5 (0x004000, harmonic 1) | at most -45 (misses at tt and ss, pending) | same | model |
-| pump charge curve: untrimmed beta (up line over down line) at the taps lo, mid, hi; largest residual from the two lines (fC) | 0.977, 0.986, 0.977; 0.23 | 0.985, 0.992, 0.980; 0.22 | 0.968, 0.984, 0.982; 0.48 | | model fit in the model bench, CI run | schematic |
-| pump net charge per cycle, model against the ten-cycle run, windows of 1 ns or more (largest difference, %) | 1.64 | 2.15 (fails) | 1.52 | within 2 % (L5) | loop bench, CI run | model fit and schematic |
-| cold start to lock, band search included (us) | 96.8 | 121.0 | 116.6 | at most 30 (stretch) | model bench, CI run | model |
+| closed-loop bandwidth, eight cases (MHz) | 0.832 to 1.058 | 0.799 to 1.024 | 0.854 to 1.028 | 0.7 to 1.4 | model bench, CI run | model |
+| closed-loop peaking, eight cases (dB) | 1.19 to 1.36 | 1.07 to 1.18 | 1.46 to 1.61 | at most 2 | same | model |
+| bandwidth and peaking against the exact linear loop of the same file and lock point, eight cases (%, dB) | -0.8 to 0.2, within 0.01 | -4.1 to -0.1, within 0.04 (two cases beyond 3 %, `review_m5`) | -0.0 to 0.8, within 0.02 | within 3 and 0.1 (M5) | same | model and linear loop |
+| gain codes chosen by the calibration, eight cases | 10, 9, 4, 4, 10, 10, 4, 4 | 11, 12, 5, 5, 12, 13, 5, 6 | 8, 8, 3, 3, 9, 8, 3, 4 | 0 to 15, one to spare at each end (M6) | same | model |
+| worst fractional spur of the sweep, untrimmed pump on its measured charge curve, tracking on (dBc) | -47.2 (0x004000, harmonic 1) | -45.2 (0x004000, harmonic 1) | -48.4 (0x004000, harmonic 1) | at most -45 (met; 0.2 dB to spare at ss) | same | model |
+| pump charge curve: untrimmed beta (up line over down line) at the taps lo, mid, hi; largest residual from the two lines (fC); step between the outer lines at zero phase error, lines from 350 ps to 1.5 ns (`pump_line_gap_fc`, fC) | 0.964, 0.983, 0.990; 0.16; -0.10, 0.02, 0.87 | 0.974, 0.992, 0.993; 0.11; 0.44, 0.66, 0.99 | 0.957, 0.977, 0.999; 0.42; -1.05, -1.35, 0.15 | | model fit in the model bench, CI run | schematic |
+| pump net charge per cycle, model against the ten-cycle run, windows of 1 ns or more (largest difference, %) | 2.15 (fails) | 2.66 (fails) | 1.74 | within 2 % (L5) | loop bench, CI run | model fit and schematic |
+| cold start to lock, band search included (us) | 96.8 | 126.0 | 111.6 | at most 30 (stretch) | model bench, CI run | model |
 | logic bench: failed cases of 15, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` at commit 684394f | model and RTL |
 | untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0132 | 0.0487 | 0.0107 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` on commit 8a0f5e4 | schematic |
 | pump current at gain codes 0, 6, 15 (uA, up, 0.85 V); gain steps (%) | 40.1, 99.9, 189.2; 9.95 to 10.00 | 40.3, 100.3, 189.4; 9.90 to 10.00 | 39.9, 99.6, 188.7; 9.96 to 10.00 | (0.4 + 0.1 code) x 100 | same | schematic |
@@ -252,32 +254,40 @@ Notes on the loop bench:
 
 ## Run time
 
-The CI run (`.ci/run` on a clean clone of commit 8006dc2, empty HOME, 8 cores with no other work)
-took 29 minutes of sign-off (1,740 s of wall time) and 10,667 s of CPU in all, by GNU time around
-`signoff run`, and ended SIGNOFF OPEN. The tests ran beside it (436 passed) and the logic fault was
-caught in 19 s. CPU by bench and run from that run (`make cpu`, seconds, one thread a ngspice run):
+The CI run (`.ci/run` on a clean clone of commit 563536c, empty HOME, 8 cores with no other work)
+took 39 minutes of sign-off (2,356 s of wall time) and 13,101 s of CPU in all, by GNU time around
+`signoff run`, and ended SIGNOFF OPEN. The tests ran beside it (444 passed), and the two planted
+faults were caught in 427 s of wall time. CPU by bench and run from that run (`make cpu`, seconds,
+one thread a ngspice run):
 
 | bench | run | tt | ss | ff |
 |---|---|---|---|---|
-| loop | oscillator bench | 62 | 61 | 66 |
-| loop | phase detector fit | 85 | 84 | 89 |
-| loop | pump charge curve (three runs) | 178 | 180 | 179 |
-| loop | pump and filter at DC | 97 | 84 | 142 |
-| loop | operating points and start values | 17 | 17 | 16 |
-| loop | three pre-rolls (the first, then the gain pair) | 296 | 285 | 384 |
-| loop | ten-cycle run | 471 | 458 | 480 |
-| loop | settling run (17.4 us simulated) | 1090 | 1008 | 1248 |
-| loop | in all | 2296 | 2177 | 2604 |
-| model | oscillator bench (end bands at nine points, the rest at three) | 148 | 147 | 160 |
-| model | loaded oscillators | 114 | 132 | 164 |
-| model | divider top frequency | 94 | 82 | 102 |
-| model | phase detector fit | 80 | 71 | 85 |
-| model | pump charge curve (three runs) | 215 | 230 | 243 |
-| model | pump and filter at DC | 122 | 102 | 166 |
-| model | operating points and start values | 10 | 10 | 10 |
-| model | the model's own runs (transfer, spurs, cold start) | 17 | 17 | 17 |
-| model | in all | 800 | 789 | 946 |
-| vco, buffer, logic and sign-off itself | | | | 1,055 in all |
+| loop | oscillator bench | 67 | 61 | 75 |
+| loop | phase detector fit | 82 | 82 | 90 |
+| loop | pump charge curve (three runs) | 165 | 173 | 178 |
+| loop | pump and filter at DC | 180 | 148 | 257 |
+| loop | operating points and start values | 12 | 16 | 17 |
+| loop | three pre-rolls (the first, then the gain pair) | 267 | 272 | 320 |
+| loop | ten-cycle run | 354 | 348 | 381 |
+| loop | settling run (17.4 us simulated) | 1107 | 1044 | 1464 |
+| loop | in all | 2234 | 2142 | 2781 |
+| model | oscillator bench (end bands at nine points, the rest at three) | 131 | 126 | 135 |
+| model | loaded oscillators | 94 | 105 | 164 |
+| model | divider top frequency | 97 | 94 | 106 |
+| model | phase detector fit | 78 | 86 | 102 |
+| model | pump charge curve (three runs) | 216 | 222 | 217 |
+| model | pump and filter at DC | 210 | 176 | 279 |
+| model | operating points and start values | 11 | 11 | 10 |
+| model | the model's own runs (transfer, spurs, cold start) | 16 | 17 | 20 |
+| model | in all | 853 | 837 | 1034 |
+| vco, buffer, logic, the two fault runs and sign-off itself | | | | 3,220 in all |
+
+What this change added, against the clean-clone run of 8006dc2 on the same kind of machine: the
+pump's DC sweep now covers 16 gain codes instead of 8, which took "pump and filter at DC" from 97,
+84 and 142 s to 180, 148 and 257 s in the loop bench and from 122, 102 and 166 s to 210, 176 and
+279 s in the model bench, about 500 s in all. The pump fault reruns the model bench in a patched
+copy; its runs are not broken down in the table, and the last row grew from 1,055 to 3,220 s,
+mostly by them. Sign-off's wall time grew from 29 to 39 minutes.
 
 The clean-clone run of cf09194, whose tree differs only in the digits of one printed figure, took
 27 minutes and 9,158 s on the same machine an hour earlier, so the same work varied by about 16 %
@@ -299,40 +309,42 @@ Before and after, CPU a corner at tt (clean-clone runs):
 The two runs were made on different machines, and most of the difference is the machine's. Side by
 side on one machine, KLU takes a tenth to a fifth off the large transient decks
 (`doc/failures/signoff-cpu-oversubscription.md`), and the tree of 7a1b595 took 22,120 s on the
-machine of its landing against 10,061 s on another. The run on this machine meets the
-budget of 14,000 s and 35 minutes, while the same tree on the slower machine would take about
-twice as long. The budget holds on the slower machine, so it stays open (`cpu_budget` in
+machine of its landing against 10,061 s on another. The run of 563536c on this machine stays
+inside 14,000 s of CPU but not inside 35 minutes (39), and the same tree on the slower machine would
+take about twice as long. The budget holds on the slower machine, so it stays open (`cpu_budget` in
 `signoff/pending`). The earlier attempts are in `doc/failures/signoff-cpu-oversubscription.md` and
 `doc/failures/loop-settling-span.md`.
 
 ## Figures before and after
 
-Loop and model figures from the clean-clone runs of 95485cf (before) and 8006dc2 (after). Between
-them every deck moved to the KLU solver, and the ten-cycle deck prints the pre-roll's oscillator
-frequency with ten digits instead of six.
+Loop and model figures from the clean-clone runs of 8006dc2 (before) and 563536c (after). Between
+them the pump took a fourth gain bit, the PFD's reset overlap was lengthened from about 118 ps to
+261 to 334 ps, and the model's pump scales the charge table's departure to the code in force.
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
-| ten cycles: counts, up and down judged, wrong | 10, 2/2, 0 | 10, 2/2, 0 | 10, 4/2, 0 | 10, 4/2, 0 | 10, 2/2, 0 | 10, 2/2, 0 |
-| ten cycles: start off the target (ppm) | 1.6 | 1.5 | 5.8 | 3.9 | -6.7 | -5.7 |
-| ten cycles: kvco gap (%) | 2.65 | 3.04 | 5.03 | 5.47 | 3.58 | 3.81 |
+| ten cycles: counts, up and down judged, wrong | 10, 2/2, 0 | 10, 2/2, 0 | 10, 4/2, 0 | 10, 3/2, 0 | 10, 2/2, 0 | 10, 2/2, 0 |
+| ten cycles: start off the target (ppm) | 1.5 | 1.5 | 3.9 | 3.9 | -5.7 | -5.7 |
+| ten cycles: kvco gap (%) | 3.04 | 3.04 | 5.47 | 5.47 | 3.81 | 3.81 |
 | ten cycles: counter against the half-rate clock | 93 of 93 | 93 of 93 | 93 of 93 | 93 of 93 | 93 of 93 | 93 of 93 |
 | power (mW) | 14.1 | 14.1 | 12.0 | 12.0 | 16.9 | 16.9 |
 | settling: lock after release (us) | 10.88 | 10.88 | 10.88 | 10.88 | 10.88 | 10.88 |
-| settling: frequency error (ppm) | 3.1 | 3.1 | 6.1 | 6.1 | 2.6 | 2.6 |
-| settling: phase spread (ps) | 1.7 | 1.7 | 3.3 | 3.3 | 2.4 | 2.4 |
-| model against the settling run (%) | 3.9 | 3.9 | 8.3 | 8.3 | 4.7 | 4.7 |
-| pump fit against the ten cycles (%) | 1.64 | 1.64 | 2.15 | 2.15 | 1.53 | 1.52 |
-| bandwidth, eight cases (MHz) | 0.867 to 1.084 | 0.867 to 1.084 | 0.814 to 1.038 | 0.814 to 1.038 | 0.969 to 1.057 | 0.969 to 1.057 |
-| peaking, eight cases (dB) | 1.18 to 1.33 | 1.18 to 1.33 | 1.07 to 1.14 | 1.07 to 1.14 | 1.44 to 1.54 | 1.44 to 1.54 |
-| spur (dBc) | -39.2 | -39.2 | -33.7 | -33.7 | -48.5 | -48.5 |
-| cold start (us) | 96.8 | 96.8 | 121.0 | 121.0 | 116.6 | 116.6 |
+| settling: frequency error (ppm) | 3.1 | 0.0 | 6.1 | 3.4 | 2.6 | 4.0 |
+| settling: phase spread (ps) | 1.7 | 5.9 | 3.3 | 6.0 | 2.4 | 3.1 |
+| model against the settling run (%) | 3.9 | 5.9 | 8.3 | 6.0 | 4.7 | 4.4 |
+| pump fit against the ten cycles (%) | 1.64 | 2.15 | 2.15 | 2.66 | 1.52 | 1.74 |
+| bandwidth, eight cases (MHz) | 0.867 to 1.084 | 0.832 to 1.058 | 0.814 to 1.038 | 0.799 to 1.024 | 0.969 to 1.057 | 0.854 to 1.028 |
+| peaking, eight cases (dB) | 1.18 to 1.33 | 1.19 to 1.36 | 1.07 to 1.14 | 1.07 to 1.18 | 1.44 to 1.54 | 1.46 to 1.61 |
+| gain codes, eight cases (of 0 to 7 before, 0 to 15 after) | 0 to 6 | 4 to 10 | 1 to 7 | 5 to 13 | 0 to 5 | 3 to 9 |
+| spur (dBc) | -39.2 | -47.2 | -33.7 | -45.2 | -48.5 | -48.4 |
+| cold start (us) | 96.8 | 96.8 | 121.0 | 126.0 | 116.6 | 111.6 |
 
-Only the figures that rest on the pre-roll's frequency moved. Six digits resolved the gain pair's
-difference of about 1.3 MHz to 0.8 % a digit and the start error to 4 ppm, and the run of cf09194,
-with KLU but six digits, had already moved the kvco gap at ff to 4.33 % by one such digit
-(`doc/failures/loop-kvco-gap-print-digits.md`). The pump fit gap at ff moved by 0.01 point with
-KLU. The oscillator and buffer benches gave the same figures to the printed digit.
+The ten-cycle figures rest on the nominal gain code, whose cells did not change (code 2 before,
+code 6 after, both 100 uA). The longer overlap moved the settling run's phase spread to 5.9 ps at tt
+(10 asked), cut the spur at tt and ss by 8 and 11.5 dB, and widened the model's pump gap against the
+ten cycles (L5, pending). The wider gain reach lets the calibration follow the slope down to
+0.799 MHz at ss, where the three-bit range stopped at its top code. The oscillator and buffer
+benches gave the same figures to the printed digit.
 
 ## Interfaces
 
