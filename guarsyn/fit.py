@@ -209,12 +209,13 @@ XMrx_cml ib_cml ib_cml vdd vdd {RECEIVER} m=2"""
 
 # PUMP INTO THE FILTER, DRIVEN BY THE PHASE DETECTOR
 
-def pump_charge_deck(corner, tap, errors=CHARGE_ERRORS):
+def pump_charge_deck(corner, tap, errors=CHARGE_ERRORS, gain=None):
     """The bias, phase detector, pump and loop filter, one phase error a reference cycle, the filter
-    released from a preset tap."""
+    released from a preset tap, at the nominal gain code unless another is given."""
     preset1, preset0 = CHARGE_TAPS[tap]
     values = {f"error_{cycle}": f"{error:.6g}" for cycle, error in enumerate(errors, start=1)}
-    return benchkit.bench_deck(corner, "pump_charge", trim=TRIM_CODE, gain=benchkit.GAIN_CODE,
+    return benchkit.bench_deck(corner, "pump_charge", trim=TRIM_CODE,
+                               gain=benchkit.GAIN_CODE if gain is None else gain,
                                preset1=preset1, preset0=preset0, period=f"{1 / REFERENCE:.6g}", cycles=len(errors),
                                **values, t_release=f"{CHARGE_RELEASE:.4g}", t_first=f"{CHARGE_FIRST:.4g}",
                                t_max=f"{CHARGE_STEP_MAX:.4g}")

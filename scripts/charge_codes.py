@@ -8,7 +8,6 @@ the table's departure scaled to the code, as the model does, and unscaled, as it
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -19,15 +18,6 @@ sys.path.insert(0, str(ROOT))
 
 from guarsyn import benchkit, fit, loopbench, modelbench  # noqa: E402
 from guarsyn.benchkit import BenchError  # noqa: E402
-
-
-def code_deck(corner, gain):
-    """The fit's middle-tap charge deck with the gain code changed."""
-    text, count = re.subn(rf"(?m)^(\.param .*\bgain=){benchkit.GAIN_CODE}\b", rf"\g<1>{gain}",
-                          fit.pump_charge_deck(corner, "mid"))
-    if count != 1:
-        raise BenchError("the charge deck's gain parameter was not found once")
-    return text
 
 
 def cycles(log, run):
@@ -56,7 +46,7 @@ def main():
             if not 0 <= gain < fit.GAIN_CODES:
                 raise BenchError(f"gain code {gain} lies outside 0 to {fit.GAIN_CODES - 1}")
             run = f"charge_gain_{gain}"
-            rows = cycles(corner.simulate(run, code_deck(corner, gain)), run)
+            rows = cycles(corner.simulate(run, fit.pump_charge_deck(corner, "mid", gain=gain)), run)
             scaled_gaps, plain_gaps = [], []
             print(f"# {args.corner}, middle tap, gain code {gain}: error (ps), deck, model scaled, model unscaled (fC)")
             for error, charge, volts in sorted(rows):
