@@ -73,7 +73,8 @@ the model, as the last column says. Nothing is drawn or extracted yet. The run c
 that made the figure. Rows of the specification that have no figure yet, or miss, are listed in
 `signoff/pending`. The loop, model, oscillator and buffer figures come from the sign-off run of
 `.ci/run` on a clean clone of commit 563536c with an empty HOME, on 8 cores (the run named "CI run"
-below). It ended SIGNOFF OPEN, with only the pending rows open, and caught both planted faults (the
+below); the clean-clone run of b643ac0, whose code differs only in how a development script asks
+for the charge deck, printed the same figures to the last digit. It ended SIGNOFF OPEN, with only the pending rows open, and caught both planted faults (the
 logic fault and the pump slip `pump_units_on_switch_node` on the spur row); 444 tests passed. The
 pump in that run has its cascoded up side and four gain bits (40 to 190 uA), the PFD's reset
 overlap outlasts the turn-on, and the model's pump carries the measured charge curve, scaled to the
@@ -254,40 +255,43 @@ Notes on the loop bench:
 
 ## Run time
 
-The CI run (`.ci/run` on a clean clone of commit 563536c, empty HOME, 8 cores with no other work)
-took 39 minutes of sign-off (2,356 s of wall time) and 13,101 s of CPU in all, by GNU time around
+The CI run (`.ci/run` on a clean clone of commit b643ac0, empty HOME, 8 cores with no other work)
+took 32 minutes of sign-off (1,936 s of wall time) and 10,755 s of CPU in all, by GNU time around
 `signoff run`, and ended SIGNOFF OPEN. The tests ran beside it (444 passed), and the two planted
-faults were caught in 427 s of wall time. CPU by bench and run from that run (`make cpu`, seconds,
-one thread a ngspice run):
+faults were caught in 360 s of wall time. The clean-clone run of 563536c an hour earlier, with the
+same figures, took 39 minutes and 13,101 s on the same machine, so the same work varied by about
+20 % from run to run. CPU by bench and run from the run of b643ac0 (`make cpu`, seconds, one thread
+a ngspice run):
 
 | bench | run | tt | ss | ff |
 |---|---|---|---|---|
-| loop | oscillator bench | 67 | 61 | 75 |
-| loop | phase detector fit | 82 | 82 | 90 |
-| loop | pump charge curve (three runs) | 165 | 173 | 178 |
-| loop | pump and filter at DC | 180 | 148 | 257 |
-| loop | operating points and start values | 12 | 16 | 17 |
-| loop | three pre-rolls (the first, then the gain pair) | 267 | 272 | 320 |
-| loop | ten-cycle run | 354 | 348 | 381 |
-| loop | settling run (17.4 us simulated) | 1107 | 1044 | 1464 |
-| loop | in all | 2234 | 2142 | 2781 |
-| model | oscillator bench (end bands at nine points, the rest at three) | 131 | 126 | 135 |
-| model | loaded oscillators | 94 | 105 | 164 |
-| model | divider top frequency | 97 | 94 | 106 |
-| model | phase detector fit | 78 | 86 | 102 |
-| model | pump charge curve (three runs) | 216 | 222 | 217 |
-| model | pump and filter at DC | 210 | 176 | 279 |
-| model | operating points and start values | 11 | 11 | 10 |
-| model | the model's own runs (transfer, spurs, cold start) | 16 | 17 | 20 |
-| model | in all | 853 | 837 | 1034 |
-| vco, buffer, logic, the two fault runs and sign-off itself | | | | 3,220 in all |
+| loop | oscillator bench | 52 | 48 | 57 |
+| loop | phase detector fit | 66 | 65 | 70 |
+| loop | pump charge curve (three runs) | 134 | 140 | 142 |
+| loop | pump and filter at DC | 150 | 126 | 212 |
+| loop | operating points and start values | 11 | 14 | 14 |
+| loop | three pre-rolls (the first, then the gain pair) | 247 | 223 | 291 |
+| loop | ten-cycle run | 276 | 281 | 289 |
+| loop | settling run (17.4 us simulated) | 887 | 824 | 1188 |
+| loop | in all | 1822 | 1720 | 2264 |
+| model | oscillator bench (end bands at nine points, the rest at three) | 123 | 123 | 129 |
+| model | loaded oscillators | 81 | 97 | 135 |
+| model | divider top frequency | 66 | 71 | 83 |
+| model | phase detector fit | 64 | 63 | 71 |
+| model | pump charge curve (three runs) | 177 | 180 | 174 |
+| model | pump and filter at DC | 177 | 144 | 246 |
+| model | operating points and start values | 7 | 8 | 8 |
+| model | the model's own runs (transfer, spurs, cold start) | 14 | 14 | 15 |
+| model | in all | 709 | 699 | 860 |
+| vco, buffer, logic, the two fault runs and sign-off itself | | | | 2,681 in all |
 
 What this change added, against the clean-clone run of 8006dc2 on the same kind of machine: the
 pump's DC sweep now covers 16 gain codes instead of 8, which took "pump and filter at DC" from 97,
-84 and 142 s to 180, 148 and 257 s in the loop bench and from 122, 102 and 166 s to 210, 176 and
-279 s in the model bench, about 500 s in all. The pump fault reruns the model bench in a patched
-copy; its runs are not broken down in the table, and the last row grew from 1,055 to 3,220 s,
-mostly by them. Sign-off's wall time grew from 29 to 39 minutes.
+84 and 142 s to 150, 126 and 212 s in the loop bench and from 122, 102 and 166 s to 177, 144 and
+246 s in the model bench (180 to 279 s in the run of 563536c), about 300 to 500 s in all. The pump
+fault reruns the model bench in a patched copy; its runs are not broken down in the table, and the
+last row grew from 1,055 to 2,681 s (3,220 s in the run of 563536c), mostly by them. Sign-off's
+wall time grew from 29 to 32 minutes (39 in the run of 563536c).
 
 The clean-clone run of cf09194, whose tree differs only in the digits of one printed figure, took
 27 minutes and 9,158 s on the same machine an hour earlier, so the same work varied by about 16 %
@@ -309,9 +313,9 @@ Before and after, CPU a corner at tt (clean-clone runs):
 The two runs were made on different machines, and most of the difference is the machine's. Side by
 side on one machine, KLU takes a tenth to a fifth off the large transient decks
 (`doc/failures/signoff-cpu-oversubscription.md`), and the tree of 7a1b595 took 22,120 s on the
-machine of its landing against 10,061 s on another. The run of 563536c on this machine stays
-inside 14,000 s of CPU but not inside 35 minutes (39), and the same tree on the slower machine would
-take about twice as long. The budget holds on the slower machine, so it stays open (`cpu_budget` in
+machine of its landing against 10,061 s on another. The runs of b643ac0 and 563536c on this machine
+stay inside 14,000 s of CPU (10,755 and 13,101 s); the first stays inside 35 minutes (32) and the
+second does not (39). The same tree on the slower machine would take about twice as long. The budget holds on the slower machine, so it stays open (`cpu_budget` in
 `signoff/pending`). The earlier attempts are in `doc/failures/signoff-cpu-oversubscription.md` and
 `doc/failures/loop-settling-span.md`.
 
