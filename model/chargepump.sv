@@ -66,6 +66,9 @@ module chargepump import guarsyn_model_pkg::*; (
   // Beyond the fitted points each source follows the DC sweep's ratios to its nearer end point, which
   // reach 0.05 V from either rail. Past the sweep the source that drives towards a rail falls linearly
   // to zero there and the other holds, so the filter stops at the rail and no node leaves the supply.
+  // This sag is the transistors': at ss the up source at 160 uA and above gives way beyond 1.25 V, and
+  // a loop locked at 1.25 V swings its pump node over the lock point, so its bandwidth lies about 3 %
+  // under a linear loop that takes the lock point's current (tests/test_modelbench.py, compliance).
   function automatic void extend(int code);
     int low, k;
     low = 0;

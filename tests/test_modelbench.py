@@ -329,8 +329,9 @@ def held_pump(values, lock_vctrl, margin=0.15):
         moved = np.concatenate(([points[0] - margin], points[:-1]))
     else:
         moved = np.concatenate((points[1:], [points[-1] + margin]))
-    # held flat beyond the moved points too, on an outer grid clear of them
-    outer = np.concatenate((np.linspace(0.02, moved[0] - 0.02, 4), np.linspace(moved[-1] + 0.02, 1.78, 4)))
+    # held flat beyond the moved points too, on an outer grid clear of them and of the supply
+    top = min(1.78, float(values["vdd"][0]) - 0.03)
+    outer = np.concatenate((np.linspace(0.02, moved[0] - 0.02, 4), np.linspace(moved[-1] + 0.02, top, 4)))
     overrides = {"vctrl_points": moved, "pump_outer_v": outer}
     for name, table in values.items():
         if "_outer_gain_" in name:
@@ -346,9 +347,10 @@ def held_pump(values, lock_vctrl, margin=0.15):
     return overrides
 
 
-def fixed_code_case(name, lock_vctrl, gain, fractional, mismatch, held, scale=1.0, band=31):
+def fixed_code_case(name, lock_vctrl, gain, fractional, mismatch, held, scale=1.0, band=31, fitted=None):
     """The model's transfer with fixed codes beside the linear loop of the same file and lock point."""
-    values = bench.read_parameters(FITTED)
+    fitted = fitted or FITTED
+    values = bench.read_parameters(fitted)
     nint, frac = bench.ratio_word(23.4) if fractional else (23, 0)
     ratio = nint + frac / bench.ONE
     if not mismatch:
@@ -366,7 +368,7 @@ def fixed_code_case(name, lock_vctrl, gain, fractional, mismatch, held, scale=1.
         count = bench.transfer_window(frequency, REFERENCE)
         text = model.scenario_text(3000 + count, reset=1, start_vctrl=lock_vctrl, align=True, overrides=overrides,
                                    modulation=(float(frequency), bench.MODULATION_S))
-        result = model.run(FITTED, text, RUNS / name / f"f{frequency / 1e6:.2f}", logic="standin", plusargs=plusargs)
+        result = model.run(fitted, text, RUNS / name / f"f{frequency / 1e6:.2f}", logic="standin", plusargs=plusargs)
         part = bench.window(result.trace, 3000, count, name)
         cycles = part["cycle"]
         stimulus, _ = bench.lock_in(part["ref_time"] - cycles / REFERENCE, cycles, frequency, REFERENCE)
@@ -405,6 +407,25 @@ def test_fitted_case_at_the_end_of_the_usable_vctrl(standin, lock_vctrl, gain):
                                                                      fractional=True, mismatch=True, held=False)
     assert bandwidth == pytest.approx(linear, rel=0.03)
     assert peaking == pytest.approx(linear_peaking, abs=0.1)
+
+
+# The ss fit, band 31 locked at 1.25 V with gain code 12 (160 uA), where the sign-off run of 563536c
+# printed the model 3.1 % under the linear loop. The up source sags above 1.25 V at that code and the
+# pump node swings over the lock point, while the linear loop takes the lock point's current only.
+FITTED_SS = model.ROOT / "tests" / "cases" / "model_fitted_ss.params"
+
+
+def test_up_source_compliance_at_ss_lowers_the_bandwidth(standin):
+    values = bench.read_parameters(FITTED_SS)
+    up = values["pump_up_gain_12"][-1] * values["pump_up_outer_gain_12"]
+    above = values["pump_outer_v"] > values["vctrl_points"][-1]
+    assert up[above][0] < values["pump_up_gain_12"][-1]
+    (own, _), (linear, _) = fixed_code_case("ss_own_1.25", 1.25, 12, fractional=True, mismatch=True, held=False,
+                                            fitted=FITTED_SS)
+    (held, _), (held_linear, _) = fixed_code_case("ss_held_1.25", 1.25, 12, fractional=True, mismatch=True,
+                                                  held=True, fitted=FITTED_SS)
+    assert own < 0.98 * linear
+    assert held == pytest.approx(held_linear, rel=0.015)
 
 
 # MODEL WITH THE REAL LOGIC

@@ -100,7 +100,7 @@ code in force. Every deck runs on ngspice's KLU solver.
 | ten cycles: counter over 8 reference periods against the half-rate clock's edges | 93 of 93 | 93 of 93 | 93 of 93 | within 1 (project row `fcount`, M4) | same | schematic |
 | closed-loop bandwidth, eight cases (MHz) | 0.832 to 1.058 | 0.799 to 1.024 | 0.854 to 1.028 | 0.7 to 1.4 | model bench, CI run | model |
 | closed-loop peaking, eight cases (dB) | 1.19 to 1.36 | 1.07 to 1.18 | 1.46 to 1.61 | at most 2 | same | model |
-| bandwidth and peaking against the exact linear loop of the same file and lock point, eight cases (%, dB) | -0.8 to 0.2, within 0.01 | -4.1 to -0.1, within 0.04 (two cases beyond 3 %, `review_m5`) | -0.0 to 0.8, within 0.02 | within 3 and 0.1 (M5) | same | model and linear loop |
+| bandwidth and peaking against the exact linear loop of the same file and lock point, eight cases (%, dB) | -0.8 to 0.2, within 0.01 | -4.1 to -0.1, within 0.04 (two cases beyond 3 %: the up source's compliance above 1.25 V at codes 12 and 13, named and tested) | -0.0 to 0.8, within 0.02 | within 3 and 0.1 (M5) | same | model and linear loop |
 | gain codes chosen by the calibration, eight cases | 10, 9, 4, 4, 10, 10, 4, 4 | 11, 12, 5, 5, 12, 13, 5, 6 | 8, 8, 3, 3, 9, 8, 3, 4 | 0 to 15, one to spare at each end (M6) | same | model |
 | worst fractional spur of the sweep, untrimmed pump on its measured charge curve, tracking on (dBc) | -47.2 (0x004000, harmonic 1) | -45.2 (0x004000, harmonic 1) | -48.4 (0x004000, harmonic 1) | at most -45 (met; 0.2 dB to spare at ss) | same | model |
 | pump charge curve: untrimmed beta (up line over down line) at the taps lo, mid, hi; largest residual from the two lines (fC); step between the outer lines at zero phase error, lines from 350 ps to 1.5 ns (`pump_line_gap_fc`, fC) | 0.964, 0.983, 0.990; 0.16; -0.10, 0.02, 0.87 | 0.974, 0.992, 0.993; 0.11; 0.44, 0.66, 0.99 | 0.957, 0.977, 0.999; 0.42; -1.05, -1.35, 0.15 | | model fit in the model bench, CI run | schematic |
@@ -191,6 +191,19 @@ With both, the eight cases at tt lie 0.5 to 1.2 % under the linear loop and with
 recomputed on its fitted file at commit 90ec094). `tests/test_modelbench.py` holds the model with
 fixed codes, on that fitted file, within 3 % and 0.1 dB of the linear loop at both ends, with the
 pump held flat and with the model's own pump, and shows that a pump 10 % low fails the comparison.
+
+At ss the four-bit gain code reaches 160 and 170 uA for band 31 locked at 1.25 V (codes 12 and 13),
+and there the model lies 3.1 and 4.1 % under the linear loop (clean-clone sign-off run of 563536c).
+The cause is the transistors': the up source at those codes sags above 1.25 V at ss (cp_dc on
+8a0f5e4: code 15 gives 180.9 uA at 1.25 V against 189.4 uA at 0.85 V), the pump node swings over the
+lock point, and the model follows the fit's sweep there while the linear loop takes the lock point's
+current only. `tests/test_modelbench.py` runs the model with fixed codes on an ss fitted file
+(`tests/cases/model_fitted_ss.params`, N 23.4, band 31 at 1.25 V, code 12): 0.8636 MHz against
+0.8935 MHz for the linear loop (-3.34 %) with the pump's own sources, and 0.8866 against 0.8934 MHz
+(-0.77 %) with the sources held flat beyond the fitted points (development run of the test on
+commit 0815b2c's tree plus this file, model). The test asserts a gap beyond 2 % with the model's own
+sources and within 1.5 % with them held. The bandwidth row keeps its margin there (0.864 and
+0.866 MHz in the sign-off run).
 
 Each modulated run of a bandwidth case holds the gain code that the unmodulated cold start chose
 (the GAIN register with its override). The modulation runs from the start and moved the

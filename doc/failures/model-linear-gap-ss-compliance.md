@@ -13,6 +13,9 @@ the current at the lock point only. With the model's sources held flat beyond th
 (the fitted-file comparison of `tests/test_modelbench.py`, run by hand on the ss file of 1a23344 at
 N 23.4, code 12) the gap fell from 3.3 to 0.8 %.
 
-Fix: none yet. The bandwidth row is met (0.864 and 0.866 MHz). The effect is the transistors', so
-the mend is to name it in the model's comments and give it a test, or to give the up cascode more
-headroom at the top codes. It stays pending as `review_m5`.
+Fix: the effect is the transistors', and the bandwidth row is met (0.864 and 0.866 MHz), so it is
+named in the model pump's comments (COMPLIANCE) and in README.md, and given a test:
+`tests/test_modelbench.py` runs the model with fixed codes on an ss fitted file
+(`tests/cases/model_fitted_ss.params`) at code 12, band 31, 1.25 V: -3.34 % with the model's own
+sources, -0.77 % with them held flat. More headroom for the up cascode at the top codes was not
+tried.
