@@ -11,11 +11,10 @@ Pump charge into the loop filter, driven by the phase detector with one phase er
 
 .param band=0 trim=16 gain=6
 .param preset1=1 preset0=0  $ filter tap held until the release
-.param period=10n cycles=19
-.param error_1=0 error_2=50p error_3=-50p error_4=100p error_5=-100p error_6=150p error_7=-150p
-.param error_8=200p error_9=-200p error_10=350p error_11=-350p error_12=600p error_13=-600p
-.param error_14=900p error_15=-900p error_16=1.2n error_17=-1.2n error_18=1.5n error_19=-1.5n
+.param period=10n
 .param t_release=5n t_first=10n t_edge=40p t_max=10p probe_hz=100meg
+.param c_hold=0  $ extra capacitance on the filter's input: 1u holds the pump node still, for the memory check
+.include pump_charge_errors.spice  $ cycles and error_1 to error_<cycles>, with their .csparam lines
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -27,6 +26,7 @@ Vaux aux 0 {vdd}
 Vcharge cp_out lf_in 0
 Iprobe 0 cp_out DC 0 AC 1
 Xlf vdd 0 lf_in vctrl preset1 preset0 vset_lo vset_mid vset_hi loopfilter
+Chold lf_in 0 {c_hold}
 Vpreset1 preset1 0 PWL(0 {vdd*preset1} {t_release} {vdd*preset1} {t_release+50p} 0)
 Vpreset0 preset0 0 PWL(0 {vdd*preset0} {t_release} {vdd*preset0} {t_release+50p} 0)
 
@@ -38,26 +38,6 @@ Vdiv div_src 0 PWL(0 0 1n 0)
 
 .csparam vdd={vdd}
 .csparam period={period}
-.csparam cycles={cycles}
-.csparam error_1={error_1}
-.csparam error_2={error_2}
-.csparam error_3={error_3}
-.csparam error_4={error_4}
-.csparam error_5={error_5}
-.csparam error_6={error_6}
-.csparam error_7={error_7}
-.csparam error_8={error_8}
-.csparam error_9={error_9}
-.csparam error_10={error_10}
-.csparam error_11={error_11}
-.csparam error_12={error_12}
-.csparam error_13={error_13}
-.csparam error_14={error_14}
-.csparam error_15={error_15}
-.csparam error_16={error_16}
-.csparam error_17={error_17}
-.csparam error_18={error_18}
-.csparam error_19={error_19}
 .csparam t_first={t_first}
 .csparam t_edge={t_edge}
 .csparam t_max={t_max}

@@ -388,10 +388,22 @@ schematic.
      - The pump has a memory of the previous cycle as large as the step of P1, and the table
        is measured in one fixed order.
      - medium
-     - Not built: a stretch of the quantizer's own phase errors in the charge deck and
-       ``pump_memory_fc``.
-     - pending (``review_p3``). The L5 comparison, which sees the same memory, misses 2 % at
-       tt and ss on commit 535e007 (``review_l5``).
+     - The model fit runs 52 cycles of the quantizer's own phase errors at 0x004000 at the
+       middle tap (4 lead-in, 48 judged; lock offset solved from the tap's curve) and prints
+       each cycle's departure from the table and ``pump_memory_fc``, their rms. Held by 1 uF,
+       the pump node shows no memory (0.134 fC, no sign pattern), and counting the charge over
+       other windows moves it by 0.06 fC rms, so the deck's correction does not make it. The
+       node that does not recover is the filter's own input (about 49 ns), which is not
+       mended; the model's pump carries a fitted one-cycle term, Q[k] = T[k] - m (T[k] +
+       Q[k-1]) (``pump_memory_ratio``), and the linear loop the factor (1 - m) / (1 + m z^-1).
+     - ``scripts/pump_memory.py`` released and held at tt, released at ss and ff (schematic,
+       outside sign-off, ``doc/pump-charge.md``), and the model bench at tt, ss and ff in
+       development runs on the tree of the change: ``pump_memory_fc`` 0.499, 0.474 and 0.443
+       fC, m 0.0178, 0.0208 and 0.0103; spur unchanged at -47.2, -45.2 and -48.4 dBc, since the
+       term is linear; bandwidth 3 % lower, every case inside 0.764 to 1.022 MHz. Tests hold the
+       fit's memory ratio to a planted one, M(z) to the recursion, and the model to the linear
+       loop at ten times the fitted memory: passes. The L5 comparison still judges the loop
+       bench's Python copy of the pump, which does not carry the term (``review_l5``, P7).
    * - P4
      - No row judges the model's shaped oscillator table.
      - medium

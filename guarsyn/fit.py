@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from guarsyn import benchkit, modelbench, operating
+from guarsyn.quantizer import Quantizer
 from guarsyn.benchkit import (DRIVERS, FRAC, NINT, REFERENCE, ROOT, TRIM_CODE, VCTRL_POINTS, BenchError, Corner,
                               codes, crossings, figures, pick_band, read_table)
 
@@ -57,6 +58,14 @@ CHARGE_TAPS = {"lo": (0, 1), "mid": (1, 0), "hi": (1, 1)}  # preset codes (prese
 CHARGE_ERRORS = (0.0, 50e-12, -50e-12, 100e-12, -100e-12, 150e-12, -150e-12, 200e-12, -200e-12, 350e-12, -350e-12,
                  600e-12, -600e-12, 900e-12, -900e-12, 1.2e-9, -1.2e-9, 1.5e-9, -1.5e-9)
 CHARGE_POINTS = len(CHARGE_ERRORS)
+MEMORY_NAME = "fit_pump_memory"
+MEMORY_WORD = 0x004000                    # the stretch's word: first line at 97.7 kHz, inside the loop's bandwidth
+MEMORY_BREAKPOINT = 0                     # quantizer breakpoint code of an untrimmed pump with beta near 1
+MEMORY_START = 1024                       # quantizer cycles from reset before the stretch
+MEMORY_SOLVE = 1 << 14                    # cycles whose mean charge sets the lock offset
+MEMORY_LEAD = 4                           # stretch cycles run after the quiet start and not judged
+MEMORY_CYCLES = 48                        # judged cycles of the stretch
+MEMORY_OFFSET_MAX = 500e-12               # the lock offset is sought within this of zero phase error
 LINE_POINTS_MIN = 3                       # points beyond the reset overlap on each side of the curve
 LINE_SLOPE_MIN = 1e-6                     # a side whose line rises less than this is taken as dead (A)
 LINE_GAP_FROM_S = 300e-12                 # the step's lines take the points beyond this, 350 ps to 1.5 ns a side
@@ -76,7 +85,8 @@ def parameter_counts():
     counts.update({"pump_trim_ratio": TRIM_CODES, "pump_leak_a": 1, "pfd_reset_delay_s": 1, "pfd_arbiter_offset_s": 1,
                    "pfd_arbiter_delay_s": 1})
     counts.update({"pump_charge_error_s": CHARGE_POINTS, "pump_charge_v": len(CHARGE_TAPS),
-                   "pump_charge_c": CHARGE_POINTS * len(CHARGE_TAPS), "pump_charge_gain": 1, "pump_charge_trim": 1})
+                   "pump_charge_c": CHARGE_POINTS * len(CHARGE_TAPS), "pump_charge_gain": 1, "pump_charge_trim": 1,
+                   "pump_memory_ratio": 1})
     counts.update({name: 1 for name in ("filter_r1_ohm", "filter_c1_f", "filter_c2_f", "filter_r3_ohm", "filter_c3_f",
                                          "preset_resistance_ohm", "vset_lo_v", "vset_mid_v", "vset_hi_v",
                                          "divider_delay_s", "divider_top_hz")})
@@ -209,20 +219,40 @@ XMrx_cml ib_cml ib_cml vdd vdd {RECEIVER} m=2"""
 
 # PUMP INTO THE FILTER, DRIVEN BY THE PHASE DETECTOR
 
-def pump_charge_deck(corner, tap, errors=CHARGE_ERRORS, gain=None):
+def charge_errors_text(errors, period=1 / REFERENCE):
+    """The pump charge bench's include of phase errors (benches/pump_charge_errors.spice), one a cycle."""
+    errors = [float(error) for error in errors]
+    if not errors:
+        raise BenchError("pump charge run: no phase errors")
+    wrong = [error for error in errors if not abs(error) < period / 4]
+    if wrong:
+        raise BenchError(f"pump charge run: phase error {wrong[0]:.4g} s is not inside a quarter of the "
+                         f"reference period")
+    lines = ["* Phase errors of one pump charge run, written by guarsyn/fit.py", f".param cycles={len(errors)}"]
+    lines += [f".param error_{cycle}={error:.6g}" for cycle, error in enumerate(errors, start=1)]
+    lines.append(".csparam cycles={cycles}")
+    lines += [f".csparam error_{cycle}={{error_{cycle}}}" for cycle in range(1, len(errors) + 1)]
+    return "\n".join(lines) + "\n"
+
+
+def pump_charge_deck(corner, tap, errors=CHARGE_ERRORS, gain=None, name=None, hold=False):
     """The bias, phase detector, pump and loop filter, one phase error a reference cycle, the filter
-    released from a preset tap, at the nominal gain code unless another is given."""
+    released from a preset tap, at the nominal gain code unless another is given. The errors go to a
+    file in the corner's folder named after the run; hold puts 1 uF on the filter's input, so that
+    the pump node stays at the tap."""
     preset1, preset0 = CHARGE_TAPS[tap]
-    values = {f"error_{cycle}": f"{error:.6g}" for cycle, error in enumerate(errors, start=1)}
-    return benchkit.bench_deck(corner, "pump_charge", trim=TRIM_CODE,
+    path = Path(corner.folder) / f"{name or f'fit_pump_charge_{tap}'}_errors.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(charge_errors_text(errors))
+    return benchkit.bench_deck(corner, "pump_charge", run_files={"pump_charge_errors.spice": path}, trim=TRIM_CODE,
                                gain=benchkit.GAIN_CODE if gain is None else gain,
-                               preset1=preset1, preset0=preset0, period=f"{1 / REFERENCE:.6g}", cycles=len(errors),
-                               **values, t_release=f"{CHARGE_RELEASE:.4g}", t_first=f"{CHARGE_FIRST:.4g}",
-                               t_max=f"{CHARGE_STEP_MAX:.4g}")
+                               preset1=preset1, preset0=preset0, period=f"{1 / REFERENCE:.6g}",
+                               t_release=f"{CHARGE_RELEASE:.4g}", t_first=f"{CHARGE_FIRST:.4g}",
+                               t_max=f"{CHARGE_STEP_MAX:.4g}", c_hold="1u" if hold else "0")
 
 
-def charge_figures(log, run, errors=CHARGE_ERRORS):
-    """Net charge per cycle against the phase error, sorted by the error, and the filter's mean voltage."""
+def cycle_figures(log, run, errors):
+    """Phase error, net charge and mean pump node of each cycle of a pump charge run, in run order."""
     values = figures(log)
     (count,) = require(values, ["cycles"], run)
     if count != len(errors):
@@ -234,6 +264,12 @@ def charge_figures(log, run, errors=CHARGE_ERRORS):
     wrong = np.flatnonzero(np.abs(printed - np.asarray(errors)) > 1e-15)
     if wrong.size:
         raise BenchError(f"{run}: cycle {wrong[0] + 1} ran at {printed[wrong[0]]:.4g} s, not the phase error given")
+    return printed, charges, volts
+
+
+def charge_figures(log, run, errors=CHARGE_ERRORS):
+    """Net charge per cycle against the phase error, sorted by the error, and the filter's mean voltage."""
+    printed, charges, volts = cycle_figures(log, run, errors)
     if len(set(errors)) != len(errors):
         raise BenchError(f"{run}: a phase error repeats")
     order = np.argsort(printed)
@@ -338,6 +374,91 @@ def scale_to_charge(pump, curves, overlap):
 
 
 # FILTER AND PRESET
+
+# PUMP MEMORY
+# The charge table runs each phase error after one of the opposite sign. In lock the pump sees the
+# quantizer's own sequence, so a stretch of it runs at the middle tap, and each cycle's charge is set
+# against the table's at its phase error and pump node. The departure is what the pump keeps of the
+# cycles before, together with whatever the deck's single-capacitance correction for the pump's
+# output misses (the same run with the pump node held tells the two apart, doc/pump-charge.md).
+
+def quantizer_sequence(count, word=MEMORY_WORD, breakpoint=MEMORY_BREAKPOINT):
+    """The bit-true quantizer's accumulated error t, in output periods, for count cycles from reset."""
+    _, accumulated, _ = Quantizer(word, breakpoint).run(count)
+    return accumulated
+
+
+def lock_offset(curve, t, period):
+    """Phase offset at which the curve's mean charge over the phase errors offset + t period is zero,
+    by bisection; the curve is the sorted charge run of one tap."""
+    def mean_charge(offset):
+        return float(np.mean(np.interp(offset + t * period, curve["error"], curve["charge"])))
+    low, high = -MEMORY_OFFSET_MAX, MEMORY_OFFSET_MAX
+    if not mean_charge(low) < 0 < mean_charge(high):
+        raise BenchError(f"pump memory: the mean charge does not change sign within "
+                         f"{MEMORY_OFFSET_MAX * 1e12:.0f} ps of zero phase error")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if mean_charge(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def memory_errors(curve, word=MEMORY_WORD):
+    """Phase errors of the memory stretch: the lead-in and the judged cycles of the quantizer's sequence
+    at the word, from the lock offset that the tap's curve gives over a long record."""
+    period = 1 / ((NINT + word / (1 << 24)) * REFERENCE)
+    t = quantizer_sequence(MEMORY_START + MEMORY_SOLVE, word)
+    offset = lock_offset(curve, t[MEMORY_START:], period)
+    stretch = t[MEMORY_START:MEMORY_START + MEMORY_LEAD + MEMORY_CYCLES]
+    return tuple(float(value) for value in np.round((offset + stretch * period) * 1e15) * 1e-15)
+
+
+def memory_run(corner, middle_job):
+    """The memory stretch at the middle tap, once the tap's charge run has given its curve."""
+    curve = charge_figures(middle_job.result(), "fit_pump_charge_mid")
+    errors = memory_errors(curve)
+    return corner.simulate(MEMORY_NAME, pump_charge_deck(corner, "mid", errors=errors, name=MEMORY_NAME))
+
+
+def memory_ratio(table_charges, charges):
+    """The one-cycle memory m of Q[k] = T[k] - m (T[k] + Q[k-1]), by least squares over the judged
+    cycles, with T the table's charge and Q the run's, and the rms of what it leaves."""
+    table_charges, charges = np.asarray(table_charges, dtype=float), np.asarray(charges, dtype=float)
+    load = -(table_charges[MEMORY_LEAD:] + charges[MEMORY_LEAD - 1:-1])
+    departure = charges[MEMORY_LEAD:] - table_charges[MEMORY_LEAD:]
+    if not np.dot(load, load) > 0:
+        raise BenchError("pump memory: the stretch carries no charge to fit the memory to")
+    ratio = float(np.dot(load, departure) / np.dot(load, load))
+    return ratio, float(np.sqrt(np.mean((departure - ratio * load) ** 2)))
+
+
+def memory_figures(log, table, errors, run=MEMORY_NAME):
+    """Each cycle's departure from the table, their rms over the judged cycles (pump_memory_fc), the
+    mean departure of up and down cycles after one of the same and of the opposite sign, and the
+    one-cycle memory fitted to them with what it leaves (pump_memory_ratio, pump_memory_residual_fc)."""
+    printed, charges, volts = cycle_figures(log, run, errors)
+    expected = np.array([table_charge(table, error, volt) for error, volt in zip(printed, volts)])
+    departure = charges - expected
+    judged = slice(MEMORY_LEAD, None)
+    ratio, residual = memory_ratio(expected, charges)
+    side = {"pump_memory_fc": float(np.sqrt(np.mean(departure[judged] ** 2))) * 1e15,
+            "pump_memory_mean_fc": float(np.mean(departure[judged])) * 1e15,
+            "pump_memory_ratio": ratio, "pump_memory_residual_fc": residual * 1e15}
+    now, before = printed[MEMORY_LEAD:], printed[MEMORY_LEAD - 1:-1]
+    for name, chosen in (("up_after_up", (now > 0) & (before > 0)), ("up_after_down", (now > 0) & (before < 0)),
+                         ("down_after_down", (now < 0) & (before < 0)), ("down_after_up", (now < 0) & (before > 0))):
+        if not np.any(chosen):
+            raise BenchError(f"{run}: no judged cycle is {name.replace('_', ' ')}")
+        side[f"pump_memory_{name}_fc"] = float(np.mean(departure[judged][chosen])) * 1e15
+    lines = [f"{run} cycle {cycle}{' (lead-in)' if cycle <= MEMORY_LEAD else ''}: phase error "
+             f"{error * 1e12:.1f} ps, pump node {volt:.4f} V, charge {charge * 1e15:.3f} fC, table "
+             f"{table_value * 1e15:.3f} fC, departure {(charge - table_value) * 1e15:.3f} fC"
+             for cycle, (error, volt, charge, table_value) in enumerate(zip(printed, volts, charges, expected), start=1)]
+    return side, lines
+
 
 def filter_deck(corner):
     vdd = corner.vdd
@@ -1019,6 +1140,7 @@ def measure(corner, bands=None):
         start_job = pool.submit(oscillator_start, corner)
         block_jobs = {"fit_divider": pool.submit(divider_run, corner)}
         block_jobs.update({name: pool.submit(corner.simulate, name, deck(corner)) for name, deck in BLOCK_DECKS})
+        block_jobs[MEMORY_NAME] = pool.submit(memory_run, corner, block_jobs["fit_pump_charge_mid"])
         light, residual = light_tables(end_job.result(), [job.result() for job in tap_jobs])
         chosen = sorted(set(bands)) if bands is not None else direct_bands(light)
         held = start_job.result()
@@ -1050,6 +1172,12 @@ def block_figures(logs):
     curves = {tap: charge_figures(logs[f"fit_pump_charge_{tap}"], f"fit_pump_charge_{tap}") for tap in CHARGE_TAPS}
     pump, curve_side = scale_to_charge(pump, curves, overlap)
     side.update(curve_side)
+    if MEMORY_NAME in logs:
+        errors = memory_errors(curves["mid"])
+        memory_side, memory_lines = memory_figures(logs[MEMORY_NAME], charge_table(curves), errors)
+        side.update(memory_side)
+        side["pump_memory_lines"] = "\n".join(memory_lines)
+        pump["pump_memory_ratio"] = np.array([memory_side["pump_memory_ratio"]])
     filter_values, filter_side = filter_figures(logs["fit_filter"])
     decisions = [delay for _, _, delay in arbiter_delays(logs["fit_pfd"])]
     parameters = {**pump, **filter_values, "pfd_reset_delay_s": overlap, "pfd_arbiter_offset_s": offset,
@@ -1164,5 +1292,7 @@ def main_model(corner_name=None, folder=None, named_band=None, named_vctrl=None)
     print(f"wall_fit_s = {fitted - started:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")
     print(f"parameters in {path}")
+    if "pump_memory_lines" in side:
+        print(side["pump_memory_lines"])
     print("\n".join(rows))
     return 0

@@ -19,6 +19,7 @@ class LoopPoint:
     rates: tuple                            # filter mode rates a_i (1/s), the first zero
     residues: tuple                         # vctrl per coulomb of each mode, r_i (V/C)
     sample_lead_s: float = 0.0              # D
+    memory_ratio: float = 0.0               # m of the pump's one-cycle memory
 
     @property
     def period(self):
@@ -167,7 +168,7 @@ def lock_point(values, band_table, gain, trim, vctrl, ratio, up_share=0.5, sampl
     return LoopPoint(current_a=incremental_current(values, gain, trim, vctrl, up_share, errors),
                      slope_hz_per_v=local_slope(band_table, values["vctrl_points"], vctrl), ratio=float(ratio),
                      reference_hz=float(values["reference_hz"][0]), rates=rates, residues=residues,
-                     sample_lead_s=lead)
+                     sample_lead_s=lead, memory_ratio=float(np.atleast_1d(values["pump_memory_ratio"])[0]))
 
 
 # OPEN LOOP
@@ -178,8 +179,15 @@ def lock_point(values, band_table, gain, trim, vctrl, ratio, up_share=0.5, sampl
 #   p(t) = r0 t + sum over a_i > 0 of r_i (1 - exp(-a_i t)) / a_i
 #   G(z) = I Kvco / f0 * sum over n >= 1 of p(n T - D) z^-n
 #
-# and each term of p has a closed-form z-transform. The closed loop from reference phase to
-# divider phase, both taken at the reference edges, is G / (1 + G) at z = exp(j 2 pi f T).
+# and each term of p has a closed-form z-transform. The pump's one-cycle memory,
+# q[k] = t[k] - m (t[k] + q[k-1]), multiplies G by M(z) = (1 - m) / (1 + m z^-1). The closed loop
+# from reference phase to divider phase, both taken at the reference edges, is G / (1 + G) at
+# z = exp(j 2 pi f T).
+
+def memory_factor(point, z):
+    """M(z) of the pump's one-cycle memory."""
+    return (1 - point.memory_ratio) / (1 + point.memory_ratio / np.asarray(z, dtype=complex))
+
 
 def sampled_open_loop_at(point, z):
     """G(z) of the sampled loop at any z outside the unit circle or on it (z != 1)."""
@@ -197,7 +205,7 @@ def sampled_open_loop_at(point, z):
             decay = np.exp(-rate * period)
             modal = np.exp(rate * lead) * decay * inverse / (1 - decay * inverse)
             total = total + residue * (step - modal) / rate
-    return point.current_a * point.slope_hz_per_v / point.output_hz * total
+    return point.current_a * point.slope_hz_per_v / point.output_hz * total * memory_factor(point, z)
 
 
 def sampled_open_loop(point, frequencies):
@@ -217,7 +225,8 @@ def phase_response(point, times):
 def continuous_open_loop(point, frequencies):
     """Continuous-time approximation I Z(s) Kvco / (N s)."""
     s = 2j * np.pi * np.asarray(frequencies, dtype=float)
-    return point.current_a * vctrl_impedance(point, frequencies) * point.slope_hz_per_v / (point.ratio * s)
+    return (point.current_a * vctrl_impedance(point, frequencies) * point.slope_hz_per_v / (point.ratio * s)
+            * memory_factor(point, 1.0))
 
 
 def closed_loop(open_loop):

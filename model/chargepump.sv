@@ -29,6 +29,7 @@ module chargepump import guarsyn_model_pkg::*; (
   real charge_v [ChargeTaps];
   real charge_table [ChargeTaps][ChargePoints];
   real up_start, down_start, overlap_current;
+  real memory, last_charge;                   // one-cycle memory and the charge of the cycle before
 
   initial begin
     for (int k = 0; k < 9; k++)
@@ -57,9 +58,11 @@ module chargepump import guarsyn_model_pkg::*; (
       for (int k = 0; k < ChargePoints; k++)
         charge_table[tap][k] = param_real("pump_charge_c", tap * ChargePoints + k);
     end
+    memory = param_scalar("pump_memory_ratio");
     up_start = 0.0;
     down_start = 0.0;
     overlap_current = 0.0;
+    last_charge = 0.0;
   end
 
   // COMPLIANCE
@@ -171,8 +174,21 @@ module chargepump import guarsyn_model_pkg::*; (
                   + down_current(gain, tap_v) / down_table_current);
   endfunction
 
+  // MEMORY
+  // The fit's run of the quantizer's own phase errors gives each cycle less charge in proportion to
+  // the cycle before's: Q[k] = T[k] - memory (T[k] + Q[k-1]), with T the charge of this cycle as the
+  // sources and the table give it. The term is linear in the charges, and it goes with the pump node's
+  // motion: with the node held the run shows none (doc/pump-charge.md). The charge runs of the table
+  // alternate in sign, so T already holds the part that a cycle of the opposite sign leaves.
+  function automatic real cycle_charge(real down_time, real up_time, real overlap);
+    return beta * trim_ratio[trim_up] * up_current(gain, vout) * (reset_time - up_time)
+           - down_current(gain, vout) * (reset_time - down_time)
+           + code_scale(vout) * departure(down_time - up_time, overlap, vout);
+  endfunction
+
   // OVERLAP
-  // Taken at the later edge, from the pump node there, and held until the reset.
+  // Taken at the later edge, from the pump node there, and held until the reset; the memory's charge
+  // goes with it.
   always @(posedge up) begin
     up_start = now;
     if (dn)
@@ -186,11 +202,16 @@ module chargepump import guarsyn_model_pkg::*; (
   end
 
   function automatic real later_edge(real down_time, real up_time);
-    real overlap;
+    real overlap, expected, remembered;
     overlap = reset_time - now;
-    if (!(overlap > 0.0) || vout <= 0.0 || vout >= vdd)
+    if (!(overlap > 0.0) || vout <= 0.0 || vout >= vdd || !cp_en || !bias_en) begin
+      last_charge = 0.0;
       return 0.0;
-    return code_scale(vout) * departure(down_time - up_time, overlap, vout) / overlap;
+    end
+    expected = cycle_charge(down_time, up_time, overlap);
+    remembered = -memory * (expected + last_charge);
+    last_charge = expected + remembered;
+    return (code_scale(vout) * departure(down_time - up_time, overlap, vout) + remembered) / overlap;
   endfunction
 
   assign driving = cp_en && bias_en && (up || dn);

@@ -37,7 +37,7 @@ std::map<std::string, size_t> required_parameters() {
         {"vset_mid_v", 1}, {"vset_hi_v", 1}, {"divider_delay_s", 1}, {"divider_top_hz", 1},
         {"pump_charge_error_s", charge_points}, {"pump_charge_v", charge_taps},
         {"pump_charge_c", charge_points * charge_taps}, {"pump_charge_gain", 1}, {"pump_charge_trim", 1},
-        {"pump_outer_v", outer_points},
+        {"pump_memory_ratio", 1}, {"pump_outer_v", outer_points},
     };
     char name[32];
     for (int band = 0; band < 32; ++band) {
@@ -127,6 +127,9 @@ void check_ranges(const Parameters& parameters, const std::string& path) {
     };
     code("pump_charge_gain", 16);
     code("pump_charge_trim", 32);
+    const double memory = parameters.at("pump_memory_ratio")[0];
+    if (!(memory > -0.5 && memory < 0.5))
+        throw InputError(path + ": pump_memory_ratio must lie between -0.5 and 0.5");
 }
 
 Parameters read_parameters(const std::string& path) {

@@ -415,7 +415,8 @@ def source_waves(tmp_path, deck, names, stop="* TRANSIENT"):
     that part of the deck, up to the comment stop, on the sources alone."""
     circuit, control = deck.split("\n.control\n", 1)
     kept = [line for line in circuit.splitlines()
-            if line.startswith((".param", ".csparam")) or line.split(" ")[0] in [f"V{name}" for name in names]]
+            if line.startswith((".param", ".csparam")) or line.split(" ")[0] in [f"V{name}" for name in names]
+            or (line.startswith(".include") and line.split()[1].endswith("_errors.spice"))]
     header = Path(deck.splitlines()[1].split()[1]).read_text()
     lines = [control.split(stop)[0], "set numdgt=12"]
     for name in names:
@@ -450,7 +451,11 @@ def test_charge_deck_gives_each_cycle_its_phase_error(tmp_path):
     assert "Xlf vdd 0 lf_in vctrl preset1 preset0" in deck
     assert ".param preset1=1 preset0=1" in deck
     assert ".param band=0 trim=16 gain=6" in deck
-    assert ".param period=1e-08 cycles=19" in deck
+    assert ".param period=1e-08" in deck
+    assert ".param c_hold=0" in deck
+    include = tmp_path / "fit_pump_charge_hi_errors.spice"
+    assert f".include {include}" in deck
+    assert ".param cycles=19" in include.read_text()
 
     waves = source_waves(tmp_path, deck, ["ref", "div"], "* PUMP OUTPUT CAPACITANCE")
     reference = rising_edges(waves["ref"], 1.8)
@@ -460,9 +465,77 @@ def test_charge_deck_gives_each_cycle_its_phase_error(tmp_path):
     assert shift == pytest.approx(np.concatenate([[0], fit.CHARGE_ERRORS]), abs=1e-15)
 
 
-def test_charge_deck_refuses_more_errors_than_it_holds(tmp_path):
-    with pytest.raises(benchkit.BenchError, match="no .param error_20 to set"):
-        fit.pump_charge_deck(pulse_corner(tmp_path), "mid", fit.CHARGE_ERRORS + (2e-9,))
+def test_charge_deck_runs_a_longer_list_in_its_order(tmp_path):
+    errors = fit.CHARGE_ERRORS + (250e-12, 250e-12, -2.4e-9)
+    deck = fit.pump_charge_deck(pulse_corner(tmp_path), "mid", errors, name="stretch", hold=True)
+    assert ".param c_hold=1u" in deck
+    waves = source_waves(tmp_path, deck, ["ref", "div"], "* PUMP OUTPUT CAPACITANCE")
+    reference = rising_edges(waves["ref"], 1.8)
+    assert reference.size == len(errors) + 1
+    assert rising_edges(waves["div"], 1.8) - reference == pytest.approx(np.concatenate([[0], errors]), abs=1e-15)
+
+
+@pytest.mark.parametrize("errors, message", [((), "no phase errors"), ((0.0, 2.5e-9), "quarter of the reference"),
+                                             ((float("nan"),), "quarter of the reference")])
+def test_charge_deck_refuses_a_bad_list(tmp_path, errors, message):
+    with pytest.raises(benchkit.BenchError, match=message):
+        fit.pump_charge_deck(pulse_corner(tmp_path), "mid", errors)
+
+
+# PUMP MEMORY
+
+def test_lock_offset_known_answer_on_a_straight_curve():
+    # Q = 100 uA (e - 20 ps): the mean charge over offset + t T is zero at 20 ps less the mean of t T.
+    curve = {"error": np.sort(fit.CHARGE_ERRORS), "charge": 100e-6 * (np.sort(fit.CHARGE_ERRORS) - 20e-12)}
+    t = np.array([-1.0, 0.5, 1.5, -0.5, 0.2])
+    offset = fit.lock_offset(curve, t, 400e-12)
+    assert offset == pytest.approx(20e-12 - np.mean(t) * 400e-12, abs=1e-16)
+
+
+def test_lock_offset_refuses_a_curve_without_a_zero():
+    curve = {"error": np.sort(fit.CHARGE_ERRORS), "charge": np.full(len(fit.CHARGE_ERRORS), 1e-15)}
+    with pytest.raises(benchkit.BenchError, match="does not change sign"):
+        fit.lock_offset(curve, np.zeros(4), 400e-12)
+
+
+def test_memory_errors_follow_the_quantizer_at_the_word():
+    curve = {"error": np.sort(fit.CHARGE_ERRORS), "charge": 100e-6 * np.sort(fit.CHARGE_ERRORS)}
+    errors = np.array(fit.memory_errors(curve))
+    assert errors.size == fit.MEMORY_LEAD + fit.MEMORY_CYCLES >= 52
+    period = 1 / ((benchkit.NINT + fit.MEMORY_WORD / (1 << 24)) * benchkit.REFERENCE)
+    t = fit.quantizer_sequence(fit.MEMORY_START + fit.MEMORY_LEAD + fit.MEMORY_CYCLES)[fit.MEMORY_START:]
+    assert np.ptp(errors - t * period) < 2e-15
+    assert np.any(errors > 0) and np.any(errors < 0)
+
+
+def test_memory_figures_find_a_planted_one_cycle_memory():
+    # The table is a straight 100 uA; the run gives 0.6 fC less up charge after an up cycle and
+    # 0.4 fC less down charge (0.4 fC more) after a down cycle, and the table's charge otherwise.
+    points = np.sort(fit.CHARGE_ERRORS)
+    table = {"pump_charge_error_s": points, "pump_charge_v": [0.85], "pump_charge_c": 100e-6 * points}
+    errors = (0.0, 300e-12, 200e-12, -100e-12, -400e-12, 500e-12, -50e-12, 100e-12, 150e-12, -250e-12, -300e-12)
+    charges = 100e-6 * np.array(errors)
+    for k in range(1, len(errors)):
+        if errors[k] > 0 and errors[k - 1] > 0:
+            charges[k] -= 0.6e-15
+        if errors[k] < 0 and errors[k - 1] < 0:
+            charges[k] += 0.4e-15
+    side, lines = fit.memory_figures(charge_log(charges, 0.85, errors), table, errors, run="memory")
+    assert side["pump_memory_up_after_up_fc"] == pytest.approx(-0.6, abs=1e-4)
+    assert side["pump_memory_up_after_down_fc"] == pytest.approx(0.0, abs=1e-4)
+    assert side["pump_memory_down_after_down_fc"] == pytest.approx(0.4, abs=1e-4)
+    assert side["pump_memory_down_after_up_fc"] == pytest.approx(0.0, abs=1e-4)
+    judged = (charges - 100e-6 * np.array(errors))[fit.MEMORY_LEAD:]
+    assert side["pump_memory_fc"] == pytest.approx(np.sqrt(np.mean(judged ** 2)) * 1e15, rel=1e-4)
+    assert len(lines) == len(errors) and "(lead-in)" in lines[0] and "departure -0.600 fC" in lines[8]
+
+
+def test_memory_figures_refuse_a_stretch_without_a_pair():
+    points = np.sort(fit.CHARGE_ERRORS)
+    table = {"pump_charge_error_s": points, "pump_charge_v": [0.85], "pump_charge_c": 100e-6 * points}
+    errors = (0.0, 100e-12, -100e-12, 200e-12, -200e-12, 300e-12, -300e-12, 400e-12)
+    with pytest.raises(benchkit.BenchError, match="no judged cycle is up after up"):
+        fit.memory_figures(charge_log(100e-6 * np.array(errors), 0.85, errors), table, errors, run="memory")
 
 
 def oscillator_logs(bands, period, swing=1.2):
@@ -818,3 +891,16 @@ def test_divider_run_refuses_an_unstarted_bias_or_a_garbled_point(tmp_path):
     garbled.write_text((CASES / "fit_divider_bias.raw").read_text().replace("No. Variables: 22", "No. Variables: 23"))
     with pytest.raises(benchkit.BenchError, match="22 names and 22 values for 23 variables"):
         fit.divider_run(start_corner(tmp_path, bias_raw=garbled))
+
+
+def test_memory_ratio_known_answer():
+    rng = np.random.default_rng(7)
+    table = rng.uniform(-60e-15, 60e-15, 60)
+    charges = np.zeros_like(table)
+    for k in range(table.size):
+        charges[k] = table[k] - 0.02 * (table[k] + (charges[k - 1] if k else 0.0))
+    ratio, residual = fit.memory_ratio(table, charges)
+    assert ratio == pytest.approx(0.02, rel=1e-9)
+    assert residual < 1e-20
+    with pytest.raises(benchkit.BenchError, match="no charge"):
+        fit.memory_ratio(np.zeros(10), np.zeros(10))

@@ -169,3 +169,22 @@ def test_departure_scales_with_the_code_in_force():
     plain = loop.incremental_current(values, 0, 16, 0.85, 0.5)
     assert loop.incremental_current(values, 0, 16, 0.85, 0.5, errors) == pytest.approx(
         plain + bend * loop.code_scale(values, 0, 16, 0.85))
+
+
+# PUMP MEMORY
+
+def test_memory_factor_is_the_recursion_of_the_charges():
+    # q[k] = t[k] - m (t[k] + q[k-1]) driven by a tone: the steady ratio of q to t is M(z).
+    m, cycles = 0.2, 4000
+    point = typical_point(memory_ratio=m)
+    z = np.exp(2j * np.pi * 0.01)
+    t = z ** np.arange(cycles)
+    q = np.zeros(cycles, dtype=complex)
+    for k in range(cycles):
+        q[k] = t[k] - m * (t[k] + (q[k - 1] if k else 0))
+    assert q[-1] / t[-1] == pytest.approx(loop.memory_factor(point, z), rel=1e-9)
+    assert loop.memory_factor(point, 1.0) == pytest.approx((1 - m) / (1 + m))
+    plain = typical_point()
+    assert plain.memory_ratio == 0.0
+    ratio = loop.sampled_open_loop_at(point, z) / loop.sampled_open_loop_at(plain, z)
+    assert ratio == pytest.approx(loop.memory_factor(point, z), rel=1e-9)

@@ -347,10 +347,13 @@ def held_pump(values, lock_vctrl, margin=0.15):
     return overrides
 
 
-def fixed_code_case(name, lock_vctrl, gain, fractional, mismatch, held, scale=1.0, band=31, fitted=None):
+def fixed_code_case(name, lock_vctrl, gain, fractional, mismatch, held, scale=1.0, band=31, fitted=None,
+                    memory=None):
     """The model's transfer with fixed codes beside the linear loop of the same file and lock point."""
     fitted = fitted or FITTED
     values = bench.read_parameters(fitted)
+    if memory is not None:
+        values["pump_memory_ratio"] = np.array([memory])
     nint, frac = bench.ratio_word(23.4) if fractional else (23, 0)
     ratio = nint + frac / bench.ONE
     if not mismatch:
@@ -407,6 +410,18 @@ def test_fitted_case_at_the_end_of_the_usable_vctrl(standin, lock_vctrl, gain):
                                                                      fractional=True, mismatch=True, held=False)
     assert bandwidth == pytest.approx(linear, rel=0.03)
     assert peaking == pytest.approx(linear_peaking, abs=0.1)
+
+
+def test_pump_memory_is_seen_by_model_and_linear_loop(standin):
+    # A memory ten times the fitted one puts the loop gain at (1 - m) / (1 + m) = 0.74 of the
+    # memoryless pump's; the model and the linear loop must agree on it, and both must move.
+    (bandwidth, peaking), (linear, linear_peaking) = fixed_code_case("memory", 0.45, 10, fractional=False,
+                                                                     mismatch=False, held=True, memory=0.15)
+    (plain, _), (plain_linear, _) = fixed_code_case("memory_none", 0.45, 10, fractional=False, mismatch=False,
+                                                    held=True, memory=0.0)
+    assert bandwidth == pytest.approx(linear, rel=0.03)
+    assert peaking == pytest.approx(linear_peaking, abs=0.1)
+    assert bandwidth < 0.9 * plain and linear < 0.9 * plain_linear
 
 
 # The ss fit, band 31 locked at 1.25 V with gain code 12 (160 uA), where the sign-off run of 563536c

@@ -57,6 +57,7 @@ Other targets:
 | `make signoff` | the whole sign-off, with its CPU time in `build/signoff.time` |
 | `make cpu` | CPU time by bench, run and corner of the last sign-off run, from the figures the benches print |
 | `build/venv/bin/python scripts/early_delays.py` | runs the PFD fit deck at ss and ff and writes the arbiter's decision delays for the flow's input delays of early (`flow/early_delays.tcl`) |
+| `build/venv/bin/python scripts/pump_memory.py --corner tt [--hold]` | the middle tap's charge run and the fit's memory stretch of the quantizer's own phase errors, with the filter released or the pump node held by 1 uF, and the memory figures |
 | `build/venv/bin/python scripts/pump_charge_order.py --corner tt` | the pump charge deck run in the ten-cycle run's order of phase errors and alternating out to 2.1 ns, to show the pump's memory of earlier cycles |
 
 `make budget`, `make layout` and `make datasheet` stop with the pending item that they wait for.
@@ -104,6 +105,7 @@ code in force. Every deck runs on ngspice's KLU solver.
 | gain codes chosen by the calibration, eight cases | 10, 9, 4, 4, 10, 10, 4, 4 | 11, 12, 5, 5, 12, 13, 5, 6 | 8, 8, 3, 3, 9, 8, 3, 4 | 0 to 15, one to spare at each end (M6) | same | model |
 | worst fractional spur of the sweep, untrimmed pump on its measured charge curve, tracking on (dBc) | -47.2 (0x004000, harmonic 1) | -45.2 (0x004000, harmonic 1) | -48.4 (0x004000, harmonic 1) | at most -45 (met; 0.2 dB to spare at ss) | same | model |
 | pump charge curve: untrimmed beta (up line over down line) at the taps lo, mid, hi; largest residual from the two lines (fC); step between the outer lines at zero phase error, lines from 350 ps to 1.5 ns (`pump_line_gap_fc`, fC) | 0.964, 0.983, 0.990; 0.16; -0.10, 0.02, 0.87 | 0.974, 0.992, 0.993; 0.11; 0.44, 0.66, 0.99 | 0.957, 0.977, 0.999; 0.42; -1.05, -1.35, 0.15 | | model fit in the model bench, CI run | schematic |
+| pump memory, middle tap, 48 cycles of the quantizer's own phase errors at 0x004000: rms departure from the table (`pump_memory_fc`, fC); fitted one-cycle memory ratio m and the rms it leaves (fC) | 0.499; 0.0178, 0.161 | 0.474; 0.0208, 0.137 | 0.443; 0.0103, 0.290 | | model fit in the model bench, development run on the tree of this change (`python -m guarsyn.loopbench model --corner C`) | schematic |
 | pump net charge per cycle, model against the ten-cycle run, windows of 1 ns or more (largest difference, %) | 2.15 (fails) | 2.66 (fails) | 1.74 | within 2 % (L5) | loop bench, CI run | model fit and schematic |
 | cold start to lock, band search included (us) | 96.8 | 126.0 | 111.6 | at most 30 (stretch) | model bench, CI run | model |
 | logic bench: failed cases of 15, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` at commit 684394f | model and RTL |
@@ -136,6 +138,20 @@ that it outlasts the turn-on of the PFD's outputs and of the pump's up side: bey
 is two lines, and the fit prints `pump_line_gap_fc`, their step at zero phase error, from lines
 fitted between 350 ps and 1.5 ns on each side (failure note "Pump up side: turn-on charge that
 outlasted the reset overlap", attempt 8).
+
+The table's runs take each phase error after one of the opposite sign, so the fit also runs 52
+cycles of the quantizer's own phase errors at lock (word 0x004000, the lock offset solved from the
+middle tap's curve) and prints each cycle's departure from the table and `pump_memory_fc`, their
+rms (P3, `doc/pump-charge.md`, section Memory). A cycle after one of the same sign carries less
+charge: 0.44 to 0.50 fC rms at tt, ss and ff, more than the step between the lines at tt. With the
+pump node held by 1 uF the departure falls to 0.13 fC with no pattern, and counting each cycle
+over other windows moves it by 0.06 fC rms, so it is the pump's response to its node's motion,
+not the deck's correction. It is linear in the charges, and the model's pump carries it as
+Q[k] = T[k] - m (T[k] + Q[k-1]) with m fitted at the corner (`pump_memory_ratio`, 0.010 to 0.021);
+the linear loop takes the same factor. A linear term adds no spur line: in development runs of the
+model bench on the tree of this change the worst spur stays -47.2, -45.2 and -48.4 dBc at tt, ss
+and ff, while the bandwidth falls by about 3 % (0.803 to 1.022, 0.764 to 0.985 and 0.836 to
+1.007 MHz, model). The stretch costs 125 to 147 s of CPU a corner on this machine.
 
 The longer overlap keeps both pump sources on for about 270 ps of each 10 ns cycle in lock at tt
 instead of 118 ps, so the pump's noise in lock rises by the ratio of the on-times, 3.6 dB. As an

@@ -174,3 +174,70 @@ Scaling brings the charge near zero phase error closer at both ends of the range
 code 15 is mostly a difference of slope, up to 1.3 fC at 1.5 ns at tt: the charge runs' ratio of
 the current into the filter to the DC current is measured at code 6 and applied to every code.
 Each run took 46 to 50 s of CPU.
+
+## Memory
+
+The table's charge runs take each phase error after one of the opposite sign. In lock the pump sees
+the quantizer's own sequence instead, so the model fit also runs a stretch of it at the middle tap
+(`fit_pump_memory`, `guarsyn/fit.py`): word 0x004000, whose first line at 97.7 kHz lies inside the
+loop's bandwidth, the bit-true quantizer at breakpoint code 0 from reset, cycles 1024 to 1075 (4
+lead-in cycles after the deck's quiet start, not judged, and 48 judged), each cycle's phase error
+the quantizer's accumulated error t times the output period plus the lock offset. The lock offset
+is the one at which the middle tap's charge curve gives zero mean charge over 16,384 cycles of t.
+The phase errors run from about -1.0 to +1.0 ns. The fit prints each cycle's charge beside the
+table's at its phase error and pump node, and:
+
+- `pump_memory_fc`, the rms departure of the judged cycles from the table;
+- `pump_memory_up_after_up_fc` and its three siblings, the mean departure of up and down cycles
+  after a cycle of the same and of the opposite sign;
+- `pump_memory_ratio`, the m of Q[k] = T[k] - m (T[k] + Q[k-1]) fitted by least squares (T the
+  table's charge, Q the run's), and `pump_memory_residual_fc`, the rms that it leaves.
+
+The stretch's deck is the table's deck with its own list of phase errors (the include
+`benches/pump_charge_errors.spice` gives the table's; a run writes its own beside its deck). It
+costs about 106 to 112 s of CPU a corner.
+
+### Pump memory or the deck's correction
+
+The deck counts each cycle's charge as the current into the filter plus the pump's output
+capacitance (0.205 pF at tt, from the deck's ac probe) times the change of the pump node over the
+cycle. The review of the pump as built asked whether that single-capacitance correction makes the
+memory. Three runs at tt on this tree (schematic, `scripts/pump_memory.py`, outside sign-off)
+answer it:
+
+| run | pump_memory_fc | up after up, up after down, down after down, down after up (fC) | memory ratio, rms left (fC) |
+|---|---|---|---|
+| filter released, tt | 0.487 | -0.730, -0.001, 0.574, -0.078 | 0.0170, 0.185 |
+| filter released, ss | 0.458 | -0.696, 0.066, 0.554, -0.080 | 0.0200, 0.135 |
+| filter released, ff | 0.437 | -0.411, -0.121, 0.386, 0.007 | 0.0090, 0.324 |
+| pump node held by 1 uF, tt | 0.134 | 0.072, -0.090, -0.056, 0.025 | -0.0020, 0.123 |
+
+- With the pump node held (`--hold`, 1 uF on the filter's input, table and stretch both held), the
+  departure falls to 0.134 fC rms with no pattern of sign. So no node inside the pump keeps the
+  cycle before while its output stands still.
+- The correction does not make the memory. From the released tt run's waveforms (the same deck
+  with `wrdata` of the pump node and the filter current, run by hand), each cycle's charge counted
+  over windows that start 1.5, 3, 5 (the deck's) and 7.5 ns before its reference edge differs by
+  at most 0.13 fC (0.06 fC rms) from the deck's, and the departure's rms stays 0.484 to 0.498 fC.
+  A wrong output capacitance would move charge between windows as the pump node relaxes.
+- With the filter released, a cycle carries less charge after a cycle of the same sign: the
+  filter's input does not recover within the reference period (R1 C2 in series with C1 is about
+  49 ns), and the pump's charge follows the node's motion. A term linear in the charges, the
+  cycle before's plus this one's, takes the rms from 0.487 to 0.185 fC at tt and from 0.458 to
+  0.135 fC at ss; a term in the sign of the cycle before alone leaves 0.38 and 0.35 fC, and
+  added to the linear term its weight is near zero (0.002 and 0.018 fC). At ff the linear term
+  leaves 0.324 fC; what is left there is not explained.
+- The gap between the pump's amplified dummy node and the pump node just before each edge
+  (-5.6 to 7.7 mV) explains less of the departure (0.487 to 0.393 fC rms) than the charges do, so
+  the mechanism inside the pump is not pinned to that node.
+
+The memory (0.44 to 0.49 fC rms) is larger than the step of P1 at tt (0.02 fC at the middle tap)
+and about the size of it at ss (0.66 fC). The node that does not recover is the filter's own
+input, whose ripple the loop needs, so it is not mended; the model's pump carries the fitted term
+instead: Q[k] = T[k] - m (T[k] + Q[k-1]), with m from the corner's fit (`pump_memory_ratio` in the
+parameter file). The term is linear in the charges, so it adds no line of its own through the
+quantizer, but it lowers the pump's gain at low offsets by (1 - m) / (1 + m), 3 to 4 % at tt and
+ss, and the linear loop beside the model takes the same factor M(z) = (1 - m) / (1 + m z^-1).
+`tests/test_linearloop.py` holds M(z) to the recursion, `tests/test_modelbench.py` holds the
+model and the linear loop together at a memory ten times the fitted one, and `tests/test_fit.py`
+finds a planted memory and a planted sign pattern.
