@@ -1172,12 +1172,10 @@ def block_figures(logs):
     curves = {tap: charge_figures(logs[f"fit_pump_charge_{tap}"], f"fit_pump_charge_{tap}") for tap in CHARGE_TAPS}
     pump, curve_side = scale_to_charge(pump, curves, overlap)
     side.update(curve_side)
-    if MEMORY_NAME in logs:
-        errors = memory_errors(curves["mid"])
-        memory_side, memory_lines = memory_figures(logs[MEMORY_NAME], charge_table(curves), errors)
-        side.update(memory_side)
-        side["pump_memory_lines"] = "\n".join(memory_lines)
-        pump["pump_memory_ratio"] = np.array([memory_side["pump_memory_ratio"]])
+    memory_side, memory_lines = memory_figures(logs[MEMORY_NAME], charge_table(curves), memory_errors(curves["mid"]))
+    side.update(memory_side)
+    side["pump_memory_lines"] = "\n".join(memory_lines)
+    pump["pump_memory_ratio"] = np.array([memory_side["pump_memory_ratio"]])
     filter_values, filter_side = filter_figures(logs["fit_filter"])
     decisions = [delay for _, _, delay in arbiter_delays(logs["fit_pfd"])]
     parameters = {**pump, **filter_values, "pfd_reset_delay_s": overlap, "pfd_arbiter_offset_s": offset,
@@ -1189,8 +1187,13 @@ def block_figures(logs):
 
 
 def block_parameters(corner):
-    """Pump, filter and PFD parameters with their side figures, run one after another."""
-    return block_figures({name: corner.simulate(name, deck(corner)) for name, deck in BLOCK_DECKS})
+    """Pump, filter and PFD parameters with their side figures, run one after another, the memory
+    stretch after the middle tap's charge run."""
+    logs = {name: corner.simulate(name, deck(corner)) for name, deck in BLOCK_DECKS}
+    curve = charge_figures(logs["fit_pump_charge_mid"], "fit_pump_charge_mid")
+    logs[MEMORY_NAME] = corner.simulate(MEMORY_NAME, pump_charge_deck(corner, "mid", errors=memory_errors(curve),
+                                                                      name=MEMORY_NAME))
+    return block_figures(logs)
 
 
 def assemble(corner, light, loaded, extra, parameters, side):

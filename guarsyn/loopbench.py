@@ -18,7 +18,7 @@ from guarsyn.tencycle import CHARGE_SIGN_MIN_PS, TEN_CYCLES, reference_delay, te
 PUMP_JUDGED_PS = 1000.0
 PUMP_WINDOWS_MIN = 1                      # on each side
 PUMP_PARAMETERS = ("pfd_reset_delay_s", "pump_trim_ratio", f"pump_up_gain_{GAIN_CODE}", f"pump_down_gain_{GAIN_CODE}",
-                   "pump_charge_error_s", "pump_charge_v", "pump_charge_c")
+                   "pump_charge_error_s", "pump_charge_v", "pump_charge_c", "pump_memory_ratio")
 
 
 def model_agreement(corner, tables, blocks, settled):
@@ -65,7 +65,7 @@ def pump_comparison(ten, blocks):
     The run's charge is the up output switch's charge less the down switch's over one reference
     period around each edge, at the phase error between ref_clk and div_clk at the PFD's pins. The
     model's comes from the fitted parameters at that phase error and the window's mean pump node
-    voltage, as model_charge computes it. Windows with the pump enabled and at least PUMP_JUDGED_PS
+    voltage, as model_charge computes it, with the pump's one-cycle memory of the window before. Windows with the pump enabled and at least PUMP_JUDGED_PS
     of phase error are judged, and pump_fit_gap_pct is the largest difference there as a share of
     the run's charge. Windows near zero error depart from the table by a few fC in the run, so a
     percentage on a shorter pulse would measure that departure and not the pump's current. The
@@ -90,8 +90,14 @@ def pump_comparison(ten, blocks):
         table = parameters[f"pump_{side}_gain_{GAIN_CODE}"]
         result[f"pump_fit_{side}_ua"] = float(np.interp(ten["tencycle_pump_out_v"], VCTRL_POINTS, table)) * 1e6
     gaps, offsets = [], []
+    # The windows are consecutive cycles, so each takes the one-cycle memory of the window before, as
+    # the model's pump does; the first follows quiet cycles.
+    memory = float(np.atleast_1d(parameters["pump_memory_ratio"])[0])
+    before = 0.0
     for number, error, charge, volts in windows:
-        fitted = model_charge(parameters, error, volts)
+        expected = model_charge(parameters, error, volts)
+        fitted = expected - memory * (expected + before)
+        before = fitted
         result[f"pump_fit_window_{number}_fc"] = fitted * 1e15
         if abs(error) >= PUMP_JUDGED_PS * 1e-12:
             gaps.append(abs(fitted - charge) / abs(charge) * 100 if charge else float("inf"))

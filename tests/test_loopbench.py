@@ -102,7 +102,7 @@ def pump_parameters(up=100e-6, down=95e-6, bend=2e-15, up_scale=1.0):
             f"pump_down_gain_{benchkit.GAIN_CODE}": np.full(len(points), down),
             "pump_trim_ratio": np.ones(32), "pfd_reset_delay_s": 110e-12,
             "pump_charge_error_s": errors, "pump_charge_v": np.array(TAPS_V),
-            "pump_charge_c": np.tile(curve, len(TAPS_V))}
+            "pump_charge_c": np.tile(curve, len(TAPS_V)), "pump_memory_ratio": np.array([0.0])}
 
 
 def ten_cycle_figures(errors_ps, charges_fc, volts=0.85):
@@ -157,6 +157,23 @@ def test_pump_comparison_known_answer():
     assert result["pump_fit_zero_fc"] == pytest.approx(0.4, abs=1e-9)
     assert result["pump_fit_up_ua"] == pytest.approx(100.0)
     assert result["pump_fit_down_ua"] == pytest.approx(95.0)
+
+
+def test_pump_comparison_takes_the_memory_of_the_window_before():
+    from guarsyn import loopbench
+    parameters = pump_parameters()
+    plain = [loopbench.model_charge(parameters, error * 1e-12, 0.85) for error in RUN_ERRORS_PS]
+    remembered, before = [], 0.0
+    for charge in plain:
+        before = charge - 0.02 * (charge + before)
+        remembered.append(before * 1e15)
+    parameters["pump_memory_ratio"] = np.array([0.02])
+    ten = ten_cycle_figures(RUN_ERRORS_PS, remembered)
+    result = loopbench.pump_comparison(ten, (parameters, {}))
+    assert result["pump_fit_gap_pct"] < 1e-9
+    assert result["pump_fit_window_5_fc"] == pytest.approx(remembered[4], abs=1e-9)
+    parameters["pump_memory_ratio"] = np.array([0.0])
+    assert loopbench.pump_comparison(ten, (parameters, {}))["pump_fit_gap_pct"] > 1.5
 
 
 def test_pump_comparison_fails_on_an_up_side_scaled_by_0_9():
