@@ -15,6 +15,7 @@ GROUPS = (
     ("divider top frequency", r"^fit_divider$"),
     ("phase detector", r"^fit_pfd$"),
     ("pump charge curve", r"^fit_pump_charge_.*$"),
+    ("pump memory stretch", r"^fit_pump_memory$"),
     ("pump and filter at DC", r"^fit_(pump|filter)$"),
     ("operating points and start values", r"^(op_.*|vset_mid|reference_delay|fit_.*_(bias|rest))$"),
     ("pre-rolls", r"^preroll.*$"),

@@ -32,7 +32,7 @@ def test_runs_are_grouped_and_summed_by_corner(tmp_path):
 
 def test_groups_cover_every_run_name_of_the_benches():
     for run in ("fit_vco_ends", "fit_vco_taps_b01_b15", "fit_oscillator_p4", "fit_divider", "fit_divider_rest",
-                "fit_pump_charge_mid", "fit_pump", "op_divider", "preroll_low", "tencycle", "model_transfer"):
+                "fit_pump_charge_mid", "fit_pump_memory", "fit_pump", "op_divider", "preroll_low", "tencycle", "model_transfer"):
         assert cputable.group_of(run) != "other", run
 
 
