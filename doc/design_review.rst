@@ -402,8 +402,11 @@ schematic.
        fC, m 0.0178, 0.0208 and 0.0103; spur unchanged at -47.2, -45.2 and -48.4 dBc, since the
        term is linear; bandwidth 3 % lower, every case inside 0.764 to 1.022 MHz. Tests hold the
        fit's memory ratio to a planted one, M(z) to the recursion, and the model to the linear
-       loop at ten times the fitted memory: passes. The L5 comparison still judges the loop
-       bench's Python copy of the pump, which does not carry the term (``review_l5``, P7).
+       loop at ten times the fitted memory: passes. The loop bench's block fits run the same
+       stretch, and its L5 comparison takes each window's memory of the window before: at tt
+       the largest difference fell from 2.15 to 1.29 % (loop bench outside sign-off on the
+       tree of the change; ``review_l5`` until CI shows ss and ff). It still judges the loop
+       bench's Python copy of the pump (P7).
    * - P4
      - No row judges the model's shaped oscillator table.
      - medium
