@@ -252,11 +252,15 @@ schematic.
        (``doc/failures/loop-pump-charge-long-pulse.md``). ss and ff were not run on this
        comparison in that run. In the sign-off run of ``.ci/run`` on a clean clone of commit
        95485cf, with the pump's up side mended: 1.64, 2.15 and 1.53 % at tt, ss and ff,
-       *fails* at ss (``review_l5``). The earlier figures (0.54, 0.37 and 0.12 % in the
+       failing at ss then. The earlier figures (0.54, 0.37 and 0.12 % in the
        clean-clone run of 83a9a16) compared per-switch slopes, which read each side high by
        the other switch's drift. The model against the settling run on a 200 ps reference
        step (``loop --with-model``, same run of 95485cf): 3.9, 8.3 and 4.7 %, row
-       ``model_agreement`` passes.
+       ``model_agreement`` passes. Once the fit's memory stretch gave the model's pump its
+       one-cycle memory (P3), the loop bench's block fits ran the same stretch and its
+       comparison took each window's memory of the window before: 1.29, 1.65 and 0.69 % at
+       tt, ss and ff in the sign-off run of ``.ci/run`` on a clean clone of 5300b80: passes.
+       Model against the settling run in that run: 7.6, 8.1 and 5.5 %.
    * - M1
      - The pump's charge per cycle is not two straight lines over the phase error: the up
        side's turn-on transient outlasted the reset overlap. The model's pump was a current
@@ -398,14 +402,16 @@ schematic.
        Q[k-1]) (``pump_memory_ratio``), and the linear loop the factor (1 - m) / (1 + m z^-1).
      - ``scripts/pump_memory.py`` released and held at tt, released at ss and ff (schematic,
        outside sign-off, ``doc/pump-charge.md``), and the model bench at tt, ss and ff in
-       development runs on the tree of the change: ``pump_memory_fc`` 0.499, 0.474 and 0.443
+       development runs on the tree of the change and in the clean-clone sign-off run of
+       5300b80: ``pump_memory_fc`` 0.499, 0.474 and 0.443
        fC, m 0.0178, 0.0208 and 0.0103; spur unchanged at -47.2, -45.2 and -48.4 dBc, since the
        term is linear; bandwidth 3 % lower, every case inside 0.764 to 1.022 MHz. Tests hold the
        fit's memory ratio to a planted one, M(z) to the recursion, and the model to the linear
        loop at ten times the fitted memory: passes. The loop bench's block fits run the same
        stretch, and its L5 comparison takes each window's memory of the window before: at tt
-       the largest difference fell from 2.15 to 1.29 % (loop bench outside sign-off on the
-       tree of the change; ``review_l5`` until CI shows ss and ff). It still judges the loop
+       the largest difference fell from 2.15, 2.66 and 1.74 % to 1.29, 1.65 and 0.69 % at tt,
+       ss and ff (clean-clone sign-off run of 5300b80, where the model bench printed the same
+       memory, spur and bandwidth figures as the development runs). It still judges the loop
        bench's Python copy of the pump (P7).
    * - P4
      - No row judges the model's shaped oscillator table.

@@ -73,13 +73,12 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 the model, as the last column says. Nothing is drawn or extracted yet. The run column names the run
 that made the figure. Rows of the specification that have no figure yet, or miss, are listed in
 `signoff/pending`. The loop, model, oscillator and buffer figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 563536c with an empty HOME, on 8 cores (the run named "CI run"
-below); the clean-clone run of b643ac0, whose code differs only in how a development script asks
-for the charge deck, printed the same figures to the last digit. It ended SIGNOFF OPEN, with only the pending rows open, and caught both planted faults (the
-logic fault and the pump slip `pump_units_on_switch_node` on the spur row); 444 tests passed. The
+`.ci/run` on a clean clone of commit 5300b80 with an empty HOME, on 8 cores (the run named "CI run"
+below). It ended SIGNOFF OPEN, with only the pending rows open, and caught both planted faults (the
+logic fault and the pump slip `pump_units_on_switch_node` on the spur row); 457 tests passed. The
 pump in that run has its cascoded up side and four gain bits (40 to 190 uA), the PFD's reset
 overlap outlasts the turn-on, and the model's pump carries the measured charge curve, scaled to the
-code in force. Every deck runs on ngspice's KLU solver.
+code in force, and the one-cycle memory fitted from a stretch of the quantizer's own phase errors. Every deck runs on ngspice's KLU solver.
 
 | figure | tt | ss | ff | limit | run | from |
 |---|---|---|---|---|---|---|
@@ -96,18 +95,18 @@ code in force. Every deck runs on ngspice's KLU solver.
 | settling: lock after release (us) | 10.88 | 10.88 | 10.88 | held to the end | same | same |
 | settling: mean output frequency error (ppm) | 0.0 | 3.4 | 4.0 | within 10 | same | same |
 | settling: spread of the mean phase error over the last three 2 us windows (ps) | 5.9 | 6.0 | 3.1 | within 10 | same | same |
-| model against the settling run, 200 ps reference step (% of the step) | 5.9 | 6.0 | 4.4 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs | schematic and model |
+| model against the settling run, 200 ps reference step (% of the step) | 7.6 | 8.1 | 5.5 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs | schematic and model |
 | ten cycles: whole deck's oscillator gain against the table's slope over the same two control voltages (MHz/V, gap) | 35.58 against 36.70, 3.04 % | 36.78 against 38.91, 5.47 % | 32.32 against 33.60, 3.81 % | gap within 10 % (project row `kvco_gap`, M2) | loop bench, CI run | schematic against the oscillator bench |
 | ten cycles: counter over 8 reference periods against the half-rate clock's edges | 93 of 93 | 93 of 93 | 93 of 93 | within 1 (project row `fcount`, M4) | same | schematic |
-| closed-loop bandwidth, eight cases (MHz) | 0.832 to 1.058 | 0.799 to 1.024 | 0.854 to 1.028 | 0.7 to 1.4 | model bench, CI run | model |
-| closed-loop peaking, eight cases (dB) | 1.19 to 1.36 | 1.07 to 1.18 | 1.46 to 1.61 | at most 2 | same | model |
-| bandwidth and peaking against the exact linear loop of the same file and lock point, eight cases (%, dB) | -0.8 to 0.2, within 0.01 | -4.1 to -0.1, within 0.04 (two cases beyond 3 %: the up source's compliance above 1.25 V at codes 12 and 13, named and tested) | -0.0 to 0.8, within 0.02 | within 3 and 0.1 (M5) | same | model and linear loop |
+| closed-loop bandwidth, eight cases (MHz) | 0.803 to 1.022 | 0.764 to 0.985 | 0.836 to 1.007 | 0.7 to 1.4 | model bench, CI run | model |
+| closed-loop peaking, eight cases (dB) | 1.22 to 1.39 | 1.09 to 1.21 | 1.48 to 1.63 | at most 2 | same | model |
+| bandwidth and peaking against the exact linear loop of the same file and lock point, eight cases (%, dB) | -0.8 to 0.1, within 0.01 | -3.8 to -0.1, within 0.04 (one case beyond 3 %: the up source's compliance above 1.25 V at code 13, named and tested) | -0.0 to 0.8, within 0.02 | within 3 and 0.1 (M5) | same | model and linear loop |
 | gain codes chosen by the calibration, eight cases | 10, 9, 4, 4, 10, 10, 4, 4 | 11, 12, 5, 5, 12, 13, 5, 6 | 8, 8, 3, 3, 9, 8, 3, 4 | 0 to 15, one to spare at each end (M6) | same | model |
 | worst fractional spur of the sweep, untrimmed pump on its measured charge curve, tracking on (dBc) | -47.2 (0x004000, harmonic 1) | -45.2 (0x004000, harmonic 1) | -48.4 (0x004000, harmonic 1) | at most -45 (met; 0.2 dB to spare at ss) | same | model |
 | pump charge curve: untrimmed beta (up line over down line) at the taps lo, mid, hi; largest residual from the two lines (fC); step between the outer lines at zero phase error, lines from 350 ps to 1.5 ns (`pump_line_gap_fc`, fC) | 0.964, 0.983, 0.990; 0.16; -0.10, 0.02, 0.87 | 0.974, 0.992, 0.993; 0.11; 0.44, 0.66, 0.99 | 0.957, 0.977, 0.999; 0.42; -1.05, -1.35, 0.15 | | model fit in the model bench, CI run | schematic |
-| pump memory, middle tap, 48 cycles of the quantizer's own phase errors at 0x004000: rms departure from the table (`pump_memory_fc`, fC); fitted one-cycle memory ratio m and the rms it leaves (fC) | 0.499; 0.0178, 0.161 | 0.474; 0.0208, 0.137 | 0.443; 0.0103, 0.290 | | model fit in the model bench, development run on the tree of this change (`python -m guarsyn.loopbench model --corner C`) | schematic |
-| pump net charge per cycle, model against the ten-cycle run, windows of 1 ns or more (largest difference, %) | 2.15 (fails) | 2.66 (fails) | 1.74 | within 2 % (L5) | loop bench, CI run | model fit and schematic |
-| cold start to lock, band search included (us) | 96.8 | 126.0 | 111.6 | at most 30 (stretch) | model bench, CI run | model |
+| pump memory, middle tap, 48 cycles of the quantizer's own phase errors at 0x004000: rms departure from the table (`pump_memory_fc`, fC); fitted one-cycle memory ratio m and the rms it leaves (fC) | 0.499; 0.0178, 0.161 | 0.474; 0.0208, 0.137 | 0.443; 0.0103, 0.290 | | model fit in the model bench, CI run | schematic |
+| pump net charge per cycle, model against the ten-cycle run, windows of 1 ns or more, with the pump's one-cycle memory (largest difference, %) | 1.29 | 1.65 | 0.69 | within 2 % (L5) | loop bench, CI run | model fit and schematic |
+| cold start to lock, band search included (us) | 101.8 | 126.0 | 111.6 | at most 30 (stretch) | model bench, CI run | model |
 | logic bench: failed cases of 15, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` at commit 684394f | model and RTL |
 | untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0132 | 0.0487 | 0.0107 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` on commit 8a0f5e4 | schematic |
 | pump current at gain codes 0, 6, 15 (uA, up, 0.85 V); gain steps (%) | 40.1, 99.9, 189.2; 9.95 to 10.00 | 40.3, 100.3, 189.4; 9.90 to 10.00 | 39.9, 99.6, 188.7; 9.96 to 10.00 | (0.4 + 0.1 code) x 100 | same | schematic |
@@ -148,10 +147,12 @@ pump node held by 1 uF the departure falls to 0.13 fC with no pattern, and count
 over other windows moves it by 0.06 fC rms, so it is the pump's response to its node's motion,
 not the deck's correction. It is linear in the charges, and the model's pump carries it as
 Q[k] = T[k] - m (T[k] + Q[k-1]) with m fitted at the corner (`pump_memory_ratio`, 0.010 to 0.021);
-the linear loop takes the same factor. A linear term adds no spur line: in development runs of the
-model bench on the tree of this change the worst spur stays -47.2, -45.2 and -48.4 dBc at tt, ss
-and ff, while the bandwidth falls by about 3 % (0.803 to 1.022, 0.764 to 0.985 and 0.836 to
-1.007 MHz, model). The stretch costs 125 to 147 s of CPU a corner on this machine.
+the linear loop takes the same factor. A linear term adds no spur line: in the CI run the worst
+spur stays -47.2, -45.2 and -48.4 dBc at tt, ss and ff, while the bandwidth falls by about 3 %
+(0.803 to 1.022, 0.764 to 0.985 and 0.836 to 1.007 MHz, model). The loop bench's block fits run the
+same stretch, and its pump comparison (L5) takes each window's memory of the window before: the
+largest difference fell from 2.15, 2.66 and 1.74 % to 1.29, 1.65 and 0.69 % at tt, ss and ff (CI
+run). The stretch costs 116 to 130 s of CPU a corner in each of the two benches.
 
 The longer overlap keeps both pump sources on for about 270 ps of each 10 ns cycle in lock at tt
 instead of 118 ps, so the pump's noise in lock rises by the ratio of the on-times, 3.6 dB. As an
@@ -284,35 +285,40 @@ Notes on the loop bench:
 
 ## Run time
 
-The CI run (`.ci/run` on a clean clone of commit b643ac0, empty HOME, 8 cores with no other work)
-took 32 minutes of sign-off (1,936 s of wall time) and 10,755 s of CPU in all, by GNU time around
-`signoff run`, and ended SIGNOFF OPEN. The tests ran beside it (444 passed), and the two planted
-faults were caught in 360 s of wall time. The clean-clone run of 563536c an hour earlier, with the
-same figures, took 39 minutes and 13,101 s on the same machine, so the same work varied by about
-20 % from run to run. CPU by bench and run from the run of b643ac0 (`make cpu`, seconds, one thread
-a ngspice run):
+The CI run (`.ci/run` on a clean clone of commit 5300b80, empty HOME, 8 cores with no other work)
+took 37 minutes of sign-off (2,238 s of wall time) and 12,578 s of CPU in all, by GNU time around
+`signoff run`, and ended SIGNOFF OPEN. The tests ran beside it (457 passed), and the two planted
+faults were caught in 554 s of wall time. Earlier clean-clone runs of the same kind of work on this
+machine varied by about 20 % from run to run (10,755 s for b643ac0 and 13,101 s for 563536c). CPU
+by bench and run from the run of 5300b80 (`make cpu`, seconds, one thread a ngspice run):
 
 | bench | run | tt | ss | ff |
 |---|---|---|---|---|
-| loop | oscillator bench | 52 | 48 | 57 |
-| loop | phase detector fit | 66 | 65 | 70 |
-| loop | pump charge curve (three runs) | 134 | 140 | 142 |
-| loop | pump and filter at DC | 150 | 126 | 212 |
-| loop | operating points and start values | 11 | 14 | 14 |
-| loop | three pre-rolls (the first, then the gain pair) | 247 | 223 | 291 |
-| loop | ten-cycle run | 276 | 281 | 289 |
-| loop | settling run (17.4 us simulated) | 887 | 824 | 1188 |
-| loop | in all | 1822 | 1720 | 2264 |
-| model | oscillator bench (end bands at nine points, the rest at three) | 123 | 123 | 129 |
-| model | loaded oscillators | 81 | 97 | 135 |
-| model | divider top frequency | 66 | 71 | 83 |
-| model | phase detector fit | 64 | 63 | 71 |
-| model | pump charge curve (three runs) | 177 | 180 | 174 |
-| model | pump and filter at DC | 177 | 144 | 246 |
-| model | operating points and start values | 7 | 8 | 8 |
-| model | the model's own runs (transfer, spurs, cold start) | 14 | 14 | 15 |
-| model | in all | 709 | 699 | 860 |
-| vco, buffer, logic, the two fault runs and sign-off itself | | | | 2,681 in all |
+| loop | oscillator bench | 66 | 55 | 62 |
+| loop | phase detector fit | 66 | 67 | 74 |
+| loop | pump charge curve (three runs) | 145 | 142 | 143 |
+| loop | pump memory stretch | 116 | 118 | 122 |
+| loop | pump and filter at DC | 153 | 133 | 216 |
+| loop | operating points and start values | 10 | 13 | 14 |
+| loop | three pre-rolls (the first, then the gain pair) | 228 | 219 | 267 |
+| loop | ten-cycle run | 273 | 267 | 313 |
+| loop | settling run (17.4 us simulated) | 906 | 846 | 1265 |
+| loop | in all | 1964 | 1860 | 2476 |
+| model | oscillator bench (end bands at nine points, the rest at three) | 121 | 116 | 133 |
+| model | loaded oscillators | 75 | 78 | 124 |
+| model | divider top frequency | 76 | 69 | 84 |
+| model | phase detector fit | 67 | 65 | 72 |
+| model | pump charge curve (three runs) | 176 | 176 | 176 |
+| model | pump memory stretch | 122 | 130 | 123 |
+| model | pump and filter at DC | 180 | 150 | 244 |
+| model | operating points and start values | 10 | 11 | 9 |
+| model | the model's own runs (transfer, spurs, cold start) | 16 | 16 | 17 |
+| model | in all | 844 | 812 | 983 |
+| vco, buffer, logic, the two fault runs and sign-off itself | | | | 3,639 in all |
+
+What the pump's memory stretch adds: 116 to 130 s of CPU a corner in each of the loop and model
+benches, 731 s in all in this run, and the pump fault's rerun of the model bench carries it too.
+On the slower machine seen, at its ratio of 2.2, that is about 1,600 to 1,900 s more.
 
 What this change added, against the clean-clone run of 8006dc2 on the same kind of machine: the
 pump's DC sweep now covers 16 gain codes instead of 8, which took "pump and filter at DC" from 97,
@@ -342,9 +348,9 @@ Before and after, CPU a corner at tt (clean-clone runs):
 The two runs were made on different machines, and most of the difference is the machine's. Side by
 side on one machine, KLU takes a tenth to a fifth off the large transient decks
 (`doc/failures/signoff-cpu-oversubscription.md`), and the tree of 7a1b595 took 22,120 s on the
-machine of its landing against 10,061 s on another. The runs of b643ac0 and 563536c on this machine
-stay inside 14,000 s of CPU (10,755 and 13,101 s); the first stays inside 35 minutes (32) and the
-second does not (39). The same tree on the slower machine would take about twice as long. The budget holds on the slower machine, so it stays open (`cpu_budget` in
+machine of its landing against 10,061 s on another. The runs of b643ac0, 563536c and 5300b80 on this
+machine stay inside 14,000 s of CPU (10,755, 13,101 and 12,578 s); only the first stays inside 35
+minutes (32, 39 and 37). The same tree on the slower machine would take about twice as long. The budget holds on the slower machine, so it stays open (`cpu_budget` in
 `signoff/pending`). The earlier attempts are in `doc/failures/signoff-cpu-oversubscription.md` and
 `doc/failures/loop-settling-span.md`.
 
