@@ -320,8 +320,8 @@ What the pump's memory stretch adds: 116 to 130 s of CPU a corner in each of the
 benches, 731 s in all in this run, and the pump fault's rerun of the model bench carries it too.
 On the slower machine seen, at its ratio of 2.2, that is about 1,600 to 1,900 s more.
 
-What this change added, against the clean-clone run of 8006dc2 on the same kind of machine: the
-pump's DC sweep now covers 16 gain codes instead of 8, which took "pump and filter at DC" from 97,
+What the four gain bits and the pump fault added (clean-clone run of b643ac0 against that of
+8006dc2 on the same kind of machine): the pump's DC sweep now covers 16 gain codes instead of 8, which took "pump and filter at DC" from 97,
 84 and 142 s to 150, 126 and 212 s in the loop bench and from 122, 102 and 166 s to 177, 144 and
 246 s in the model bench (180 to 279 s in the run of 563536c), about 300 to 500 s in all. The pump
 fault reruns the model bench in a patched copy; its runs are not broken down in the table, and the
