@@ -416,11 +416,15 @@ def memory_errors(curve, word=MEMORY_WORD):
     return tuple(float(value) for value in np.round((offset + stretch * period) * 1e15) * 1e-15)
 
 
-def memory_run(corner, middle_job):
-    """The memory stretch at the middle tap, once the tap's charge run has given its curve."""
-    curve = charge_figures(middle_job.result(), "fit_pump_charge_mid")
-    errors = memory_errors(curve)
+def memory_stretch(corner, middle_log):
+    """The memory stretch at the middle tap, from the curve of that tap's charge run; returns its log."""
+    errors = memory_errors(charge_figures(middle_log, "fit_pump_charge_mid"))
     return corner.simulate(MEMORY_NAME, pump_charge_deck(corner, "mid", errors=errors, name=MEMORY_NAME))
+
+
+def memory_run(corner, middle_job):
+    """The memory stretch once the middle tap's charge run, a job of the same pool, has ended."""
+    return memory_stretch(corner, middle_job.result())
 
 
 def memory_ratio(table_charges, charges):
@@ -1190,9 +1194,7 @@ def block_parameters(corner):
     """Pump, filter and PFD parameters with their side figures, run one after another, the memory
     stretch after the middle tap's charge run."""
     logs = {name: corner.simulate(name, deck(corner)) for name, deck in BLOCK_DECKS}
-    curve = charge_figures(logs["fit_pump_charge_mid"], "fit_pump_charge_mid")
-    logs[MEMORY_NAME] = corner.simulate(MEMORY_NAME, pump_charge_deck(corner, "mid", errors=memory_errors(curve),
-                                                                      name=MEMORY_NAME))
+    logs[MEMORY_NAME] = memory_stretch(corner, logs["fit_pump_charge_mid"])
     return block_figures(logs)
 
 

@@ -65,12 +65,13 @@ def pump_comparison(ten, blocks):
     The run's charge is the up output switch's charge less the down switch's over one reference
     period around each edge, at the phase error between ref_clk and div_clk at the PFD's pins. The
     model's comes from the fitted parameters at that phase error and the window's mean pump node
-    voltage, as model_charge computes it, with the pump's one-cycle memory of the window before. Windows with the pump enabled and at least PUMP_JUDGED_PS
-    of phase error are judged, and pump_fit_gap_pct is the largest difference there as a share of
-    the run's charge. Windows near zero error depart from the table by a few fC in the run, so a
-    percentage on a shorter pulse would measure that departure and not the pump's current. The
-    largest of those departures is printed as pump_fit_zero_fc. The fitted sources at the run's
-    mean pump node voltage are printed for the run's own per-switch currents."""
+    voltage, as model_charge computes it, with the pump's one-cycle memory of the window before.
+    Windows with the pump enabled and at least PUMP_JUDGED_PS of phase error are judged, and
+    pump_fit_gap_pct is the largest difference there as a share of the run's charge. Windows near
+    zero error depart from the table by a few fC in the run, so a percentage on a shorter pulse
+    would measure that departure and not the pump's current. The largest of those departures is
+    printed as pump_fit_zero_fc. The fitted sources at the run's mean pump node voltage are printed
+    for the run's own per-switch currents."""
     parameters, _ = blocks
     missing = [name for name in PUMP_PARAMETERS if name not in parameters]
     if missing:

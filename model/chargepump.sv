@@ -180,10 +180,9 @@ module chargepump import guarsyn_model_pkg::*; (
   // sources and the table give it. The term is linear in the charges, and it goes with the pump node's
   // motion: with the node held the run shows none (doc/pump-charge.md). The charge runs of the table
   // alternate in sign, so T already holds the part that a cycle of the opposite sign leaves.
-  function automatic real cycle_charge(real down_time, real up_time, real overlap);
+  function automatic real sources_charge(real down_time, real up_time);
     return beta * trim_ratio[trim_up] * up_current(gain, vout) * (reset_time - up_time)
-           - down_current(gain, vout) * (reset_time - down_time)
-           + code_scale(vout) * departure(down_time - up_time, overlap, vout);
+           - down_current(gain, vout) * (reset_time - down_time);
   endfunction
 
   // OVERLAP
@@ -202,16 +201,17 @@ module chargepump import guarsyn_model_pkg::*; (
   end
 
   function automatic real later_edge(real down_time, real up_time);
-    real overlap, expected, remembered;
+    real overlap, shaped, expected, remembered;
     overlap = reset_time - now;
     if (!(overlap > 0.0) || vout <= 0.0 || vout >= vdd || !cp_en || !bias_en) begin
       last_charge = 0.0;
       return 0.0;
     end
-    expected = cycle_charge(down_time, up_time, overlap);
+    shaped = code_scale(vout) * departure(down_time - up_time, overlap, vout);
+    expected = sources_charge(down_time, up_time) + shaped;
     remembered = -memory * (expected + last_charge);
     last_charge = expected + remembered;
-    return (code_scale(vout) * departure(down_time - up_time, overlap, vout) + remembered) / overlap;
+    return (shaped + remembered) / overlap;
   endfunction
 
   assign driving = cp_en && bias_en && (up || dn);

@@ -31,8 +31,7 @@ def main():
                  "pump_charge_c": curve["charge"]}
         stretch_log = corner.simulate(stretch_name, fit.pump_charge_deck(corner, "mid", errors=errors,
                                                                          name=stretch_name, hold=args.hold))
-        side, lines = fit.memory_figures(stretch_log, table,
-                                         errors, run=stretch_name)
+        side, lines = fit.memory_figures(stretch_log, table, errors, run=stretch_name)
     except BenchError as problem:
         print(f"pump memory: {problem}", file=sys.stderr)
         return 1
