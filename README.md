@@ -73,8 +73,8 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 the model, as the last column says. Nothing is drawn or extracted yet. The run column names the run
 that made the figure. Rows of the specification that have no figure yet, or miss, are listed in
 `signoff/pending`. The loop, model, oscillator and buffer figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 5300b80 with an empty HOME, on 8 cores (the run named "CI run"
-below). It ended SIGNOFF OPEN, with only the pending rows open, and caught both planted faults (the
+`.ci/run` on a clean clone of commit 2ad2d13 with an empty HOME, on 8 cores (the run named "CI run"
+below; the run of 5300b80 printed the same figures). It ended SIGNOFF OPEN, with only the pending rows open, and caught both planted faults (the
 logic fault and the pump slip `pump_units_on_switch_node` on the spur row); 457 tests passed. The
 pump in that run has its cascoded up side and four gain bits (40 to 190 uA), the PFD's reset
 overlap outlasts the turn-on, and the model's pump carries the measured charge curve, scaled to the
@@ -285,40 +285,43 @@ Notes on the loop bench:
 
 ## Run time
 
-The CI run (`.ci/run` on a clean clone of commit 5300b80, empty HOME, 8 cores with no other work)
-took 37 minutes of sign-off (2,238 s of wall time) and 12,578 s of CPU in all, by GNU time around
+The CI run (`.ci/run` on a clean clone of commit 2ad2d13, empty HOME, 8 cores with no other work)
+took 39 minutes of sign-off (2,337 s of wall time) and 12,991 s of CPU in all, by GNU time around
 `signoff run`, and ended SIGNOFF OPEN. The tests ran beside it (457 passed), and the two planted
-faults were caught in 554 s of wall time. Earlier clean-clone runs of the same kind of work on this
-machine varied by about 20 % from run to run (10,755 s for b643ac0 and 13,101 s for 563536c). CPU
-by bench and run from the run of 5300b80 (`make cpu`, seconds, one thread a ngspice run):
+faults were caught in 529 s of wall time. Its figures are those of the clean-clone run of 5300b80
+an hour earlier (2ad2d13 computes the model pump's departure once a cycle instead of twice and
+moves no figure), which took 37 minutes and 12,578 s. Earlier clean-clone runs on this machine
+varied by about 20 % from run to run (10,755 s for b643ac0 and 13,101 s for 563536c). CPU by bench
+and run from the run of 2ad2d13 (`make cpu`, seconds, one thread a ngspice run):
 
 | bench | run | tt | ss | ff |
 |---|---|---|---|---|
-| loop | oscillator bench | 66 | 55 | 62 |
-| loop | phase detector fit | 66 | 67 | 74 |
-| loop | pump charge curve (three runs) | 145 | 142 | 143 |
-| loop | pump memory stretch | 116 | 118 | 122 |
-| loop | pump and filter at DC | 153 | 133 | 216 |
-| loop | operating points and start values | 10 | 13 | 14 |
-| loop | three pre-rolls (the first, then the gain pair) | 228 | 219 | 267 |
-| loop | ten-cycle run | 273 | 267 | 313 |
-| loop | settling run (17.4 us simulated) | 906 | 846 | 1265 |
-| loop | in all | 1964 | 1860 | 2476 |
-| model | oscillator bench (end bands at nine points, the rest at three) | 121 | 116 | 133 |
-| model | loaded oscillators | 75 | 78 | 124 |
-| model | divider top frequency | 76 | 69 | 84 |
-| model | phase detector fit | 67 | 65 | 72 |
-| model | pump charge curve (three runs) | 176 | 176 | 176 |
-| model | pump memory stretch | 122 | 130 | 123 |
-| model | pump and filter at DC | 180 | 150 | 244 |
-| model | operating points and start values | 10 | 11 | 9 |
-| model | the model's own runs (transfer, spurs, cold start) | 16 | 16 | 17 |
-| model | in all | 844 | 812 | 983 |
-| vco, buffer, logic, the two fault runs and sign-off itself | | | | 3,639 in all |
+| loop | oscillator bench | 59 | 52 | 61 |
+| loop | phase detector fit | 70 | 72 | 78 |
+| loop | pump charge curve (three runs) | 147 | 156 | 158 |
+| loop | pump memory stretch | 122 | 125 | 136 |
+| loop | pump and filter at DC | 170 | 145 | 245 |
+| loop | operating points and start values | 12 | 12 | 15 |
+| loop | three pre-rolls (the first, then the gain pair) | 237 | 226 | 282 |
+| loop | ten-cycle run | 306 | 279 | 329 |
+| loop | settling run (17.4 us simulated) | 972 | 882 | 1378 |
+| loop | in all | 2096 | 1949 | 2680 |
+| model | oscillator bench (end bands at nine points, the rest at three) | 130 | 119 | 141 |
+| model | loaded oscillators | 82 | 91 | 139 |
+| model | divider top frequency | 70 | 64 | 81 |
+| model | phase detector fit | 61 | 62 | 73 |
+| model | pump charge curve (three runs) | 178 | 178 | 189 |
+| model | pump memory stretch | 134 | 139 | 136 |
+| model | pump and filter at DC | 180 | 154 | 254 |
+| model | operating points and start values | 9 | 9 | 8 |
+| model | the model's own runs (transfer, spurs, cold start) | 16 | 15 | 18 |
+| model | in all | 860 | 831 | 1040 |
+| vco, buffer, logic, the two fault runs and sign-off itself | | | | 3,535 in all |
 
-What the pump's memory stretch adds: 116 to 130 s of CPU a corner in each of the loop and model
-benches, 731 s in all in this run, and the pump fault's rerun of the model bench carries it too.
-On the slower machine seen, at its ratio of 2.2, that is about 1,600 to 1,900 s more.
+What the pump's memory stretch adds: 122 to 139 s of CPU a corner in each of the loop and model
+benches, 792 s in all in this run (731 s in that of 5300b80), and the pump fault's rerun of the
+model bench carries it too. On the slower machine seen, at its ratio of 2.2, that is about 1,600 to
+1,900 s more.
 
 What the four gain bits and the pump fault added (clean-clone run of b643ac0 against that of
 8006dc2 on the same kind of machine): the pump's DC sweep now covers 16 gain codes instead of 8, which took "pump and filter at DC" from 97,
@@ -348,9 +351,9 @@ Before and after, CPU a corner at tt (clean-clone runs):
 The two runs were made on different machines, and most of the difference is the machine's. Side by
 side on one machine, KLU takes a tenth to a fifth off the large transient decks
 (`doc/failures/signoff-cpu-oversubscription.md`), and the tree of 7a1b595 took 22,120 s on the
-machine of its landing against 10,061 s on another. The runs of b643ac0, 563536c and 5300b80 on this
-machine stay inside 14,000 s of CPU (10,755, 13,101 and 12,578 s); only the first stays inside 35
-minutes (32, 39 and 37). The same tree on the slower machine would take about twice as long. The budget holds on the slower machine, so it stays open (`cpu_budget` in
+machine of its landing against 10,061 s on another. The runs of b643ac0, 563536c, 5300b80 and
+2ad2d13 on this machine stay inside 14,000 s of CPU (10,755, 13,101, 12,578 and 12,991 s); only the
+first stays inside 35 minutes (32, 39, 37 and 39). The same tree on the slower machine would take about twice as long. The budget holds on the slower machine, so it stays open (`cpu_budget` in
 `signoff/pending`). The earlier attempts are in `doc/failures/signoff-cpu-oversubscription.md` and
 `doc/failures/loop-settling-span.md`.
 
