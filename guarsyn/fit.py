@@ -69,6 +69,10 @@ MEMORY_OFFSET_MAX = 500e-12               # the lock offset is sought within thi
 LINE_POINTS_MIN = 3                       # points beyond the reset overlap on each side of the curve
 LINE_SLOPE_MIN = 1e-6                     # a side whose line rises less than this is taken as dead (A)
 LINE_GAP_FROM_S = 300e-12                 # the step's lines take the points beyond this, 350 ps to 1.5 ns a side
+BEND_SPAN_S = 200e-12                     # the bend is read on the points within this of zero phase error
+MEMORY_RATIO_MAX = 0.5
+MEMORY_ROUNDS = 10                        # rebuilds of the charge table at most
+MEMORY_RATIO_SETTLED = 1e-5
 PUMP_SWEEP = np.round(np.arange(0.05, 1.6501, 0.1), 2)  # the pump node's DC sweep, under the lowest corner's vdd
 OUTER = (PUMP_SWEEP < VCTRL_POINTS[0] - 1e-6) | (PUMP_SWEEP > VCTRL_POINTS[-1] + 1e-6)
 OUTER_POINTS = PUMP_SWEEP[OUTER]
@@ -267,13 +271,31 @@ def cycle_figures(log, run, errors):
     return printed, charges, volts
 
 
-def charge_figures(log, run, errors=CHARGE_ERRORS):
-    """Net charge per cycle against the phase error, sorted by the error, and the filter's mean voltage."""
+def charge_figures(log, run, errors=CHARGE_ERRORS, ratio=0.0):
+    """Net charge per cycle against the phase error, sorted by the error, and the filter's mean voltage.
+    With a memory ratio given, each charge is first rebuilt from the run's order (rebuild_charges)."""
     printed, charges, volts = cycle_figures(log, run, errors)
     if len(set(errors)) != len(errors):
         raise BenchError(f"{run}: a phase error repeats")
+    if ratio:
+        charges = rebuild_charges(charges, ratio)
     order = np.argsort(printed)
     return {"error": printed[order], "charge": charges[order], "out_v": float(np.mean(volts))}
+
+
+def rebuild_charges(charges, ratio):
+    """The table's charges from a run's charges in run order, under the model pump's memory law
+    Q[k] = T[k] - m (T[k] + Q[k-1]), so T[k] = (Q[k] + m Q[k-1]) / (1 - m). The table then holds what
+    the pump gives after a cycle of the opposite charge and equal size, as the model reads it."""
+    charges = np.asarray(charges, dtype=float)
+    if charges.ndim != 1 or charges.size < 2 or not np.all(np.isfinite(charges)):
+        raise BenchError("charge table rebuild: the run's charges are missing or not finite")
+    if not abs(ratio) < MEMORY_RATIO_MAX:
+        raise BenchError(f"charge table rebuild: memory ratio {ratio:.4g} is not within {MEMORY_RATIO_MAX} of zero")
+
+    # The deck's uncounted first edge also runs at zero phase error, so the first cycle stands in for it.
+    before = np.concatenate((charges[:1], charges[:-1]))
+    return (charges + ratio * before) / (1 - ratio)
 
 
 def two_lines(errors, charges, overlap):
@@ -303,6 +325,24 @@ def line_gap(errors, charges):
     sign term of the charge, which the quantizer does not cancel."""
     lines, _ = two_lines(errors, charges, LINE_GAP_FROM_S)
     return lines["up"][1] - lines["down"][1]
+
+
+def bend(errors, charges):
+    """Largest departure, with its sign, of the curve's points within BEND_SPAN_S of zero phase error
+    from the outer lines of line_gap: the up line for late divider edges, the down line for early
+    ones, and the nearer of the two at zero, where the curve crosses the step."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    lines, _ = two_lines(errors, charges, LINE_GAP_FROM_S)
+    inside = np.abs(errors) <= BEND_SPAN_S + 1e-15
+    if not np.any(inside):
+        raise BenchError(f"no phase error within {BEND_SPAN_S * 1e12:.0f} ps of zero to read the bend on")
+    up = lines["up"][0] * errors + lines["up"][1]
+    down = lines["down"][0] * errors + lines["down"][1]
+    nearer = np.where(np.abs(charges - up) < np.abs(charges - down), up, down)
+    reference = np.where(errors > 0, up, np.where(errors < 0, down, nearer))
+    departure = (charges - reference)[inside]
+    return float(departure[np.argmax(np.abs(departure))])
 
 
 def charge_table(curves):
@@ -355,9 +395,11 @@ def scale_to_charge(pump, curves, overlap):
         side[f"pump_curve_beta_{tap}"] = lines["up"][0] / lines["down"][0]
         side[f"pump_curve_residual_fc_{tap}"] = residual * 1e15
         side[f"pump_line_gap_fc_{tap}"] = line_gap(run["error"], run["charge"]) * 1e15
+        side[f"pump_bend_fc_{tap}"] = bend(run["error"], run["charge"]) * 1e15
         side[f"pump_curve_{tap}_v"] = run["out_v"]
     side["pump_curve_residual_fc"] = max(side[f"pump_curve_residual_fc_{tap}"] for tap in CHARGE_TAPS)
     side["pump_line_gap_fc"] = max((side[f"pump_line_gap_fc_{tap}"] for tap in CHARGE_TAPS), key=abs)
+    side["pump_bend_fc"] = max((side[f"pump_bend_fc_{tap}"] for tap in CHARGE_TAPS), key=abs)
     for name in ("up", "down"):
         dc_table = pump[f"pump_{name}_gain_{benchkit.GAIN_CODE}"]
         ratios = [slopes[tap][name] / float(np.interp(run["out_v"], VCTRL_POINTS, dc_table))
@@ -1167,16 +1209,47 @@ BLOCK_DECKS = (("fit_pfd", pfd_deck), ("fit_pump", pump_deck), ("fit_filter", fi
                *((f"fit_pump_charge_{tap}", partial(pump_charge_deck, tap=tap)) for tap in CHARGE_TAPS))
 
 
+def rebuilt_curves(logs):
+    """Each tap's curve rebuilt from its run order, with the memory ratio refitted on the rebuilt
+    table until the two agree, and the memory figures against the final table. The stretch's phase
+    errors come from the middle tap's curve as run, because that is what its deck was given."""
+    names = {tap: f"fit_pump_charge_{tap}" for tap in CHARGE_TAPS}
+    as_run = {tap: charge_figures(logs[name], name) for tap, name in names.items()}
+    errors = memory_errors(as_run["mid"])
+    side, lines = memory_figures(logs[MEMORY_NAME], charge_table(as_run), errors)
+    first = ratio = side["pump_memory_ratio"]
+
+    # A single refit leaves about a tenth of the ratio's own error, 0.1 fC at 1.5 ns for m of 0.04, so
+    # the rebuild is repeated until the ratio holds still.
+    for rounds in range(1, MEMORY_ROUNDS + 1):
+        curves = {tap: charge_figures(logs[name], name, ratio=ratio) for tap, name in names.items()}
+        side, lines = memory_figures(logs[MEMORY_NAME], charge_table(curves), errors)
+        moved = abs(side["pump_memory_ratio"] - ratio)
+        if moved < MEMORY_RATIO_SETTLED:
+            break
+        ratio = side["pump_memory_ratio"]
+    else:
+        raise BenchError(f"pump memory: the ratio still moved by {moved:.2g} after {MEMORY_ROUNDS} rebuilds of the "
+                         f"charge table")
+    side["pump_memory_ratio"] = ratio
+    side["pump_memory_ratio_as_run"] = first
+    side["pump_memory_rounds"] = rounds
+    side["pump_line_gap_as_run_fc"] = max((line_gap(curve["error"], curve["charge"]) for curve in as_run.values()),
+                                          key=abs) * 1e15
+    side["pump_bend_as_run_fc"] = max((bend(curve["error"], curve["charge"]) for curve in as_run.values()),
+                                      key=abs) * 1e15
+    return curves, side, lines
+
+
 def block_figures(logs):
     """Pump, filter and PFD parameters with their side figures from their logs, and the divider's top
     frequency when its log is among them."""
     gains = 2 ** benchkit.GAIN_BITS
     pump, side = pump_figures(logs["fit_pump"], gains)
     overlap, offset = pfd_figures(logs["fit_pfd"])
-    curves = {tap: charge_figures(logs[f"fit_pump_charge_{tap}"], f"fit_pump_charge_{tap}") for tap in CHARGE_TAPS}
+    curves, memory_side, memory_lines = rebuilt_curves(logs)
     pump, curve_side = scale_to_charge(pump, curves, overlap)
     side.update(curve_side)
-    memory_side, memory_lines = memory_figures(logs[MEMORY_NAME], charge_table(curves), memory_errors(curves["mid"]))
     side.update(memory_side)
     side["pump_memory_lines"] = "\n".join(memory_lines)
     pump["pump_memory_ratio"] = np.array([memory_side["pump_memory_ratio"]])

@@ -41,6 +41,7 @@ FLOOR_MARGIN_DB = 10.0
 SPUR_SETTLE = 4096
 SPUR_HARMONICS = 16
 WIDE_BETA = 1.5
+LOCK_TOLERANCE_V = 0.02                     # a moved band's lock point against the one asked for
 
 # COLD START
 COLD_RATIOS = (23.4, 24.0, 24.6)
@@ -387,26 +388,38 @@ def worst(rows, key):
     return max(rows, key=key)
 
 
-def spur_scenario(nint, frac, track, beta=None, record=SPUR_RECORD):
-    control = ENABLE | TRIM_OVERRIDE | (TRACK if track else 0)
-    actions = setup_writes(nint, frac, control)
+def spur_scenario(nint, frac, track, beta=None, record=SPUR_RECORD, band=None, substitute=None):
+    control = ENABLE | TRIM_OVERRIDE | (TRACK if track else 0) | (0 if band is None else BAND_OVERRIDE)
+    actions = setup_writes(nint, frac, control, band)
     if beta is not None:
         actions.insert(0, (1, "beta", beta))
-    return model.scenario_text(LOCK_LIMIT + record, watch=STATUS, actions=actions)
+    overrides = None if band is None else {f"vco_band_{band:02d}": substitute}
+    return model.scenario_text(LOCK_LIMIT + record, watch=STATUS, overrides=overrides, actions=actions)
 
 
-def measure_word(parameters, values, nint, frac, folder, track=True, beta=None, record=SPUR_RECORD):
-    """Fractional spurs of one word with the pump as fitted and the trim held at its nominal code."""
+def measure_word(parameters, values, nint, frac, folder, track=True, beta=None, record=SPUR_RECORD, band=None,
+                 lock_vctrl=None):
+    """Fractional spurs of one word with the pump as fitted and the trim held at its nominal code, where
+    the band search lands, or in the given band moved so that the loop locks at lock_vctrl."""
+    if (band is None) != (lock_vctrl is None):
+        raise MeasurementError("a moved band needs its lock point, and a lock point its band")
     label = f"NINT {nint}, FRAC 0x{frac:06X}" + ("" if beta is None else f", beta {beta}") + \
-        f", tracking {'on' if track else 'off'}"
+        f", tracking {'on' if track else 'off'}" + ("" if band is None else f", band {band} moved to {lock_vctrl} V")
     reference_hz = values["reference_hz"][0]
     ratio = nint + frac / ONE
-    result = run_checked(label, parameters, spur_scenario(nint, frac, track, beta, record), folder)
+    substitute = None if band is None else band_substitute(values, band, ratio, lock_vctrl)
+    result = run_checked(label, parameters, spur_scenario(nint, frac, track, beta, record, band, substitute), folder)
     trace = result.trace
     begin = lock_cycle(trace, label) + SPUR_SETTLE
     if begin + record > trace["cycle"][-1] + 1:
         raise MeasurementError(f"{label}: locked only at cycle {begin - SPUR_SETTLE}, too late for the record")
     part = window(trace, begin, record, label)
+    vctrl = float(np.mean(part["vctrl"]))
+    if band is not None:
+        if np.any(part["band"] != band):
+            raise MeasurementError(f"{label}: the band override did not hold (band {part['band'][-1]})")
+        if abs(vctrl - lock_vctrl) > LOCK_TOLERANCE_V:
+            raise MeasurementError(f"{label}: locked at {vctrl:.3f} V instead of {lock_vctrl} V")
     phase = output_phase(part, ratio, reference_hz) * ratio * reference_hz
     rows = spur_levels(phase, frac / ONE)
     harmonic, offset, level, over, _ = worst(rows, key=lambda row: row[2])
@@ -416,16 +429,25 @@ def measure_word(parameters, values, nint, frac, folder, track=True, beta=None, 
     return {"case": label, "nint": nint, "frac": frac, "harmonic": harmonic, "offset_hz": offset * reference_hz,
             "spur_dbc": level, "over_floor_db": over, "floor_dbc": max(row[4] for row in rows),
             "band": int(part["band"][-1]), "gain": int(part["gain"][-1]), "trim": int(part["trim"][-1]), "rows": rows,
-            "cpu_s": float(result.summary["cpu_s"])}
+            "vctrl": vctrl, "lock_vctrl": lock_vctrl, "cpu_s": float(result.summary["cpu_s"])}
 
 
-def spur_dbc(parameters, folder=None, jobs=1, words=SPUR_WORDS):
-    """Worst fractional spur over the word sweep, tracking on, pump untrimmed; returns (worst, every word)."""
+def spur_dbc(parameters, folder=None, jobs=1, words=SPUR_WORDS, ends=LOCK_POINTS):
+    """Worst fractional spur, tracking on, pump untrimmed, over the word sweep where the band search
+    lands and over the sweep's worst word locked at each end of the usable vctrl, in the band where it
+    landed moved as the bandwidth cases move theirs. Returns (worst, every case)."""
     values = read_parameters(parameters)
     folder = Path(folder or RUNS / "spurs")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda word: measure_word(parameters, values, *word,
                                                           folder / f"{word[0]}_{word[1]:06x}"), words))
+        landed = worst(results, key=lambda result: result["spur_dbc"])
+
+        # After lock the temperature moves vctrl over the whole usable range.
+        nint, frac, band = landed["nint"], landed["frac"], landed["band"]
+        results += list(pool.map(lambda vctrl: measure_word(parameters, values, nint, frac,
+                                                            folder / f"{nint}_{frac:06x}_v{vctrl}", band=band,
+                                                            lock_vctrl=vctrl), ends))
     for result in results:
         if result["floor_dbc"] > SPUR_LIMIT_DBC - FLOOR_MARGIN_DB:
             raise MeasurementError(f"{result['case']}: the floor under a spur offset reaches "
@@ -490,7 +512,8 @@ def transfer_lines(cases):
 
 def spur_line(result):
     first = result["rows"][0]
-    return (f"# {result['case']}: band {result['band']}, gain {result['gain']}, highest lobe at harmonic "
+    return (f"# {result['case']}: band {result['band']}, gain {result['gain']}, locked at {result['vctrl']:.3f} V, "
+            f"highest lobe at harmonic "
             f"{result['harmonic']} ({result['offset_hz'] / 1e3:.2f} kHz) {result['spur_dbc']:.1f} dBc, "
             f"{result['over_floor_db']:.1f} dB over the local floor, harmonic {first[0]} {first[2]:.1f} dBc and "
             f"{first[3]:.1f} dB over the floor")
@@ -508,9 +531,12 @@ def figure_lines(parameters, folder, jobs=1, figures=("bandwidth", "spurs", "col
     if "spurs" in figures:
         worst_word, results = spur_dbc(parameters, folder / "spurs", jobs)
         lines += [spur_line(result) for result in results]
+        landed = worst((result for result in results if result["lock_vctrl"] is None),
+                       key=lambda result: result["spur_dbc"])
         lines += [f"# worst: {worst_word['case']}", f"spur_dbc = {worst_word['spur_dbc']:.1f}",
                   f"spur_nint = {worst_word['nint']}", f"spur_frac = {worst_word['frac']}",
-                  f"spur_harmonic = {worst_word['harmonic']}"]
+                  f"spur_harmonic = {worst_word['harmonic']}", f"spur_vctrl_v = {worst_word['vctrl']:.3f}",
+                  f"spur_landed_dbc = {landed['spur_dbc']:.1f}"]
         cpu["spurs"] = sum(result["cpu_s"] for result in results)
     if "cold-start" in figures:
         worst_start, results = cold_start_us(parameters, folder / "cold", jobs)

@@ -904,3 +904,121 @@ def test_memory_ratio_known_answer():
     assert residual < 1e-20
     with pytest.raises(benchkit.BenchError, match="no charge"):
         fit.memory_ratio(np.zeros(10), np.zeros(10))
+
+
+# CHARGE TABLE IN ITS RUN ORDER
+
+def bent_curve(errors=fit.CHARGE_ERRORS):
+    """Two lines with a 120 ps overlap, a dip of 0.3 fC at -100 ps and a hump of 0.15 fC at +150 ps."""
+    errors = np.asarray(errors)
+    shape = -0.3e-15 * np.exp(-((errors + 100e-12) / 60e-12) ** 2) + 0.15e-15 * np.exp(-((errors - 150e-12) / 40e-12) ** 2)
+    return straight_curve(100e-6, 96e-6, errors) + shape
+
+
+def run_in_order(table, ratio, first=None):
+    """Charges of a run under Q[k] = T[k] - m (T[k] + Q[k-1]); the cycle before the first carries
+    the first cycle's own charge unless first is given."""
+    charges = np.zeros_like(table)
+    for k, value in enumerate(table):
+        if k == 0 and first is None:
+            charges[0] = value * (1 - ratio) / (1 + ratio)
+        else:
+            charges[k] = value - ratio * (value + (first if k == 0 else charges[k - 1]))
+    return charges
+
+
+def test_rebuild_charges_known_answer():
+    # In the run's order 0, +50, -50, +100, ... every up point from 100 ps follows a down pulse 50 ps
+    # shorter, so the run reads it low by m (I_up X - I_dn (X - 50 ps)). The rebuild must return the
+    # table exactly.
+    table = bent_curve()
+    charges = run_in_order(table, 0.05)
+    index = fit.CHARGE_ERRORS.index(1.5e-9)
+    assert table[index] - charges[index] == pytest.approx(0.05 * (100e-6 * 1.62e-9 - 96e-6 * 1.32e-9), rel=1e-3)
+    assert fit.rebuild_charges(charges, 0.05) == pytest.approx(table, abs=1e-22)
+    assert fit.rebuild_charges(charges, -0.05) != pytest.approx(table, abs=1e-17)
+    assert np.array_equal(fit.rebuild_charges(charges, 1e-300), charges * (1 + 1e-300))
+
+
+def test_rebuild_charges_refuse_a_wild_ratio_or_garbled_charges():
+    charges = run_in_order(bent_curve(), 0.02)
+    with pytest.raises(benchkit.BenchError, match="memory ratio 0.5 is not within 0.5 of zero"):
+        fit.rebuild_charges(charges, 0.5)
+    with pytest.raises(benchkit.BenchError, match="missing or not finite"):
+        fit.rebuild_charges(np.where(np.arange(charges.size) == 3, np.nan, charges), 0.02)
+    with pytest.raises(benchkit.BenchError, match="missing or not finite"):
+        fit.rebuild_charges(charges[:1], 0.02)
+
+
+def test_charge_figures_rebuild_before_sorting():
+    table = bent_curve()
+    curve = fit.charge_figures(charge_log(run_in_order(table, 0.03), 0.85), "fit_pump_charge_mid", ratio=0.03)
+    order = np.argsort(fit.CHARGE_ERRORS)
+    assert curve["charge"] == pytest.approx(table[order], abs=2e-19)
+
+
+def stretch_logs(table, ratio):
+    """Charge runs at three taps and the memory stretch, all under the memory law with the same table."""
+    logs = {f"fit_pump_charge_{tap}": charge_log(run_in_order(table, ratio), volts)
+            for tap, volts in (("lo", 0.55), ("mid", 0.85), ("hi", 1.15))}
+    errors = fit.memory_errors(fit.charge_figures(logs["fit_pump_charge_mid"], "fit_pump_charge_mid"))
+    points = np.array(fit.CHARGE_ERRORS)
+    order = np.argsort(points)
+    stretch = run_in_order(np.interp(errors, points[order], table[order]), ratio, first=0.0)
+    logs[fit.MEMORY_NAME] = charge_log(stretch, 0.85, errors)
+    return logs
+
+
+def test_rebuilt_curves_recover_the_table_and_the_memory():
+    table = bent_curve()
+    curves, side, lines = fit.rebuilt_curves(stretch_logs(table, 0.04))
+    order = np.argsort(fit.CHARGE_ERRORS)
+    assert side["pump_memory_ratio"] == pytest.approx(0.04, abs=1e-4)
+    assert side["pump_memory_ratio_as_run"] < 0.038
+    assert side["pump_memory_residual_fc"] < 0.001
+    for tap in fit.CHARGE_TAPS:
+        assert curves[tap]["charge"] == pytest.approx(table[order], abs=0.001e-15)
+    gap = fit.line_gap(curves["mid"]["error"], curves["mid"]["charge"])
+    assert gap == pytest.approx(0, abs=0.001e-15)
+    assert side["pump_line_gap_as_run_fc"] < -0.5
+    assert len(lines) == fit.MEMORY_LEAD + fit.MEMORY_CYCLES
+
+
+def test_rebuilt_curves_fail_when_the_ratio_does_not_settle(monkeypatch):
+    monkeypatch.setattr(fit, "MEMORY_ROUNDS", 1)
+    with pytest.raises(benchkit.BenchError, match="the ratio still moved by 0.0034 after 1 rebuilds"):
+        fit.rebuilt_curves(stretch_logs(bent_curve(), 0.04))
+
+
+# BEND NEAR ZERO
+
+def test_bend_known_answer_in_both_orders():
+    # On two lines with a 0.4 fC step, departures planted at -100 and +150 ps; the largest in
+    # magnitude wins, with its sign. At zero the curve is held to the nearer line.
+    errors = np.array(fit.CHARGE_ERRORS)
+    lines = straight_curve(100e-6, 96e-6, errors) + np.where(errors > 0, 0.4e-15, 0.0)
+    for low, high in ((-0.30e-15, 0.35e-15), (-0.35e-15, 0.30e-15)):
+        charges = lines + np.select([errors == -100e-12, errors == 150e-12], [low, high], 0.0)
+        expected = low if abs(low) > abs(high) else high
+        assert fit.bend(errors, charges) == pytest.approx(expected, abs=1e-21)
+    zero = lines + np.where(errors == 0, -0.5e-15, 0.0)
+    assert fit.bend(errors, zero) == pytest.approx(-0.5e-15, abs=1e-21)
+    assert fit.bend(errors, lines) == pytest.approx(0, abs=1e-21)
+
+
+def test_bend_refuses_a_curve_without_points_near_zero():
+    errors = np.array([e for e in fit.CHARGE_ERRORS if abs(e) > 300e-12])
+    with pytest.raises(benchkit.BenchError, match="no phase error within 200 ps"):
+        fit.bend(errors, straight_curve(100e-6, 96e-6, errors))
+
+
+def test_scale_to_charge_prints_the_largest_bend_over_the_taps():
+    errors = np.sort(fit.CHARGE_ERRORS)
+    for low, high in ((-0.2e-15, 0.3e-15), (-0.3e-15, 0.2e-15)):
+        curves = {}
+        for tap, volts, planted in (("lo", 0.55, low), ("mid", 0.85, 0.0), ("hi", 1.15, high)):
+            charges = straight_curve(100e-6, 97e-6, errors) + np.where(errors == 50e-12, planted, 0.0)
+            curves[tap] = {"error": errors, "charge": charges, "out_v": volts}
+        _, side = fit.scale_to_charge(flat_pump(100e-6), curves, 112e-12)
+        assert side["pump_bend_fc"] == pytest.approx((low if abs(low) > abs(high) else high) * 1e15, abs=1e-6)
+        assert side["pump_bend_fc_mid"] == pytest.approx(0, abs=1e-6)

@@ -468,6 +468,71 @@ def test_transfer_case_real_logic(rtl):
     assert 0.7 < case["linear_bandwidth_mhz"] < 1.6 and 0 < case["linear_peaking_db"] < 2
 
 
+# SPURS ACROSS VCTRL
+
+def test_spur_scenario_moves_the_band_only_when_asked():
+    curve = np.linspace(2.3e9, 2.5e9, 9)
+    moved = bench.spur_scenario(24, 0x004000, True, band=15, substitute=curve).splitlines()
+    writes = [line.split()[1:] for line in moved if line.startswith("at ")]
+    assert [str(bench.SETUP_CYCLE + 8), "write", str(bench.BAND), "15"] in writes
+    assert writes[-1][1:] == ["write", str(bench.CTRL),
+                              str(bench.ENABLE | bench.TRIM_OVERRIDE | bench.TRACK | bench.BAND_OVERRIDE)]
+    assert [line for line in moved if line.startswith("set ")] == [
+        "set vco_band_15 " + " ".join(repr(float(value)) for value in curve)]
+    landed = bench.spur_scenario(24, 0x004000, True)
+    assert "\nset " not in landed and f"write {bench.BAND} " not in landed
+    assert f"write {bench.CTRL} {bench.ENABLE | bench.TRIM_OVERRIDE | bench.TRACK}\n" in landed
+
+
+def test_moved_word_needs_its_lock_point():
+    values = bench.read_parameters(CASE)
+    with pytest.raises(MeasurementError, match="a moved band needs its lock point"):
+        bench.measure_word(CASE, values, 24, 0x004000, RUNS / "none", band=15)
+
+
+@pytest.mark.parametrize("levels", [(-60.0, -50.0, -55.0), (-50.0, -60.0, -55.0)])
+@pytest.mark.parametrize("ends", [(-48.0, -52.0), (-52.0, -48.0), (-56.0, -57.0)])
+def test_spur_sweep_locks_its_worst_word_at_both_ends(monkeypatch, tmp_path, levels, ends):
+    words = ((24, 0x000400), (24, 0x004000), (23, 0xFFFC00))
+    calls = []
+
+    def measure(parameters, values, nint, frac, folder, band=None, lock_vctrl=None):
+        calls.append((nint, frac, band, lock_vctrl))
+        index = words.index((nint, frac))
+        level = levels[index] if band is None else ends[bench.LOCK_POINTS.index(lock_vctrl)]
+        return {"case": f"{frac:06x} {lock_vctrl}", "nint": nint, "frac": frac, "band": 10 + index,
+                "spur_dbc": level, "floor_dbc": -80.0, "lock_vctrl": lock_vctrl}
+
+    monkeypatch.setattr(bench, "measure_word", measure)
+    worst_case, results = bench.spur_dbc(CASE, tmp_path, jobs=2, words=words)
+    landed = int(np.argmax(levels))
+    assert sorted(calls[len(words):]) == [(*words[landed], 10 + landed, 0.45), (*words[landed], 10 + landed, 1.25)]
+    assert len(results) == len(words) + 2
+    assert worst_case["spur_dbc"] == max(max(levels), *ends)
+    assert worst_case["lock_vctrl"] == (None if max(levels) > max(ends) else bench.LOCK_POINTS[int(np.argmax(ends))])
+
+
+def test_spur_sweep_fails_when_an_end_fails(monkeypatch, tmp_path):
+    def measure(parameters, values, nint, frac, folder, band=None, lock_vctrl=None):
+        if lock_vctrl == 1.25:
+            raise MeasurementError("band 12 moved to 1.25 V: locked at 1.100 V instead of 1.25 V")
+        return {"case": "word", "nint": nint, "frac": frac, "band": 12, "spur_dbc": -50.0, "floor_dbc": -80.0,
+                "lock_vctrl": lock_vctrl}
+
+    monkeypatch.setattr(bench, "measure_word", measure)
+    with pytest.raises(MeasurementError, match="locked at 1.100 V instead of 1.25 V"):
+        bench.spur_dbc(CASE, tmp_path, words=((24, 0x004000),))
+
+
+def test_moved_word_locks_at_the_asked_vctrl(rtl):
+    values = bench.read_parameters(CASE)
+    result = bench.measure_word(CASE, values, 24, 0x004000, RUNS / "spur_moved", record=1 << 14, band=15,
+                                lock_vctrl=0.45)
+    assert result["vctrl"] == pytest.approx(0.45, abs=bench.LOCK_TOLERANCE_V)
+    assert result["band"] == 15 and result["trim"] == bench.TRIM_NOMINAL and result["lock_vctrl"] == 0.45
+    assert "band 15 moved to 0.45 V" in result["case"]
+
+
 # PRINTED ROWS
 
 def stub_figures(monkeypatch, calls, cold_error=None):
@@ -476,9 +541,10 @@ def stub_figures(monkeypatch, calls, cold_error=None):
               "linear_peaking_db": 1.5, "linear_current_ua": 100.0, "linear_slope_mhz_per_v": 30.0, "cpu_s": 1.0}
              for index, case in enumerate(bench.transfer_cases())]
     words = [{"case": f"word {index}", "nint": 24, "frac": 0x000400 << index, "band": 12, "gain": 3,
-              "harmonic": 2 + index, "offset_hz": 2e4, "spur_dbc": level,
+              "harmonic": 2 + index, "offset_hz": 2e4, "spur_dbc": level, "vctrl": vctrl, "lock_vctrl": lock,
               "over_floor_db": 1.0, "rows": [(1, 0.01, -90.0, 2.0, -95.0)], "cpu_s": 2.0}
-             for index, level in enumerate((-80.0, -61.5, -75.0))]
+             for index, (level, vctrl, lock) in enumerate(((-80.0, 0.8, None), (-61.5, 0.451, 0.45),
+                                                           (-75.0, 0.85, None)))]
     starts = [{"case": f"cold start at N {ratio}", "cold_start_us": time, "band": 12, "cpu_s": 0.5}
               for ratio, time in ((23.4, 80.5), (24.6, 82.25))]
 
@@ -520,7 +586,9 @@ def test_figure_lines_put_each_value_under_its_case(monkeypatch, tmp_path):
     assert lines[last + 1:last + 6] == ["peaking_db = 1.70", "linear_bandwidth_mhz = 1.000", "linear_peaking_db = 1.50",
                                         "bandwidth_gap_pct = -13.0", "peaking_gap_db = 0.20"]
     assert lines[lines.index("spur_dbc = -61.5") - 1] == "# worst: word 1"
-    assert lines[lines.index("spur_dbc = -61.5") + 1:][:3] == ["spur_nint = 24", "spur_frac = 2048", "spur_harmonic = 3"]
+    assert lines[lines.index("spur_dbc = -61.5") + 1:][:5] == ["spur_nint = 24", "spur_frac = 2048", "spur_harmonic = 3",
+                                                               "spur_vctrl_v = 0.451", "spur_landed_dbc = -75.0"]
+    assert "# word 1: band 12, gain 3, locked at 0.451 V, highest lobe" in "\n".join(lines)
     assert lines[-1] == "cold_start_us = 82.25"
     assert cpu == {"transfer": 8.0, "spurs": 6.0, "cold_start": 1.0}
 
