@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -597,3 +599,23 @@ def test_figure_lines_fail_with_a_failed_run(monkeypatch, tmp_path):
     stub_figures(monkeypatch, [], cold_error="cold start at N 24.6: not locked at cycle 50000 (state 8)")
     with pytest.raises(MeasurementError, match="not locked at cycle 50000"):
         bench.figure_lines("fitted.params", tmp_path)
+
+
+# FAULT
+
+def test_pump_gain_fault_applies_and_swaps_both_arrays(tmp_path):
+    root = model.ROOT
+    path = root / "tests" / "faults" / "pump_gain_bits_swapped.patch"
+    assert path.read_text().startswith("Deliberate test bug")
+    (tmp_path / "blocks").mkdir()
+    (tmp_path / "blocks" / "chargepump.spice").write_text((root / "blocks" / "chargepump.spice").read_text())
+    done = subprocess.run(["patch", "-p1", "-i", str(path)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    units = {}
+    for line in (tmp_path / "blocks" / "chargepump.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("XMup_gain2", "XMup_gain3", "XMdown_gain2", "XMdown_gain3",
+                                  "XMdown_gain2_cascode", "XMdown_gain3_cascode"):
+            units[words[0]] = int(next(word for word in words if word.startswith("m="))[2:])
+    assert units == {"XMup_gain2": 32, "XMup_gain3": 16, "XMdown_gain2": 16, "XMdown_gain2_cascode": 16,
+                     "XMdown_gain3": 8, "XMdown_gain3_cascode": 8}

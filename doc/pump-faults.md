@@ -42,3 +42,36 @@ steps between the charge curve's lines at 1.11, 1.07 and 0.72 fC at the taps lo,
 0.44, 0.66 and 0.99 fC clean. It is now the sign-off's `[[fault]]` `pump_units_on_switch_node`
 on the spur row. The catch rests on the spur's small margin at ss (0.2 dB); the other two slips
 were not run again.
+
+## Gain bits 2 and 3 swapped
+
+The slip's catch moved with every change near the spur row. Locking the spur sweep's worst word at
+both ends of the usable vctrl and rebuilding the charge table from its run order (commit b9260a2)
+moved the clean ss figure from -45.3 to -45.6 dBc on the same fitted logs, so the window in which the
+slip lands past -45 dBc is a few tenths of a decibel wide. The slip's patch stays in `tests/faults/`
+with its runs above, and it left sign-off.
+
+Its place is taken by a slip that moves a model row on its own:
+`tests/faults/pump_gain_bits_swapped.patch` swaps the unit counts of gain bits 2 and 3 in both the
+up and the down arrays of `blocks/chargepump.spice` (bit 2 steers 80 uA, bit 3 40 uA). The model fit
+measures every code's current, but the logic's gain calibration takes each code as (4 + code) x
+10 uA, so the codes it picks give the wrong loop gain. It is the sign-off's `[[fault]]`
+`pump_gain_bits_swapped` on the bandwidth row.
+
+We ran it once on a copy of the tree of b9260a2 with the patch applied, at tt
+(`build/venv/bin/python -m guarsyn.loopbench model --corner tt --folder build/fit/tt` in the copy,
+outside sign-off, model fitted on the schematic, 587 s of CPU and 5 minutes of wall time):
+
+| case | gain code | pump at the lock point (uA) | bandwidth (MHz) | peaking (dB) |
+|---|---|---|---|---|
+| N 23.4, band 31, lock at 0.45 V | 10 | 94.3 | 0.726 | 1.49 |
+| N 23.4, band 31, lock at 1.25 V | 9 | 84.5 | 0.601 | 1.72 |
+| N 23.4, band 0, lock at 0.45 V | 4 | 113.2 | 1.330 | 1.10 |
+| N 23.4, band 0, lock at 1.25 V | 4 | 112.6 | 1.238 | 1.11 |
+| N 24.6, band 31, lock at 0.45 V | 10 | 94.9 | 0.692 | 1.55 |
+| N 24.6, band 31, lock at 1.25 V | 10 | 93.9 | 0.633 | 1.65 |
+| N 24.6, band 0, lock at 0.45 V | 4 | 113.8 | 1.271 | 1.12 |
+| N 24.6, band 0, lock at 1.25 V | 5 | 122.0 | 1.273 | 1.11 |
+
+Three cases fall under 0.7 MHz, so the bandwidth row fails. The same run gave a worst spur of
+-47.4 dBc and a cold start of 100.7 us.
