@@ -44,6 +44,34 @@ the nominal code, as before with the pulse runs. The curves go into the paramete
 A side whose line rises by less than 1 uA is refused, as are a missing or garbled cycle, a cycle
 that ran at another phase error than the one given, and taps whose voltages do not rise.
 
+### Table in its run order
+
+The model's pump reads each table value as the charge after a cycle of the opposite sign and equal
+size, under its memory law Q[k] = T[k] - m (T[k] + Q[k-1]) (section Memory). The charge runs do
+not quite give that. They run 0, +50, -50, +100, -100 ps and so on, so every up point from 100 ps
+on follows a down pulse 50 to 300 ps shorter, and under the same law it reads low by
+m (I_up X - I_dn X_prev). The fit therefore rebuilds each tap's table from its cycles in run order:
+
+    T[k] = (Q[k] + m Q[k-1]) / (1 - m)
+
+The deck's first edge, which is not counted, also runs at zero phase error, so the first cycle's
+own charge stands in for the cycle before it. m is first fitted on the memory stretch against the
+table as run. The table is then rebuilt with it and m fitted again, and the two steps repeat until
+m moves by less than 1e-5, at most ten times (a bench error otherwise). A single refit leaves about
+a tenth of the first fit's error: on a planted m of 0.04 it gives 0.0396, which shifts the table by
+0.1 fC at 1.5 ns, so we iterate. Four rounds settle it at tt and ss. The lines, the step, the bend,
+the DC scaling and the parameter file all take the rebuilt table, and the file's
+`pump_memory_ratio` is the m it was rebuilt with. The fit also prints `pump_memory_ratio_as_run`,
+`pump_line_gap_as_run_fc` and `pump_bend_as_run_fc` from the table as run.
+
+### Bend
+
+`pump_bend_fc` is the largest departure, with its sign, of the curve's points within 200 ps of zero
+phase error from the two outer lines of `pump_line_gap_fc` (lines from 350 ps to 1.5 ns): the up
+line for positive errors, the down line for negative ones, and the nearer of the two at zero,
+where the curve crosses the step. It is printed for each tap and as the largest over the taps,
+because the spur follows the whole curve within about 350 ps of zero, not the step alone.
+
 ## Model
 
 At the later edge of each cycle the pump takes the table's charge at that phase error and the pump
@@ -241,3 +269,53 @@ ss, and the linear loop beside the model takes the same factor M(z) = (1 - m) / 
 `tests/test_linearloop.py` holds M(z) to the recursion, `tests/test_modelbench.py` holds the
 model and the linear loop together at a memory ten times the fitted one, and `tests/test_fit.py`
 finds a planted memory and a planted sign pattern.
+
+### Table rebuilt from its run order, before and after
+
+Figures from the model fit on the schematic. Before is the table as run: at tt and ss the fitted
+files and logs of the model bench on commit 49ef75f
+(`build/venv/bin/python -m guarsyn.loopbench model --corner C --folder build/fit/C`). That run
+stopped at ff on the PFD fit (see below), so the ff before column is the same logs as the ff after
+column refitted by the fit of 49ef75f. After is commit b9260a2 with the same command at tt and ss,
+and `signoff sim signoff/guarsyn.toml model --corner ff` at ff. Every charge, stretch and DC log
+of the after runs at tt and ss is the same as before to the printed digit; only the fit differs.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `pump_line_gap_fc`, taps lo, mid, hi | -0.11, 0.02, 0.87 | 0.18, 0.31, 1.16 | 0.48, 0.64, 1.00 | 0.75, 0.92, 1.28 | -1.05, -1.35, 0.15 | -0.85, -1.15, 0.34 |
+| `pump_bend_fc`, taps lo, mid, hi | -0.39, -0.36, -0.78 | -0.52, -0.47, -0.99 | -0.33, -0.43, -0.71 | -0.53, -0.63, -0.91 | -0.69, -1.33, -0.94 | -0.70, -1.34, -1.09 |
+| `pump_memory_ratio` | 0.0178 | 0.0197 | 0.0208 | 0.0230 | 0.0103 | 0.0114 |
+| `pump_memory_residual_fc` | 0.161 | 0.211 | 0.138 | 0.148 | 0.290 | 0.331 |
+| `pump_memory_fc` | 0.499 | 0.564 | 0.475 | 0.525 | 0.443 | 0.497 |
+
+The spur moves the other way from the step. With the step at the middle tap at ss raised from 0.64
+to 0.92 fC, the worst spur of the sweep falls by 0.5 to 1.0 dB at every corner
+(`doc/failures/model-spur-across-vctrl.md`). The step is not what sets the spur once the bend is
+as large as it is.
+
+The memory stretch does not bear the rebuild out. It runs the quantizer's own sequence on
+transistors, and the model's law with its fitted m should predict each of its cycles from the
+table. With the rebuilt table the rms that the law leaves grows at every corner (table above). By
+kind of cycle pair, the mean of what the law leaves (fC, judged cycles of the same runs) shows
+where:
+
+| corner, table | up after down, under 400 ps | up after down, 600 ps | down after up | up after up | down after down |
+|---|---|---|---|---|---|
+| tt, as run | +0.015 | +0.125 | -0.044 | -0.043 | -0.080 |
+| tt, rebuilt | -0.117 | -0.325 | -0.050 | -0.091 | -0.180 |
+| ss, as run | +0.073 | +0.250 | -0.044 | -0.020 | -0.076 |
+| ss, rebuilt | -0.078 | -0.203 | -0.075 | -0.088 | -0.197 |
+
+An up cycle after a down cycle of about its own size is the case that the table stands for, and
+there the table as run is closer at tt and both miss by about as much at ss. The rebuild raises the
+up points by about twice what the stretch shows. A rebuild with half the settled ratio leaves the
+least rms at ss (0.107 fC) but not at tt (0.165) or ff (0.305). One likely cause, not confirmed, is
+that the memory lasts longer than one cycle: the filter's input recovers over about 49 ns, so in
+the table's alternating runs the earlier cycles partly cancel the last one, while the one-cycle m
+is fitted on the stretch, where runs of one sign add up. The rebuild as the model's own law asks
+stays in the fit, and the spur figures after it are given beside those of the table as run.
+
+At ff the model bench run outside sign-off stops on the PFD fit ("meas tran early_change ...
+failed!" in `fit_pfd`, decision runs 1 and 3 at a 3 ps and 300 ps lead) on commit 49ef75f and on
+b9260a2 alike. The same deck passes under `signoff sim`, whose ngspice starts with its own
+settings (`ngbehavior=hsa`, `numdgt=10` and others in its `.spiceinit`).

@@ -45,11 +45,13 @@ were not run again.
 
 ## Gain bits 2 and 3 swapped
 
-The slip's catch moved with every change near the spur row. Locking the spur sweep's worst word at
-both ends of the usable vctrl and rebuilding the charge table from its run order (commit b9260a2)
-moved the clean ss figure from -45.3 to -45.6 dBc on the same fitted logs, so the window in which the
-slip lands past -45 dBc is a few tenths of a decibel wide. The slip's patch stays in `tests/faults/`
-with its runs above, and it left sign-off.
+The slip's catch rests on where the clean ss spur sits, and that moved with every change near the
+spur row. On the fitted logs of commit 49ef75f at ss the clean sweep gives -45.3 dBc where the band
+search lands, -44.8 dBc once the worst word is also locked at 0.45 V (past the row with no fault),
+and -45.6 dBc with that case and the charge table rebuilt from its run order (commit b9260a2,
+`doc/failures/model-spur-across-vctrl.md`). A fault whose catch depends on a few tenths of a
+decibel either way is not a test of the design, so the slip left sign-off. Its patch stays in
+`tests/faults/` with its runs above. It was not run again on b9260a2.
 
 Its place is taken by a slip that moves a model row on its own:
 `tests/faults/pump_gain_bits_swapped.patch` swaps the unit counts of gain bits 2 and 3 in both the
@@ -74,4 +76,5 @@ outside sign-off, model fitted on the schematic, 587 s of CPU and 5 minutes of w
 | N 24.6, band 0, lock at 1.25 V | 5 | 122.0 | 1.273 | 1.11 |
 
 Three cases fall under 0.7 MHz, so the bandwidth row fails. The same run gave a worst spur of
--47.4 dBc and a cold start of 100.7 us.
+-47.4 dBc and a cold start of 100.7 us. The patched copy was run at tt only; sign-off runs it at
+every corner.

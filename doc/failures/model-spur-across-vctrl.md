@@ -1,0 +1,48 @@
+# Spur at ss past the row with the loop locked at 0.45 V
+
+The spur sweep judged each word only where the band search landed it, between 0.61 and 1.02 V of
+vctrl over the three corners. After lock the temperature moves vctrl across the whole usable 0.45 to
+1.25 V, so the sweep now also locks its worst word at both ends, in the band where that word landed,
+with the band's curve moved as the bandwidth cases move theirs (tracking on, trim held). Each case
+prints a comment line with its lock point, and `spur_dbc` is the worst of all of them.
+
+With the charge table as run, the end cases missed the row at ss.
+
+## Figures
+
+Worst fractional spur (dBc, model, worst word 0x004000, harmonic 1 unless named). Before is the
+table as run, from the fitted files of the model bench on commit 49ef75f at tt and ss and from
+the ff logs of the after run refitted by the fit of 49ef75f. The sweep with the end cases was run on
+those files by `build/venv/bin/python -m guarsyn.modelbench spurs --parameters FILE` at commit
+b9260a2. After is the model bench at b9260a2, with the table rebuilt from its run order
+(`doc/pump-charge.md`, section Table in its run order): `build/venv/bin/python -m guarsyn.loopbench
+model --corner C --folder build/fit/C` at tt and ss, and `signoff sim signoff/guarsyn.toml model
+--corner ff` at ff, where the first command stops on the PFD fit.
+
+| corner | band, landing vctrl (V) | landed, before | 0.45 V, before | 1.25 V, before | landed, after | 0.45 V, after | 1.25 V, after |
+|---|---|---|---|---|---|---|---|
+| tt | 12, 0.840 | -46.8 | -49.7 | -52.1 | -47.7 | -51.6 | -54.0 |
+| ss | 5, 0.663 | -45.3 | -44.8 | -45.5 | -46.3 | -45.6 | -47.2 |
+| ff | 19, 0.715 | -48.4 | -49.2 (harmonic 3) | -51.8 (harmonic 2) | -48.9 | -49.0 (harmonic 3) | -50.8 (harmonic 2) |
+
+So with the table as run the row misses at ss by 0.2 dB at 0.45 V, and with the rebuilt table it
+is met at every corner, by 0.6 dB at ss, again at 0.45 V. The sweep's two added runs cost 2 to 4 s
+of CPU a corner (model spur runs of 8.0, 9.0 and 10.9 s at tt, ss and ff against 5.8 and 5.3 s at
+tt and ss before).
+
+## How firm the margin is
+
+The pass at ss rests on the rebuilt table, and the memory stretch, the one run of the quantizer's
+own sequence on transistors, fits the rebuilt table worse than the table as run at every corner
+(`doc/pump-charge.md`). A table rebuilt with half the settled memory ratio fits the ss stretch best
+(0.107 fC rms left against 0.138 as run and 0.148 rebuilt) and gives -45.8, -45.2 and -46.3 dBc at
+ss landed, at 0.45 V and at 1.25 V (model bench's spur sweep on that file, outside the fit). By
+that estimate the margin at ss is about 0.2 dB.
+
+## Block changes
+
+No change to `blocks/chargepump.spice` or `blocks/pfd.spice` was tried, because the row is met at
+tt, ss and ff with the end cases on the rebuilt table. If the rebuild is withdrawn, the row misses
+at ss at 0.45 V, and the lever is the pump and PFD's charge curve within about 200 to 350 ps of zero
+phase error, whose bend (`pump_bend_fc`) is -0.53 to -0.91 fC at ss after the rebuild and -0.33 to
+-0.71 fC as run.
