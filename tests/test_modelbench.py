@@ -526,6 +526,24 @@ def test_spur_sweep_fails_when_an_end_fails(monkeypatch, tmp_path):
         bench.spur_dbc(CASE, tmp_path, words=((24, 0x004000),))
 
 
+@pytest.mark.parametrize("band, vctrl, message", [(15, 0.60, "locked at 0.600 V instead of 0.45 V"),
+                                                   (14, 0.45, "the band override did not hold \\(band 14\\)")])
+def test_moved_word_refuses_a_lock_off_its_point_or_band(monkeypatch, tmp_path, band, vctrl, message):
+    trace = records(bench.SPUR_SETTLE + 2048, start=0)
+    trace["ref_time"] = trace["cycle"] / REFERENCE
+    trace["div_time"] = trace["ref_time"]
+    trace["modulus"], trace["band"], trace["vctrl"], trace["flags"] = 24, band, vctrl, model.FLAG_LOCKED
+
+    class Done:
+        summary = {"result": "complete", "cpu_s": 1.0}
+
+    Done.trace = trace
+    monkeypatch.setattr(bench, "run_checked", lambda label, parameters, text, folder: Done)
+    values = bench.read_parameters(CASE)
+    with pytest.raises(MeasurementError, match=message):
+        bench.measure_word(CASE, values, 24, 0x004000, tmp_path, record=1024, band=15, lock_vctrl=0.45)
+
+
 def test_moved_word_locks_at_the_asked_vctrl(rtl):
     values = bench.read_parameters(CASE)
     result = bench.measure_word(CASE, values, 24, 0x004000, RUNS / "spur_moved", record=1 << 14, band=15,

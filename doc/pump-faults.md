@@ -76,5 +76,5 @@ outside sign-off, model fitted on the schematic, 587 s of CPU and 5 minutes of w
 | N 24.6, band 0, lock at 1.25 V | 5 | 122.0 | 1.273 | 1.11 |
 
 Three cases fall under 0.7 MHz, so the bandwidth row fails. The same run gave a worst spur of
--47.4 dBc and a cold start of 100.7 us. The patched copy was run at tt only; sign-off runs it at
-every corner.
+-47.4 dBc and a cold start of 100.7 us. The patched copy was run at tt only, and sign-off runs it
+at every corner.
