@@ -312,8 +312,27 @@ up points by about twice what the stretch shows. A rebuild with half the settled
 least rms at ss (0.107 fC) but not at tt (0.165) or ff (0.305). One likely cause, not confirmed, is
 that the memory lasts longer than one cycle: the filter's input recovers over about 49 ns, so in
 the table's alternating runs the earlier cycles partly cancel the last one, while the one-cycle m
-is fitted on the stretch, where runs of one sign add up. The rebuild as the model's own law asks
-stays in the fit, and the spur figures after it are given beside those of the table as run.
+is fitted on the stretch, where runs of one sign add up.
+
+The ten-cycle run leans the other way on large pulses. One ten-cycle run at ss (the loop bench's
+band pick and `tencycle.ten_cycles` outside sign-off on commit b9260a2, schematic, 685 s of CPU),
+compared window by window with the model's charge from the ss fit logs above (L5,
+`loopbench.pump_comparison`), gives:
+
+| window | phase error (ps) | run (fC) | model, table as run (fC) | model, rebuilt (fC) |
+|---|---|---|---|---|
+| 3 | -2073.7 | -157.56 | -158.3 | -158.1 |
+| 5 | +2105.9 | 158.41 | 157.6 | 157.8 |
+| 8 | -384.0 | -28.25 | -29.43 | -29.38 |
+| 9 | +1284.0 | 98.84 | 97.16 | 97.52 |
+| `pump_fit_gap_pct` | | | 1.70 | 1.34 |
+| `pump_fit_zero_fc` | | | -1.31 | -1.04 |
+
+The rebuild raises the up points from 900 ps on by 0.58 to 0.59 fC at ss (0.56 to 0.58 at tt and
+0.39 to 0.40 at ff), and there it brings the model closer to the ten-cycle run. So the one-cycle law is right in
+sign and about right in size on 1 to 2 ns pulses, and too strong near 200 ps. The rebuild as the
+model's own law asks stays in the fit, and the spur figures after it are given beside those of the
+table as run.
 
 At ff the model bench run outside sign-off stops on the PFD fit ("meas tran early_change ...
 failed!" in `fit_pfd`, decision runs 1 and 3 at a 3 ps and 300 ps lead) on commit 49ef75f and on

@@ -26,7 +26,10 @@ model --corner C --folder build/fit/C` at tt and ss, and `signoff sim signoff/gu
 | ff | 19, 0.715 | -48.4 | -49.2 (harmonic 3) | -51.8 (harmonic 2) | -48.9 | -49.0 (harmonic 3) | -50.8 (harmonic 2) |
 
 So with the table as run the row misses at ss by 0.2 dB at 0.45 V, and with the rebuilt table it
-is met at every corner, by 0.6 dB at ss, again at 0.45 V. The sweep's two added runs cost 2 to 4 s
+is met at every corner, by 0.6 dB at ss, again at 0.45 V. The other word near the row, 0x000400,
+locked at the same ends on the after files gives -52.6 and -55.2 dBc at tt, -46.2 and -48.2 at ss
+and -50.6 and -52.1 at ff (0.45 and 1.25 V, `modelbench.measure_word` outside the bench), so the
+sweep's worst word stands for both. The sweep's two added runs cost 2 to 4 s
 of CPU a corner (model spur runs of 8.0, 9.0 and 10.9 s at tt, ss and ff against 5.8 and 5.3 s at
 tt and ss before).
 
@@ -37,7 +40,9 @@ own sequence on transistors, fits the rebuilt table worse than the table as run 
 (`doc/pump-charge.md`). A table rebuilt with half the settled memory ratio fits the ss stretch best
 (0.107 fC rms left against 0.138 as run and 0.148 rebuilt) and gives -45.8, -45.2 and -46.3 dBc at
 ss landed, at 0.45 V and at 1.25 V (model bench's spur sweep on that file, outside the fit). By
-that estimate the margin at ss is about 0.2 dB.
+that estimate the margin at ss is about 0.2 dB. The ten-cycle run at ss, on the other hand, agrees
+better with the rebuilt table on its 1.3 to 2.1 ns windows (1.34 % against 1.70 %), so the truth
+near zero phase error lies between the two tables and is not settled by these runs.
 
 ## Block changes
 
