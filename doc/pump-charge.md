@@ -278,7 +278,7 @@ files and logs of the model bench on commit 49ef75f
 stopped at ff on the PFD fit (see below), so the ff before column is the same logs as the ff after
 column refitted by the fit of 49ef75f. After is commit b9260a2 with the same command at tt and ss,
 and `signoff sim signoff/guarsyn.toml model --corner ff` at ff. Every charge, stretch and DC log
-of the after runs at tt and ss is the same as before to the printed digit; only the fit differs.
+of the after runs at tt and ss is the same as before to the printed digit, so only the fit differs.
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
