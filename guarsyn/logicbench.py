@@ -126,6 +126,7 @@ TRIM_TOLERANCE = 1
 RESTART_CYCLES = 8                          # commit to band search
 RUN_CYCLES = 30000
 TRIM_RUN_CYCLES = 50000
+TRIM_HOLD_CYCLES = 200000                   # in lock after the trim's first done
 FAIL_RUN_CYCLES = 8000
 
 # The ss-like table runs 4.5 % below the typed-in one, about as far as the schematic's bands at ss
@@ -138,6 +139,13 @@ DRIFT_PPM = 30000.0                         # beyond the reach of any band down 
 LOSS_CYCLES = 1000                          # a 3 % error slips a reference cycle in about 33 cycles
 # Insertion delay of the logic's div_clk in the trim cases, at least the ss estimate of the clock tree.
 CLOCK_TREE_S = 1e-9
+
+# The hold cases put the null near the middle between two trim codes, where a deadband under half a
+# code's breakpoint step plus the estimate's dither makes the trim step back and forth in lock. 550 ps
+# is the longest reset overlap over the corners and crossings.
+HOLD_RATIO = 24 + 0x004000 / (1 << 24)
+HOLD_BETA = 0.995
+LONGEST_OVERLAP_S = 550e-12
 
 
 class CaseError(RuntimeError):
@@ -258,6 +266,28 @@ def nearest_band(tables, points, vctrl, target_hz):
 def changes(values):
     values = np.asarray(values)
     return int(np.count_nonzero(np.diff(values))) if values.size > 1 else 0
+
+
+def overlap_overrides(values, overlap):
+    """Reset overlap and charge table of a parameter file moved to another overlap.
+
+    Each tap's table gains the difference of the two sources at the table's codes times the change of
+    overlap, so that the table's departure from current times width is kept.
+    """
+    try:
+        old = float(values["pfd_reset_delay_s"][0])
+        gain, trim = int(values["pump_charge_gain"][0]), int(values["pump_charge_trim"][0])
+        points, taps, table = values["vctrl_points"], values["pump_charge_v"], values["pump_charge_c"]
+        up_table, down_table = values[f"pump_up_gain_{gain}"], values[f"pump_down_gain_{gain}"]
+        trim_ratio = values["pump_trim_ratio"][trim]
+    except (KeyError, IndexError) as error:
+        raise CaseError(f"cannot move the overlap: {error.args[0]} missing") from None
+    if not overlap > 0 or table.size % taps.size:
+        raise CaseError(f"cannot move the overlap to {overlap} s with a table of {table.size} points "
+                        f"on {taps.size} taps")
+    difference = trim_ratio * np.interp(taps, points, up_table) - np.interp(taps, points, down_table)
+    moved = table.reshape(taps.size, -1) + (difference * (overlap - old))[:, None]
+    return {"pfd_reset_delay_s": overlap, "pump_charge_c": moved.ravel()}
 
 
 # RUNS
@@ -386,6 +416,39 @@ def trim_checks(bench, run, beta, checks, figures):
     checks[f"trim within {TRIM_TOLERANCE} code of nulling"] = abs(final - target) <= TRIM_TOLERANCE
 
 
+def trim_hold_figures(cycles, locked, done, trim):
+    """Cycle from which lock holds to the end and cycle of the trim's first done (None when absent), and the
+    trim's steps from each of them to the end (None when absent)."""
+    cycles, locked, done, trim = (np.asarray(values) for values in (cycles, locked, done, trim))
+    if cycles.size == 0 or not cycles.size == locked.size == done.size == trim.size:
+        raise CaseError("trim judged on an empty or uneven trace")
+    locked, done = locked.astype(bool), done.astype(bool)
+    lock_index = None
+    if locked[-1]:
+        unlocked = np.flatnonzero(~locked)
+        lock_index = int(unlocked[-1]) + 1 if unlocked.size else 0
+    done_index = int(np.argmax(done)) if done.any() else None
+    return tuple(None if index is None else int(cycles[index]) for index in (lock_index, done_index)) + \
+        tuple(None if index is None else changes(trim[index:]) for index in (lock_index, done_index))
+
+
+def hold_checks(bench, run, checks, figures):
+    """Lock held and the trim's code still from its first done to the end, over TRIM_HOLD_CYCLES at least."""
+    locked_from, done_from, _, steps = trim_hold_figures(run.trace["cycle"], run.locked, run.fields["trim_done"],
+                                                         run.trace["trim"])
+    held = f"lock held {TRIM_HOLD_CYCLES} cycles after the trim's first done"
+    checks[held] = False
+    checks["no trim step after its first done"] = False
+    if done_from is None:
+        return
+    figures["trim_done_us"] = round(done_from / bench.reference_hz * 1e6, 2)
+    figures["trim_steps_locked"] = steps
+    last = run.trace[-HOLD_CYCLES:]
+    figures["static_phase_ps"] = f"{np.mean(last['div_time'] - last['ref_time']) * 1e12:.2f}"
+    checks[held] = locked_from is not None and run.stop - max(done_from, locked_from) >= TRIM_HOLD_CYCLES
+    checks["no trim step after its first done"] = steps == 0
+
+
 def restart_checks(run, commit, checks, figures):
     search = run.first("search", after=commit)
     checks["band search after the commit"] = search is not None and search - commit <= RESTART_CYCLES
@@ -422,8 +485,8 @@ def preset_error(bench, name, clock_delay):
     # is still the phase error at the release, give or take the quantizer's last steps.
     actions = [(WRITE_CYCLE, "write", ADDRESS["band"], band), (WRITE_CYCLE + 1, "write", ADDRESS["ctrl"], CTRL_OVERRIDES),
                (0, "beta", beta)]
-    run = bench.run(name, TRIM_RUN_CYCLES, actions, overrides={"vset_mid_v": vctrl}, start_vctrl=vctrl, align=True,
-                    phase_error=1e-9, clock_delay=clock_delay)
+    run = bench.run(name, TRIM_RUN_CYCLES + TRIM_HOLD_CYCLES, actions, overrides={"vset_mid_v": vctrl},
+                    start_vctrl=vctrl, align=True, phase_error=1e-9, clock_delay=clock_delay)
     checks, figures = {}, {"clock_delay_ns": round(clock_delay * 1e9, 3)}
     release = np.nonzero(run.trace["preset"] == 0)[0]
     if release.size == 0:
@@ -436,7 +499,23 @@ def preset_error(bench, name, clock_delay):
     acquire = run.first("acquire")
     checks["one acquisition"] = acquire is not None and run.first("search", after=acquire) is None
     trim_checks(bench, run, beta, checks, figures)
+    hold_checks(bench, run, checks, figures)
     return checks, figures
+
+
+def trim_hold_case(overlap=None):
+    def case(bench, name):
+        overrides = None if overlap is None else overlap_overrides(bench.values, overlap)
+        beta = HOLD_BETA
+        run = bench.cold_start(name, HOLD_RATIO, stop=TRIM_RUN_CYCLES + TRIM_HOLD_CYCLES, beta=beta,
+                               overrides=overrides)
+        used = overlap if overlap is not None else float(bench.values["pfd_reset_delay_s"][0])
+        checks, figures = {}, {"overlap_ps": round(used * 1e12), "beta": beta}
+        lock_checks(bench, run, HOLD_RATIO, checks, figures)
+        trim_checks(bench, run, beta, checks, figures)
+        hold_checks(bench, run, checks, figures)
+        return checks, figures
+    return case
 
 
 def blind_word_case(ratio, clock_delay=0.0):
@@ -579,6 +658,8 @@ CASES = {
     "cold_start_24_6": cold_start_case(24.6),
     "preset_error_beta_1_10": preset_error_case(),
     "preset_error_beta_1_10_clock_1ns": preset_error_case(CLOCK_TREE_S),
+    "trim_hold": trim_hold_case(),
+    "trim_hold_550ps": trim_hold_case(LONGEST_OVERLAP_S),
     "blind_word_24_0": blind_word_case(24.0),
     "blind_word_24_0_clock_1ns": blind_word_case(24.0, CLOCK_TREE_S),
     "blind_word_24_5": blind_word_case(24.5),
@@ -590,6 +671,55 @@ CASES = {
     "calibration_fail": calibration_fail_case,
     "ratio_after_fail": fail_write_case,
 }
+
+
+# LONG HOLD RUN
+# A cold start with tracking on and the trim free on any parameter file, long enough to show a trim
+# that steps back and forth in lock. It runs outside the bench's cases.
+
+HOLD_RUN_CYCLES = 600000
+CTRL_TRACKING = 0x05                        # enable, tracking
+
+
+def hold_run(parameters, folder, cycles=HOLD_RUN_CYCLES, nint=24, frac=0x004000, overlap=None):
+    """Lines of the trim's steps after lock and after its first done in one long run, at the file's reset
+    overlap or moved to another."""
+    try:
+        values = read_parameters(parameters)
+        overrides = None if overlap is None else overlap_overrides(values, overlap)
+    except CaseError as error:
+        raise LogicError(str(error)) from None
+    writes = [(ADDRESS["nint"], nint), (ADDRESS["frac_hi"], frac >> 16), (ADDRESS["frac_lo"], frac & 0xFFFF),
+              (ADDRESS["ctrl"], CTRL_TRACKING)]
+    actions = [(WRITE_CYCLE + 2 * index, "write", address, data) for index, (address, data) in enumerate(writes)]
+    text = model.scenario_text(cycles, watch=ADDRESS["status"], overrides=overrides, actions=actions)
+    try:
+        result = model.run(parameters, text, folder, logic="rtl", check=False)
+    except model.ModelError as error:
+        raise LogicError(str(error)) from None
+    if result.summary["result"] != "complete":
+        raise LogicError(f"hold run stopped at cycle {int(result.summary['cycles'])} on an assertion")
+    try:
+        run = Run(result, cycles, {action[0] for action in actions})
+        lock, done, steps_locked, steps_done = trim_hold_figures(run.trace["cycle"], run.locked,
+                                                                 run.fields["trim_done"], run.trace["trim"])
+    except CaseError as error:
+        raise LogicError(str(error)) from None
+    if lock is None or done is None:
+        raise LogicError("hold run " + ("not locked at the end" if lock is None else "without the trim's done"))
+    reference_hz = float(values["reference_hz"][0])
+    used = overlap if overlap is not None else float(values["pfd_reset_delay_s"][0])
+    codes = np.unique(run.trace["trim"][lock - 1:])
+    last = run.trace[-HOLD_CYCLES:]
+    static = np.mean(last["div_time"] - last["ref_time"]) * 1e12
+    (Path(folder) / "trace.bin").unlink(missing_ok=True)
+    return [f"hold_cycles = {cycles}", f"hold_nint = {nint}", f"hold_frac = 0x{frac:06X}",
+            f"hold_overlap_ps = {used * 1e12:.1f}",
+            f"hold_lock_us = {lock / reference_hz * 1e6:.2f}", f"hold_trim_done_us = {done / reference_hz * 1e6:.2f}",
+            f"hold_trim_changes_locked = {steps_locked}", f"hold_trim_steps_after_done = {steps_done}",
+            f"hold_trim_codes_locked = {','.join(str(code) for code in codes)}",
+            f"hold_trim = {int(run.trace['trim'][-1])}", f"hold_static_phase_ps = {static:.2f}",
+            f"hold_cpu_s = {float(result.summary['cpu_s']):.2f}"]
 
 
 def model_ready():
@@ -643,11 +773,29 @@ def report_model(parameters=PARAMETERS, folder=FOLDER, names=None):
 
 
 def main(argv=None):
+    global HOLD_BETA
     parser = argparse.ArgumentParser(prog="python -m guarsyn.logicbench")
     parser.add_argument("--rtl", type=Path, default=RTL,
                         help="RTL folder for the reset test; the model is always built from this tree's rtl/")
     parser.add_argument("--case", action="append", choices=sorted(CASES), help="run only this model case")
+    parser.add_argument("--hold", type=Path, metavar="PARAMETERS",
+                        help="only the long hold run on this parameter file, NINT 24, FRAC 0x004000, tracking on")
+    parser.add_argument("--cycles", type=int, default=HOLD_RUN_CYCLES, help="length of the hold run")
+    parser.add_argument("--overlap", type=float, help="reset overlap of the hold run in seconds, the file's if absent")
+    parser.add_argument("--hold-beta", type=float, help=f"beta of the trim hold cases instead of {HOLD_BETA}")
     args = parser.parse_args(argv)
+    if args.hold_beta is not None:
+        HOLD_BETA = args.hold_beta
+
+    if args.hold:
+        try:
+            model_ready()
+            model.build("rtl")
+            print("\n".join(hold_run(args.hold, FOLDER.parent / "hold", args.cycles, overlap=args.overlap)))
+        except (LogicError, CaseError, model.ModelError) as error:
+            print(f"logicbench: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     # Each stage returns its printed lines, or raises so that nothing is printed. The quick reset test
     # runs first, and its lines are printed after the cases.

@@ -1,8 +1,9 @@
 // Up-current trim of the pump, stepped on agreeing breakpoint estimates.
 module pump_trim #(
-  parameter int              WaitCycles = 500,
-  parameter logic signed [9:0] Target   = 10'sd0, // designed breakpoint, 1/256 period
-  parameter logic [9:0]      Deadband   = 10'd1
+  parameter int                WaitCycles = 500,
+  parameter logic signed [9:0] Target     = 10'sd0, // designed breakpoint, 1/256 period
+  parameter logic [9:0]        Deadband   = 10'd4,  // half of 4.4 a code at 552 ps, plus 1 of dither, rounded up
+  parameter logic [9:0]        HoldBand   = 10'd7   // a settled breakpoint of up to 5.5, plus 1.5 of dither
 ) (
   input  logic              clk,            // div_clk
   input  logic              rst_n,
@@ -11,7 +12,7 @@ module pump_trim #(
   input  logic              forced,
   input  logic [4:0]        forced_value,
   output logic [4:0]        trim_up,
-  output logic              done            // last two estimates inside the deadband
+  output logic              done            // settled, and no pair outside the hold band since
 );
 
   // DESIGNED BREAKPOINT
@@ -21,17 +22,32 @@ module pump_trim #(
   // error at the PFD is -b, so b = 0 nulls the static phase error. A breakpoint above the target
   // means too much up current and takes a code down, and one below takes a code up.
 
+  // DEADBAND
+  // One code moves the breakpoint by dbeta (t_rst / T + E[(t - b)+]), up to 4.4 LSB at the longest
+  // overlap, and the estimate dithers by about one. The deadband is wider than half a step plus that
+  // dither, so the null always has a code inside it and the trim cannot step back and forth between
+  // two. The code it settles on can still sit near the edge, so once settled it steps again only
+  // on a pair of estimates beyond the hold band.
+  //
+  // The estimate slews for a few thousand cycles after tracking starts and after each step, and it
+  // can pause inside the deadband on the way. The trim settles only on two equal estimates inside it.
+
   typedef enum logic [1:0] {Below, Inside, Above} vote_t;
 
-  logic [9:0] timer;
-  logic       have_vote;
-  vote_t      last_vote;
+  logic [9:0]        timer;
+  logic              have_vote;
+  vote_t             last_vote;
+  logic signed [9:0] last_estimate;
+
+  logic signed [10:0] offset, band;
+  assign offset = 11'(estimate) - 11'(Target);
+  assign band = done ? $signed({1'b0, HoldBand}) : $signed({1'b0, Deadband});
 
   vote_t vote;
   always_comb begin
-    if (estimate > Target + $signed(Deadband))
+    if (offset > band)
       vote = Above;
-    else if (estimate < Target - $signed(Deadband))
+    else if (offset < -band)
       vote = Below;
     else
       vote = Inside;
@@ -39,11 +55,12 @@ module pump_trim #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      trim_up   <= 5'd16;
-      timer     <= '0;
-      have_vote <= 1'b0;
-      last_vote <= Inside;
-      done      <= 1'b0;
+      trim_up       <= 5'd16;
+      timer         <= '0;
+      have_vote     <= 1'b0;
+      last_vote     <= Inside;
+      last_estimate <= '0;
+      done          <= 1'b0;
     end else if (forced) begin
       trim_up   <= forced_value;
       timer     <= '0;
@@ -56,22 +73,24 @@ module pump_trim #(
     end else if (timer != 10'(WaitCycles - 1)) begin
       timer <= timer + 10'd1;
     end else begin
-      timer     <= '0;
-      last_vote <= vote;
-      have_vote <= 1'b1;
+      timer         <= '0;
+      last_vote     <= vote;
+      last_estimate <= estimate;
+      have_vote     <= 1'b1;
 
       // Each step restarts the vote, so the first estimate after it comes a full wait later.
       if (have_vote && vote == last_vote) begin
-        done <= vote == Inside;
+        if (vote == Inside && estimate == last_estimate)
+          done <= 1'b1;
         if (vote == Above && trim_up != 5'd0) begin
           trim_up   <= trim_up - 5'd1;
           have_vote <= 1'b0;
+          done      <= 1'b0;
         end else if (vote == Below && trim_up != 5'd31) begin
           trim_up   <= trim_up + 5'd1;
           have_vote <= 1'b0;
+          done      <= 1'b0;
         end
-      end else begin
-        done <= 1'b0;
       end
     end
   end

@@ -113,6 +113,59 @@ def test_trim_moves_counted():
     assert logicbench.changes([7] * 5) == 0
 
 
+# TRIM HELD IN LOCK
+
+def test_trim_hold_figures_known_answer():
+    cycles = np.arange(1, 11)
+    locked = [0, 0, 1, 0, 1, 1, 1, 1, 1, 1]
+    done = [0, 0, 0, 1, 1, 0, 1, 1, 1, 1]
+    trim = [16, 15, 14, 14, 13, 14, 13, 13, 13, 12]
+    # lock holds from cycle 5 and the trim's first done is at cycle 4; it steps 3 times after the one, 4 after the other
+    assert logicbench.trim_hold_figures(cycles, locked, done, trim) == (5, 4, 3, 4)
+    # steps before the first done are not counted
+    assert logicbench.trim_hold_figures(cycles, locked, [0] * 8 + [1, 1], trim) == (5, 9, 3, 1)
+
+
+def test_trim_hold_figures_without_lock_or_done():
+    cycles = np.arange(1, 5)
+    assert logicbench.trim_hold_figures(cycles, [1, 1, 1, 0], [0, 0, 0, 0], [16] * 4) == (None, None, None, None)
+    assert logicbench.trim_hold_figures(cycles, [1] * 4, [0, 0, 1, 0], [16, 15, 15, 15]) == (1, 3, 1, 0)
+
+
+@pytest.mark.parametrize("lengths", [(0, 0, 0, 0), (5, 5, 4, 5), (5, 5, 5, 6)])
+def test_trim_hold_figures_uneven_trace_fails(lengths):
+    with pytest.raises(CaseError, match="empty or uneven"):
+        logicbench.trim_hold_figures(*(np.ones(length) for length in lengths))
+
+
+def test_overlap_moves_only_the_sources_difference():
+    values = logicbench.read_parameters(logicbench.PARAMETERS)
+    overlap = values["pfd_reset_delay_s"][0]
+    moved = logicbench.overlap_overrides(values, overlap + 280e-12)
+    assert moved["pfd_reset_delay_s"] == pytest.approx(overlap + 280e-12)
+    table = values["pump_charge_c"].reshape(3, -1)
+    change = moved["pump_charge_c"].reshape(3, -1) - table
+    # the case's sources are equal at 0.85 V and 0.75 uA apart at 0.55 V, at gain code 6 and trim 16
+    assert np.allclose(change[1], 0.0, atol=1e-22)
+    assert np.allclose(change[0], 0.75e-6 * 280e-12, rtol=1e-3)
+    assert np.allclose(change[2], -0.75e-6 * 280e-12, rtol=1e-3)
+    assert np.allclose(logicbench.overlap_overrides(values, overlap)["pump_charge_c"], values["pump_charge_c"])
+
+
+def test_overlap_move_without_tables_fails():
+    values = logicbench.read_parameters(logicbench.PARAMETERS)
+    del values["pump_charge_v"]
+    with pytest.raises(CaseError, match="pump_charge_v missing"):
+        logicbench.overlap_overrides(values, 550e-12)
+    with pytest.raises(CaseError, match="cannot move"):
+        logicbench.overlap_overrides(logicbench.read_parameters(logicbench.PARAMETERS), 0.0)
+
+
+def test_hold_run_on_a_missing_file_fails(tmp_path):
+    with pytest.raises(logicbench.LogicError):
+        logicbench.hold_run(tmp_path / "none.params", tmp_path / "hold", cycles=1000)
+
+
 # BANDS
 
 @pytest.mark.parametrize("share, band", [(0.3, 1), (0.7, 0)])
@@ -228,6 +281,13 @@ def test_missing_verilator_stops_the_bench(monkeypatch):
 
 def test_logic_fault_applies():
     path = ROOT / "tests" / "faults" / "logic_p0_hold.patch"
+    assert path.read_text().startswith("Deliberate test bug")
+    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(path)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_trim_fault_applies():
+    path = ROOT / "tests" / "faults" / "trim_deadband_one.patch"
     assert path.read_text().startswith("Deliberate test bug")
     done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(path)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr

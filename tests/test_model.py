@@ -322,7 +322,7 @@ def pump_table(side, gain):
 
 def test_beta_moves_lock_offset(standin):
     # With no net charge a cycle the divider leads by (beta Iup / Idn - 1) times the reset delay.
-    beta, reset_delay = 1.5, 120e-12
+    beta, reset_delay = 1.5, case_line("pfd_reset_delay_s")[0]
     trace = locked_run("beta", 4000, (2000, "beta", beta), leak=0.0)
     ratio = pump_table("up", 7) / pump_table("down", 7)
     for first, scale in ((1500, 1.0), (3500, beta)):
