@@ -2,8 +2,8 @@
 module pump_trim #(
   parameter int                WaitCycles = 500,
   parameter logic signed [9:0] Target     = 10'sd0, // designed breakpoint, 1/256 period
-  parameter logic [9:0]        Deadband   = 10'd4,  // half of 4.4 a code at 552 ps, plus 1 of dither, rounded up
-  parameter logic [9:0]        HoldBand   = 10'd7   // a settled breakpoint of up to 5.5, plus 1.5 of dither
+  parameter logic [9:0]        Deadband   = 10'd4,  // half of 4.3 a code at 550 ps, plus 1 of dither, rounded up
+  parameter logic [9:0]        HoldBand   = 10'd7   // a code settled at the deadband's edge reads up to 7
 ) (
   input  logic              clk,            // div_clk
   input  logic              rst_n,
@@ -23,14 +23,13 @@ module pump_trim #(
   // means too much up current and takes a code down, and one below takes a code up.
 
   // DEADBAND
-  // One code moves the breakpoint by dbeta (t_rst / T + E[(t - b)+]), up to 4.4 LSB at the longest
+  // One code moves the breakpoint by dbeta (t_rst / T + E[(t - b)+]), up to 4.3 LSB at the longest
   // overlap, and the estimate dithers by about one. The deadband is wider than half a step plus that
   // dither, so the null always has a code inside it and the trim cannot step back and forth between
-  // two. The code it settles on can still sit near the edge, so once settled it steps again only
-  // on a pair of estimates beyond the hold band.
-  //
-  // The estimate slews for a few thousand cycles after tracking starts and after each step, and it
-  // can pause inside the deadband on the way. The trim settles only on two equal estimates inside it.
+  // two. It settles only on two equal estimates inside the deadband, because the estimate slews for
+  // a few thousand cycles after tracking starts and after each step. A slow climb from reset can
+  // still pause inside, and the dither reaches past the edge, so once settled the trim steps again
+  // only on a pair beyond the hold band.
 
   typedef enum logic [1:0] {Below, Inside, Above} vote_t;
 
