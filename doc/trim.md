@@ -118,6 +118,13 @@ early_change), so it wrote no fitted file and there is no ff row. The 552 ps row
 overlap and its charge table by the two sources' difference times the change of overlap
 (`overlap_overrides`), which keeps the table's departure from current times width.
 
+The trim also sets when a cold start leaves Track, so the model bench's cold start moves with it.
+`build/venv/bin/python -m guarsyn.modelbench cold-start --parameters FILE` on the same fitted files
+gave a worst of 86.90 us at tt (91.86 with the old trim) and 141.02 us at ss (131.00), the ss
+figure from the cold start at N 24.6. The old figures equal those of the model-bench logs of
+49ef75f. The spur and bandwidth runs of the model bench hold the trim or leave tracking off, so the
+trim does not enter them (read in `guarsyn/modelbench.py`, not run).
+
 ## Beta 1.5 immunity at 270 ps
 
 `make spurs FRAC=0x000400` on the typed-in case, first harmonic at 6.10 kHz, with the trim held:
