@@ -3,7 +3,7 @@ module pump_trim #(
   parameter int                WaitCycles = 500,
   parameter logic signed [9:0] Target     = 10'sd0, // designed breakpoint, 1/256 period
   parameter logic [9:0]        Deadband   = 10'd4,  // half of 4.3 a code at 550 ps, plus 1 of dither, rounded up
-  parameter logic [9:0]        HoldBand   = 10'd7   // a code settled at the deadband's edge reads up to 7
+  parameter logic [9:0]        HoldBand   = 10'd7   // a code settled at the deadband's edge reads up to 6
 ) (
   input  logic              clk,            // div_clk
   input  logic              rst_n,
@@ -26,10 +26,13 @@ module pump_trim #(
   // One code moves the breakpoint by dbeta (t_rst / T + E[(t - b)+]), up to 4.3 LSB at the longest
   // overlap, and the estimate dithers by about one. The deadband is wider than half a step plus that
   // dither, so the null always has a code inside it and the trim cannot step back and forth between
-  // two. It settles only on two equal estimates inside the deadband, because the estimate slews for
-  // a few thousand cycles after tracking starts and after each step. A slow climb from reset can
-  // still pause inside, and the dither reaches past the edge, so once settled the trim steps again
-  // only on a pair beyond the hold band.
+  // two. The code it settles on can still sit near the edge, where the dither reads outside now and
+  // then, so once settled the trim steps again only on a pair of estimates beyond the hold band.
+  //
+  // The estimate climbs for a few thousand cycles after tracking starts from reset and after each
+  // step, and the climb can pause inside the deadband. The trim settles only on two equal estimates
+  // inside it, and only once the estimate has turned back since its last step (or never moved),
+  // which a climb does not do before it reaches the breakpoint.
 
   typedef enum logic [1:0] {Below, Inside, Above} vote_t;
 
@@ -37,6 +40,7 @@ module pump_trim #(
   logic              have_vote;
   vote_t             last_vote;
   logic signed [9:0] last_estimate;
+  logic              rose, fell;            // estimate moved up, down since the last step
 
   logic signed [10:0] offset, band;
   assign offset = 11'(estimate) - 11'(Target);
@@ -59,15 +63,21 @@ module pump_trim #(
       have_vote     <= 1'b0;
       last_vote     <= Inside;
       last_estimate <= '0;
+      rose          <= 1'b0;
+      fell          <= 1'b0;
       done          <= 1'b0;
     end else if (forced) begin
       trim_up   <= forced_value;
       timer     <= '0;
       have_vote <= 1'b0;
+      rose      <= 1'b0;
+      fell      <= 1'b0;
       done      <= 1'b0;
     end else if (!run) begin
       timer     <= '0;
       have_vote <= 1'b0;
+      rose      <= 1'b0;
+      fell      <= 1'b0;
       done      <= 1'b0;
     end else if (timer != 10'(WaitCycles - 1)) begin
       timer <= timer + 10'd1;
@@ -76,18 +86,26 @@ module pump_trim #(
       last_vote     <= vote;
       last_estimate <= estimate;
       have_vote     <= 1'b1;
+      if (have_vote && estimate > last_estimate)
+        rose <= 1'b1;
+      if (have_vote && estimate < last_estimate)
+        fell <= 1'b1;
 
       // Each step restarts the vote, so the first estimate after it comes a full wait later.
       if (have_vote && vote == last_vote) begin
-        if (vote == Inside && estimate == last_estimate)
+        if (vote == Inside && estimate == last_estimate && rose == fell)
           done <= 1'b1;
         if (vote == Above && trim_up != 5'd0) begin
           trim_up   <= trim_up - 5'd1;
           have_vote <= 1'b0;
+          rose      <= 1'b0;
+          fell      <= 1'b0;
           done      <= 1'b0;
         end else if (vote == Below && trim_up != 5'd31) begin
           trim_up   <= trim_up + 5'd1;
           have_vote <= 1'b0;
+          rose      <= 1'b0;
+          fell      <= 1'b0;
           done      <= 1'b0;
         end
       end

@@ -69,15 +69,22 @@ def test_null_between_two_codes_holds_still(binary, offset, settled):
     assert result["steps_after_done"] == 0
 
 
-def test_slewing_estimate_does_not_settle_on_its_way(binary):
+@pytest.mark.parametrize("slew", [300, 700])
+def test_slewing_estimate_does_not_settle_on_its_way(binary, slew):
     # The null is 6 LSB out at the start code and the estimate climbs to it at one step every 300
-    # cycles, inside the deadband for the first two estimates. The trim must wait for it and step.
-    result = trim(binary, 18, per_code=30, slew=300, cycles=20000)
+    # or 700 cycles. Inside the deadband its first readings differ, and at 700 two of them are equal.
+    # The trim must wait for the climb to end and step.
+    result = trim(binary, 18, per_code=30, slew=slew, cycles=20000)
     assert result["trim_up"] == 17
     assert result["steps"] == 1
+    assert result["done_at"] == -1 or result["done_at"] > result["first_step"]
+
+
+def test_settles_once_the_estimate_turns_back(binary):
+    # A dither of one on a still breakpoint: the readings rise and fall, so the trim settles.
+    result = trim(binary, 16, per_code=90, dither=1, dither_cycles=1000, cycles=6000)
+    assert result["steps"] == 0
     assert result["done"] == 1
-    assert result["steps_after_done"] == 0
-    assert result["done_at"] > result["first_step"]
 
 
 def test_drift_inside_the_hold_band_takes_no_step(binary):
