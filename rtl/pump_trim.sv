@@ -31,8 +31,12 @@ module pump_trim #(
   //
   // The estimate climbs for a few thousand cycles after tracking starts from reset and after each
   // step, and the climb can pause inside the deadband. The trim settles only on two equal estimates
-  // inside it, and only once the estimate has turned back since its last step (or never moved),
-  // which a climb does not do before it reaches the breakpoint.
+  // inside it, and only once the estimate has turned back since the last step, never moved, or read
+  // the same three times running, which a climb seldom does before it reaches the breakpoint.
+  //
+  // The sequencer leaves the probe word for the commanded word when the trim settles, and the
+  // estimate can jump at that switch (by 5 at tt in the model) and take a window or two to come
+  // back. The trim drops the three estimates after it settles.
 
   typedef enum logic [1:0] {Below, Inside, Above} vote_t;
 
@@ -41,6 +45,8 @@ module pump_trim #(
   vote_t             last_vote;
   logic signed [9:0] last_estimate;
   logic              rose, fell;            // estimate moved up, down since the last step
+  logic              steady;                // the last two estimates were equal
+  logic [1:0]        quiet;                 // readings still to drop after settling
 
   logic signed [10:0] offset, band;
   assign offset = 11'(estimate) - 11'(Target);
@@ -65,6 +71,7 @@ module pump_trim #(
       last_estimate <= '0;
       rose          <= 1'b0;
       fell          <= 1'b0;
+      quiet         <= '0;
       done          <= 1'b0;
     end else if (forced) begin
       trim_up   <= forced_value;
@@ -72,20 +79,26 @@ module pump_trim #(
       have_vote <= 1'b0;
       rose      <= 1'b0;
       fell      <= 1'b0;
+      quiet     <= '0;
       done      <= 1'b0;
     end else if (!run) begin
       timer     <= '0;
       have_vote <= 1'b0;
       rose      <= 1'b0;
       fell      <= 1'b0;
+      quiet     <= '0;
       done      <= 1'b0;
     end else if (timer != 10'(WaitCycles - 1)) begin
       timer <= timer + 10'd1;
+    end else if (quiet != 2'd0) begin
+      timer <= '0;
+      quiet <= quiet - 2'd1;
     end else begin
       timer         <= '0;
       last_vote     <= vote;
       last_estimate <= estimate;
       have_vote     <= 1'b1;
+      steady        <= have_vote && estimate == last_estimate;
       if (have_vote && estimate > last_estimate)
         rose <= 1'b1;
       if (have_vote && estimate < last_estimate)
@@ -93,8 +106,11 @@ module pump_trim #(
 
       // Each step restarts the vote, so the first estimate after it comes a full wait later.
       if (have_vote && vote == last_vote) begin
-        if (vote == Inside && estimate == last_estimate && rose == fell)
-          done <= 1'b1;
+        if (vote == Inside && estimate == last_estimate && (rose == fell || steady) && !done) begin
+          done      <= 1'b1;
+          quiet     <= 2'd3;
+          have_vote <= 1'b0;
+        end
         if (vote == Above && trim_up != 5'd0) begin
           trim_up   <= trim_up - 5'd1;
           have_vote <= 1'b0;

@@ -95,6 +95,15 @@ def test_drift_inside_the_hold_band_takes_no_step(binary):
     assert result["done"] == 1
 
 
+def test_jump_just_after_settling_takes_no_step(binary):
+    # Settled at about 1,000 cycles, the estimate then reads 9 LSB out for 1,500 cycles, as it can when
+    # the sequencer switches to the commanded word. The trim drops the three estimates after it settles.
+    result = trim(binary, 16, per_code=90, shift_at=1100, shift_until=2600, shift=90, cycles=10000)
+    assert 900 <= result["done_at"] <= 1100
+    assert result["steps"] == 0
+    assert result["done"] == 1
+
+
 def test_drift_beyond_the_hold_band_steps_back(binary):
     # A drift of 8 LSB leaves the hold band, and one code down brings the breakpoint back to -1.
     result = trim(binary, 16, per_code=90, shift_at=5000, shift=80, cycles=20000)

@@ -8,7 +8,7 @@ module pump_trim_tb;
   logic signed [9:0] estimate;
   logic [4:0]        trim_up;
   logic              done;
-  int                null_code, per_code, offset, dither, dither_cycles, slew, shift_at, shift, cycles;
+  int                null_code, per_code, offset, dither, dither_cycles, slew, shift_at, shift_until, shift, cycles;
   int                cycle = 0;
   int                steps = 0;
   int                first_step = -1;
@@ -29,17 +29,17 @@ module pump_trim_tb;
 
   // BREAKPOINT OF THE LOOP
   // per_code tenths of 1/256 period a code, zero at null_code, moved by offset tenths and, from
-  // shift_at on, by shift tenths more. The estimate follows the nearest whole value at once, or
-  // from zero at the start by one step every slew cycles, as the tracker leaves reset. A square
-  // dither of the given size on top changes sign every dither_cycles, halfway between two
-  // estimates when that is 500.
+  // shift_at until shift_until if given, by shift tenths more. The estimate follows the nearest
+  // whole value at once, or from zero at the start by one step every slew cycles, as the tracker
+  // leaves reset. A square dither of the given size on top changes sign every dither_cycles,
+  // halfway between two estimates when that is 500.
   function automatic int nearest(int tenths);
     return (tenths + 5 >= 0) ? (tenths + 5) / 10 : -((4 - tenths) / 10);
   endfunction
 
   int breakpoint, drift;
   always_comb begin
-    drift = (shift_at >= 0 && cycle >= shift_at) ? shift : 0;
+    drift = (shift_at >= 0 && cycle >= shift_at && (shift_until < 0 || cycle < shift_until)) ? shift : 0;
     breakpoint = nearest(per_code * (int'(trim_up) - null_code) + offset + drift);
   end
 
@@ -81,6 +81,7 @@ module pump_trim_tb;
     if (!$value$plusargs("dither_cycles=%d", dither_cycles)) dither_cycles = 500;
     if (!$value$plusargs("slew=%d", slew)) slew = 0;
     if (!$value$plusargs("shift_at=%d", shift_at)) shift_at = -1;
+    if (!$value$plusargs("shift_until=%d", shift_until)) shift_until = -1;
     if (!$value$plusargs("shift=%d", shift)) shift = 0;
     if (dither_cycles <= 0 || slew < 0) $fatal(1, "dither_cycles must be positive and slew not negative");
     repeat (3) @(negedge clk);
