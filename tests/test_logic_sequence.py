@@ -25,6 +25,8 @@ def null_code(beta):
     return 16 + round((1 / beta - 1) / 0.01)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the 4 LSB deadband the estimate at beta 1.03 reads 2, "
+                   "inside the deadband, so the trim stays at 16 and does not move toward the null at 13")
 def test_cold_start_at_the_reset_word(binary):
     result = run(binary, "reset_word", 20000)
     assert result["locked"] == 1 and result["status_locked"] == 1 and result["state"] == LOCKED
@@ -49,6 +51,8 @@ def test_cold_start_at_a_written_word(binary):
     assert result["odd_in_window"] == 0
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the 4 LSB deadband the estimate at beta 0.97 reads -4, "
+                   "inside the deadband, so the trim stays at 16 and does not move toward the null at 19")
 def test_commit_in_acquisition_restarts_and_locks_at_the_new_word(binary):
     # 24.6 lies near band 12; a low up current needs a higher trim code.
     result = run(binary, "commit_in_acquire", 20000, ["acquire_reached", "search_after_commit"], beta=0.97)
@@ -57,6 +61,22 @@ def test_commit_in_acquisition_restarts_and_locks_at_the_new_word(binary):
     assert result["windows"] == 20
     assert null_code(0.97) == 19
     assert 17 <= result["trim_up"] <= 19
+
+
+def test_cold_start_trims_toward_a_null_beyond_the_deadband(binary):
+    result = run(binary, "reset_word", 20000, beta=1.06)
+    assert result["locked"] == 1 and result["state"] == LOCKED and result["cal_fail"] == 0
+    assert null_code(1.06) == 10
+    assert 10 <= result["trim_up"] <= 12 and result["trim_register"] == result["trim_up"]
+    assert abs(result["mean_error_ps"]) < 20
+
+
+def test_commit_in_acquisition_trims_up_toward_a_null_beyond_the_deadband(binary):
+    result = run(binary, "commit_in_acquire", 20000, ["acquire_reached", "search_after_commit"], beta=0.94)
+    assert result["acquire_reached"] == 1 and result["search_after_commit"] == 1
+    assert result["locked"] == 1 and result["band"] == 12
+    assert null_code(0.94) == 22
+    assert 20 <= result["trim_up"] <= 22
 
 
 def test_loss_of_lock_searches_again_with_gain_and_trim_kept(binary):
