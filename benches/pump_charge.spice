@@ -7,16 +7,12 @@ Pump charge into the loop filter, driven by the phase detector with one phase er
 .include bench_drivers.spice
 .include loop_codes.spice
 .include pump_detector.spice
-* The step is set by truncation error rather than by a cap. Against 2.5 ps steps, trtol=0.5 with
-* steps up to 100 ps reads each cycle within 0.1 fC inside 350 ps of phase error at tt, ss and ff, in
-* about 60 % of the time of a 10 ps cap, which missed by 0.3 fC near zero at ff. Caps of 20 to 50 ps
-* alone missed by up to 1.5 fC.
-.options method=trap trtol=0.5
+.options method=trap
 
 .param band=0 trim=16 gain=6
 .param preset1=1 preset0=0  $ filter tap held until the release
 .param period=10n
-.param t_release=5n t_first=10n t_edge=40p t_max=100p probe_hz=100meg
+.param t_release=5n t_first=10n t_edge=40p t_max=10p probe_hz=100meg
 .param c_hold=0  $ extra capacitance on the filter's input: 1u holds the pump node still, for the memory check
 .include pump_charge_errors.spice  $ cycles and error_1 to error_<cycles>, with their .csparam lines
 

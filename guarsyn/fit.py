@@ -51,7 +51,7 @@ FILTER_HZ = 1e6
 PRESET_TEST_A = 1e-6
 CHARGE_RELEASE = 5e-9                     # the pump charge run lets the filter go here
 CHARGE_FIRST = 10e-9                      # and its first reference edge comes here
-CHARGE_STEP_MAX = 100e-12                 # with the deck's trtol of 0.5; a bare 20 ps cap missed by 0.6 fC
+CHARGE_STEP_MAX = 10e-12                  # 20 ps missed the pulse runs' down current by 0.65 % at ff
 CHARGE_TAPS = {"lo": (0, 1), "mid": (1, 0), "hi": (1, 1)}  # preset codes (preset1, preset0) of the charge runs' start
 # Phase errors of the charge runs in the order they run. Each magnitude is followed by its opposite,
 # so the filter stays near its tap.
