@@ -44,6 +44,26 @@ that estimate the margin at ss is about 0.2 dB. The ten-cycle run at ss, on the 
 better with the rebuilt table on its 1.3 to 2.1 ns windows (1.34 % against 1.70 %), so the truth
 near zero phase error lies between the two tables and is not settled by these runs.
 
+## Under sign-off's ngspice settings, and the step control of the charge runs
+
+The figures above come from the model bench outside sign-off at tt and ss. Under
+`signoff sim signoff/guarsyn.toml model --corner ss` on commit 59167cc, whose ngspice starts with
+sign-off's own settings, the same sweep gives -46.0, -45.0 and -46.3 dBc at ss landed, at 0.45 V
+and at 1.25 V, so the row is met there with no margin left.
+
+We then tried the pump charge deck with its time step set by truncation error (trtol 0.5, steps up
+to 100 ps) in place of the 10 ps cap, for the CPU. Against runs with 2.5 ps steps, the middle tap's
+19 cycles moved by at most 0.062 fC at ss (0.056 with the cap) and 0.066 fC at tt (0.075), and the
+memory stretch at tt by 0.030 fC rms (0.049), in plain ngspice. The same sweep under
+`signoff sim` at ss on that tree (merge of 59167cc with the change) gave -45.5, -43.3 and -44.3 dBc,
+with the taps' steps moved by -0.03 to +0.02 fC and their bends by up to 0.06 fC. So changes
+smaller than the charge runs' own numerical error move the ss spur at the 0.45 V end by 1.7 dB.
+The change was taken back and the cap stays.
+
+The row is met on the tables as the fit makes them, and we record that its margin at ss is inside
+the fit's numerical accuracy. The lever stays the pump and PFD's charge curve within about 350 ps
+of zero phase error.
+
 ## Block changes
 
 No change to `blocks/chargepump.spice` or `blocks/pfd.spice` was tried, because the row is met at

@@ -70,3 +70,13 @@ With KLU, the clean-clone runs of cf09194 and 8006dc2 took 9,158 and 10,667 s of
 minutes of sign-off, on one machine an hour apart. The run of 95485cf without it took 20,393 s and
 51 minutes on the machine of its landing. Most of that difference is the machine's, so the budget,
 which holds on the slower machine, stays open (`cpu_budget`).
+
+## Fifth try: the pump charge runs' time step
+
+The pump charge deck (three table runs and the memory stretch at every corner of the model bench,
+of its fault rerun and of the loop bench's block fits) takes a step of at most 10 ps. With trtol
+0.5 and steps up to 100 ps it read every cycle as closely against 2.5 ps steps and took about 60 %
+of the CPU (25.5 against 41 s for the middle tap at tt, 37 against 58 s at ff, plain ngspice runs
+on the base fits of 49ef75f), about 750 s of CPU in a sign-off. It moved the model's spur at ss at
+the 0.45 V end from -45.0 to -43.3 dBc, because that row has no margin left there
+(`doc/failures/model-spur-across-vctrl.md`), so it was taken back.
