@@ -46,10 +46,16 @@ quantizer-spurs: setup
 tables: setup
 	$(PYTHON) -m guarsyn.gen_tables
 
-# NOT BUILT YET
-budget:
-	@echo "budget: the jitter budget is not built yet (pending row guarsyn:spec:jitter)" >&2; exit 2
+# JITTER BUDGET AT ONE CORNER, on build/fit/CORNER unless PARAMS= names a fitted file
+budget: setup $(VENV)/.plot
+	$(PYTHON) -m guarsyn.budget --corner $(CORNER) $(if $(PARAMS),--parameters $(PARAMS)) \
+	  --plot doc/plots/phase_noise_$(CORNER).png
 
+$(VENV)/.plot: $(VENV)/.done
+	$(PYTHON) -m pip install -q matplotlib
+	touch $@
+
+# NOT BUILT YET
 layout:
 	@echo "layout: the drawn PFD and pump are not built yet (pending item layout_pfdcp)" >&2; exit 2
 

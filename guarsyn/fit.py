@@ -1300,4 +1300,12 @@ def main_model(corner_name=None, folder=None, named_band=None, named_vctrl=None)
     if "pump_memory_lines" in side:
         print(side["pump_memory_lines"])
     print("\n".join(rows))
+
+    # JITTER BUDGET
+    from guarsyn import budget
+    try:
+        print("\n".join(budget.budget(corner, path)[0]))
+    except budget.BudgetError as error:
+        print(f"model bench failed: jitter budget: {error}", file=sys.stderr)
+        return 1
     return 0
