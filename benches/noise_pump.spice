@@ -19,7 +19,9 @@ Vdd vdd 0 {vdd} ac 1
 
 * BIAS
 Xbias vdd 0 vdd ib_cp ib_vco ib_cml ib_amp vset_lo vset_mid vset_hi bias
-XMrx_vco ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=5
+Vm_vco rx_vco ib_vco 0
+Hsense_vco sense_vco 0 Vm_vco 1  $ the oscillator's bias current, 1 V per A
+XMrx_vco rx_vco rx_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=5
 XMrx_cml ib_cml ib_cml vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 m=2
 Cw_lo vset_lo 0 0.2p
 Cw_mid vset_mid 0 0.2p
@@ -91,6 +93,18 @@ foreach state up down both
   echo "{$state}_first_density = $&total"
   setplot const
 end
+
+* OSCILLATOR BIAS CURRENT
+set last_plot = "$curplot"
+noise v(sense_vco) vdd dec $&points $&f_start $&f_stop 1
+strcmp unchanged "$curplot" "$last_plot"
+if $unchanged eq 0
+  echo "noise_pump: noise of the oscillator's bias did not run"
+  quit 1
+end
+setplot previous
+write noise_pump_vco.raw all
+setplot const
 echo "noise_pump_done = 1"
 quit 0
 .endc

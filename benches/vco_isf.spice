@@ -6,7 +6,7 @@ Oscillator impulse sensitivity from small charge kicks spread over one cycle, ag
 
 .options method=trap
 .param band=12 trim=16 gain=6 vlock=0.85 period=416.7p
-.param t_first=60n kicks=24 spacing=12 kick_c=10f kick_width=4p t_max=2p
+.param t_first=60n kicks=24 spacing=12 kick_c=10f kick_width=4p t_max=2p ib_step=0
 .csparam period={period}
 .csparam t_first={t_first}
 .csparam kicks={kicks}
@@ -17,8 +17,8 @@ Oscillator impulse sensitivity from small charge kicks spread over one cycle, ag
 
 * OSCILLATOR WITH ITS LOADS
 * The loads are those of the oscillator bench. The kick pin drives a charge into tankp.
-.subckt isf_oscillator vdd tune band4 band3 band2 band1 band0 kick
-Ibias ib 0 50u  $ sink of the bias block
+.subckt isf_oscillator vdd tune band4 band3 band2 band1 band0 kick ib_sink=50u
+Ibias ib 0 {ib_sink}  $ sink of the bias block
 Rfilter tune vctrl 10k
 Cfilter vctrl 0 1p
 Xvco vdd 0 vctrl band4 band3 band2 band1 band0 tankp tankn ib vco
@@ -47,9 +47,10 @@ Vdd vdd 0 {vdd}
 Vtune tune 0 {vlock}
 
 * KICKED OSCILLATOR AND ITS TWIN
-* Both run in one deck, so they share every time step and differ only by the kicks.
+* Both run in one deck, so they share every time step and differ only by the kicks. With kick_c=0
+* and ib_step set, the pair gives the oscillator's pushing by its bias current instead.
 Vkick kick 0 PWL(0 0 1n 0)
-Xkicked vdd tune band4 band3 band2 band1 band0 kick isf_oscillator
+Xkicked vdd tune band4 band3 band2 band1 band0 kick isf_oscillator ib_sink={50u + ib_step}
 Xtwin vdd tune band4 band3 band2 band1 band0 0 isf_oscillator
 
 .control

@@ -25,6 +25,7 @@ KICK_SPACING = 12
 KICK_CHARGE = 10e-15
 FLICKER_HZ = 10e3
 MOVED_MIN = 1e-15                           # least crossing shift of the largest kick
+PUSH_STEP = 0.5e-6                          # bias current step of the pushing cross-check
 STEP_MAX = 2e-12                            # 200 steps a cycle
 
 ESTIMATE = ("# jitter figures are estimates from simulated sensitivities and device noise (.noise at the "
@@ -284,6 +285,20 @@ def kick_response(data, kick_charge, spacing=KICK_SPACING):
     return starts, np.array(phases), -2 * np.pi * moved / period / kick_charge, period
 
 
+def pushing_of(data, step, cycles=40):
+    """Frequency step per bias current step (Hz/A) from the last cycles of the two oscillators."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 10:
+        raise BudgetError("the pushing run wrote no five-vector table")
+    periods = []
+    for column in (1, 3):
+        edges = benchkit.crossings(data[:, 0], data[:, column], 0.0)
+        if edges.size < cycles + 1:
+            raise BudgetError(f"the pushing run shows {edges.size} crossings, fewer than {cycles + 1}")
+        periods.append((edges[-1] - edges[-1 - cycles]) / cycles)
+    return (1 / periods[0] - 1 / periods[1]) / step
+
+
 def cycle_mean(phases, values):
     """Mean over one cycle of samples at sorted phases, trapezoids with the wrap."""
     x = np.concatenate((phases, [phases[0] + 1.0]))
@@ -413,7 +428,7 @@ def lines_of(corner, parameters, folder):
     deck = benchkit.bench_deck(corner, "noise_pump", gain=gain, trim=trim, vlock=f"{vctrl:.4f}",
                                f_stop=f"{NOISE_STOP:.3g}", points=NOISE_POINTS)
     simulate(corner, "budget_noise_pump", deck, cpu,
-             [f"noise_pump_{state}.raw" for state in ("up", "down", "both")])
+             [f"noise_pump_{state}.raw" for state in ("up", "down", "both", "vco")])
     groups = state_densities(corner.folder, "noise_pump", ("up", "down", "both"))
     for group, states in groups.items():
         if set(states) != {"up", "down", "both"}:
@@ -477,15 +492,38 @@ def lines_of(corner, parameters, folder):
             phases[order], sensitivity[order], tuple(part[chosen][:, order] for part in white),
             tuple(part[chosen][:, order] for part in flicker), GRID)
         rates[group] = (white_rate, flicker_rate)
-        curves["vco" if group == "oscillator" else "vco_bias"] = (phase_noise / (2 * np.pi / cycle) ** 2
-                                                           * np.abs(oscillator_response) ** 2)
-    white_rate = sum(rate[0] for rate in rates.values())
-    flicker_rate = sum(rate[1] for rate in rates.values())
+        curve = phase_noise / (2 * np.pi / cycle) ** 2 * np.abs(oscillator_response) ** 2
+        if group == "oscillator":
+            curves["vco"] = curve
+        else:
+            figures["vco_bias_isf_ps"] = integrate(GRID, curve) * 1e12
+    white_rate, flicker_rate = rates["oscillator"]
     figures["vco_free_phase_noise_1mhz_dbc"] = float(10 * np.log10(
         0.5 * (white_rate + flicker_rate / 1e6) / (2 * np.pi * 1e6) ** 2))
     rms = np.sqrt(cycle_mean(phases[order], sensitivity[order] ** 2))
     figures["vco_sensitivity_rms_rad_per_fc"] = float(rms) * 1e-15
     figures["vco_flicker_corner_hz"] = flicker_rate / white_rate
+
+    # BIAS INTO THE OSCILLATOR
+    # The bias current's noise is slow against the carrier and reaches the phase through the
+    # oscillator's pushing. The kicks' phase shift, read 11 cycles on, misses the slow part of that
+    # response, so the line takes the frequency step of a bias current step instead, with that
+    # current's own .noise. The kick route is printed beside it as vco_bias_isf_ps.
+    deck = benchkit.bench_deck(corner, "vco_isf", band=band, gain=gain, trim=trim, vlock=f"{vctrl:.4f}",
+                               period=f"{1 / output_hz:.6g}", kicks=4, spacing=KICK_SPACING, kick_c="0",
+                               t_max=f"{STEP_MAX:.3g}", ib_step=f"{PUSH_STEP:.3g}")
+    simulate(corner, "budget_vco_push", deck, cpu, ["vco_isf.dat"])
+    try:
+        table = np.loadtxt(corner.folder / "vco_isf.dat")
+    except (OSError, ValueError) as error:
+        raise BudgetError(f"vco_isf pushing run: {error}") from None
+    pushing = pushing_of(table, PUSH_STEP)
+    grid, devices, _ = device_densities(corner.folder / "noise_pump_vco.raw")
+    current = log_interpolate(GRID, grid, sum(devices.values()))
+    free = pushing ** 2 * current / (2 * np.pi * GRID) ** 2 / output_hz ** 2
+    figures["vco_pushing_mhz_per_ua"] = pushing * 1e-12
+    figures["vco_bias_current_pa_100khz"] = float(np.sqrt(log_interpolate(100e3, grid, sum(devices.values())))) * 1e12
+    curves["vco_bias"] = free * np.abs(oscillator_response) ** 2
 
     # REFERENCE
     curves["reference"] = 2 * 10 ** (REFERENCE_DBC / 10) / (2 * np.pi * reference_hz) ** 2 * np.abs(response) ** 2

@@ -296,3 +296,14 @@ def test_model_bench_fails_when_the_budget_fails(monkeypatch, tmp_path, capsys):
     captured = capsys.readouterr()
     assert "jitter budget: noise_pump: wrote no noise_pump_up.raw" in captured.err
     assert "jitter_ps" not in captured.out
+
+
+def test_pushing_of_two_known_periods():
+    time = np.arange(0, 40e-9, 0.5e-12)
+    slow, fast = np.sin(2 * np.pi * 2.4e9 * time), np.sin(2 * np.pi * 2.401e9 * time)
+    table = np.column_stack([time, fast, time, slow, time, slow, time, -slow, time, 0 * time])
+    assert budget.pushing_of(table, 0.5e-6) == pytest.approx(1e6 / 0.5e-6, rel=1e-3)
+    swapped = np.column_stack([time, slow, time, fast, time, slow, time, -slow, time, 0 * time])
+    assert budget.pushing_of(swapped, 0.5e-6) == pytest.approx(-1e6 / 0.5e-6, rel=1e-3)
+    with pytest.raises(BudgetError):
+        budget.pushing_of(table[:100], 0.5e-6)
