@@ -430,9 +430,10 @@ def lines_of(corner, parameters, folder):
     simulate(corner, "budget_noise_pump", deck, cpu,
              [f"noise_pump_{state}.raw" for state in ("up", "down", "both", "vco")])
     groups = state_densities(corner.folder, "noise_pump", ("up", "down", "both"))
-    for group, states in groups.items():
+    for block, states in groups.items():
+        group = "pump" if block == "pump" else "pump_bias"
         if set(states) != {"up", "down", "both"}:
-            raise BudgetError(f"noise_pump: the {group} group is missing from a state")
+            raise BudgetError(f"noise_pump: the {block} group is missing from a state")
         functions = {state: (lambda f, grid=grid, total=total: log_interpolate(f, grid, total))
                      for state, (grid, total, _) in states.items()}
         density = switched_density(functions["up"], functions["down"], functions["both"], period, overlap,
