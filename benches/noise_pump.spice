@@ -1,4 +1,4 @@
-Pump output current noise at the lock point with the bias block feeding ib and ibamp, up alone, down alone and both on
+Pump output current noise at the lock point with the bias block feeding ib and ibamp (up alone, down alone and both on), and the noise of the oscillator's bias current
 
 .include ../blocks/bias.spice
 .include ../blocks/chargepump.spice

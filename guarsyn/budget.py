@@ -25,12 +25,12 @@ KICK_SPACING = 12
 KICK_CHARGE = 10e-15
 FLICKER_HZ = 10e3
 MOVED_MIN = 1e-15                           # least crossing shift of the largest kick
-PUSH_STEP = 0.5e-6                          # bias current step of the pushing cross-check
+PUSH_STEP = 0.5e-6                          # bias current step of the pushing run
 STEP_MAX = 2e-12                            # 200 steps a cycle
 
-ESTIMATE = ("# jitter figures are estimates from simulated sensitivities and device noise (.noise at the "
-            "lock point, the oscillator's impulse sensitivity from charge kicks, the quantizer's own sequence), "
-            "not a noise simulation of the loop")
+ESTIMATE = ("# jitter figures are estimates from simulated sensitivities and device noise (.noise at the lock "
+            "point, the oscillator's impulse sensitivity from charge kicks and its pushing, the quantizer's own "
+            "sequence), not a noise simulation of the loop")
 
 
 class BudgetError(RuntimeError):
@@ -150,12 +150,6 @@ def lock_offset(t, charge, output_hz):
         middle = 0.5 * (low + high)
         low, high = (middle, high) if np.mean(charge(error + middle)) < 0 else (low, middle)
     return 0.5 * (low + high)
-
-
-def two_lines(up, down, overlap=0.0):
-    """Charge of a pump with straight up and down lines and a current step inside the overlap."""
-    return lambda errors: (up * np.maximum(errors, 0) - down * np.maximum(-np.asarray(errors), 0)
-                           + (up - down) * overlap)
 
 
 def on_times(errors, overlap):
@@ -347,7 +341,7 @@ def model_record(parameters, folder, nint=NINT, frac=FRAC, cycles=CYCLES):
 
 def points_file(path, voltages):
     """Include of the oscillator noise deck: the held tank voltages of each bias point."""
-    lines = ["* Bias points of the oscillator noise run, written by guarsyn/budget.py",
+    lines = ["* Held tank voltages of the oscillator noise run, written by guarsyn/budget.py",
              f".param points={len(voltages)}"]
     lines += [f".param vp_{index}={p:.6f} vn_{index}={n:.6f}" for index, (p, n) in enumerate(voltages)]
     lines.append(".csparam points={points}")

@@ -103,13 +103,17 @@ def test_on_times_take_each_side_its_part_of_the_error():
     assert on_down == pytest.approx(400e-12)
 
 
+def two_lines(up, down):
+    return lambda errors: up * np.maximum(errors, 0) - down * np.maximum(-np.asarray(errors), 0)
+
+
 def test_lock_offset_gives_zero_mean_charge():
     output_hz = 2.4e9
-    matched = budget.two_lines(1e-4, 1e-4)
+    matched = two_lines(1e-4, 1e-4)
     assert budget.lock_offset(np.full(100, 0.3), matched, output_hz) == pytest.approx(-0.3 / output_hz)
-    offset = budget.lock_offset(np.array([0.5, -0.5] * 50), budget.two_lines(2e-4, 1e-4), output_hz)
+    offset = budget.lock_offset(np.array([0.5, -0.5] * 50), two_lines(2e-4, 1e-4), output_hz)
     assert offset == pytest.approx(-0.5 / output_hz / 3, rel=1e-6)
-    flipped = budget.lock_offset(np.array([0.5, -0.5] * 50), budget.two_lines(1e-4, 2e-4), output_hz)
+    flipped = budget.lock_offset(np.array([0.5, -0.5] * 50), two_lines(1e-4, 2e-4), output_hz)
     assert flipped == pytest.approx(0.5 / output_hz / 3, rel=1e-6)
 
 
