@@ -29,9 +29,9 @@ Each output density is integrated from 10 kHz to 50 MHz.
 
 ### Switched pump noise
 
-Each pump side conducts for the reset overlap plus its part of abs(e), where e is the phase error of
-each cycle: the quantizer's t at the lock offset that gives zero mean charge on the model's charge
-curve. The budget prints each side's mean on-time (`pump_on_time_up_ps`, `pump_on_time_down_ps`) and
+Each pump side conducts for the reset overlap plus its part of abs(e), where e, the phase error of
+each cycle, is the quantizer's t shifted by the lock offset that gives zero mean charge on the model's
+charge curve. The budget prints each side's mean on-time (`pump_on_time_up_ps`, `pump_on_time_down_ps`) and
 the mean abs(e) in output periods (`pump_abs_error_periods`, 0.737 at 0x004000). Every device's
 density is taken in the three switch states, so a source common to both sides (most of the bias
 block's noise) shows its own correlation between them. For an up density Su, a down density Sd and a
@@ -46,8 +46,8 @@ both-on density Sb of one group, the equivalent current density at an in-band of
 
 For noise white to beyond the inverse window this reduces to the density times the on-time share,
 and for noise slow against the reference to the square of the share. The pump's own output noise is
-not white that far: at tt, up side alone, it falls from 31 pA/sqrt(Hz) at 1 MHz to 8 at 100 MHz and
-5.5 at 1 GHz, so the folded part is smaller than the flat rule gives. For comparison the budget also
+not white that far. In the plain ngspice run of 0209578 at tt, up side alone, it falls from
+31 pA/sqrt(Hz) at 1 MHz to 8 at 100 MHz and 5.5 at 1 GHz, so the folded part is smaller than the flat rule gives. For comparison the budget also
 prints each group with its white part held flat at its 1 MHz level (`pump_flat_white_ps`). The bias
 block's noise at the pump output is 36 pA/sqrt(Hz) at 100 kHz with one side on and 0.4 with both
 on, so it is common to the two sides.
@@ -66,7 +66,8 @@ root density, device by device.
 
 The kick route reads each shift 11 cycles after its kick, and the slow part of the response (the
 tank's common mode and the varactor bias settling) is not over by then. Its mean sensitivity gives
-about half of the oscillator's measured pushing. The kick route also takes the bias current's
+about half of the oscillator's measured pushing (1.5 against 3.2 x 10^10 Hz per A of tail current in
+a plain ngspice run at tt). The kick route also takes the bias current's
 low-frequency white noise at the carrier, where the tail mirror has filtered it. The bias block's
 line into the oscillator is therefore taken from the pushing itself: the same deck runs the two
 oscillators with bias currents 0.5 uA apart (`vco_pushing_mhz_per_ua`), and the bias block's ib_vco
@@ -76,45 +77,45 @@ so the tail device's own flicker is counted low by the same factor.
 
 ## Results
 
-Runs of commit 0209578 (31ccfd7 only renames the pump-side bias line to `pump_bias` and moves no
-figure) on the fitted parameter files of the model-bench run of 49ef75f at each corner:
-`make budget CORNER=tt PARAMS=FILE` at tt and `build/venv/bin/python -m guarsyn.budget --corner ss
---parameters FILE` at ss. The loop, lock point and quantization lines come from the model; every
-density and sensitivity comes from the schematic. The ff fit of that run stopped in its PFD deck, so
-there is no ff figure here.
+Model bench of commit b2f8153 under sign-off's header, one corner at a time
+(`signoff sim signoff/guarsyn.toml model --corner C`), which fits the model at the corner and prints
+the budget after its rows. The loop, lock point and quantization lines come from the model; every
+density and sensitivity comes from the schematic.
 
-| figure | tt | ss |
-|---|---|---|
-| lock point: band, gain code, vctrl (V) | 12, 6, 0.840 | 5, 6, 0.663 |
-| linear loop: pump current (uA), oscillator gain (MHz/V) | 94.8, 34.59 | 77.5, 37.31 |
-| mean abs(e) (output periods); on-time up, down (ps) | 0.737; 419.7, 424.1 | 0.737; 413.7, 412.8 |
-| quantization, `jitter_quantization_ps` (ps) | 0.647 | 0.499 |
-| folded, `jitter_folded_ps` (ps) | 0.531 | 0.624 |
-| pump's own devices, switched, `jitter_pump_ps` (ps) | 0.317 | 0.353 |
-| bias block through the pump, `jitter_pump_bias_ps` (ps) | 0.005 | 0.005 |
-| filter resistors, `jitter_filter_ps` (ps) | 0.099 | 0.130 |
-| oscillator's own devices, `jitter_vco_ps` (ps) | 0.491 | 0.423 |
-| bias block through the oscillator's pushing, `jitter_vco_bias_ps` (ps) | 8.29 | 7.80 |
-| reference floor, assumed, `jitter_reference_ps` (ps) | 0.078 | 0.078 |
-| total, `jitter_ps` (ps; row 2.0, stretch 1.5) | 8.35 | 7.87 |
-| oscillator pushing (MHz per uA of its bias) | -1.93 | -1.75 |
-| ib_vco current noise at 100 kHz (pA/sqrt(Hz)) | 44.5 | 43.6 |
-| free-running oscillator, own devices, at 1 MHz (dBc/Hz) | -114.3 | -115.7 |
-| bias block through the oscillator, kick route (ps) | 2.69 | 2.22 |
-| pump with its white part held flat (ps) | 0.80 | 0.94 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock point: band, gain code, vctrl (V) | 12, 6, 0.878 | 5, 6, 0.666 | 19, 6, 0.715 |
+| linear loop: pump current (uA), oscillator gain (MHz/V) | 94.8, 34.95 | 77.5, 37.42 | 116.6, 31.78 |
+| mean abs(e) (output periods); on-time up, down (ps) | 0.737; 418.0, 425.8 | 0.737; 414.6, 414.0 | 0.737; 490.6, 481.9 |
+| quantization, `jitter_quantization_ps` (ps) | 0.658 | 0.504 | 0.839 |
+| folded, `jitter_folded_ps` (ps) | 0.512 | 0.637 | 0.751 |
+| pump's own devices, switched, `jitter_pump_ps` (ps) | 0.316 | 0.354 | 0.323 |
+| bias block through the pump, `jitter_pump_bias_ps` (ps) | 0.005 | 0.005 | 0.004 |
+| filter resistors, `jitter_filter_ps` (ps) | 0.100 | 0.130 | 0.074 |
+| oscillator's own devices, `jitter_vco_ps` (ps) | 0.418 | 0.374 | 0.529 |
+| bias block through the oscillator's pushing, `jitter_vco_bias_ps` (ps) | 8.12 | 7.59 | 9.09 |
+| reference floor, assumed, `jitter_reference_ps` (ps) | 0.078 | 0.078 | 0.078 |
+| total, `jitter_ps` (ps; row 2.0, stretch 1.5) | 8.18 | 7.65 | 9.18 |
+| oscillator pushing (MHz per uA of its bias) | -1.90 | -1.70 | -2.17 |
+| ib_vco current noise at 100 kHz (pA/sqrt(Hz)) | 44.6 | 43.6 | 46.0 |
+| free-running oscillator, own devices, at 1 MHz (dBc/Hz) | -115.5 | -116.7 | -113.4 |
+| bias block through the oscillator, kick route, `vco_bias_isf_ps` (ps) | 2.60 | 2.14 | 3.46 |
+| pump with its white part held flat, `pump_flat_white_ps` (ps) | 0.80 | 0.94 | 0.71 |
+| CPU of the budget's decks and model run (s) | 84 | 81 | 101 |
 
-The row misses at both corners, by about four times, and the cause is one line: the bias block's
+The row misses at every corner, by four to five times, and the cause is one line: the bias block's
 current noise multiplied by the 60:1 tail mirror and turned into frequency by the oscillator's
 pushing (`doc/failures/jitter-oscillator-bias-noise.md`). Without that line the total would be
-1.03 ps at tt and 0.98 ps at ss. The pump line is a third of the hand estimate of the plan (0.94 ps),
-because the bias block's noise is common to the two sides and cancels in the mean charge, and because
-the pump's own output noise falls off above a few tens of megahertz. The model bench at tt, run
-outside sign-off on the tree of e1d1950 before the pushing line (`build/venv/bin/python -m
-guarsyn.loopbench model --corner tt --folder build/fit/tt`), printed the budget at the end of its rows
-with the kick route for the oscillator's bias (`jitter_ps = 2.876`).
+0.99, 0.97 and 1.29 ps. The pump line is well under a hand estimate that takes the pump bench's
+densities flat and the bias block's noise on abs(e) alone (about 0.94 ps at tt), because the bias block's noise is common to the two sides and cancels in the mean charge, and because
+the pump's own output noise falls off above a few tens of megahertz.
 
-The `plots/phase_noise_tt.png` plot shows each line as output phase noise from the tt run above. The
-folded line carries the first fractional spur of 0x004000 at 97.7 kHz, which the spur row judges.
+The same budget run alone in plain ngspice (`make budget CORNER=tt PARAMS=FILE` on the fitted file of
+the model-bench run of 49ef75f, commits 0209578 and b2f8153 printing the same figures) locks at 0.840 V instead of 0.878 V and gives
+8.35 ps at tt (7.87 ps at ss), because plain ngspice and sign-off start ngspice with different
+settings. `plots/phase_noise_tt.png` comes from that tt run and shows each line as output phase
+noise. The folded line carries the first fractional spur of 0x004000 at 97.7 kHz, which the spur row
+judges.
 
 ## Quantization check
 
@@ -123,13 +124,14 @@ output phase whose jitter over the band is `quantization_model_ps`. The model's 
 fitted charge curve, so that run holds both the quantization and the folded line. The budget
 compares the two lines' root sum of squares (`quantization_budget_ps`) with it, and
 `quantization_gap_pct` is the magnitude of the gap, held to 10 % by the project row
-`quantization_gap`. It is 3.7 % at tt (0.837 against 0.807 ps) and 2.4 % at ss (0.799 against
-0.818 ps). The quantization line alone lies 20 and 39 % under the model there.
+`quantization_gap`. In the sign-off runs above it is 4.2, 2.1 and 1.9 % at tt, ss and ff (0.834
+against 0.800 ps, 0.812 against 0.829 ps, 1.126 against 1.105 ps). The quantization line alone lies
+18, 39 and 24 % under the model.
 
 ## Runs that must fail
 
 Each was run on a copy of commit 0209578 with a deliberate test bug applied (the patches are in
-`tests/cases/`), on the tt fitted file above, with
+`tests/cases/`), on the fitted file of the model-bench run of 49ef75f at tt, with
 `build/venv/bin/python -m guarsyn.budget --corner tt --parameters FILE` in the copy.
 
 | copy | patch | what it printed |
@@ -149,7 +151,7 @@ jitter; a missing, short, garbled or unbalanced noise file fails.
 ## What it leaves out
 
 - The PFD's edge noise and the divider's and retime flop's edge noise are not in the total. No edge
-  sensitivity is simulated yet, and the plan allows 0.1 ps for the divider and retime.
+  sensitivity is simulated yet, and no allowance for them is added.
 - The oscillator's own flicker is counted through the kick route, which gives about half of the
   measured pushing, so the tail device's own flicker is low. It does not move the total while the
   bias block's line dominates.
@@ -157,6 +159,6 @@ jitter; a missing, short, garbled or unbalanced noise file fails.
   mirror-gate filter, which acts above about 10 MHz, where the line is already small.
 - The folded line uses the charge table without the pump's one-cycle memory, which is linear and
   folds nothing.
-- One word (0x004000) and one lock point a corner. The decks and the model run cost 90 to 96 s of
-  CPU a corner in the runs above, most of it the two oscillator transients (48 to 52 s and 28 to
-  30 s), and the Python about 15 s more.
+- One word (0x004000) and one lock point a corner. The decks and the model run cost 81 to 101 s of
+  CPU a corner in the sign-off runs above, most of it the two oscillator transients (44 to 46 s and
+  27 to 28 s), and the Python about 12 s more (98 s in all for a timed plain run at ss).

@@ -1,31 +1,32 @@
 # Jitter: the bias block's noise through the oscillator's pushing
 
 The jitter row asks for at most 2.0 ps rms from 10 kHz to 50 MHz. The first budget of the schematic
-gives 8.35 ps at tt and 7.87 ps at ss, and all but about 1 ps of it is one line: the noise of the
-bias block's ib_vco current, multiplied by the oscillator's 60:1 tail mirror and turned into
+gives 8.18, 7.65 and 9.18 ps at tt, ss and ff, and all but about 1 ps of it is one line: the noise of
+the bias block's ib_vco current, multiplied by the oscillator's 60:1 tail mirror and turned into
 frequency by the oscillator's pushing. Every figure here is an estimate from simulated sensitivities
-and device noise (`doc/jitter.md`), from the schematic, on commit 0209578 with the fitted files of
-the model-bench run of 49ef75f.
+and device noise (`doc/jitter.md`), from the schematic, in the model bench of commit b2f8153 under
+sign-off's header (`signoff sim signoff/guarsyn.toml model --corner C`) unless it names another run.
 
 ## What was measured
 
 - The oscillator's pushing, at the lock band and vctrl with the loads of the oscillator bench: two
   oscillators in one transient deck with bias currents of 50 and 50.5 uA, 200 steps a cycle, the
   period read over their last 40 cycles (`benches/vco_isf.spice` with `kick_c=0 ib_step=0.5u`). The
-  frequency falls by 1.93 MHz per uA of bias at tt and 1.75 MHz per uA at ss, about 400 ppm for
-  1 % of the tail current. A first run of the same pair from a scratch copy of the deck gave
-  -0.963 MHz for the 0.5 uA step at tt, the same figure.
+  frequency falls by 1.90, 1.70 and 2.17 MHz per uA of bias at tt, ss and ff, about 400 ppm for 1 %
+  of the tail current. A first run of the same pair from a scratch copy of the deck, in plain
+  ngspice at tt, gave -0.963 MHz for the 0.5 uA step.
 - The ib_vco current noise of the bias block, .noise into a bench receiver
-  (`benches/noise_pump.spice`): 44.5 pA/sqrt(Hz) at 100 kHz and 32 at 1 MHz at tt, about 6e-7 of the
-  50 uA a root hertz at 1 MHz. Most of it is the beta multiplier's core, mirrored five times into
-  ib_vco: XM1 gives 55 % of the power at 1 MHz, XM3 and XM4 12 % each, XM2 and Rb 9 % each.
+  (`benches/noise_pump.spice`): 44.6 pA/sqrt(Hz) at 100 kHz at tt, and 32 at 1 MHz in the plain
+  ngspice run of 0209578 (`make budget CORNER=tt`), about 6e-7 of the 50 uA a root hertz. Most of it
+  is the beta multiplier's core, mirrored five times into ib_vco: in that run XM1 gives 55 % of the
+  power at 1 MHz, XM3 and XM4 12 % each, XM2 and Rb 9 % each.
 
 The product is about 60 Hz/sqrt(Hz) of frequency noise at 1 MHz, -87 dBc/Hz of free-running phase
 noise there, and the loop, whose bandwidth is near 1 MHz, passes it with its peaking. Through the
-loop it gives 8.29 ps at tt and 7.80 ps at ss. The oscillator's own devices, read through the kick
-route, give -114 dBc/Hz at 1 MHz and 0.49 ps.
+loop it gives 8.12, 7.59 and 9.09 ps at tt, ss and ff. The oscillator's own devices, read through
+the kick route, give -115.5 dBc/Hz at 1 MHz and 0.42 ps at tt.
 
-The kick route alone had put the same source at 2.69 ps at tt (`vco_bias_isf_ps`). Its mean
+The kick route alone had put the same source at 2.60 ps at tt (`vco_bias_isf_ps`). Its mean
 sensitivity, read 11 cycles after each kick, is about half of the measured pushing, and it took the
 bias current's low-frequency white noise at the carrier, where the mirror has filtered it away.
 
@@ -47,5 +48,5 @@ each for the designer of that block to size and check against the oscillator ben
 - less pushing, from the varactor's bias against the tank's common mode and amplitude;
 - a quieter ib_vco (longer and wider core devices, less mirror gain from the core).
 
-Best figure so far: 8.35 ps at tt, 7.87 ps at ss (model loop, schematic noise); 1.03 and 0.98 ps with
-this line removed. The row stays open (pending `guarsyn:spec:jitter`).
+Best figure so far: 8.18, 7.65 and 9.18 ps at tt, ss and ff (model loop, schematic noise); 0.99,
+0.97 and 1.29 ps with this line removed. The row stays open (pending `guarsyn:spec:jitter`).
