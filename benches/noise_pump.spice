@@ -5,7 +5,7 @@ Pump output current noise at the lock point with the bias block feeding ib and i
 .include loop_codes.spice
 
 * KLU refuses .noise, so the default sparse solver comes back after the header.
-.options sparse itl1=1000
+.options sparse
 
 .param band=0 trim=16 gain=6 vlock=0.85
 .param f_start=1k f_stop=100meg points=5
