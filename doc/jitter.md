@@ -153,8 +153,10 @@ jitter; a missing, short, garbled or unbalanced noise file fails.
 - The PFD's edge noise and the divider's and retime flop's edge noise are not in the total. No edge
   sensitivity is simulated yet, and no allowance for them is added.
 - The oscillator's own flicker is counted through the kick route, which gives about half of the
-  measured pushing, so the tail device's own flicker is low. It does not move the total while the
-  bias block's line dominates.
+  measured pushing, so the tail devices' own flicker is low. A scratch deck of the tail mirror alone
+  with the bias block (plain ngspice at tt, not kept) gives 2.63 nA/sqrt(Hz) of tail current noise at
+  100 kHz from the bias block, 0.34 from the mirror's diode XMPB and 0.05 from XMPT, so the mirror's
+  own devices add under 2 % of that power.
 - The bias block's line takes the ib_vco current into a bench receiver, without the oscillator's
   mirror-gate filter, which acts above about 10 MHz, where the line is already small.
 - The folded line uses the charge table without the pump's one-cycle memory, which is linear and

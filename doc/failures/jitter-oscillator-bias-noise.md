@@ -30,6 +30,10 @@ The kick route alone had put the same source at 2.60 ps at tt (`vco_bias_isf_ps`
 sensitivity, read 11 cycles after each kick, is about half of the measured pushing, and it took the
 bias current's low-frequency white noise at the carrier, where the mirror has filtered it away.
 
+A scratch deck of the tail mirror alone, fed by the bias block (plain ngspice at tt, not kept), gives
+3.13 mA of tail current and 2.63 nA/sqrt(Hz) of its noise at 100 kHz from the bias block, 59 times
+the ib_vco figure, against 0.34 from the mirror's diode XMPB and 0.05 from XMPT.
+
 ## Cause
 
 The tail mirror copies ib_vco 60 times into the tank with no filtering below the pole of its own gate
