@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from guarsyn import benchkit, modelbench, operating
+from guarsyn import benchkit, budget, modelbench, operating
 from guarsyn.quantizer import Quantizer
 from guarsyn.benchkit import (DRIVERS, FRAC, NINT, REFERENCE, ROOT, TRIM_CODE, VCTRL_POINTS, BenchError, Corner,
                               codes, crossings, figures, pick_band, read_table)
@@ -1375,7 +1375,6 @@ def main_model(corner_name=None, folder=None, named_band=None, named_vctrl=None)
     print("\n".join(rows))
 
     # JITTER BUDGET
-    from guarsyn import budget
     try:
         print("\n".join(budget.budget(corner, path)[0]))
     except budget.BudgetError as error:

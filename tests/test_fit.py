@@ -753,6 +753,9 @@ def test_bench_deck_sets_parameters_and_refuses_a_missing_one(tmp_path, monkeypa
 
 # MODEL MODE
 
+BUDGET_LINES = ["# jitter budget, an estimate", "jitter_ps = 1.234"]
+
+
 def model_run(monkeypatch, tmp_path, figure_lines):
     """main_model under sign-off's environment, with the fit and the model runs replaced."""
     for key, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
@@ -769,6 +772,7 @@ def model_run(monkeypatch, tmp_path, figure_lines):
         return figure_lines()
 
     monkeypatch.setattr(fit.modelbench, "figure_lines", lines)
+    monkeypatch.setattr(fit.budget, "budget", lambda corner, path: (BUDGET_LINES, {}))
     return fit.main_model(), calls
 
 
@@ -779,7 +783,7 @@ def test_model_mode_prints_the_rows_from_the_fitted_file(monkeypatch, tmp_path, 
     out = capsys.readouterr().out
     assert code == 0
     assert calls == [(tmp_path / fit.PARAMETER_FILE, tmp_path / "model", fit.WORKERS)]
-    assert out.endswith("\n".join(rows) + "\n")
+    assert out.endswith("\n".join(rows + BUDGET_LINES) + "\n")
     assert "preset_band = 14\n" in out and "cpu_model_spurs_s = 4.0\n" in out
     assert fit.read_parameters(tmp_path / fit.PARAMETER_FILE)["filter_r1_ohm"] == pytest.approx(30e3)
 
@@ -794,6 +798,25 @@ def test_model_mode_fails_when_a_model_run_fails(monkeypatch, tmp_path, capsys):
     assert "model bench failed: model run on" in captured.err and "not locked at cycle 50000" in captured.err
     assert "bandwidth_mhz" not in captured.out and "preset_band" not in captured.out
 
+
+
+def test_model_mode_fails_when_the_budget_fails(monkeypatch, tmp_path, capsys):
+    def failing(corner, path):
+        raise fit.budget.BudgetError("noise_pump: no onoise_spectrum in the log")
+
+    rows = ["bandwidth_mhz = 0.912"]
+    monkeypatch.setattr(fit.budget, "budget", failing)
+    for key, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                       "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                       "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(key, value)
+    typical = fit.read_parameters(CASES / "model_typical.params")
+    monkeypatch.setattr(fit, "measure", lambda corner: (dict(typical), {"vco_direct_bands": "13"}))
+    monkeypatch.setattr(fit.modelbench, "figure_lines", lambda parameters, folder, jobs: (rows, {}))
+    assert fit.main_model() == 1
+    captured = capsys.readouterr()
+    assert "model bench failed: jitter budget: noise_pump" in captured.err
+    assert "jitter_ps" not in captured.out
 
 def test_model_mode_under_signoff_names_what_is_missing(monkeypatch, capsys):
     for key in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
