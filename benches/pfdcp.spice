@@ -17,6 +17,7 @@ PFD and charge pump from the bias into the loop filter: trim null, zero-charge p
 .param zero_below=2 zero_above=4 zero_phase=8p zero_settle=40n  $ zero-charge run: codes around the null
 .param kink_phase=30p near_phase=350p far_phase=900p  $ last code: kink, then the curve's outer lines
 .param steps=5 span=20p t_decide=1.5n trial_first=2n trial_read=3n  $ arbiter bisection
+.param lock_step=4.2p  $ the lock phase's move a trim code, which centres run 2 on the arbiter's flip
 .param beta_low_v=0.45 beta_high_v=1.25 probe_hz=100meg
 
 * SUPPLIES
@@ -80,6 +81,7 @@ Vdiv div_src 0 PWL(0 0 1n 0)
 .csparam far_phase={far_phase}
 .csparam steps={steps}
 .csparam span={span}
+.csparam lock_step={lock_step}
 .csparam t_decide={t_decide}
 .csparam trial_first={trial_first}
 .csparam trial_read={trial_read}
@@ -174,8 +176,9 @@ echo "pump_out_ff = $&pump_ff"
 set pump_farad = "$&pump_c"
 
 * TRIM SWEEP AND ZERO-CHARGE RUN
-* Run 1 steps the trim through sweep_codes at zero phase error. Run 2 steps it through the codes
-* around the null that run 1 found, with a cycle at minus and at plus zero_phase. At its last code it
+* Run 1 steps the trim through sweep_codes at zero phase error. The arbiter's flip is found between
+* the runs. Run 2 steps the trim through the codes around the null that run 1 found, moved by the
+* codes that bring the lock phase to the flip, with a cycle at minus and at plus zero_phase. At its last code it
 * goes on to minus and plus kink_phase, for the reset's delay on each side of the pump's kink, and
 * to the outer lines of the charge curve. The near phase runs twice around its opposite, which
 * gives the pump's one-cycle memory. A code change is followed by a spell without edges, because
@@ -183,6 +186,137 @@ set pump_farad = "$&pump_c"
 * first edge of each run, from rest, is not counted.
 set null_code = -1
 foreach stage 1 2
+  if $stage = 2
+    * ARBITER FLIP
+    * Each trial runs two pairs of edges from rest at the null code, both moved by the trial's shift,
+    * and reads early after the second pair. The bracket's open ends run first, and the rest bisect
+    * the flip.
+    setplot const
+    let edge_one = trial_first
+    let edge_two = trial_first + period
+    let t_stop = edge_two + trial_read
+    let bit = 0
+    while bit < 5
+      let level = supply*(floor($null_code/bit_weight[bit]) - 2*floor($null_code/(2*bit_weight[bit])))
+      if bit = 0
+        alter @vtrim_up0[pwl] = [ 0 $&level 1n $&level ]
+      end
+      if bit = 1
+        alter @vtrim_up1[pwl] = [ 0 $&level 1n $&level ]
+      end
+      if bit = 2
+        alter @vtrim_up2[pwl] = [ 0 $&level 1n $&level ]
+      end
+      if bit = 3
+        alter @vtrim_up3[pwl] = [ 0 $&level 1n $&level ]
+      end
+      if bit = 4
+        alter @vtrim_up4[pwl] = [ 0 $&level 1n $&level ]
+      end
+      let bit = bit + 1
+    end
+    let ref_wave = vector(18)*0
+    let ref_wave[2] = edge_one - t_edge/2
+    let ref_wave[4] = edge_one + t_edge/2
+    let ref_wave[5] = supply
+    let ref_wave[6] = edge_one + period/2 - t_edge/2
+    let ref_wave[7] = supply
+    let ref_wave[8] = edge_one + period/2 + t_edge/2
+    let ref_wave[10] = edge_two - t_edge/2
+    let ref_wave[12] = edge_two + t_edge/2
+    let ref_wave[13] = supply
+    let ref_wave[14] = edge_two + period/2 - t_edge/2
+    let ref_wave[15] = supply
+    let ref_wave[16] = edge_two + period
+    let ref_wave[17] = supply
+    alter @vref[pwl] = ref_wave
+    let moved = vector(18)*0
+    let index = 2
+    while index < 16
+      let moved[index] = 1
+      let index = index + 2
+    end
+    let trial_count = steps + run_low + run_high
+    set trial_last = "$&trial_count"
+    set trial = 1
+    while $trial <= $trial_last
+      setplot const
+      let shift_now = ($low + $high)/2
+      let end_trial = ($trial le run_low + run_high)
+      if end_trial & $trial <= run_low
+        let shift_now = $low
+      end
+      if end_trial & $trial > run_low
+        let shift_now = $high
+      end
+      set shift = "$&shift_now"
+      let div_wave = ref_wave + shift_now*moved
+      alter @vdiv[pwl] = div_wave
+
+      set last_plot = "$curplot"
+      tran 1p $&t_stop 0 $&t_max
+      strcmp unchanged "$curplot" "$last_plot"
+      if $unchanged eq 0
+        echo "pfdcp: arbiter trial $trial did not run"
+        quit 1
+      end
+
+      let t_pin = edge_two - 1n
+      let ref_pin = -1
+      let div_pin = -1
+      meas tran ref_pin WHEN v(ref_clk)=$&half RISE=1 TD=$&t_pin
+      meas tran div_pin WHEN v(div_clk)=$&half RISE=1 TD=$&t_pin
+      if ref_pin < 0 | div_pin < 0
+        echo "pfdcp: an edge was not found in arbiter trial $trial"
+        quit 1
+      end
+      let early_from = max(ref_pin, div_pin) + t_decide
+      let early_min = -1e3
+      let early_max = -1e3
+      meas tran early_min MIN v(early) FROM=$&early_from TO=$&t_stop
+      meas tran early_max MAX v(early) FROM=$&early_from TO=$&t_stop
+      if early_min < -1e2 | early_max < -1e2
+        echo "pfdcp: early was not measured in arbiter trial $trial"
+        quit 1
+      end
+      let decision = -1
+      if early_min > high_level
+        let decision = 1
+      end
+      if early_max < low_level
+        let decision = 0
+      end
+      let pin_phase = (div_pin - ref_pin)*1e12
+      echo "trial_{$trial}_phase_ps = $&pin_phase"
+      echo "trial_{$trial}_early = $&decision"
+
+      * BISECTION
+      * An undecided trial sits on the flip itself, so the search ends there.
+      if end_trial
+        if decision ne (shift_now > 0)
+          echo "pfdcp: early does not flip within plus and minus span"
+          quit 1
+        end
+      else
+        if decision = 1
+          set high = "$shift"
+        end
+        if decision = 0
+          set low = "$shift"
+        end
+        if decision < 0
+          set trial_last = "$trial"
+        end
+      end
+      let next = $trial + 1
+      set trial = "$&next"
+    end
+    let trials_run = $trial - 1
+    echo "trials = $&trials_run"
+    let flip_shift = ($low + $high)/2
+    let flip_codes = floor(-flip_shift/lock_step + 0.5)
+    set flip_codes = "$&flip_codes"
+  end
 
   * SCHEDULE
   setplot const
@@ -192,7 +326,7 @@ foreach stage 1 2
     let settle = sweep_settle
     let extra = 0
   else
-    let first_code = $null_code - zero_below
+    let first_code = $null_code - zero_below + $flip_codes
     if first_code < 0
       let first_code = 0
     end
@@ -419,160 +553,30 @@ foreach stage 1 2
   end
 
   * ARBITER BRACKET
-  * Where every cycle of run 2 at minus zero_phase left early low and every one at plus zero_phase
-  * left it high, the bisection starts between them; otherwise from plus and minus span.
-  if $stage = 2
-    let out_v = mean(v(cp_out))
-    set run_volts = "$&out_v"
+  * Run 1's cycles, all at zero phase error, put the flip above zero when they left early low and
+  * below it when they left it high, so one end of plus or minus span closes the bracket. Where they
+  * disagree, both ends run.
+  if $stage = 1
     setplot const
-    let low_shift = -span
-    let high_shift = span
-    let agreeing = 0
+    let high_count = 0
     let edge = 1
-    while edge < edges - extra
-      if edge_decision[edge] = (edge_phase[edge] > 0)
-        let agreeing = agreeing + 1
+    while edge < edges
+      if edge_decision[edge] = 1
+        let high_count = high_count + 1
       end
       let edge = edge + 1
     end
-    if agreeing = edges - 1 - extra
-      let low_shift = -zero_phase
-      let high_shift = zero_phase
-    end
+    let low_shift = -span*(high_count gt 0)
+    let high_shift = span*(high_count lt edges - 1)
+    let run_low = (high_count gt 0)
+    let run_high = (high_count lt edges - 1)
     set low = "$&low_shift"
     set high = "$&high_shift"
-  end
-end
-
-* ARBITER FLIP
-* Each trial runs two pairs of edges from rest at the null code, both moved by the trial's shift,
-* and reads early after the second pair. The bracket's ends run first unless run 2 gave them, and
-* the rest bisect the flip.
-setplot const
-let edge_one = trial_first
-let edge_two = trial_first + period
-let t_stop = edge_two + trial_read
-let bit = 0
-while bit < 5
-  let level = supply*(floor($null_code/bit_weight[bit]) - 2*floor($null_code/(2*bit_weight[bit])))
-  if bit = 0
-    alter @vtrim_up0[pwl] = [ 0 $&level 1n $&level ]
-  end
-  if bit = 1
-    alter @vtrim_up1[pwl] = [ 0 $&level 1n $&level ]
-  end
-  if bit = 2
-    alter @vtrim_up2[pwl] = [ 0 $&level 1n $&level ]
-  end
-  if bit = 3
-    alter @vtrim_up3[pwl] = [ 0 $&level 1n $&level ]
-  end
-  if bit = 4
-    alter @vtrim_up4[pwl] = [ 0 $&level 1n $&level ]
-  end
-  let bit = bit + 1
-end
-let ref_wave = vector(18)*0
-let ref_wave[2] = edge_one - t_edge/2
-let ref_wave[4] = edge_one + t_edge/2
-let ref_wave[5] = supply
-let ref_wave[6] = edge_one + period/2 - t_edge/2
-let ref_wave[7] = supply
-let ref_wave[8] = edge_one + period/2 + t_edge/2
-let ref_wave[10] = edge_two - t_edge/2
-let ref_wave[12] = edge_two + t_edge/2
-let ref_wave[13] = supply
-let ref_wave[14] = edge_two + period/2 - t_edge/2
-let ref_wave[15] = supply
-let ref_wave[16] = edge_two + period
-let ref_wave[17] = supply
-alter @vref[pwl] = ref_wave
-let moved = vector(18)*0
-let index = 2
-while index < 16
-  let moved[index] = 1
-  let index = index + 2
-end
-let with_ends = 0
-if abs(low_shift + span) < 1e-15
-  let with_ends = 1
-end
-let trial_count = steps + 2*with_ends
-set trial_last = "$&trial_count"
-set trial = 1
-while $trial <= $trial_last
-  setplot const
-  let shift_now = ($low + $high)/2
-  if with_ends = 1 & $trial = 1
-    let shift_now = $low
-  end
-  if with_ends = 1 & $trial = 2
-    let shift_now = $high
-  end
-  set shift = "$&shift_now"
-  let div_wave = ref_wave + shift_now*moved
-  alter @vdiv[pwl] = div_wave
-
-  set last_plot = "$curplot"
-  tran 1p $&t_stop 0 $&t_max
-  strcmp unchanged "$curplot" "$last_plot"
-  if $unchanged eq 0
-    echo "pfdcp: arbiter trial $trial did not run"
-    quit 1
-  end
-
-  let t_pin = edge_two - 1n
-  let ref_pin = -1
-  let div_pin = -1
-  meas tran ref_pin WHEN v(ref_clk)=$&half RISE=1 TD=$&t_pin
-  meas tran div_pin WHEN v(div_clk)=$&half RISE=1 TD=$&t_pin
-  if ref_pin < 0 | div_pin < 0
-    echo "pfdcp: an edge was not found in arbiter trial $trial"
-    quit 1
-  end
-  let early_from = max(ref_pin, div_pin) + t_decide
-  let early_min = -1e3
-  let early_max = -1e3
-  meas tran early_min MIN v(early) FROM=$&early_from TO=$&t_stop
-  meas tran early_max MAX v(early) FROM=$&early_from TO=$&t_stop
-  if early_min < -1e2 | early_max < -1e2
-    echo "pfdcp: early was not measured in arbiter trial $trial"
-    quit 1
-  end
-  let decision = -1
-  if early_min > high_level
-    let decision = 1
-  end
-  if early_max < low_level
-    let decision = 0
-  end
-  let pin_phase = (div_pin - ref_pin)*1e12
-  echo "trial_{$trial}_phase_ps = $&pin_phase"
-  echo "trial_{$trial}_early = $&decision"
-
-  * BISECTION
-  * An undecided trial sits on the flip itself, so the search ends there.
-  if with_ends = 1 & $trial <= 2
-    if decision ne 2 - $trial
-      echo "pfdcp: early does not flip between shifts of minus and plus span"
-      quit 1
-    end
   else
-    if decision = 1
-      set high = "$shift"
-    end
-    if decision = 0
-      set low = "$shift"
-    end
-    if decision < 0
-      set trial_last = "$trial"
-    end
+    let out_v = mean(v(cp_out))
+    set run_volts = "$&out_v"
   end
-  let next = $trial + 1
-  set trial = "$&next"
 end
-let trials_run = $trial - 1
-echo "trials = $&trials_run"
 
 * TRIMMED CURRENTS
 * Up current at the ends of run 2's codes and the down current, with the filter's input held at the

@@ -270,7 +270,7 @@ def analyse(values, target, deadband, sequences):
             pairs[plus]["phase"] - pairs[minus]["phase"])
 
     # ARBITER AND KINK
-    points = [(cycle["phase"], cycle["early"]) for cycle in cycles] + trials(values)
+    points = [(cycle["phase"], cycle["early"]) for cycle in sweep + cycles] + trials(values)
     flip = arbiter_flip(points)
     kink = pump_kink((kink_minus["phase"], kink_minus["reset"]), (kink_plus["phase"], kink_plus["reset"]))
     result.update({"arbiter_flip_ps": flip, "pump_kink_ps": kink, "arbiter_offset_ps": flip - kink})

@@ -23,7 +23,7 @@ def synthetic_log(flip=0.5, kink=0.5, shift=0.0, drop=None, early_override=None)
     values["run_1_cycles"] = len(sweep)
     for index, code in enumerate(sweep, start=1):
         values.update({f"run_1_{index}_code": code, f"run_1_{index}_phase_ps": 0.0,
-                       f"run_1_{index}_charge_fc": 0.25 * (code - 13.5), f"run_1_{index}_early": 0,
+                       f"run_1_{index}_charge_fc": 0.25 * (code - 13.5), f"run_1_{index}_early": int(flip < 0),
                        f"run_1_{index}_reset_ps": 570.0})
     cycles = []
     codes = list(range(11, 18))
