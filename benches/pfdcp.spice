@@ -70,6 +70,7 @@ Vdiv div_src 0 PWL(0 0 1n 0)
 .csparam t_edge={t_edge}
 .csparam t_max={t_max}
 .csparam t_first={t_first}
+.csparam t_release={t_release}
 .csparam sweep_step={sweep_step}
 .csparam sweep_settle={sweep_settle}
 .csparam zero_below={zero_below}
@@ -110,6 +111,8 @@ let bit_weight = 2^bit_weight
 
 * UNTRIMMED BETA
 * The filter's input is held and the pump's switches are set over the PFD's drivers, at the reset code.
+* The preset is open, because through it the hold would pull the bias block's ladder.
+alter @vpreset1[pwl] = [ 0 0 1n 0 ]
 alter rhold = 10m
 alter rforce_up = 10m
 alter rforce_upb = 10m
@@ -154,6 +157,12 @@ alter rforce_up = 1e12
 alter rforce_upb = 1e12
 alter rforce_dn = 1e12
 alter rforce_dnb = 1e12
+let preset_wave = vector(6)*0
+let preset_wave[1] = supply
+let preset_wave[2] = t_release
+let preset_wave[3] = supply
+let preset_wave[4] = t_release + 50p
+alter @vpreset1[pwl] = preset_wave
 
 * PUMP OUTPUT CAPACITANCE
 * The pump's own output node keeps part of each pulse's charge at the end of a cycle. It is taken
@@ -582,6 +591,7 @@ end
 * Up current at the ends of run 2's codes and the down current, with the filter's input held at the
 * mean voltage of run 2.
 setplot const
+alter @vpreset1[pwl] = [ 0 0 1n 0 ]
 alter rhold = 10m
 alter rforce_up = 10m
 alter rforce_upb = 10m
