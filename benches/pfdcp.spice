@@ -16,7 +16,7 @@ PFD and charge pump from the bias into the loop filter: trim null, zero-charge p
 .param sweep_step=8 sweep_settle=30n  $ trim sweep: codes 0, 8, 16, 24 and 31 at zero phase error
 .param zero_below=2 zero_above=4 zero_phase=8p zero_settle=40n  $ zero-charge run: codes around the null
 .param kink_phase=30p near_phase=350p far_phase=900p  $ last code: kink, then the curve's outer lines
-.param steps=5 span=20p t_decide=1.5n trial_first=2n trial_read=3n  $ arbiter bisection
+.param steps=6 span=40p t_decide=1.5n trial_first=2n trial_read=3n  $ arbiter bisection
 .param lock_step=4.2p  $ the lock phase's move a trim code, which centres run 2 on the arbiter's flip
 .param beta_low_v=0.45 beta_high_v=1.25 probe_hz=100meg
 
