@@ -14,7 +14,7 @@ PFD and charge pump from the bias into the loop filter: trim null, zero-charge p
 .param gain=6 trim_reset=16
 .param period=10n t_edge=40p t_max=200p t_release=5n t_first=10n
 .param sweep_step=8 sweep_settle=30n  $ trim sweep: codes 0, 8, 16, 24 and 31 at zero phase error
-.param zero_below=2 zero_above=4 zero_phase=8p zero_settle=40n  $ zero-charge run: codes around the null
+.param zero_below=3 zero_above=4 zero_phase=8p zero_settle=30n  $ zero-charge run: codes around the null
 .param kink_phase=30p near_phase=350p far_phase=900p  $ last code: kink, then the curve's outer lines
 .param steps=6 span=40p t_decide=1.5n trial_first=2n trial_read=3n  $ arbiter bisection
 .param lock_step=4.2p  $ the lock phase's move a trim code, which centres run 2 on the arbiter's flip
@@ -191,7 +191,7 @@ set pump_farad = "$&pump_c"
 * goes on to minus and plus kink_phase, for the reset's delay on each side of the pump's kink, and
 * to the outer lines of the charge curve. The near phase runs twice around its opposite, which
 * gives the pump's one-cycle memory. A code change is followed by a spell without edges, because
-* the up mirror takes about 30 ns to settle; run 2's spell leaves about 0.1 % of a code's step. The
+* the up mirror takes about 30 ns to settle; run 2's spell leaves about 0.15 % of the up current. The
 * first edge of each run, from rest, is not counted.
 set null_code = -1
 foreach stage 1 2
