@@ -17,7 +17,10 @@ PFD and charge pump from the bias into the loop filter: trim null, zero-charge p
 .param zero_below=3 zero_above=4 zero_phase=8p zero_settle=30n  $ zero-charge run: codes around the null
 .param kink_phase=30p near_phase=350p far_phase=900p  $ last code: kink, then the curve's outer lines
 .param steps=6 span=40p t_decide=1.5n trial_first=2n trial_read=3n  $ arbiter bisection
-.param lock_step=4.2p  $ the lock phase's move a trim code, which centres run 2 on the arbiter's flip
+* Run 2 is centred where the lock phase meets the arbiter's flip. The lock phase moves about 4.2 ps a
+* code at tt, each code adds about 0.97 % of up current, and lock_lead is the period times the mean of
+* the quantizer's (t - b)+, by which a pump with beta off 1 moves the lock phase from the zero-charge one.
+.param lock_step=4.2p trim_share=0.0097 lock_lead=154p
 .param beta_low_v=0.45 beta_high_v=1.25 probe_hz=100meg
 
 * SUPPLIES
@@ -83,6 +86,8 @@ Vdiv div_src 0 PWL(0 0 1n 0)
 .csparam steps={steps}
 .csparam span={span}
 .csparam lock_step={lock_step}
+.csparam trim_share={trim_share}
+.csparam lock_lead={lock_lead}
 .csparam t_decide={t_decide}
 .csparam trial_first={trial_first}
 .csparam trial_read={trial_read}
@@ -152,6 +157,8 @@ let beta_low = $current_1_0/$current_0_0
 let beta_high = $current_1_1/$current_0_1
 echo "beta_low = $&beta_low"
 echo "beta_high = $&beta_high"
+let beta_mean = (beta_low + beta_high)/2
+set beta_mean = "$&beta_mean"
 alter rhold = 1e12
 alter rforce_up = 1e12
 alter rforce_upb = 1e12
@@ -186,8 +193,8 @@ set pump_farad = "$&pump_c"
 
 * TRIM SWEEP AND ZERO-CHARGE RUN
 * Run 1 steps the trim through sweep_codes at zero phase error. The arbiter's flip is found between
-* the runs. Run 2 steps the trim through the codes around the null that run 1 found, moved by the
-* codes that bring the lock phase to the flip, with a cycle at minus and at plus zero_phase. At its last code it
+* the runs. Run 2 steps the trim through the codes around the one where the lock phase should meet the
+* flip, with a cycle at minus and at plus zero_phase. At its last code it
 * goes on to minus and plus kink_phase, for the reset's delay on each side of the pump's kink, and
 * to the outer lines of the charge curve. The near phase runs twice around its opposite, which
 * gives the pump's one-cycle memory. A code change is followed by a spell without edges, because
@@ -322,9 +329,12 @@ foreach stage 1 2
     end
     let trials_run = $trial - 1
     echo "trials = $&trials_run"
+    setplot const
     let flip_shift = ($low + $high)/2
-    let flip_codes = floor(-flip_shift/lock_step + 0.5)
-    set flip_codes = "$&flip_codes"
+    let beta_null = $beta_mean*(1 + trim_share*(null_value - trim_reset))
+    let centre = null_value + (-(beta_null - 1)*lock_lead - flip_shift)/lock_step
+    let centre_code = floor(centre + 0.5)
+    set centre_code = "$&centre_code"
   end
 
   * SCHEDULE
@@ -335,7 +345,7 @@ foreach stage 1 2
     let settle = sweep_settle
     let extra = 0
   else
-    let first_code = $null_code - zero_below + $flip_codes
+    let first_code = $centre_code - zero_below
     if first_code < 0
       let first_code = 0
     end

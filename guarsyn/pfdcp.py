@@ -14,7 +14,6 @@ PUMP_TRIM = ROOT / "rtl/pump_trim.sv"
 LOGIC_TOP = ROOT / "rtl/guarsyn_logic.sv"
 CODES_TOP = 31
 ESTIMATE_LSB = 256                        # tracker and trim steps a period
-DEADBAND_HZ = 2.4e9                       # the deadband's period, as the trim's figures are given
 ESTIMATE_DITHER = 1                       # the tracker's estimate walks one step either side of b
 WORDS = (0x000400, 0x004000)              # the loop bench's word and the fit's memory word
 SEQUENCE_START = 1024                     # quantizer cycles from reset before the record
@@ -262,11 +261,11 @@ def analyse(values, target, deadband, sequences):
     table = table_charges(cycles, ratio)
 
     zero = {}
-    zero_charge_at = {}
+    charge_at_zero = {}
     for index, code in enumerate(codes):
         minus, plus = 2 * index, 2 * index + 1
         zero[code] = zero_crossing(pairs[minus]["phase"], table[minus], pairs[plus]["phase"], table[plus])
-        zero_charge_at[code] = table[minus] + (table[plus] - table[minus]) * (0 - pairs[minus]["phase"]) / (
+        charge_at_zero[code] = table[minus] + (table[plus] - table[minus]) * (0 - pairs[minus]["phase"]) / (
             pairs[plus]["phase"] - pairs[minus]["phase"])
 
     # ARBITER AND KINK
@@ -294,7 +293,7 @@ def analyse(values, target, deadband, sequences):
         period_ps = 1e12 / ((NINT + word / (1 << 24)) * REFERENCE)
         locks, estimates = {}, []
         for code in codes:
-            shift = zero_charge_at[code] - zero_charge_at[codes[-1]]
+            shift = charge_at_zero[code] - charge_at_zero[codes[-1]]
             extra_slope = (currents[code] - currents[codes[-1]]) * 1e-3
             locks[code] = lock_phase(curve, shift, extra_slope, t, period_ps)
             estimates.append((flip - locks[code]) / period_ps * ESTIMATE_LSB)
