@@ -173,10 +173,12 @@ def test_an_empty_log_fails():
 
 
 def test_recorded_run_at_tt():
+    # Figure lines of the deck at tt, nominal devices, under signoff sim on commit 6ec223c.
     result, _ = pfdcp.analyse(figures((CASES / "pfdcp_tt.log").read_text()), 0, 1, sequences())
-    assert result["null_code"] == pytest.approx(13.6, abs=0.05)
+    assert result["null_code"] == pytest.approx(13.596, abs=0.001)
     assert (result["trim_held_low"], result["trim_held_high"]) == (14, 14)
-    assert result["phase_error_ps"] == pytest.approx(0.42, abs=0.02)
+    assert result["phase_error_ps"] == pytest.approx(0.341, abs=0.002)
+    assert result["arbiter_offset_ps"] == pytest.approx(0.725, abs=0.001)
 
 
 # TRIM SETTINGS FROM THE RTL
