@@ -8,13 +8,14 @@ PFD and charge pump from the bias into the loop filter: trim null, zero-charge p
 .include pump_detector.spice
 * Tighter than the default tolerance, because each cycle's net charge is the small difference of two
 * pulses of about 27 fC. At 10 ps steps and the default reltol the charge near zero phase moved by
-* 0.1 fC (1 ps of phase) against 2.5 ps steps; at reltol=1e-4 and 50 ps it stays within 0.05 fC.
+* 0.1 fC (1 ps of phase) against 2.5 ps steps. At reltol=1e-4 and 200 ps steps it sits 0.035 to
+* 0.05 fC high in every cycle.
 .options method=trap reltol=1e-4
 
 .param gain=6 trim_reset=16
 .param period=10n t_edge=40p t_max=200p t_release=5n t_first=10n
 .param sweep_step=8 sweep_settle=30n  $ trim sweep: codes 0, 8, 16, 24 and 31 at zero phase error
-.param zero_below=3 zero_above=4 zero_phase=8p zero_settle=30n  $ zero-charge run: codes around the null
+.param zero_below=3 zero_above=4 zero_phase=8p zero_settle=30n  $ zero-charge run: codes around its centre
 .param kink_phase=30p near_phase=350p far_phase=900p  $ last code: kink, then the curve's outer lines
 .param steps=6 span=40p t_decide=1.5n trial_first=2n trial_read=3n  $ arbiter bisection
 * Run 2 is centred where the lock phase meets the arbiter's flip. The lock phase moves about 4.2 ps a
@@ -49,8 +50,8 @@ Vpreset1 preset1 0 PWL(0 {vdd} {t_release} {vdd} {t_release+50p} 0)
 Vpreset0 preset0 0 0
 
 * DC FIXTURE
-* Open except in the current sweeps, where it holds the filter's input and sets the pump's switches
-* over the PFD's own drivers.
+* Open except in the current operating points, where it holds the filter's input and sets the pump's
+* switches over the PFD's own drivers.
 Vhold hold 0 0.85
 Rhold hold lf_in 1e12
 Vforce_up force_up 0 0
@@ -193,13 +194,13 @@ set pump_farad = "$&pump_c"
 
 * TRIM SWEEP AND ZERO-CHARGE RUN
 * Run 1 steps the trim through sweep_codes at zero phase error. The arbiter's flip is found between
-* the runs. Run 2 steps the trim through the codes around the one where the lock phase should meet the
-* flip, with a cycle at minus and at plus zero_phase. At its last code it
-* goes on to minus and plus kink_phase, for the reset's delay on each side of the pump's kink, and
-* to the outer lines of the charge curve. The near phase runs twice around its opposite, which
-* gives the pump's one-cycle memory. A code change is followed by a spell without edges, because
-* the up mirror takes about 30 ns to settle; run 2's spell leaves about 0.15 % of the up current. The
-* first edge of each run, from rest, is not counted.
+* the runs. Run 2 steps the trim through the codes around the one where the lock phase should meet
+* the flip, with a cycle at minus and at plus zero_phase. At its last code it goes on to minus and
+* plus kink_phase, for the reset's delay on each side of the pump's kink, and to the outer lines of
+* the charge curve. The near phase runs twice around its opposite, which gives the pump's one-cycle
+* memory. A code change is followed by a spell without edges, because the up mirror takes about
+* 30 ns to settle. Run 2's spell leaves about 0.15 % of the up current. The first edge of each run,
+* from rest, is not counted.
 set null_code = -1
 foreach stage 1 2
   if $stage = 2

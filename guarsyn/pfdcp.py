@@ -85,8 +85,8 @@ def trials(values):
 # TRIM SWEEP
 
 def null_code(codes, charges):
-    """Code at which the charge at zero phase error first changes sign, between the codes swept; the
-    end code nearer zero charge where it never does."""
+    """Code at which the charge at zero phase error first changes sign, between the codes swept, or
+    the end code nearer zero charge where it never does."""
     codes, charges = np.asarray(codes, dtype=float), np.asarray(charges, dtype=float)
     if codes.size < 2 or np.any(np.diff(codes) <= 0):
         raise BenchError(f"{DECK}: the trim sweep's codes do not rise")
@@ -192,7 +192,7 @@ def lock_phase(curve, offset, extra_slope, t, period_ps):
 def held_codes(codes, estimates, target, deadband, window):
     """Codes at which the trim can hold still: the estimate (tracker steps) within the deadband of the
     target, with the estimate's dither. The estimate rises with the code. Where no code lies inside,
-    the trim hunts between the two codes around the target; where the target lies beyond every code
+    the trim hunts between the two codes around the target. Where the target lies beyond every code
     measured, the trim rests at the end of its range. A result that may reach beyond the codes
     measured is undecided."""
     codes = list(codes)
@@ -227,7 +227,8 @@ def quantizer_errors(word):
 # FIGURES
 
 def analyse(values, target, deadband, sequences):
-    """Figures of one bench log; sequences maps each word to its quantizer errors."""
+    """Figures of one bench log and a line for each code. sequences maps each word to its quantizer
+    errors."""
     result = {name: need(values, name) for name in ("beta_low", "beta_high")}
 
     # TRIM SWEEP
