@@ -57,13 +57,13 @@ let gain = mag(i(vsupply))
 let low = gain[0]
 echo "mirror_gain = $&low"
 let relative = gain/low
-let corner = -1
-meas ac corner when relative=0.7071 fall=1
-if corner < 0
+let tail_corner_hz = -1
+meas ac tail_corner_hz when relative=0.7071 fall=1
+if tail_corner_hz < 0
   echo "vco_tail_noise: the mirror's corner was not found"
   quit 1
 end
-let corner_khz = corner/1e3
+let corner_khz = tail_corner_hz/1e3
 echo "tail_corner_khz = $&corner_khz"
 
 * TAIL NOISE
