@@ -125,13 +125,24 @@ operating points, so the new slow nodes start settled, and its start error of 0.
 
 ## Start-up
 
-The two filters make the tail current slow to start. Their time constants at tt are about 38 us
-(bias side) and 22 us (tail side), so the tail current needs about 300 us to come within 0.1 % of
-its final value after the bias is enabled, while the sequencer waits BiasWait (256 cycles) before
-the band search. No deck here starts the oscillator from a disabled bias on transistors, and the
-model's cold start does not model the bias, so no run shows the effect. Before this change is
-relied on in silicon, either the sequencer must wait for the filters or the resistor chains need a
-start-up bypass switch driven by the logic. Neither is part of this change.
+The two filters make the tail current slow to start. `benches/vco_tail_start.spice` holds the
+tank, enables the bias block at 1 us and follows the oscillator's supply current for 1 ms. At
+commit fa8fa99 plus that deck (`make bench DECK=benches/vco_tail_start.spice CORNER=C`), the tail
+current came within 1 % and 0.1 % of its final value after the following times (schematic):
+
+| corner | within 1 % (us) | within 0.1 % (us) |
+|---|---|---|
+| tt | 255 | 343 |
+| ss | 287 | 387 |
+| ff | 223 | 300 |
+| tt, on a copy of b2f8153 without the filters | 0.46 | 0.63 |
+
+The sequencer waits BiasWait (256 cycles, which its comment puts at about 1.1 us) before the band
+search. No deck here starts the oscillator from a disabled bias with the logic, and the model's
+cold start does not model the bias, so no run shows what the band search does on a tail current
+that is still rising. Before this change is relied on in silicon, either the sequencer must wait
+about 400 us for the filters or the resistor chains need a start-up bypass switch driven by the
+logic. Neither is part of this change.
 
 ## Runs that must fail
 
