@@ -126,8 +126,8 @@ operating points, so the new slow nodes start settled, and its start error of 0.
 ## Start-up
 
 The two filters make the tail current slow to start. `benches/vco_tail_start.spice` holds the
-tank, enables the bias block at 1 us and follows the oscillator's supply current for 1 ms. At
-commit fa8fa99 plus that deck (`make bench DECK=benches/vco_tail_start.spice CORNER=C`), the tail
+tank, enables the bias block at 1 us and follows the oscillator's supply current for 1 ms. On the
+blocks of commit 3d54780 (`make bench DECK=benches/vco_tail_start.spice CORNER=C`), the tail
 current came within 1 % and 0.1 % of its final value after the following times (schematic):
 
 | corner | within 1 % (us) | within 0.1 % (us) |
