@@ -1,5 +1,6 @@
 import argparse
 import importlib.util
+import math
 import re
 import sys
 import time
@@ -20,6 +21,8 @@ SEQUENCE_START = 1024                     # quantizer cycles from reset before t
 SEQUENCE_CYCLES = 1 << 14
 LOCK_SEARCH_PS = 300.0                    # the lock phase is sought within this of zero
 EXTRA_CYCLES = 7                          # last code of run 2: kink pair, near phase three times, far pair
+LOCK_STEP_PS = 4.2                        # lock phase a trim code at tt, as the deck's lock_step
+CENTRE_MARGIN = 3                         # codes each side of run 2's centre beyond the band the trim holds
 
 
 # TRIM SETTINGS
@@ -38,6 +41,15 @@ def trim_settings(trim_text, top_text):
     if values["Deadband"] < 0:
         raise BenchError("pump_trim: negative deadband")
     return values["Target"], values["Deadband"]
+
+
+def zero_window(deadband):
+    """Codes that run 2 takes below and above its centre: the trim's band with the estimate's dither, in
+    codes at tt, and the margin for a centre off by mismatch."""
+    period_ps = 1e12 / (NINT * REFERENCE)
+    reach_ps = (deadband + ESTIMATE_DITHER) * period_ps / ESTIMATE_LSB
+    each = math.ceil(reach_ps / LOCK_STEP_PS) + CENTRE_MARGIN
+    return each, each
 
 
 # LOG READING
@@ -191,24 +203,26 @@ def lock_phase(curve, offset, extra_slope, t, period_ps):
 
 def held_codes(codes, estimates, target, deadband, window):
     """Codes at which the trim can hold still: the estimate (tracker steps) within the deadband of the
-    target, with the estimate's dither. The estimate rises with the code. Where no code lies inside,
-    the trim hunts between the two codes around the target. Where the target lies beyond every code
-    measured, the trim rests at the end of its range. A result that may reach beyond the codes
+    target, with the estimate's dither. The estimate rises with the code over the codes run, though
+    the trim's binary cells can make one step fall under mismatch. Where no code lies inside, the trim
+    hunts between the two codes of each step across the target. Where the target lies beyond every
+    code measured, the trim rests at the end of its range. A result that may reach beyond the codes
     measured is undecided."""
     codes = list(codes)
     estimates = np.asarray(estimates, dtype=float)
-    if np.any(np.diff(estimates) <= 0):
+    if len(codes) < 2 or not estimates[-1] > estimates[0]:
         raise BenchError(f"{DECK}: the breakpoint estimate does not rise with the trim code")
     reach = deadband + ESTIMATE_DITHER
     held = [code for code, estimate in zip(codes, estimates) if abs(estimate - target) <= reach]
     if not held:
-        above = [index for index, estimate in enumerate(estimates) if estimate > target]
-        if not above:
-            held = [codes[-1]]
-        elif above[0] == 0:
+        side = estimates > target
+        crossings = [index for index in range(len(codes) - 1) if side[index] != side[index + 1]]
+        if crossings:
+            held = sorted({codes[index + step] for index in crossings for step in (0, 1)})
+        elif side[0]:
             held = [codes[0]]
         else:
-            held = [codes[above[0] - 1], codes[above[0]]]
+            held = [codes[-1]]
     first, last = window
     if (held[0] == codes[0] and first > 0) or (held[-1] == codes[-1] and last < CODES_TOP):
         raise BenchError(f"{DECK}: the trim can hold at code {held[0] if held[0] == codes[0] else held[-1]}, "
@@ -344,7 +358,8 @@ def main():
     try:
         corner = standalone(args.corner, args.seed, args.folder) if args.corner else Corner.from_environment()
         target, deadband = trim_settings(PUMP_TRIM.read_text(), LOGIC_TOP.read_text())
-        log = corner.simulate(DECK, bench_deck(corner, DECK))
+        below, above = zero_window(deadband)
+        log = corner.simulate(DECK, bench_deck(corner, DECK, zero_below=below, zero_above=above))
         sequences = {word: quantizer_errors(word) for word in WORDS}
         result, lines = analyse(figures(log), target, deadband, sequences)
     except (BenchError, OSError) as error:

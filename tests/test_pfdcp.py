@@ -139,6 +139,15 @@ def test_held_codes_pick_both_ends_and_the_hunt():
         pfdcp.held_codes([10, 11, 12], [1.0, 0.0, -1.0], 0, 1, (10, 12))
 
 
+def test_held_codes_take_a_falling_step_of_the_trim_cells():
+    # Under mismatch the carry from code 15 to 16 can fall. Both codes lie inside the band.
+    codes = [13, 14, 15, 16, 17, 18]
+    assert pfdcp.held_codes(codes, [-5.0, -2.5, 0.4, -0.1, 2.3, 4.0], 0, 1, (13, 18)) == [15, 16]
+
+    # Outside the band, the trim hunts across every step over the target.
+    assert pfdcp.held_codes(codes, [-6.0, -4.0, 3.0, -3.0, 4.0, 6.0], 0, 1, (13, 18)) == [14, 15, 16, 17]
+
+
 def test_worst_zero_charge_phase_in_both_orders():
     # The same three codes hold in both runs; the worst lies at the lowest of them in the first and at
     # the highest in the second.
@@ -196,3 +205,10 @@ def test_trim_settings_missing_or_overridden_fail():
     text = "parameter logic signed [9:0] Target = 10'sd0,\n  parameter logic [9:0] Deadband = 10'd1\n"
     with pytest.raises(BenchError, match="sets Deadband"):
         pfdcp.trim_settings(text, "pump_trim #(.WaitCycles(TrimWait), .Deadband(2)) pump_trim (")
+
+
+def test_run_two_reaches_past_the_band_the_trim_holds():
+    # One LSB of 1/256 of 416.7 ps: a deadband of 4 with the dither reaches 8.1 ps, two codes of
+    # 4.2 ps, so five codes a side with the margin; a deadband of 1 reaches 3.3 ps, one code.
+    assert pfdcp.zero_window(4) == (5, 5)
+    assert pfdcp.zero_window(1) == (4, 4)
