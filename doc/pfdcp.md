@@ -35,8 +35,11 @@ the up side leads.
 
 So the trim brings the lock phase to within (Deadband + 1) T/256 of phi_a - Target T/256, which is
 1.6 ps a step at 2.4 GHz. `phase_error_ps` is the largest |phi_zc(c)| over the codes that can hold,
-with Target and Deadband read from the defaults in `rtl/pump_trim.sv` (today 0 and 1). The bench
-fails if `guarsyn_logic` overrides either.
+with Target and Deadband read from the defaults in `rtl/pump_trim.sv` (today 0 and 4). The bench
+fails if `guarsyn_logic` overrides either. Under mismatch the trim's binary cells can make one
+step fall (the carry from code 15 to 16 in one sample at tt), so the estimate need only rise over
+the codes run, and where no code lies inside the band every step across the target counts as a
+hunt.
 
 The lock phase and the zero-charge phase differ by about (beta - 1) T E[(t - b)+], where beta is the
 ratio of the outer lines of the charge curve and E[(t - b)+] is about 0.37 on the quantizer's own
@@ -63,8 +66,10 @@ The deck does the following, in this order.
 3. Arbiter trials. Each trial runs two pairs of edges from rest at the null code and reads `early`
    after the second pair. Run 1's decisions at zero phase error close one end of the bracket, a
    trial at plus or minus 40 ps the other, and six bisection steps follow (0.6 ps).
-4. Run 2, the zero-charge run. One transient steps the trim through eight codes, from three below
-   to four above the code at which the lock phase should meet the flip. That code is predicted from
+4. Run 2, the zero-charge run. One transient steps the trim through the codes from some below to
+   as many above the code at which the lock phase should meet the flip: the band the trim holds,
+   (Deadband + 1) T/256, in codes of 4.2 ps, and three more each side (five each side with a
+   deadband of 4). That code is predicted from
    the null code, the untrimmed beta and the flip, with 4.2 ps of lock phase, 0.97 % of up current
    a code and 154 ps for T E[(t - b)+]. Each code gets 30 ns without edges and a cycle at minus and at plus 8 ps,
    and the zero-charge phase is where the straight line through the two charges crosses zero. At
