@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who saw only the
 specification and the plan. Ten findings (R1 to R10) changed it. A second reading of the
 plan added five cases (S1 to S5), the review of the first closed loop on transistors
-added five more (L1 to L5), the review of the calibrated loop six (M1 to M6), and the review of the pump as built seven (P1 to P7). Each row
+added five more (L1 to L5), the review of the calibrated loop six (M1 to M6), the review of the pump as built seven (P1 to P7), and the review of the pump's memory and the
+four-bit gain seven (T1 to T7). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run
-that covers it with its present status. M1 to M6 and P1 to P7 have their rows below.
+that covers it with its present status. M1 to M6, P1 to P7 and T1 to T7 have their rows below.
 
 Status words: *passes* means the named test or run is in the project and passed in the
 run named; *fails* means it ran and missed, and the item stands in ``signoff/pending``;
@@ -55,7 +56,11 @@ schematic.
        dBc. In the clean-clone run of 83a9a16: -59.4, -54.8 and -56.2 dBc
        (``doc/failures/model-spur-ss-after-fit.md``), model: passes. The untrimmed
        pump beta over the usable range: cp_dc at every corner and crossing, at most 0.042
-       (``doc/crossings.md``).
+       (``doc/crossings.md``). The pfdcp bench prints the untrimmed beta at 0.45 and 1.25 V: 1.000
+       and 0.994 at tt with nominal devices, and 0.826 to 1.122 over its 20 mismatch samples,
+       so 8 samples lie beyond 0.08 and in one no trim code nulls the charge (clean-clone run of
+       d1498e4): fails (``review_r2``). With the typed-in case at 270 ps of overlap (T5), beta 1.5
+       gives -42.6 dBc with tracking on and -25.9 dBc off.
    * - R3
      - The 2/3 cells read their P bits at different instants, so a word written after the
        divider edge can apply one bit a cycle late.
@@ -116,8 +121,12 @@ schematic.
      - The quantization-noise line of the jitter budget was 1.5 to 2.6 times low, and folded
        noise was missing.
      - medium
-     - The budget will take both lines from the quantizer's own accumulated error.
-     - ``make budget`` against a model run: pending.
+     - The budget (``guarsyn/budget.py``) takes both lines from the bit-true quantizer's own
+       sequence through the linear loop at the model's lock point.
+     - Project row ``quantization_gap``: the two lines' root sum of squares against the noiseless
+       model with the quantizer alone, 0.09, 1.91 and 2.52 % at tt, ss and ff (model, clean-clone
+       run of d1498e4): passes. A copy that leaves the folded line out gave 19.8 %
+       (``doc/jitter.md``).
    * - R10
      - A settling run that resolves the 2.4 GHz oscillator over 20 us takes 20 to 50 minutes
        a corner.
@@ -127,7 +136,9 @@ schematic.
      - The loop bench prints the CPU time of each run; the times are in ``README.md``. The
        sign-off took 10,667 s of CPU and 29 minutes in the clean-clone run of 8006dc2, within
        14,000 s and 35 minutes on that machine. The budget holds on the slower machine, where
-       the one tree run on both took 2.2 times the CPU, so it stays open (``cpu_budget``).
+       the one tree run on both took 2.2 times the CPU, so it stays open (``cpu_budget``). The
+       pfdcp bench runs one transient a sample for the trim sweep and one for the zero-charge
+       run, 54 to 66 s of CPU a sample.
    * - S1
      - fcount reads about 2 % low, because the first 2/3 cell gives floor(N/2) pulses a
        division cycle while the quantizer runs.
@@ -277,7 +288,8 @@ schematic.
        -33.7 and -48.5 dBc in the clean-clone run of d8222a2): passes. ``tests/test_fit.py`` fits the two lines of a
        synthetic concave curve. The planted slip ``pump_units_on_switch_node`` (the up units'
        drains on the switched node) moved the spur at ss from -45.2 to -43.6 dBc on a patched
-       copy and is a ``[[fault]]`` of the sign-off, caught in that run.
+       copy and was a ``[[fault]]`` of the sign-off, caught in that run. T3 took it out of the
+       sign-off (``doc/pump-faults.md``).
    * - M2
      - The settling run's oscillator and the model interpolate the same table, so no judged
        figure compares the whole deck's oscillator gain with it.
@@ -435,3 +447,86 @@ schematic.
      - low
      - Not built.
      - pending (``review_p7``).
+   * - T1
+     - The trim hunts in lock: one code moves the breakpoint by 2.5 to 2.9 estimate steps at the
+       corners and 4.2 at 552 ps of overlap, against a deadband of one step, so a null between
+       two codes leaves both outside it.
+     - high
+     - ``pump_trim`` settles within a deadband of 4 steps (half of 4.3 a code at 550 ps, plus one
+       of dither), on two equal readings once the estimate has turned or held; once settled it
+       drops three readings and steps again only beyond a hold band of 7 (``doc/trim.md``).
+       The static phase error this leaves is judged by the pfdcp bench (T7).
+     - Logic bench (``python -m guarsyn.logicbench``, model and RTL): cases ``trim_hold`` at 270
+       ps and ``trim_hold_550ps`` stay locked 200,000 cycles after the trim's first done with
+       ``trim_steps_locked`` 0, and so do the two preset-error cases: passes. The deadband-one
+       patch (``tests/faults/trim_deadband_one.patch``) took 43 and 101 steps there (failures 2).
+       600,000 cycles at 0x004000 on the fitted files of 49ef75f: 12 and 44 code changes after
+       lock at tt and ss with the old trim, none with the new one (``doc/trim.md``).
+   * - T2
+     - The charge table's up points follow down pulses of other sizes, so under the model's memory
+       law they read low and ``pump_line_gap_fc`` reads low by 0.26 to 0.51 fC.
+     - medium
+     - The fit rebuilds each tap's table from its run order, T[k] = (Q[k] + m Q[k-1]) / (1 - m),
+       and refits m on the rebuilt table until it settles (``doc/pump-charge.md``).
+     - ``tests/test_fit.py`` (known answer, planted memory): passes. Model bench outside
+       sign-off on 49ef75f against b9260a2, largest ``pump_line_gap_fc`` over the taps 0.87 to
+       1.16 fC at tt, 1.00 to 1.28 at ss, 0.15 to 0.34 at ff (model fit, schematic runs); worst
+       spur of the sweep with the end cases -46.8 to -47.7, -44.8 to -45.6 and -48.4 to -48.9 dBc
+       (``doc/failures/model-spur-across-vctrl.md``). The memory stretch fits the rebuilt table
+       worse than the table as run, and the ten-cycle run at ss fits it better, so the truth lies
+       between them.
+   * - T3
+     - The planted pump slip on the spur row is caught only while the clean ss spur lies within
+       1.4 dB of the limit.
+     - medium
+     - A fault of its own on a model row: ``pump_gain_bits_swapped`` (gain bits 2 and 3 swapped in
+       both arrays), ``fails = "spec:bandwidth"``. The slip's patch and runs stay in
+       ``doc/pump-faults.md``.
+     - Model bench at tt on a patched copy of b9260a2: 0.601 to 1.330 MHz, three cases under
+       0.7 MHz. Caught by ``signoff run`` in the clean-clone run of d1498e4: passes.
+   * - T4
+     - The pump's noise on-time is the overlap plus its part of abs(t), its noise is mostly
+       slow against the reference, the bias block's noise was missing, and KLU refuses .noise.
+     - medium
+     - ``guarsyn/budget.py`` (``doc/jitter.md``): .noise of the pump fed by the bias block in
+       three switch states, the on-times from the quantizer's own sequence, white noise folded
+       with the on-time share and slow noise with its square, the oscillator's impulse
+       sensitivity from 24 kicks, every .noise deck on the sparse solver. The budget found the
+       bias block's ib_vco noise through the oscillator's 60:1 tail mirror and its pushing (8.2
+       ps at tt), and low-pass filters on XMvco's gate in the bias and on the tail gate in the
+       oscillator took it out (``doc/failures/vco-tail-noise-filter.md``, three attempts).
+     - ``jitter_ps`` 1.68, 1.62 and 1.93 ps at tt, ss and ff (estimate, model loop with schematic
+       noise, clean-clone run of d1498e4): passes; the stretch of 1.5 ps is missed. On-times 413
+       and 431 ps at tt. The filters settle in about 340 us after the bias is enabled, while the
+       sequencer waits 2.56 us: pending (``vco_bias_startup``).
+   * - T5
+     - The typed-in case had 120 ps of overlap, which hid T1 from the logic bench and flattered
+       the beta 1.5 immunity figure.
+     - low
+     - The typed-in case takes 270 ps, and the logic bench has a trim case at 550 ps.
+     - Logic bench (T1): passes. ``make spurs FRAC=0x000400`` on the typed-in case at 270 ps,
+       beta 1.5: -42.6 dBc with tracking on and -25.9 dBc off (model, ``doc/trim.md``); the
+       earlier -52.4 dBc at 120 ps does not come back on 49ef75f, which gives -34.3.
+   * - T6
+     - The spur row is judged only where the band search lands, while vctrl moves over 0.45 to
+       1.25 V after lock.
+     - high
+     - The spur sweep locks its worst word at both ends of the usable vctrl too, and
+       ``spur_dbc`` is the worst of all its cases; the fit prints ``pump_bend_fc``.
+     - Worst word 0x004000, landed, at 0.45 V and at 1.25 V: -49.6, -52.1 and -53.4 dBc at tt,
+       -46.2, -45.0 and -46.7 at ss, -48.6, -49.4 and -51.4 at ff (model, clean-clone run of
+       d1498e4): passes, with no margin at ss at 0.45 V. A change of the charge runs' step
+       control that moved the tables by less than their numerical error moved that case to
+       -43.3 dBc (``doc/failures/model-spur-across-vctrl.md``).
+   * - T7
+     - A bench that nulls the pump's charge never sees the arbiter's offset, which the trim
+       reads.
+     - medium
+     - The pfdcp bench (``doc/pfdcp.md``) finds the null code, the arbiter's flip and the
+       zero-charge phase and lock phase at the codes around the one the trim holds, on the same
+       devices, and prints ``arbiter_offset_ps``; a project row holds the lock phase too.
+     - ``phase_error_ps`` 5.22, 7.51 and 4.87 ps at tt, ss and ff and 3.21 to 11.47 ps over 20
+       samples at tt, ``lock_phase_ps`` 7.36, 6.56, 5.25 and 5.43 to 14.60 ps (schematic,
+       clean-clone run of d1498e4): passes. A skew of 4.5 fF on the arbiter's up request gave
+       22.1 ps and a lock phase of 36.1 ps on a patched copy of 6ec223c, whose trim had a
+       deadband of one, which fails both.
