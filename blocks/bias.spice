@@ -23,14 +23,7 @@ XMoff_p pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMoff_a amp_out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT MIRRORS
-XRvco1 nb nbf1 vss sky130_fd_pr__res_high_po w=0.35 l=400  $ six in series, 2.4 MOhm with about 16 pF puts the pole near 4 kHz
-XRvco2 nbf1 nbf2 vss sky130_fd_pr__res_high_po w=0.35 l=400
-XRvco3 nbf2 nbf3 vss sky130_fd_pr__res_high_po w=0.35 l=400
-XRvco4 nbf3 nbf4 vss sky130_fd_pr__res_high_po w=0.35 l=400
-XRvco5 nbf4 nbf5 vss sky130_fd_pr__res_high_po w=0.35 l=400
-XRvco6 nbf5 nb_vco vss sky130_fd_pr__res_high_po w=0.35 l=400
-XCvco vss nb_vco vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 m=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gate capacitance, 4 times the density of a MIM
-XMvco ib_vco nb_vco vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMvco ib_vco nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMamp ib_amp nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * LADDER

@@ -2,16 +2,8 @@
 
 * TAIL
 XMPB ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
-XRG1 ib gate1 vss sky130_fd_pr__res_high_po w=0.35 l=400  $ seven in series, 2.8 MOhm with about 8 pF of tail gate puts the pole near 7 kHz
-XRG2 gate1 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=400
-XRG3 gate2 gate3 vss sky130_fd_pr__res_high_po w=0.35 l=400
-XRG4 gate3 gate4 vss sky130_fd_pr__res_high_po w=0.35 l=400
-XRG5 gate4 gate5 vss sky130_fd_pr__res_high_po w=0.35 l=400
-XRG6 gate5 gate6 vss sky130_fd_pr__res_high_po w=0.35 l=400
-XRG7 gate6 tailgate vss sky130_fd_pr__res_high_po w=0.35 l=400
-XCT tailgate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ holds the mirror gate against tank ripple on top
-XCG vdd tailgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gate capacitance to vdd, inverted at the mirror's own gate voltage
-XMPT top tailgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48 m=60  $ 60:1, 3 mA from 50 uA, wide to stay saturated at 1.71 V
+XCT ib vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ holds the mirror gate against tank ripple on top
+XMPT top ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48 m=60  $ 60:1, 3 mA from 50 uA, wide to stay saturated at 1.71 V
 
 * CROSS-COUPLED PAIR
 XMP1 tankp tankn top top sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=87 as=87 pd=634.8 ps=634.8  $ lvt and own well for headroom under the tail

@@ -57,9 +57,9 @@ schematic.
        (``doc/failures/model-spur-ss-after-fit.md``), model: passes. The untrimmed
        pump beta over the usable range: cp_dc at every corner and crossing, at most 0.042
        (``doc/crossings.md``). The pfdcp bench prints the untrimmed beta at 0.45 and 1.25 V: 1.000
-       and 0.994 at tt with nominal devices, and 0.826 to 1.122 over its 20 mismatch samples,
-       so 8 samples lie beyond 0.08 and in one no trim code nulls the charge (clean-clone run of
-       d1498e4): fails (``review_r2``). With the typed-in case at 270 ps of overlap (T5), beta 1.5
+       and 0.994 at tt with nominal devices, and 0.877 to 1.114 over its 20 mismatch samples,
+       so 8 samples lie beyond 0.08 and the null code reaches 0.85 and 25.9 of 0 to 31
+       (clean-clone run of d1498e4): fails (``review_r2``). With the typed-in case at 270 ps of overlap (T5), beta 1.5
        gives -42.6 dBc with tracking on and -25.9 dBc off.
    * - R3
      - The 2/3 cells read their P bits at different instants, so a word written after the

@@ -77,47 +77,45 @@ so the tail device's own flicker is counted low by the same factor.
 
 ## Results
 
-Model bench of commit d1498e4 under sign-off's header, one corner at a time
+Model bench of commit b2f8153 under sign-off's header, one corner at a time
 (`signoff sim signoff/guarsyn.toml model --corner C`), which fits the model at the corner and prints
-the budget after its rows. The oscillator's bias carries the low-pass filters of
-`doc/failures/vco-tail-noise-filter.md`. The loop, lock point and quantization lines come from the
-model; every density and sensitivity comes from the schematic.
+the budget after its rows. The loop, lock point and quantization lines come from the model; every
+density and sensitivity comes from the schematic.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock point: band, gain code, vctrl (V) | 12, 6, 0.957 | 5, 6, 0.721 | 19, 6, 0.835 |
-| linear loop: pump current (uA), oscillator gain (MHz/V) | 95.0, 34.39 | 77.9, 37.37 | 116.7, 31.59 |
-| mean abs(e) (output periods); on-time up, down (ps) | 0.738; 413.1, 431.0 | 0.737; 411.3, 417.3 | 0.737; 486.3, 486.2 |
-| quantization, `jitter_quantization_ps` (ps) | 0.646 | 0.504 | 0.833 |
-| folded, `jitter_folded_ps` (ps) | 0.415 | 0.558 | 0.610 |
-| pump's own devices, switched, `jitter_pump_ps` (ps) | 0.310 | 0.352 | 0.321 |
-| bias block through the pump, `jitter_pump_bias_ps` (ps) | 0.008 | 0.006 | 0.004 |
-| filter resistors, `jitter_filter_ps` (ps) | 0.099 | 0.130 | 0.074 |
-| oscillator's own devices, `jitter_vco_ps` (ps) | 0.273 | 0.231 | 0.363 |
-| bias block through the oscillator's pushing, `jitter_vco_bias_ps` (ps) | 1.432 | 1.359 | 1.556 |
-| reference floor, assumed, `jitter_reference_ps` (ps) | 0.077 | 0.078 | 0.078 |
-| total, `jitter_ps` (ps; row 2.0, stretch 1.5) | 1.681 | 1.616 | 1.933 |
-| oscillator pushing (MHz per uA of its bias) | -1.88 | -1.69 | -2.12 |
-| ib_vco current noise at 100 kHz (pA/sqrt(Hz)) | 9.04 | 8.63 | 9.70 |
-| free-running oscillator, own devices, at 1 MHz (dBc/Hz) | -118.8 | -119.9 | -116.5 |
-| CPU of the budget's decks and model run (s) | 96 | 101 | 105 |
+| lock point: band, gain code, vctrl (V) | 12, 6, 0.878 | 5, 6, 0.666 | 19, 6, 0.715 |
+| linear loop: pump current (uA), oscillator gain (MHz/V) | 94.8, 34.95 | 77.5, 37.42 | 116.6, 31.78 |
+| mean abs(e) (output periods); on-time up, down (ps) | 0.737; 418.0, 425.8 | 0.737; 414.6, 414.0 | 0.737; 490.6, 481.9 |
+| quantization, `jitter_quantization_ps` (ps) | 0.658 | 0.504 | 0.839 |
+| folded, `jitter_folded_ps` (ps) | 0.512 | 0.637 | 0.751 |
+| pump's own devices, switched, `jitter_pump_ps` (ps) | 0.316 | 0.354 | 0.323 |
+| bias block through the pump, `jitter_pump_bias_ps` (ps) | 0.005 | 0.005 | 0.004 |
+| filter resistors, `jitter_filter_ps` (ps) | 0.100 | 0.130 | 0.074 |
+| oscillator's own devices, `jitter_vco_ps` (ps) | 0.418 | 0.374 | 0.529 |
+| bias block through the oscillator's pushing, `jitter_vco_bias_ps` (ps) | 8.12 | 7.59 | 9.09 |
+| reference floor, assumed, `jitter_reference_ps` (ps) | 0.078 | 0.078 | 0.078 |
+| total, `jitter_ps` (ps; row 2.0, stretch 1.5) | 8.18 | 7.65 | 9.18 |
+| oscillator pushing (MHz per uA of its bias) | -1.90 | -1.70 | -2.17 |
+| ib_vco current noise at 100 kHz (pA/sqrt(Hz)) | 44.6 | 43.6 | 46.0 |
+| free-running oscillator, own devices, at 1 MHz (dBc/Hz) | -115.5 | -116.7 | -113.4 |
+| bias block through the oscillator, kick route, `vco_bias_isf_ps` (ps) | 2.60 | 2.14 | 3.46 |
+| pump with its white part held flat, `pump_flat_white_ps` (ps) | 0.80 | 0.94 | 0.71 |
+| CPU of the budget's decks and model run (s) | 84 | 81 | 101 |
 
-The row is met at every corner, with 3 % to spare at ff, and the stretch is missed. The largest line
-is still the bias block's, through the oscillator's pushing. Before the filters it was 8.12, 7.59
-and 9.09 ps and the totals 8.18, 7.65 and 9.18 ps (commit b2f8153, same command,
-`doc/failures/jitter-oscillator-bias-noise.md`). The line multiplies the ib_vco noise, measured into
-a bench receiver, by the pushing, so it sees the filter on XMvco's gate in the bias block but not the
-one on the oscillator's tail gate. The tail current's own noise, measured with the bias block
-feeding the mirror (`scripts/vco_tail_line.py`, outside sign-off), puts the line at 0.69 ps and the
-total at 1.18 ps at tt on the blocks of 3d54780, so the budget's figure is high by about that much.
-The pump line is well under a hand estimate that takes the pump bench's densities flat and the bias
-block's noise on abs(e) alone (about 0.94 ps at tt), because the bias block's noise is common to the
-two sides and cancels in the mean charge, and because the pump's own output noise falls off above a
-few tens of megahertz.
+The row misses at every corner, by four to five times, and the cause is one line: the bias block's
+current noise multiplied by the 60:1 tail mirror and turned into frequency by the oscillator's
+pushing (`doc/failures/jitter-oscillator-bias-noise.md`). Without that line the total would be
+0.99, 0.97 and 1.29 ps. The pump line is well under a hand estimate that takes the pump bench's
+densities flat and the bias block's noise on abs(e) alone (about 0.94 ps at tt), because the bias block's noise is common to the two sides and cancels in the mean charge, and because
+the pump's own output noise falls off above a few tens of megahertz.
 
-`plots/phase_noise_tt.png` shows each line as output phase noise, from `make budget CORNER=tt
-PARAMS=FILE` in plain ngspice on the fitted file of the tt run above. The folded line carries the
-first fractional spur of 0x004000 at 97.7 kHz, which the spur row judges.
+The same budget run alone in plain ngspice (`make budget CORNER=tt PARAMS=FILE` on the fitted file of
+the model-bench run of 49ef75f, commits 0209578 and b2f8153 printing the same figures) locks at 0.840 V instead of 0.878 V and gives
+8.35 ps at tt (7.87 ps at ss), because plain ngspice and sign-off start ngspice with different
+settings. `plots/phase_noise_tt.png` comes from that tt run and shows each line as output phase
+noise. The folded line carries the first fractional spur of 0x004000 at 97.7 kHz, which the spur row
+judges.
 
 ## Quantization check
 
@@ -126,9 +124,9 @@ output phase whose jitter over the band is `quantization_model_ps`. The model's 
 fitted charge curve, so that run holds both the quantization and the folded line. The budget
 compares the two lines' root sum of squares (`quantization_budget_ps`) with it, and
 `quantization_gap_pct` is the magnitude of the gap, held to 10 % by the project row
-`quantization_gap`. In the sign-off runs above it is 0.09, 1.91 and 2.52 % at tt, ss and ff (0.767
-against 0.768 ps, 0.752 against 0.767 ps, 1.033 against 1.007 ps). The quantization line alone lies
-16, 34 and 17 % under the model.
+`quantization_gap`. In the sign-off runs above it is 4.2, 2.1 and 1.9 % at tt, ss and ff (0.834
+against 0.800 ps, 0.812 against 0.829 ps, 1.126 against 1.105 ps). The quantization line alone lies
+18, 39 and 24 % under the model.
 
 ## Runs that must fail
 
@@ -160,10 +158,9 @@ jitter; a missing, short, garbled or unbalanced noise file fails.
   100 kHz from the bias block, 0.34 from the mirror's diode XMPB and 0.05 from XMPT, so the mirror's
   own devices add under 2 % of that power.
 - The bias block's line takes the ib_vco current into a bench receiver, without the oscillator's
-  mirror and the low-pass filter on its tail gate, so it counts the noise of XMvco and of the
-  filter in the bias block in full (Results).
+  mirror-gate filter, which acts above about 10 MHz, where the line is already small.
 - The folded line uses the charge table without the pump's one-cycle memory, which is linear and
   folds nothing.
-- One word (0x004000) and one lock point a corner. The decks and the model run cost 96 to 105 s of
-  CPU a corner in the sign-off runs above, most of it the two oscillator transients (50 to 56 s and
-  28 to 32 s), and the Python about 12 s more.
+- One word (0x004000) and one lock point a corner. The decks and the model run cost 81 to 101 s of
+  CPU a corner in the sign-off runs above, most of it the two oscillator transients (44 to 46 s and
+  27 to 28 s), and the Python about 12 s more (98 s in all for a timed plain run at ss).
