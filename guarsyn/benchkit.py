@@ -103,6 +103,17 @@ class Corner:
         return output
 
 
+def bisect_rising(function, low, high, steps=60):
+    """Where a function that is negative at low and positive at high crosses zero, by bisection."""
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def figures(text):
     values = {}
     for name, value in re.findall(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE):

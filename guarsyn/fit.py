@@ -439,13 +439,7 @@ def lock_offset(curve, t, period):
     if not mean_charge(low) < 0 < mean_charge(high):
         raise BenchError(f"pump memory: the mean charge does not change sign within "
                          f"{MEMORY_OFFSET_MAX * 1e12:.0f} ps of zero phase error")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if mean_charge(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return benchkit.bisect_rising(mean_charge, low, high)
 
 
 def memory_errors(curve, word=MEMORY_WORD):

@@ -7,7 +7,7 @@ import time
 
 import numpy as np
 
-from guarsyn.benchkit import NINT, REFERENCE, ROOT, BenchError, Corner, bench_deck, figures
+from guarsyn.benchkit import NINT, REFERENCE, ROOT, BenchError, Corner, bench_deck, bisect_rising, figures
 from guarsyn.quantizer import Quantizer
 
 DECK = "pfdcp"
@@ -192,13 +192,7 @@ def lock_phase(curve, offset, extra_slope, t, period_ps):
     low, high = -LOCK_SEARCH_PS, LOCK_SEARCH_PS
     if not mean_charge(low) < 0 < mean_charge(high):
         raise BenchError(f"{DECK}: the mean charge does not change sign within {LOCK_SEARCH_PS:g} ps")
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if mean_charge(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return bisect_rising(mean_charge, low, high)
 
 
 def held_codes(codes, estimates, target, deadband, window):

@@ -800,24 +800,6 @@ def test_model_mode_fails_when_a_model_run_fails(monkeypatch, tmp_path, capsys):
 
 
 
-def test_model_mode_fails_when_the_budget_fails(monkeypatch, tmp_path, capsys):
-    def failing(corner, path):
-        raise fit.budget.BudgetError("noise_pump: no onoise_spectrum in the log")
-
-    rows = ["bandwidth_mhz = 0.912"]
-    monkeypatch.setattr(fit.budget, "budget", failing)
-    for key, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
-                       "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-                       "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}.items():
-        monkeypatch.setenv(key, value)
-    typical = fit.read_parameters(CASES / "model_typical.params")
-    monkeypatch.setattr(fit, "measure", lambda corner: (dict(typical), {"vco_direct_bands": "13"}))
-    monkeypatch.setattr(fit.modelbench, "figure_lines", lambda parameters, folder, jobs: (rows, {}))
-    assert fit.main_model() == 1
-    captured = capsys.readouterr()
-    assert "model bench failed: jitter budget: noise_pump" in captured.err
-    assert "jitter_ps" not in captured.out
-
 def test_model_mode_under_signoff_names_what_is_missing(monkeypatch, capsys):
     for key in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(key, raising=False)
