@@ -491,14 +491,15 @@ schematic.
      - ``guarsyn/budget.py`` (``doc/jitter.md``): .noise of the pump fed by the bias block in
        three switch states, the on-times from the quantizer's own sequence, white noise folded
        with the on-time share and slow noise with its square, the oscillator's impulse
-       sensitivity from 24 kicks, every .noise deck on the sparse solver. The budget found the
-       bias block's ib_vco noise through the oscillator's 60:1 tail mirror and its pushing (8.2
-       ps at tt), and low-pass filters on XMvco's gate in the bias and on the tail gate in the
-       oscillator took it out (``doc/failures/vco-tail-noise-filter.md``, three attempts).
-     - ``jitter_ps`` 1.68, 1.62 and 1.93 ps at tt, ss and ff (estimate, model loop with schematic
-       noise, clean-clone run of d1498e4): passes; the stretch of 1.5 ps is missed. On-times 413
-       and 431 ps at tt. The filters settle in about 340 us after the bias is enabled, while the
-       sequencer waits 2.56 us: pending (``vco_bias_startup``).
+       sensitivity from 24 kicks, every .noise deck on the sparse solver.
+     - ``jitter_ps`` at tt, ss and ff from the budget in the model bench (estimate, model loop with
+       schematic noise): see ``README.md``. The row misses, nearly all of it the bias block's
+       ib_vco noise through the oscillator's 60:1 tail mirror and its pushing
+       (``doc/failures/jitter-oscillator-bias-noise.md``). Three attempts with low-pass filters
+       on that bias (``doc/failures/vco-tail-noise-filter.md``): the best gave 1.68, 1.62 and
+       1.93 ps (clean-clone run of d1498e4) and was taken out, because its ten cycles at ss judged
+       one correction of the wrong sign and its tail current settles in about 340 us: pending
+       (``guarsyn:spec:jitter``).
    * - T5
      - The typed-in case had 120 ps of overlap, which hid T1 from the logic bench and flattered
        the beta 1.5 immunity figure.

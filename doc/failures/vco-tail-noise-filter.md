@@ -6,8 +6,8 @@ That line is the bias block's ib_vco current noise, copied 60 times by the oscil
 mirror, whose only pole is that of its own gate (18 MHz, measured below), and turned into
 frequency by the pushing of about -1.9 MHz per uA of bias (`doc/failures/jitter-oscillator-bias-noise.md`). The loop takes
 56 dB off oscillator noise at 10 kHz and 18 dB at 100 kHz, so we put a low-pass with its corner
-near or under 10 kHz between the noise and the tail. Three attempts were made and the third is
-kept.
+near or under 10 kHz between the noise and the tail. Three attempts were made. The third met the
+row and was taken out again (section Attempt 3 taken out), so the blocks stand as before them.
 
 Every jitter figure here is an estimate from simulated sensitivities and device noise, never a
 noise simulation of the loop. The loop and lock point come from the model, and every density and
@@ -79,7 +79,7 @@ The budget passes, but the tail route misses by a little. With the core filtered
 upstream can reach. Attempt 2 was not taken to the oscillator, model and loop benches, because
 attempt 3 keeps it and adds the tail filter.
 
-## Attempt 3: both filters (kept)
+## Attempt 3: both filters
 
 Attempt 2 in the bias block, and in the oscillator seven res_high_po of w=0.35 and l=400
 (2.8 MOhm) from the mirror's diode to the tail gate, which carries XCT and a pfet_01v8_lvt gate
@@ -144,6 +144,24 @@ that is still rising. Before this change is relied on in silicon, either the seq
 about 400 us for the filters or the resistor chains need a start-up bypass switch driven by the
 logic. Neither is part of this change.
 
+## Attempt 3 taken out
+
+In the sign-off run of `.ci/run` on a clean clone of commit d1498e4, which held attempt 3, the
+budget gave 1.681, 1.616 and 1.933 ps at tt, ss and ff (estimate, model loop with schematic noise),
+and the jitter row was met. The same run's loop bench at ss printed locked = 0. Its ten cycles
+judged window 6, +33.0 ps of phase error, as an up correction of the wrong sign (-1.92 fC), right
+after window 5 at +2,109 ps (158.7 fC). The pump's one-cycle memory at ss (m about 0.023, the model
+fit of that run) takes about 3.6 fC from the cycle after such a pulse, more than the 33 ps window
+carries, so this is the pump's memory meeting a judged window at the edge of the 30 ps threshold.
+Without the filters the ten cycles at ss judged 3 up and 2 down corrections,
+none wrong, in the clean-clone run of 2ad2d13. With them, the ten cycles at tt passed (2 up and 2 down judged, none wrong), and ff was not reached before the run was
+stopped.
+
+The lock row was met before, so it may not miss. With the start-up above still open as well, the
+filters were taken out again, and the jitter row stands pending with attempt 3 as its best figure.
+What it would take to keep them: a judge of the ten cycles that allows for the pump's memory, or
+forced moduli whose windows clear the threshold, and a start-up bypass or a longer bias wait.
+
 ## Runs that must fail
 
 `tests/cases/vco_tail_filter_bypassed.patch` is a deliberate test bug that takes the tail mirror's
@@ -163,7 +181,6 @@ XMPB, as described above.
   bias line is XMvco's own noise, and a quieter output device (longer, or degenerated with a
   matching change in the core) would lower it.
 - The resistor chains are long: 2.8 mm and 2.4 mm of res_high_po at its minimum width.
-- There is no ff budget, because there is no ff fitted file from a clean run.
 
 The tail bench takes under a second of CPU a corner and the script about 100 s, nearly all of it
 the budget's own decks. The runs above took about 4,000 s of CPU in all, 1,530 s of it the loop
