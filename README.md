@@ -50,6 +50,8 @@ Other targets:
 | `make loop CORNER=ss` | the loop bench at one corner outside sign-off, in `build/loop/CORNER` |
 | `make bench DECK=benches/cp_dc.spice CORNER=ff` | one block bench in plain ngspice |
 | `make spurs FRAC=0x000400` | the model's spur lines for one word, with the fitted pump and then beta 1.5 with tracking on and off; the typed-in case unless `PARAMS=` names a fitted file |
+| `make budget CORNER=tt PARAMS=FILE` | the jitter budget by source on a fitted parameter file (`build/fit/CORNER/model_parameters.txt` unless `PARAMS=` is given), and `doc/plots/phase_noise_CORNER.png`; estimates from simulated sensitivities and device noise |
+| `signoff sim signoff/guarsyn.toml pfdcp --corner tt --samples 20` | the PFD and pump bench: trim null, arbiter flip, zero-charge and lock phase, untrimmed beta |
 | `make quantizer-spurs FRAC=0x000400` | the quantizer's spur scan without the loop |
 | `make lint`, `make logic` | Verilator lint and Yosys synthesis of every module; the logic bench and the logic tests |
 | `make model`, `make model-speed` | the model around the real logic; its speed in reference cycles a second |
@@ -59,8 +61,9 @@ Other targets:
 | `build/venv/bin/python scripts/early_delays.py` | runs the PFD fit deck at ss and ff and writes the arbiter's decision delays for the flow's input delays of early (`flow/early_delays.tcl`) |
 | `build/venv/bin/python scripts/pump_memory.py --corner tt [--hold]` | the middle tap's charge run and the fit's memory stretch of the quantizer's own phase errors, with the filter released or the pump node held by 1 uF, and the memory figures |
 | `build/venv/bin/python scripts/pump_charge_order.py --corner tt` | the pump charge deck run in the ten-cycle run's order of phase errors and alternating out to 2.1 ns, to show the pump's memory of earlier cycles |
+| `build/venv/bin/python scripts/vco_tail_line.py --corner tt --parameters FILE` | the budget's oscillator bias line taken again from the tail current's own noise (`benches/vco_tail_noise.spice`), for filters inside the oscillator that the budget cannot see |
 
-`make budget`, `make layout` and `make datasheet` stop with the pending item that they wait for.
+`make layout` and `make datasheet` stop with the pending item that they wait for.
 The model bench runs outside sign-off as
 `build/venv/bin/python -m guarsyn.loopbench model --corner C`: it fits the model at the corner in
 `build/fit/C/`, writes `model_parameters.txt` there and prints the model's rows.
@@ -228,7 +231,7 @@ synchronizer.
 | 0x3 | FRAC_LO | [15:0], FRAC[15:0] | 0 | the write commits NINT, FRAC_HI and FRAC_LO and restarts from band search |
 | 0x4 | STATUS | [0] locked, [1] lost lock, [2] calibration done, [3] CAL_FAIL, [4] trim done, [8:5] state, [13:9] band | 0x2020 | read only; lost lock is sticky, cleared by writing 1 to bit 1 or by a restart |
 | 0x5 | BAND | [4:0] | 16 | the write sets the override value; the read gives the band in use |
-| 0x6 | GAIN | [2:0] | 2 | as BAND |
+| 0x6 | GAIN | [3:0] | 6 | as BAND |
 | 0x7 | TRIM | [4:0] | 16 | as BAND |
 | 0x8 | BREAKPOINT | [9:0], signed | 0 | read only, the tracker's estimate in 1/256 period |
 
