@@ -57,9 +57,9 @@ schematic.
        (``doc/failures/model-spur-ss-after-fit.md``), model: passes. The untrimmed
        pump beta over the usable range: cp_dc at every corner and crossing, at most 0.042
        (``doc/crossings.md``). The pfdcp bench prints the untrimmed beta at 0.45 and 1.25 V: 1.000
-       and 0.994 at tt with nominal devices, and 0.877 to 1.114 over its 20 mismatch samples,
-       so 8 samples lie beyond 0.08 and the null code reaches 0.85 and 25.9 of 0 to 31
-       (clean-clone run of d1498e4): fails (``review_r2``). With the typed-in case at 270 ps of overlap (T5), beta 1.5
+       and 0.994 at tt with nominal devices, and 0.822 to 1.122 over its 20 mismatch samples,
+       so 8 samples lie beyond 0.08, and in one no trim code nulls the charge (clean-clone run of
+       c83245b): fails (``review_r2``). With the typed-in case at 270 ps of overlap (T5), beta 1.5
        gives -42.6 dBc with tracking on and -25.9 dBc off.
    * - R3
      - The 2/3 cells read their P bits at different instants, so a word written after the
@@ -124,8 +124,8 @@ schematic.
      - The budget (``guarsyn/budget.py``) takes both lines from the bit-true quantizer's own
        sequence through the linear loop at the model's lock point.
      - Project row ``quantization_gap``: the two lines' root sum of squares against the noiseless
-       model with the quantizer alone, 0.09, 1.91 and 2.52 % at tt, ss and ff (model, clean-clone
-       run of d1498e4): passes. A copy that leaves the folded line out gave 19.8 %
+       model with the quantizer alone, 1.58, 1.79 and 1.63 % at tt, ss and ff (model, clean-clone
+       run of c83245b): passes. A copy that leaves the folded line out gave 19.8 %
        (``doc/jitter.md``).
    * - R10
      - A settling run that resolves the 2.4 GHz oscillator over 20 us takes 20 to 50 minutes
@@ -138,7 +138,7 @@ schematic.
        14,000 s and 35 minutes on that machine. The budget holds on the slower machine, where
        the one tree run on both took 2.2 times the CPU, so it stays open (``cpu_budget``). The
        pfdcp bench runs one transient a sample for the trim sweep and one for the zero-charge
-       run, 54 to 66 s of CPU a sample.
+       run, 72 to 103 s of CPU a sample in the clean-clone run of c83245b.
    * - S1
      - fcount reads about 2 % low, because the first 2/3 cell gives floor(N/2) pulses a
        division cycle while the quantizer runs.
@@ -483,7 +483,7 @@ schematic.
        both arrays), ``fails = "spec:bandwidth"``. The slip's patch and runs stay in
        ``doc/pump-faults.md``.
      - Model bench at tt on a patched copy of b9260a2: 0.601 to 1.330 MHz, three cases under
-       0.7 MHz. Caught by ``signoff run`` in the clean-clone run of d1498e4: passes.
+       0.7 MHz. Caught by ``signoff run`` in the clean-clone run of c83245b: @FAULT@.
    * - T4
      - The pump's noise on-time is the overlap plus its part of abs(t), its noise is mostly
        slow against the reference, the bias block's noise was missing, and KLU refuses .noise.
@@ -497,7 +497,8 @@ schematic.
        ib_vco noise through the oscillator's 60:1 tail mirror and its pushing
        (``doc/failures/jitter-oscillator-bias-noise.md``). Three attempts with low-pass filters
        on that bias (``doc/failures/vco-tail-noise-filter.md``): the best gave 1.68, 1.62 and
-       1.93 ps (clean-clone run of d1498e4) and was taken out, because its ten cycles at ss judged
+       1.93 ps (model bench of the clean-clone run of d1498e4, stopped before it ended) and was
+       taken out, because its ten cycles at ss judged
        one correction of the wrong sign and its tail current settles in about 340 us: pending
        (``guarsyn:spec:jitter``).
    * - T5
@@ -514,9 +515,9 @@ schematic.
      - high
      - The spur sweep locks its worst word at both ends of the usable vctrl too, and
        ``spur_dbc`` is the worst of all its cases; the fit prints ``pump_bend_fc``.
-     - Worst word 0x004000, landed, at 0.45 V and at 1.25 V: -49.6, -52.1 and -53.4 dBc at tt,
-       -46.2, -45.0 and -46.7 at ss, -48.6, -49.4 and -51.4 at ff (model, clean-clone run of
-       d1498e4): passes, with no margin at ss at 0.45 V. A change of the charge runs' step
+     - Worst word 0x004000, landed, at 0.45 V and at 1.25 V: -48.1, -51.6 and -53.3 dBc at tt,
+       -46.0, -45.0 and -46.3 at ss, -48.9, -49.0 and -50.8 at ff (model, clean-clone run of
+       c83245b): passes, with no margin at ss at 0.45 V. A change of the charge runs' step
        control that moved the tables by less than their numerical error moved that case to
        -43.3 dBc (``doc/failures/model-spur-across-vctrl.md``).
    * - T7
@@ -526,8 +527,8 @@ schematic.
      - The pfdcp bench (``doc/pfdcp.md``) finds the null code, the arbiter's flip and the
        zero-charge phase and lock phase at the codes around the one the trim holds, on the same
        devices, and prints ``arbiter_offset_ps``; a project row holds the lock phase too.
-     - ``phase_error_ps`` 5.22, 7.51 and 4.87 ps at tt, ss and ff and 3.21 to 11.47 ps over 20
-       samples at tt, ``lock_phase_ps`` 7.36, 6.56, 5.25 and 5.43 to 14.60 ps (schematic,
-       clean-clone run of d1498e4): passes. A skew of 4.5 fF on the arbiter's up request gave
+     - ``phase_error_ps`` 5.22, 7.51 and 5.60 ps at tt, ss and ff and 3.73 to 13.18 ps over 20
+       samples at tt, ``lock_phase_ps`` 7.10, 7.62, 8.22 and 3.18 to 14.33 ps (schematic,
+       clean-clone run of c83245b): passes. A skew of 4.5 fF on the arbiter's up request gave
        22.1 ps and a lock phase of 36.1 ps on a patched copy of 6ec223c, whose trim had a
        deadband of one, which fails both.

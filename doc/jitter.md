@@ -77,45 +77,46 @@ so the tail device's own flicker is counted low by the same factor.
 
 ## Results
 
-Model bench of commit b2f8153 under sign-off's header, one corner at a time
-(`signoff sim signoff/guarsyn.toml model --corner C`), which fits the model at the corner and prints
-the budget after its rows. The loop, lock point and quantization lines come from the model; every
-density and sensitivity comes from the schematic.
+Model bench in the sign-off run of `.ci/run` on a clean clone of commit c83245b, which fits the
+model at each corner and prints the budget after its rows. The loop, lock point and quantization
+lines come from the model; every density and sensitivity comes from the schematic.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock point: band, gain code, vctrl (V) | 12, 6, 0.878 | 5, 6, 0.666 | 19, 6, 0.715 |
-| linear loop: pump current (uA), oscillator gain (MHz/V) | 94.8, 34.95 | 77.5, 37.42 | 116.6, 31.78 |
-| mean abs(e) (output periods); on-time up, down (ps) | 0.737; 418.0, 425.8 | 0.737; 414.6, 414.0 | 0.737; 490.6, 481.9 |
-| quantization, `jitter_quantization_ps` (ps) | 0.658 | 0.504 | 0.839 |
-| folded, `jitter_folded_ps` (ps) | 0.512 | 0.637 | 0.751 |
+| lock point: band, gain code, vctrl (V) | 12, 6, 0.878 | 5, 6, 0.667 | 19, 6, 0.715 |
+| linear loop: pump current (uA), oscillator gain (MHz/V) | 95.1, 34.95 | 77.9, 37.42 | 116.9, 31.78 |
+| mean abs(e) (output periods); on-time up, down (ps) | 0.737; 417, 426 | 0.737; 414, 415 | 0.737; 490, 482 |
+| quantization, `jitter_quantization_ps` (ps) | 0.658 | 0.504 | 0.840 |
+| folded, `jitter_folded_ps` (ps) | 0.454 | 0.574 | 0.699 |
 | pump's own devices, switched, `jitter_pump_ps` (ps) | 0.316 | 0.354 | 0.323 |
-| bias block through the pump, `jitter_pump_bias_ps` (ps) | 0.005 | 0.005 | 0.004 |
+| bias block through the pump, `jitter_pump_bias_ps` (ps) | 0.006 | 0.005 | 0.004 |
 | filter resistors, `jitter_filter_ps` (ps) | 0.100 | 0.130 | 0.074 |
 | oscillator's own devices, `jitter_vco_ps` (ps) | 0.418 | 0.374 | 0.529 |
 | bias block through the oscillator's pushing, `jitter_vco_bias_ps` (ps) | 8.12 | 7.59 | 9.09 |
 | reference floor, assumed, `jitter_reference_ps` (ps) | 0.078 | 0.078 | 0.078 |
-| total, `jitter_ps` (ps; row 2.0, stretch 1.5) | 8.18 | 7.65 | 9.18 |
+| total, `jitter_ps` (ps; row 2.0, stretch 1.5) | 8.18 | 7.64 | 9.17 |
 | oscillator pushing (MHz per uA of its bias) | -1.90 | -1.70 | -2.17 |
 | ib_vco current noise at 100 kHz (pA/sqrt(Hz)) | 44.6 | 43.6 | 46.0 |
 | free-running oscillator, own devices, at 1 MHz (dBc/Hz) | -115.5 | -116.7 | -113.4 |
-| bias block through the oscillator, kick route, `vco_bias_isf_ps` (ps) | 2.60 | 2.14 | 3.46 |
+| bias block through the oscillator, kick route, `vco_bias_isf_ps` (ps) | 2.61 | 2.14 | 3.46 |
 | pump with its white part held flat, `pump_flat_white_ps` (ps) | 0.80 | 0.94 | 0.71 |
-| CPU of the budget's decks and model run (s) | 84 | 81 | 101 |
+| CPU of the budget's decks and model run (s) | 106 | 103 | 118 |
 
 The row misses at every corner, by four to five times, and the cause is one line: the bias block's
 current noise multiplied by the 60:1 tail mirror and turned into frequency by the oscillator's
 pushing (`doc/failures/jitter-oscillator-bias-noise.md`). Without that line the total would be
-0.99, 0.97 and 1.29 ps. The pump line is well under a hand estimate that takes the pump bench's
-densities flat and the bias block's noise on abs(e) alone (about 0.94 ps at tt), because the bias block's noise is common to the two sides and cancels in the mean charge, and because
-the pump's own output noise falls off above a few tens of megahertz.
+0.96, 0.93 and 1.26 ps. Three attempts put low-pass filters on that bias
+(`doc/failures/vco-tail-noise-filter.md`). The third met the row, 1.68, 1.62 and 1.93 ps in the
+model bench of the clean-clone run of d1498e4, which was stopped before it ended, and was taken out
+again for the reasons that note gives. The pump line is well under a hand estimate that takes the
+pump bench's densities flat and the bias block's noise on abs(e) alone (about 0.94 ps at tt),
+because the bias block's noise is common to the two sides and cancels in the mean charge, and
+because the pump's own output noise falls off above a few tens of megahertz.
 
-The same budget run alone in plain ngspice (`make budget CORNER=tt PARAMS=FILE` on the fitted file of
-the model-bench run of 49ef75f, commits 0209578 and b2f8153 printing the same figures) locks at 0.840 V instead of 0.878 V and gives
-8.35 ps at tt (7.87 ps at ss), because plain ngspice and sign-off start ngspice with different
-settings. `plots/phase_noise_tt.png` comes from that tt run and shows each line as output phase
-noise. The folded line carries the first fractional spur of 0x004000 at 97.7 kHz, which the spur row
-judges.
+`plots/phase_noise_tt.png` shows each line as output phase noise, from `make budget CORNER=tt
+PARAMS=FILE` in plain ngspice on the fitted file of the model-bench run of 49ef75f outside sign-off
+(commit b2f8153, 8.35 ps at tt). The folded line carries the first fractional spur of 0x004000 at
+97.7 kHz, which the spur row judges.
 
 ## Quantization check
 
@@ -124,9 +125,9 @@ output phase whose jitter over the band is `quantization_model_ps`. The model's 
 fitted charge curve, so that run holds both the quantization and the folded line. The budget
 compares the two lines' root sum of squares (`quantization_budget_ps`) with it, and
 `quantization_gap_pct` is the magnitude of the gap, held to 10 % by the project row
-`quantization_gap`. In the sign-off runs above it is 4.2, 2.1 and 1.9 % at tt, ss and ff (0.834
-against 0.800 ps, 0.812 against 0.829 ps, 1.126 against 1.105 ps). The quantization line alone lies
-18, 39 and 24 % under the model.
+`quantization_gap`. In the sign-off run above it is 1.58, 1.79 and 1.63 % at tt, ss and ff (0.799
+against 0.787 ps, 0.764 against 0.778 ps, 1.092 against 1.075 ps). The quantization line alone lies
+16, 35 and 22 % under the model.
 
 ## Runs that must fail
 
@@ -161,6 +162,6 @@ jitter; a missing, short, garbled or unbalanced noise file fails.
   mirror-gate filter, which acts above about 10 MHz, where the line is already small.
 - The folded line uses the charge table without the pump's one-cycle memory, which is linear and
   folds nothing.
-- One word (0x004000) and one lock point a corner. The decks and the model run cost 81 to 101 s of
-  CPU a corner in the sign-off runs above, most of it the two oscillator transients (44 to 46 s and
-  27 to 28 s), and the Python about 12 s more (98 s in all for a timed plain run at ss).
+- One word (0x004000) and one lock point a corner. The decks and the model run cost 103 to 118 s of
+  CPU a corner in the sign-off run above, most of it the two oscillator transients, and the Python
+  about 12 s more.

@@ -125,44 +125,47 @@ The lines starting with `#` give each code's zero-charge phase, lock phase and e
 ## Results
 
 Every figure below is from the schematic, with estimated wire loads, in the sign-off run of
-`.ci/run` on a clean clone of commit d1498e4 (nominal devices at tt, ss and ff, and the 20 mismatch
+`.ci/run` on a clean clone of commit c83245b (nominal devices at tt, ss and ff, and the 20 mismatch
 samples at tt, seeds 1 to 20). Target 0 and Deadband 4 were read from `rtl/pump_trim.sv`, and run 2
 took five codes each side of its centre.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| `phase_error_ps` (row: at most 20) | 5.22 | 7.51 | 4.87 |
-| codes the trim can hold | 13 to 16 | 11 to 14 | 14 to 16 |
-| `lock_phase_ps` (project row: at most 20) | 7.36 | 6.56 | 5.25 |
-| `null_code` | 13.60 | 10.56 | 14.62 |
+| `phase_error_ps` (row: at most 20) | 5.22 | 7.51 | 5.60 |
+| codes the trim can hold | 13 to 16 | 11 to 14 | 13 to 16 |
+| `lock_phase_ps` (project row: at most 20) | 7.10 | 7.62 | 8.22 |
+| `null_code` | 13.60 | 10.60 | 14.67 |
 | `arbiter_flip_ps`, `pump_kink_ps` | 0.325, -0.2 | 0.300, -0.3 | 0.325, 0.0 |
 | `arbiter_offset_ps` | 0.525 | 0.600 | 0.325 |
 | `beta_low`, `beta_high` | 1.000, 0.994 | 1.007, 0.995 | 0.995, 0.991 |
-| `pump_memory_ratio` | 0.022 | 0.019 | 0.006 |
-| CPU of the ngspice run (s) | 68.1 | 69.5 | 77.0 |
+| `pump_memory_ratio` | 0.022 | 0.024 | 0.016 |
+| CPU of the ngspice run (s) | 91.4 | 91.5 | 95.5 |
 
 The 20 mismatch samples at tt all meet both rows.
 
 | figure, 20 samples at tt | lowest | highest | mean |
 |---|---|---|---|
-| `phase_error_ps` | 3.21 | 11.47 (sample 9) | 6.80 |
-| `lock_phase_ps` | 5.43 | 14.60 (sample 17) | 9.07 |
-| `arbiter_flip_ps` | -9.51 | 3.63 | -1.90 |
-| `pump_kink_ps` | -2.8 | 3.3 | -0.17 |
-| `arbiter_offset_ps` | -7.94 | 2.36 | -1.73 |
-| `null_code` | 0.85 | 25.89 | 14.25 |
-| codes the trim can hold | 1 | 27 | |
-| `beta_low` | 0.883 | 1.114 | 0.991 |
-| `beta_high` | 0.877 | 1.107 | 0.985 |
-| CPU a sample (s) | 64.1 | 81.4 | 71.0 |
+| `phase_error_ps` | 3.73 | 13.18 (sample 17) | 6.51 |
+| `lock_phase_ps` | 3.18 | 14.33 (sample 18) | 9.30 |
+| `arbiter_flip_ps` | -8.22 | 5.21 | -1.72 |
+| `pump_kink_ps` | -3.2 | 3.0 | -0.50 |
+| `arbiter_offset_ps` | -5.62 | 3.11 | -1.22 |
+| `null_code` | 0 (no code nulls, sample 10) | 25.69 | 13.4 |
+| codes the trim can hold | 0 | 31 | |
+| `beta_low` | 0.826 | 1.122 | 1.000 |
+| `beta_high` | 0.822 | 1.115 | 0.994 |
+| CPU a sample (s) | 71.6 | 103.1 | 87.7 |
 
-The samples took 1,420 s of CPU in all, with the rest of the sign-off running beside them. Note
-that the untrimmed beta misses the plan's abs(beta - 1) of at most 0.08 in 8 of the 20 samples,
-and the null code reaches 0.85 and 25.9, close to the ends of the trim's range (`review_r2`). The
-rows are still met, because the trim reads the arbiter and the arbiter's own offset is a few ps.
-The wider deadband widens the band of codes the trim can hold, so the figures are larger than with
-a deadband of one (0.34, 4.69 and 1.90 ps at the corners and 0.11 to 8.88 ps over the samples of
-the run of commit 6ec223c, whose samples drew other devices, because the bias block had fewer).
+The samples took 1,753 s of CPU in all with the rest of the sign-off beside them, over the 1,500 s
+planned for them. Alone on the machine the same 20 samples took 1,273 s (development run of
+`signoff sim signoff/guarsyn.toml pfdcp --corner tt --samples 20` on the tree of ee58c85 with the
+oscillator bias filters, which the run above does not have, so its devices were drawn differently).
+Note that the untrimmed beta misses the plan's abs(beta - 1) of at most 0.08 in 8 of the 20 samples,
+by up to 0.178 (sample 17, which holds the trim at codes 27 to 31), and in sample 10 no code nulls
+the charge, so the trim rests at code 0 (`review_r2`). The rows are still met in both, because the
+trim reads the arbiter and the arbiter's own offset is a few ps. The deadband of 4 widens the band
+of codes the trim can hold, so the figures are larger than with a deadband of one (0.34, 4.69 and
+1.90 ps at the corners and 0.11 to 8.88 ps over the same samples in the run of commit 6ec223c).
 
 Note that `phase_error_ps` is the zero-charge phase, as the architecture defines it, while the mean
 phase error that the loop holds is the lock phase. Away from the null code the two differ by
