@@ -147,14 +147,15 @@ logic. Neither is part of this change.
 ## Attempt 3 taken out
 
 In the sign-off run of `.ci/run` on a clean clone of commit d1498e4, which held attempt 3 and was
-stopped once its loop benches at tt and ss had ended, the budget gave 1.681, 1.616 and 1.933 ps at tt, ss and ff (estimate, model loop with schematic noise),
-and the jitter row was met. The same run's loop bench at ss printed locked = 0. Its ten cycles
-judged window 6, +33.0 ps of phase error, as an up correction of the wrong sign (-1.92 fC), right
-after window 5 at +2,109 ps (158.7 fC). The pump's one-cycle memory at ss (m about 0.023, the model
-fit of that run) takes about 3.6 fC from the cycle after such a pulse, more than the 33 ps window
-carries, so this is the pump's memory meeting a judged window at the edge of the 30 ps threshold.
-Without the filters the ten cycles at ss judged 3 up and 2 down corrections,
-none wrong, in the clean-clone run of 2ad2d13. With them, the ten cycles at tt passed (2 up and 2 down judged, none wrong).
+stopped once its loop benches at tt and ss had ended, the budget gave 1.681, 1.616 and 1.933 ps at
+tt, ss and ff (estimate, model loop with schematic noise), and the jitter row was met. The same
+run's loop bench at ss printed locked = 0. Its ten cycles judged window 6, +33.0 ps of phase error,
+as an up correction of the wrong sign (-1.92 fC), right after window 5 at +2,109 ps (158.7 fC). The
+pump's one-cycle memory at ss (m about 0.023, the model fit of that run) takes about 3.6 fC from the
+cycle after such a pulse, more than the 33 ps window carries, so this is the pump's memory meeting a
+judged window at the edge of the 30 ps threshold. Without the filters the ten cycles at ss judged 3
+up and 2 down corrections, none wrong, in the clean-clone run of 2ad2d13. With them, the ten cycles
+at tt passed (2 up and 2 down judged, none wrong).
 
 The lock row was met before, so it may not miss. With the start-up above still open as well, the
 filters were taken out again, and the jitter row stands pending with attempt 3 as its best figure.
