@@ -75,127 +75,154 @@ parameter file.
 Every figure below comes from the schematic (transistor netlists with estimated wire loads) or from
 the model, as the last column says. Nothing is drawn or extracted yet. The run column names the run
 that made the figure. Rows of the specification that have no figure yet, or miss, are listed in
-`signoff/pending`. The loop, model, oscillator and buffer figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 2ad2d13 with an empty HOME, on 8 cores (the run named "CI run"
-below; the run of 5300b80 printed the same figures). It ended SIGNOFF OPEN, with only the pending rows open, and caught both planted faults (the
-logic fault and the pump slip `pump_units_on_switch_node` on the spur row); 457 tests passed. The
-pump in that run has its cascoded up side and four gain bits (40 to 190 uA), the PFD's reset
-overlap outlasts the turn-on, and the model's pump carries the measured charge curve, scaled to the
-code in force, and the one-cycle memory fitted from a stretch of the quantizer's own phase errors. Every deck runs on ngspice's KLU solver.
+`signoff/pending`. The oscillator, buffer, loop, model, pfdcp and logic figures come from the
+sign-off run of `.ci/run` on a clean clone of commit c83245b with an empty HOME, on 8 cores (the
+run named "CI run" below). It ended SIGNOFF OPEN, with only the pending rows open, and caught both
+planted faults (the logic fault and `pump_gain_bits_swapped` on the bandwidth row); 548 tests passed, and the 2 listed misses xfailed.
+In that run the PFD's reset overlap is about 270 ps, the pump trim settles within a deadband of
+4 estimate steps (1/256 of the output period, 1.63 ps at 2.4 GHz) and holds until a pair of
+readings passes 7 (`doc/trim.md`), and the model's pump carries the charge table rebuilt from its
+run order with the one-cycle memory refitted on it (`doc/pump-charge.md`). Jitter and phase noise
+are estimates from simulated sensitivities and device noise (`doc/jitter.md`). Every deck but the
+.noise decks runs on ngspice's KLU solver.
 
 | figure | tt | ss | ff | limit | run | from |
 |---|---|---|---|---|---|---|
-| lowest frequency, lowest band (GHz) | 2.153 | 2.046 | 2.262 | at most 2.34 | oscillator bench, CI run (`signoff sim signoff/guarsyn.toml vco --corner C` alone) | schematic |
+| lowest frequency, lowest band (GHz) | 2.153 | 2.046 | 2.262 | at most 2.34 | oscillator bench, CI run | schematic |
 | highest frequency, highest band (GHz) | 2.630 | 2.524 | 2.734 | at least 2.46 | same | schematic |
 | least overlap of adjacent bands (%) | 47.2 | 41.4 | 51.6 | at least 30 | same | schematic |
 | output duty cycle (%) | 50.35 | 50.60 | 50.06 | 47 to 53 | buffer bench, CI run | schematic |
-| duty cycle, 20 mismatch samples at tt (%) | 49.91 to 50.88 | | | 47 to 53 | buffer bench, CI run | schematic |
+| duty cycle, 20 mismatch samples at tt (%) | 49.91 to 50.88 | | | 47 to 53 | same | schematic |
 | ten cycles: counts as commanded | 10 of 10 | 10 of 10 | 10 of 10 | every cycle | loop bench, CI run | schematic |
 | ten cycles: up and down corrections judged, wrong | 2 and 2, none | 3 and 2, none | 2 and 2, none | at least 2 each, none wrong | same | schematic |
 | ten cycles: start off the target (ppm) | 1.5 | 3.9 | -5.7 | within 50 | same | schematic |
 | supply power in lock, analog blocks (mW) | 14.1 | 12.0 | 16.9 | at most 50 at tt | same | schematic |
-| settling: band at vset_mid, start off the target (ppm) | 13, -2525 | 6, -1160 | 20, 2488 | | same | schematic, phase-domain oscillator and divider |
+| settling: band at vset_mid, start off the target (ppm) | 13, -2525 | 6, -1160 | 20, 2488 |  | same | schematic, phase-domain oscillator and divider |
 | settling: lock after release (us) | 10.88 | 10.88 | 10.88 | held to the end | same | same |
 | settling: mean output frequency error (ppm) | 0.0 | 3.4 | 4.0 | within 10 | same | same |
 | settling: spread of the mean phase error over the last three 2 us windows (ps) | 5.9 | 6.0 | 3.1 | within 10 | same | same |
 | model against the settling run, 200 ps reference step (% of the step) | 7.6 | 8.1 | 5.5 | within 20 | the loop bench's comparison (`loop --with-model`) on those settling runs | schematic and model |
-| ten cycles: whole deck's oscillator gain against the table's slope over the same two control voltages (MHz/V, gap) | 35.58 against 36.70, 3.04 % | 36.78 against 38.91, 5.47 % | 32.32 against 33.60, 3.81 % | gap within 10 % (project row `kvco_gap`, M2) | loop bench, CI run | schematic against the oscillator bench |
+| ten cycles: whole deck's oscillator gain against the table's slope (MHz/V, gap) | 35.58 against 36.70, 3.04 % | 36.78 against 38.91, 5.47 % | 32.32 against 33.60, 3.81 % | gap within 10 % (project row `kvco_gap`, M2) | loop bench, same run | schematic against the oscillator bench |
 | ten cycles: counter over 8 reference periods against the half-rate clock's edges | 93 of 93 | 93 of 93 | 93 of 93 | within 1 (project row `fcount`, M4) | same | schematic |
-| closed-loop bandwidth, eight cases (MHz) | 0.803 to 1.022 | 0.764 to 0.985 | 0.836 to 1.007 | 0.7 to 1.4 | model bench, CI run | model |
-| closed-loop peaking, eight cases (dB) | 1.22 to 1.39 | 1.09 to 1.21 | 1.48 to 1.63 | at most 2 | same | model |
-| bandwidth and peaking against the exact linear loop of the same file and lock point, eight cases (%, dB) | -0.8 to 0.1, within 0.01 | -3.8 to -0.1, within 0.04 (one case beyond 3 %: the up source's compliance above 1.25 V at code 13, named and tested) | -0.0 to 0.8, within 0.02 | within 3 and 0.1 (M5) | same | model and linear loop |
+| locked: ten cycles and the settling run | 1 | 1 | 1 | 1 | same | schematic |
+| closed-loop bandwidth, eight cases (MHz) | 0.803 to 1.022 | 0.763 to 0.985 | 0.836 to 1.007 | 0.7 to 1.4 | model bench, CI run | model |
+| closed-loop peaking, eight cases (dB) | 1.22 to 1.39 | 1.09 to 1.21 | 1.48 to 1.64 | at most 2 | same | model |
+| bandwidth and peaking against the exact linear loop of the same file and lock point, eight cases (%, dB) | -0.9 to 0.2, within 0.01 | -3.7 to -0.0, within 0.04 | 0.2 to 1.0, within 0.02 | within 3 and 0.1 (M5; the ss case beyond 3 % is the up source's compliance above 1.25 V) | same | model and linear loop |
 | gain codes chosen by the calibration, eight cases | 10, 9, 4, 4, 10, 10, 4, 4 | 11, 12, 5, 5, 12, 13, 5, 6 | 8, 8, 3, 3, 9, 8, 3, 4 | 0 to 15, one to spare at each end (M6) | same | model |
-| worst fractional spur of the sweep, untrimmed pump on its measured charge curve, tracking on (dBc) | -47.2 (0x004000, harmonic 1) | -45.2 (0x004000, harmonic 1) | -48.4 (0x004000, harmonic 1) | at most -45 (met; 0.2 dB to spare at ss) | same | model |
-| pump charge curve: untrimmed beta (up line over down line) at the taps lo, mid, hi; largest residual from the two lines (fC); step between the outer lines at zero phase error, lines from 350 ps to 1.5 ns (`pump_line_gap_fc`, fC) | 0.964, 0.983, 0.990; 0.16; -0.10, 0.02, 0.87 | 0.974, 0.992, 0.993; 0.11; 0.44, 0.66, 0.99 | 0.957, 0.977, 0.999; 0.42; -1.05, -1.35, 0.15 | | model fit in the model bench, CI run | schematic |
-| pump memory, middle tap, 48 cycles of the quantizer's own phase errors at 0x004000: rms departure from the table (`pump_memory_fc`, fC); fitted one-cycle memory ratio m and the rms it leaves (fC) | 0.499; 0.0178, 0.161 | 0.474; 0.0208, 0.137 | 0.443; 0.0103, 0.290 | | model fit in the model bench, CI run | schematic |
-| pump net charge per cycle, model against the ten-cycle run, windows of 1 ns or more, with the pump's one-cycle memory (largest difference, %) | 1.29 | 1.65 | 0.69 | within 2 % (L5) | loop bench, CI run | model fit and schematic |
-| cold start to lock, band search included (us) | 101.8 | 126.0 | 111.6 | at most 30 (stretch) | model bench, CI run | model |
-| logic bench: failed cases of 15, unknown outputs after reset | 0, 0 | | | 0, 0 | `python -m guarsyn.logicbench` at commit 684394f | model and RTL |
+| worst fractional spur, worst word 0x004000, locked where the band search lands and at 0.45 and 1.25 V (dBc) | -48.1 at 0.88 V; -51.6 at 0.45 V; -53.3 at 1.25 V | -46.0 at 0.67 V; -45.0 at 0.45 V; -46.3 at 1.25 V | -48.9 at 0.71 V; -49.0 at 0.45 V (harmonic 3); -50.8 at 1.25 V (harmonic 2) | at most -45 | same | model |
+| `spur_dbc`, worst of every case (dBc) | -48.1 | -45.0 | -48.9 | at most -45 | same | model |
+| pump charge curve, table as run against rebuilt from its run order (T2): largest `pump_line_gap_fc`, largest `pump_bend_fc` (fC) | 0.87 against 1.16; -0.78 against -0.99 | 0.99 against 1.26; -0.70 against -0.90 | -1.35 against -1.15; -1.33 against -1.34 |  | model fit in the model bench, same run | schematic |
+| rebuilt table, taps lo, mid, hi: `pump_line_gap_fc`; `pump_bend_fc` (fC) | 0.18, 0.31, 1.16; -0.52, -0.47, -0.99 | 0.72, 0.93, 1.26; -0.51, -0.64, -0.90 | -0.85, -1.15, 0.34; -0.70, -1.34, -1.09 |  | same | schematic |
+| pump memory, 48 cycles of the quantizer's own phase errors: `pump_memory_fc`; m as run and rebuilt; rms left (fC) | 0.564; 0.0178 and 0.0197; 0.211 | 0.525; 0.0208 and 0.0230; 0.146 | 0.497; 0.0103 and 0.0114; 0.331 |  | same | schematic |
+| pump net charge per cycle, model against the ten-cycle run, windows of 1 ns or more (largest difference, %) | 0.95 | 1.29 | 0.63 | within 2 % (L5) | loop bench, CI run | model fit and schematic |
+| integrated jitter 10 kHz to 50 MHz, estimate (`jitter_ps`, ps) | 8.18 | 7.64 | 9.17 | at most 2.0 (stretch 1.5) | budget in the model bench, CI run | model loop, schematic noise and sensitivities |
+| jitter by source: quantization (ps) | 0.658 | 0.504 | 0.840 |  | same | same |
+| jitter by source: folded (ps) | 0.454 | 0.574 | 0.699 |  | same | same |
+| jitter by source: pump's own devices, switched (ps) | 0.316 | 0.354 | 0.323 |  | same | same |
+| jitter by source: bias block through the pump (ps) | 0.006 | 0.005 | 0.004 |  | same | same |
+| jitter by source: filter resistors (ps) | 0.100 | 0.130 | 0.074 |  | same | same |
+| jitter by source: oscillator's own devices (ps) | 0.418 | 0.374 | 0.529 |  | same | same |
+| jitter by source: bias block through the oscillator's pushing (ps) | 8.119 | 7.587 | 9.085 |  | same | same |
+| jitter by source: reference floor, assumed -150 dBc/Hz (ps) | 0.078 | 0.078 | 0.078 |  | same | same |
+| pump on-time a cycle, up and down: overlap plus its part of abs(t) at 0x004000 (ps) | 417, 426 | 414, 415 | 490, 482 |  | same | model and schematic |
+| quantization and folded lines against the model with the quantizer alone (`quantization_gap_pct`) | 1.58 | 1.79 | 1.63 | within 10 (project row `quantization_gap`, R9) | same | model |
+| static phase error after trim, nominal devices (`phase_error_ps`, ps) | 5.22 | 7.51 | 5.60 | at most 20 | pfdcp bench, CI run | schematic |
+| same, 20 mismatch samples at tt (ps) | 3.73 to 13.18 | | | at most 20 | same | schematic |
+| loop's mean phase error at the codes the trim can hold (`lock_phase_ps`, ps) | 7.10 | 7.62 | 8.22 | at most 20 (project rows `lock_phase`, `lock_phase_corners`) | same | schematic and the quantizer's sequence |
+| same, 20 mismatch samples at tt (ps) | 3.18 to 14.33 | | | at most 20 | same | same |
+| arbiter's offset against the pump's kink (ps); codes the trim can hold | 0.53; 13 to 16 | 0.60; 11 to 14 | 0.33; 13 to 16 |  | same | schematic |
+| same, 20 mismatch samples at tt (ps) | -5.62 to 3.10 | | | | same | schematic |
+| untrimmed beta at 0.45 and 1.25 V, code 16 | 1.000, 0.994 | 1.007, 0.995 | 0.995, 0.991 | abs(beta - 1) at most 0.08 planned (R2) | same | schematic |
+| same, 20 mismatch samples at tt | 0.822 to 1.122, 8 beyond 0.08 | | | 0.08 planned (`review_r2`) | same | schematic |
+| cold start to lock, band search included (us) | 116.8 | 146.0 | 96.7 | at most 30 (stretch) | model bench, CI run | model |
+| logic bench: failed cases of 17, unknown outputs after reset | 0, 0 | | | 0, 0 | logic bench, CI run | model and RTL |
+| trim steps after the trim's first done, 200,000 cycles locked with tracking on (`trim_steps_locked`) | 0 (preset_error_beta_1_10), 0 (preset_error_beta_1_10_clock_1ns), 0 (trim_hold), 0 (trim_hold_550ps) | | | 0 | same | model and RTL |
+| worst spur with the table as run, where the band search lands and at 0.45 and 1.25 V (dBc) | -46.8, -49.7, -52.1 | -45.3, -44.8, -45.5 | -48.4, -49.2, -51.8 | | model bench outside sign-off on commit 49ef75f (ff under `signoff sim`), sweep of `modelbench spurs` at b9260a2 (`doc/failures/model-spur-across-vctrl.md`) | model |
 | untrimmed pump mismatch, worst over 0.45 to 1.25 V and every gain code | 0.0132 | 0.0487 | 0.0107 | 0.08 planned | `make bench DECK=benches/cp_dc.spice CORNER=C` on commit 8a0f5e4 | schematic |
 | pump current at gain codes 0, 6, 15 (uA, up, 0.85 V); gain steps (%) | 40.1, 99.9, 189.2; 9.95 to 10.00 | 40.3, 100.3, 189.4; 9.90 to 10.00 | 39.9, 99.6, 188.7; 9.96 to 10.00 | (0.4 + 0.1 code) x 100 | same | schematic |
-| PFD reset overlap (ps) | 269.6 | 261.1 | 334.2 | long enough for the charge curve's outer lines to meet (P1; the plan's 100 to 150 ps is withdrawn) | `make bench DECK=benches/pfd_pulse.spice CORNER=C` on commit 535e007 | schematic |
+| PFD reset overlap (ps) | 269.6 | 261.1 | 334.2 | long enough for the charge curve's outer lines to meet (P1) | `make bench DECK=benches/pfd_pulse.spice CORNER=C` on commit 535e007 | schematic |
 | divider counts 16, 19, 24, 29, 31 at 2.4 GHz | exact | exact | exact | exact | `make bench DECK=benches/divider_counts.spice CORNER=C` | schematic |
 | divider counts 16 and 31 at 2.75 GHz | | exact | | exact | same deck with fin = 2.75 GHz | schematic |
 | divider counts 16 to 31 with ib_cml from the bias block, 2.75 GHz (ib_cml, uA) | exact at 2.4 GHz (20.0) | exact (16.1) | exact (25.2) | exact | `make bench DECK=benches/divider_bias.spice CORNER=C` with fin = 2.75 GHz at ss and ff | schematic |
 | quantizer at FRAC 0x000400, designed breakpoint 3/32, beta 1.01 and 1.5: worst line over the local floor (dB) | 3.0 | | | no spur (under 10) | `make quantizer-spurs FRAC=0x000400 BREAKPOINT=3` | model |
 | same, pump breakpoint moved to 11/32: first harmonic over the local floor (dB) | 23.6 | | | must show spurs | `make quantizer-spurs FRAC=0x000400 BREAKPOINT=3 KINK=0.34375` | model |
-| beta 1.5 at FRAC 0x000400, first harmonic, tracking on and off (dBc) | -52.4, -27.6 | | | | `make spurs FRAC=0x000400` on the typed-in case | model |
+| beta 1.5 at FRAC 0x000400 on the typed-in case with 270 ps of overlap, first harmonic, tracking on and off (dBc) | -42.6, -25.9 | | | | `make spurs FRAC=0x000400` on commit c882f76 (-34.3 and -27.6 on 49ef75f at 120 ps) | model |
 
 Notes on the model and loop benches, with the runs behind them, are in `doc/loop-and-model.md`.
 
+### Open items
+
+- Jitter. The budget misses the 2.0 ps row at every corner. Nearly all of it is the bias block's
+  ib_vco noise, copied 60 times by the oscillator's tail mirror and turned into frequency by its
+  pushing (`doc/failures/jitter-oscillator-bias-noise.md`). Three attempts filtered that bias
+  (`doc/failures/vco-tail-noise-filter.md`). The best met the row (1.68, 1.62 and 1.93 ps in the
+  clean-clone run of d1498e4, which was stopped before its faults ran) but was taken out, because
+  its tail current takes about 340 us to settle after the bias is enabled, against the sequencer's
+  2.56 us wait, and because with it the ten-cycle run at ss judged one up correction of the wrong
+  sign, which the pump's one-cycle memory after a 2.1 ns window explains.
+- Spur at ss. The row is met at every lock point, with no margin at ss at 0.45 V. A change of the
+  charge runs' step control that moved the tables by less than their own numerical error moved that
+  case by 1.7 dB (`doc/failures/model-spur-across-vctrl.md`).
+- Untrimmed beta under mismatch. Over the pfdcp bench's 20 samples at tt, 8 lie beyond the plan's
+  0.08 and the null code comes within one code of the trim's ends (`review_r2`). The static phase
+  error rows are met, because the trim reads the arbiter.
+- The CPU budget (below), the drawn PFD and pump, the flow, the datasheet, the second circuit
+  fault and the layout fault, the crossings and the review items P4 to P7 and M3 stand in
+  `signoff/pending` with their reasons.
+
 ## Run time
 
-The CI run (`.ci/run` on a clean clone of commit 2ad2d13, empty HOME, 8 cores with no other work)
-took 39 minutes of sign-off (2,337 s of wall time) and 12,991 s of CPU in all, by GNU time around
-`signoff run`, and ended SIGNOFF OPEN. The tests ran beside it (457 passed), and the two planted
-faults were caught in 529 s of wall time. Its figures are those of the clean-clone run of 5300b80
-an hour earlier (2ad2d13 computes the model pump's departure once a cycle instead of twice and
-moves no figure), which took 37 minutes and 12,578 s. Earlier clean-clone runs on this machine
-varied by about 20 % from run to run (10,755 s for b643ac0 and 13,101 s for 563536c). CPU by bench
-and run from the run of 2ad2d13 (`make cpu`, seconds, one thread a ngspice run):
+The CI run (`.ci/run` on a clean clone of commit c83245b, empty HOME, 8 cores with no other work)
+took 47 minutes of sign-off (2,835 s of wall time) and 16,557 s of CPU in all, by GNU time
+around `signoff run`, and ended SIGNOFF OPEN. The tests ran beside it (548 passed and the 2 listed misses of `tests/test_logic_sequence.py` xfailed), and the two
+planted faults were caught. CPU by bench and run (`make cpu`, seconds, one thread a ngspice run;
+the model bench's "jitter budget" row and the pfdcp rows are the runs added here):
 
 | bench | run | tt | ss | ff |
 |---|---|---|---|---|
-| loop | oscillator bench | 59 | 52 | 61 |
-| loop | phase detector fit | 70 | 72 | 78 |
-| loop | pump charge curve (three runs) | 147 | 156 | 158 |
-| loop | pump memory stretch | 122 | 125 | 136 |
-| loop | pump and filter at DC | 170 | 145 | 245 |
-| loop | operating points and start values | 12 | 12 | 15 |
-| loop | three pre-rolls (the first, then the gain pair) | 237 | 226 | 282 |
-| loop | ten-cycle run | 306 | 279 | 329 |
-| loop | settling run (17.4 us simulated) | 972 | 882 | 1378 |
-| loop | in all | 2096 | 1949 | 2680 |
-| model | oscillator bench (end bands at nine points, the rest at three) | 130 | 119 | 141 |
-| model | loaded oscillators | 82 | 91 | 139 |
-| model | divider top frequency | 70 | 64 | 81 |
-| model | phase detector fit | 61 | 62 | 73 |
-| model | pump charge curve (three runs) | 178 | 178 | 189 |
-| model | pump memory stretch | 134 | 139 | 136 |
-| model | pump and filter at DC | 180 | 154 | 254 |
-| model | operating points and start values | 9 | 9 | 8 |
-| model | the model's own runs (transfer, spurs, cold start) | 16 | 15 | 18 |
-| model | in all | 860 | 831 | 1040 |
-| vco, buffer, logic, the two fault runs and sign-off itself | | | | 3,535 in all |
+| loop | oscillator bench | 66 | 58 | 64 |
+| loop | phase detector | 76 | 78 | 85 |
+| loop | pump charge curve | 155 | 166 | 161 |
+| loop | pump memory stretch | 131 | 130 | 139 |
+| loop | pump and filter at DC | 190 | 157 | 254 |
+| loop | operating points and start values | 11 | 11 | 19 |
+| loop | pre-rolls | 285 | 276 | 322 |
+| loop | ten-cycle run | 383 | 363 | 390 |
+| loop | settling run | 1089 | 1023 | 1415 |
+| loop | in all | 2387 | 2262 | 2849 |
+| model | oscillator bench | 127 | 131 | 134 |
+| model | loaded oscillators | 97 | 114 | 180 |
+| model | divider top frequency | 88 | 80 | 105 |
+| model | phase detector | 75 | 80 | 92 |
+| model | pump charge curve | 188 | 189 | 184 |
+| model | pump memory stretch | 177 | 170 | 173 |
+| model | pump and filter at DC | 189 | 162 | 272 |
+| model | operating points and start values | 10 | 9 | 10 |
+| model | model runs | 22 | 22 | 26 |
+| model | jitter budget | 106 | 103 | 118 |
+| model | in all | 1079 | 1061 | 1293 |
+| pfdcp | one run a corner, nominal devices | 91 | 92 | 96 |
+| pfdcp | 20 mismatch samples at tt | 1,753 in all | | |
+| vco, buffer, logic, the two fault runs and sign-off itself | | | | 3,595 in all |
 
-What the pump's memory stretch adds: 122 to 139 s of CPU a corner in each of the loop and model
-benches, 792 s in all in this run (731 s in that of 5300b80), and the pump fault's rerun of the
-model bench carries it too. On the slower machine seen, at its ratio of 2.2, that is about 1,600 to
-1,900 s more.
+What the runs added here cost, against the clean-clone run of 2ad2d13 on the same kind of machine
+(12,991 s and 39 minutes):
 
-What the four gain bits and the pump fault added (clean-clone run of b643ac0 against that of
-8006dc2 on the same kind of machine): the pump's DC sweep now covers 16 gain codes instead of 8, which took "pump and filter at DC" from 97,
-84 and 142 s to 150, 126 and 212 s in the loop bench and from 122, 102 and 166 s to 177, 144 and
-246 s in the model bench (180 to 279 s in the run of 563536c), about 300 to 500 s in all. The pump
-fault reruns the model bench in a patched copy; its runs are not broken down in the table, and the
-last row grew from 1,055 to 2,681 s (3,220 s in the run of 563536c), mostly by them. Sign-off's
-wall time grew from 29 to 32 minutes (39 in the run of 563536c).
+- the pfdcp bench, 91 to 96 s a corner and 1,753 s for its 20 samples (72 to 103 s a sample, with
+  the rest of the sign-off beside them; 1,273 s for the samples alone on the machine);
+- the jitter budget in the model bench, 103 to 118 s a corner, and again in each corner of the
+  pump fault's rerun of the model bench;
+- the spur sweep's two lock points at the ends of the usable vctrl, about 3 s of model CPU a corner,
+  in both runs of the model bench;
+- the logic bench's two trim cases and the longer preset-error cases, about 3 s.
 
-The clean-clone run of cf09194, whose tree differs only in the digits of one printed figure, took
-27 minutes and 9,158 s on the same machine an hour earlier, so the same work varied by about 16 %
-from run to run there.
-
-Before and after, CPU a corner at tt (clean-clone runs):
-
-| run | 95485cf | 8006dc2 |
-|---|---|---|
-| loop bench's block fits (phase detector, pump at DC and in the filter, filter) | 695 | 360 |
-| operating points and pre-rolls | 722 | 313 |
-| ten-cycle run | 967 | 471 |
-| settling run | 1,826 | 1,090 |
-| loop bench in all | 4,329 | 2,296 |
-| model bench in all | 1,540 | 800 |
-| sign-off in all | 20,393 | 10,667 |
-| sign-off's wall time | 51 min | 29 min |
-
-The two runs were made on different machines, and most of the difference is the machine's. Side by
-side on one machine, KLU takes a tenth to a fifth off the large transient decks
-(`doc/failures/signoff-cpu-oversubscription.md`), and the tree of 7a1b595 took 22,120 s on the
-machine of its landing against 10,061 s on another. The runs of b643ac0, 563536c, 5300b80 and
-2ad2d13 on this machine stay inside 14,000 s of CPU (10,755, 13,101, 12,578 and 12,991 s); only the
-first stays inside 35 minutes (32, 39, 37 and 39). The same tree on the slower machine would take about twice as long. The budget holds on the slower machine, so it stays open (`cpu_budget` in
-`signoff/pending`). The earlier attempts are in `doc/failures/signoff-cpu-oversubscription.md` and
-`doc/failures/loop-settling-span.md`.
+That is about 2,700 s of the 3,566 s that the whole run grew by, the rest being the machine's load,
+and no saving paid for it. The one tried, a time step set by
+truncation error in the pump charge runs (about 750 s), moved the model's spur at ss at the 0.45 V
+end from -45.0 to -43.3 dBc and was taken back (`doc/failures/signoff-cpu-oversubscription.md`,
+fifth try). The tree of 49ef75f took 108 of CI's 120 minutes on two cores of the faster machine,
+so at that rate this tree would need about 130 to 140 minutes there, past CI's window. The budget stays open
+(`cpu_budget` in `signoff/pending`).
 
 ## Interfaces
 
