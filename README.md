@@ -156,7 +156,7 @@ Notes on the model and loop benches, with the runs behind them, are in `doc/loop
   ib_vco noise, copied 60 times by the oscillator's tail mirror and turned into frequency by its
   pushing (`doc/failures/jitter-oscillator-bias-noise.md`). Three attempts filtered that bias
   (`doc/failures/vco-tail-noise-filter.md`). The best met the row (1.68, 1.62 and 1.93 ps in the
-  clean-clone run of d1498e4, which was stopped before its faults ran) but was taken out, because
+  model bench of the clean-clone run of d1498e4, which was stopped before it ended) but was taken out, because
   its tail current takes about 340 us to settle after the bias is enabled, against the sequencer's
   2.56 us wait, and because with it the ten-cycle run at ss judged one up correction of the wrong
   sign, which the pump's one-cycle memory after a 2.1 ns window explains.
@@ -164,7 +164,7 @@ Notes on the model and loop benches, with the runs behind them, are in `doc/loop
   charge runs' step control that moved the tables by less than their own numerical error moved that
   case by 1.7 dB (`doc/failures/model-spur-across-vctrl.md`).
 - Untrimmed beta under mismatch. Over the pfdcp bench's 20 samples at tt, 8 lie beyond the plan's
-  0.08 and the null code comes within one code of the trim's ends (`review_r2`). The static phase
+  0.08, and in one no trim code nulls the charge, so the trim rests at code 0 (`review_r2`). The static phase
   error rows are met, because the trim reads the arbiter.
 - The CPU budget (below), the drawn PFD and pump, the flow, the datasheet, the second circuit
   fault and the layout fault, the crossings and the review items P4 to P7 and M3 stand in
