@@ -17,4 +17,4 @@ Fix: run 2 now takes, each side of its centre, the trim's band in codes at tt pl
 and the estimate need only rise over the codes run. Where no code lies inside the band, every
 step across the target counts as a hunt, so a falling step is judged on both of its codes. The 20
 samples then gave 3.21 to 11.47 ps (same command on commit ee58c85), and the clean-clone run of
-c83245b gave 3.73 to 13.18 ps. Each sample costs about 15 % more CPU for the three codes added.
+c83245b gave 3.73 to 13.18 ps.
