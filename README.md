@@ -232,7 +232,7 @@ through d_cosim in the loop bench, and through the model in `model/guarsyn_model
 | pin | direction | function |
 |---|---|---|
 | ref_clk | in | 100 MHz reference, CMOS |
-| clk_out, clk_outb | out | complementary output, CMOS |
+| clk_out, clk_outb | out | complementary output, CMOS, for a load of one inverter (nfet 4 um, pfet 8 um) and 50 fF of wire on each output, the load of the duty-cycle row; a much heavier load fails that row |
 | bias_en | in | bias enable, active high |
 | cp_en | in | pump enable; low steers both currents into the dummy branch |
 | p3..p0 | in | divider word, modulus 16 + p |
@@ -248,7 +248,10 @@ through d_cosim in the loop bench, and through the model in `model/guarsyn_model
 The logic's top `guarsyn_logic` has the register port (reg_addr[3:0], reg_wdata[15:0], reg_write,
 reg_rdata[15:0], on ref_clk), rst_n and locked. After reset the sequence starts by itself at NINT 24
 and FRAC 0. Writes in the first two reference cycles after rst_n rises are lost in its reset
-synchronizer.
+synchronizer. The band is chosen at the temperature of the band search, and one band's tuning does
+not cover the oscillator's drift over the temperature range. A large temperature change after lock
+therefore loses lock, which sets lost lock (STATUS bit 1), and the sequencer searches the band
+again with the gain code kept.
 
 | address | register | bits | reset | function |
 |---|---|---|---|---|
@@ -256,7 +259,7 @@ synchronizer.
 | 0x1 | NINT | [4:0] | 24 | buffered, clamped to 20..26 at commit |
 | 0x2 | FRAC_HI | [7:0], FRAC[23:16] | 0 | buffered |
 | 0x3 | FRAC_LO | [15:0], FRAC[15:0] | 0 | the write commits NINT, FRAC_HI and FRAC_LO and restarts from band search |
-| 0x4 | STATUS | [0] locked, [1] lost lock, [2] calibration done, [3] CAL_FAIL, [4] trim done, [8:5] state, [13:9] band | 0x2020 | read only; lost lock is sticky, cleared by writing 1 to bit 1 or by a restart |
+| 0x4 | STATUS | [0] locked, [1] lost lock, [2] calibration done, [3] CAL_FAIL, [4] trim done (0 in lock at a word that leaves the tracker blind, where the trim holds its code), [8:5] state, [13:9] band | 0x2020 | read only; lost lock is sticky, cleared by writing 1 to bit 1 or by a restart |
 | 0x5 | BAND | [4:0] | 16 | the write sets the override value; the read gives the band in use |
 | 0x6 | GAIN | [3:0] | 6 | as BAND |
 | 0x7 | TRIM | [4:0] | 16 | as BAND |

@@ -4,7 +4,9 @@ The trim (`rtl/pump_trim.sv`) steps the pump's up current, one code of 1 % at a 
 tracker's breakpoint estimate sits at its designed value. It reads the estimate every 500 cycles
 and steps only when two readings in a row lie outside its band on the same side. Each step
 restarts the count, so the tracker has 1,000 cycles to follow the new breakpoint before the next
-step can come. The trim runs in Track and keeps running in Locked while tracking is enabled.
+step can come. The trim runs in Track and keeps running in Locked while tracking is enabled,
+except at a word that leaves the tracker blind (an integer, 0.4 or 0.6, for example). There it
+holds the code it settled on at the probe word, and done (STATUS bit 4) reads 0.
 
 In lock the trim has to hold still. One code moves the breakpoint by
 dbeta (t_rst/T + E[(t - b)+]), with dbeta = 0.01, and the estimate dithers by about one LSB
